@@ -1,0 +1,104 @@
+"""Running ngspice for the Lecor benches.
+
+A bench is a Python script that signoff starts in the project's root once per corner (and sample). It writes
+plain ngspice decks around $SIGNOFF_HEADER (models, corner, temperature) and $SIGNOFF_NETLIST (the leaf cells),
+runs them in $SIGNOFF_DIR, one thread each, and prints its figures as "name = value". Any simulation that fails
+raises SimError, and the bench then exits non-zero: a check that can't run is never a pass.
+"""
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner signoff runs this bench at, from its environment (tt defaults for hand runs)."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        self.name = env.get("SIGNOFF_CORNER", "tt")
+        self.process = env.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(env.get("SIGNOFF_VDD", "1.8"))
+        self.temp = float(env.get("SIGNOFF_TEMP", "27"))
+        self.seed = env.get("SIGNOFF_SEED", "") or "1"
+        header = env.get("SIGNOFF_HEADER")
+        netlist = env.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run the bench through signoff")
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for p in (self.header, self.netlist):
+            if not p.is_file():
+                raise SimError(f"missing {p}")
+        self.dir = Path(env.get("SIGNOFF_DIR", "."))
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+
+def deck_text(corner, title, body, includes=(), control="", options=""):
+    """A whole ngspice deck: title, the corner's header and cells, the project's parent levels, the body."""
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    for inc in includes:
+        lines.append(f".include {ROOT / inc}")
+    # the header already sets the corner's temperature, {vdd} and the seed
+    if options:
+        lines.append(f".option {options}")
+    lines.append(body.strip())
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("set ngbehavior=hsa")
+    lines.append(control.strip())
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(corner, name, deck, timeout=3000):
+    """Run one deck in its own folder under $SIGNOFF_DIR; return that folder. Fails loudly on any error."""
+    folder = corner.dir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    try:
+        res = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{name}: ngspice timed out after {timeout} s") from e
+    log = res.stdout + res.stderr
+    (folder / "run.log").write_text(log)
+    bad = [l for l in log.splitlines()
+           if l.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in l.lower()
+           or "timestep too small" in l.lower() or "could not find a valid modelname" in l.lower()]
+    if res.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice failed (exit {res.returncode}): " + "; ".join(bad[:5]))
+    return folder
+
+
+def run_many(corner, jobs, workers=1):
+    """Run (name, deck) pairs; one thread each, `workers` at once (signoff runs corners side by side)."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        futs = [ex.submit(run, corner, n, d) for n, d in jobs]
+        return [f.result() for f in futs]
+
+
+def emit(name, value, fmt="{:.6g}"):
+    """Print one figure for signoff. A value that is None or not finite is an error, never a zero."""
+    import math
+    if value is None or not math.isfinite(float(value)):
+        raise SimError(f"figure {name} has no value")
+    print(f"{name} = {fmt.format(float(value))}", flush=True)
+
+
+def main_guard(fn):
+    """Run a bench's main; print the reason and exit 1 on any failure."""
+    try:
+        fn()
+    except SimError as e:
+        print(f"bench failed: {e}", file=sys.stderr, flush=True)
+        sys.exit(1)
