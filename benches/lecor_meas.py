@@ -15,7 +15,8 @@ class MeasureError(ValueError):
 def read_wrdata(path, names):
     """Read an ngspice `wrdata` file written for the vectors `names` (in that order).
 
-    wrdata writes a time column before every vector; all time columns must agree. Returns (t, {name: y}).
+    wrdata writes a time column before every vector (all must agree), or one alone with `set wr_singlescale`.
+    Returns (t, {name: y}).
     """
     path = Path(path)
     if not path.is_file():
@@ -24,11 +25,16 @@ def read_wrdata(path, names):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as e:
         raise MeasureError(f"garbled waveform file {path}: {e}") from e
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, got shape {data.shape}")
+    if data.shape[0] < 2 or data.shape[1] not in (2 * len(names), len(names) + 1):
+        raise MeasureError(f"{path}: expected {2 * len(names)} or {len(names) + 1} columns of data, "
+                           f"got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
     t = data[:, 0]
+    if data.shape[1] == len(names) + 1:
+        if np.any(np.diff(t) <= 0):
+            raise MeasureError(f"{path}: time is not increasing")
+        return t, {n: data[:, k + 1] for k, n in enumerate(names)}
     for k in range(1, len(names)):
         if not np.allclose(data[:, 2 * k], t, rtol=0, atol=1e-15):
             raise MeasureError(f"{path}: time columns disagree")

@@ -1,0 +1,37 @@
+* lecor_osc: the coupled oscillator, four LC stages in a ring with phase-shifted capacitive coupling.
+* Four lecor_tank, four lecor_coil (centre taps on vdd, substrate on vss) and one lecor_array; no other cells.
+*   ib_reg 200 uA and ib_cpl 100 uA flow in and are shared by the four stages' mirror diodes (50 / 25 uA each).
+*   b3..b0: band code, bK=1 switches bank capacitor K in, so the frequency falls as the code rises.
+*   Phases: ph_k = T_k+ = tkp, ph_(k+4) = T_k- = tkn; in the forward mode T_(k+1) lags T_k by 45 degrees.
+*   The four stages' vb outputs are tied (vb_cpl, the coupling gates' bias), and their vbb (vb_bank, the banks'
+*   off-state bias).
+.subckt lecor_osc vdd vss vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en t0p t0n t1p t1n t2p t2n t3p t3n
+
+Xtank0 vdd vss vctrl t0p t0n cgp0 cgn0 ib_reg ib_cpl cpl_strong tail_en vb_cpl vb_bank lecor_tank
+Xcoil0 t0p t0n vdd vss lecor_coil
+Xtank1 vdd vss vctrl t1p t1n cgp1 cgn1 ib_reg ib_cpl cpl_strong tail_en vb_cpl vb_bank lecor_tank
+Xcoil1 t1p t1n vdd vss lecor_coil
+Xtank2 vdd vss vctrl t2p t2n cgp2 cgn2 ib_reg ib_cpl cpl_strong tail_en vb_cpl vb_bank lecor_tank
+Xcoil2 t2p t2n vdd vss lecor_coil
+Xtank3 vdd vss vctrl t3p t3n cgp3 cgn3 ib_reg ib_cpl cpl_strong tail_en vb_cpl vb_bank lecor_tank
+Xcoil3 t3p t3n vdd vss lecor_coil
+Xarray t0p t1p t2p t3p t0n t1n t2n t3n cgp0 cgp1 cgp2 cgp3 cgn0 cgn1 cgn2 cgn3 vb_cpl vb_bank b0 b1 b2 b3 vss lecor_array
+* wire load estimate: tank nodes to the array and the buffers (~150 um of wide metal), 10 fF each
+XCw0p t0p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCw0n t0n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCw1p t1p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCw1n t1n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCw2p t2p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCw2n t2n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCw3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCw3n t3n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+* wire load estimate: array to coupling gates (~60 um), 4 fF each
+XCg0p cgp0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCg0n cgn0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCg1p cgp1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCg1n cgn1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCg2p cgp2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCg2n cgn2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCg3p cgp3 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XCg3n cgn3 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+.ends lecor_osc

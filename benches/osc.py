@@ -1,0 +1,501 @@
+"""Bench osc: the coupled oscillator's tuning curves, lock point, varactor load on vctrl and oxide stress.
+
+lecor_osc (four lecor_tank, four lecor_coil, lecor_array) loaded by eight lecor_obuf (each out and ck with 20 fF),
+tails fed from the bench's own current sources, normal coupling. Every run starts the ring with a forward-phased
+charge kick (bench current pulses, 0.1 ns) instead of a node .ic: an .ic on the tank nodes forces ~60 mA into the
+coils at the operating point and takes 4 ns to settle, the kick starts it at full swing.
+  1. Band ends: 32 short runs (16 bands x vctrl at the window's two ends, 0.35 V and vdd - 0.35 V), frequency from
+     stage 0's differential zero crossings after 2.5 ns: fmin_ghz, fmax_ghz, overlap_pct.
+  2. Lock band: of the bands whose ends bracket 3.2 GHz, the one whose (interpolated) crossing lies nearest the
+     window centre gets a full run with vctrl held, ramped over the window in 40 ns and held: the curve f(vctrl),
+     the capacitance that vctrl sees (ramp source's mean current over the ramp rate), and kvco_mhz_v, cvar_pf,
+     vlock_v, band_lock at the 3.2 GHz crossing; lag_deg (T1 behind T0) and lead_deg (cgp0 ahead of tp1).
+  3. Oxide stress: band 0 (the largest swing) at strong coupling, vctrl at each end of the window: vox_max_v, the
+     largest |Vgs|, |Vgd|, |Vgb| of any MOS device inside lecor_osc from 6 to 18 ns (steady at strong coupling).
+The eight buffers are most of the devices, so the runs are kept short. Importable: measure_band(), find_lock().
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lecor_sim import ROOT, Corner, SimError, deck_text, emit, main_guard, run, run_many  # noqa: E402
+import lecor_meas as lm  # noqa: E402
+
+TSTEP = 6.25e-12          # 50 steps a cycle at 3.2 GHz
+T_END = 6e-9              # band-end runs: kick, 2.5 ns of settling, 3.5 ns (~11 cycles) measured
+T_SETTLE = 2.5e-9
+T_HOLD0 = 4e-9            # ramp runs: settling at the ramp's start
+T_RAMP = 40e-9            # vctrl ramp (27 mV/ns over the window: the varactor gates' bias RC of ~10 ns lags by
+                          # ~0.15 x 27 mV/ns x 10 ns ~ 40 mV of vctrl; said with the figures)
+T_HOLD1 = 3e-9            # hold at the ramp's end
+N_WIN = 10                # frequency windows along the ramp (4 ns, ~13 cycles each)
+V_MARGIN = 0.35           # vctrl window: 0.35 V .. vdd - 0.35 V
+IB_REG = 200e-6           # into lecor_osc, shared by four stages (50 uA each)
+IB_CPL = 100e-6           # 25 uA each
+IB_BUF = 25e-6            # each lecor_obuf
+KICK_I = 15e-3            # start kick: 15 mA for 50 ps = 0.75 pC a stage
+F_TARGET = 3.2e9
+
+
+class OscError(SimError):
+    pass
+
+
+# ----------------------------------------------------------------------------------------------- netlist
+
+def subckt_bodies(text):
+    """{name: (ports, [device lines])} of every .subckt in a netlist text (continuation lines joined)."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    subs, cur = {}, None
+    for s in lines:
+        low = s.lower()
+        if low.startswith(".subckt"):
+            tok = s.split()
+            cur = tok[1].lower()
+            subs[cur] = ([t.lower() for t in tok[2:] if "=" not in t], [])
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None:
+            subs[cur][1].append(s)
+    return subs
+
+
+def obuf_is_real(netlist_text):
+    """True when the netlist's lecor_obuf has devices (not the placeholder)."""
+    subs = subckt_bodies(netlist_text)
+    return "lecor_obuf" in subs and len(subs["lecor_obuf"][1]) > 0
+
+
+def flatten_mos(subs, top, inst_path, nodes_map):
+    """MOS devices under subckt `top` as (name, d, g, s, b) with ngspice hierarchical node names."""
+    ports, body = subs[top]
+    out = []
+
+    def node(n):
+        n = n.lower()
+        if n in nodes_map:
+            return nodes_map[n]
+        return f"{inst_path}.{n}"
+
+    for line in body:
+        tok = line.split()
+        name = tok[0].lower()
+        if not name.startswith("x"):
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        model = pos[-1].lower()
+        conns = pos[:-1]
+        if "fet" in model:
+            d, g, s, b = (node(c) for c in conns[:4])
+            out.append((f"{inst_path}.{name}", d, g, s, b))
+        elif model in subs:
+            sub_ports = subs[model][0]
+            if len(sub_ports) != len(conns):
+                raise OscError(f"{name}: {len(conns)} connections for {model}'s {len(sub_ports)} ports")
+            m = {p: node(c) for p, c in zip(sub_ports, conns)}
+            out += flatten_mos(subs, model, f"{inst_path}.{name}", m)
+    return out
+
+
+def vox_from_waves(devices, waves):
+    """Largest |Vgs|, |Vgd|, |Vgb| over the devices; returns (value, device, kind).
+
+    waves maps node name -> array (ground '0' may be absent: it reads 0 V).
+    """
+    best = (-1.0, None, None)
+    for name, d, g, s, b in devices:
+        def w(n):
+            if n == "0":
+                return 0.0
+            if n not in waves:
+                raise lm.MeasureError(f"no waveform for node {n} of {name}")
+            return waves[n]
+        vg = w(g)
+        for kind, other in (("gs", s), ("gd", d), ("gb", b)):
+            v = float(np.max(np.abs(vg - w(other))))
+            if not math.isfinite(v):
+                raise lm.MeasureError(f"{name}: non-finite V{kind}")
+            if v > best[0]:
+                best = (v, name, kind)
+    if best[1] is None:
+        raise lm.MeasureError("no devices to check")
+    return best
+
+
+# ----------------------------------------------------------------------------------------------- decks
+
+def _code_bits(band):
+    if not 0 <= int(band) <= 15:
+        raise OscError(f"band {band} outside 0..15")
+    return [(int(band) >> k) & 1 for k in range(4)]
+
+
+def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None):
+    """The oscillator, its loads, bias and controls; vctrl_src is the vctrl source's value text."""
+    if netlist_text is None:
+        netlist_text = corner.netlist.read_text()
+    bits = _code_bits(band)
+    v = corner.vdd
+    lines = [
+        "vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 {vctrl_src}",
+        "* tail references from the bench's own current sources (the bias cell is not in this bench)",
+        f"ireg vdd ib_reg {IB_REG}",
+        f"icpl vdd ib_cpl {IB_CPL}",
+    ]
+    for k, bit in enumerate(bits):
+        lines.append(f"vb{k} b{k} 0 {v if bit else 0}")
+    lines.append(f"vcs cpl_strong 0 {v if strong else 0}")
+    lines.append("ven tail_en 0 {vdd}")
+    lines.append("Xosc vdd 0 vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en "
+                 "t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc")
+    ph = ["t0p", "t1p", "t2p", "t3p", "t0n", "t1n", "t2n", "t3n"]
+    if obuf_is_real(netlist_text):
+        lines.append("* eight lecor_obuf on the eight phases, each with 20 fF on out and on ck (ck drives the divider,"
+                     " a dummy load or the sampler: 20 fF estimate)")
+        for k in range(8):
+            lines.append(f"ibuf{k} vdd ibb{k} {IB_BUF}")
+            lines.append(f"Xbuf{k} vdd 0 {ph[k]} {ph[(k + 4) % 8]} tail_en ibb{k} ck{k} out{k} lecor_obuf")
+            lines.append(f"XCo{k} out{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0")
+            lines.append(f"XCk{k} ck{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0")
+    else:
+        lines.append("* lecor_obuf is still a placeholder: each tank node carries a 25 fF MIM stand-in for its input")
+        for k in range(8):
+            lines.append(f"XCo{k} {ph[k]} 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4")
+    # start: a forward-phased charge kick, 0.75 pC across each stage (about the steady differential amplitude on
+    # its ~0.8 pF), stage k kicked k/8 of a period after stage 0, so the ring starts in the forward mode at full
+    # swing and settles in a few ns; the sources carry no current after 0.1 ns
+    f_guess = 3.5e9 - 37e6 * int(band)     # the frequency plan: 45 degrees between stages at the band's frequency
+    for k in range(4):
+        td = 10e-12 + k / f_guess / 8
+        lines.append(f"ikick{k} t{k}n t{k}p pulse(0 {KICK_I} {td:.4g} 10p 10p 40p 1)")
+    return "\n".join(lines)
+
+
+def _deck(corner, title, body, control):
+    return deck_text(corner, title, body, includes=("analog/lecor_osc.spice",), control=control,
+                     options="method=trap reltol=1e-3")
+
+
+WAVES = "v(t0p) v(t0n) v(t1p) v(t1n) v(xosc.cgp0) v(vctrl) i(vctrl)"
+WAVE_NAMES = ["t0p", "t0n", "t1p", "t1n", "cgp0", "vctrl", "ivctrl"]
+
+
+def end_deck(corner, band, vctrl, netlist_text):
+    body = osc_body(corner, band, f"{vctrl:.4f}", strong=False, netlist_text=netlist_text)
+    ctl = f"tran {TSTEP:.4g} {T_END:.4g} 0 {TSTEP:.4g}\nwrdata waves.dat {WAVES}"
+    return _deck(corner, f"osc band {band}, vctrl {vctrl:.3f} V", body, ctl)
+
+
+def ramp_pwl(v0, v1):
+    t1 = T_HOLD0
+    t2 = T_HOLD0 + T_RAMP
+    t3 = t2 + T_HOLD1
+    return f"pwl(0 {v0:.4f} {t1:.4g} {v0:.4f} {t2:.4g} {v1:.4f} {t3:.4g} {v1:.4f})", t3
+
+
+def ramp_deck(corner, band, v0, v1, netlist_text):
+    pwl, tstop = ramp_pwl(v0, v1)
+    body = osc_body(corner, band, pwl, strong=False, netlist_text=netlist_text)
+    ctl = f"tran {TSTEP:.4g} {tstop:.4g} 0 {TSTEP:.4g}\nwrdata waves.dat {WAVES}"
+    return _deck(corner, f"osc band {band}, vctrl ramp {v0:.3f} .. {v1:.3f} V", body, ctl)
+
+
+# ----------------------------------------------------------------------------------------------- measurement
+
+def amplitude(t, x, t_from):
+    """Half the peak-to-peak of x after t_from."""
+    m = t >= t_from
+    if np.sum(m) < 10:
+        raise lm.MeasureError("amplitude: too few points")
+    return 0.5 * (float(np.max(x[m])) - float(np.min(x[m])))
+
+
+def end_point(t, w):
+    """Frequency (Hz) and differential amplitude (V) of stage 0 in a band-end run."""
+    if t[-1] < 0.95 * T_END:
+        raise lm.MeasureError("band-end run ended early")
+    x = w["t0p"] - w["t0n"]
+    amp = amplitude(t, x, T_SETTLE)
+    if not amp > 0.1:
+        raise lm.MeasureError(f"stage 0 does not oscillate (differential amplitude {amp:.3f} V)")
+    f = lm.differential_frequency(t, w["t0p"], w["t0n"], t_from=T_SETTLE, t_to=t[-1], min_cycles=6)
+    return f, amp
+
+
+def ramp_curve(t, w, v0, v1, n_win=N_WIN):
+    """Frequency and vctrl capacitance along a ramp run.
+
+    Returns dict: v (window centres, with the two holds at the ends), f, c (capacitance that vctrl sees: the ramp
+    source's mean current over the ramp rate, one value a window; the holds take their neighbour's), amp, lag
+    (T1 behind T0, deg) and lead (cgp0 ahead of tp1, deg).
+    """
+    t_r0, t_r1 = T_HOLD0, T_HOLD0 + T_RAMP
+    if t[-1] < t_r1 + 0.9 * T_HOLD1:
+        raise lm.MeasureError("ramp run ended early")
+    if v1 <= v0:
+        raise lm.MeasureError("ramp must rise")
+    x = w["t0p"] - w["t0n"]
+    amp = amplitude(t, x, T_HOLD0 - 1.5e-9)
+    if not amp > 0.1:
+        raise lm.MeasureError(f"stage 0 does not oscillate (differential amplitude {amp:.3f} V)")
+    f0 = lm.differential_frequency(t, w["t0p"], w["t0n"], t_from=T_HOLD0 - 1.5e-9, t_to=T_HOLD0, min_cycles=3)
+    f1 = lm.differential_frequency(t, w["t0p"], w["t0n"], t_from=t_r1 + 0.5e-9, t_to=t[-1], min_cycles=6)
+    rate = (v1 - v0) / T_RAMP
+    edges = np.linspace(t_r0, t_r1, n_win + 1)
+    vs, fs, cs = [v0], [f0], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        m = (t >= a) & (t <= b)
+        fs.append(lm.differential_frequency(t, w["t0p"], w["t0n"], t_from=a, t_to=b, min_cycles=4))
+        vs.append(float(np.interp(0.5 * (a + b), t, w["vctrl"])))
+        tm, im = t[m], w["ivctrl"][m]
+        cs.append(-float(np.trapezoid(im, tm)) / (tm[-1] - tm[0]) / rate)
+    vs.append(v1)
+    fs.append(f1)
+    cs = [cs[0]] + cs + [cs[-1]]
+    if min(cs) <= 0:
+        raise lm.MeasureError("capacitance on vctrl not positive: ramp current has the wrong sign")
+    lag = lm.phase_lag_deg(t, x, w["t1p"] - w["t1n"], 0.0, t_from=T_HOLD0)
+    m = t > T_HOLD0
+    cg = w["cgp0"] - np.mean(w["cgp0"][m])
+    tp1 = w["t1p"] - np.mean(w["t1p"][m])
+    lead = -lm.phase_lag_deg(t, tp1, cg, 0.0, t_from=T_HOLD0)
+    return dict(v=np.array(vs), f=np.array(fs), c=np.array(cs), amp=amp, lag=lag, lead=lead)
+
+
+def overlap_pct(f_bot, f_top):
+    """Least overlap of adjacent bands as a share of the larger of their spans (%).
+
+    f_bot[k], f_top[k]: band k's frequency at the window bottom and top; the frequency falls as k rises, so band
+    k+1's top must reach above band k's bottom.
+    """
+    f_bot = np.asarray(f_bot, float)
+    f_top = np.asarray(f_top, float)
+    if f_bot.size < 2 or f_bot.shape != f_top.shape or not np.all(np.isfinite(f_bot + f_top)):
+        raise lm.MeasureError("overlap_pct needs two or more bands with finite frequencies")
+    span = f_top - f_bot
+    if np.any(span <= 0):
+        raise lm.MeasureError("a band's frequency does not rise with vctrl")
+    worst = math.inf
+    for k in range(f_bot.size - 1):
+        ov = f_top[k + 1] - f_bot[k]
+        worst = min(worst, 100.0 * ov / max(span[k], span[k + 1]))
+    return worst
+
+
+def crossing_on_curve(v, f, f_target):
+    """vctrl where a rising tuning curve f(v) meets f_target, and the slope there (Hz/V); None if it misses."""
+    v = np.asarray(v, float)
+    f = np.asarray(f, float)
+    if v.size < 3 or v.shape != f.shape:
+        raise lm.MeasureError("crossing_on_curve needs three or more points")
+    if not (f.min() <= f_target <= f.max()):
+        return None
+    k = int(np.nonzero((f[:-1] - f_target) * (f[1:] - f_target) <= 0)[0][0])
+    vx = v[k] + (f_target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k])
+    # slope from a straight fit over the points within 0.2 V (at least three)
+    d = np.abs(v - vx)
+    sel = np.argsort(d)[:max(3, int(np.sum(d <= 0.2)))]
+    slope = np.polyfit(v[sel], f[sel], 1)[0]
+    return float(vx), float(slope)
+
+
+def lock_candidates(f_bot, f_top, vbot, vtop, f_target=F_TARGET):
+    """Bands whose window ends bracket f_target, nearest-to-centre first by a straight line between the ends."""
+    vmid = 0.5 * (vbot + vtop)
+    out = []
+    for b, (fb, ft) in enumerate(zip(f_bot, f_top)):
+        if fb <= f_target <= ft and ft > fb:
+            vx = vbot + (f_target - fb) / (ft - fb) * (vtop - vbot)
+            out.append((abs(vx - vmid), b))
+    if not out:
+        raise lm.MeasureError(f"no band brackets {f_target / 1e9:.3f} GHz inside the vctrl window")
+    return [b for _, b in sorted(out)]
+
+
+# ----------------------------------------------------------------------------------------------- API
+
+def _ends(corner, bands_v, netlist_text, tag, workers=2):
+    """Run band-end decks for [(band, vctrl)]; returns [(f, amp)]."""
+    jobs = [(f"{tag}_b{b:02d}_{v:.3f}", end_deck(corner, b, v, netlist_text)) for b, v in bands_v]
+    folders = run_many(corner, jobs, workers)
+    return [end_point(*lm.read_wrdata(fo / "waves.dat", WAVE_NAMES)) for fo in folders]
+
+
+def _ramp(corner, band, v0, v1, netlist_text, tag="ramp"):
+    fo = run(corner, f"{tag}_b{band:02d}", ramp_deck(corner, band, v0, v1, netlist_text))
+    return ramp_curve(*lm.read_wrdata(fo / "waves.dat", WAVE_NAMES), v0, v1)
+
+
+def measure_band(corner, band, vctrl_list):
+    """Frequencies (Hz) of `band` at the vctrl values in vctrl_list, and the capacitance on vctrl there (F).
+
+    One run at normal coupling: vctrl held, ramped over the span of the list (at least 0.1 V) in 40 ns and held;
+    values interpolated on the curve. About two minutes. Returns (freqs, caps), numpy arrays in the list's order.
+    """
+    vl = np.asarray(list(vctrl_list), float)
+    if vl.size == 0 or not np.all(np.isfinite(vl)):
+        raise OscError("measure_band: empty or non-finite vctrl list")
+    v0, v1 = float(vl.min()), float(vl.max())
+    if v1 - v0 < 0.1:
+        c = 0.5 * (v0 + v1)
+        v0, v1 = c - 0.05, c + 0.05
+    cv = _ramp(corner, int(band), v0, v1, corner.netlist.read_text(), tag="mb")
+    return np.interp(vl, cv["v"], cv["f"]), np.interp(vl, cv["v"], cv["c"])
+
+
+def lock_from_curve(cv, f_target=F_TARGET):
+    hit = crossing_on_curve(cv["v"], cv["f"], f_target)
+    if hit is None:
+        return None
+    vx, slope = hit
+    return vx, slope, float(np.interp(vx, cv["v"], cv["c"]))
+
+
+def find_lock(corner, f_target=F_TARGET, workers=2):
+    """(band, vctrl, kvco_hz_per_v, cvar_f) at the corner, at normal coupling. A few minutes.
+
+    Binary search over the bands with short runs at the window's centre (frequency falls as the code rises),
+    then band-end runs of the two bands around f_target, and a ramp run of the better one.
+    """
+    vbot, vtop = V_MARGIN, corner.vdd - V_MARGIN
+    vmid = 0.5 * (vbot + vtop)
+    nl = corner.netlist.read_text()
+    lo, hi = 0, 15
+    while hi - lo > 1:
+        a = (lo + hi) // 2
+        (fa, _), = _ends(corner, [(a, vmid)], nl, "fl", workers)
+        if fa > f_target:
+            lo = a
+        else:
+            hi = a
+    res = _ends(corner, [(b, v) for b in (lo, hi) for v in (vbot, vtop)], nl, "fl", workers)
+    f_bot = [res[0][0], res[2][0]]
+    f_top = [res[1][0], res[3][0]]
+    order = [(lo, hi)[i] for i in lock_candidates(f_bot, f_top, vbot, vtop, f_target)]
+    for b in order:
+        got = lock_from_curve(_ramp(corner, b, vbot, vtop, nl, tag="fl_ramp"), f_target)
+        if got is not None:
+            return (b,) + got
+    raise OscError(f"no band's ramp crosses {f_target / 1e9:.3f} GHz")
+
+
+# ----------------------------------------------------------------------------------------------- vox
+
+def vox_deck(corner, vctrl, nodes, netlist_text, t_stop=18e-9, t_from=6e-9):
+    body = osc_body(corner, 0, f"{vctrl:.4f}", strong=True, netlist_text=netlist_text)
+    ctl = [f"tran {TSTEP:.4g} {t_stop:.4g} {t_from:.4g} {TSTEP:.4g}"]
+    for k in range(0, len(nodes), 20):
+        ctl.append(f"wrdata vox{k // 20:02d}.dat " + " ".join(f"v({n})" for n in nodes[k:k + 20]))
+    return _deck(corner, f"osc strong coupling, band 0, vctrl {vctrl:.3f} V", body, "\n".join(ctl))
+
+
+def oscillator_devices(netlist_text):
+    """Every MOS device inside Xosc of the bench, with its four terminals' node names."""
+    subs = subckt_bodies(netlist_text + "\n" + (ROOT / "analog/lecor_osc.spice").read_text())
+    if "lecor_osc" not in subs:
+        raise OscError("lecor_osc not found")
+    top_nodes = ["vdd", "0", "vctrl", "b0", "b1", "b2", "b3", "ib_reg", "ib_cpl", "cpl_strong", "tail_en",
+                 "t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n"]
+    devs = flatten_mos(subs, "lecor_osc", "xosc", dict(zip(subs["lecor_osc"][0], top_nodes)))
+    if len(devs) < 8:
+        raise OscError(f"only {len(devs)} MOS devices found in lecor_osc")
+    return devs
+
+
+def vox_jobs(corner, netlist_text):
+    devs = oscillator_devices(netlist_text)
+    nodes = sorted({n for d in devs for n in d[1:] if n != "0"})
+    vbot, vtop = V_MARGIN, corner.vdd - V_MARGIN
+    jobs = [(f"vox_{tag}", vox_deck(corner, v, nodes, netlist_text)) for tag, v in (("bottom", vbot), ("top", vtop))]
+    return devs, nodes, jobs
+
+
+def read_vox(devs, nodes, folder):
+    waves = {}
+    for k in range(0, len(nodes), 20):
+        chunk = nodes[k:k + 20]
+        _, w = lm.read_wrdata(folder / f"vox{k // 20:02d}.dat", chunk)
+        waves.update(w)
+    return vox_from_waves(devs, waves)
+
+
+# ----------------------------------------------------------------------------------------------- main
+
+def main():
+    corner = Corner()
+    vbot, vtop = V_MARGIN, corner.vdd - V_MARGIN
+    nl = corner.netlist.read_text()
+    res = _ends(corner, [(b, v) for b in range(16) for v in (vbot, vtop)], nl, "end")
+    f_bot = np.array([res[2 * b][0] for b in range(16)])
+    f_top = np.array([res[2 * b + 1][0] for b in range(16)])
+    for b in range(16):
+        print(f"# band {b:2d}: {f_bot[b] / 1e9:.4f} .. {f_top[b] / 1e9:.4f} GHz, differential amplitude "
+              f"{res[2 * b][1]:.3f} .. {res[2 * b + 1][1]:.3f} V", flush=True)
+    if np.any(np.diff(f_bot) >= 0) or np.any(np.diff(f_top) >= 0):
+        raise OscError("frequency does not fall monotonically with the band code")
+    cands = lock_candidates(f_bot, f_top, vbot, vtop)
+    # ramp of the best candidate alongside the two oxide-stress runs
+    devs, nodes, vjobs = vox_jobs(corner, nl)
+    jobs = [(f"ramp_b{cands[0]:02d}", ramp_deck(corner, cands[0], vbot, vtop, nl))] + vjobs
+    folders = run_many(corner, jobs, workers=2)
+    cv = ramp_curve(*lm.read_wrdata(folders[0] / "waves.dat", WAVE_NAMES), vbot, vtop)
+    band, got = cands[0], lock_from_curve(cv)
+    if got is None and len(cands) > 1:
+        band = cands[1]
+        cv = _ramp(corner, band, vbot, vtop, nl)
+        got = lock_from_curve(cv)
+    if got is None:
+        raise OscError("the lock band's ramp does not cross 3.2 GHz")
+    vl, kvco, cvar = got
+    # tuning.csv for the plots: every band's two ends, and the lock band's ramp
+    rows = ["band,vctrl,f_ghz"]
+    for b in range(16):
+        if b == band:
+            rows += [f"{b},{v:.4f},{f / 1e9:.5f}" for v, f in zip(cv["v"], cv["f"])]
+        else:
+            rows += [f"{b},{vbot:.4f},{f_bot[b] / 1e9:.5f}", f"{b},{vtop:.4f},{f_top[b] / 1e9:.5f}"]
+    (corner.dir / "tuning.csv").write_text("\n".join(rows) + "\n")
+    print("# lock band ramp: " + " ".join(f"{v:.2f}:{f / 1e9:.4f}" for v, f in zip(cv["v"], cv["f"])), flush=True)
+    print("# vctrl capacitance (pF): " + " ".join(f"{v:.2f}:{c * 1e12:.3f}" for v, c in zip(cv["v"], cv["c"])),
+          flush=True)
+    vox = max((read_vox(devs, nodes, fo) + (tag,) for (tag, _), fo in zip(vjobs, folders[1:])),
+              key=lambda r: r[0])
+    print(f"# vox: V{vox[2]} of {vox[1]} = {vox[0]:.3f} V, strong coupling, band 0, vctrl at the window {vox[3][4:]}",
+          flush=True)
+    emit("fmin_ghz", f_bot.min() / 1e9, "{:.4f}")
+    emit("fmax_ghz", f_top.max() / 1e9, "{:.4f}")
+    emit("overlap_pct", overlap_pct(f_bot, f_top), "{:.1f}")
+    emit("kvco_mhz_v", kvco / 1e6, "{:.1f}")
+    emit("vox_max_v", vox[0], "{:.3f}")
+    emit("cvar_pf", cvar * 1e12, "{:.3f}")
+    emit("band_lock", band, "{:.0f}")
+    emit("vlock_v", vl, "{:.3f}")
+    emit("fstep_mhz", float(np.mean(-np.diff(0.5 * (f_bot + f_top)))) / 1e6, "{:.1f}")
+    emit("span_min_mhz", float(np.min(f_top - f_bot)) / 1e6, "{:.1f}")
+    emit("amp_v", cv["amp"], "{:.3f}")
+    emit("lag_deg", cv["lag"], "{:.1f}")
+    emit("lead_deg", cv["lead"], "{:.1f}")
+
+
+def _guarded():
+    try:
+        main()
+    except lm.MeasureError as e:
+        raise SimError(f"measurement failed: {e}") from e
+
+
+if __name__ == "__main__":
+    main_guard(_guarded)

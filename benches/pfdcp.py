@@ -1,0 +1,282 @@
+"""Detector, pump and filter bench (pfdcp): lecor_pfd, lecor_cp and lecor_lf in steady lock.
+
+Three decks at the corner signoff gives (its models, supply and temperature):
+  dc    lecor_cp with vctrl held by a source and swept over the window 0.35 V .. vdd - 0.35 V, UP alone and DN
+        alone (cp_code = 01): icp_ua (mean of UP and DN at vdd/2) and updn_match_pct (worst |UP - DN| over the
+        window, as a share of their mean).
+  ac    lecor_lf alone: its admittance from 10 kHz to 20 MHz, fitted to R + C1 in series with C2 in shunt:
+        lf_r_kohm, lf_c1_pf, lf_c2_pf; icpr_v = Icp x R.
+  lock  the loop closed through the behavioural oscillator and divider (benches/behav_vcodiv.spice) with the
+        oscillator's gain at this corner; the reference is a pulse source through 50 ohm and two kit inverters.
+        Started at the lock point, run 1.2 us; over the last 0.4 us: the 100 MHz tone on vctrl gives spur_dbc
+        (narrow-band FM on the oscillator's gain), the UP-and-DN overlap gives reset_ps, and divider minus
+        reference edge times give static_phase_ps (positive: the divider lags).
+The oscillator's gain, lock voltage and varactor capacitance on vctrl come from find_lock(corner) in
+benches/osc.py (transistor oscillator runs at this corner, a few minutes); they are printed as kvco_mhz_v,
+vctrl_lock_v and, with the filter's C2, c2_total_pf. Without find_lock the bench says the gain is assumed
+(75 MHz/V, 0.5 pF of varactor) and spur_dbc is then not a measured figure.
+"""
+import math
+
+import numpy as np
+
+from lecor_meas import MeasureError, crossings, fm_spur_dbc, read_wrdata, tone_amplitude
+from lecor_sim import Corner, SimError, deck_text, emit, main_guard, run
+
+F_REF = 100e6
+N_DIV = 32
+F_OSC = F_REF * N_DIV
+KVCO_ASSUMED = 75e6        # Hz/V, architecture plan, used only until the oscillator bench gives its own
+CVAR_ASSUMED = 0.5e-12     # F, varactors' capacitance on vctrl assumed in lecor_lf's C2
+WINDOW_MARGIN = 0.35       # V, vctrl window 0.35 .. vdd - 0.35
+T_STOP = 1.2e-6
+T_MEAS = 0.4e-6            # measured over the last 0.4 us (40 reference cycles)
+
+
+# ------------------------------------------------------------------ measurements (tested in tests/test_pfdcp.py)
+
+def pulse_widths(t, y, level):
+    """Widths of the high pulses of y (rising crossing to the next falling crossing of `level`)."""
+    rise = crossings(t, y, level, "rise")
+    fall = crossings(t, y, level, "fall")
+    widths = []
+    for r in rise:
+        k = np.searchsorted(fall, r)
+        if k < fall.size:
+            widths.append(fall[k] - r)
+    if not widths:
+        raise MeasureError("pulse_widths: no complete high pulse")
+    return np.array(widths)
+
+
+def overlap_width(t, a, b, level):
+    """Mean time per pulse that a and b are both above `level` (the detector's reset pulse)."""
+    both = np.minimum(np.asarray(a, float), np.asarray(b, float))
+    return float(np.mean(pulse_widths(t, both, level)))
+
+
+def edge_offsets(t_ref, t_div, period):
+    """t_div - t_ref for each divider edge paired with the nearest reference edge within half a period."""
+    t_ref = np.asarray(t_ref, float)
+    t_div = np.asarray(t_div, float)
+    if t_ref.size < 2 or t_div.size < 2:
+        raise MeasureError("edge_offsets: too few edges")
+    out = []
+    for d in t_div:
+        k = int(np.argmin(np.abs(t_ref - d)))
+        if abs(t_ref[k] - d) < period / 2:
+            out.append(d - t_ref[k])
+    if len(out) < 2:
+        raise MeasureError("edge_offsets: fewer than two divider edges near a reference edge")
+    return np.array(out)
+
+
+def updn_match_pct(i_up, i_dn):
+    """Worst |UP - DN| over the points given, as a percentage of their mean at that point."""
+    i_up = np.abs(np.asarray(i_up, float))
+    i_dn = np.abs(np.asarray(i_dn, float))
+    if i_up.shape != i_dn.shape or i_up.size < 2:
+        raise MeasureError("updn_match_pct: UP and DN need equal arrays of two or more points")
+    mean = 0.5 * (i_up + i_dn)
+    if np.any(mean <= 0):
+        raise MeasureError("updn_match_pct: a pump current is zero")
+    return float(np.max(np.abs(i_up - i_dn) / mean) * 100.0)
+
+
+def lf_admittance(f, r, c1, c2):
+    """Admittance of R + C1 in series, C2 in shunt."""
+    w = 2 * math.pi * np.asarray(f, float)
+    return 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+
+
+def fit_lf(f, y):
+    """Fit R, C1, C2 to the admittance y(f); fails when the fit misses any point by more than 2 %."""
+    from scipy.optimize import least_squares
+    f = np.asarray(f, float)
+    y = np.asarray(y, complex)
+    if f.size < 6 or f.shape != y.shape or not np.all(np.isfinite(y)):
+        raise MeasureError("fit_lf: need six or more finite points")
+    w = 2 * math.pi * f
+    # starting point: C1 + C2 from the lowest frequency, C2 from the highest, R from the real part's peak
+    c_tot = float(np.imag(y[0]) / w[0])
+    c2_0 = float(np.imag(y[-1]) / w[-1])
+    c1_0 = max(c_tot - c2_0, 1e-15)
+    g_peak = float(np.max(np.real(y)))
+    r0 = 1.0 / g_peak if g_peak > 0 else 1e4
+
+    def resid(p):
+        r, c1, c2 = np.exp(p)
+        e = (lf_admittance(f, r, c1, c2) - y) / np.abs(y)
+        return np.concatenate([e.real, e.imag])
+
+    sol = least_squares(resid, np.log([r0, c1_0, max(c2_0, 1e-16)]), xtol=1e-12, ftol=1e-12)
+    r, c1, c2 = np.exp(sol.x)
+    err = np.max(np.abs(lf_admittance(f, r, c1, c2) - y) / np.abs(y))
+    if err > 0.02:
+        raise MeasureError(f"fit_lf: the R-C1-C2 model misses the admittance by {err * 100:.1f} %")
+    return float(r), float(c1), float(c2)
+
+
+# ------------------------------------------------------------------ decks
+
+def dc_deck(corner):
+    vdd = corner.vdd
+    lo, hi = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vh hi 0 {{vdd}}
+Vv v 0 {vdd / 2:.4f}
+Vmu v cu 0
+Vmd v cd 0
+* UP alone: up=1 upb=0 dn=0 dnb=1, cp_en=1, pre=0, cp_code=01
+Xcu vdd 0 hi 0 0 hi hi 0 hi 0 cu lecor_cp
+* DN alone
+Xcd vdd 0 0 hi hi 0 hi 0 hi 0 cd lecor_cp
+"""
+    n = int(round((hi - lo) / 0.01))
+    control = f"""
+dc vv {lo:.4f} {hi:.4f} {(hi - lo) / n:.6f}
+wrdata dc.txt i(vmu) i(vmd)
+"""
+    return deck_text(corner, "pfdcp dc: pump currents over the vctrl window", body, control=control)
+
+
+def ac_deck(corner):
+    body = """
+V1 n 0 dc {vdd/2} ac 1
+Xlf n 0 lecor_lf
+"""
+    control = """
+ac dec 20 10k 20meg
+let yre = -real(i(v1))
+let yim = -imag(i(v1))
+wrdata ac.txt yre yim
+"""
+    return deck_text(corner, "pfdcp ac: filter admittance", body, control=control)
+
+
+def lock_deck(corner, kvco, vlock, cvar):
+    # the first divider edge is placed at the first reference edge (5 ns): phase 180 at t = 5 ns
+    # (the behavioural divider's kick and output inverters add about 80 ps, the reference's inverters about 60)
+    body = f"""
+Vdd vdd 0 {{vdd}}
+Vh hi 0 {{vdd}}
+* reference: pulse source, 100 ps edges, through 50 ohm into two kit inverters (real edges and drive)
+Vrs rs 0 pulse(0 {{vdd}} 4.95n 100p 100p 4.9n 10n)
+Rrs rs rin 50
+Crin rin 0 20f
+XMr1 rb rin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr2 rb rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr3 ref rb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr4 ref rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* oscillator and divider: behavioural, f = {F_OSC:.6g} Hz at vctrl = {vlock:.4f} V, gain {kvco:.6g} Hz/V
+Xvco vctrl div vdd 0 behav_vcodiv f0={F_OSC:.6g} v0={vlock:.5f} kvco={kvco:.6g} ndiv={N_DIV} ph0=0
+* detector (armed, as in lock), pump (cp_en=1, pre=0, cp_code=01), filter
+Xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
+Xcp vdd 0 up upb dn dnb hi 0 hi 0 vctrl lecor_cp
+Xlf vctrl 0 lecor_lf
+* the eight varactors' capacitance on vctrl at the lock point (oscillator's load on the filter)
+Cvar vctrl 0 {cvar:.4g}
+.ic v(vctrl)={vlock:.5f} v(xlf.zc)={vlock:.5f} v(xcp.dum)={vlock:.5f}
+"""
+    control = f"""
+tran 10p {T_STOP:.4g} {T_STOP - T_MEAS - 20e-9:.4g} 20p
+wrdata lock.txt v(ref) v(div) v(up) v(dn) v(vctrl)
+"""
+    return deck_text(corner, "pfdcp lock: detector, pump and filter locked to a behavioural oscillator",
+                     body, includes=("benches/behav_vcodiv.spice",), control=control, options="method=trap")
+
+
+# ------------------------------------------------------------------ oscillator gain
+
+def oscillator_gain(corner):
+    """(kvco Hz/V, vctrl at lock V, cvar F, measured?) from the oscillator bench, or the assumed values."""
+    try:
+        import osc
+    except ImportError:
+        osc = None
+    if osc is None or not hasattr(osc, "find_lock"):
+        return KVCO_ASSUMED, corner.vdd / 2, CVAR_ASSUMED, False
+    try:
+        # one ngspice at a time: signoff runs this bench's two temperatures side by side
+        band, vlock, kvco, cvar = osc.find_lock(corner, workers=1)
+    except Exception as e:  # the oscillator bench's own errors: no gain, no figure
+        raise SimError(f"oscillator gain: find_lock failed: {e}") from e
+    # find_lock gives kvco in Hz/V and cvar in F; anything else is a garbled answer and fails here
+    if not (1e6 <= kvco <= 1e9) or not (1e-14 <= cvar <= 1e-11) or not (0.0 < vlock < corner.vdd):
+        raise SimError(f"find_lock gave implausible band {band}, vctrl {vlock}, kvco {kvco}, cvar {cvar}")
+    return float(kvco), float(vlock), float(cvar), True
+
+
+# ------------------------------------------------------------------ main
+
+def main():
+    corner = Corner()
+    kvco, vlock, cvar, measured = oscillator_gain(corner)
+    if not measured:
+        print(f"note: oscillator gain ASSUMED {KVCO_ASSUMED / 1e6:.0f} MHz/V and varactor load "
+              f"{CVAR_ASSUMED * 1e12:.1f} pF (benches/osc.py has no find_lock yet): spur_dbc is not yet "
+              f"a measured figure", flush=True)
+
+    # pump currents over the window
+    folder = run(corner, "dc", dc_deck(corner))
+    try:
+        t, d = read_wrdata(folder / "dc.txt", ["iu", "id"])
+        v = t
+        i_up = -d["iu"]      # current out of the pump into the held vctrl (sourced)
+        i_dn = d["id"]       # current drawn by the pump from vctrl (sunk)
+        if np.any(i_up <= 0) or np.any(i_dn <= 0):
+            raise MeasureError("a pump current flows the wrong way")
+        icp = 0.5 * (np.interp(corner.vdd / 2, v, i_up) + np.interp(corner.vdd / 2, v, i_dn))
+        match = updn_match_pct(i_up, i_dn)
+    except MeasureError as e:
+        raise SimError(f"dc: {e}") from e
+
+    # filter values
+    folder = run(corner, "ac", ac_deck(corner))
+    try:
+        f, d = read_wrdata(folder / "ac.txt", ["yre", "yim"])
+        r, c1, c2 = fit_lf(f, d["yre"] + 1j * d["yim"])
+    except MeasureError as e:
+        raise SimError(f"ac: {e}") from e
+
+    # steady lock
+    folder = run(corner, "lock", lock_deck(corner, kvco, vlock, cvar))
+    try:
+        t, d = read_wrdata(folder / "lock.txt", ["ref", "div", "up", "dn", "vctrl"])
+        t0 = T_STOP - T_MEAS
+        m = t >= t0 - 1e-9
+        half = corner.vdd / 2
+        tr = crossings(t, d["ref"], half, "rise")
+        td = crossings(t, d["div"], half, "rise")
+        tr, td = tr[tr >= t0], td[td >= t0]
+        off = edge_offsets(tr, td, 1 / F_REF)
+        if off.size < 30:
+            raise MeasureError(f"only {off.size} divider edges near reference edges: not locked")
+        if np.max(np.abs(off)) > 200e-12:
+            raise MeasureError(f"divider edges {np.max(np.abs(off)) * 1e12:.0f} ps off the reference: not locked")
+        reset = overlap_width(t[m], d["up"][m], d["dn"][m], half)
+        amp = tone_amplitude(t, d["vctrl"], F_REF, t_from=t0, t_to=T_STOP)
+        spur = fm_spur_dbc(kvco, amp, F_REF)
+        vmean = float(np.mean(d["vctrl"][m]))
+    except MeasureError as e:
+        raise SimError(f"lock: {e}") from e
+
+    emit("icp_ua", icp * 1e6)
+    emit("updn_match_pct", match)
+    emit("lf_r_kohm", r / 1e3)
+    emit("lf_c1_pf", c1 * 1e12)
+    emit("lf_c2_pf", c2 * 1e12)
+    emit("c2_total_pf", (c2 + cvar) * 1e12)
+    emit("icpr_v", icp * r)
+    emit("reset_ps", reset * 1e12)
+    emit("static_phase_ps", float(np.mean(off)) * 1e12)
+    emit("vctrl_ripple_mv", amp * 1e3)
+    emit("vctrl_lock_v", vmean)
+    if measured:
+        emit("kvco_mhz_v", kvco / 1e6)
+    emit("spur_dbc", spur)
+
+
+if __name__ == "__main__":
+    main_guard(main)
