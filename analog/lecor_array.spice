@@ -1,7 +1,7 @@
 * lecor_array: the ring's coupling network and the four switched banks (the one block that gets drawn).
 *   tpK tnK   tank nodes of stage K;  cgpK cgnK  coupling-pair gates of stage K
 *   vb_cpl    gate bias from the tanks (0.69 vdd): the Rb ends
-*   vb_bank   0.37 vdd from the tanks: the supply of the banks' off-state bias
+*   vb_bank   0.33 vdd from the tanks: the supply of the banks' off-state bias
 *   b0..b3    band code, shared by all four banks; bK=1 switches capacitor K in (the frequency falls)
 *
 * Coupling (the technique): stage K's coupling gates take stage K+1 through a series MIM Cc and a res_high_po Rb to
@@ -27,7 +27,7 @@
 * Off-state bias: x and y go through 50 kohm res_high_po (0.02 mS load a node) to bsK, which a small inverter
 * supplied from vb_bank drives: bK=0 -> bsK = vb_bank. An off switch's drain carries ~0.9 of the tank swing
 * (0.6 V at strong coupling in band 0), so its bias sits near the middle of the 0 .. 1.95 V that the oxide allows:
-* drain 0.1 .. 1.3 V against a gate at 0 (biased at vb_cpl it reached |Vgs| = 1.90 V at tt, over the limit at
+* drain ~0.05 .. 1.15 V against a gate at 0 (biased at vb_cpl it reached |Vgs| = 1.90 V at tt, over the limit at
 * ff_cold), and never low enough to forward-bias a junction or turn the switch on. bK=1 -> bsK = 0, the switch
 * sees Vgs = vdd. The inverters draw no static current.
 .subckt lecor_array tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 cgp0 cgp1 cgp2 cgp3 cgn0 cgn1 cgn2 cgn3 vb_cpl vb_bank b0 b1 b2 b3 vss

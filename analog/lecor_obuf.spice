@@ -12,9 +12,9 @@
 * only while the phase is low), so en_r changes just after a falling edge, while x1p holds the NAND high, and
 * is steady when the phase rises: out never makes a pulse narrower than a normal one, even for an asynchronous
 * en. The slave drives the NAND's small enable inputs directly (one gate from the clock edge to en_r).
-* Speed: the kit's inverter is ~25 ps at fan-out 1, so CML plus two to three CMOS stages sit near 120-150 ps
-* at tt, well above a 40 ps budget; the CMOS stages use nfet_01v8_lvt pull-downs for speed (pfet lvt needs
-* L >= 0.35).
+* Speed: the kit's inverter is ~25 ps at fan-out 1, so CML plus two CMOS stages (ck) or three (out) take
+* 97 / 137 ps at tt (div bench), well above a 40 ps budget; the CMOS stages use nfet_01v8_lvt pull-downs
+* for speed (pfet lvt needs L >= 0.35).
 * Junction areas: ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29) (one contacted diffusion end).
 .subckt lecor_obuf vdd vss ip in en ib ck out
 

@@ -10,10 +10,14 @@ Decks (plain ngspice, one corner each, two at a time):
              at 20 ns; the four currents at 1 us and the time until each is within 10 % of its final value.
   smp_*      four lecor_obuf on four tank phases (each ck with a lecor_dload) into lecor_sampler, for the four
              ring modes; and the forward mode with the tanks stopped at 8 ns (clock loss).
+  off_*      the sampler alone, fed pulses with 30 ps edges through 200 ohm: ck1..ck3 each put one rising (or
+             falling) edge at a set delay from ck0's rising edge; the delay where the read bit flips is the
+             sampling instant (offset), for rising and for falling inputs.
 Figures: fmax_ghz, cnt_ok_3p2, obuf_delay_ps, obuf_ck_delay_ps, obuf_duty_pct, obuf_ck_duty_pct,
 obuf_power_mw, dload_skew_ps, ib_osc_ua, ib_cpl_ua, ib_buf_ua, ib_smp_ua, bias_start_ns,
 smp_code_fwd45, smp_code_bwd45, smp_code_fwd135, smp_code_bwd135 (ord0 ord1 ord2 read as a binary number:
-000 = 0, 111 = 7, 010 = 2, 101 = 5), sampler_ok, smp_loss_code, smp_loss_ns.
+000 = 0, 111 = 7, 010 = 2, 101 = 5), sampler_ok, smp_loss_code, smp_loss_ns, smp_offset_rise_ps, smp_offset_fall_ps, smp_offset_ps (the larger
+magnitude of the two, signed).
 """
 import math
 import sys
@@ -32,6 +36,7 @@ AMP = 0.4                           # tank swing a side, V
 MODES = {"fwd45": 45.0, "bwd45": -45.0, "fwd135": 135.0, "bwd135": -135.0}   # lag of tank k+1 on tank k
 EXPECT = {"fwd45": 0b000, "bwd45": 0b111, "fwd135": 0b010, "bwd135": 0b101}
 T_STOP = 8e-9                       # clock-loss run: tanks stop here
+OFF_DELAYS_PS = tuple(range(-30, 31, 5))    # sampling-instant grid; an offset outside it is an error
 
 
 # ---------------------------------------------------------------- measurements (tested in tests/test_div.py)
@@ -112,6 +117,29 @@ def code_from_levels(levels, vdd):
             raise MeasureError(f"code_from_levels: {v:.3f} V is neither 0 nor 1")
         code = code * 2 + bit
     return code
+
+
+def flip_point(delays, bits, rising=True):
+    """Delay at which the sampled bit flips: the midpoint of the two grid points around the one change.
+
+    For a rising input the bit reads 1 while the edge comes before the sampling instant (delay below it) and 0
+    after it; for a falling input the other way round. No change, more than one change, or a change the
+    wrong way is an error."""
+    if len(delays) != len(bits) or len(delays) < 2:
+        raise MeasureError("flip_point: delays and bits must be equal lists of two or more")
+    order = np.argsort(delays)
+    d = np.asarray(delays, float)[order]
+    b = np.asarray(bits, int)[order]
+    if not set(b.tolist()) <= {0, 1}:
+        raise MeasureError("flip_point: bits must be 0 or 1")
+    before, after = (1, 0) if rising else (0, 1)
+    changes = np.nonzero(np.diff(b) != 0)[0]
+    if changes.size != 1:
+        raise MeasureError(f"flip_point: {changes.size} changes over the grid")
+    k = changes[0]
+    if b[k] != before or b[k + 1] != after:
+        raise MeasureError("flip_point: the bit changes the wrong way")
+    return float((d[k] + d[k + 1]) / 2)
 
 
 def settle_time(t, y, t0, frac=0.1):
@@ -238,6 +266,39 @@ wrdata smp.dat v(ord0) v(ord1) v(ord2) v(ck0)
                      options="method=trap")
 
 
+def offset_deck(corner, delays_ps, rising):
+    """Sampler alone: ck0 rises at 1 ns + k T; ckN (N = 1..3) has its rising (or falling) edge delays_ps[N-1]
+    after ck0's; pulses with 30 ps edges through 200 ohm."""
+    T = 312.5e-12
+    lo, hi = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             f"Vc0 s0 0 pulse(0 {{vdd}} 1n 30p 30p {T / 2 - 30e-12:.6g} {T:.6g})", "Rc0 s0 ck0 200"]
+    for k, dl in enumerate(delays_ps, start=1):
+        lines.append(f"Vc{k} s{k} 0 pulse({lo} {hi} {1e-9 + dl * 1e-12:.6g} 30p 30p {T / 2 - 30e-12:.6g} {T:.6g})")
+        lines.append(f"Rc{k} s{k} ck{k} 200")
+    lines += ["Iis vdd ibs 10u", "XS vdd vss ck0 ck1 ck2 ck3 ord0 ord1 ord2 ibs lecor_sampler"]
+    ctl = """
+tran 1p 10n 0 2p
+wrdata off.dat v(ord0) v(ord1) v(ord2)
+"""
+    return deck_text(corner, "lecor div bench: sampler offset", "\n".join(lines), control=ctl,
+                     options="method=trap")
+
+
+def offset_jobs(corner):
+    """(name, deck, rising, delays) for the offset grid, three delays a deck."""
+    out = []
+    for rising in (True, False):
+        grid = list(OFF_DELAYS_PS)
+        while len(grid) % 3:
+            grid.append(grid[-1])
+        for i in range(0, len(grid), 3):
+            dls = grid[i:i + 3]
+            name = f"off_{'r' if rising else 'f'}{i // 3}"
+            out.append((name, offset_deck(corner, dls, rising), rising, dls))
+    return out
+
+
 # ---------------------------------------------------------------- main
 
 def main():
@@ -248,6 +309,8 @@ def main():
     for name, lag in MODES.items():
         jobs.append((f"smp_{name}", smp_deck(c, lag)))
     jobs.append(("smp_loss", smp_deck(c, MODES["fwd45"], stop=T_STOP)))
+    offs = offset_jobs(c)
+    jobs += [(n, d) for n, d, _, _ in offs]
     folders = dict(zip([n for n, _ in jobs], run_many(c, jobs, workers=2)))
 
     try:
@@ -317,6 +380,21 @@ def main():
         if after.size == 0:
             raise MeasureError("clock loss: the outputs never all went high")
         emit("smp_loss_ns", (t[after[0]] - T_STOP) * 1e9, "{:.1f}")
+
+        # sampling instant against ck0's rising edge
+        res = {True: ([], []), False: ([], [])}
+        for name, _, rising, dls in offs:
+            t, o = read_wrdata(folders[name] / "off.dat", ["o0", "o1", "o2"])
+            end = t >= t[-1] - 1e-9
+            code = code_from_levels([float(np.mean(o[k][end])) for k in ("o0", "o1", "o2")], c.vdd)
+            for j, dl in enumerate(dls):
+                res[rising][0].append(dl)
+                res[rising][1].append((code >> (2 - j)) & 1)
+        off_r = flip_point(*res[True], rising=True)
+        off_f = flip_point(*res[False], rising=False)
+        emit("smp_offset_rise_ps", off_r, "{:.1f}")
+        emit("smp_offset_fall_ps", off_f, "{:.1f}")
+        emit("smp_offset_ps", off_r if abs(off_r) >= abs(off_f) else off_f, "{:.1f}")
     except MeasureError as e:
         raise SimError(f"measurement failed: {e}") from e
 

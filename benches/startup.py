@@ -26,7 +26,8 @@ from osc import subckt_bodies  # noqa: E402
 
 TSTEP = 6.25e-12
 T_RAMP = 10e-9            # supply rise
-T_STOP = 60e-9            # rise, start-up (~10 ns from the mismatch seed), the sampler's reads
+T_STOP = 150e-9           # rise, bias start-up (~30 ns at ss_hot), ring growth from the mismatch seed (~20 ns
+                          # a decade at ss_hot with strong coupling), the sampler's reads
 T_FINAL = 8e-9            # the last 8 ns give the final amplitude, the phases and the code
 R_SRC = 2.0               # supply source resistance (bench)
 BAND = 8

@@ -131,3 +131,28 @@ def test_settle_time_fails_without_a_final_value():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasureError):
         div.settle_time(t, np.zeros_like(t), 0.0)
+
+
+# ---- flip_point
+
+def test_flip_point_rising_and_falling():
+    d = [-30, -20, -10, 0, 10, 20, 30]
+    assert div.flip_point(d, [1, 1, 1, 1, 0, 0, 0], rising=True) == pytest.approx(5.0)
+    assert div.flip_point(d, [0, 0, 1, 1, 1, 1, 1], rising=False) == pytest.approx(-15.0)
+
+
+def test_flip_point_unsorted_input():
+    assert div.flip_point([10, -10, 0, 20], [0, 1, 1, 0], rising=True) == pytest.approx(5.0)
+    assert div.flip_point([20, 0, -10, 10], [0, 1, 1, 0], rising=True) == pytest.approx(5.0)
+
+
+def test_flip_point_rejects_wrong_way_or_no_change():
+    d = [-10, 0, 10]
+    with pytest.raises(MeasureError):
+        div.flip_point(d, [0, 1, 1], rising=True)      # a rising input read 0 before the edge: swapped
+    with pytest.raises(MeasureError):
+        div.flip_point(d, [1, 1, 1], rising=True)      # offset outside the grid
+    with pytest.raises(MeasureError):
+        div.flip_point(d, [1, 0, 1], rising=True)      # not monotonic
+    with pytest.raises(MeasureError):
+        div.flip_point(d, [1, 0], rising=True)         # garbled: lengths differ

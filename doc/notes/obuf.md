@@ -25,7 +25,28 @@ Ports `vdd vss ip in en ib ck out`, as in the interface table.
 ## Figures printed by the div bench
 
 `cd /work/main && signoff sim signoff/lecor.toml div --corner C`, schematic, one run per corner.
-(Filled in from the final runs; see the table at the end.)
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmax_ghz (highest tested: 4.6) | 4.6 | 4.6 | 4.6 |
+| cnt_ok_3p2 | 1 | 1 | 1 |
+| obuf_delay_ps (out) | 137.3 | 168.3 | 109.3 |
+| obuf_ck_delay_ps | 96.8 | 119.8 | 72.4 |
+| obuf_duty_pct (out) | 50.61 | 52.22 | 48.62 |
+| obuf_ck_duty_pct | 50.08 | 50.14 | 51.32 |
+| obuf_power_mw | 2.663 | 2.444 | 2.980 |
+| dload_skew_ps | 5.56 | 5.71 | 5.23 |
+| ib_osc_ua | 202.82 | 214.52 | 195.57 |
+| ib_cpl_ua | 101.39 | 107.23 | 97.77 |
+| ib_buf_ua (into eight lecor_obuf) | 197.98 | 205.12 | 191.84 |
+| ib_smp_ua | 10.17 | 10.77 | 9.80 |
+| bias_start_ns (en rising, vdd up) | 164.4 | 125.0 | 210.9 |
+| smp_code_fwd45 / bwd45 / fwd135 / bwd135 | 0 / 7 / 2 / 5 | 0 / 7 / 2 / 5 | 0 / 7 / 2 / 5 |
+| sampler_ok | 1 | 1 | 1 |
+| smp_loss_code | 7 | 7 | 7 |
+| smp_loss_ns | 15.1 | 17.6 | 13.7 |
+| smp_offset_rise_ps | 12.5 | 2.5 | 7.5 |
+| smp_offset_fall_ps | -17.5 | -7.5 | -17.5 |
+| run time (two ngspice at once) | 179 s | 188 s | 199 s |
 
 Figure meanings: obuf_delay_ps is from the tank's differential zero crossing (at the buffer's pins, after
 200 ohm) to out rising at vdd/2, 20 fF on out; obuf_ck_delay_ps the same to ck (ck driving lecor_div);
@@ -47,9 +68,13 @@ tanks stopping to all three ord outputs high.
   (dload). The sampler's input is one inverter (N 1 / P 2, ~5 fF); dload_skew_ps says what ~one such input
   costs (about 5 ps at tt). For equal loads the parent could leave the sampler-input copy out on ck1..ck3;
   that needs a second dummy cell or a parameter (the lead's call).
-- Sampler timing offset: measured in scratch sweeps of ck1's delay (ideal 30 ps edges): within about
-  +-15 ps of ck0's edge at the three corners before the last clock-path change; not yet in the bench, and
-  not re-measured after it. The mode codes are right at all three corners in the bench.
+- Sampler timing offset (bench, 5 ps grid): up to 17.5 ps (falling inputs, tt and ff_cold) against
+  <= 10 ps. The four mode codes read right at all three corners, with >= 21 ps left to the 39 ps margin.
+  Rising and falling inputs still sample ~20-30 ps apart; the XF/XG delay pair's P/N split is the knob
+  (XF P 10 / N 1.5 with XG P 4 / N 5 gave equal offsets at tt, but with the older, weaker clock path
+  ss_hot then lost the data pulses' width; not retried with the present clock path).
+- Bias start-up was run from en rising with vdd already up (bench), and once in scratch at tt with a 50 ns
+  vdd ramp and en 150 ns later (10 uA out 16 ns after en). No other initial state was forced.
 - Divider above 4.6 GHz was not tested; fmax_ghz is the highest tested frequency that divides.
 
 ## Design failures met (cause, fix)

@@ -59,14 +59,30 @@ First cut. Each entry: what failed, the cause, the fix. Figures are from the osc
    40.1 at ss_hot (budget 45 +- 10): poly-R times MIM spreads -24 % to +27 %. Fix: Rb 825 ohm (l 6.0 um), to
    centre the spread on 45 at tt. The spread itself stays (about +-8 degrees); only a trimmed Rb would narrow it.
 
+9. **Slow start at ss_hot.** The startup bench (60 ns, real lecor_bias, mismatch on) read a stopped ring at ss_hot:
+   the bias cell brings the tail references up only ~30 ns after the supply there, and the ring's small-signal
+   growth with strong coupling in band 8 is slow (about 20 ns a decade with bench current sources), so from the
+   ~1e-4 V seed that mismatch gives the ring had not grown by 60 ns. At tt it was full in 36 ns, at ff_cold in
+   22 ns. With 150 ns, ss_hot starts forward (code 000, lags 44.5 / 90.1 / 135.2 degrees) 94 ns after the supply,
+   at 0.67 V differential; the run takes 12 min. The start-up margin at ss_hot is thin: 125 C and the ss corner cut the cross pair's gm, and the
+   AC-coupled gates see only ~70 % of the swing (the oxide limit). Bench fix: 150 ns. Design fix still open:
+   a wider cross pair (W 20 -> ~30 um, ~+15 fF a node) for more gm at the same current, and a re-check of the
+   corners' ranges and oxide stress after it.
+
 ## Results of the first cut (schematic, bench current sources in the osc bench)
 | corner | fmin GHz | fmax GHz | overlap % | Kvco MHz/V (band, vctrl) | cvar pF | vox V | lead deg | run |
 |---|---|---|---|---|---|---|---|---|
 | tt 27 C | 2.911 | 3.501 | 46.6 | 68.9 (7, 1.07 V) | 0.63 | 1.80 | 45.5 | 547 s |
+| ss_hot (ss, 1.71 V, 125 C) | 2.757 | 3.310 | 32.1 | 69.2 (2, 0.84 V) | 0.66 | 1.71 | 36.9 | 520 s |
+| ff_cold (ff, 1.89 V, -40 C), previous bank and Rb | 3.113 | 3.681 | 55.7 | 81.3 (13, 0.96 V) | 0.78 | 1.89 | 57.2 | 768 s |
+ff_cold with the final bank and Rb: band 15 at the window bottom 3.089 GHz (one band-end run); the whole bench
+was not rerun there.
 vox 1.80 V at tt is the tanks' enable inverters (gate to drain = vdd); the largest analog stress is the cross
-pair's Vgb (1.73 V at tt, 1.82 V at ff_cold before the last bank change). Start-up (tt, mismatch on, real
-lecor_bias, real sampler): forward = 1, code 000, lags 44.5 / 90.1 / 135.3 degrees, start 36 ns after the supply
-reached 90 %. With tests/faults/cc_rb_swapped.patch: backward (lag -45.3 degrees), code 111, forward = 0.
+pair's Vgb (1.73 V at tt, 1.82 V at ff_cold before the last bank change). Start-up (mismatch on, real
+lecor_bias, real sampler, 60 ns runs): tt forward = 1, code 000, lags 44.5 / 90.1 / 135.3 degrees, start 36 ns
+after the supply reached 90 %; ff_cold forward = 1, code 000, 22 ns; ss_hot did not start within 60 ns, and with 150 ns starts forward at
+94 ns (item 9).
+With tests/faults/cc_rb_swapped.patch at tt: backward (lag -45.3 degrees), code 111, forward = 0.
 
 ## What was run and what was not
 - Run by hand (the bench scripts, with the corner's header and the cells concatenated, one or two ngspice at a

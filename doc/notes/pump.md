@@ -31,7 +31,22 @@ First cut of lecor_pfd, lecor_cp, lecor_lf, the behavioural oscillator and divid
    Residual: +45 mV at 0.4 V, -18 mV at 1.4 V (the buffer supplies the UP-DN difference at the dummy with
    finite gm), which leaves 17 fC a cycle at the bottom of the window (static offset about 60 ps there).
 
+7. **Armed detector pumps the wrong way after a reference pause (arm bench, ff_cold: wrong_way_count = 30;
+   tt and ss_hot: 0). Not fixed in this cut.** During the pause the DN flip-flop stays set (its output cut).
+   The first returning reference edge sets UP and the pair clears at once, so that edge is spent on the stale
+   DN. At ff_cold the loop was still 0.96 ns behind from the -3 ns step when the pause came, so the next
+   divider edge arrived after the clear: DN set again and held for the rest of the period, and from then on
+   every reference edge clears a DN set by the previous divider edge. The detector reads the divider 9 ns
+   ahead instead of 1 ns behind and pumps DN (cut to 1 ns, about -240 fC) each cycle while the divider lags
+   more, until it slips. At tt the returning edges were 86 ps apart, inside the clear, so nothing was lost.
+   Proposed fix (gating only, both flip-flops keep taking edges): while arm = 1, a flip-flop held for more than
+   half a period is stale. A second, longer rise delay (about 5 ns) marks it, and the other side's edge then
+   clears only the stale flip-flop and keeps its own state, so the returning edge is compared with the next
+   divider edge. The 1 ns cut stays as it is. With arm = 0 the detector stays a plain tri-state detector, so
+   the band search and LOCKWAIT keep frequency detection.
+
 ## Open points (not done in this cut)
+- Point 7: the armed detector after a reference pause (arm row missed at ff_cold).
 - The dummy buffer's residual offset at the window ends (point 6); a second gain stage would remove it.
 - C2_mim first assumed 0.5 pF of varactor on vctrl. The oscillator bench's cvar has moved with the oscillator's
   design: 0.89-0.95 pF at tt in an earlier run, 0.61-0.67 pF in the latest (tt, 125 C and -40 C). C2_mim is now
