@@ -2,6 +2,7 @@
 #   make loop   the loop bench at the typical corner (signoff sim), its figures, doc/plots/lock_tt.png
 #   make osc    the oscillator bench at the typical corner, doc/plots/tuning_tt.png
 #   make test   unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending
+#   make results  doc/results.md from the last sign-off run's tables
 # Each target installs what it needs (a virtual environment in .venv) on a fresh machine.
 
 SHELL   := /bin/bash
@@ -13,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
 
-.PHONY: all venv loop osc test unit signoff pending clean
+.PHONY: all venv loop osc test unit signoff pending results clean
 
 all: test
 
@@ -29,7 +30,7 @@ loop: $(PY)
 
 osc: $(PY)
 	signoff sim signoff/lecor.toml osc --corner tt
-	$(PY) benches/plot.py tuning $(SIM).osc/spec/osc doc/plots/tuning_tt.png
+	$(PY) benches/plot.py tuning $(SIM).osc/spec/osc/tt doc/plots/tuning_tt.png
 
 unit: $(PY)
 	$(PY) -m pytest -q tests
@@ -41,6 +42,9 @@ signoff: $(PY)
 	  signoff run $$c | tee build/$$(basename $$c .toml).signoff.log || status=1; \
 	  tail -n 1 build/$$(basename $$c .toml).signoff.log | grep -q '^SIGNOFF FAIL' && status=1; \
 	done; exit $$status
+
+results: $(PY)
+	$(PY) benches/results.py build/signoff/lecor/spec doc/results.md
 
 pending:
 	@echo "== signoff/pending (open items, each still run and printed)"; cat signoff/pending

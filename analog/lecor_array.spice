@@ -10,7 +10,7 @@
 * coupling current adds to the regeneration current (extra negative conductance at the stage's own resonance).
 * Corner: 1/(2 pi Rb Cc_eff) = 3.2 GHz with Cc_eff = Cc + the coupling device's Cgs (~13 fF) + its Miller Cgd
 * (~5 fF) + Rb's own poly-substrate C and the wire (~8 fF): 40 + 26 ~ 66 fF, Rb ~ 750 ohm. Rb is set ~12 % above
-* that (825 ohm): the poly-R x MIM product spreads -24 % (ff_cold) to +27 % (ss_hot), and the lead measured
+* that (825 ohm): the poly-R x MIM product spreads -24 % (ff_cold) to +27 % (ss_hot), and the phase lead measured
 * 57 / 49 / 40 degrees (ff_cold / tt / ss_hot) with 740 ohm; 825 ohm centres it at ~45 at tt.
 *   Cc: MIM 4.3 x 4.3 um ~ 40 fF: 3x the device's Cgs (gate gets ~0.6 of the next stage's swing at the corner),
 *       small so that the series Cc-Rb loads the next tank by only ~0.3 mS (~8 % of its loss).

@@ -96,9 +96,13 @@ def emit(name, value, fmt="{:.6g}"):
 
 
 def main_guard(fn):
-    """Run a bench's main; print the reason and exit 1 on any failure."""
+    """Run a bench's main; print the reason and exit 1 when a simulation or a measurement fails."""
+    from lecor_meas import MeasureError
     try:
         fn()
     except SimError as e:
         print(f"bench failed: {e}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    except MeasureError as e:
+        print(f"bench failed: measurement: {e}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -490,12 +490,5 @@ def main():
     emit("lead_deg", cv["lead"], "{:.1f}")
 
 
-def _guarded():
-    try:
-        main()
-    except lm.MeasureError as e:
-        raise SimError(f"measurement failed: {e}") from e
-
-
 if __name__ == "__main__":
-    main_guard(_guarded)
+    main_guard(main)

@@ -1,7 +1,8 @@
 """Small PNG plots for the docs, from the waveform files a bench left in its run folder.
 
     plot.py lock   RUN_FOLDER OUT.png   the loop bench's settling run (vctrl and phase error per reference cycle)
-    plot.py tuning RUN_FOLDER OUT.png   the oscillator bench's tuning curves, all bands (tuning.csv)
+    plot.py tuning RUN_PREFIX OUT.png   the oscillator bench's tuning curves, all bands, from each run folder
+                                        whose name starts with RUN_PREFIX's last part (tuning.csv)
 """
 import sys
 from pathlib import Path
@@ -25,7 +26,8 @@ def plot_lock(folder, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
     a1.plot(t * 1e6, w["vctrl"], lw=0.8)
     a1.set_ylabel("vctrl (V)")
-    a1.set_title("Lock at tt: settling run (transistor PFD, CP, LF; fitted oscillator)", fontsize=9)
+    a1.set_title("Lock at tt: loop bench, settling run (transistor PFD, CP, LF; oscillator and divider "
+                 "fitted at the corner), schematic", fontsize=8)
     a2.plot(r * 1e6, (d - r) * 1e12, ".", ms=2)
     a2.axhline(50, color="gray", lw=0.5)
     a2.axhline(-50, color="gray", lw=0.5)
@@ -36,21 +38,23 @@ def plot_lock(folder, out):
     fig.savefig(out)
 
 
-def plot_tuning(folder, out):
-    files = sorted(Path(folder).glob("*/tuning.csv"))
+def plot_tuning(prefix, out):
+    prefix = Path(prefix)
+    files = sorted(prefix.parent.glob(prefix.name + "*/tuning.csv"))
     if not files:
-        raise SystemExit(f"no tuning.csv under {folder}")
+        raise SystemExit(f"no tuning.csv in {prefix}*")
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for f in files:
+    for f, colour in zip(files, ("tab:blue", "tab:red", "tab:green", "tab:orange")):
         data = np.genfromtxt(f, delimiter=",", names=True)
-        for b in np.unique(data["band"]):
+        for k, b in enumerate(np.unique(data["band"])):
             sel = data["band"] == b
-            ax.plot(data["vctrl"][sel], data["f_ghz"][sel], lw=0.8)
-        ax.text(data["vctrl"][0], data["f_ghz"][0], f.parent.name, fontsize=6)
-    ax.axhspan(3.12, 3.28, color="0.9", zorder=0)
+            ax.plot(data["vctrl"][sel], data["f_ghz"][sel], lw=0.8, color=colour,
+                    label=f.parent.name if k == 0 else None)
+    ax.axhspan(3.12, 3.28, color="0.9", zorder=0, label="3.12-3.28 GHz (row)")
+    ax.legend(fontsize=7, loc="upper left")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("Tuning curves, 16 bands, normal coupling (schematic)", fontsize=9)
+    ax.set_title("Tuning curves, 16 bands, normal coupling (osc bench, schematic; lock band ramped)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -183,12 +183,5 @@ def main():
         emit("lag_deg", r["lag_deg"], "{:.1f}")
 
 
-def _guarded():
-    try:
-        main()
-    except lm.MeasureError as e:
-        raise SimError(f"measurement failed: {e}") from e
-
-
 if __name__ == "__main__":
-    main_guard(_guarded)
+    main_guard(main)
