@@ -29,8 +29,10 @@ with ngspice's default solver took 1.6 times as long (10 ns scratch run: 105 s a
   results) takes 5 to 7 minutes; the loop bench takes about 27 minutes a corner in all on a quiet machine.
 - In the whole sign-off run through .ci/run (eight runs at a time, each bench with up to two ngspice), the
   transistor run took 1081 s (tt), 991 s (ss_hot) and 1155 s (ff_cold), the oscillator search 408-508 s and
-  the settling run about 320 s; the spec check took 53 minutes in all, the fault's three start-up runs about
-  12 more.
+  the settling run about 320 s; the spec check took 53 minutes in all and the fault's three start-up runs 16
+  more: the whole .ci/run took 70 minutes on this 8-core machine, over the 30 minutes CI aims at (the hard limit
+  is 120). The largest shares: the oscillator bench (seven runs of about 15 minutes, two ngspice each), the loop
+  bench (three of about 35) and the oscillator searches that pfdcp and loop each repeat at their corner.
 
 ### Loop bench: failures met
 - **Settling run first went the wrong way, then slipped.** At t = 0 the detector's flip-flops came out of the
