@@ -13,7 +13,7 @@ measure the gain.
 import numpy as np
 
 from lecor_meas import MeasureError, crossings, read_wrdata
-from lecor_sim import Corner, SimError, deck_text, emit, main_guard, run
+from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, main_guard, run
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -89,13 +89,7 @@ Vdd vdd 0 {{vdd}}
 Vh hi 0 {{vdd}}
 * reference: stepped pulse train (PWL, 100 ps edges) through 50 ohm into two kit inverters
 Vrs rs 0 {ref_pwl(vdd, ref_edges())}
-Rrs rs rin 50
-Crin rin 0 20f
-XMr1 rb rin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr2 rb rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr3 ref rb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr4 ref rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xvco vctrl div vdd 0 behav_vcodiv f0=3.2e9 v0={vlock:.5f} kvco={KVCO_PLAN:.6g} ndiv=32 ph0=0
+{REF_DRIVER}Xvco vctrl div vdd 0 behav_vcodiv f0=3.2e9 v0={vlock:.5f} kvco={KVCO_PLAN:.6g} ndiv=32 ph0=0
 * detector armed (arm = 1), pump (cp_en=1, pre=0, cp_code=01) through an ammeter, filter
 Xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
 Xcp vdd 0 up upb dn dnb hi 0 hi 0 cpo lecor_cp

@@ -14,6 +14,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# A bench's reference driver: the source node rs through 50 ohm and a 20 fF input into two kit inverters,
+# giving `ref` real edges and a real drive.
+REF_DRIVER = """\
+Rrs rs rin 50
+Crin rin 0 20f
+XMr1 rb rin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr2 rb rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr3 ref rb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr4 ref rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
 class SimError(RuntimeError):
     pass
 

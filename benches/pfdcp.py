@@ -21,7 +21,7 @@ import math
 import numpy as np
 
 from lecor_meas import MeasureError, crossings, fm_spur_dbc, read_wrdata, tone_amplitude
-from lecor_sim import Corner, SimError, deck_text, emit, main_guard, run
+from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, main_guard, run
 
 F_REF = 100e6
 N_DIV = 32
@@ -163,13 +163,7 @@ Vdd vdd 0 {{vdd}}
 Vh hi 0 {{vdd}}
 * reference: pulse source, 100 ps edges, through 50 ohm into two kit inverters (real edges and drive)
 Vrs rs 0 pulse(0 {{vdd}} 4.95n 100p 100p 4.9n 10n)
-Rrs rs rin 50
-Crin rin 0 20f
-XMr1 rb rin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr2 rb rin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr3 ref rb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr4 ref rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* oscillator and divider: behavioural, f = {F_OSC:.6g} Hz at vctrl = {vlock:.4f} V, gain {kvco:.6g} Hz/V
+{REF_DRIVER}* oscillator and divider: behavioural, f = {F_OSC:.6g} Hz at vctrl = {vlock:.4f} V, gain {kvco:.6g} Hz/V
 Xvco vctrl div vdd 0 behav_vcodiv f0={F_OSC:.6g} v0={vlock:.5f} kvco={kvco:.6g} ndiv={N_DIV} ph0=0
 * detector (armed, as in lock), pump (cp_en=1, pre=0, cp_code=01), filter
 Xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
