@@ -18,7 +18,6 @@ at this bench's own corner:
 locked = 1 only when both pass. Each figure's line says its run (settle_* or xtor_*); power_mw is xtor's.
 """
 import math
-import os
 import sys
 import time
 from pathlib import Path
@@ -38,7 +37,7 @@ T_REF = 1 / F_REF
 SETTLE_T = 3e-6          # settling run length (lock came at 1.3 us at tt, through two cycle slips)
 SETTLE_DV = 0.10         # preset vctrl offset from the lock point (V): about 7 MHz at 75 MHz/V
 SETTLE_LAG_NS = 2.0      # preset divider phase error: first divider edge 2 ns after its reference edge
-XTOR_T = 0.15e-6         # transistor run length: the first divider edge at ~15 ns, then ten reference cycles
+XTOR_T = 0.15e-6         # transistor run length: the first divider edge at ~12 ns, then ten reference cycles
 XTOR_STEP_NS = 0.5       # phase step of the transistor run: reference edge 0.5 ns before the divider's
 T_RST = 10e-9            # divider reset released (transistor run)
 DIV_FIRST_CYCLES = 6     # oscillator cycles from the divider's release to its first rising edge
