@@ -36,7 +36,7 @@ unit: $(PY)
 	$(PY) -m pytest -q tests
 
 signoff: $(PY)
-	@set -o pipefail; status=0; \
+	@mkdir -p build; set -o pipefail; status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c | tee build/$$(basename $$c .toml).signoff.log || status=1; \

@@ -102,6 +102,26 @@ def phase_lag_deg(t, a, b, level, t_from=None):
     return 180.0 if m <= -180.0 else m
 
 
+def pair_edges(t_ref, t_div, period=None):
+    """Pair each divider edge with the nearest reference edge within half a period (by default the reference's
+    median period); returns (ref, div) arrays of equal length."""
+    t_ref = np.asarray(t_ref, float)
+    t_div = np.asarray(t_div, float)
+    if t_ref.size < 2 or t_div.size < 1:
+        raise MeasureError("pair_edges: too few edges")
+    if period is None:
+        period = float(np.median(np.diff(t_ref)))
+    out_r, out_d = [], []
+    for d in t_div:
+        k = int(np.argmin(np.abs(t_ref - d)))
+        if abs(t_ref[k] - d) < period / 2:
+            out_r.append(t_ref[k])
+            out_d.append(d)
+    if not out_r:
+        raise MeasureError("pair_edges: no divider edge lies within half a period of a reference edge")
+    return np.array(out_r), np.array(out_d)
+
+
 def tone_amplitude(t, y, f, t_from=None, t_to=None):
     """Amplitude (peak) of the component of y at frequency f over a whole number of its periods.
 

@@ -9,25 +9,7 @@ count_and_sign(): the transistor run started in lock with a phase step shows N o
 """
 import numpy as np
 
-from lecor_meas import MeasureError
-
-
-def pair_edges(t_ref, t_div):
-    """Pair each divider edge with the nearest reference edge; returns (ref, div) arrays of equal length."""
-    t_ref = np.asarray(t_ref, float)
-    t_div = np.asarray(t_div, float)
-    if t_ref.size < 2 or t_div.size < 1:
-        raise MeasureError("pair_edges: too few edges")
-    period = float(np.median(np.diff(t_ref)))
-    out_r, out_d = [], []
-    for d in t_div:
-        k = int(np.argmin(np.abs(t_ref - d)))
-        if abs(t_ref[k] - d) < period / 2:
-            out_r.append(t_ref[k])
-            out_d.append(d)
-    if not out_r:
-        raise MeasureError("pair_edges: no divider edge lies within half a period of a reference edge")
-    return np.array(out_r), np.array(out_d)
+from lecor_meas import MeasureError, pair_edges  # noqa: F401 (pair_edges is used by the loop bench too)
 
 
 def settled(t_ref, t_div, n_div=32, f_target=3.2e9, n=10, max_err=50e-12, ppm=100.0):

@@ -72,10 +72,15 @@ def subckt_bodies(text):
     return subs
 
 
+def cell_is_real(netlist_text, cell):
+    """True when the netlist's `cell` has devices (not a placeholder)."""
+    subs = subckt_bodies(netlist_text)
+    return cell in subs and len(subs[cell][1]) > 0
+
+
 def obuf_is_real(netlist_text):
     """True when the netlist's lecor_obuf has devices (not the placeholder)."""
-    subs = subckt_bodies(netlist_text)
-    return "lecor_obuf" in subs and len(subs["lecor_obuf"][1]) > 0
+    return cell_is_real(netlist_text, "lecor_obuf")
 
 
 def flatten_mos(subs, top, inst_path, nodes_map):

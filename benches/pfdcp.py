@@ -20,7 +20,7 @@ import math
 
 import numpy as np
 
-from lecor_meas import MeasureError, crossings, fm_spur_dbc, read_wrdata, tone_amplitude
+from lecor_meas import MeasureError, crossings, fm_spur_dbc, pair_edges, read_wrdata, tone_amplitude
 from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, main_guard, run
 
 F_REF = 100e6
@@ -57,18 +57,12 @@ def overlap_width(t, a, b, level):
 
 def edge_offsets(t_ref, t_div, period):
     """t_div - t_ref for each divider edge paired with the nearest reference edge within half a period."""
-    t_ref = np.asarray(t_ref, float)
-    t_div = np.asarray(t_div, float)
-    if t_ref.size < 2 or t_div.size < 2:
+    if np.size(t_ref) < 2 or np.size(t_div) < 2:
         raise MeasureError("edge_offsets: too few edges")
-    out = []
-    for d in t_div:
-        k = int(np.argmin(np.abs(t_ref - d)))
-        if abs(t_ref[k] - d) < period / 2:
-            out.append(d - t_ref[k])
-    if len(out) < 2:
+    r, d = pair_edges(t_ref, t_div, period)
+    if d.size < 2:
         raise MeasureError("edge_offsets: fewer than two divider edges near a reference edge")
-    return np.array(out)
+    return d - r
 
 
 def updn_match_pct(i_up, i_dn):

@@ -22,7 +22,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lecor_sim import Corner, SimError, deck_text, emit, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
-from osc import subckt_bodies  # noqa: E402
+from osc import cell_is_real as is_real  # noqa: E402
 
 TSTEP = 6.25e-12
 T_RAMP = 10e-9            # supply rise
@@ -33,11 +33,6 @@ R_SRC = 2.0               # supply source resistance (bench)
 BAND = 8
 IB = {"ib_reg": 200e-6, "ib_cpl": 100e-6, "ib_buf": 200e-6, "ib_smp": 10e-6}
 PHASES = ["t0p", "t1p", "t2p", "t3p", "t0n", "t1n", "t2n", "t3n"]
-
-
-def is_real(netlist_text, cell):
-    subs = subckt_bodies(netlist_text)
-    return cell in subs and len(subs[cell][1]) > 0
 
 
 def mismatch_header(corner):

@@ -110,3 +110,14 @@ def test_read_wrdata_single_scale(tmp_path):
     p.write_text("0 1 3\n1e-9 2 4\n2e-9 5 6\n")
     t, v = m.read_wrdata(p, ["a", "b"])
     assert list(v["a"]) == [1, 2, 5] and list(v["b"]) == [3, 4, 6]
+
+
+def test_pair_edges_known_answer_and_window():
+    ref = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    div = np.array([0.05e-9, 10.05e-9, 24e-9])   # the third is 4 ns off: outside a 5 ns window only if period 6 ns
+    r, d = m.pair_edges(ref, div)
+    assert list(d - r) == pytest.approx([0.05e-9, 0.05e-9, 4e-9])
+    r, d = m.pair_edges(ref, div, period=6e-9)
+    assert list(d - r) == pytest.approx([0.05e-9, 0.05e-9])
+    with pytest.raises(m.MeasureError):
+        m.pair_edges(ref, np.array([]))
