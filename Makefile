@@ -24,13 +24,25 @@ $(PY):
 
 venv: $(PY)
 
+# One bench at tt through `signoff sim`, then its plot. signoff sim also exits 1 when a row has no value yet (an
+# open row): the target goes on to the plot, lists the rows not met, and fails only when the bench's own run failed.
+define sim_tt
+	@mkdir -p build; set -o pipefail; \
+	signoff sim signoff/lecor.toml $(1) --corner tt --out $(SIM).$(1) 2>&1 | tee build/$(1)_tt.log; s=$$?; \
+	failed=0; [ $$s -le 1 ] || failed=1; \
+	grep -q "the command of bench $(1) exited" build/$(1)_tt.log && failed=1; \
+	[ -f $(SIM).$(1)/spec/table.md ] || failed=1; \
+	$(PY) benches/plot.py $(2) $(SIM).$(1)/spec/$(1)/tt $(3) || failed=1; \
+	echo "== rows of bench $(1) not met at tt (open ones stand in signoff/pending):"; \
+	grep -v "| met" $(SIM).$(1)/spec/table.md | tail -n +3 || true; \
+	exit $$failed
+endef
+
 loop: $(PY)
-	signoff sim signoff/lecor.toml loop --corner tt
-	$(PY) benches/plot.py lock $(SIM).loop/spec/loop/tt doc/plots/lock_tt.png
+	$(call sim_tt,loop,lock,doc/plots/lock_tt.png)
 
 osc: $(PY)
-	signoff sim signoff/lecor.toml osc --corner tt
-	$(PY) benches/plot.py tuning $(SIM).osc/spec/osc/tt doc/plots/tuning_tt.png
+	$(call sim_tt,osc,tuning,doc/plots/tuning_tt.png)
 
 unit: $(PY)
 	$(PY) -m pytest -q tests

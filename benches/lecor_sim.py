@@ -6,8 +6,11 @@ runs them in $SIGNOFF_DIR, one thread each, and prints its figures as "name = va
 raises SimError, and the bench then exits non-zero: a check that can't run is never a pass.
 """
 import os
+import re
+import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,6 +31,17 @@ XMr4 ref rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 class SimError(RuntimeError):
     pass
+
+
+# ngspice time points of every run this bench made, for emit_cost()
+_COST = {"points": 0, "runs": 0}
+_COST_LOCK = threading.Lock()
+_ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+
+
+def data_rows(log):
+    """Time points (data rows) that ngspice reports for the analyses in one run's log."""
+    return sum(int(m) for m in _ROWS.findall(log))
 
 
 class Corner:
@@ -89,6 +103,9 @@ def run(corner, name, deck, timeout=3000):
            or "timestep too small" in l.lower() or "could not find a valid modelname" in l.lower()]
     if res.returncode != 0 or bad:
         raise SimError(f"{name}: ngspice failed (exit {res.returncode}): " + "; ".join(bad[:5]))
+    with _COST_LOCK:
+        _COST["points"] += data_rows(log)
+        _COST["runs"] += 1
     return folder
 
 
@@ -105,6 +122,16 @@ def emit(name, value, fmt="{:.6g}"):
     if value is None or not math.isfinite(float(value)):
         raise SimError(f"figure {name} has no value")
     print(f"{name} = {fmt.format(float(value))}", flush=True)
+
+
+def emit_cost():
+    """Print the bench's CPU seconds (itself and every ngspice it ran) and ngspice's time points."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+    emit("cpu_s", cpu, "{:.0f}")
+    emit("time_points", _COST["points"], "{:.0f}")
+    emit("ngspice_runs", _COST["runs"], "{:.0f}")
 
 
 def main_guard(fn):

@@ -1,70 +1,170 @@
-Lecor: second review of the plan
-================================
+Lecor design review
+===================
 
-Six cases came from a second reading of the plan and the specification, with no simulation behind them. Each
-is entered here as it held for the plan, with what this project ran for it and where it stands. All runs named
-are schematic runs; "logic" means lecor_ctrl, which is not built yet, so its cases wait for it on the pending
-list with their rules written into doc/logic.md.
+The plan was read three times by readers who had no part in it: the design review of the plan (DR-1 to DR-10),
+a second reading of the plan and the specification (cases 1 to 6), and a review of the first loop with the plan
+for the model, corners, layout and flow (SR-1 to SR-5). Every finding was a failing case worked by hand; none
+came from simulation. The table gives each one with its severity, the fix taken into the design (or the reason
+for none), the test or run that covers it, and its status after the last whole sign-off run.
 
-1. The frequency count at 3.2 GHz is 512, not 1024
-----------------------------------------------------
-Held. The count is taken on the divider's /8 node, 400 MHz at 3.2 GHz: 128 reference cycles (1.28 us) give
-512 counts of 6.25 MHz each, not 1024 at 3.125 MHz. Logic built to 1024 would read every band as slow.
+Severity: **high** breaks a binding row or the part's function on some good parts; **medium** breaks a budget,
+the verification or the CI time but no row by itself; **low** costs margin only. Status words: **met** (the
+row or run passes in the last whole sign-off run), **open** (run and printed, not met; listed in
+signoff/pending with its figure), **not built** (the part that answers it comes later; listed in
+signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project rows are in that file.
 
-Run: the div bench counts edges of the transistor divider and checks cnt = f/8 and div = f/32 at 3.2 GHz
-(figure cnt_ok_3p2 = 1 at tt, ss_hot and ff_cold). Rule: doc/logic.md, "Frequency count" (target 512, lock
-within 1, loss at 4; the model's count checked against the divider's /8 node). Status: logic not built yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 24 22 18
 
-2. No bench started the bias or the ring from zero
----------------------------------------------------
-Held for the plan: the oscillator bench starts from a kick and the loop from preset voltages, so neither shows
-a reference stuck at zero current or a ring starting backwards.
-
-Run: the startup bench (benches/startup.py; row startup_forward at every corner) ramps the supply through a
-source resistance, runs the real lecor_bias, the ring under strong coupling and the real sampler, with no .ic
-and with fixed-seed device mismatch, and fails when the ring is not in the forward mode. It showed that ss_hot
-needs about 94 ns from the supply to a full forward swing (tt 36 ns, ff_cold 22 ns), so the bench runs 150 ns.
-The fault cc_rb_swapped (the coupling network's Rb and Cc exchanged) makes the ring start backwards and fails
-the row. Status: bench built; feeding its start time and mode into the cold-start model waits for the model
-(pending).
-
-3. A stopped ring hangs the logic and can keep lock = 1
---------------------------------------------------------
-Held for the plan: the count crosses to clk_ref by a handshake that needs cnt_clk edges, the sampler had no
-reset, and the loss-of-reference detector runs on the divider, which stops too.
-
-Run: the sampler now has a clock-loss detector that forces ord = 111 (not forward) when ck0 stops; the div
-bench stops the tanks and reads code 7 within 15.1 ns (tt), 17.6 ns (ss_hot), 13.7 ns (ff_cold). Rule for the
-logic (count windows timed on clk_ref; no answer means a count of 0): doc/logic.md, "Dead or stopped ring".
-Status: sampler part built; logic not built yet.
-
-4. The armed detector can pump the wrong way after a phase error over 1 ns
----------------------------------------------------------------------------
-Held for the natural way of cutting pulses (holding both flip-flops in reset). lecor_pfd cuts pulses by gating
-its outputs only; both flip-flops keep taking edges and resetting each other.
-
-Run: the arm bench (benches/arm.py; row arm_wrong_way) runs the detector, pump and filter with a behavioural
-oscillator, arm = 1, reference steps of +3 ns and -3 ns and a ten-cycle reference pause, and counts reference
-cycles in which the pump drives the wrong way. The steps alone pump the right way at every corner. After the
-pause the row is met at tt and ss_hot and missed at ff_cold (30 wrong-way cycles): the flip-flop left set by
-the divider during the pause takes the first returning reference edge, and the detector then reads the divider
-a period ahead. Status: still open, on the pending list with that figure and a proposed fix (doc/design-notes.md,
-detector point 7).
-
-5. The lock flag stays on while the loop slips cycles
-------------------------------------------------------
-Held for the plan: lock judged by count alone passes an oscillator that slips a reference cycle every few
-microseconds.
-
-Rule: lock also needs no detector pulse wider than about 1 ns in both windows, from the PFD's wide-pulse
-detector brought out to the logic (doc/logic.md, "Phase lock, not only frequency"). Status: not built yet
-(logic; the PFD status port), listed.
-
-6. Retries re-enter ORDER and SEARCH with weak coupling and the loop closed
----------------------------------------------------------------------------
-Held for the plan: only RESET set strong coupling and the preset, so a return to ORDER or SEARCH kept the
-values of the state it came from.
-
-Rule: every control is defined in every state, and every retry path drives the row of the state it enters
-(doc/logic.md, "Every control in every state"), asserted in cocotb on each retry path. Status: not built yet
-(logic), listed.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - status
+   * - DR-1
+     - Counting div_clk over 256 reference cycles gives 12.5 MHz a count against a 34 MHz band step; a four-step
+       search ends on one side, cal_fail trips on about 40 % of good parts.
+     - high
+     - Count the divider's /8 node over 128 reference cycles; a fifth count picks the nearer of the two
+       bracketing bands; cal_fail only beyond band 0 or 15.
+     - cocotb cases with the target at band edges and mid-band, from each corner's fitted curves.
+     - not built (logic)
+   * - DR-2
+     - Bandwidth holds 1.5 to 4 MHz only for loop gain x0.56 to 1.55; Kvco and Icp x R spread more over the
+       corners.
+     - high
+     - Icp = V_mid / R_rep with R_rep of the filter's resistor unit (Icp x R within 8 %); graded varactor slices
+       for Kvco 65 to 85 MHz/V at the lock point; cp_code as the margin.
+     - pfdcp bench prints icpr_v at every corner; model rows bw_min, bw_max and pm, judged at both extreme lock
+       points the search allows.
+     - see the model rows in the README's results
+   * - DR-3
+     - The eight varactors load vctrl at loop frequencies; a 0.5 pF C2 can't be built and PM falls to 42 to 53
+       degrees while a netlist-only model claims 62.
+     - high
+     - C2 about 1.5 pF in total with the varactors; the model takes the varactors' load at the lock point from
+       an oscillator run at the same corner.
+     - project row c2_total (pfdcp bench); row pm; rows model_agree and the settling run's agreement.
+     - c2_total met; pm and agreement: see the README's results
+   * - DR-4
+     - 3.45 GHz x 0.95 is below 3.28 GHz at ss_hot; extraction only adds capacitance.
+     - high
+     - Coarse range 2.94 to 3.50 GHz at tt, drift from the kit's corners; the range is widened before the array
+       is drawn (2 % beyond the row at each end on the schematic).
+     - rows osc_fmin, osc_fmax, osc_overlap at every corner and both temperature ends (osc bench).
+     - met on the schematic with under 1 % margin; the widening comes with the drawn array
+   * - DR-5
+     - About 600 BSIM4 devices at 50 steps a cycle: 3 us of settling is 55 min to 3 h a corner.
+     - medium
+     - Measured 25.6 steps a second (about 5 h a corner); the loop bench takes the two-run form.
+     - loop bench: settling run and ten-cycle transistor run at every corner; speed in the design notes.
+     - met
+   * - DR-6
+     - Sampling the reference on div_clk at 100 MHz fires lor in steady lock; with the reference gone DN runs
+       vctrl away before lor freezes it.
+     - high
+     - Reference /2 toggle sampled on div_clk's falling edge; the armed detector cuts pulses over 1 ns at its
+       outputs only; lor forces cp_en, lock and out_en low.
+     - project row arm_wrong_way (arm bench); cocotb cases of aligned edges and a stopped reference.
+     - open at ff_cold (30 wrong-way cycles after a pause); logic not built
+   * - DR-7
+     - Varactor and device oxide at vdd + A - vctrl: 2.02 V at ff, 2.56 V at start-up with strong coupling.
+     - high
+     - Varactors AC-coupled through MIM, gates biased through res_high_po; pre held from reset to CLOSE.
+     - project row osc_vox: largest device stress at ff_cold with strong coupling (osc bench).
+     - met
+   * - DR-8
+     - Strong coupling came after the ring had chosen its mode; a stopped ring read as forward.
+     - high
+     - cpl_strong = 1 from reset; live check before ORDER; the sampler resets to a non-forward code and forces
+       111 when ck0 stops.
+     - project rows startup_forward (startup bench, no .ic, mismatch), sampler_modes, sampler_clock_loss; fault
+       cc_rb_swapped; cocotb cases with a dead ring and wrong modes.
+     - transistor rows met, fault caught; logic not built
+   * - DR-9
+     - The cold-start budget left out two lock windows and up to three restarts: 31 us against 30.
+     - medium
+     - Count of 512 with a fifth count and live and order checks: about 17 us, 21 us with restarts.
+     - row coldstart (model with the logic); cocotb case with three restarts.
+     - not built (logic)
+   * - DR-10
+     - The kit's flip-flops toggle at 1.0 to 1.2 GHz at ss_hot; the spacing split left out Cc and Rb mismatch.
+     - medium
+     - Static stages as transistor-level flops sized for 1.3 GHz at ss_hot; split 1 / 1 / 0.5 degrees.
+     - project row div_toggle (div bench); row spacing (phases bench, 20 mismatch samples).
+     - div_toggle met; spacing: see the README's results
+   * - case 1
+     - The frequency count at 3.2 GHz is 512, not 1024; logic built to 1024 reads every band as slow.
+     - high
+     - Target 512, lock within 1, loss at 4 (doc/logic.md); the model's cnt is f/8.
+     - div bench cnt_ok_3p2 (the transistor /8 node); the model bench checks its cnt against it.
+     - transistor and model parts met; logic not built
+   * - case 2
+     - No bench started the bias or the ring from zero.
+     - medium
+     - A start-up bench from a supply ramp with the real bias, no .ic and mismatch.
+     - project row startup_forward at every corner; its start time is to feed the cold-start model.
+     - met; the cold-start model waits for the logic
+   * - case 3
+     - A stopped ring hangs the count handshake and can keep lock = 1.
+     - high
+     - Windows timed on clk_ref, a missing answer is a count of 0; the sampler forces 111 without ck0.
+     - project row sampler_clock_loss (div bench); cocotb cases of a dead and a stopped ring.
+     - sampler met; logic not built; the clock-loss detector fails at sf (doc/corners.md)
+   * - case 4
+     - The armed detector pumps the wrong way after a phase error over 1 ns.
+     - high
+     - The cut gates the outputs only; both flip-flops keep taking edges.
+     - project row arm_wrong_way (arm bench: +3 ns, -3 ns steps and a ten-cycle pause).
+     - open at ff_cold (first attempt)
+   * - case 5
+     - Lock by count alone passes a loop that slips a cycle every few microseconds.
+     - medium
+     - Lock also needs no detector pulse over about 1 ns in both windows (the PFD's wide output).
+     - cocotb lock cases; the arm bench shows the wide threshold.
+     - not built (logic, the PFD's wide port)
+   * - case 6
+     - Retries re-enter ORDER and SEARCH with the controls of the state they came from.
+     - medium
+     - Every control defined in every state and on every retry path (doc/logic.md).
+     - cocotb asserts the state's row on each retry path.
+     - not built (logic)
+   * - SR-1
+     - The first loop's benches add up to 320 to 450 CPU-minutes; the next stage adds the model, 20 phase
+       samples, outen and a fault: over CI's limit on two cores.
+     - medium
+     - Oscillator-only runs load the tanks with the buffer's input stage alone (lecor_obin, used inside
+       lecor_obuf); full buffers stay in phases, outen and the loop's transistor run.
+     - every bench prints cpu_s and time_points; the whole CI's CPU-minutes in the design notes.
+     - see the design notes, "Bench speed"
+   * - SR-2
+     - The fifth count can pick the wrong neighbour, so the lock lands where Kvco is about 35 MHz/V: BW 1.24 to
+       1.35 MHz, or out of the band's reach.
+     - high
+     - Search preset at the centre of the Kvco plateau (a tap of the pump's preset arms); fifth count over 256
+       reference cycles; bw and pm judged at both extreme lock points.
+     - model bench prints bw_mhz and pm_deg at both extreme lock points at every corner; cocotb band-edge cases.
+     - extreme points judged (today's preset V_mid); the preset tap comes with the logic
+   * - SR-3
+     - Dividing the gap by the step, a model with half the loop gain scored under 20 %.
+     - medium
+     - agree_pct divides by the transistors' own correction over the run; the settling run's agreement is a
+       project row at 20 %.
+     - row model_agree (loop bench); project row on the settling run; the model fault in the filter or pump.
+     - see the README's results
+   * - SR-4
+     - The coupling lead's +-10 degrees left no room for layout.
+     - medium
+     - 45 +- 15 degrees, judged on the extracted array with the coupling pair's gate load; Cc and Rb at the
+       receiving stage.
+     - the array configuration's row (with the drawn array).
+     - not built (layout)
+   * - SR-5
+     - A single missing reference edge reads 516 counts, drops lock and forces a full search.
+     - medium
+     - lecor_lor flags every missing edge; a window holding the flag is void; relock in LOCKWAIT with frozen
+       codes.
+     - cocotb gaps of 1, 7, 8 and 200 reference cycles at a window's first, middle and last cycle.
+     - not built (logic)
