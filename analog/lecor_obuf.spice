@@ -1,10 +1,10 @@
 * lecor_obuf: CML-to-CMOS buffer for one tank phase, with an ungated clock ck and a gated output out.
 *
-* ip/in: tank nodes (DC near vdd, about +-0.4 V). They are AC-coupled through MIM into an NMOS CML pair whose
-* gates sit at vcm = Vgs(tail diode) + Vgs(pair replica) from the 25 uA bias (ib), so no gate sees the tank's
-* DC (oxide limit). The CML pair (600 uA tail, 24 x ib, ~1 V swing) drives, through a second MIM coupling,
-* two self-biased inverters (stage 1: a res_high_po from output to input holds each at its own trip point, so
-* the duty cycle centres on 50 %). x1p is in phase with ip, x1n opposite.
+* ip/in: tank nodes (DC near vdd, about +-0.4 V), into the input stage lecor_obin: AC-coupled through MIM into
+* an NMOS CML pair (600 uA tail, 24 x ib, ~1 V swing) whose gates sit at vcm from the 25 uA bias (ib), so no
+* gate sees the tank's DC (oxide limit). The CML pair drives, through a second MIM coupling, two self-biased
+* inverters (stage 1: a res_high_po from output to input holds each at its own trip point, so the duty cycle
+* centres on 50 %). x1p is in phase with ip, x1n opposite.
 * ck  = NOT x1n: the ungated clock in phase with ip (drives the divider, a dummy load or the sampler).
 * out = NOT NAND(x1p, en_r) = ip-phase AND en_r, drives 20 fF. ck and out hang off different stage-1 rails,
 *       so the load on ck does not reach out. Each rail carries a dummy of the other rail's gate.
@@ -18,23 +18,8 @@
 * Junction areas: ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29) (one contacted diffusion end).
 .subckt lecor_obuf vdd vss ip in en ib ck out
 
-* ---- bias: ib (25 uA in) -> vcm (CML gate bias) and ntail (tail mirror)
-XMB1 ib ib ntail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one CML side at its current density (12/300 = 1/25): vcm - ntail = Vgs of the pair
-XMB2 ntail ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ tail-mirror diode, lvt and wide: low Vgs keeps vcm (the ib node) ~0.4 V below vdd at ss_hot for the bias's PMOS; L = 2x min
-XCB1 ib vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ ~130 fF: holds vcm quiet against the two gate-bias resistors' common-mode kick
-XMT tail ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 m=24 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ tail 24 x 25 uA = 600 uA: ~1 V CML swing on 1.7 k, so stage 1 switches hard
-
-* ---- input coupling: the tank's DC never reaches a gate; load on the tank ~ 50 fF in series with ~20 fF
-XCI1 ip gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF: ~2.5x the pair's gate load, ~70 % of the tank swing reaches the gate (the pair switches with half)
-XCI2 in gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ same, other side
-XRI1 gp ib vss sky130_fd_pr__res_high_po_0p35 l=40 $ ~38 k to vcm: high-pass corner ~70 MHz, far below 3.2 GHz
-XRI2 gn ib vss sky130_fd_pr__res_high_po_0p35 l=40 $ same, other side
-
-* ---- CML stage: cp in phase with ip, cn opposite
-XM1 cn gp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ lvt, min L: switches fully with +-0.35 V at the gate; 12 um keeps the tank load ~15 fF
-XM2 cp gn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ same, other side
-XRL1 vdd cn vss sky130_fd_pr__res_high_po_0p69 l=2.5 $ ~1.7 k load: ~1 V swing at 600 uA; ~25 ps time constant on ~15 fF
-XRL2 vdd cp vss sky130_fd_pr__res_high_po_0p69 l=2.5 $ same, other side
+* ---- input stage: bias, input coupling, CML pair with its tail and loads (cp in phase with ip, cn opposite)
+XIN vdd vss ip in ib cp cn lecor_obin
 
 * ---- CML to CMOS: AC coupling into self-biased inverters (stage 1)
 XCC1 cp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF: ~4x stage 1's gate, ~80 % of the CML swing passes

@@ -6,14 +6,15 @@ way. For every divider edge, the pump's net charge in the reference period aroun
 error there (t_div - t_ref, reference edge within half a period; no reference edge: the divider is ahead). A
 cycle pumps the wrong way when its error is at least 100 ps and its charge is at least 20 fC the other way.
 Figures: wrong_way_count (project row: 0), cut_count (cycles with |error| over 1.5 ns whose charge was held
-under 1.5 ns x Icp: the cut acted), pause_cycles (divider edges with no reference edge).
+under 1.5 ns x Icp: the cut acted), pause_cycles (divider edges with no reference edge); cpu_s, time_points,
+ngspice_runs.
 The oscillator's gain is the plan's 75 MHz/V here (the cut's logic does not depend on it); this bench does not
 measure the gain.
 """
 import numpy as np
 
 from lecor_meas import MeasureError, crossings, read_wrdata
-from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, main_guard, run
+from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, emit_cost, main_guard, run
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
@@ -131,6 +132,7 @@ def main():
     emit("cut_count", cut)
     emit("pause_cycles", pause)
     emit("wrong_way_count", wrong)
+    emit_cost()
 
 
 if __name__ == "__main__":

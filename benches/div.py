@@ -17,7 +17,7 @@ Figures: fmax_ghz, cnt_ok_3p2, obuf_delay_ps, obuf_ck_delay_ps, obuf_duty_pct, o
 obuf_power_mw, dload_skew_ps, ib_osc_ua, ib_cpl_ua, ib_buf_ua, ib_smp_ua, bias_start_ns,
 smp_code_fwd45, smp_code_bwd45, smp_code_fwd135, smp_code_bwd135 (ord0 ord1 ord2 read as a binary number:
 000 = 0, 111 = 7, 010 = 2, 101 = 5), sampler_ok, smp_loss_code, smp_loss_ns, smp_offset_rise_ps, smp_offset_fall_ps, smp_offset_ps (the larger
-magnitude of the two, signed).
+magnitude of the two, signed); last cpu_s, time_points, ngspice_runs.
 """
 import math
 import sys
@@ -27,7 +27,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lecor_meas import MeasureError, crossings, read_wrdata  # noqa: E402
-from lecor_sim import Corner, SimError, deck_text, emit, main_guard, run_many  # noqa: E402
+from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run_many  # noqa: E402
 
 FREQS_GHZ = (3.2, 3.85, 4.2, 4.6)   # stepped upward; fmax never exceeds the highest of these
 T_RESET = 2e-9                      # rstb released here
@@ -397,6 +397,7 @@ def main():
         emit("smp_offset_ps", off_r if abs(off_r) >= abs(off_f) else off_f, "{:.1f}")
     except MeasureError as e:
         raise SimError(f"measurement failed: {e}") from e
+    emit_cost()
 
 
 if __name__ == "__main__":

@@ -1,18 +1,23 @@
 """Bench osc: the coupled oscillator's tuning curves, lock point, varactor load on vctrl and oxide stress.
 
-lecor_osc (four lecor_tank, four lecor_coil, lecor_array) loaded by eight lecor_obuf (each out and ck with 20 fF),
-tails fed from the bench's own current sources, normal coupling. Every run starts the ring with a forward-phased
-charge kick (bench current pulses, 0.1 ns) instead of a node .ic: an .ic on the tank nodes forces ~60 mA into the
-coils at the operating point and takes 4 ns to settle, the kick starts it at full swing.
+lecor_osc (four lecor_tank, four lecor_coil, lecor_array), tails and buffer inputs fed from the bench's own
+current sources. In runs 1 and 2 each tank node is loaded by the buffer's input stage lecor_obin twice (as ip of
+one buffer and in of another, as the eight lecor_obuf load it in the parent), each lecor_obin's outputs on an
+estimate of the buffer's stage 1: the buffers' CMOS stages make a run about four times slower and do not reach
+the tanks (design notes, "Bench speed"). Normal coupling except in run 3.
+Every run starts the ring with a forward-phased charge kick (bench current pulses, 0.1 ns) instead of a node .ic:
+an .ic on the tank nodes forces ~60 mA into the coils at the operating point and takes 4 ns to settle, the kick
+starts it at full swing.
   1. Band ends: 32 short runs (16 bands x vctrl at the window's two ends, 0.35 V and vdd - 0.35 V), frequency from
      stage 0's differential zero crossings after 2.5 ns: fmin_ghz, fmax_ghz, overlap_pct.
   2. Lock band: of the bands whose ends bracket 3.2 GHz, the one whose (interpolated) crossing lies nearest the
-     window centre gets a full run with vctrl held, ramped over the window in 40 ns and held: the curve f(vctrl),
+     window centre gets a run with vctrl held, ramped over the window in 40 ns and held: the curve f(vctrl),
      the capacitance that vctrl sees (ramp source's mean current over the ramp rate), and kvco_mhz_v, cvar_pf,
      vlock_v, band_lock at the 3.2 GHz crossing; lag_deg (T1 behind T0) and lead_deg (cgp0 ahead of tp1).
-  3. Oxide stress: band 0 (the largest swing) at strong coupling, vctrl at each end of the window: vox_max_v, the
-     largest |Vgs|, |Vgd|, |Vgb| of any MOS device inside lecor_osc from 6 to 18 ns (steady at strong coupling).
-The eight buffers are most of the devices, so the runs are kept short. Importable: measure_band(), find_lock().
+  3. Oxide stress: band 0 (the largest swing) at strong coupling, vctrl at each end of the window, the tanks
+     loaded by the eight whole lecor_obuf (each out and ck on 20 fF): vox_max_v, the largest |Vgs|, |Vgd|, |Vgb|
+     of any MOS device inside lecor_osc from 6 to 18 ns (steady at strong coupling).
+Last: cpu_s, time_points, ngspice_runs. Importable: osc_body(), end_deck(), measure_band(), find_lock().
 """
 import math
 import re
@@ -22,7 +27,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lecor_sim import ROOT, Corner, SimError, deck_text, emit, main_guard, run, run_many  # noqa: E402
+from lecor_sim import ROOT, Corner, SimError, deck_text, emit, emit_cost, main_guard, run, run_many  # noqa: E402
 import lecor_meas as lm  # noqa: E402
 
 TSTEP = 6.25e-12          # 50 steps a cycle at 3.2 GHz
@@ -36,7 +41,7 @@ N_WIN = 10                # frequency windows along the ramp (4 ns, ~13 cycles e
 V_MARGIN = 0.35           # vctrl window: 0.35 V .. vdd - 0.35 V
 IB_REG = 200e-6           # into lecor_osc, shared by four stages (50 uA each)
 IB_CPL = 100e-6           # 25 uA each
-IB_BUF = 25e-6            # each lecor_obuf
+IB_BUF = 25e-6            # each lecor_obin or lecor_obuf
 KICK_I = 15e-3            # start kick: 15 mA for 50 ps = 0.75 pC a stage
 F_TARGET = 3.2e9
 
@@ -147,11 +152,24 @@ def _code_bits(band):
     return [(int(band) >> k) & 1 for k in range(4)]
 
 
-def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None):
-    """The oscillator, its loads, bias and controls; vctrl_src is the vctrl source's value text."""
+def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None, buffers=()):
+    """The oscillator, its loads, bias and controls; vctrl_src is the vctrl source's value text.
+
+    Each tank node is the ip of one load and the in of another (load k takes phase k and phase k + 4). Loads in
+    `buffers` (indices 0..7) are whole lecor_obuf, ck{k} and out{k} each on 20 fF; the others are the buffer's
+    input stage lecor_obin, its outputs on an estimate of stage 1's load. Either way the tank nodes see the same
+    transistors.
+    """
     if netlist_text is None:
         netlist_text = corner.netlist.read_text()
     bits = _code_bits(band)
+    full = sorted({int(k) for k in buffers})
+    if any(not 0 <= k <= 7 for k in full):
+        raise OscError(f"buffers {full}: indices are 0..7")
+    if len(full) < 8 and not cell_is_real(netlist_text, "lecor_obin"):
+        raise OscError("lecor_obin is not in the netlist: the tank nodes would carry no buffer load")
+    if full and not obuf_is_real(netlist_text):
+        raise OscError("lecor_obuf is not in the netlist")
     v = corner.vdd
     lines = [
         "vdd vdd 0 {vdd}",
@@ -167,18 +185,17 @@ def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None):
     lines.append("Xosc vdd 0 vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en "
                  "t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc")
     ph = ["t0p", "t1p", "t2p", "t3p", "t0n", "t1n", "t2n", "t3n"]
-    if obuf_is_real(netlist_text):
-        lines.append("* eight lecor_obuf on the eight phases, each with 20 fF on out and on ck (ck drives the divider,"
-                     " a dummy load or the sampler: 20 fF estimate)")
-        for k in range(8):
-            lines.append(f"ibuf{k} vdd ibb{k} {IB_BUF}")
+    for k in range(8):
+        lines.append(f"ibuf{k} vdd ibb{k} {IB_BUF}")
+        if k in full:
             lines.append(f"Xbuf{k} vdd 0 {ph[k]} {ph[(k + 4) % 8]} tail_en ibb{k} ck{k} out{k} lecor_obuf")
-            lines.append(f"XCo{k} out{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0")
-            lines.append(f"XCk{k} ck{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0")
-    else:
-        lines.append("* lecor_obuf is still a placeholder: each tank node carries a 25 fF MIM stand-in for its input")
-        for k in range(8):
-            lines.append(f"XCo{k} {ph[k]} 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4")
+            lines.append(f"XCo{k} out{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 20 fF: out's load")
+            lines.append(f"XCk{k} ck{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 20 fF: divider, dummy or sampler")
+        else:
+            lines.append(f"Xin{k} vdd 0 {ph[k]} {ph[(k + 4) % 8]} ibb{k} cp{k} cn{k} lecor_obin")
+            lines.append(f"XCp{k} cp{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ ~15 fF: stage 1's load, "
+                         "sized for the tank frequency of a whole buffer (band 8, tt)")
+            lines.append(f"XCn{k} cn{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ same, other rail")
     # start: a forward-phased charge kick, 0.75 pC across each stage (about the steady differential amplitude on
     # its ~0.8 pF), stage k kicked k/8 of a period after stage 0, so the ring starts in the forward mode at full
     # swing and settles in a few ns; the sources carry no current after 0.1 ns
@@ -198,8 +215,8 @@ WAVES = "v(t0p) v(t0n) v(t1p) v(t1n) v(xosc.cgp0) v(vctrl) i(vctrl)"
 WAVE_NAMES = ["t0p", "t0n", "t1p", "t1n", "cgp0", "vctrl", "ivctrl"]
 
 
-def end_deck(corner, band, vctrl, netlist_text):
-    body = osc_body(corner, band, f"{vctrl:.4f}", strong=False, netlist_text=netlist_text)
+def end_deck(corner, band, vctrl, netlist_text, buffers=()):
+    body = osc_body(corner, band, f"{vctrl:.4f}", strong=False, netlist_text=netlist_text, buffers=buffers)
     ctl = f"tran {TSTEP:.4g} {T_END:.4g} 0 {TSTEP:.4g}\nwrdata waves.dat {WAVES}"
     return _deck(corner, f"osc band {band}, vctrl {vctrl:.3f} V", body, ctl)
 
@@ -400,7 +417,8 @@ def find_lock(corner, f_target=F_TARGET, workers=2):
 # ----------------------------------------------------------------------------------------------- vox
 
 def vox_deck(corner, vctrl, nodes, netlist_text, t_stop=18e-9, t_from=6e-9):
-    body = osc_body(corner, 0, f"{vctrl:.4f}", strong=True, netlist_text=netlist_text)
+    # whole buffers: with input stages alone the tank swing reads ~0.2 % low, and so would the stress
+    body = osc_body(corner, 0, f"{vctrl:.4f}", strong=True, netlist_text=netlist_text, buffers=range(8))
     ctl = [f"tran {TSTEP:.4g} {t_stop:.4g} {t_from:.4g} {TSTEP:.4g}"]
     for k in range(0, len(nodes), 20):
         ctl.append(f"wrdata vox{k // 20:02d}.dat " + " ".join(f"v({n})" for n in nodes[k:k + 20]))
@@ -493,6 +511,7 @@ def main():
     emit("amp_v", cv["amp"], "{:.3f}")
     emit("lag_deg", cv["lag"], "{:.1f}")
     emit("lead_deg", cv["lead"], "{:.1f}")
+    emit_cost()
 
 
 if __name__ == "__main__":

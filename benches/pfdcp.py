@@ -12,8 +12,9 @@ Three decks at the corner signoff gives (its models, supply and temperature):
         (narrow-band FM on the oscillator's gain), the UP-and-DN overlap gives reset_ps, and divider minus
         reference edge times give static_phase_ps (positive: the divider lags).
 The oscillator's gain, lock voltage and varactor capacitance on vctrl come from find_lock(corner) in
-benches/osc.py (transistor oscillator runs at this corner, a few minutes); they are printed as kvco_mhz_v,
-vctrl_lock_v and, with the filter's C2, c2_total_pf. Without find_lock the bench says the gain is assumed
+benches/osc.py (transistor oscillator runs at this corner, the tanks loaded by the buffers' input stages, about a
+minute); they are printed as kvco_mhz_v, vctrl_lock_v and, with the filter's C2, c2_total_pf. Last: cpu_s,
+time_points, ngspice_runs. Without find_lock the bench says the gain is assumed
 (75 MHz/V, 0.5 pF of varactor) and spur_dbc is then not a measured figure.
 """
 import math
@@ -21,7 +22,7 @@ import math
 import numpy as np
 
 from lecor_meas import MeasureError, crossings, fm_spur_dbc, pair_edges, read_wrdata, tone_amplitude
-from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, main_guard, run
+from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, emit_cost, main_guard, run
 
 F_REF = 100e6
 N_DIV = 32
@@ -264,6 +265,7 @@ def main():
     if measured:
         emit("kvco_mhz_v", kvco / 1e6)
     emit("spur_dbc", spur)
+    emit_cost()
 
 
 if __name__ == "__main__":

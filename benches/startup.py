@@ -1,7 +1,11 @@
 """Bench startup: the ring started from rest under strong coupling picks the forward 45-degree mode (DR-8).
 
-lecor_osc at band 8 with vctrl at the window centre, loaded by eight lecor_obuf; the buffers' ck0..ck3 drive
-lecor_sampler, and every ck carries a lecor_dload (20 fF stand-ins while that cell is a placeholder). The
+lecor_osc at band 8 with vctrl at the window centre. Each tank node is loaded by two buffer inputs, as in the
+parent: whole lecor_obuf on the four sampled phases T0+..T3+ (their ck0..ck3 drive lecor_sampler, each ck also a
+lecor_dload, on ck0 standing for the divider's first stage; 20 fF stand-ins while that cell is a placeholder), and
+the buffer's input stage lecor_obin on T0-..T3-, its outputs on an estimate of stage 1's load. So the tanks see
+the same transistors as with eight buffers and the sampler gets real edges, while the four unsampled buffers'
+CMOS stages (which reach neither) are left out for speed. The
 supply rises from 0 to vdd in 10 ns through 2 ohm; tail_en and cpl_strong sit on the supply (tails on, strong
 coupling from the start). No .ic: the kit's mismatch is on (MC_MM_SWITCH=1 in the header, fixed seed), so the
 ring starts from its own asymmetry. Bias from lecor_bias when it is a real cell,
@@ -10,7 +14,8 @@ else from bench current sources that rise with the supply.
 Prints forward (1 only when the ring runs and its tank phases read the forward mode, T1, T2, T3 lagging T0 by
 45, 90, 135 degrees within 22.5, and the sampler's code reads 000), start_ns (from the supply at 90 % to the
 tank amplitude at 90 % of its final value), lag_deg (T1 behind T0), ord_code (the sampler's code, ord2 ord1
-ord0 as a number) and amp_v. A ring that does not start prints forward = 0 and no timing.
+ord0 as a number) and amp_v, then cpu_s, time_points, ngspice_runs. A ring that does not start prints forward = 0
+and no timing.
 """
 import math
 import re
@@ -20,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lecor_sim import Corner, SimError, deck_text, emit, main_guard, run  # noqa: E402
+from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
 from osc import cell_is_real as is_real  # noqa: E402
 
@@ -33,6 +38,7 @@ R_SRC = 2.0               # supply source resistance (bench)
 BAND = 8
 IB = {"ib_reg": 200e-6, "ib_cpl": 100e-6, "ib_buf": 200e-6, "ib_smp": 10e-6}
 PHASES = ["t0p", "t1p", "t2p", "t3p", "t0n", "t1n", "t2n", "t3n"]
+N_FULL = 4                # whole buffers on phases 0..3 (the sampled ones), lecor_obin on 4..7
 
 
 def mismatch_header(corner):
@@ -64,18 +70,24 @@ def startup_body(corner, netlist_text):
         for n in ("ib_reg", "ib_cpl", "ib_buf", "ib_smp"):
             lines.append(f"i{n} vdd {n} pwl(0 0 {T_RAMP:.4g} {IB[n]})")
     lines.append("Xosc vdd 0 vctrl b0 b1 b2 b3 ib_reg ib_cpl vdd vdd t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc")
-    # eight buffers share ib_buf (200 uA: 25 uA each through their parallel input diodes), enabled, out on 20 fF
-    for k in range(8):
+    # four buffers and four input stages share ib_buf (200 uA: 25 uA each through their parallel input diodes);
+    # buffers enabled, out on 20 fF
+    for k in range(N_FULL):
         lines.append(f"Xbuf{k} vdd 0 {PHASES[k]} {PHASES[(k + 4) % 8]} vdd ib_buf ck{k} out{k} lecor_obuf")
-        lines.append(f"XCo{k} out{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0")
+        lines.append(f"XCo{k} out{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 20 fF: out's load")
+    for k in range(N_FULL, 8):
+        lines.append(f"Xin{k} vdd 0 {PHASES[k]} {PHASES[(k + 4) % 8]} ib_buf cp{k} cn{k} lecor_obin")
+        lines.append(f"XCp{k} cp{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ ~15 fF: stage 1's load, "
+                     "sized for the tank frequency of a whole buffer (band 8, tt)")
+        lines.append(f"XCn{k} cn{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ same, other rail")
     lines.append("Xsmp vdd 0 ck0 ck1 ck2 ck3 ord0 ord1 ord2 ib_smp lecor_sampler")
     if is_real(netlist_text, "lecor_dload"):
         lines.append("* every ck carries one lecor_dload (on ck0 it stands for the divider's first stage)")
-        for k in range(8):
+        for k in range(N_FULL):
             lines.append(f"Xdl{k} vdd 0 ck{k} lecor_dload")
     else:
         lines.append("* lecor_dload is still a placeholder: 20 fF stand-ins on every ck")
-        for k in range(8):
+        for k in range(N_FULL):
             lines.append(f"XCk{k} ck{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0")
     return "\n".join(lines)
 
@@ -176,6 +188,7 @@ def main():
     if "start_ns" in r:
         emit("start_ns", r["start_ns"], "{:.2f}")
         emit("lag_deg", r["lag_deg"], "{:.1f}")
+    emit_cost()
 
 
 if __name__ == "__main__":

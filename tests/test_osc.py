@@ -189,3 +189,53 @@ Xl2 mid q vss leaf
 def test_obuf_placeholder_detected():
     assert not osc.obuf_is_real(".subckt lecor_obuf vdd vss ip in en ib ck out\n.ends lecor_obuf\n")
     assert osc.obuf_is_real(".subckt lecor_obuf vdd vss ip in en ib ck out\nXM1 ck ip vss vss n w=1 l=1\n.ends\n")
+
+
+# ---------------------------------------------------------------- loads on the tank nodes
+
+OBIN = ".subckt lecor_obin vdd vss ip in ib cp cn\nXM1 cn ip vss vss n w=1 l=1\n.ends\n"
+OBUF = ".subckt lecor_obuf vdd vss ip in en ib ck out\nXM1 ck ip vss vss n w=1 l=1\n.ends\n"
+TANKS = ["t0p", "t1p", "t2p", "t3p", "t0n", "t1n", "t2n", "t3n"]
+
+
+class FakeCorner:
+    vdd = 1.8
+
+
+def tank_loads(body):
+    """{tank node: [(cell, 'ip' or 'in', instance)]} from the body's lecor_obin and lecor_obuf lines."""
+    loads = {n: [] for n in TANKS}
+    for line in body.splitlines():
+        tok = line.split("$")[0].split()
+        if tok and tok[-1] in ("lecor_obin", "lecor_obuf"):
+            loads[tok[3]].append((tok[-1], "ip", tok[0]))
+            loads[tok[4]].append((tok[-1], "in", tok[0]))
+    return loads
+
+
+def test_every_tank_node_carries_two_input_stages():
+    body = osc.osc_body(FakeCorner, 8, "0.9", netlist_text=OBIN)
+    loads = tank_loads(body)
+    assert all(sorted(s for _, s, _ in v) == ["in", "ip"] for v in loads.values())
+    assert all(c == "lecor_obin" for v in loads.values() for c, _, _ in v)
+    # load k takes phase k and its opposite: t0p is the ip of load 0 and the in of load 4
+    assert ("lecor_obin", "ip", "Xin0") in loads["t0p"] and ("lecor_obin", "in", "Xin4") in loads["t0p"]
+
+
+def test_whole_buffers_where_asked():
+    body = osc.osc_body(FakeCorner, 8, "0.9", netlist_text=OBIN + OBUF, buffers=(2, 5))
+    loads = tank_loads(body)
+    assert ("lecor_obuf", "ip", "Xbuf2") in loads["t2p"] and ("lecor_obuf", "in", "Xbuf2") in loads["t2n"]
+    assert ("lecor_obuf", "ip", "Xbuf5") in loads["t1n"] and ("lecor_obuf", "in", "Xbuf5") in loads["t1p"]
+    assert sum(c == "lecor_obuf" for v in loads.values() for c, _, _ in v) == 4
+    assert all(len(v) == 2 for v in loads.values())
+
+
+@pytest.mark.parametrize("netlist,buffers", [
+    (OBUF, ()),                 # no input stage in the netlist
+    (OBIN, (0,)),               # a whole buffer asked for, none in the netlist
+    (OBIN + OBUF, (8,)),        # no such phase
+])
+def test_loads_missing_cell_fails(netlist, buffers):
+    with pytest.raises(osc.OscError):
+        osc.osc_body(FakeCorner, 8, "0.9", netlist_text=netlist, buffers=buffers)

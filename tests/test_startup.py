@@ -86,3 +86,25 @@ def test_mismatch_header(tmp_path):
     C.header.write_text("* tt\n.param MC_PR_SWITCH=0\n")
     with pytest.raises(SimError):
         su.mismatch_header(C)
+
+
+def test_sampled_phases_have_whole_buffers_and_every_tank_node_two_loads():
+    class C:
+        vdd = VDD
+    cells = "".join(f".subckt {n} a\nXM1 a a 0 0 n w=1 l=1\n.ends\n"
+                    for n in ("lecor_bias", "lecor_dload", "lecor_sampler"))
+    body = su.startup_body(C, cells)
+    loads = {n: [] for n in su.PHASES}
+    ck_of = {}
+    for line in body.splitlines():
+        tok = line.split("$")[0].split()
+        if tok and tok[-1] in ("lecor_obin", "lecor_obuf"):
+            loads[tok[3]].append(tok[-1])
+            loads[tok[4]].append(tok[-1])
+            if tok[-1] == "lecor_obuf":
+                ck_of[tok[7]] = tok[3]
+        if tok and tok[-1] == "lecor_sampler":
+            smp = tok[3:7]
+    assert all(sorted(v) == ["lecor_obin", "lecor_obuf"] for v in loads.values())
+    # the sampler's ck0..ck3 are whole buffers' clocks in phase with T0+..T3+
+    assert [ck_of[c] for c in smp] == ["t0p", "t1p", "t2p", "t3p"]
