@@ -27,3 +27,20 @@ XM2 sqb sq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XM3 div sqb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 div sqb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends behav_vcodiv
+
+* behav_vcodiv_curve: the same divided quadrature pair, its frequency read from node fghz (GHz, a voltage) that the
+* deck drives from the band's measured tuning curve, f(vctrl) as a pwl of v(vctrl). No kick: the deck starts the
+* pair by .ic on qx, qy (cos ph0, sin ph0), so div starts at its level for that phase with no false edge.
+.subckt behav_vcodiv_curve fghz div vdd vss ndiv=32 g=2e7
+Cx qx vss 1e-12
+Cy qy vss 1e-12
+Bx vss qx i = 1e-12 * ( -{6.283185307e9/ndiv} * v(fghz,vss) * v(qy,vss)
++ + {g} * (1 - v(qx,vss)**2 - v(qy,vss)**2) * v(qx,vss) )
+By vss qy i = 1e-12 * ( {6.283185307e9/ndiv} * v(fghz,vss) * v(qx,vss)
++ + {g} * (1 - v(qx,vss)**2 - v(qy,vss)**2) * v(qy,vss) )
+Bsq sq vss v = 0.5 * v(vdd,vss) * (1 + tanh(-20 * v(qy,vss)))
+XM1 sqb sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 sqb sq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 div sqb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 div sqb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends behav_vcodiv_curve

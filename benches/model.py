@@ -1,0 +1,501 @@
+"""Bench model: the blocks simulated at the corner, the loop model fitted to them, the linear loop, the noise."""
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# the model package (project root) before this folder, whose modules put it first on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import edge, linear  # noqa: E402
+from lecor_sim import ROOT, Corner, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
+import lecor_meas as lm  # noqa: E402
+import osc  # noqa: E402
+import pfdcp  # noqa: E402
+
+F_REF = 100e6
+N_DIV = 32
+F_TARGET = F_REF * N_DIV
+CNT_WINDOW = 256          # fifth count of the search: reference cycles
+CNT_DIV = 8               # cnt is the divider's /8 node
+V_STEP_PUMP = 0.05        # pump DC sweep step (V)
+T_DIV_RUN = 28e-9
+F_CK = 3.2e9
+T_TUNE = 12e-9            # lock band's tuning runs: the ring settles about 0.5 MHz lower after 6 ns than at 2.5 ns
+T_TUNE_FROM = 6e-9
+
+
+# measurements (tests/test_model_bench.py)
+
+def trace_delay(t_out, chain):
+    """Delay from the input edge that caused the last output edge, tracing back one stage at a time.
+
+    chain: edge-time arrays from the output's driver back to the input, each stage toggled by the previous one;
+    every step takes the latest edge at or before the later stage's edge.
+    """
+    t_out = np.asarray(t_out, float)
+    if t_out.size < 1:
+        raise lm.MeasureError("trace_delay: no output edge")
+    t = float(t_out[-1])
+    for edges in chain:
+        edges = np.asarray(edges, float)
+        before = edges[edges <= t]
+        if before.size == 0:
+            raise lm.MeasureError("trace_delay: a stage has no edge before the one it caused")
+        t = float(before[-1])
+    return float(t_out[-1]) - t
+
+
+def edges_per_period(t_in, t_out):
+    """Input edges between consecutive output edges (a divider's ratio, one value a period)."""
+    t_in = np.asarray(t_in, float)
+    t_out = np.asarray(t_out, float)
+    if t_out.size < 2:
+        raise lm.MeasureError("edges_per_period: fewer than two output edges")
+    return [int(np.count_nonzero((t_in > a) & (t_in <= b))) for a, b in zip(t_out[:-1], t_out[1:])]
+
+
+def band_step(f_mid, band):
+    """Larger of the lock band's two steps to its neighbours at V_mid (Hz)."""
+    f = np.asarray(f_mid, float)
+    if f.size < 2 or not 0 <= band < f.size or np.any(np.diff(f) >= 0):
+        raise lm.MeasureError("band_step: the bands' frequencies must fall as the code rises")
+    steps = [f[band - 1] - f[band]] if band > 0 else []
+    steps += [f[band] - f[band + 1]] if band + 1 < f.size else []
+    return float(max(steps))
+
+
+def search_pick(f_mid, f_target=F_TARGET):
+    """The band the search ends on: nearest the target at the preset (V_mid)."""
+    f = np.asarray(f_mid, float)
+    if f.size < 2 or not np.all(np.isfinite(f)):
+        raise lm.MeasureError("search_pick needs every band's frequency")
+    if not (f.min() <= f_target <= f.max()):
+        raise lm.MeasureError(f"no band brackets {f_target / 1e9:.3f} GHz at V_mid: the search fails")
+    return int(np.argmin(np.abs(f - f_target)))
+
+
+def extreme_lock_points(tuning, v_mid, d, f_target=F_TARGET):
+    """(vctrl, kvco) where a band d above and d below the target at V_mid locks.
+
+    The band's curve is the lock band's shifted to meet f_target +- d at V_mid; it locks where the lock band's own
+    curve stands d below (above) its V_mid frequency. Fails when the curve can't reach that.
+    """
+    f_mid = float(tuning.freq(v_mid))
+    out = []
+    for sign in (+1, -1):
+        vx = tuning.vctrl_at(f_mid - sign * d)
+        if vx is None:
+            raise lm.MeasureError(f"a band {sign * d / 1e6:+.1f} MHz from the target at V_mid can't reach it")
+        out.append((vx, float(tuning.kvco(vx))))
+    return out
+
+
+# decks
+
+def driver(tag, src, out, vdd_node="vdd"):
+    """A source node through 50 ohm and 20 fF into two kit inverters: real edges and real drive on `out`."""
+    return f"""R{tag}s {src} {tag}in 50
+C{tag}in {tag}in 0 20f
+XM{tag}1 {tag}b {tag}in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM{tag}2 {tag}b {tag}in {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM{tag}3 {out} {tag}b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM{tag}4 {out} {tag}b {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
+def pump_deck(c):
+    body = f"""
+vdd vdd 0 {{vdd}}
+vh hi 0 {{vdd}}
+vv v 0 dc {c.vdd / 2:.4f} ac 1
+vmu v cu 0
+vmd v cd 0
+vmo v co 0
+* UP alone, DN alone, both off; cp_en = 1, pre = 0, cp_code = 01
+xcu vdd 0 hi 0 0 hi hi 0 hi 0 cu lecor_cp
+xcd vdd 0 0 hi hi 0 hi 0 hi 0 cd lecor_cp
+xco vdd 0 0 hi 0 hi hi 0 hi 0 co lecor_cp
+"""
+    n = int(round(c.vdd / V_STEP_PUMP))
+    control = f"""
+dc vv 0 {c.vdd:.4f} {c.vdd / n:.6f}
+wrdata pump_dc.txt i(vmu) i(vmd) i(vmo)
+op
+ac lin 3 1meg 3meg
+let yim = imag(i(vmo))
+wrdata pump_ac.txt yim
+"""
+    return deck_text(c, "model pump: lecor_cp currents over vctrl and its own load", body, control=control)
+
+
+def tank_wire_loads(text):
+    """lecor_pll's wire-load estimates on the tank nodes, as bench lines on the top-level tank nodes."""
+    loads = re.findall(r"^\s*(cw_t[0-3][pn])\s+(t[0-3][pn])\s+vss\s+(\S+)", text, flags=re.M | re.I)
+    if len(loads) != 8:
+        raise lm.MeasureError(f"lecor_pll: {len(loads)} wire loads found on the eight tank nodes")
+    return "\n".join(f"{name} {node} 0 {val}" for name, node, val in loads)
+
+
+def tuning_deck(c, band, v, nl):
+    """The oscillator and its loads (benches/osc.py's body) with vctrl held, run long enough to settle; the tank
+    nodes also carry lecor_pll's wire-load estimates (2.9 MHz lower at tt than without)."""
+    body = osc.osc_body(c, band, f"{v:.4f}", strong=False, netlist_text=nl)
+    body += "\n* wire loads of the level above\n" + tank_wire_loads((ROOT / "analog/lecor_pll.spice").read_text())
+    control = f"tran {osc.TSTEP:.4g} {T_TUNE:.4g} 0 {osc.TSTEP:.4g}\nwrdata waves.dat {osc.WAVES}"
+    return deck_text(c, f"model tuning: band {band}, vctrl {v:.3f} V", body, includes=("analog/lecor_osc.spice",),
+                     control=control, options="method=trap reltol=1e-3")
+
+
+def tuning_point(t, w):
+    """Frequency (Hz) of stage 0 over the settled part of a tuning run."""
+    if t[-1] < 0.95 * T_TUNE:
+        raise lm.MeasureError("tuning run ended early")
+    amp = osc.amplitude(t, w["t0p"] - w["t0n"], T_TUNE_FROM)
+    if not amp > 0.1:
+        raise lm.MeasureError(f"stage 0 does not oscillate (differential amplitude {amp:.3f} V)")
+    return lm.differential_frequency(t, w["t0p"], w["t0n"], t_from=T_TUNE_FROM, t_to=t[-1], min_cycles=12)
+
+
+SLEW_RATE = 0.1e9         # vctrl slew while a pulse drives it (V/s): about 300 uA into 3 pF
+SLEW_T = (2e-9, 3e-9, 5e-9, 6e-9)   # pulse on, ramp start, ramp end, pulse off
+
+
+def slew_points(vdd):
+    return np.linspace(0.15, vdd - 0.15, 9)
+
+
+def slew_deck(c):
+    """UP (DN) steered to a vctrl that a source ramps up (down) at SLEW_RATE through the pulse, at nine points."""
+    vdd = c.vdd
+    t_on, t_r0, t_r1, t_off = SLEW_T
+    dv = 0.5 * SLEW_RATE * (t_r1 - t_r0)
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vh hi 0 {vdd}",
+        f"vp p 0 pwl(0 0 {t_on:.4g} 0 {t_on + 50e-12:.4g} {vdd} {t_off:.4g} {vdd} {t_off + 50e-12:.4g} 0)",
+        f"vpb pb 0 pwl(0 {vdd} {t_on:.4g} {vdd} {t_on + 50e-12:.4g} 0 {t_off:.4g} 0 {t_off + 50e-12:.4g} {vdd})",
+    ]
+    for j, v0 in enumerate(slew_points(vdd)):
+        for tag, sign, pins in (("u", +1, "p pb 0 hi"), ("d", -1, "0 hi p pb")):
+            a, b = v0 - sign * dv, v0 + sign * dv
+            lines.append(f"vs{tag}{j} s{tag}{j} 0 pwl(0 {a:.4f} {t_r0:.4g} {a:.4f} {t_r1:.4g} {b:.4f} 7n {b:.4f})")
+            lines.append(f"vm{tag}{j} s{tag}{j} o{tag}{j} 0")
+            lines.append(f"x{tag}{j} vdd 0 {pins} hi 0 hi 0 o{tag}{j} lecor_cp")
+    n = len(slew_points(vdd))
+    probes = " ".join(f"i(vm{tag}{j})" for j in range(n) for tag in "ud")
+    control = f"""
+tran 10p 6.5n 0 10p
+wrdata slew.txt {probes}
+"""
+    return deck_text(c, "model pump slew: UP and DN driving a moving vctrl", "\n".join(lines), control=control,
+                     options="method=trap")
+
+
+def read_slew(folder, vdd, v_dc, i_up_dc, i_dn_dc):
+    """Node capacitance each branch adds on vctrl while steered there: its current deficit on a moving vctrl
+    (mean over the ramp's middle 0.4 ns) against the DC current at the same vctrl, over the slew rate."""
+    pts = slew_points(vdd)
+    names = [f"{tag}{j}" for j in range(pts.size) for tag in "ud"]
+    t, w = lm.read_wrdata(folder / "slew.txt", names)
+    t_mid = 0.5 * (SLEW_T[1] + SLEW_T[2])
+    m = np.abs(t - t_mid) <= 0.2e-9
+    if np.count_nonzero(m) < 5:
+        raise lm.MeasureError("slew run: too few points at the ramp's middle")
+    c_up, c_dn = [], []
+    for j, v0 in enumerate(pts):
+        i_up = -float(np.mean(w[f"u{j}"][m]))      # sourced into the node
+        i_dn = float(np.mean(w[f"d{j}"][m]))       # sunk from it
+        c_up.append((float(np.interp(v0, v_dc, i_up_dc)) - i_up) / SLEW_RATE)
+        c_dn.append((float(np.interp(v0, v_dc, i_dn_dc)) - i_dn) / SLEW_RATE)
+    c_up, c_dn = np.array(c_up), np.array(c_dn)
+    if not np.all(np.isfinite(c_up + c_dn)) or np.any(c_up < -0.2e-12) or np.any(c_dn < -0.2e-12):
+        raise lm.MeasureError(f"slew run: implausible node capacitances {c_up} {c_dn}")
+    return pts, np.maximum(c_up, 0.0), np.maximum(c_dn, 0.0)
+
+
+T_PFD = 26e-9
+
+
+def pfd_deck(c):
+    # pair 1: div 0.3 ns after ref (reset pulse); pair 2: div 3 ns after ref (armed cut of the UP pulse)
+    vdd = c.vdd
+    body = f"""
+vdd vdd 0 {{vdd}}
+vh hi 0 {{vdd}}
+vrs rs 0 pwl(0 0 5n 0 5.1n {vdd} 9n {vdd} 9.1n 0 15n 0 15.1n {vdd} 19n {vdd} 19.1n 0)
+vds ds 0 pwl(0 0 5.3n 0 5.4n {vdd} 9.3n {vdd} 9.4n 0 18n 0 18.1n {vdd} 22n {vdd} 22.1n 0)
+{driver('r', 'rs', 'ref')}{driver('d', 'ds', 'div')}
+xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
+* the pump as the detector's load, vctrl held at V_mid
+vvc vc 0 {vdd / 2:.4f}
+xcp vdd 0 up upb dn dnb hi 0 hi 0 vc lecor_cp
+"""
+    control = f"""
+tran 5p {T_PFD:.4g} 0 5p
+wrdata pfd.txt v(ref) v(div) v(up) v(dn)
+"""
+    return deck_text(c, "model pfd: reset pulse and armed cut, lecor_pfd into lecor_cp", body, control=control,
+                     options="method=trap")
+
+
+def div_deck(c):
+    per = 1 / F_CK
+    body = f"""
+vdd vdd 0 {{vdd}}
+vcks cks 0 pulse(0 {c.vdd} 0.2n 30p 30p {per / 2 - 30e-12:.6g} {per:.6g})
+{driver('k', 'cks', 'ck')}
+vrstb rstb 0 pwl(0 0 1n 0 1.05n {c.vdd})
+xdiv vdd 0 rstb ck cnt div lecor_div
+* loads: div into the detector (its reference input held low), cnt into the counter's input and wire (~20 fF)
+vrf rf 0 0
+xpfd vdd 0 rf div 0 up upb dn dnb lecor_pfd
+ccnt cnt 0 20f
+"""
+    control = f"""
+tran 2p {T_DIV_RUN:.4g} 0 2p
+wrdata div.txt v(ck) v(xdiv.q1) v(xdiv.q1b) v(xdiv.q2b) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(cnt) v(div)
+"""
+    return deck_text(c, "model div: lecor_div at 3.2 GHz, delay and ratios", body, control=control,
+                     options="method=trap")
+
+
+# readers
+
+def read_pump(folder, vdd):
+    v, d = lm.read_wrdata(folder / "pump_dc.txt", ["iu", "id", "io"])
+    i_up = -d["iu"]          # sourced into the held node
+    i_dn = d["id"]           # sunk from it
+    i_leak = -d["io"]
+    if v.size < 10 or abs(v[0]) > 1e-6 or abs(v[-1] - vdd) > 1e-3:
+        raise lm.MeasureError("pump sweep does not span 0 to vdd")
+    f, d = lm.read_wrdata(folder / "pump_ac.txt", ["yim"])
+    c_pump = float(np.mean(d["yim"] / (2 * math.pi * f)))
+    if not (0 < c_pump < 5e-12):
+        raise lm.MeasureError(f"pump's own capacitance on vctrl implausible: {c_pump}")
+    return v, i_up, i_dn, i_leak, c_pump
+
+
+def read_pfd(folder, vdd):
+    t, w = lm.read_wrdata(folder / "pfd.txt", ["ref", "div", "up", "dn"])
+    half = vdd / 2
+    up_r = lm.crossings(t, w["up"], half, "rise")
+    up_f = lm.crossings(t, w["up"], half, "fall")
+    dn_r = lm.crossings(t, w["dn"], half, "rise")
+    ref_r = lm.crossings(t, w["ref"], half, "rise")
+    div_r = lm.crossings(t, w["div"], half, "rise")
+    if ref_r.size != 2 or div_r.size != 2 or up_r.size < 2 or dn_r.size < 1:
+        raise lm.MeasureError(f"pfd run: {ref_r.size} ref, {div_r.size} div, {up_r.size} up, {dn_r.size} dn edges")
+    # pair 1: both outputs high together for the reset pulse
+    m = t < 12e-9
+    t_reset = pfdcp.overlap_width(t[m], w["up"][m], w["dn"][m], half)
+    # pair 2: UP opens at the second reference edge and is cut while armed, before the divider's edge
+    k = int(np.searchsorted(up_r, ref_r[1]))
+    if k >= up_r.size:
+        raise lm.MeasureError("pfd run: no UP pulse at the second reference edge")
+    falls = up_f[up_f > up_r[k]]
+    if falls.size == 0:
+        raise lm.MeasureError("pfd run: the second UP pulse never ends")
+    t_cut = float(falls[0] - up_r[k])
+    if not (falls[0] < div_r[1]):
+        raise lm.MeasureError("pfd run: the armed detector did not cut a 3 ns UP pulse")
+    return t_reset, t_cut
+
+
+def read_div(folder, vdd):
+    names = ["ck", "q1", "q1b", "q2b", "q3", "q4", "q5", "cnt", "div"]
+    t, w = lm.read_wrdata(folder / "div.txt", names)
+    half = vdd / 2
+    e = {n: lm.crossings(t, w[n], half, "rise") for n in names}
+    e["q1f"] = lm.crossings(t, w["q1"], half, "fall")
+    # chain back from div: q5 <- q4 <- q3 <- q2b <- q1b (q1 falling) <- ck
+    delay = trace_delay(e["div"], [e["q5"], e["q4"], e["q3"], e["q2b"], e["q1b"], e["ck"]])
+    cnt_ratio = edges_per_period(e["ck"], e["cnt"])
+    div_ratio = edges_per_period(e["ck"], e["div"])
+    if len(cnt_ratio) < 4 or len(div_ratio) < 1:
+        raise lm.MeasureError(f"div run: {len(cnt_ratio) + 1} cnt and {len(div_ratio) + 1} div edges")
+    return delay, cnt_ratio, div_ratio
+
+
+# fit
+
+@dataclass
+class Fit:
+    corner: str
+    vdd: float
+    v_mid: float
+    f_mid: np.ndarray         # every band at V_mid (Hz)
+    band: int                 # the search's pick
+    tuning: edge.Tuning       # lock band over 0 .. vdd
+    v_ramp: np.ndarray        # varactor load on vctrl along the window (ramp run)
+    c_ramp: np.ndarray
+    pump: edge.Pump
+    c_pump: float
+    r: float
+    c1: float
+    c2_lf: float
+    t_reset: float
+    t_cut: float
+    div_delay: float
+    cnt_ratio: list
+    div_ratio: list
+    vlock: float
+    kvco: float
+    cvar: float
+    blocks: edge.Blocks       # the edge-by-edge model at the lock point
+    loop: linear.LoopParams   # the linear loop at the lock point
+
+    def c2_at(self, v):
+        """Shunt C on vctrl in total at v: the filter's C2, the varactors and the pump."""
+        return self.c2_lf + float(np.interp(v, self.v_ramp, self.c_ramp)) + self.c_pump
+
+    def icp_eff(self, v):
+        """Pump current for the linear loop: a pulse that moves vctrl by dv leaves c_node dv on the steered
+        branch's own node, so the charge reaching the filter is C2 / (C2 + c_node) of I x width (UP and DN mean)."""
+        c2 = self.c2_at(v)
+        c_node = 0.5 * (self.pump.c_node(v, True, False) + self.pump.c_node(v, False, True))
+        return self.pump.icp(v) * c2 / (c2 + c_node)
+
+    def loop_at(self, v):
+        return linear.LoopParams(icp=self.icp_eff(v), r=self.r, c1=self.c1, c2=self.c2_at(v),
+                                 kvco=float(self.tuning.kvco(v)), n=N_DIV)
+
+
+def lock_band_points(vdd):
+    """vctrl of the lock band's tuning points: eight over the window and its centre, and the flat parts beyond."""
+    inside = np.linspace(osc.V_MARGIN, vdd - osc.V_MARGIN, 8)
+    pts = [0.0, 0.2, vdd / 2, vdd - 0.2, vdd] + list(inside)
+    return sorted(set(round(float(p), 4) for p in pts))
+
+
+def fit_corner(c, workers=2, log=print):
+    """Every block run at corner c, and the fit. Two ngspice at once at most."""
+    vdd = c.vdd
+    v_mid = vdd / 2
+    nl = c.netlist.read_text()
+    ex = ThreadPoolExecutor(max_workers=max(1, workers))
+
+    def submit(name, deck):
+        return ex.submit(run, c, name, deck)
+
+    def submit_tuning(band, v):
+        return ex.submit(lambda: tuning_point(*lm.read_wrdata(
+            run(c, f"tune_b{band:02d}_{v:.3f}", tuning_deck(c, band, v, nl)) / "waves.dat", osc.WAVE_NAMES)))
+
+    try:
+        f_ends = {b: submit_tuning(b, v_mid) for b in range(16)}
+        f_pump = submit("pump", pump_deck(c))
+        f_slew = submit("slew", slew_deck(c))
+        f_lf = submit("lf", pfdcp.ac_deck(c))
+        f_pfd = submit("pfd", pfd_deck(c))
+        f_div = submit("div", div_deck(c))
+
+        f_mid = np.array([f_ends[b].result() for b in range(16)])
+        log("# every band at V_mid (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in enumerate(f_mid)))
+        band = search_pick(f_mid)
+        v_pts = lock_band_points(vdd)
+        f_pts = {p: f_ends[band] if abs(p - v_mid) < 1e-9 else submit_tuning(band, p) for p in v_pts}
+        f_ramp = ex.submit(osc._ramp, c, band, osc.V_MARGIN, vdd - osc.V_MARGIN, nl, "cv")
+
+        v_pump, i_up, i_dn, i_leak, c_pump = read_pump(f_pump.result(), vdd)
+        v_node, c_up, c_dn = read_slew(f_slew.result(), vdd, v_pump, i_up, i_dn)
+        fr, d = lm.read_wrdata(f_lf.result() / "ac.txt", ["yre", "yim"])
+        r, c1, c2_lf = pfdcp.fit_lf(fr, d["yre"] + 1j * d["yim"])
+        t_reset, t_cut = read_pfd(f_pfd.result(), vdd)
+        div_delay, cnt_ratio, div_ratio = read_div(f_div.result(), vdd)
+        f_curve = [f_pts[p].result() for p in v_pts]
+        cv = f_ramp.result()
+    finally:
+        ex.shutdown(wait=True, cancel_futures=True)
+
+    if any(x != CNT_DIV for x in cnt_ratio) or any(x != N_DIV for x in div_ratio):
+        raise lm.MeasureError(f"transistor divider: cnt every {cnt_ratio} and div every {div_ratio} ck edges")
+    tuning = edge.Tuning(v_pts, f_curve)
+    pump = edge.Pump(v_pump, i_up, i_dn, i_leak, v_node, c_up, c_dn)
+    vlock = tuning.vctrl_at(F_TARGET)
+    if vlock is None:
+        raise lm.MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.3f} GHz over 0 .. vdd")
+    cvar = float(np.interp(vlock, cv["v"], cv["c"]))
+    fit = Fit(c.name, vdd, v_mid, f_mid, band, tuning, cv["v"], cv["c"], pump, c_pump, r, c1, c2_lf, t_reset,
+              t_cut, div_delay, cnt_ratio, div_ratio, vlock, float(tuning.kvco(vlock)), cvar, None, None)
+    fit.blocks = edge.Blocks(tuning, pump, r, c1, fit.c2_at(vlock), t_reset, t_cut, div_delay, N_DIV, CNT_DIV)
+    fit.loop = fit.loop_at(vlock)
+    return fit
+
+
+def print_fit(fit, log=print):
+    log("# lock band %d curve (V:GHz): " % fit.band
+        + " ".join(f"{v:.2f}:{f / 1e9:.4f}" for v, f in zip(fit.tuning.v, fit.tuning.f)))
+    log("# varactor load (V:pF): " + " ".join(f"{v:.2f}:{x * 1e12:.3f}" for v, x in zip(fit.v_ramp, fit.c_ramp)))
+    log("# pump node while steered to vctrl, UP/DN (V:pF): " + " ".join(
+        f"{v:.2f}:{cu * 1e12:.2f}/{cd * 1e12:.2f}" for v, cu, cd in zip(fit.pump.v_node, fit.pump.c_up, fit.pump.c_dn)))
+    log("# pump UP/DN/leak at 0.35, V_mid, vdd-0.35 (uA): " + "  ".join(
+        f"{float(np.interp(v, fit.pump.v, fit.pump.i_up)) * 1e6:.1f}/"
+        f"{float(np.interp(v, fit.pump.v, fit.pump.i_dn)) * 1e6:.1f}/"
+        f"{float(np.interp(v, fit.pump.v, fit.pump.i_leak)) * 1e9:.1f}n"
+        for v in (osc.V_MARGIN, fit.v_mid, fit.vdd - osc.V_MARGIN)))
+    emit("band_lock", fit.band, "{:.0f}")
+    emit("vlock_v", fit.vlock, "{:.4f}")
+    emit("kvco_mhz_v", fit.kvco / 1e6, "{:.2f}")
+    emit("cvar_pf", fit.cvar * 1e12, "{:.3f}")
+    emit("cp_load_pf", fit.c_pump * 1e12, "{:.3f}")
+    emit("cp_up_node_pf", fit.pump.c_node(fit.vlock, True, False) * 1e12, "{:.3f}")
+    emit("cp_dn_node_pf", fit.pump.c_node(fit.vlock, False, True) * 1e12, "{:.3f}")
+    emit("icp_ua", fit.pump.icp(fit.vlock) * 1e6, "{:.1f}")
+    emit("icp_eff_ua", fit.loop.icp * 1e6, "{:.1f}")
+    emit("lf_r_kohm", fit.r / 1e3, "{:.3f}")
+    emit("lf_c1_pf", fit.c1 * 1e12, "{:.3f}")
+    emit("c2_total_pf", fit.loop.c2 * 1e12, "{:.3f}")
+    emit("reset_ps", fit.t_reset * 1e12, "{:.1f}")
+    emit("cut_ns", fit.t_cut * 1e9, "{:.3f}")
+    emit("div_delay_ps", fit.div_delay * 1e12, "{:.1f}")
+    emit("cnt_ratio", fit.cnt_ratio[-1], "{:.0f}")
+
+
+def main():
+    c = Corner()
+    fit = fit_corner(c)
+    print_fit(fit)
+    # SR-2: half the band step plus one count of the fifth window either side of the target at V_mid
+    step = band_step(fit.f_mid, fit.band)
+    count = F_REF * CNT_DIV / CNT_WINDOW
+    d = step / 2 + count
+    print(f"# band step {step / 1e6:.2f} MHz, one count of the fifth window {count / 1e6:.3f} MHz: "
+          f"lock points where the band stands +-{d / 1e6:.2f} MHz from the target at V_mid", flush=True)
+    fc, pm = linear.phase_margin(fit.loop)
+    emit("bw_lock_mhz", linear.bandwidth(fit.loop) / 1e6, "{:.3f}")
+    emit("pm_lock_deg", pm, "{:.2f}")
+    for tag, (vx, kv) in zip(("above", "below"), extreme_lock_points(fit.tuning, fit.v_mid, d)):
+        p = fit.loop_at(vx)
+        fc, pm = linear.phase_margin(p)
+        print(f"# band {tag} the target: lock at {vx:.3f} V, Kvco {kv / 1e6:.1f} MHz/V, Icp {p.icp * 1e6:.1f} uA "
+              f"(effective), C2 {p.c2 * 1e12:.3f} pF, unity gain {fc / 1e6:.3f} MHz", flush=True)
+        emit("bw_mhz", linear.bandwidth(p) / 1e6, "{:.3f}")
+        emit("pm_deg", pm, "{:.2f}")
+    noise_figures(c, fit)
+    emit_cost()
+
+
+def noise_figures(c, fit):
+    try:
+        from model import noise
+    except ImportError:
+        print("# model/noise.py is not there: no jitter figure", flush=True)
+        return
+    try:
+        res = noise.estimate(c, fit.loop, c.dir / "noise", band=fit.band, vctrl=fit.vlock)
+    except Exception as e:
+        # the loop's figures above stand; the jitter rows get no value and fail
+        print(f"noise estimate failed, no jitter figure: {type(e).__name__}: {e}", file=sys.stderr, flush=True)
+        return
+    emit("jitter_ps", res["total_ps"], "{:.4f}")
+    for src, ps in res["shares"].items():
+        emit(f"jitter_{src}_ps", ps, "{:.4f}")
+
+
+if __name__ == "__main__":
+    main_guard(main)

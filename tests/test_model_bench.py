@@ -1,0 +1,152 @@
+"""Known answers and bad inputs for the model bench's measurements (benches/model.py)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from model import edge  # noqa: E402
+from benches import model as mb  # noqa: E402
+from lecor_meas import MeasureError  # noqa: E402
+
+TCK = 312.5e-12
+
+
+def test_trace_delay_follows_the_chain():
+    ck = 1e-9 + TCK * np.arange(100)
+    q1 = ck[::2] + 40e-12                   # toggles on every second ck edge, 40 ps later
+    q2 = q1[::2] + 60e-12
+    out = q2[::2] + 100e-12
+    assert mb.trace_delay(out, [q2, q1, ck]) == pytest.approx(200e-12)
+    # an edge caused one clock later is still traced to its own clock
+    assert mb.trace_delay(out + TCK, [q2 + TCK, q1 + TCK, ck]) == pytest.approx(200e-12)
+
+
+def test_trace_delay_fails_without_a_cause():
+    with pytest.raises(MeasureError):
+        mb.trace_delay([1e-9], [[2e-9]])
+    with pytest.raises(MeasureError):
+        mb.trace_delay([], [[0.5e-9]])
+
+
+def test_edges_per_period():
+    ck = TCK * np.arange(200)
+    assert mb.edges_per_period(ck, ck[::8] + 1e-12) == [8] * 24
+    assert mb.edges_per_period(ck, ck[::32] + 1e-12) == [32] * 6
+    with pytest.raises(MeasureError):
+        mb.edges_per_period(ck, [1e-9])
+
+
+def test_band_step_takes_the_larger_step_either_side():
+    f = np.array([3.30, 3.26, 3.20, 3.17, 3.13]) * 1e9
+    assert mb.band_step(f, 2) == pytest.approx(60e6)
+    g = np.array([3.30, 3.23, 3.20, 3.14, 3.10]) * 1e9
+    assert mb.band_step(g, 2) == pytest.approx(60e6)
+    assert mb.band_step(f, 0) == pytest.approx(40e6)
+    with pytest.raises(MeasureError):
+        mb.band_step(f[::-1], 2)
+
+
+def test_search_pick_nearest_band():
+    f = np.array([3.30, 3.26, 3.21, 3.17, 3.13]) * 1e9
+    assert mb.search_pick(f) == 2
+    assert mb.search_pick(np.array([3.30, 3.26, 3.19, 3.17]) * 1e9) == 2
+    with pytest.raises(MeasureError):
+        mb.search_pick(np.array([3.30, 3.26]) * 1e9)
+
+
+def test_extreme_lock_points_on_a_straight_curve():
+    v = np.linspace(0, 1.8, 10)
+    tu = edge.Tuning(v, 3.19e9 + 50e6 * (v - 0.9))
+    (v_hi_band, k1), (v_lo_band, k2) = mb.extreme_lock_points(tu, 0.9, 20e6)
+    # a band 20 MHz above the target at V_mid locks 0.4 V lower, one 20 MHz below locks 0.4 V higher
+    assert v_hi_band == pytest.approx(0.5, abs=1e-6)
+    assert v_lo_band == pytest.approx(1.3, abs=1e-6)
+    assert k1 == pytest.approx(50e6, rel=1e-6) and k2 == pytest.approx(50e6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        mb.extreme_lock_points(tu, 0.9, 60e6)
+
+
+def test_lock_band_points_span_the_supply():
+    pts = mb.lock_band_points(1.8)
+    assert pts[0] == 0.0 and pts[-1] == 1.8 and 0.9 in pts and len(pts) >= 9
+    assert np.all(np.diff(pts) > 0)
+
+
+def write_pump(folder, v, iu, idn, io, f=(1e6, 2e6), c=0.1e-12):
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack([v, -iu, v, idn, v, -io])
+    np.savetxt(folder / "pump_dc.txt", rows)
+    f = np.asarray(f)
+    np.savetxt(folder / "pump_ac.txt", np.column_stack([f, 2 * np.pi * f * c]))
+
+
+def test_read_pump_signs(tmp_path):
+    v = np.linspace(0, 1.8, 37)
+    write_pump(tmp_path, v, np.full(37, 300e-6), np.full(37, 290e-6), np.full(37, 1e-9))
+    vv, iu, idn, il, c = mb.read_pump(tmp_path, 1.8)
+    assert iu[5] == pytest.approx(300e-6) and idn[5] == pytest.approx(290e-6) and il[5] == pytest.approx(1e-9)
+    assert c == pytest.approx(0.1e-12)
+
+
+def test_read_pump_fails_on_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        mb.read_pump(tmp_path, 1.8)
+    v = np.linspace(0, 1.0, 21)      # does not reach vdd
+    write_pump(tmp_path, v, np.full(21, 3e-4), np.full(21, 3e-4), np.zeros(21))
+    with pytest.raises(MeasureError):
+        mb.read_pump(tmp_path, 1.8)
+    (tmp_path / "pump_dc.txt").write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(MeasureError):
+        mb.read_pump(tmp_path, 1.8)
+
+
+def test_read_slew_known_capacitance(tmp_path):
+    pts = mb.slew_points(1.8)
+    t = np.linspace(0, 6.5e-9, 651)
+    cols = [t]
+    c_up, c_dn = 0.5e-12, 0.2e-12
+    for _ in pts:
+        cols.append(np.full(t.size, -(300e-6 - c_up * mb.SLEW_RATE)))  # UP sources: i(vm) negative
+        cols.append(np.full(t.size, 300e-6 - c_dn * mb.SLEW_RATE))
+    np.savetxt(tmp_path / "slew.txt", np.column_stack(cols))
+    v_dc = np.linspace(0, 1.8, 5)
+    v, cu, cd = mb.read_slew(tmp_path, 1.8, v_dc, np.full(5, 300e-6), np.full(5, 300e-6))
+    assert cu == pytest.approx(np.full(pts.size, c_up), rel=1e-6)
+    assert cd == pytest.approx(np.full(pts.size, c_dn), rel=1e-6)
+    with pytest.raises(MeasureError):
+        mb.read_slew(tmp_path / "none", 1.8, v_dc, np.full(5, 300e-6), np.full(5, 300e-6))
+
+
+def test_read_pfd_reset_and_cut(tmp_path):
+    vdd = 1.8
+    t = np.arange(0, 26e-9, 5e-12)
+
+    def pulse(a, b):
+        return np.where((t >= a) & (t < b), vdd, 0.0)
+
+    ref = pulse(5e-9, 9e-9) + pulse(15e-9, 19e-9)
+    div = pulse(5.3e-9, 9.3e-9) + pulse(18e-9, 22e-9)
+    # pair 1: UP 5.0 .. 5.5, DN 5.3 .. 5.5 (200 ps reset); pair 2: UP cut after 1.05 ns, DN 18.0 .. 18.2
+    up = pulse(5e-9, 5.5e-9) + pulse(15e-9, 16.05e-9)
+    dn = pulse(5.3e-9, 5.5e-9) + pulse(18e-9, 18.2e-9)
+    np.savetxt(tmp_path / "pfd.txt", np.column_stack([t, ref, div, up, dn]))
+    t_reset, t_cut = mb.read_pfd(tmp_path, vdd)
+    assert t_reset == pytest.approx(200e-12, abs=6e-12)
+    assert t_cut == pytest.approx(1.05e-9, abs=6e-12)
+    # not cut: the UP pulse runs to the divider's edge, which must fail
+    up2 = pulse(5e-9, 5.5e-9) + pulse(15e-9, 18.2e-9)
+    np.savetxt(tmp_path / "pfd.txt", np.column_stack([t, ref, div, up2, dn]))
+    with pytest.raises(MeasureError):
+        mb.read_pfd(tmp_path, vdd)
+
+
+def test_tank_wire_loads_from_the_level_above():
+    text = "\n".join(f"cw_t{k}{s} t{k}{s} vss {k + 2}f" for k in range(4) for s in "pn") + "\ncw_ck0 ck0 vss 3f\n"
+    lines = mb.tank_wire_loads(text).splitlines()
+    assert len(lines) == 8 and "cw_t2n t2n 0 4f" in lines
+    with pytest.raises(MeasureError):
+        mb.tank_wire_loads(text.replace("cw_t3n t3n vss 5f", ""))
