@@ -284,3 +284,9 @@ def test_reshaped_under_another_loop(tmp_path):
     p.write_text(json.dumps(doc))
     with pytest.raises(noise.NoiseError):
         noise.reshaped(p, LOOP)
+
+
+def test_phase_gap_in_either_order():
+    th = [0.0, 0.5, 1.0, 4.0]
+    assert noise.phase_gap(th) == pytest.approx(3.0)
+    assert noise.phase_gap(th[::-1]) == pytest.approx(3.0)
