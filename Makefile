@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
 
-.PHONY: all venv loop osc test unit signoff pending results clean
+.PHONY: all venv loop osc test unit signoff pending results crossings clean
 
 all: test
 
@@ -64,6 +64,14 @@ pending:
 test: unit
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; s=$$?; $(MAKE) --no-print-directory pending; exit $$s
+
+# the crossing corners, once, outside CI
+crossings: $(PY)
+	@mkdir -p build; set -o pipefail; \
+	signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc -j 1 --out build/crossings \
+	  --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot 2>&1 | tee build/crossings.log; s=$$?; \
+	echo "== rows not met at the crossings:"; grep -v "| met" build/crossings/spec/table.md | tail -n +3 || true; \
+	[ $$s -le 1 ] && ! grep -q "the command of bench .* exited" build/crossings.log
 
 clean:
 	rm -rf build $(VENV)

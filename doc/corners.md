@@ -1,0 +1,147 @@
+# Lecor at the crossing corners
+
+The specification holds Lecor from 1.71 to 1.89 V and from -40 to 125 °C on every process corner of the kit. The
+sign-off configuration runs three corners (tt, ss_hot, ff_cold). The crossings below pair the other ends of
+that range. They were run once, outside CI, on each block's shortest bench. Every figure here is from the
+schematic (no layout is drawn), from one `signoff sim` run of the named bench at the named corner, except
+the inner nodes of the sampler, which come from scratch copies of two bench decks.
+
+## Corners
+
+| corner | process | vdd | temp | res, cap | crossing |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 °C | high | slow and cold |
+| ff_hot_lv | ff | 1.71 V | 125 °C | low | fast and hot at low supply |
+| ss_rc_low | ss | 1.8 V | 27 °C | low | passives against transistors |
+| ff_rc_high | ff | 1.8 V | 27 °C | high | passives against transistors |
+| sf_cold | sf | 1.71 V | -40 °C | typical | skewed process (slow nfet, fast pfet) |
+| sf_hot | sf | 1.71 V | 125 °C | typical | skewed process |
+| fs_cold | fs | 1.89 V | -40 °C | typical | skewed process (fast nfet, slow pfet) |
+| fs_hot | fs | 1.89 V | 125 °C | typical | skewed process |
+
+The slow and fast crossings carry the passives of their process, as the specification's ss_hot and ff_cold do.
+The corners, benches and rows are in signoff/crossings/lecor-crossings.toml, outside the folder that CI runs.
+Its rows hold the specification's limits and the project's own, on the same figures as signoff/lecor.toml, and
+carry no `at` (each crossing sits at one temperature). Its cell lists follow signoff/lecor.toml and must be
+kept equal to it.
+
+A few more runs moved a crossing's supply or temperature with `--at` where a worse case was suspected: sf at
+27 °C (the case first seen), fs_cold at 1.71 V, sf_cold at 1.89 V, and the oscillator at 1.89 V and -40 °C
+for ss_cold, ss_rc_low and ff_rc_high (oxide stress grows with supply and falls with temperature).
+
+## Commands
+
+Run on 2026-12-20 from 14:22 to 16:21 UTC, at commit 31bdfd6 with that afternoon's uncommitted cells and
+benches of the work tree (lecor_obin split out of lecor_obuf, the faster osc and startup benches). At most
+two ngspice runs went at once (div and osc start two themselves):
+
+    signoff sim signoff/crossings/lecor-crossings.toml BENCH --corner CORNER [--at vdd=V --at temp=T] --out DIR
+
+CPU (bench and ngspice, from `time`): arm 130-170 s a corner, startup 205-290 s, pfdcp 170-205 s, div 175-240 s,
+osc 150-205 s; 47 runs, 9,130 s (152 CPU-minutes) in all, with 5 scratch decks of the sampler (below) taking
+a further 300 s. One call, not yet run whole, runs the five benches at the eight corners one at a time
+(about 125 CPU-minutes, without the `--at` runs):
+
+    signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc -j 1 --out build/crossings \
+        --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
+
+A repeat of arm at ss_rc_low and fs_hot in that form (`--corner ss_rc_low,fs_hot -j 1`, 272 s) gave the
+same figures.
+
+## Results by row
+
+Status: **met**, **missed**, or **no value** (the bench failed before it printed the row's figure, or failed
+after it, so signoff took no figure; the printed value is then given in brackets).
+
+| row | limit | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| osc_fmin (GHz) | ≤ 3.12 | 2.7478 | 3.0984 | 3.0876 | 2.7487 | 2.9074 | 2.9149 | 2.9085 | 2.9142 |
+| osc_fmax (GHz) | ≥ 3.28 | 3.3134 | 3.6999 | 3.6918 | 3.3235 | 3.5045 | 3.5031 | 3.4959 | 3.4885 |
+| osc_overlap (%) | ≥ 20 | 40.9 | 38.1 | 48.8 | 41.0 | 46.4 | 39.6 | 49.7 | 41.7 |
+| spur (dBc) | ≤ -40 | -86.4 | -79.2 | -99.7 | -90.1 | -85.5 | -93.3 | -93.3 | -82.9 |
+| osc_vox (V), project | ≤ 1.95 | 1.853 | 1.710 | 1.896 | 1.800 | 1.723 | 1.710 | **1.964 missed** | 1.890 |
+| c2_total (pF), project | 1.2-2.2 | 1.697 | 1.556 | 1.593 | 1.694 | 1.551 | 1.501 | 1.734 | 1.667 |
+| startup_forward, project | = 1 | **0 missed** | 1 | **0 missed** | 1 | **0 missed** | 1 | 1 | 1 |
+| div_toggle (GHz), project | ≥ 3.85 | no value (4.6) | 4.6 | 4.6 | 4.6 | no value (4.6) | 4.6 | 4.6 | 4.6 |
+| sampler_ok, project | = 1 | **no value (0)** | 1 | 1 | 1 | **no value (0)** | 1 | 1 | 1 |
+| smp_loss_code, project | = 7 | no value (7) | 7 | 7 | 7 | no value (7) | 7 | 7 | 7 |
+| arm wrong_way_count, project | = 0 | 0 | **30 missed** | 0 | 0 | 0 | **30 missed** | 0 | 0 |
+
+Benches: osc (fmin, fmax, overlap, vox), pfdcp (spur, c2_total), startup, div (div_toggle, sampler_ok,
+smp_loss_code), arm. The osc_vox row binds at ff_cold alone in the project's configuration; it is held at
+every crossing here. The tested divider frequencies stop at 4.6 GHz, so div_toggle reads 4.6 wherever every
+tested frequency divides.
+
+Runs moved with `--at`:
+
+| run | figures | rows |
+|---|---|---|
+| startup, sf_cold at 27 °C | forward 0, ring forward (lag 44.6°), ord 111, amplitude 0.833 V | startup_forward missed |
+| startup, fs_cold at 1.71 V | forward 1, ord 000, start 92.2 ns, amplitude 0.620 V | met |
+| div, fs_cold at 1.71 V | fmax 4.6 GHz, sampler_ok 1, smp_loss_code 7, offsets +17.5 / -12.5 ps | met |
+| div, sf_cold at 1.89 V | fmax 4.6 GHz, sampler_ok 1, smp_loss_code 7; the bench then failed (offset) | no value |
+| osc, ss_cold at 1.89 V | fmin 2.7468, fmax 3.3189 GHz, overlap 45.5 %, vox 1.891 V | met |
+| osc, ss_rc_low at 1.89 V, -40 °C | fmin 3.0862, fmax 3.6962 GHz, overlap 51.6 %, vox **2.018 V** | osc_vox missed |
+| osc, ff_rc_high at 1.89 V, -40 °C | fmin 2.7467, fmax 3.3272 GHz, overlap 45.2 %, vox 1.890 V | met |
+
+Every specification row held at every crossing. The nearest are osc_fmin at ff_hot_lv (3.0984 GHz) and
+ss_rc_low (3.0876 GHz), with low capacitance, and osc_fmax at ss_cold (3.3134 GHz) and ff_rc_high
+(3.3235 GHz), with high capacitance. The passives move the tank frequency more than the transistors do, so the
+range's ends follow the capacitor corner.
+
+## Misses
+
+**The sampler's clock-loss detector never arms with a slow nfet at low supply or high frequency** (ss_cold,
+sf_cold, sf at 27 °C, ss_rc_low). The ring starts forward at every one of these (lags 44.6, 90.4 and
+135.5-135.7°), but ord reads 111, so startup forward = 0. At ss_cold and sf_cold the div bench also reads 111
+for all four modes (sampler_ok = 0).
+Scratch decks of the div bench's forward-mode sampler deck, with the inner nodes written out, show the cause.
+The sampler's clock inverter (lecor_sampler XC0A/XC0B, N 6 µm against 39 µm of latch-clock and Schmitt gates)
+does not pull its clock low within the short low phase: the internal clk bottoms at 0.43 V at sf_cold and
+0.94 V at ss_cold, high for 71 % and 100 % of the cycle. The Schmitt trigger never flips (sy stays near 0 V,
+ks at vdd), so the pump window never opens, node alive stays at 0 V, dead stays high and forces ord to 111.
+At ss_rc_low the div bench's deck (3.2 GHz, a bench 10 µA bias) still works, with clk down to 0.03 V, but in
+the startup bench (a scratch copy of its deck with the inner nodes written out) the ring runs at 3.34 GHz in
+band 8 (low capacitance), clk bottoms at 0.30 V and the detector fails there too. At sf_cold with 1.89 V
+the modes read right. Where the detector works the sampler's codes are right at every crossing.
+
+**The sampler's sampling instant for a falling input leaves the ±30 ps grid at sf_cold, 1.89 V.** The div
+bench's offset decks read 1 over the whole grid for falling inputs (the rising-input flip lies near +5 ps), so
+flip_point fails and the bench exits 1. At ss_cold and sf_cold (1.71 V) the same measurement fails because
+ord is forced to 111. The figures that the div bench printed before it failed are given in brackets above.
+
+**The armed detector pumps the wrong way after the reference pause at ff_hot_lv and sf_hot**, as at the
+specification's ff_cold: wrong_way_count 30. From the first divider edge after the pause (edge 110) to the end
+of the run, every cycle pumps DN (-200 to -245 fC) while the divider lags by 0.56 ns (sf_hot) or 1.1 ns
+(ff_hot_lv) and more. This is the open item already listed for ff_cold. The other six crossings read 0.
+
+**Oxide stress passes 1.95 V at fs_cold (1.964 V) and at ss_rc_low moved to 1.89 V and -40 °C (2.018 V).**
+Both are the cross pair's gate-drain voltage (lecor_tank XM1) in band 0 with strong coupling, with vctrl at
+the window top. The last sign-off run read 1.890 V at ff_cold, equal to the supply, so the
+project's row, held at ff_cold alone, does not see the worst case. The osc bench feeds the tails from bench
+current sources, so this stress does not yet include the bias spread below.
+
+## Own figures
+
+| figure | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| ib_osc (µA, plan 200), div | 139.6 | 295.4 | 280.4 | 156.9 | 158.0 | 245.3 | 165.3 | 254.2 |
+| bias_start (ns), div | 228.7 | 67.9 | 110.9 | 168.1 | 149.6 | 102.8 | 186.2 | 141.0 |
+| start (ns), startup | 71.7 | 52.7 | 40.2 | 33.2 | 31.7 | 62.2 | 27.2 | 52.2 |
+| amplitude (V), startup | 0.624 | 1.072 | 1.357 | 0.650 | 0.723 | 0.859 | 0.906 | 1.023 |
+| obuf delay (ps), div | 184.7 | 125.2 | 156.8 | 123.6 | 157.2 | 148.9 | 127.0 | 132.0 |
+| Icp·R (V, plan 4.8 ± 8 %), pfdcp | 4.484 | 4.488 | 4.738 | 4.741 | 4.491 | 4.510 | 4.972 | 4.967 |
+| Kvco at lock (MHz/V), pfdcp | 81.1 | 83.2 | 81.6 | 85.3 | 84.5 | 73.5 | 72.9 | 77.9 |
+| lock band, osc | 2 | 12 | 12 | 2 | 7 | 7 | 6 | 6 |
+
+lecor_bias gives -30 % to +48 % of its planned currents across the crossings (it scales as 1/(µR²), with no
+trim). The tails, buffers and sampler see this spread in the startup and div benches; the osc and pfdcp
+benches use bench current sources. Kvco at the lock point reads 85.3 MHz/V at ff_rc_high, just over the
+plan's 65-85 MHz/V, and Icp·R stays within the plan's 4.8 V ± 8 % at every crossing.
+
+## Not run
+
+The loop, model, phases, outen and ripple benches were not run at any crossing, and no row ran with
+mismatch samples (the startup bench has the kit's mismatch on at its one fixed seed). The passive crossings
+were not run at 1.71 V nor at the temperature ends, and at 1.89 V and -40 °C only on the oscillator. The
+skewed corners were not run with low or high passives. No cell was changed for these runs.
