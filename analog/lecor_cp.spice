@@ -12,7 +12,7 @@
 * + 4 (code0 and code1): 32/40/50/62 fingers = 240/300/375/465 uA (x1.25 steps within 1 %).
 * Steering: each source/sink is switched between vctrl and a dummy node that a unity-gain buffer (complementary
 * input pairs, so it follows vctrl over the whole window) holds at vctrl. cp_en = 0 steers both to the dummy.
-* pre = 1 ties vctrl to vdd/2 through two 10 k arms of the same resistor unit.
+* pre = 1 ties vctrl to the search preset, 6/14 of vdd, through arms of 8 and 6 units of the same resistor unit.
 * All amplifiers are biased from one resistor-set reference inside the cell (nb: about 8 uA per unit at tt).
 
 * --- logic gates for the steering drive (L = 0.15) ---
@@ -166,19 +166,25 @@ XMbp5 tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 p
 * dummy node reservoir: 2 pF MIM holds dum through a steered pulse (0.15 V/ns at 300 uA)
 XCd dum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* --- preset: pre = 1 ties vctrl to vdd/2 through 5 + 5 units (10 k a side); switches at the rails ---
+* --- preset: pre = 1 ties vctrl to 6/14 of vdd (0.76 V at tt) through 8 + 6 units (6.9 k from vctrl); switches
+* at the rails. 6/14: the centre of the tuning curves' steep part at tt (0.43 vdd; vdd/2 sat above it). It moves
+* with the varactors' threshold too: near 0.33 vdd at ss_hot and 0.50 at ff_cold ---
 Xipre pre preb vdd vss lecor_cp_inv
 XMpp pu preb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRp1 pu p1 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRp3 p2 p3 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRp4 p3 p4 vss sky130_fd_pr__res_high_po_1p41 l=7.46
-XRp5 p4 vctrl vss sky130_fd_pr__res_high_po_1p41 l=7.46
-XRp6 vctrl p6 vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp5 p4 p5 vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp6 p5 p6 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRp7 p6 p7 vss sky130_fd_pr__res_high_po_1p41 l=7.46
-XRp8 p7 p8 vss sky130_fd_pr__res_high_po_1p41 l=7.46
-XRp9 p8 p9 vss sky130_fd_pr__res_high_po_1p41 l=7.46
-XRp10 p9 pdn vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp8 p7 vctrl vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp9 vctrl p9 vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp10 p9 p10 vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp11 p10 p11 vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp12 p11 p12 vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp13 p12 p13 vss sky130_fd_pr__res_high_po_1p41 l=7.46
+XRp14 p13 pdn vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XMpn pdn pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire load estimate: the switch nodes and vctrl run about 100 um inside the cell
 Cwnu nu vss 10f

@@ -89,8 +89,8 @@ XSA2 vdd vss clk d2 f2 q2 q2b lecor_sampler_sa $ ord1 <- ck2
 XSA3 vdd vss clk d3 f3 q3 q3b lecor_sampler_sa $ ord2 <- ck3
 
 * ---- clock-loss detector
-XNB1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ib diode, four units, long L for matching at 10 uA
-XNB2 alive ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units: 7.5 uA bleed
+XNB1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ib diode, four units, long L for matching at 10 uA
+XNB2 alive ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units: 7.5 uA bleed
 XCA alive vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 112 fF: 7.5 uA takes it from its pumped ~1.45 V to the ~0.9 V trip in ~10 ns, 15-18 ns after a stop counting the stopping clock's last edges
 * a stopped ring leaves ck0 at any DC level, mid-rail included; a Schmitt trigger squares clk first, so a DC
 * input gives a static ks and no pump window

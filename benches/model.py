@@ -1,6 +1,5 @@
 """Bench model: the blocks simulated at the corner, the loop model fitted to them, the linear loop, the noise."""
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import edge, linear  # noqa: E402
-from lecor_sim import ROOT, Corner, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
+from lecor_sim import Corner, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
 import osc  # noqa: E402
 import pfdcp  # noqa: E402
@@ -59,9 +58,9 @@ def edges_per_period(t_in, t_out):
     return [int(np.count_nonzero((t_in > a) & (t_in <= b))) for a, b in zip(t_out[:-1], t_out[1:])]
 
 
-def band_step(f_mid, band):
-    """Larger of the lock band's two steps to its neighbours at V_mid (Hz)."""
-    f = np.asarray(f_mid, float)
+def band_step(f_pre, band):
+    """Larger of the lock band's two steps to its neighbours at the preset (Hz)."""
+    f = np.asarray(f_pre, float)
     if f.size < 2 or not 0 <= band < f.size or np.any(np.diff(f) >= 0):
         raise lm.MeasureError("band_step: the bands' frequencies must fall as the code rises")
     steps = [f[band - 1] - f[band]] if band > 0 else []
@@ -69,30 +68,45 @@ def band_step(f_mid, band):
     return float(max(steps))
 
 
-def search_pick(f_mid, f_target=F_TARGET):
-    """The band the search ends on: nearest the target at the preset (V_mid)."""
-    f = np.asarray(f_mid, float)
+def search_pick(f_pre, f_target=F_TARGET):
+    """The band the search ends on: nearest the target at the preset."""
+    f = np.asarray(f_pre, float)
     if f.size < 2 or not np.all(np.isfinite(f)):
         raise lm.MeasureError("search_pick needs every band's frequency")
     if not (f.min() <= f_target <= f.max()):
-        raise lm.MeasureError(f"no band brackets {f_target / 1e9:.3f} GHz at V_mid: the search fails")
+        raise lm.MeasureError(f"no band brackets {f_target / 1e9:.3f} GHz at the preset: the search fails")
     return int(np.argmin(np.abs(f - f_target)))
 
 
-def extreme_lock_points(tuning, v_mid, d, f_target=F_TARGET):
-    """(vctrl, kvco) where a band d above and d below the target at V_mid locks.
+def extreme_lock_points(tuning, v_pre, d, f_target=F_TARGET):
+    """(vctrl, kvco) where a band d above and d below the target at the preset v_pre locks.
 
-    The band's curve is the lock band's shifted to meet f_target +- d at V_mid; it locks where the lock band's own
-    curve stands d below (above) its V_mid frequency. Fails when the curve can't reach that.
+    The band's curve is the lock band's shifted to meet f_target +- d at the preset; it locks where the lock band's
+    own curve stands d below (above) its frequency at the preset. Fails when the curve can't reach that.
     """
-    f_mid = float(tuning.freq(v_mid))
+    f_pre = float(tuning.freq(v_pre))
     out = []
     for sign in (+1, -1):
-        vx = tuning.vctrl_at(f_mid - sign * d)
+        vx = tuning.vctrl_at(f_pre - sign * d)
         if vx is None:
-            raise lm.MeasureError(f"a band {sign * d / 1e6:+.1f} MHz from the target at V_mid can't reach it")
+            raise lm.MeasureError(f"a band {sign * d / 1e6:+.1f} MHz from the target at the preset can't reach it")
         out.append((vx, float(tuning.kvco(vx))))
     return out
+
+
+def plateau_centre(tuning, share=0.9, n=721):
+    """Centre (V) of the span around the curve's steepest point where Kvco stays above `share` of its peak."""
+    v = np.linspace(tuning.v[0], tuning.v[-1], n)
+    k = np.asarray(tuning.kvco(v), float)
+    if not np.all(np.isfinite(k)) or k.max() <= 0:
+        raise lm.MeasureError("plateau_centre: the curve does not rise")
+    j = int(np.argmax(k))
+    lo, hi = j, j
+    while lo > 0 and k[lo - 1] >= share * k[j]:
+        lo -= 1
+    while hi < n - 1 and k[hi + 1] >= share * k[j]:
+        hi += 1
+    return 0.5 * (v[lo] + v[hi])
 
 
 # decks
@@ -106,6 +120,35 @@ XM{tag}2 {tag}b {tag}in {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XM{tag}3 {out} {tag}b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM{tag}4 {out} {tag}b {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """
+
+
+def preset_deck(c):
+    body = """
+vdd vdd 0 {vdd}
+vh hi 0 {vdd}
+* the search: pre = 1, cp_en = 0, no detector pulse, cp_code = 01; the filter's C1 and C2 on vctrl
+xcp vdd 0 0 hi 0 hi 0 hi hi 0 vctrl lecor_cp
+xlf vctrl 0 lecor_lf
+"""
+    control = """
+op
+wrdata preset.txt v(vctrl)
+"""
+    return deck_text(c, "model preset: lecor_cp with pre = 1, vctrl at DC", body, control=control)
+
+
+def read_preset(folder, vdd):
+    """vctrl (V) of the preset's operating point: wrdata after op writes one row, a scale and the value."""
+    path = folder / "preset.txt"
+    if not path.is_file():
+        raise lm.MeasureError(f"no preset file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise lm.MeasureError(f"garbled preset file {path}: {e}") from e
+    if data.shape != (1, 2) or not np.isfinite(data[0, 1]) or not 0.1 * vdd < data[0, 1] < 0.9 * vdd:
+        raise lm.MeasureError(f"preset run: {data.tolist()} is not one vctrl inside the supply")
+    return float(data[0, 1])
 
 
 def pump_deck(c):
@@ -122,8 +165,10 @@ xcd vdd 0 0 hi hi 0 hi 0 hi 0 cd lecor_cp
 xco vdd 0 0 hi 0 hi hi 0 hi 0 co lecor_cp
 """
     n = int(round(c.vdd / V_STEP_PUMP))
+    step = c.vdd / n
+    # stop half a step beyond vdd: ngspice's summed steps may overshoot vdd by a rounding error and drop its point
     control = f"""
-dc vv 0 {c.vdd:.4f} {c.vdd / n:.6f}
+dc vv 0 {c.vdd + step / 2:.6f} {step:.10g}
 wrdata pump_dc.txt i(vmu) i(vmd) i(vmo)
 op
 ac lin 3 1meg 3meg
@@ -133,19 +178,10 @@ wrdata pump_ac.txt yim
     return deck_text(c, "model pump: lecor_cp currents over vctrl and its own load", body, control=control)
 
 
-def tank_wire_loads(text):
-    """lecor_pll's wire-load estimates on the tank nodes, as bench lines on the top-level tank nodes."""
-    loads = re.findall(r"^\s*(cw_t[0-3][pn])\s+(t[0-3][pn])\s+vss\s+(\S+)", text, flags=re.M | re.I)
-    if len(loads) != 8:
-        raise lm.MeasureError(f"lecor_pll: {len(loads)} wire loads found on the eight tank nodes")
-    return "\n".join(f"{name} {node} 0 {val}" for name, node, val in loads)
-
-
 def tuning_deck(c, band, v, nl):
-    """The oscillator and its loads (benches/osc.py's body) with vctrl held, run long enough to settle; the tank
-    nodes also carry lecor_pll's wire-load estimates (2.9 MHz lower at tt than without)."""
+    """The oscillator and its loads (benches/osc.py's body, with lecor_pll's tank wire loads) with vctrl held, run
+    long enough to settle."""
     body = osc.osc_body(c, band, f"{v:.4f}", strong=False, netlist_text=nl)
-    body += "\n* wire loads of the level above\n" + tank_wire_loads((ROOT / "analog/lecor_pll.spice").read_text())
     control = f"tran {osc.TSTEP:.4g} {T_TUNE:.4g} 0 {osc.TSTEP:.4g}\nwrdata waves.dat {osc.WAVES}"
     return deck_text(c, f"model tuning: band {band}, vctrl {v:.3f} V", body, includes=("analog/lecor_osc.spice",),
                      control=control, options="method=trap reltol=1e-3")
@@ -231,7 +267,7 @@ vrs rs 0 pwl(0 0 5n 0 5.1n {vdd} 9n {vdd} 9.1n 0 15n 0 15.1n {vdd} 19n {vdd} 19.
 vds ds 0 pwl(0 0 5.3n 0 5.4n {vdd} 9.3n {vdd} 9.4n 0 18n 0 18.1n {vdd} 22n {vdd} 22.1n 0)
 {driver('r', 'rs', 'ref')}{driver('d', 'ds', 'div')}
 xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
-* the pump as the detector's load, vctrl held at V_mid
+* the pump as the detector's load, vctrl held at vdd/2
 vvc vc 0 {vdd / 2:.4f}
 xcp vdd 0 up upb dn dnb hi 0 hi 0 vc lecor_cp
 """
@@ -327,8 +363,8 @@ def read_div(folder, vdd):
 class Fit:
     corner: str
     vdd: float
-    v_mid: float
-    f_mid: np.ndarray         # every band at V_mid (Hz)
+    v_pre: float              # the search preset: lecor_cp's vctrl with pre = 1
+    f_pre: np.ndarray         # every band at the preset (Hz)
     band: int                 # the search's pick
     tuning: edge.Tuning       # lock band over 0 .. vdd
     v_ramp: np.ndarray        # varactor load on vctrl along the window (ramp run)
@@ -365,18 +401,19 @@ class Fit:
                                  kvco=float(self.tuning.kvco(v)), n=N_DIV)
 
 
-def lock_band_points(vdd):
-    """vctrl of the lock band's tuning points: eight over the window and its centre, and the flat parts beyond."""
+def lock_band_points(vdd, v_pre):
+    """vctrl of the lock band's tuning points: eight over the window and the preset, and the flat parts beyond."""
     inside = np.linspace(osc.V_MARGIN, vdd - osc.V_MARGIN, 8)
-    pts = [0.0, 0.2, vdd / 2, vdd - 0.2, vdd] + list(inside)
+    pts = [0.0, 0.2, v_pre, vdd - 0.2, vdd] + list(inside)
     return sorted(set(round(float(p), 4) for p in pts))
 
 
 def fit_corner(c, workers=2, log=print):
     """Every block run at corner c, and the fit. Two ngspice at once at most."""
     vdd = c.vdd
-    v_mid = vdd / 2
     nl = c.netlist.read_text()
+    v_pre = round(read_preset(run(c, "preset", preset_deck(c)), vdd), 4)
+    log(f"# search preset: vctrl {v_pre:.4f} V with pre = 1 ({v_pre / vdd:.4f} vdd)")
     ex = ThreadPoolExecutor(max_workers=max(1, workers))
 
     def submit(name, deck):
@@ -387,18 +424,18 @@ def fit_corner(c, workers=2, log=print):
             run(c, f"tune_b{band:02d}_{v:.3f}", tuning_deck(c, band, v, nl)) / "waves.dat", osc.WAVE_NAMES)))
 
     try:
-        f_ends = {b: submit_tuning(b, v_mid) for b in range(16)}
+        f_ends = {b: submit_tuning(b, v_pre) for b in range(16)}
         f_pump = submit("pump", pump_deck(c))
         f_slew = submit("slew", slew_deck(c))
         f_lf = submit("lf", pfdcp.ac_deck(c))
         f_pfd = submit("pfd", pfd_deck(c))
         f_div = submit("div", div_deck(c))
 
-        f_mid = np.array([f_ends[b].result() for b in range(16)])
-        log("# every band at V_mid (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in enumerate(f_mid)))
-        band = search_pick(f_mid)
-        v_pts = lock_band_points(vdd)
-        f_pts = {p: f_ends[band] if abs(p - v_mid) < 1e-9 else submit_tuning(band, p) for p in v_pts}
+        f_pre = np.array([f_ends[b].result() for b in range(16)])
+        log("# every band at the preset (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in enumerate(f_pre)))
+        band = search_pick(f_pre)
+        v_pts = lock_band_points(vdd, v_pre)
+        f_pts = {p: f_ends[band] if abs(p - v_pre) < 1e-9 else submit_tuning(band, p) for p in v_pts}
         f_ramp = ex.submit(osc._ramp, c, band, osc.V_MARGIN, vdd - osc.V_MARGIN, nl, "cv")
 
         v_pump, i_up, i_dn, i_leak, c_pump = read_pump(f_pump.result(), vdd)
@@ -420,7 +457,7 @@ def fit_corner(c, workers=2, log=print):
     if vlock is None:
         raise lm.MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.3f} GHz over 0 .. vdd")
     cvar = float(np.interp(vlock, cv["v"], cv["c"]))
-    fit = Fit(c.name, vdd, v_mid, f_mid, band, tuning, cv["v"], cv["c"], pump, c_pump, r, c1, c2_lf, t_reset,
+    fit = Fit(c.name, vdd, v_pre, f_pre, band, tuning, cv["v"], cv["c"], pump, c_pump, r, c1, c2_lf, t_reset,
               t_cut, div_delay, cnt_ratio, div_ratio, vlock, float(tuning.kvco(vlock)), cvar, None, None)
     fit.blocks = edge.Blocks(tuning, pump, r, c1, fit.c2_at(vlock), t_reset, t_cut, div_delay, N_DIV, CNT_DIV)
     fit.loop = fit.loop_at(vlock)
@@ -433,11 +470,13 @@ def print_fit(fit, log=print):
     log("# varactor load (V:pF): " + " ".join(f"{v:.2f}:{x * 1e12:.3f}" for v, x in zip(fit.v_ramp, fit.c_ramp)))
     log("# pump node while steered to vctrl, UP/DN (V:pF): " + " ".join(
         f"{v:.2f}:{cu * 1e12:.2f}/{cd * 1e12:.2f}" for v, cu, cd in zip(fit.pump.v_node, fit.pump.c_up, fit.pump.c_dn)))
-    log("# pump UP/DN/leak at 0.35, V_mid, vdd-0.35 (uA): " + "  ".join(
+    log("# pump UP/DN/leak at 0.35, vdd/2, vdd-0.35 (uA): " + "  ".join(
         f"{float(np.interp(v, fit.pump.v, fit.pump.i_up)) * 1e6:.1f}/"
         f"{float(np.interp(v, fit.pump.v, fit.pump.i_dn)) * 1e6:.1f}/"
         f"{float(np.interp(v, fit.pump.v, fit.pump.i_leak)) * 1e9:.1f}n"
-        for v in (osc.V_MARGIN, fit.v_mid, fit.vdd - osc.V_MARGIN)))
+        for v in (osc.V_MARGIN, fit.vdd / 2, fit.vdd - osc.V_MARGIN)))
+    emit("preset_v", fit.v_pre, "{:.4f}")
+    emit("plateau_v", plateau_centre(fit.tuning), "{:.4f}")
     emit("band_lock", fit.band, "{:.0f}")
     emit("vlock_v", fit.vlock, "{:.4f}")
     emit("kvco_mhz_v", fit.kvco / 1e6, "{:.2f}")
@@ -460,16 +499,16 @@ def main():
     c = Corner()
     fit = fit_corner(c)
     print_fit(fit)
-    # SR-2: half the band step plus one count of the fifth window either side of the target at V_mid
-    step = band_step(fit.f_mid, fit.band)
+    # SR-2: half the band step plus one count of the fifth window either side of the target at the preset
+    step = band_step(fit.f_pre, fit.band)
     count = F_REF * CNT_DIV / CNT_WINDOW
     d = step / 2 + count
     print(f"# band step {step / 1e6:.2f} MHz, one count of the fifth window {count / 1e6:.3f} MHz: "
-          f"lock points where the band stands +-{d / 1e6:.2f} MHz from the target at V_mid", flush=True)
+          f"lock points where the band stands +-{d / 1e6:.2f} MHz from the target at the preset", flush=True)
     fc, pm = linear.phase_margin(fit.loop)
     emit("bw_lock_mhz", linear.bandwidth(fit.loop) / 1e6, "{:.3f}")
     emit("pm_lock_deg", pm, "{:.2f}")
-    for tag, (vx, kv) in zip(("above", "below"), extreme_lock_points(fit.tuning, fit.v_mid, d)):
+    for tag, (vx, kv) in zip(("above", "below"), extreme_lock_points(fit.tuning, fit.v_pre, d)):
         p = fit.loop_at(vx)
         fc, pm = linear.phase_margin(p)
         print(f"# band {tag} the target: lock at {vx:.3f} V, Kvco {kv / 1e6:.1f} MHz/V, Icp {p.icp * 1e6:.1f} uA "

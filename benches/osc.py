@@ -152,13 +152,21 @@ def _code_bits(band):
     return [(int(band) >> k) & 1 for k in range(4)]
 
 
+def tank_wire_loads(text):
+    """lecor_pll's wire-load estimates on the tank nodes, as bench lines on the top-level tank nodes."""
+    loads = re.findall(r"^\s*(cw_t[0-3][pn])\s+(t[0-3][pn])\s+vss\s+(\S+)", text, flags=re.M | re.I)
+    if len(loads) != 8 or len({node.lower() for _, node, _ in loads}) != 8:
+        raise OscError(f"lecor_pll: {len(loads)} wire loads found on the eight tank nodes")
+    return [f"{name} {node} 0 {val}" for name, node, val in loads]
+
+
 def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None, buffers=()):
     """The oscillator, its loads, bias and controls; vctrl_src is the vctrl source's value text.
 
     Each tank node is the ip of one load and the in of another (load k takes phase k and phase k + 4). Loads in
     `buffers` (indices 0..7) are whole lecor_obuf, ck{k} and out{k} each on 20 fF; the others are the buffer's
     input stage lecor_obin, its outputs on an estimate of stage 1's load. Either way the tank nodes see the same
-    transistors.
+    transistors, and lecor_pll's wire-load estimates (2.9 MHz lower at tt than without).
     """
     if netlist_text is None:
         netlist_text = corner.netlist.read_text()
@@ -196,6 +204,8 @@ def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None, buffers=(
             lines.append(f"XCp{k} cp{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ ~15 fF: stage 1's load, "
                          "sized for the tank frequency of a whole buffer (band 8, tt)")
             lines.append(f"XCn{k} cn{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ same, other rail")
+    lines.append("* wire loads of the level above")
+    lines += tank_wire_loads((ROOT / "analog/lecor_pll.spice").read_text())
     # start: a forward-phased charge kick, 0.75 pC across each stage (about the steady differential amplitude on
     # its ~0.8 pF), stage k kicked k/8 of a period after stage 0, so the ring starts in the forward mode at full
     # swing and settles in a few ns; the sources carry no current after 0.1 ns

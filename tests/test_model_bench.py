@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from model import edge  # noqa: E402
 from benches import model as mb  # noqa: E402
+import osc  # noqa: E402
 from lecor_meas import MeasureError  # noqa: E402
 
 TCK = 312.5e-12
@@ -62,7 +63,7 @@ def test_extreme_lock_points_on_a_straight_curve():
     v = np.linspace(0, 1.8, 10)
     tu = edge.Tuning(v, 3.19e9 + 50e6 * (v - 0.9))
     (v_hi_band, k1), (v_lo_band, k2) = mb.extreme_lock_points(tu, 0.9, 20e6)
-    # a band 20 MHz above the target at V_mid locks 0.4 V lower, one 20 MHz below locks 0.4 V higher
+    # a band 20 MHz above the target at the preset locks 0.4 V lower, one 20 MHz below locks 0.4 V higher
     assert v_hi_band == pytest.approx(0.5, abs=1e-6)
     assert v_lo_band == pytest.approx(1.3, abs=1e-6)
     assert k1 == pytest.approx(50e6, rel=1e-6) and k2 == pytest.approx(50e6, rel=1e-6)
@@ -70,9 +71,44 @@ def test_extreme_lock_points_on_a_straight_curve():
         mb.extreme_lock_points(tu, 0.9, 60e6)
 
 
-def test_lock_band_points_span_the_supply():
-    pts = mb.lock_band_points(1.8)
-    assert pts[0] == 0.0 and pts[-1] == 1.8 and 0.9 in pts and len(pts) >= 9
+def test_extreme_lock_points_around_the_preset_not_mid_supply():
+    v = np.linspace(0, 1.8, 19)
+    tu = edge.Tuning(v, 3.2e9 + 40e6 * np.tanh((v - 0.75) / 0.3))
+    (a, ka), (b, kb) = mb.extreme_lock_points(tu, 0.75, 20e6)
+    # symmetric about the preset, so equal gains either side; about vdd/2 the lower band sees the flatter side
+    assert a == pytest.approx(0.75 - 0.3 * np.arctanh(0.5), abs=2e-3)
+    assert b == pytest.approx(0.75 + 0.3 * np.arctanh(0.5), abs=2e-3)
+    assert ka == pytest.approx(kb, rel=0.03)
+    (_, k_hi), (_, k_lo) = mb.extreme_lock_points(tu, 0.9, 20e6)
+    assert k_lo < 0.8 * k_hi
+
+
+def test_plateau_centre_of_a_known_curve():
+    v = np.linspace(0, 1.8, 37)
+    tu = edge.Tuning(v, 3.2e9 + 40e6 * np.tanh((v - 0.75) / 0.3))
+    assert mb.plateau_centre(tu) == pytest.approx(0.75, abs=0.01)
+    # a flat top from 0.5 to 1.0 V with unequal shoulders: the span's centre, not the steepest sample
+    g = np.interp(v, [0, 0.5, 0.6, 1.0, 1.3, 1.8], [10, 70, 71, 70, 20, 10]) * 1e6
+    tu2 = edge.Tuning(v, 3.1e9 + np.concatenate([[0], np.cumsum(0.5 * (g[1:] + g[:-1]) * np.diff(v))]))
+    assert mb.plateau_centre(tu2) == pytest.approx(0.75, abs=0.03)
+    with pytest.raises(MeasureError):
+        mb.plateau_centre(edge.Tuning(v, np.full(v.size, 3.2e9)))
+
+
+def test_read_preset(tmp_path):
+    (tmp_path / "preset.txt").write_text(" 1.80000000e+00  7.71400000e-01\n")
+    assert mb.read_preset(tmp_path, 1.8) == pytest.approx(0.7714)
+    with pytest.raises(MeasureError):
+        mb.read_preset(tmp_path / "none", 1.8)
+    for text in ("1.8 abc\n", "1.8 0.77\n1.8 0.78\n", "1.8 1.75\n", "1.8\n"):
+        (tmp_path / "preset.txt").write_text(text)
+        with pytest.raises(MeasureError):
+            mb.read_preset(tmp_path, 1.8)
+
+
+def test_lock_band_points_span_the_supply_and_hold_the_preset():
+    pts = mb.lock_band_points(1.8, 0.7714)
+    assert pts[0] == 0.0 and pts[-1] == 1.8 and 0.7714 in pts and 0.9 not in pts and len(pts) >= 9
     assert np.all(np.diff(pts) > 0)
 
 
@@ -146,7 +182,38 @@ def test_read_pfd_reset_and_cut(tmp_path):
 
 def test_tank_wire_loads_from_the_level_above():
     text = "\n".join(f"cw_t{k}{s} t{k}{s} vss {k + 2}f" for k in range(4) for s in "pn") + "\ncw_ck0 ck0 vss 3f\n"
-    lines = mb.tank_wire_loads(text).splitlines()
+    lines = osc.tank_wire_loads(text)
     assert len(lines) == 8 and "cw_t2n t2n 0 4f" in lines
-    with pytest.raises(MeasureError):
-        mb.tank_wire_loads(text.replace("cw_t3n t3n vss 5f", ""))
+    with pytest.raises(osc.OscError):
+        osc.tank_wire_loads(text.replace("cw_t3n t3n vss 5f", ""))
+    with pytest.raises(osc.OscError):
+        osc.tank_wire_loads(text.replace("cw_t3n t3n", "cw_t3n t3p"))
+
+
+class FakeCorner:
+    name = "tt"
+    vdd = 1.8
+    header = Path("/nonexistent/header.spice")
+    netlist = Path("/nonexistent/netlist.spice")
+
+
+def test_tuning_deck_counts_the_wire_loads_once():
+    obin = ".subckt lecor_obin vdd vss ip in ib cp cn\nXM1 cn ip vss vss n w=1 l=1\n.ends\n"
+    deck = mb.tuning_deck(FakeCorner, 7, 0.77, obin)
+    pll = (ROOT / "analog/lecor_pll.spice").read_text()
+    for line in osc.tank_wire_loads(pll):
+        name, node = line.split()[:2]
+        assert sum(1 for x in deck.splitlines() if x.split()[:2] == [name, node]) == 1
+    assert sum(1 for x in deck.splitlines() if x.lower().startswith("cw_t")) == 8
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_pump_sweep_ends_at_vdd(vdd):
+    class C(FakeCorner):
+        pass
+    C.vdd = vdd
+    line = next(x for x in mb.pump_deck(C).splitlines() if x.startswith("dc vv"))
+    start, stop, step = (float(x) for x in line.split()[2:5])
+    n = round(vdd / step)
+    # the last point, n steps up, is vdd itself; the stop lies beyond it and short of the next
+    assert start == 0 and n * step == pytest.approx(vdd, abs=1e-9) and vdd < stop < vdd + step
