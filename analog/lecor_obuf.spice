@@ -8,13 +8,13 @@
 * ck  = NOT x1n: the ungated clock in phase with ip (drives the divider, a dummy load or the sampler).
 * out = NOT NAND(x1p, en_r) = ip-phase AND en_r, drives 20 fF. ck and out hang off different stage-1 rails,
 *       so the load on ck does not reach out. Each rail carries a dummy of the other rail's gate.
-* en_r is en through a master latch (transparent while the phase is high) and a slave latch (transparent
-* only while the phase is low), so en_r changes just after a falling edge, while x1p holds the NAND high, and
-* is steady when the phase rises: out never makes a pulse narrower than a normal one, even for an asynchronous
-* en. The slave drives the NAND's small enable inputs directly (one gate from the clock edge to en_r).
+* en_r is en through three latches, transparent while the phase is low (L1), high (L2) and low (L3), so
+* en_r changes only while the phase is low, while x1p holds the NAND high, and is steady when the phase
+* rises. An en that changes as a latch closes leaves it a half period to resolve before the next one
+* closes, so en_r is at a rail even for an asynchronous en. L3 drives the NAND's enable inputs directly.
 * Speed: the kit's inverter is ~25 ps at fan-out 1, so CML plus two CMOS stages (ck) or three (out) take
-* 97 / 137 ps at tt (div bench), well above a 40 ps budget; the CMOS stages use nfet_01v8_lvt pull-downs
-* for speed (pfet lvt needs L >= 0.35).
+* ~100 / ~135 ps at tt, well above a 40 ps budget; the CMOS stages use nfet_01v8_lvt pull-downs for speed
+* (pfet lvt needs L >= 0.35).
 * Junction areas: ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29) (one contacted diffusion end).
 .subckt lecor_obuf vdd vss ip in en ib ck out
 
@@ -26,10 +26,10 @@ XCC1 cp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF: ~4x stage 1's gate, ~80 %
 XCC2 cn an sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same, other rail
 XRF1 x1n ap vss sky130_fd_pr__res_high_po_0p35 l=50 $ ~48 k feedback holds ap at the trip point (duty 50 %); 48 k x 98 fF = 4.7 ns >> period, settles in ~20 ns
 XRF2 x1p an vss sky130_fd_pr__res_high_po_0p35 l=50 $ same, other rail
-XN1A x1n ap vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stage 1: fan-out ~1.5 onto the ck driver (or NAND), a dummy and four latch clocks; lvt for speed
-XP1A x1n ap vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ P = 2 N
-XN1B x1p an vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same, other rail
-XP1B x1p an vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same, other rail
+XN1A x1n ap vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stage 1: 5 / 10 for edge rate (delay spread is trip offset over slope); fan-out ~2 onto the NAND (or ck driver), a dummy and latch clocks
+XP1A x1n ap vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P = 2 N
+XN1B x1p an vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same, other rail
+XP1B x1p an vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same, other rail
 
 * ---- ck = NOT x1n (ungated)
 XN3 ck x1n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives ~15-20 fF (TSPC input, dummy load or sampler) plus wire
@@ -39,41 +39,51 @@ XN3D ckd x1p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 
 XP3D ckd x1p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ dummy of XP3
 
 * ---- out = NOT g, g = NAND(x1p, en_r)
-XN5A g x1p n5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clock device next to the output; series pair 4/4 ~ a 2 um N
-XN5B n5 en_r vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable device at the bottom: static while enabled
-XP5A g x1p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up matched to the series N pair
+XN5A g x1p n5 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clock device next to the output; series pair 6/6 ~ a 3 um N: fast g edge, 1.5x the area of 4/4 for match
+XN5B n5 en_r vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable device at the bottom: static while enabled
+XP5A g x1p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pull-up matched to the series N pair
 XP5B g en_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds g high while disabled only: small, so en_r is a light load
-XN6 out g vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 20 fF plus wire
-XP6 out g vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ P = 2 N
+XN6 out g vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ drives 20 fF plus wire; 1.5x the first cut for edge rate and match
+XP6 out g vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ P = 2 N
 Cwout out vss 2f $ wire load estimate: out route to the cell edge
-XN5D gd x1n n5d vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy of XN5A on x1n
-XN5E n5d vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy of XN5B, always on
-XP5D gd x1n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy of XP5A
+XN5D gd x1n n5d vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of XN5A on x1n
+XN5E n5d vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of XN5B, always on
+XP5D gd x1n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of XP5A
 
-* ---- enable retiming (a flip-flop on the phase's falling edge): master latch transparent while the phase is
-* high (x1p=1), slave transparent only while it is low (x1n=1). Static C2MOS latches.
-* master: tri-state inverter en -> mb, on while x1p=1
-XML1 ml1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N 1 / P 2 stacks: mb settles within the high half-period at ss_hot
-XML2 mb x1n ml1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock
-XML3 mb x1p ml3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock
-XML4 ml3 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ data
-XML5 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ keeper inverter, minimum
-XML6 m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper inverter, minimum
-* master keeper: tri-state m -> mb, on while x1n=1
-XML7 ml7 m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ keeper, minimum
-XML8 mb x1p ml7 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clock
-XML9 mb x1n ml9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clock
-XML10 ml9 m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
-* slave: tri-state inverter mb -> en_r, on while x1n=1 (phase low); it drives the NAND's enable inputs directly
-XSL1 sl1 mb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N 2 / P 4 stacks: en_r (~6 um of gates) settles well inside the low half-period
-XSL2 en_r x1p sl1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clock
-XSL3 en_r x1n sl3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock
-XSL4 sl3 mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data
-XSL5 eb en_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ keeper inverter, minimum
-XSL6 eb en_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper inverter, minimum
-* slave keeper: tri-state eb -> en_r, on while x1p=1
-XSL7 sl7 eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ keeper, minimum
-XSL8 en_r x1n sl7 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clock
-XSL9 en_r x1p sl9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clock
-XSL10 sl9 eb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, minimum
+* ---- enable retiming: en through three inverters, then three latches (L1 on while the phase is low,
+* L2 while high, L3 while low), each a pass gate from an unstacked inverter into its node, that node's
+* inverter, and a clocked keeper back from that inverter
+XEI1 e1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ en input, minimum: a light load on the shared en net, so its edge stays fast
+XEI2 e1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en input, minimum
+XEI3 e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XEI4 e2 e1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
+XEI5 e3 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives L1's pass gate: a sharp edge, so L1 spends little time at a mid level
+XEI6 e3 e2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+* L1: e3 -> s1, on while x1n=1
+XLA1 e3 x1n s1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass N
+XLA2 e3 x1p s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass P: N 2 / P 4, s1 follows e3 within ~30 ps at ss_hot
+XLA3 s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unstacked inverter: drives L2's pass gate and the keeper
+XLA4 s1b s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XLA5 la5 s1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper, minimum: stronger keepers left ngspice no operating point at ff_cold
+XLA6 s1 x1n la5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock
+XLA7 s1 x1p la7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock
+XLA8 la7 s1b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+* L2: s1b -> s2, on while x1p=1
+XML1 s1b x1p s2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass N
+XML2 s1b x1n s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass P
+XML3 s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unstacked inverter: drives L3's pass gate and the keeper
+XML4 s2b s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XML5 ml5 s2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper, minimum, on while x1n=1
+XML6 s2 x1p ml5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock
+XML7 s2 x1n ml7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock
+XML8 ml7 s2b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+* L3: s2b -> s3, on while x1n=1; its inverter is en_r
+XSL1 s2b x1n s3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass N
+XSL2 s2b x1p s3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass P
+XSL3 en_r s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the NAND's enable inputs (~8 um of gates) well inside the low half at ss_hot
+XSL4 en_r s3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same
+XSL5 sl5 en_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper, minimum, on while x1p=1: holds s3, so en_r, while the phase is high
+XSL6 s3 x1n sl5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock
+XSL7 s3 x1p sl7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock
+XSL8 sl7 en_r vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 .ends lecor_obuf

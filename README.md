@@ -86,6 +86,5 @@ then `make test` ends in `SIGNOFF OPEN` (everything that fails is on the pending
 
 - doc/design-notes.md: each design failure met (cause, fix), and the loop bench's speed and form.
 - doc/design_review.rst: the review table (DR-1 to DR-10, the second reading's cases 1 to 6, SR-1 to SR-5).
-- doc/design_review.rst: the second review's cases and what was run for each.
 - doc/logic.md: the rules the logic is to be built to.
 - doc/results.md: the figures of the last sign-off run.

@@ -20,13 +20,17 @@ with ngspice's default solver took 1.6 times as long (10 ns scratch run: 105 s a
 - Settling run (transistor PFD, pump and filter; behavioural oscillator and divider fitted at the corner):
   3 us in about 5 minutes (tt: 313 s), with a 50 ps maximum step; a 10 ps step took over 12 minutes for 0.3 us
   of the same deck and was dropped (the behavioural phase integrator needs no finer step: 200 steps a
-  reference period).
+  reference period). With the repairs below (detector cleared, measured tuning curve) it took 161 s and 150 s
+  at tt (loop bench, two runs at 14:36 and 15:00 UTC, beside the transistor run).
 - Transistor run: 0.15 us (the divider's first edge at about 12 ns, then ten reference cycles) in about 16
   minutes a corner. The plan's 0.5 us transistor run (53 minutes a corner at this speed) serves the comparison
   with the model (agree_pct), which comes with the model; until then the ten cycles that the specification
   asks for are what is run.
 - The oscillator search that both the loop and the pfdcp bench make at their own corner (benches share no
   results) takes 5 to 7 minutes; the loop bench takes about 27 minutes a corner in all on a quiet machine.
+  The loop bench now takes its lock point from the model's block runs (benches/model.py, fit_corner: 124 s and
+  131 s at tt, two ngspice at a time, oscillator runs with the buffers' input stage alone) and runs the
+  settling and transistor runs side by side: 973 CPU seconds and about 17 minutes at tt (first run).
 - In the whole sign-off run through .ci/run (eight runs at a time, each bench with up to two ngspice), the
   transistor run took 1081 s (tt), 991 s (ss_hot) and 1155 s (ff_cold), the oscillator search 408-508 s and
   the settling run about 320 s; the spec check took 53 minutes in all and the fault's three start-up runs 16
@@ -38,15 +42,235 @@ with ngspice's default solver took 1.6 times as long (10 ns scratch run: 105 s a
 - **Settling run first went the wrong way, then slipped.** At t = 0 the detector's flip-flops came out of the
   operating point with DN set, and the first reference edge was spent clearing it; the detector then read the
   divider 7.7 ns ahead and pumped vctrl down to 0.05 V before two cycle slips brought it back. Cause: the
-  detector's state at the operating point, not a sign error (the loop then locked: 11 ps, -0.01 ppm at tt).
-  Kept as it is: acquisition from an arbitrary detector state is what a real start does, and the run is 3 us
-  long for it.
+  detector's state at the operating point, and the behavioural divider, whose start kick at t = 0 took div out
+  of mid-rail with a rising edge. Fix: both flip-flops are cleared at t = 0 by `.ic` on their six nodes at the
+  levels that ref and div start at (clock low: n1 n2 n3 high, n4 low; clock high: n2 n4 high, n1 n3 low; q low,
+  qb and the clear high), and the behavioural pair starts by `.ic` at its phase with no kick. The run now starts
+  with the intended 2.2 ns UP pulse and locks in 1.03 us (tt: 11 ps, -0.016 ppm). The transistor run starts
+  with the detector cleared the same way.
+- **Behavioural oscillator was a straight line** through the lock point (70 MHz/V), while the transistor
+  oscillator's curve flattens outside the window (about 15 MHz/V above 1.45 V at tt). The repaired settling run
+  pushes vctrl to 1.6 V within 40 ns (scratch run of its first 100 ns, tt), where a line would overstate the
+  gain fourfold. Fix:
+  behav_vcodiv_curve takes its frequency from a pwl of v(vctrl) drawn at 50 mV steps through the lock band's
+  measured curve (13 tuning runs from 0 to vdd, the model's block runs at the corner).
 - **Transistor run started with a 2.45 ns error instead of 0.5 ns.** The reference was placed from a guess of
   16 oscillator cycles from the divider's release to its first edge; the divider's reset state gives its
   first rising edge about 6 cycles after release (11.93 ns for a release at 10 ns, tt). With the detector
   armed, the 2.45 ns error was cut to 1 ns pulses and corrected slowly (still right in count and sign). Fix:
   the bench places the reference 0.5 ns before the 6-cycle edge, and judges the correction against the error
   it measures.
+
+## Bench speed
+
+Cause (second design review, SR-1): the eight whole lecor_obuf on the tank nodes made every oscillator-only
+run slow. Measured in a scratch deck (the osc bench's 6 ns band-end deck, band 8 at 0.9 V, tt, 27 C, ngspice
+user time less its 0.9 s of set-up): 12.4 s with eight lecor_obuf, 2.9 s with eight lecor_obin, 0.48 against
+2.1 ns of simulated time a CPU second.
+
+Fix: the buffer's input stage (bias, input MIMs, gate-bias resistors, CML pair, tail and loads) is the leaf cell
+lecor_obin, used inside lecor_obuf; the tank nodes see the same transistors either way.
+
+| bench | tank loads now |
+|---|---|
+| osc: 32 band ends, lock-band ramp; find_lock (used by pfdcp, loop, model) | lecor_obin on all eight, each output on a 15 fF MIM for stage 1 |
+| osc: the two oxide-stress runs | eight whole lecor_obuf (failure 2 below) |
+| startup | whole lecor_obuf on T0+..T3+ (ck0..ck3 to the sampler and four lecor_dload), lecor_obin on T0-..T3- |
+| div, arm; phases, outen and the loop's transistor run | unchanged (whole buffers where there are any) |
+
+### Figures before and after (schematic, `signoff sim signoff/lecor.toml BENCH --corner tt -j 1`)
+
+"Before" is the last sign-off run (doc/results.md) or, where marked, the old bench files run by hand at tt with
+the same header and cells.
+
+| figure | before | after |
+|---|---|---|
+| osc fmin_ghz, -40 / 125 C | 2.9092 / 2.9164 | 2.9091 / 2.9163 |
+| osc fmax_ghz, -40 / 125 C | 3.5019 / 3.4981 | 3.5020 / 3.4981 |
+| osc overlap_pct, -40 / 125 C | 48.3 / 40.8 | 48.3 / 40.8 |
+| osc vox_max_v, -40 C | 1.841 | 1.841 |
+| osc at 27 C: kvco_mhz_v, cvar_pf, vlock_v, amp_v (old bench by hand) | 68.9, 0.627, 1.067, 0.813 | 68.9, 0.626, 1.068, 0.810 |
+| osc kvco_mhz_v, -40 / 125 C | | 76.4 / 60.0 |
+| pfdcp spur_dbc, -40 / 125 C | -86.48 / -88.49 | -86.47 / -88.48 |
+| pfdcp c2_total_pf, -40 / 125 C | 1.44-1.51 | 1.5053 / 1.4411 |
+| startup forward, start_ns, lag_deg, amp_v (old bench by hand) | 1, 34.20, 44.3, 0.934 | 1, 34.21, 44.6, 0.936 |
+| startup with tests/faults/cc_rb_swapped.patch: forward, ord_code, lag_deg (before: "Oscillator" below; after: by hand, 228 CPU-s) | 0, 7, -45.3 | 0, 7, -45.2 |
+| div obuf_delay_ps, obuf_duty_pct, obuf_power_mw | 137.3, 50.61, 2.663 | 137.3, 50.61, 2.663 |
+| div fmax_ghz, sampler_ok, smp_loss_code | 4.6, 1, 7 | 4.6, 1, 7 |
+| arm wrong_way_count | 0 | 0 |
+
+Frequencies agree within 0.1 MHz, Kvco, cvar and C2 within 0.2 %, the spur within 0.02 dB; the osc bench's
+tank amplitude reads 0.4 % low (failure 2). The start-up bench's amplitude is 0.2 % higher and its lag 0.3
+degrees off; start_ns is the same to 0.01 ns. The cause was not isolated (two candidates: four buffers' CMOS
+stages no longer draw through the bench's 2 ohm supply resistance, and the mismatch draws follow the device
+list, which changed).
+
+### Cost at tt (each run of the bench; `signoff sim`, one bench at a time, other work on the machine)
+
+| bench | runs at tt | cpu_s after | time points | ngspice runs | cpu_s before |
+|---|---|---|---|---|---|
+| osc | 27, -40, 125 C | 181, 195, 163 | 44,351 | 35 | 461 (27 C, old bench by hand) |
+| pfdcp | -40, 125 C | 186, 186 | 37,535 | 12 | ~277 (its search: 140 s before, 49 s after, by hand) |
+| startup | 27 C | 211 | 24,011 | 1 | 452 (old bench by hand) |
+| div | 27 C | 192 | 97,133 | 21 | same decks |
+| arm | 27 C | 156 | 71,831 | 1 | same deck |
+
+What is left in pfdcp is its 1.2 us lock run (about 130 s); in osc the two oxide-stress runs with whole
+buffers (about 35 s); in startup the 150 ns run that ss_hot needs.
+
+Estimate for CI (tt's cpu_s for every corner; not measured at ss_hot or ff_cold, and CPU seconds grow when
+eight benches share the machine): osc 7 runs (both temperature ends of three corners, and ff_cold for osc_vox),
+21 CPU-minutes (before 54); pfdcp 6 runs, 19 (before 28); startup 3 runs and 3 for the fault cc_rb_swapped, 21
+(before 45); div 3 runs, 10; arm 3 runs, 8. These five benches: about 78 CPU-minutes, against about 144 before.
+The loop bench's search (find_lock) also falls from about 140 to 49 CPU-seconds a corner.
+
+### Failures met
+1. **Stage-1 stand-in from the small-signal load read every band 0.4-0.5 MHz low.** A 12 fF MIM on cp and cn
+   (stage 1's load in an `ac` run at its trip point) gave fmin 2.9088 against 2.9092 GHz at tt -40 C, and
+   -0.49 / -0.44 MHz at band 0 top and band 15 bottom (scratch, against whole buffers). Cause: the CML swing
+   sets the Miller load of the pair's Cgd on the tank, and a larger load on cp and cn lowers that swing, so the
+   frequency rises with the stand-in (3.15355 GHz with none, 3.15577 with 3.0 x 3.0 um; whole buffers
+   3.15526). Fix: 2.6 x 2.6 um (~15 fF), 3.15519 GHz.
+2. **Oxide stress read 3 mV low with input stages alone.** vox_max_v 1.838 against 1.841 V at tt -40 C: with
+   the frequency matched, the tank swing reads 0.2-0.4 % low (amp_v 0.810 against 0.813 at 27 C; stage 1's loss
+   is not a capacitor), and the stress follows the swing. A row with a maximum must not read low. Fix: the two
+   oxide-stress runs keep the eight whole buffers (26-47 CPU-seconds a run more at tt); 1.841 V.
+
+## Loop model (model/, benches/model.py)
+
+The edge-by-edge model (model/edge.py) moves from event to event: reference edges, divider edges, the end of
+the detector's reset pulse and the armed cut. Between events the pump current is constant, so the filter's state
+(vctrl and C1's voltage) advances by its exact solution: the charge C1·v_C1 + C2·v rises as I·t and their
+difference relaxes to I·R·C1/(C1 + C2) with τ = R·C1·C2/(C1 + C2). The oscillator's phase is the integral of
+f(vctrl(t)) along that solution (eight-point Gauss-Legendre), with f the lock band's measured curve (a monotone
+cubic through the points, flat beyond 0 and vdd). A divider edge comes one measured divider delay after every
+32nd cycle, and cnt is the cycle count over 8. The detector sets UP at a reference edge and DN at a divider
+edge and clears both one reset pulse after both are set. While armed, it cuts both outputs once a pulse has
+lasted the measured cut time (a pulse that long also flags wide). The pump sources and sinks its measured UP and
+DN currents at the present vctrl (their mismatch and the leakage with both off included). While a branch is
+steered to vctrl, its own source (sink) node is added to C2, and that node's charge leaves with it when the
+switch turns off. The linear loop (model/linear.py) takes the same parameters at one lock point.
+
+`fit_corner(corner)` in benches/model.py makes every block run at the corner (two ngspice at a time, about two
+minutes at tt) and returns the fit: the model's blocks, the linear LoopParams at the lock point, and the curves.
+The model bench prints the fit, then bw and pm at the two extreme lock points, then the noise estimate. The loop
+bench makes the same runs, then the settling and transistor runs, and replays both with the model.
+
+### Parameters and the runs that give them
+Figures from the loop bench at tt (schematic, `signoff sim signoff/lecor.toml loop --corner tt`, 15:16 UTC).
+
+| parameter | block run | tt |
+|---|---|---|
+| search preset | lecor_cp with pre = 1, cp_en = 0, into lecor_lf, operating point | 0.7626 V (model bench, 16:32 UTC) |
+| every band's frequency at the preset | lecor_osc with the buffers' input stage and lecor_pll's tank-node wire loads (benches/osc.py's body), vctrl held, 12 ns, frequency from 6 ns on | band 7 nearest at vdd/2 (3.1876 GHz); band 6 at the preset (3.2114 GHz, 16:32 UTC) |
+| lock band curve, 0 to vdd | the same runs at 13 vctrl values | 3.1349 to 3.2212 GHz; 3.2 GHz at 1.0661 V, 66.6 MHz/V there |
+| varactors' load on vctrl | lock band, vctrl ramped over the window in 40 ns (benches/osc.py) | 0.627 pF at the lock point |
+| pump UP, DN, leakage | lecor_cp, DC sweep of vctrl 0 to vdd, UP alone, DN alone, both off | 297.4, 296.5 uA, under 1 nA at vdd/2 |
+| pump's own load | lecor_cp, AC at vdd/2, both off | 0.083 pF |
+| steered node | lecor_cp with UP (DN) on while a source ramps vctrl at 0.1 V/ns, nine points: current lost to the ramp over the rate | UP 0.19 pF below 0.7 V, 0.54 pF at the lock point, 1.9 pF at 1.65 V; DN 1.77 pF at 0.15 V, 0.18 pF at the lock point |
+| R, C1, C2 | lecor_lf, AC 10 kHz to 20 MHz, fitted (benches/pfdcp.py) | 15.965 k, 22.016 pF, C2 in total 1.565 pF |
+| reset pulse, cut | lecor_pfd into lecor_cp, edges 0.3 ns apart, then 3 ns apart armed | 187.9 ps, 1.045 ns |
+| divider delay, cnt | lecor_div at 3.2 GHz from a driven clock, delay traced stage by stage from the causing ck edge | 711.7 ps; cnt every 8 ck edges, div every 32 |
+
+The linear loop's pump current is the UP and DN mean times C2/(C2 + c_node), c_node the mean of the two steered
+nodes at the lock point: a pulse that moves vctrl by dv leaves c_node·dv on the node (241.7 uA of 297.0 at tt).
+bw and pm are judged where a band stands half a band step plus one count of the fifth window (3.125 MHz) above
+and below 3.2 GHz at the search preset (SR-2): the lock band's curve shifted by that much. The preset is lecor_cp's
+own vctrl with pre = 1, from an operating-point run in the same bench run; the bands' steps and the pick are
+taken at it. plateau_v is the centre of the span where the lock band's Kvco stays above 90 % of its peak.
+
+### Results (schematic)
+Model bench, `signoff sim signoff/lecor.toml model --corner C`, one corner at a time, the preset at 6/14 of vdd
+(lecor_cp as it stands): tt 16:32, ss_hot 16:01, ff_cold 16:14 UTC. All figures are the model's, fitted to the
+schematic's block runs; jitter is an estimate. ss_hot ran before the pump sweep's repair (failure 6), whose sweep
+points differ there by under 5 uV. A first tt run (15:55 UTC) with the earlier lecor_obin bias gave the same
+bw and pm within 0.002 MHz and 0.01 deg (1.939 and 2.104 MHz) and jitter 0.3526 ps.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset_v (share of vdd); plateau_v | 0.7626 V (0.4237); 0.773 V | 0.7287 V (0.4261); 0.562 V | 0.7980 V (0.4222); 0.948 V |
+| band picked at the preset, its frequency there | 6, 3.2114 GHz | 2, 3.1927 GHz | 12, 3.1965 GHz |
+| half a band step plus one count | 21.32 MHz | 23.52 MHz | 19.47 MHz |
+| band above the target: lock point, Kvco | 0.504 V, 67.4 MHz/V | 0.461 V, 86.8 MHz/V | 0.497 V, 47.5 MHz/V |
+| bw_mhz, pm_deg there | 1.940 MHz, 57.55 deg | 2.289 MHz, 59.38 deg | 1.559 MHz, 50.67 deg |
+| band below the target: lock point, Kvco | 1.016 V, 73.7 MHz/V | 1.152 V, 30.2 MHz/V | 1.023 V, 82.7 MHz/V |
+| bw_mhz, pm_deg there | 2.106 MHz, 60.15 deg | **0.828 MHz** (row: 1.5), 52.95 deg | 2.554 MHz, 58.37 deg |
+| the lock band's own point: vctrl, Kvco; bw_lock, pm_lock | 0.633 V, 83.2 MHz/V; 2.386 MHz, 58.81 deg | 0.825 V, 71.2 MHz/V; 1.948 MHz, 61.31 deg | 0.840 V, 85.4 MHz/V; 2.642 MHz, 57.69 deg |
+| icp_ua, icp_eff_ua; lf_r_kohm; c2_total_pf | 295.6, 246.9; 15.965; 1.853 | 237.1, 200.2; 18.998; 1.720 | 370.8, 312.8; 13.406; 1.699 |
+| jitter_ps at the lock point (estimate) | 0.3543 | 0.3770 | 0.3391 |
+| shares (ps): osc pair, coupling, tail, mirror, varactor bias, passive | 0.0450, 0.0303, 0.0348, 0.1264, 0.0408, 0.0371 | 0.0566, 0.0359, 0.0261, 0.0205, 0.0467, 0.0441 | 0.0387, 0.0281, 0.0396, 0.1433, 0.0325, 0.0333 |
+| shares (ps): pump, filter R, reference, detector, divider, buffers | 0.1715, 0.0660, 0.2202, 0.0834, 0.1131, 0.0206 | 0.2037, 0.0781, 0.2093, 0.1275, 0.1552, 0.0266 | 0.1292, 0.0523, 0.2279, 0.0670, 0.1106, 0.0187 |
+| cpu_s, time points, ngspice runs | 538, 166,347, 46 | 560, 166,257, 46 | 565, 166,850, 46 |
+
+With the preset at vdd/2 (first attempt, tt only, model bench 15:31 UTC): bw_mhz 2.337 and 1.260, pm_deg 58.91 and
+55.06 (band 7; lock points 0.656 and 1.224 V, Kvco 81.1 and 45.0 MHz/V), jitter_ps 0.320. The loop bench's
+figures (settle_agree_pct 4.96 %, agree_pct 9.81 %, loop bench 15:16 UTC) were made with the preset at vdd/2 and
+band 7, and before the wire loads moved into the oscillator body; the loop bench was not rerun.
+
+bw_min is missed at ss_hot (0.828 MHz): see failure 5 below. Row pm holds at every corner, with 0.67 degrees to
+spare at ff_cold.
+
+The planted slip tests/faults/lf_r_half.patch (the filter's R from 4 units) was run in a patched copy at tt:
+pm_deg 42.84 and 32.85, bw_mhz 1.524 and 0.989 (model bench, 15:39 UTC, the same code as above), so row pm is
+missed (55.06 deg unpatched). A first run (14:46 UTC) printed pm_deg 42.78 and 32.65, then the noise estimate
+failed under the slip and the bench exited 1, which voided every figure; the bench now prints no jitter when the
+estimate fails and keeps the loop's figures.
+
+### Failures met
+1. **Pump taken as its DC currents: the model corrected the settling run too fast.** Replay of the settling
+   run's first 100 ns (scratch, tt): 1548 ps after nine cycles against 1641 ps. During the 2.2 ns UP pulse the
+   pump gave 178 to 250 uA into vctrl, not 297. Cause: the UP source's drain node follows vctrl through the
+   switch, and above about 1 V, where the source nears triode, it holds about 1 pF (scratch: lecor_cp with vctrl
+   ramped at 0.11 V/ns gave 120 uA less than with vctrl held). That charge goes to the dummy node when the switch
+   turns off. Fix in the model: each steered node's capacitance (the slew run) joins C2 while its switch is on.
+   The same nine cycles then agree within 17 ps.
+2. **agree_pct 19.84 % (loop bench, 14:32 UTC), 20.63 % with longer tuning runs (15:00 UTC).** The model
+   corrected faster than the transistors (ten cycles: 637 to 343 ps against 637 to 392 ps). Cause: the whole
+   lecor_pll's oscillator runs 2.9 MHz below the oscillator-only tuning runs at the same vctrl (scratch:
+   lecor_pll with vctrl held at 1.0229 V, 3.1971 GHz from 10 ns on, against 3.2000 GHz). lecor_pll puts a 3 fF
+   wire-load estimate on each tank node, and the oscillator-only body has none. The buffers are not the cause
+   (whole lecor_obuf against lecor_obin: +0.05 MHz), nor the bias (lecor_bias against bench sources: +0.1 MHz),
+   nor the ring's start (a kick or a 0.05 V .ic: the same frequency after 14 ns). Fix: the model's tuning runs
+   carry lecor_pll's tank wire loads, read from the cell. The lock point moved from 1.0229 to 1.0661 V, and
+   agree_pct fell to 9.81 % (15:16 UTC). The loads are now added in benches/osc.py's oscillator body, so every
+   bench built on it (osc, the model's tuning runs, the noise estimate, ripple) carries them once. osc bench at tt
+   after the move (`signoff sim signoff/lecor.toml osc --corner tt -j 1`, 16:08 UTC; before: "Bench speed"):
+   fmin_ghz 2.9080 / 2.9145 at -40 / 125 C (2.9091 / 2.9163), fmax_ghz 3.5003 / 3.4954 (3.5020 / 3.4981),
+   overlap_pct 48.3 / 40.7 (48.3 / 40.8), vox_max_v 1.843 at -40 C (1.841); 1.1 to 2.7 MHz lower. At 27 C:
+   fmin 2.9091, fmax 3.4990 GHz, lock band 6 at 0.656 V, kvco 77.0 MHz/V. cpu_s 211, 173, 146. That run also
+   carries the new lecor_obin bias (resistor and regular-Vt tail mirror); the osc bench's band-end decks at -40 C
+   with and without the eight loads, the same cells (scratch, 16:35 UTC): band 15 at 0.35 V 2.90799 against
+   2.91022 GHz, band 0 at 1.45 V 3.50026 against 3.50415 GHz, so the loads take 2.2 and 3.9 MHz and the new
+   input stage gives back 1.1 and 2.2. The tuning runs are 12 ns long and read from 6 ns on, because a kicked
+   ring reads 0.44 MHz high between 2.5 and 6 ns (scratch).
+3. **Not modelled.** An oscillator-only run driven by the transistor run's own vctrl waveform ran 2.5 MHz above
+   the static curve along the same vctrl (scratch, 12 to 112 ns of the 15:00 run). The varactor gates' 30 k bias
+   resistors let each gate follow about a seventh of a fast vctrl step for some 10 ns, which may explain it. This
+   was not isolated, and its share of the remaining 9.8 % is not known.
+4. **bw_min missed with the search preset at vdd/2 (tt: 1.260 MHz).** The steep part of the tuning curves (75 to
+   87 MHz/V) lies at about 0.5 to 1.0 V at tt, below V_mid = 0.9 V, so a band 21 MHz below the target at the
+   preset locked at 1.22 V, where Kvco is 45 MHz/V and the UP source's node adds 0.9 pF. Fix (SR-2): lecor_cp's
+   preset arms tap 6/14 of vdd (8 + 6 units), the centre of the steep part at tt (0.4237 vdd as run; plateau_v
+   0.773 V). tt: 1.940 and 2.106 MHz.
+5. **With the preset at 6/14 of vdd, bw_min is met at tt and ff_cold only; ss_hot 0.828 MHz.** The steep part
+   does not follow vdd: plateau_v is 0.562 V at ss_hot (0.33 vdd), 0.774 V at tt (0.43) and 0.948 V at ff_cold
+   (0.50). The varactors' C-V moves with the device corner and temperature, not only with the taps. At ss_hot the
+   band 23.5 MHz below the target locks at 1.152 V (30.2 MHz/V); at ff_cold the band above locks at 0.497 V
+   (47.5 MHz/V, 1.559 MHz, pm 50.67 deg). Shifting each corner's lock-band curve from these runs over presets of
+   0.30 to 0.56 vdd (a scan by hand, the step held) finds no fraction that keeps both points above about
+   42 MHz/V at both outer corners (best near 0.40 vdd). Tried: 6/15 (9 + 6 units, 0.3989 / 0.3952 vdd
+   as run; model bench 16:20 and 16:26 UTC): ss_hot 1.128 and 2.202 MHz, pm 58.09 / 59.23; ff_cold 1.336 and
+   2.735 MHz, pm **47.72** / 58.53 deg. That misses bw_min at both outer corners and pm at ff_cold, so 6/14 stays.
+   Still open. Third attempt: cp_code chosen by the loop's measured gain (DR-2's fallback): after the search, a
+   count at two preset levels gives Kvco where the loop will lock, and the code steps the pump by x1.25 per step
+   (up to x1.55 over code 01) where it is low; bw scales about with Kvco x Icp, so ss_hot's 0.828 MHz needs x1.8
+   at this preset, more than the codes give, but about x1.33 with the preset near 0.40 vdd (1.128 MHz), where pm
+   at ff_cold must then be held too (47.72 deg at 39.3 MHz/V: it falls with the loop's gain). Or a fourth varactor slice, which widens the steep part
+   so that both extreme points stay on it at every corner, or a preset that tracks the varactors' threshold (a
+   replica slice) instead of a fraction of vdd.
+6. **Model bench failed at ff_cold: "pump sweep does not span 0 to vdd".** At 1.89 V the sweep's 38 steps of
+   0.049737 V summed past vdd and ngspice dropped the last point (1.840 V was the last). Fix: the sweep stops half a
+   step beyond vdd; the last point is vdd at 1.71, 1.8 and 1.89 V (tests/test_model_bench.py).
 
 ## Oscillator (lecor_tank, lecor_coil, lecor_array, lecor_osc)
 
@@ -202,7 +426,7 @@ First cut of lecor_pfd, lecor_cp, lecor_lf, the behavioural oscillator and divid
 
 ## Bias, buffers, divider, dummy loads, sampler
 
-Cells: analog/lecor_obuf.spice, lecor_div.spice, lecor_dload.spice, lecor_sampler.spice, lecor_bias.spice.
+Cells: analog/lecor_obuf.spice (with its input stage lecor_obin.spice), lecor_div.spice, lecor_dload.spice, lecor_sampler.spice, lecor_bias.spice.
 Bench: benches/div.py (`signoff sim signoff/lecor.toml div --corner CORNER`), tests: tests/test_div.py.
 
 ### lecor_obuf (for the oscillator bench and the parents)
@@ -211,18 +435,32 @@ Ports `vdd vss ip in en ib ck out`, as in the interface table.
 
 - ip/in: tank nodes straight in (AC-coupled inside through 50 fF MIM; gate bias from ib). Input load
   13 fF a side at 3.2 GHz (small-signal `ac` at the balanced point, tt, scratch deck).
-- ib: 25 uA flowing INTO the pin (a two-diode stack inside). The pin sits near 1.34 V at tt, ss_hot and
-  ff_cold, so the source needs about 0.35 V of headroom at ss_hot; lecor_bias's 8/1 PMOS units have it.
+- Input stage: the bias (ib to vcm and the tail mirror), the input MIMs, the gate-bias resistors and the CML
+  pair with its 600 uA tail and 1.7 k loads are the leaf cell lecor_obin (`vdd vss ip in ib cp cn`),
+  instantiated as XIN; everything a tank node sees is in it, so the oscillator-only benches load the tanks
+  with lecor_obin alone (see "Bench speed"). The circuit is unchanged: the div bench at tt gave the same
+  figures to the last digit before and after the split (obuf_delay_ps 137.3, obuf_duty_pct 50.61,
+  obuf_power_mw 2.663). Probes of the input stage's inner nodes now go one level down (xbuf.xin.gp).
+- Stage 1 seen from cp (or cn): 11.8 fF more than the CML load alone at 3.2 GHz (small-signal `ac` at the
+  trip point, tt, scratch deck). In a transient the stand-in that gives the tank the same frequency as a
+  whole buffer is a ~15 fF MIM (2.6 x 2.6 um), not 12 fF: the CML swing sets the pair's Miller load on the
+  tank, and stage 1 is non-linear (scratch, band 8 at 0.9 V, tt: 3.15355, 3.15402, 3.15479, 3.15519,
+  3.15577 GHz with none, 1.5, 2.3, 2.6, 3.0 um squares; whole buffers 3.15526 GHz).
+- ib: 25 uA flowing INTO the pin (an 18 k resistor over the tail-mirror diode inside). The pin sits at
+  1.25 V at tt, 1.34 V at ss_hot and 1.18 V at ff_cold (op of lecor_obin with 25 uA from an ideal source, no
+  tank swing, scratch deck), so the source has about 0.37 V of headroom at ss_hot (0.27 V with the first
+  cut's two-diode stack); the tail node sits at 0.49-0.52 V over the three corners.
   Eight buffers share one 200 uA net (their ib pins tied: eight equal stacks in parallel); the div bench
   runs lecor_bias into eight lecor_obuf that way (ib_buf_ua below).
-- ck: ungated clock in phase with ip. out: ip-phase AND en, with en retimed by a flip-flop on the phase's
-  falling edge (master transparent while the phase is high, slave while it is low; the slave drives the
-  output NAND's enable input directly).
+- ck: ungated clock in phase with ip. out: ip-phase AND en, with en retimed by three latches on the phase
+  (transparent while it is low, high, low; the last one's inverter drives the output NAND's enable input),
+  so en_r changes only while the phase is low. Each latch is a pass gate from an unstacked inverter, its
+  node's inverter and a clocked keeper; en enters through three inverters (the first minimum, a light load
+  on the shared en net). Latency from en to out: two to three periods.
 - Settling: the self-biased stage has a 4.7 ns time constant; a bench should run ~20 ns before it measures
   duty cycle. When the tank stops, ck and out settle to a DC level near mid-rail (the self-biased stage sits
   at its trip point); the sampler's clock-loss detector is built for that.
-- Enable toggled at four phases of the period (scratch, ideal tank drive): narrowest out pulse 50.4 % of a
-  period at tt, 45.7 % at ss_hot (the first pulse after an enable at ss_hot is ~20 ps short).
+- Enable: the outen bench (row min_pulse) is the test; see "Phase spacing and output enable", second attempt.
 
 ### Figures printed by the div bench
 
@@ -308,3 +546,313 @@ tanks stopping to all three ord outputs high.
 - Clock-loss detection took ~30 ns at ss_hot (the bench's code window caught ord mid-transition, 1.07 V).
   Cause: detector trip ~0.55 V and 5 uA bleed. Fix: detector P 3.5x N (trip ~0.9 V), 7.5 uA bleed:
   15-18 ns after a stop in scratch runs.
+
+## Noise estimate
+
+Jitter and phase noise are estimates: ngspice has no periodic noise analysis and its devices are silent in
+transient. `estimate()` in model/noise.py makes its own block runs at the corner and lock point it is given,
+refers each source to where it enters the loop, shapes it by the linear loop of model/linear.py (oscillator by
+1/(1+G), pump and R as current on vctrl and the reference by NG/(1+G), detector and divider as timing at the
+detector input by G/(1+G), buffers straight) and integrates from 10 kHz to 40 MHz at 3.2 GHz. It writes the
+spectra by source to noise.json; `python -m model.noise plot JSON PNG` draws them (doc/plots/phase_noise_tt.png).
+
+### Sources and how each is referred
+| source | run (schematic, at the corner) | referred as |
+|---|---|---|
+| cross pair, coupling pair, tails (osc_pair, osc_coupling, osc_tail) | a short run for the frequency, then one transient of two oscillator copies sharing time steps, one kicked: 16 kicks at spread phases at each of four nodes of the ring (tank node 10 fC, tail and coupling tail 8 fC, coupling gate 2 fC, 4 ps each); `.noise` of each device with its terminals held at 16 bias points of a cycle | impulse sensitivity of its drain less that of its source (four harmonics fitted); white noise weighted by its square over the cycle, flicker by its mean; four tanks |
+| tails' slow noise, mirror diodes (osc_tail, osc_mirror) | the same transient: a 1 % step of each tail reference after the kicks | measured pushing, Hz per A |
+| coils, bank, Rb and the other passives (osc_passive) | `.noise` of the oscillator with its tails off, every tank node and coupling gate held | current into tank 0's holders near 3.2 GHz, white |
+| varactor gate bias (osc_varactor_bias) | `.noise` of the same deck at tank 0's six varactor gates | bound: Kvco²/8 times the noisiest gate's voltage noise |
+| pump | `.noise` of lecor_cp with UP and DN on, vctrl held; the reset overlap from a detector transient | current on vctrl: white times the duty, flicker times its square |
+| filter R (filter_r) | `.noise` of lecor_lf, vctrl held | current on vctrl |
+| detector, divider, buffers | transients (detector in lock into the pump; divider clocked by a buffer from a tank-like sine); every rail-to-rail net's last mid-rail crossing before the output edge, with `.noise` of the devices on it at that bias | per net S t_c / (2 I²) white and t_c² S_fl / I² slow (t_c its time from the rail at its slope, I its net device current); the buffer's CML stage by its output noise over its slope |
+| reference | stated | -130 dBc/Hz at 10 kHz falling 10 dB a decade to a -150 dBc/Hz floor |
+
+Not counted: lecor_bias's noise (the oscillator runs take bench current sources); the slow noise of the
+cross-pair and coupling-gate bias resistors (their noise near the carrier is in osc_passive); the ladder taps'
+correlation between varactor gates (the bound takes the gates as independent); the pump's noise while it is
+steered to its dummy.
+
+### Failures met (cause, fix)
+- Kick response read on the kicked tank alone: tank 0 jumped 360 fs after a 10 fC kick and relaxed to about
+  80 fs over 7 ns while the other three tanks took their share. Fix: the ring's phase is the mean of its four
+  tanks, which settles within a cycle (90 fs, then 85 fs after 7 ns).
+- Scatter of ±1e11 rad/C on the tail node's sensitivity: the first reading pooled every crossing in a window,
+  so a tank with two crossings counted twice while the tanks still differed by 300 fs. Fix: each tank's last
+  crossing before the read, then their mean; the fit's residual fell to 4-13 % of the sensitivity (the
+  coupling gate, kicked with 2 fC, stays at 20 %).
+- The bias steps read their baseline within 1.2 ns of the last kick (too few crossings, kicks still
+  relaxing). Fix: 3 ns without kicks before the first step.
+- The tail's sensitivity to slow current from the kicks' mean (1.6e10 rad/C) was about five times the pushing
+  that a 1 % reference step gives (kicks are read 0.7 ns apart, before the amplitude and bias nodes settle).
+  Fix: slow noise of the tails through the measured pushing.
+- `benches/model.py` hid the model package when the bench folder came first on the path. Fix: the estimate
+  puts the bench folder after the project root.
+- A device on two nets that crossed in one window got one key twice in the logic harness ("device already
+  exists"). Fix: keys by net and device.
+- Kicks scheduled for an assumed 3.2 GHz: at a point running at 3.186 GHz (ff_cold) each node's kicks stepped
+  0.023 of a cycle instead of 1/16 and covered a third of it, and the four-harmonic fit extrapolated the
+  oscillator's share to 3 ps. Fix: a short run measures the frequency first, and the estimate fails when a
+  node's kicks leave more than 60 degrees of the cycle unsampled.
+
+### Checks
+Half the kick charges (by hand, tt, band 7, vctrl 1.0 V, with the kicks still scheduled for 3.2 GHz) moved the
+sensitivities' rms by 1 % (tank node), 3 % (tail), 4 % (coupling tail) and 1 % (coupling gate): the kicks are
+small enough to stay linear. The estimate is deterministic: two runs of the same point gave the same total to
+six digits.
+
+### Results
+Two runs at tt, both estimates on the schematic: the model bench (`signoff sim signoff/lecor.toml model --corner
+tt`, 15:30 UTC: band 7, vctrl 1.066 V, 3.2068 GHz, the fitted loop at the lock point: Icp 241.7 uA effective,
+R 15.97 kohm, C1 22.02 pF, C2 1.565 pF, Kvco 66.6 MHz/V, bandwidth 1.89 MHz; the bench took 550 CPU seconds in
+all), and `estimate()` run by hand with the corner's models and the cells at band 7, vctrl 1.000 V (3.2022 GHz)
+with the plan's loop (Icp 300 uA, R 16 kohm, C1 22 pF, C2 1.5 pF, Kvco 70 MHz/V): 278 CPU seconds, of which
+the impulse sensitivity run is about 230.
+
+| source | model bench (fs rms, 10 kHz-40 MHz) | by hand, plan loop (fs) |
+|---|---|---|
+| reference | 211 | 220 |
+| pump | 165 | 146 |
+| divider | 105 | 114 |
+| detector | 77 | 84 |
+| filter R | 60 | 55 |
+| oscillator: cross pairs, mirror diodes, passives, varactor bias, coupling pairs, tails | 48, 47, 40, 36, 32, 32 (97 together) | 43, 47, 36, 33, 29, 29 (90) |
+| buffers | 20 | 20 |
+| total | 320 | 318 |
+
+doc/plots/phase_noise_tt.png draws the model bench run's spectra. The hand run's spectra taken through the loops
+at the two extreme lock points that the search allows (model bench, tt: 0.656 V with 2.34 MHz of bandwidth, 1.224
+V with 1.26 MHz; `reshaped()`, no new runs) give 334 and 312 fs.
+
+Against the budgets (model bench): in-band sources 304 fs (budget 600), oscillator 97 fs (400), buffers 20 fs
+(300); the total 0.32 ps against the 0.8 ps target and the specification's 1.5 ps (1.2 ps stretch). Per edge, the
+detector's two paths take 278 fs rms, the divider 374 fs and a buffer 121 fs (the per-net charge estimate
+counts every net that crosses in the window, so it is likely high). The impulse sensitivity of the tank node
+peaks at 2.0e11 rad/C (a single tank of 1.65 pF at 0.41 V would give 3.7e11 for the ring of four); the tail
+node's is mostly at twice the carrier (8.5e10 rad/C). The 1 % reference steps gave 1.5e10 Hz/A (regeneration)
+and 1.6e10 Hz/A (coupling) in the model bench, 1.9e10 and 1.8e10 by hand. The pump's current noise with UP and DN on and vctrl held peaks 30 times
+over its floor at 31.6 MHz (an inner loop of the pump rings there); it is in the estimate as measured and costs
+little at 40 MHz and beyond the loop's bandwidth.
+
+The same hand runs at the other corners, with corner headers written here after the tt header's pattern (ss:
+1.71 V, 125 C, high R and C; ff: 1.89 V, -40 C, low R and C), the plan's loop and points near 3.2 GHz:
+ff_cold band 13, 0.95 V (3.186 GHz) 324 fs (mirror diodes 129 fs, their coupling pushing 6.9e10 Hz/A);
+ss_hot band 2, 0.85 V (3.208 GHz) 363 fs (divider 170 fs, detector 139 fs: per edge 552 and 445 fs rms); 269-282
+CPU seconds each.
+
+### Supply ripple (stretch row supply_pj)
+
+benches/ripple.py measures, at the corner and the fitted lock point, the oscillator's pushing (two oscillator
+copies with lecor_bias, on vdd ± 10 mV), a buffer's delay and the divider's delay against their supply, and
+takes each through the fitted loop at 1 MHz for 20 mV peak to peak; pj_pp_ps adds the three peak to peak.
+Bench runs (`signoff sim signoff/lecor.toml ripple --corner CORNER`, 15:39 and 15:59 UTC; tt band 7 at
+1.066 V, ss_hot band 2 at 0.839 V; 324 and 316 CPU seconds with the fit), schematic. ff_cold was not run: the
+fit it imports stops there on the pump sweep (the model bench fails the same way).
+
+| part | sensitivity, tt / ss_hot | periodic jitter pk-pk, tt / ss_hot |
+|---|---|---|
+| oscillator | -28.8 / -25.7 MHz/V | 25.4 / 21.5 ps |
+| divider | -651 / -850 ps/V | 14.9 / 18.7 ps |
+| buffer | -115 / -133 ps/V | 2.3 / 2.7 ps |
+| sum (pj_pp_ps) | | 42.6 / 42.8 ps (stretch row 1 ps) |
+
+Most of the oscillator's pushing is the varactor bias: the ladder taps are fractions of vdd (0.475 vdd on average)
+while the wells sit on vctrl, so a supply step acts like a vctrl step of the other sign. A scratch run with the
+ladder's top on a fixed 1.8 V (a modified copy of lecor_tank, tt, band 7 at 1.000 V, the ripple bench's oscillator
+deck run by hand) gave +7.2 MHz/V against -32.4 MHz/V with the ladder on vdd at the same point, so the taps carry
+about -40 MHz/V. The divider's delay follows its supply as CMOS logic does. The stretch row needs a regulated
+supply for the oscillator's bias and the divider, or varactor taps referred to ground; neither is in this cut.
+
+## Phase spacing and output enable
+
+Benches benches/phases.py (row spacing) and benches/outen.py (row min_pulse); measurement tests
+tests/test_phases.py and tests/test_outen.py. All figures are from the schematic.
+
+### Bench form
+- phases: lecor_osc, eight lecor_obuf with 20 fF (MIM) on each ph, lecor_div on ck0, lecor_dload on ck1..ck7,
+  lecor_sampler on ck0..ck3, lecor_bias feeding the tails, the buffers and the sampler, wired and wire-loaded
+  as in lecor_pll; out_en at vdd; vctrl a bench source at the run's own lock point.
+- outen: the same without divider and sampler: a lecor_dload on every ck (the replica of a divider and a
+  sampler input), the sampler's bias into a kit diode. out_en comes from a PWL source through 50 ohm and
+  20 fF into two kit inverters (N 1 / P 2, N 2 / P 4) and 10 fF of wire to the eight buffers.
+- Lock point (both benches): short runs (6 ns) of the oscillator with the buffers' input stages (lecor_obin)
+  and bench tail sources: bands 4 and 12 at the window centre, then the band nearest 3.2 GHz there, then
+  secant steps on vctrl to within 2 MHz. Four runs of about 2.6 CPU seconds at tt. The full deck then runs
+  up to 3 MHz lower (3.1984-3.2002 GHz over the 20 samples at tt, 3.1969 GHz at ss_hot).
+- Start: operating point, then the forward-phased charge kick of the osc bench.
+- Mismatch: signoff runs a row with samples = 20 at tt alone; each sample's header loads the kit's tt_mm
+  section (MC_MM_SWITCH=1) with `.option seed=N`, N = 1..20 = SIGNOFF_SEED. The phases bench reads both from
+  the header, fails if they disagree, and prints mismatch = 1 (0 for a nominal header).
+- spacing_err_deg: each ph's rising crossings of vdd/2; the period from ph0's; each phase's position the
+  circular mean of its edges over the window; the spacing from ph_k to ph_k+1 (ph7 to ph0 last) modulo the
+  period; the worst |spacing - 45|. tank_spacing_err_deg: the same on the tanks' differential zero crossings.
+- min_pulse_pct: every interval between successive vdd/2 crossings on each ph, from one period before the first
+  toggle to the end, as a share of the ring's period; an excursion that leaves a rail's band (25 % of the
+  supply) and returns without crossing vdd/2 counts as a pulse of 0. Toggles every (2 + 1/32) periods, 40 of
+  them: each disable and each enable 1/16 of a period later than the last, 20 of each, so at least 16
+  positions each even with the period 0.1 % off; off_gap_pct / on_gap_pct print the largest gap between the
+  positions (ideal 6.25).
+
+### Settling (phases)
+Buffered spacing error of one mismatch sample (seed 3, tt, 40 ns after the operating point, by hand with the
+bench's deck), in windows of 2.5 ns:
+
+| window from | 1 ns | 4 ns | 6 ns | 8 ns | 10 ns | 13 ns | 14-37 ns |
+|---|---|---|---|---|---|---|---|
+| spacing_err_deg | 2.93 | 2.94 | 2.79 | 2.72 | 2.66 | 2.63 | 2.63-2.67 |
+
+The single slow part is the buffers' self-biased stage 1 (48 k x 98 fF, 4.7 ns; about 2.8 ns in closed loop).
+The bench settles 10 ns and measures 2.5 ns (8 cycles): 12.5 ns, about 50 CPU seconds of 64 a sample. Out duty
+cycles settle within 0.05 % by 8 ns (same run), which the outen bench uses. A nominal run (no mismatch, tt) reads
+0.062 degrees: the 6.25 ps time grid (the pattern repeats every four pairs, 39.06 / 6.25 = 6.25 steps). The
+same run shows that the unequal ck loads (ck0: divider and sampler; ck1..ck3: dummy and sampler; ck4..ck7:
+dummy) do not reach ph: ph_k and ph_k+4 spacings agree within 0.001 degree, so lecor_dload is left as it is.
+
+### Results, phases (row spacing, limit 5 degrees)
+`signoff sim signoff/lecor.toml phases --corner tt -j 2` (20 samples, 14:42 UTC): band 7, vctrl 1.042-1.061 V.
+
+| figure | least | most | over 5 | sigma of all 160 spacings |
+|---|---|---|---|---|
+| spacing_err_deg | 2.14 | 7.88 (sample 2) | 4 (samples 1, 2, 4, 16: 5.02, 7.88, 5.90, 5.61) | 2.08 deg |
+| tank_spacing_err_deg | 0.15 | 1.64 | | 0.62 deg |
+
+CPU 46-91 s a sample (1275 s for the 20), 4512 time points, five ngspice runs each.
+
+### Failure: spacing 7.88 degrees (open)
+The buffers, not the tanks. Scratch runs of sample 2's deck (tt, seed 2) in which chosen buffer devices use
+copies of the kit's device models with MC_MM_SWITCH at 0 (the random draws stay in order):
+
+| buffer devices with mismatch (every other block keeps its own) | spacing_err_deg | tank_spacing_err_deg |
+|---|---|---|
+| all (sample 2 as run) | 7.88 | 0.76 |
+| none | 0.40 | 0.33 |
+| all but lecor_obin | 2.42 | 0.33 |
+| XMB1, XMB2, XMT, XCB1 | 5.47 | 0.81 |
+| XMT | 3.08 | 1.00 |
+| all, with XMT m=24 mult=24 and XM1/XM2 m=2 mult=2 | 4.84 | 0.36 |
+| XMB2 and XMT, multipliers as in the row above | 0.87 | 0.41 |
+| XMB1 | 1.99 | 0.35 |
+| CML pair and loads, multipliers as above | 1.15 | 0.28 |
+| stage 1 | 1.18 | 0.33 |
+| NAND and output inverter | 1.40 | 0.33 |
+| all, multipliers as above, XMB1 4 / 0.6 (16x area, same W/L) | 4.00 | 0.33 |
+| all (multipliers as drawn), eight separate 25 uA bench sources in place of the shared ib_buf | 5.57 | 0.87 |
+
+Causes: (1) lecor_obin's tail XMT is written m=24 without mult=24 (XM1/XM2 m=2 without mult=2), so the kit
+draws one finger's mismatch for the whole device, sqrt(24) too large (the slip met in the pump, point 3 of the
+detector and pump's failures); its tail current then moves each buffer's delay and, through the input pair's
+capacitance, its tank's phase.
+(2) With the multipliers right the buffer's delay mismatch is still spread over every stage: sample 2 reads
+4.84 degrees; XMB1 (1 x 0.15, the CML gates' bias) is the largest single share. The budget asks for buffers
+within 1 degree (delay sigma 0.2 ps); the 20 samples give a spacing sigma of 2.08 degrees, about 1.3 ps of
+delay sigma a buffer. Fixes tried: none in the cells (scratch copies only, above). To be done in lecor_obin
+and lecor_obuf: mult= on every multi-finger device, larger XMB1, and larger devices on the edge path (stage 1,
+NAND, output inverter) or a shorter path; the sharing of ib_buf is not the cause (separate sources: 5.57).
+
+### Results, outen (row min_pulse, limit 40 %)
+`signoff sim signoff/lecor.toml outen --corner C -j 2`, one corner at a time (40 toggles, 15:10-15:20 UTC):
+
+| corner | min_pulse_pct | where | toggles | pulses | runts | on_share % (min-max) | off / on gap % | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20.40 | ph6, high, after an enable | 40 | 704 | 0 | 50.5-54.3 | 6.08 / 6.09 | 74 |
+| ss_hot | 9.49 | ph5, high | 40 | 886 | 0 | 63.2-67.0 | 5.88 / 5.88 | 90 |
+| ff_cold | 29.75 | ph6, high | 40 | 718 | 0 | 51.8-54.3 | 6.19 / 6.20 | 139 |
+
+on_share: rising edges per ring cycle over the toggles, 50 % when each enable and disable takes the same
+number of cycles; at ss_hot the disables often take one more (the master's slow pull-up below).
+
+An earlier form with 32 toggles read 35.73 % (tt), 16.01 % (ss_hot) and 47.56 % (ff_cold): the narrowest pulse
+depends on where the toggles land, and a finer grid of positions would find narrower ones, down to runts.
+
+### Failure: enable retiming passes mid-level enables (open)
+Traces of Xob6 at tt (the 20.40 % pulse, the bench's deck with inner nodes written): out_en rose during ph6's
+high half (about 120 ps from 10 to 90 % into the eight buffers); the master latch, transparent, took mb from
+1.73 V only to 0.65 V before the phase fell, and its minimum-size keeper did not restore it (mb stayed at
+0.46-0.79 V through the low half). The slave passed that level on: en_r reached 0.97 V, not vdd, and drifted
+to 0.41 V under its own keeper during the next high half, so the NAND's pull-down was half on and out rose
+only to 1.27 V: a 20 % pulse. A disable at tt did the same through the master's pull-up (P stack 2 / 2 um of
+pfet_01v8), ending mb at 1.0 V (traced in a first hand run of 32 toggles with the phases bench's clock loads:
+41.06 %, ph0). At ss_hot many positions give short pulses (75 pulses under 47 % in the run above). An out_en driver four times as strong (N 8 / P 16) at ss_hot still gave 13.3 %
+(32 toggles), so the latches, not the edge, are the cause. Fix (in lecor_obuf, not tried): a master that
+settles within a small part of the half period and a regenerative keeper that resolves a partial level
+before the slave opens (or a second retiming stage), so en_r is always at a rail; the spacing of the master's
+closing and the slave's opening also bears on it.
+
+### CPU
+phases: about 64 CPU seconds a sample, 21 minutes for the 20 samples; outen: 74-139 s a corner, about 5
+minutes for the three. Shorter settling (8 ns) would save about 16 % of phases and read 0.08 degree off in the sample above.
+
+### Second attempt: spacing (lecor_obin, lecor_obuf)
+Delay spread of one buffer, scratch design bench: sixteen buffers in one deck on one differential 3.2 GHz
+sine (1.5 +- 0.4 V through 100 ohm each), ib pins tied to one 400 uA source, each ck into a lecor_dload, 22 fF
+on each out; tt_mm, seed 2, 11.5 ns settled, 2.5 ns measured; sigma of out's rising-edge delay over the
+sixteen. Groups switched off with copies of the kit's models at MC_MM_SWITCH 0 (draws kept in order).
+Schematic; sixteen draws a figure, so each sigma is good to about 20 %.
+
+| devices with mismatch | out delay sigma, ps |
+|---|---|
+| all, first cut with mult= added | 0.70 |
+| all but lecor_obin | 0.40 |
+| bias of the first cut (XMB1 replica 1 x 0.15 lvt, XMB2, XMT lvt 8 / 0.3) | 0.78 |
+| bias, an 18 k resistor over a 4 / 1 nfet_01v8 mirror (as drawn now) | 0.12 |
+| CML pair | 0.07 |
+| loads 0p69 x 2.5 (first cut) / 1p41 x 6.2 / 2p85 x 13.7 (as drawn now) | 0.32 / 0.14 / 0.06 |
+| input MIMs, gate-bias resistors, XCB1 | 0.003 |
+| stage 1 / NAND / output inverter / latches / ck driver | 0.38 / 0.31 / 0.22 / 0.02 / 0.04 |
+| stage 1, NAND and output inverter: first-cut sizes / 1.25-1.5x, lvt (as drawn now) / nfet_01v8 | 0.50 / 0.42 / 0.58 |
+| all, new input stage, first-cut output side / as drawn now (before the retiming change) | 0.66 / 0.59 |
+
+Causes: the eight ib pins share one net, so each bias stack's Vt (the 1 x 0.15 replica above all) set its
+share of ib and hence its tail current (delay -0.076 ps per 1 % of ib, first cut; -0.008 ps per 1 % now); the
+load resistors' mismatch moves the CML RC, which sets the edge. Changes: mult= on XMT, XM1, XM2 (and in
+lecor_bias XM2, XO1-XO3, lecor_sampler XNB1, XNB2); XMB1 replaced by XRB (18 k, 0.45 V) and XMB2/XMT
+nfet_01v8 4 / 1 (tail current within 3.6 % of the first cut's at tt, op); XRL 2p85 x 13.7 (about 2.5 ps
+slower); stage 1 N 5 / P 10, NAND 6 / 6 / P 6, output inverter 4.5 / 9 (all lvt N; about 6 ps faster,
++0.3 mW a buffer with its dload in this bench). Regular-Vt N devices (better Pelgrom constant) were slower
+and spread more.
+
+`signoff sim signoff/lecor.toml phases --corner tt` (schematic):
+
+| run | samples | spacing_err_deg | over 5 | tank_spacing_err_deg | CPU s a sample |
+|---|---|---|---|---|---|
+| first attempt | 20 | 2.14-7.88 | 4 | 0.15-1.64 | 46-91 |
+| --samples 4 -j 2, changes above with the retiming of attempt (c) below | 4 | 0.82-1.78 (sample 2: 0.82) | 0 | 0.32-0.50 | 68-73 |
+| -j 1, with the retiming of attempt (e) (keepers N 1.5 / P 3) | 20 | 0.98-3.52 (sample 18) | 0 | 0.09-0.72 | 53-79 |
+
+The 20-sample run is of the cells before the keepers went back to minimum (last change below); en is held
+high there, so only the keepers' clock gates (about 1 um a rail less) differ. Sigma of the worst spacing
+over the 20 samples: 0.63 degree. The buffers' budget (1 degree, delay sigma 0.2 ps) is not met: the scratch
+bench gives about 0.6 ps a buffer; the rest is stage 1's trip-point offset over its input slope and the
+NAND and output inverter.
+
+### Second attempt: enable retiming (lecor_obuf)
+Scratch vernier: 32 buffers on the sine above, each with its own en driver (50 ohm, 20 fF, kit inverters
+N 1 / P 2 twice, 5 fF), disabled and enabled at k/32 of a period (k = 0..31); narrowest pulse on any out,
+% of the period. Then `signoff sim signoff/lecor.toml outen --corner C -j 1` (schematic).
+
+| attempt | retiming | scratch tt / ss_hot | outen bench |
+|---|---|---|---|
+| first cut | C2MOS master and slave, minimum keepers | 28.7 / - | 20.40 tt, 9.49 ss_hot, 29.75 ff_cold |
+| (a) | same, master N 1.5 / P 3, keepers N 1 / P 2 | 49.0 / 43.2; a runt at 0.852 of a period (finer grid) | not run |
+| (b) | three C2MOS latches (low, high, low) | 48.7 / 29.9 | not run |
+| (c) | (b) with L2 a pass gate from L1's inverter | - / 48.4 (and a finer grid) | 47.62 tt; ss_hot a runt (ph0) |
+| (d) | (c) with en through two inverters | - / 48.6 | ss_hot 27.86 |
+| (e) | all three latches pass gates from unstacked inverters, en through three inverters, keepers N 1.5 / P 3 | - / 48 (en with 60 fF) | 47.33 tt, 46.85 ss_hot; ff_cold no operating point |
+| (f) | (e) with minimum keepers (as drawn) | not run | 46.88 ss_hot (0 runts); ff_cold: no operating point (source stepping failed), stopped after 12.5 CPU minutes; tt not rerun |
+
+Failures met: (a) a near-metastable master closed at a mid level; (b) at ss_hot the stacked P pull-ups of
+L1 and L2 took most of a half period, so L1 closed at a mid level and resolved late; (c) in the bench the
+eight L1 inputs (4.5 um each) slowed the shared en to about 300 ps, L1 closed mid-level and the chain
+passed it on; (d) traced in the bench's deck at ss_hot (Xob6): each latch took most of its half period
+(L1 to 1.2 V, L2 to 0.35 V, L3 to 0.73 V at their closing), so en_r sat at 0.73-0.94 V while the phase rose
+(27.9 % pulse). (e) fixed the drive, but at ff_cold ngspice found no operating point (gmin and source
+stepping failed; the transient op had not finished 3 ns in 10 CPU minutes): with stage 1 at its trip point
+every latch is half open and the strong keepers make each a bistable. Minimum keepers (f): source stepping
+converged in an op-only copy of the bench's ff_cold deck, but in the bench's own run it failed again and
+the transient op was still running after 12.5 CPU minutes (stopped). Open: the ff_cold operating point.
+
+div bench at tt after all the changes above (schematic, `signoff sim signoff/lecor.toml div --corner tt -j 1`,
+281 CPU s): obuf_delay_ps 133.2 (137.3 before), obuf_ck_delay_ps 109.2 (96.8: more latch clock and dummy load on
+x1n), obuf_duty_pct 52.0 (50.61), obuf_ck_duty_pct 49.18, obuf_power_mw 3.001 (2.663), ib_buf_ua 200,
+sampler_ok 1, smp_loss_code 7, fmax_ghz 4.6. Eight buffers: about +2.7 mW, so the loop's 52.1 mW at tt becomes
+about 54.8 mW (estimate from obuf_power_mw x 8; the loop bench was not rerun). The osc bench was not rerun.
