@@ -67,9 +67,11 @@ def outen_deck(corner, band, vctrl, period):
     names = " ".join(f"v(ph{k})" for k in range(8))
     ctl = (f"tran {TSTEP:.4g} {t_stop:.4g} {T_SETTLE - 2 * period:.4g} {TSTEP:.4g}\n"
            f"wrdata waves.dat {names} v(t0p) v(t0n) v(out_en)")
+    # klu: with the default solver the initial operating point of the eight enable retimers (latches half open
+    # with both clocks at mid-rail) fails every stepping method at ff_cold and falls back to a transient op
     text = deck_text(corner, f"outen: band {band}, vctrl {vctrl:.4f} V, {len(times)} toggles", outen_body(
         corner, band, vctrl, times), includes=("analog/lecor_osc.spice",), control=ctl,
-        options="method=trap reltol=1e-3")
+        options="method=trap reltol=1e-3 klu")
     return text, times, t_stop
 
 
