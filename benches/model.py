@@ -520,17 +520,15 @@ def main():
 
 
 def noise_figures(c, fit):
-    try:
-        from model import noise
-    except ImportError:
-        print("# model/noise.py is not there: no jitter figure", flush=True)
-        return
+    from model import noise
     try:
         res = noise.estimate(c, fit.loop, c.dir / "noise", band=fit.band, vctrl=fit.vlock)
     except Exception as e:
         # the loop's figures above stand; the jitter rows get no value and fail
         print(f"noise estimate failed, no jitter figure: {type(e).__name__}: {e}", file=sys.stderr, flush=True)
         return
+    print("# jitter: an estimate from .noise and the impulse sensitivity function, not a simulated figure",
+          flush=True)
     emit("jitter_ps", res["total_ps"], "{:.4f}")
     for src, ps in res["shares"].items():
         emit(f"jitter_{src}_ps", ps, "{:.4f}")

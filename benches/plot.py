@@ -26,8 +26,8 @@ def plot_lock(folder, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
     a1.plot(t * 1e6, w["vctrl"], lw=0.8)
     a1.set_ylabel("vctrl (V)")
-    a1.set_title("Lock at tt: loop bench, settling run (transistor PFD, CP, LF; oscillator and divider "
-                 "fitted at the corner), schematic", fontsize=8)
+    a1.set_title("Lock at tt: loop bench, settling run, schematic\n(transistor PFD, CP, LF; oscillator and "
+                 "divider fitted at the corner)", fontsize=8)
     a2.plot(r * 1e6, (d - r) * 1e12, ".", ms=2)
     a2.axhline(50, color="gray", lw=0.5)
     a2.axhline(-50, color="gray", lw=0.5)

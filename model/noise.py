@@ -32,8 +32,8 @@ REF_10K_DBC = -130.0
 
 TSTEP = 1.5625e-12           # 200 steps a cycle at 3.2 GHz
 T_SETTLE = 3e-9
-KICK_SPACING_CYCLES = 2.265625   # four nodes interleaved: each node's kicks step by 1/16 of a cycle
-KICKS_PER_NODE = 16
+KICKS_PER_NODE = 12                                      # 48 kicks in all
+KICK_SPACING_CYCLES = (9 + 1 / KICKS_PER_NODE) / 4       # four nodes interleaved: each node's kicks step by 1/12 cycle
 KICK_WIDTH = 4e-12           # charge = current x 4 ps (2 ps edges)
 STEP_QUIET = 3e-9             # after the kicks, before the first bias step
 STEP_SETTLE = 5e-9

@@ -7,9 +7,10 @@ from the next stage through a series capacitor and a gate-bias resistor whose hi
 by 45°, cancelling the stage's 45° lag, so every stage runs at its own resonance and the ring prefers the
 forward mode. Eight CML-to-CMOS buffers give the phases ph0..ph7, 45° (39 ps) apart.
 
-This is the first cut: every analog block in transistors (schematic), the loop locking at the typical corner.
-The logic, the loop model, the drawn capacitor array and the logic's flow are not built yet; they stand in
-`signoff/pending` with every row not yet met.
+Every analog block is in transistors (schematic), and the loop locks at every corner. An edge-by-edge loop
+model, fitted at each corner to block runs made in the same bench run, gives the bandwidth, the phase margin and
+the jitter estimate and agrees with the transistors. The logic, the drawn capacitor array and the logic's flow
+are not built yet; they stand in `signoff/pending` with every row not yet met.
 
 ```
  ref 100M ─► PFD ─up/dn─► CP ─► LF ─vctrl─► OSC: T0 → T1 → T2 → T3 ─┐  (T3 takes T0 crossed)
@@ -24,47 +25,62 @@ The logic, the loop model, the drawn capacitor array and the logic's flow are no
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one whole `signoff run signoff/lecor.toml`
-through `.ci/run` in a clean clone (2026-12-20, commit 8adb574; doc/results.md lists every row at every corner).
-The project row c2_total was added after that run; its figures are that run's pfdcp figures. Rows marked
-*open* stand in `signoff/pending`. The lock at every corner rests on two runs each (bench loop): a settling
-run with the transistor detector, pump and filter around an oscillator fitted at the corner (locked within 11,
-38 and 17 ps and 0.4 ppm at tt, ss_hot and ff_cold, after 1.3, 2.2 and 1.1 us), and 0.15 us of the whole loop
-in transistors from lock with a 0.5 ns phase step (32 cycles in each of ten reference cycles; the error fell
-from 627 to 337 ps at tt, 855 to 526 ps at ss_hot, 456 to 76 ps at ff_cold).
+Figures of one whole `signoff run signoff/lecor.toml` through `.ci/run` in a clean clone with an empty HOME
+(2026-12-20, commit 862a63c; doc/results.md lists every row at every corner). No layout is drawn: transistor
+figures are from the schematic, and model figures from the loop model fitted to schematic block runs at the same
+corner. The lock rests on two runs a corner (bench loop): a settling run of the transistor detector, pump and
+filter around an oscillator and divider fitted at the corner (locked within 23, 38 and 17 ps after 0.78, 1.12
+and 0.69 us at tt, ss_hot and ff_cold), and ten reference cycles of the whole loop in transistors from lock
+with a 0.5 ns step (32 cycles in each; the error fell from 640 to 164 ps at tt, 868 to 520 ps at ss_hot, 469 to
+74 ps at ff_cold). Rows marked *open* stand in `signoff/pending`.
 
-| row | limit | tt | ss_hot | ff_cold | run (bench) |
+| row | limit | tt | ss_hot | ff_cold | kind, bench |
 |---|---|---|---|---|---|
-| osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.916 | 2.757 | 3.096 | osc, -40 and 125 °C, worst |
-| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.498 | 3.310 | 3.709 | osc, -40 and 125 °C, worst |
-| osc_overlap: adjacent bands | ≥ 20 % | 40.8 | 32.1 | 44.7 | osc, -40 and 125 °C, worst |
-| spur: reference spur | ≤ -40 dBc | -86.5 | -86.3 | -78.4 | pfdcp, -40 and 125 °C, worst |
-| power: whole loop, loaded buffers | ≤ 60 mW | 52.1 | | | loop, transistor run (tt only) |
-| lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | loop: settling run and transistor run |
-| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | 1.841 | 1.855 | 1.890 | osc, strong coupling, -40 °C |
-| startup_forward (project, DR-8) | = 1 | 1 (34 ns) | 1 (94 ns) | 1 (21 ns) | startup: supply ramp, real bias, no .ic, mismatch |
-| c2_total (project, DR-3): C2 with the varactors | 1.2-2.2 pF | 1.44-1.51 | 1.62-1.69 | 1.56-1.61 | pfdcp, -40 and 125 °C |
-| div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | div (4.6 GHz is the highest frequency tested) |
-| sampler_modes, sampler_clock_loss (project) | = 1, = 7 | 1, 7 | 1, 7 | 1, 7 | div |
-| arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | 30 | arm (*open* at ff_cold) |
-| bw, pm, jitter, coldstart, model_agree | | | | | *open*: the model is not built |
-| spacing, min_pulse | | | | | *open*: phases and outen benches not built |
+| osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.915 | 2.756 | 3.093 | schematic, osc (worst of -40 and 125 °C) |
+| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.495 | 3.3085 | 3.705 | schematic, osc (worst of -40 and 125 °C) |
+| osc_overlap: adjacent bands | ≥ 20 % | 40.7 | 32.1 | 44.7 | schematic, osc (worst of -40 and 125 °C) |
+| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 1.94, 2.11 | 2.29, **0.83** | 1.56, 2.55 | model, at both extreme lock points (*open*: bw_min at ss_hot) |
+| pm: phase margin | ≥ 50° | 57.6, 60.2 | 59.4, 53.0 | 50.7, 58.4 | model, at both extreme lock points |
+| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.354 | 0.377 | 0.339 | model, estimate from .noise and the ISF |
+| spur: reference spur | ≤ -40 dBc | -89.1 | -86.3 | -78.8 | schematic, pfdcp (worst of -40 and 125 °C) |
+| spacing: adjacent-phase error | ≤ 5° | 3.35 | | | schematic, phases (worst of 20 mismatch samples, tt) |
+| min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.7 | 46.9 | 48.6 | schematic, outen (40 toggles over a vernier) |
+| power: whole loop, loaded buffers | ≤ 60 mW | 54.9 | | | schematic, loop transistor run (tt only) |
+| lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, loop: settling run and transistor run |
+| model_agree: model against transistors | ≤ 20 % | 1.73 | 3.32 | 7.31 | model against schematic, loop transistor run |
+| coldstart | ≤ 30 us | | | | *open*: the logic is not built |
+| jitter_stretch (stretch) | ≤ 1.2 ps | 0.354 | 0.377 | 0.339 | model, estimate |
+| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 39.9 | 42.8 | 36.6 | model from measured pushing (missed; gates nothing) |
+| settle_agree (project, SR-3) | ≤ 20 % | 6.41 | 9.40 | 4.78 | model against schematic, loop settling run |
+| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, osc, strong coupling, -40 °C |
+| startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, startup: supply ramp, real bias, no .ic, mismatch |
+| c2_total (project, DR-3) | 1.2-2.2 pF | 1.42-1.77 | 1.61-1.69 | 1.54-1.59 | schematic, pfdcp (-40 and 125 °C) |
+| div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | schematic, div (4.6 GHz is the highest tested) |
+| sampler_modes, sampler_clock_loss (project) | = 1, = 7 | 1, 7 | 1, 7 | 1, 7 | schematic, div |
+| arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | **30** | schematic, arm (*open* at ff_cold) |
 | logic and flow rows | | | | | *open*: the logic is not built |
 
-Own figures, not rows (schematic): Kvco at the lock point 60-81 MHz/V (plan 65-85; 60 at tt 125 °C), the
-varactors' load on vctrl 0.59-0.85 pF, C2 in total 1.44-1.69 pF (plan 1.5), Icp·R 4.48-4.98 V (plan 4.8 ±8 %),
-UP/DN match within 4.4 %, detector reset pulse 159-249 ps; buffer delay 109-168 ps (budget 40 ps, missed), 2.4-3.0
-mW a buffer. Figures from the oscillator, pfdcp and div benches of the same sign-off run; see doc/results.md.
+Own figures, not rows (the same run): search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd); lock band 6 / 2 / 12
+at 0.633 / 0.825 / 0.840 V, Kvco there 83 / 71 / 85 MHz/V; Icp 296 / 237 / 371 uA with the filter's R 16.0 /
+19.0 / 13.4 k; C2 in total 1.85 / 1.72 / 1.70 pF at the lock point; reset pulse 188 / 224 / 157 ps; divider delay
+712 / 927 / 554 ps; cnt = f/8 at every corner. The jitter estimate's largest shares at tt: the reference floor
+(stated: -130 dBc/Hz at 10 kHz, -150 dBc/Hz floor) 0.22 ps, the pump 0.17 ps, the divider 0.11 ps; the
+oscillator's sources together about 0.1 ps (doc/plots/phase_noise_tt.png). Random jitter and phase noise are
+estimates from simulated sensitivities and device noise, never figures from a noiseless transient.
 
-Random jitter and phase noise are not given yet: they will be estimates from the model (impulse sensitivity and
-`.noise`), never figures from a noiseless transient.
+The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
+the skewed corners at both temperature ends) were run once outside CI on each block's shortest bench
+(doc/corners.md, `make crossings`): every specification row held there; the sampler's clock-loss detector,
+the armed detector after a pause and the cross pair's oxide stress at two crossings did not, and are listed.
 
 ## Commands
 
     make loop    # the loop bench at tt through `signoff sim`: its figures, and doc/plots/lock_tt.png
     make test    # unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending
 
-`make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png. Each target makes its own Python
+`make loop` runs to its plot whenever the bench itself ran, lists the rows not met, and fails only when a run
+failed. `make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png; `make crossings` runs the
+crossing corners. Each target makes its own Python
 environment (.venv: numpy, scipy, matplotlib, pytest, cocotb) on a fresh machine; ngspice 45 and the SKY130 kit
 under `PDK_ROOT` must be installed.
 
@@ -79,12 +95,14 @@ then `make test` ends in `SIGNOFF OPEN` (everything that fails is on the pending
 | analog/ | one leaf cell a file (hand-written SPICE, sizes explained beside the devices); `lecor_osc.spice` and `lecor_pll.spice` are the levels above |
 | benches/ | the bench scripts (plain ngspice decks written around the corner's models and cells), their measurement code, and behavioural stand-ins used only by benches |
 | signoff/ | `lecor.limits.toml` (the specification's rows, locked), `lecor.toml` (cells, benches, project rows, faults), `pending` |
-| tests/ | unit tests of the measurement code; `faults/` planted design slips (patches) |
+| model/ | the loop model: edge by edge (`edge.py`), linear (`linear.py`), and the noise estimate (`noise.py`) |
+| tests/ | unit tests of the measurement code and the model; `faults/` planted design slips (patches) |
 | doc/ | design notes, the review table, the logic's rules, results, plots |
 
 ## Documents
 
-- doc/design-notes.md: each design failure met (cause, fix), and the loop bench's speed and form.
+- doc/design-notes.md: each design failure met (cause, fix), the benches' speed and CI's time, the model.
+- doc/corners.md: the crossing corners, run once outside CI.
 - doc/design_review.rst: the review table (DR-1 to DR-10, the second reading's cases 1 to 6, SR-1 to SR-5).
 - doc/logic.md: the rules the logic is to be built to.
 - doc/results.md: the figures of the last sign-off run.

@@ -559,7 +559,7 @@ spectra by source to noise.json; `python -m model.noise plot JSON PNG` draws the
 ### Sources and how each is referred
 | source | run (schematic, at the corner) | referred as |
 |---|---|---|
-| cross pair, coupling pair, tails (osc_pair, osc_coupling, osc_tail) | a short run for the frequency, then one transient of two oscillator copies sharing time steps, one kicked: 16 kicks at spread phases at each of four nodes of the ring (tank node 10 fC, tail and coupling tail 8 fC, coupling gate 2 fC, 4 ps each); `.noise` of each device with its terminals held at 16 bias points of a cycle | impulse sensitivity of its drain less that of its source (four harmonics fitted); white noise weighted by its square over the cycle, flicker by its mean; four tanks |
+| cross pair, coupling pair, tails (osc_pair, osc_coupling, osc_tail) | a short run for the frequency, then one transient of two oscillator copies sharing time steps, one kicked: 12 kicks at spread phases at each of four nodes (48 in all) of the ring (tank node 10 fC, tail and coupling tail 8 fC, coupling gate 2 fC, 4 ps each); `.noise` of each device with its terminals held at 16 bias points of a cycle | impulse sensitivity of its drain less that of its source (four harmonics fitted); white noise weighted by its square over the cycle, flicker by its mean; four tanks |
 | tails' slow noise, mirror diodes (osc_tail, osc_mirror) | the same transient: a 1 % step of each tail reference after the kicks | measured pushing, Hz per A |
 | coils, bank, Rb and the other passives (osc_passive) | `.noise` of the oscillator with its tails off, every tank node and coupling gate held | current into tank 0's holders near 3.2 GHz, white |
 | varactor gate bias (osc_varactor_bias) | `.noise` of the same deck at tank 0's six varactor gates | bound: Kvco²/8 times the noisiest gate's voltage noise |
