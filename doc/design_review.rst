@@ -39,7 +39,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
        for Kvco 65 to 85 MHz/V at the lock point; cp_code as the margin.
      - pfdcp bench prints icpr_v at every corner; model rows bw_min, bw_max and pm, judged at both extreme lock
        points the search allows.
-     - see the model rows in the README's results
+     - bw_max and pm met at every corner; bw_min open: 0.83 MHz at ss_hot at the lower extreme lock point
+       (second attempt)
    * - DR-3
      - The eight varactors load vctrl at loop frequencies; a 0.5 pF C2 can't be built and PM falls to 42 to 53
        degrees while a netlist-only model claims 62.
@@ -47,7 +48,7 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - C2 about 1.5 pF in total with the varactors; the model takes the varactors' load at the lock point from
        an oscillator run at the same corner.
      - project row c2_total (pfdcp bench); row pm; rows model_agree and the settling run's agreement.
-     - c2_total met; pm and agreement: see the README's results
+     - met: c2_total, pm, model_agree (1.7 to 7.3 %) and the settling run's agreement (4.8 to 9.4 %)
    * - DR-4
      - 3.45 GHz x 0.95 is below 3.28 GHz at ss_hot; extraction only adds capacitance.
      - high
@@ -68,7 +69,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Reference /2 toggle sampled on div_clk's falling edge; the armed detector cuts pulses over 1 ns at its
        outputs only; lor forces cp_en, lock and out_en low.
      - project row arm_wrong_way (arm bench); cocotb cases of aligned edges and a stopped reference.
-     - open at ff_cold (30 wrong-way cycles after a pause); logic not built
+     - open at ff_cold (30 wrong-way cycles after a pause; also at the crossings ff_hot_lv and sf_hot); logic
+       not built
    * - DR-7
      - Varactor and device oxide at vdd + A - vctrl: 2.02 V at ff, 2.56 V at start-up with strong coupling.
      - high
@@ -94,7 +96,7 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - medium
      - Static stages as transistor-level flops sized for 1.3 GHz at ss_hot; split 1 / 1 / 0.5 degrees.
      - project row div_toggle (div bench); row spacing (phases bench, 20 mismatch samples).
-     - div_toggle met; spacing: see the README's results
+     - met: div_toggle; spacing 3.35 degrees worst of 20 samples (second attempt; the first read 7.88)
    * - case 1
      - The frequency count at 3.2 GHz is 512, not 1024; logic built to 1024 reads every band as slow.
      - high
@@ -112,7 +114,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - high
      - Windows timed on clk_ref, a missing answer is a count of 0; the sampler forces 111 without ck0.
      - project row sampler_clock_loss (div bench); cocotb cases of a dead and a stopped ring.
-     - sampler met; logic not built; the clock-loss detector fails at sf (doc/corners.md)
+     - sampler met at the three corners; logic not built; at the crossings the clock-loss detector fails at
+       ss_cold, sf_cold, sf 27 C and ss_rc_low (doc/corners.md), listed
    * - case 4
      - The armed detector pumps the wrong way after a phase error over 1 ns.
      - high
@@ -138,7 +141,7 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Oscillator-only runs load the tanks with the buffer's input stage alone (lecor_obin, used inside
        lecor_obuf); full buffers stay in phases, outen and the loop's transistor run.
      - every bench prints cpu_s and time_points; the whole CI's CPU-minutes in the design notes.
-     - see the design notes, "Bench speed"
+     - met: the whole CI run's CPU-minutes are in the design notes, "CI time"
    * - SR-2
      - The fifth count can pick the wrong neighbour, so the lock lands where Kvco is about 35 MHz/V: BW 1.24 to
        1.35 MHz, or out of the band's reach.
@@ -146,14 +149,16 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Search preset at the centre of the Kvco plateau (a tap of the pump's preset arms); fifth count over 256
        reference cycles; bw and pm judged at both extreme lock points.
      - model bench prints bw_mhz and pm_deg at both extreme lock points at every corner; cocotb band-edge cases.
-     - extreme points judged (today's preset V_mid); the preset tap comes with the logic
+     - preset tap built (6/14 of vdd) and both extreme points judged; bw_min still open at ss_hot, where the
+       plateau sits near 0.33 vdd; the fifth count comes with the logic
    * - SR-3
      - Dividing the gap by the step, a model with half the loop gain scored under 20 %.
      - medium
      - agree_pct divides by the transistors' own correction over the run; the settling run's agreement is a
        project row at 20 %.
      - row model_agree (loop bench); project row on the settling run; the model fault in the filter or pump.
-     - see the README's results
+     - met: model_agree and the settling run's agreement at every corner; the fault lf_r_half (the filter's R
+       from 4 units) fails pm
    * - SR-4
      - The coupling lead's +-10 degrees left no room for layout.
      - medium

@@ -26,7 +26,8 @@ are not built yet; they stand in `signoff/pending` with every row not yet met.
 ## Results
 
 Figures of one whole `signoff run signoff/lecor.toml` through `.ci/run` in a clean clone with an empty HOME
-(2026-12-20, commit 862a63c; doc/results.md lists every row at every corner). No layout is drawn: transistor
+(2026-12-20, commit 7956c43, 35 minutes and 232 CPU-minutes on 8 cores; doc/results.md lists every row at
+every corner). No layout is drawn: transistor
 figures are from the schematic, and model figures from the loop model fitted to schematic block runs at the same
 corner. The lock rests on two runs a corner (bench loop): a settling run of the transistor detector, pump and
 filter around an oscillator and divider fitted at the corner (locked within 23, 38 and 17 ps after 0.78, 1.12
@@ -41,7 +42,7 @@ with a 0.5 ns step (32 cycles in each; the error fell from 640 to 164 ps at tt, 
 | osc_overlap: adjacent bands | ≥ 20 % | 40.7 | 32.1 | 44.7 | schematic, osc (worst of -40 and 125 °C) |
 | bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 1.94, 2.11 | 2.29, **0.83** | 1.56, 2.55 | model, at both extreme lock points (*open*: bw_min at ss_hot) |
 | pm: phase margin | ≥ 50° | 57.6, 60.2 | 59.4, 53.0 | 50.7, 58.4 | model, at both extreme lock points |
-| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.354 | 0.377 | 0.339 | model, estimate from .noise and the ISF |
+| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.353 | 0.376 | 0.338 | model, estimate from .noise and the ISF |
 | spur: reference spur | ≤ -40 dBc | -89.1 | -86.3 | -78.8 | schematic, pfdcp (worst of -40 and 125 °C) |
 | spacing: adjacent-phase error | ≤ 5° | 3.35 | | | schematic, phases (worst of 20 mismatch samples, tt) |
 | min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.7 | 46.9 | 48.6 | schematic, outen (40 toggles over a vernier) |
@@ -49,10 +50,10 @@ with a 0.5 ns step (32 cycles in each; the error fell from 640 to 164 ps at tt, 
 | lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, loop: settling run and transistor run |
 | model_agree: model against transistors | ≤ 20 % | 1.73 | 3.32 | 7.31 | model against schematic, loop transistor run |
 | coldstart | ≤ 30 us | | | | *open*: the logic is not built |
-| jitter_stretch (stretch) | ≤ 1.2 ps | 0.354 | 0.377 | 0.339 | model, estimate |
+| jitter_stretch (stretch) | ≤ 1.2 ps | 0.353 | 0.376 | 0.338 | model, estimate |
 | supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 39.9 | 42.8 | 36.6 | model from measured pushing (missed; gates nothing) |
 | settle_agree (project, SR-3) | ≤ 20 % | 6.41 | 9.40 | 4.78 | model against schematic, loop settling run |
-| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, osc, strong coupling, -40 °C |
+| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, osc, strong coupling, -40 and 125 °C |
 | startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, startup: supply ramp, real bias, no .ic, mismatch |
 | c2_total (project, DR-3) | 1.2-2.2 pF | 1.42-1.77 | 1.61-1.69 | 1.54-1.59 | schematic, pfdcp (-40 and 125 °C) |
 | div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | schematic, div (4.6 GHz is the highest tested) |

@@ -136,6 +136,24 @@ The loop bench's search (find_lock) also falls from about 140 to 49 CPU-seconds 
    is not a capacitor), and the stress follows the swing. A row with a maximum must not read low. Fix: the two
    oxide-stress runs keep the eight whole buffers (26-47 CPU-seconds a run more at tt); 1.841 V.
 
+### CI time (second design review, SR-1)
+Whole `.ci/run` in a clean clone with an empty HOME, on this 8-core machine, timed by `/usr/bin/time` around it
+(user and system time of every process it ran):
+
+| run | commit | wall | CPU (user + system) | verdict |
+|---|---|---|---|---|
+| first loop | 8adb574 | 70 min | 225 CPU-minutes | SIGNOFF OPEN |
+| first whole run of this part | 862a63c | 36.9 min | 245.3 CPU-minutes (240.7 + 4.6) | SIGNOFF FAIL: seven pending rows had nothing failing under them |
+| second | 7956c43 | 35.1 min | 231.5 CPU-minutes (227.3 + 4.2) | SIGNOFF OPEN |
+
+Between the two, the oscillator's impulse sensitivity is read from 48 kicks instead of 64 (about 2.5 CPU-minutes
+less a model run, six runs with the fault), and the osc_vox row is judged on the osc bench's two temperature-end
+runs at ff_cold instead of a seventh run of its own. Bench CPU in the second run (cpu_s summed over its runs):
+loop 52.0 minutes (three corners), model 25.5, osc 21.5, phases 20.8 (20 samples), ripple 17.9, pfdcp 16.3,
+startup 14.0, div 11.8, arm 7.7, outen 4.7; the faults' reruns (startup three times, model three times) and the
+unit tests make the rest. On a 2-core machine the same work would take about 116 minutes of wall time, close
+to CI's 120.
+
 ## Loop model (model/, benches/model.py)
 
 The edge-by-edge model (model/edge.py) moves from event to event: reference edges, divider edges, the end of
