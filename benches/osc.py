@@ -52,29 +52,36 @@ class OscError(SimError):
 
 # ----------------------------------------------------------------------------------------------- netlist
 
-def subckt_bodies(text):
-    """{name: (ports, [device lines])} of every .subckt in a netlist text (continuation lines joined)."""
+def subckt_defs(text):
+    """{name: (ports, default parameters, device lines)}, continuation lines joined, comments dropped."""
     lines = []
     for raw in text.splitlines():
-        s = raw.strip()
+        s = raw.split(" $")[0].strip()
         if not s or s.startswith("*"):
             continue
         if s.startswith("+") and lines:
             lines[-1] += " " + s[1:]
         else:
             lines.append(s)
-    subs, cur = {}, None
+    defs, cur = {}, None
     for s in lines:
-        low = s.lower()
-        if low.startswith(".subckt"):
-            tok = s.split()
+        tok = s.split()
+        low = tok[0].lower()
+        if low == ".subckt":
             cur = tok[1].lower()
-            subs[cur] = ([t.lower() for t in tok[2:] if "=" not in t], [])
-        elif low.startswith(".ends"):
+            ports = [t.lower() for t in tok[2:] if "=" not in t]
+            params = dict(t.lower().split("=", 1) for t in tok[2:] if "=" in t)
+            defs[cur] = (ports, params, [])
+        elif low == ".ends":
             cur = None
         elif cur is not None:
-            subs[cur][1].append(s)
-    return subs
+            defs[cur][2].append(s)
+    return defs
+
+
+def subckt_bodies(text):
+    """{name: (ports, [device lines])} of every .subckt in a netlist text."""
+    return {name: (ports, body) for name, (ports, _, body) in subckt_defs(text).items()}
 
 
 def cell_is_real(netlist_text, cell):

@@ -616,7 +616,8 @@ def driver_copy(text, rename, prefix):
 
 
 def _netlist_defs(corner):
-    return subckt_defs(corner.netlist.read_text())
+    import osc
+    return osc.subckt_defs(corner.netlist.read_text())
 
 
 def detector(corner, f):
@@ -736,33 +737,6 @@ Cck ck 0 20f
 
 
 # logic edges
-
-def subckt_defs(text):
-    """{name: (ports, default parameters, device lines)}, continuation lines joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        s = raw.split(" $")[0].strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
-    defs, cur = {}, None
-    for s in lines:
-        tok = s.split()
-        low = tok[0].lower()
-        if low == ".subckt":
-            cur = tok[1].lower()
-            ports = [t.lower() for t in tok[2:] if "=" not in t]
-            params = dict(t.lower().split("=", 1) for t in tok[2:] if "=" in t)
-            defs[cur] = (ports, params, [])
-        elif low == ".ends":
-            cur = None
-        elif cur is not None:
-            defs[cur][2].append(s)
-    return defs
-
 
 def _evaluate(text, params):
     """{expressions} of a device line evaluated with the instance's parameters."""

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import noise  # noqa: E402
+import osc  # noqa: E402  (benches/ is on the path once model.noise is imported)
 from model.linear import LoopParams  # noqa: E402
 
 F0 = 3.2e9
@@ -222,14 +223,14 @@ Xi1 i m vdd vss inv wn=1
 Xi2 m o vdd vss inv
 .ends top
 """
-    devs = noise.flatten_devices(noise.subckt_defs(text), "top", "xt", {"i": "in", "o": "out", "vdd": "vdd",
+    devs = noise.flatten_devices(osc.subckt_defs(text), "top", "xt", {"i": "in", "o": "out", "vdd": "vdd",
                                                                        "vss": "0"})
     assert [d[0] for d in devs] == ["xt.xi1.xmn", "xt.xi1.xmp", "xt.xi2.xmn", "xt.xi2.xmp"]
     assert devs[0][1] == ["xt.m", "in", "0", "0"]
     assert "w=1 " in devs[0][2] and "ad=0.29 " in devs[0][2]
     assert "w=0.42 " in devs[2][2] and "$" not in devs[1][2]
     with pytest.raises(noise.NoiseError):
-        noise.flatten_devices(noise.subckt_defs(text), "nothere", "x", {})
+        noise.flatten_devices(osc.subckt_defs(text), "nothere", "x", {})
 
 
 def test_last_crossings_rail_to_rail_only():
