@@ -9,7 +9,7 @@ SHELL   := /bin/bash
 PY3     ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
-PKGS    := numpy scipy matplotlib pytest cocotb
+PKGS    := numpy scipy matplotlib pytest cocotb==2.1.0   # tb/run.py lists the cases through cocotb 2.1's test generator
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim

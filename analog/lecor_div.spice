@@ -69,7 +69,11 @@ XT2 vdd vss q1b q2 rst lecor_div_tspc $ /4
 XB2A q2b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ buffer to the first static stage's clock
 XB2B q2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ P = 2 N
 XS1 vdd vss q2b q3 rst rstb lecor_div_sff $ /8: cnt
-XS2 vdd vss q3 q4 rst rstb lecor_div_sff $ /16
+XB3A q3i q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clock buffer for the next stage: its load on q3 no longer follows that stage's state
+XB3B q3i q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ P = 2 N, minimum
+XB3C q3c q3i vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the next stage's clock (as XB2A)
+XB3D q3c q3i vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ P = 2 N
+XS2 vdd vss q3c q4 rst rstb lecor_div_sff $ /16
 XS3 vdd vss q4 q5 rst rstb lecor_div_sff $ /32: div
 XOC1 cntb q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ output buffer, two inverters: cnt in phase with q3
 XOC2 cntb q3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ first inverter small: light load on q3

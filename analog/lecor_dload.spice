@@ -2,7 +2,7 @@
 * ck0: a copy of the divider's first TSPC /2 stage (its four clock gates, with their drains switching as in the
 * divider, so the Miller part of the load matches too; reset device held off; the q buffer as in lecor_div)
 * and a copy of one sampler input (its input inverter and the second inverter that loads it).
-* Sizes are those of lecor_div (XT1, XB1) and lecor_sampler (XI0, XC0); change them together.
+* Sizes are those of lecor_div (XT1, XB1) and lecor_sampler (XI0, XA0); change them together.
 * Junction areas: ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29).
 .subckt lecor_dload vdd vss ck
 * ---- copy of the divider's first TSPC /2 (lecor_div_tspc), free-running
@@ -21,6 +21,6 @@ XB1B qbb qb vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2
 * ---- copy of one sampler input
 XI0A c0b ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as lecor_sampler XI0A
 XI0B c0b ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as lecor_sampler XI0B
-XC0A c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as lecor_sampler XC0A (load on c0b)
-XC0B c0 c0b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as lecor_sampler XC0B
+XA0A c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as lecor_sampler XA0A (load on c0b)
+XA0B c0 c0b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as lecor_sampler XA0B
 .ends lecor_dload

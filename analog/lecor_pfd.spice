@@ -1,13 +1,19 @@
 * lecor_pfd: tri-state phase-frequency detector for the Lecor loop (100 MHz reference and divider).
 * Two resettable edge-triggered flip-flops (D tied high) built from static CMOS NAND gates; their outputs are
-* ANDed (NAND2, whose active-low output is the clear) and clear both flip-flops. The overlap of UP and DN that this
-* leaves (the reset pulse: about 200 ps at tt, 250 ps at ss and -40 C) keeps the pump out of a dead zone.
+* ANDed (one NAND3 per flip-flop, whose active-low output is its clear) and clear both. The overlap of UP and DN
+* that this leaves (the reset pulse: about 200 ps at tt, 250 ps at ss and -40 C) keeps the pump out of a dead zone.
 * arm=1 (locked): an UP or DN that stays high for more than about 1 ns is cut at the outputs only. Each flip-flop
 * state drives a rise-delay stage (res_high_po into MIM, fast discharge by an NMOS); when either delayed state
-* is high and arm=1, both UP and DN outputs are gated off until that flip-flop is cleared. The flip-flops keep
-* taking edges and clearing each other, so after a reference pause the first edges only reset the state.
+* is high and arm=1, both UP and DN outputs are gated off until that flip-flop is cleared. Both flip-flops keep
+* taking edges. A state held past the rise delay while its own clock input is low (its edge came over half a
+* period ago) is stale: the other side's edge clears it alone and keeps its own state, so after a reference
+* pause the returning edge is compared with the next divider edge, not spent on the held DN.
 * The delayed states fall a few gate delays after the flip-flops clear, so the gate never opens on a live pulse.
+* arm=0: a plain tri-state detector (frequency detection for the search and the lock wait).
 * Outputs up/upb and dn/dnb drive the pump's steering gates (two gate inputs each, about 10 fF).
+* wide: a level set about 1 ns after each reference rising edge (0.8 ns at ff_cold, 1.5 ns at ss_hot) when an
+* UP or DN state lasted over the rise delay (about 1 ns) in the reference cycle before, with arm at 0 or 1; it
+* drives the logic's synchroniser (one flip-flop input).
 * Logic gates: nfet_01v8 / pfet_01v8 at L = 0.15; junction areas from W x 0.29 um diffusion. pfet_01v8 has a
 * high threshold (|Vgs| about 1.1 V at 1 uA/um), so the PMOS of the gates on the timing paths are widened.
 
@@ -34,6 +40,20 @@ XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29}
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends lecor_pfd_nand3
+
+.subckt lecor_pfd_nor2 a b y vdd vss wn=0.42 wp=1.68
+* series PMOS at 2x the inverter's width
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XMP1 y a p vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XMP2 p b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends lecor_pfd_nor2
+
+.subckt lecor_pfd_slow a y vdd vss l=1
+* inverter at long L: a pulse's delay in one stage
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends lecor_pfd_slow
 
 .subckt lecor_pfd_pass a y vdd vss wn=0.42 wp=0.42
 * transmission gate held on: a delay element matched to an inverter, without inversion
@@ -63,8 +83,19 @@ Xq n2 qb q vdd vss lecor_pfd_nand2 wn=2.52 wp=3.36
 Xqb q n3 clrb qb vdd vss lecor_pfd_nand3 wn=2.52 wp=3.36
 .ends lecor_pfd_dff
 
+* --- D flip-flop, rising edge (the same six-NAND pair without the clear), for the wide level; unit gates ---
+.subckt lecor_pfd_dffd ck d q vdd vss
+Xn4 n3 d n4 vdd vss lecor_pfd_nand2
+Xn1 n4 n2 n1 vdd vss lecor_pfd_nand2
+Xn2 n1 ck n2 vdd vss lecor_pfd_nand2
+Xn3 n2 ck n4 n3 vdd vss lecor_pfd_nand3
+Xq n2 qb q vdd vss lecor_pfd_nand2
+Xqb q n3 qb vdd vss lecor_pfd_nand2
+.ends lecor_pfd_dffd
+
 * --- rise delay of about 1 ns: q high charges c through Rd (res_high_po, 12 k) into Cd (MIM, 53 fF);
-* 0.69 Rd Cd ~ 0.45 ns to the threshold, plus the inverters and the slow ramp: 1.0 ns at tt. q low discharges c through the NMOS in tens of ps. ---
+* 0.69 Rd Cd ~ 0.45 ns to the threshold, plus the inverters and the slow ramp: 1.1 ns at tt (cut output pulse,
+* 0.79 ff_cold, 1.58 ss_hot). q low discharges c through the NMOS in tens of ps. ---
 .subckt lecor_pfd_long q qdel vdd vss
 Xi0 q qi vdd vss lecor_pfd_inv
 * PMOS charges through Rd; NMOS resets c directly (fast)
@@ -77,13 +108,21 @@ Xi1 c cb vdd vss lecor_pfd_inv
 Xi2 cb qdel vdd vss lecor_pfd_inv
 .ends lecor_pfd_long
 
-.subckt lecor_pfd vdd vss ref div arm up upb dn dnb
-Xfu ref clrb qu vdd vss lecor_pfd_dff
-Xfd div clrb qd vdd vss lecor_pfd_dff
-* reset: the NAND of both states is the clear itself (no added inverters): its delay (75 ps at tt) plus the
-* flip-flop's two-gate clear-to-q path (130 ps) make the reset pulse. NMOS 3x: it drives six clear inputs
-* (about 15 fF) low; its PMOS (release of the clear) is not on the critical path.
-Xr0 qu qd clrb vdd vss lecor_pfd_nand2 wn=2.52 wp=1.26
+.subckt lecor_pfd vdd vss ref div arm up upb dn dnb wide
+Xfu ref clrbu qu vdd vss lecor_pfd_dff
+Xfd div clrbd qd vdd vss lecor_pfd_dff
+* reset: the NAND of both states is each flip-flop's clear itself (no added inverters): its delay plus the
+* flip-flop's two-gate clear-to-q path (130 ps) make the reset pulse. One NAND3 per flip-flop, same input order,
+* so both clears fall together; NMOS 5x (three in series) into three clear inputs (about 8 fF): the reset pulse
+* stays as with one NAND2 (157 ps at ff_cold, 245 ps at ss and -40 C; 149 ps at 6x). The PMOS (release of the
+* clear) is not on the critical path.
+Xru qu qd nsd clrbu vdd vss lecor_pfd_nand3 wn=2.1 wp=0.84
+Xrd qu qd nsu clrbd vdd vss lecor_pfd_nand3 wn=2.1 wp=0.84
+* stale state while armed: a flip-flop held past the rise delay while its own clock is low (its edge came over
+* half a period ago, 50 % duty) is stale; the other side's edge then clears it alone and keeps its own state,
+* so that edge is compared with the next one. lu, ld (not qu, qd): no race with a state just set.
+Xsu lu refb arm nsu vdd vss lecor_pfd_nand3
+Xsd ld divb arm nsd vdd vss lecor_pfd_nand3
 * pulse cut while armed: either state high for over 1 ns gates both outputs
 Xlu qu lu vdd vss lecor_pfd_long
 Xld qd ld vdd vss lecor_pfd_long
@@ -103,9 +142,45 @@ Xpd xd pd vdd vss lecor_pfd_pass wn=0.42 wp=1.26
 Xod pd dn vdd vss lecor_pfd_inv wn=1.26 wp=2.52
 Xbd1 xd yd vdd vss lecor_pfd_inv wn=0.6 wp=1.2
 Xbd2 yd dnb vdd vss lecor_pfd_inv wn=1.26 wp=2.52
+* wide: a flag latch set by each rise of lu or ld, sampled with the level itself about 0.8 ns after each
+* reference edge (the reset has ended: a pulse that began before the edge has set the flag or ended), then
+* cleared; a state held across the sample counts for the cycle it rose in and, only if still held at the next
+* sample, for the next one
+* one unit inverter on each input (equal loads keep ref and div matched)
+Xir ref refb vdd vss lecor_pfd_inv
+Xid div divb vdd vss lecor_pfd_inv
+* sample clock rck: rise delay of refb's fall, as in lecor_pfd_long with Rd at 5.5 k (l = 6): 0.8 ns after
+* the reference edge at tt (0.58 ff_cold, 1.16 ss_hot), ending before an UP that began at the edge reaches the
+* rise delay: both follow the same resistor and capacitor
+XMwp wrp refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRw wrp wrc vss sky130_fd_pr__res_high_po_0p35 l=6
+XMwn wrc refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCw wrc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xwr1 wrc wrcb vdd vss lecor_pfd_inv
+Xwr2 wrcb rck vdd vss lecor_pfd_inv
+Xwn lu ld swb vdd vss lecor_pfd_nor2
+Xwi swb sw vdd vss lecor_pfd_inv
+* set pulse: sw up and not yet through the slow inverter (L = 0.6: over two latch gate delays)
+Xwe1 sw we1 vdd vss lecor_pfd_slow l=0.6
+Xwe sw we1 wsetb vdd vss lecor_pfd_nand2
+* flag latch: clear over set
+Xwl1 wsetb wlb wl vdd vss lecor_pfd_nand2
+Xwl2 wl wclrb wlb vdd vss lecor_pfd_nand2
+* sampled: the flag or a state high now
+Xwd wlb swb wd vdd vss lecor_pfd_nand2
+Xws rck wd wq vdd vss lecor_pfd_dffd
+* clear pulse: rck up and not yet through the slow inverter (L = 1: past the sample's hold time, and long
+* enough to clear the latch)
+Xwp1 rck wp1 vdd vss lecor_pfd_slow l=1
+Xwc rck wp1 wclrb vdd vss lecor_pfd_nand2
+* output: two inverters, the second 2x for the line to the synchroniser
+Xwo1 wq wqb vdd vss lecor_pfd_inv
+Xwo2 wqb wide vdd vss lecor_pfd_inv wn=0.84 wp=1.68
 * wire load estimate: outputs run to the pump (about 50 um each)
 Cwu up vss 5f
 Cwub upb vss 5f
 Cwd dn vss 5f
 Cwdb dnb vss 5f
+Cwr refb vss 1f
+Cwdv divb vss 1f
 .ends lecor_pfd

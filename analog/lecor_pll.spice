@@ -2,14 +2,15 @@
 *   ref 100 MHz -> PFD -> CP -> LF -> vctrl -> four coupled LC stages -> eight buffered phases ph0..ph7
 *   ck0 (ungated clock of ph0) -> divider: cnt = /8 (400 MHz), div = /32 (100 MHz) -> PFD
 *   ck0..ck3 -> phase-order sampler -> ord[2:0]; ck1..ck7 carry dummy loads that replicate the divider input
-* Tank k gives ph_k = T_k+ and ph_(k+4) = T_k-. The controls (bias_en ... out_en) come from the logic.
+* Tank k gives ph_k = T_k+ and ph_(k+4) = T_k-. The controls (bias_en ... out_en) come from the logic;
+* wide (the detector's long-pulse level) goes to it.
 * The receiver's 20 fF sampler load on each phase is the bench's, not this cell's.
 .subckt lecor_pll vdd vss ref rstb bias_en tail_en cpl_strong b0 b1 b2 b3 cp_en pre cp_code0 cp_code1 arm
-+ out_en vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt div ord0 ord1 ord2
++ out_en vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt div ord0 ord1 ord2 wide
 * bias: currents sourced into the consumers' mirrors
 xbias vdd vss bias_en ib_osc ib_cpl ib_buf ib_smp lecor_bias
 * detector, pump and filter
-xpfd vdd vss ref div arm up upb dn dnb lecor_pfd
+xpfd vdd vss ref div arm up upb dn dnb wide lecor_pfd
 xcp vdd vss up upb dn dnb cp_en pre cp_code0 cp_code1 vctrl lecor_cp
 xlf vctrl vss lecor_lf
 * the coupled oscillator: four stages, four coils, the capacitor array
@@ -53,4 +54,6 @@ cw_ck5 ck5 vss 3f
 cw_ck6 ck6 vss 3f
 cw_ck7 ck7 vss 3f
 cw_div div vss 5f
+* wide to the logic's synchroniser ~100 um
+cw_wide wide vss 5f
 .ends lecor_pll

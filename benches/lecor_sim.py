@@ -11,6 +11,7 @@ import resource
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,7 +35,7 @@ class SimError(RuntimeError):
 
 
 # ngspice time points of every run this bench made, for emit_cost()
-_COST = {"points": 0, "runs": 0}
+_COST = {"points": 0, "runs": 0, "by_run": {}}
 _COST_LOCK = threading.Lock()
 _ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 
@@ -85,27 +86,43 @@ def deck_text(corner, title, body, includes=(), control="", options=""):
     return "\n".join(lines) + "\n"
 
 
+def _ngspice(folder, timeout):
+    """ngspice -b run.sp in folder, its output into run.log: (exit code, CPU seconds of that ngspice)."""
+    with open(folder / "run.log", "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        end = time.monotonic() + timeout
+        while True:
+            pid, status, ru = os.wait4(p.pid, os.WNOHANG)
+            if pid:
+                p.returncode = os.waitstatus_to_exitcode(status)
+                return p.returncode, ru.ru_utime + ru.ru_stime
+            if time.monotonic() > end:
+                p.kill()
+                os.wait4(p.pid, 0)
+                p.returncode = -9
+                return None, None
+            time.sleep(0.05)
+
+
 def run(corner, name, deck, timeout=3000):
     """Run one deck in its own folder under $SIGNOFF_DIR; return that folder. Fails loudly on any error."""
     folder = corner.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    try:
-        res = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{name}: ngspice timed out after {timeout} s") from e
-    log = res.stdout + res.stderr
-    (folder / "run.log").write_text(log)
+    code, cpu = _ngspice(folder, timeout)
+    if code is None:
+        raise SimError(f"{name}: ngspice timed out after {timeout} s")
+    log = (folder / "run.log").read_text(errors="replace")
     bad = [l for l in log.splitlines()
            if l.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in l.lower()
            or "timestep too small" in l.lower() or "could not find a valid modelname" in l.lower()]
-    if res.returncode != 0 or bad:
-        raise SimError(f"{name}: ngspice failed (exit {res.returncode}): " + "; ".join(bad[:5]))
+    if code != 0 or bad:
+        raise SimError(f"{name}: ngspice failed (exit {code}): " + "; ".join(bad[:5]))
     with _COST_LOCK:
         _COST["points"] += data_rows(log)
         _COST["runs"] += 1
+        _COST["by_run"][name] = cpu
     return folder
 
 
@@ -132,6 +149,9 @@ def emit_cost():
     emit("cpu_s", cpu, "{:.0f}")
     emit("time_points", _COST["points"], "{:.0f}")
     emit("ngspice_runs", _COST["runs"], "{:.0f}")
+    top = sorted(_COST["by_run"].items(), key=lambda kv: -kv[1])[:8]
+    if top:
+        print("# ngspice CPU s by run (largest): " + ", ".join(f"{n} {c:.0f}" for n, c in top), flush=True)
 
 
 def main_guard(fn):

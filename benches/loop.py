@@ -20,10 +20,10 @@ F_REF = 100e6
 N_DIV = 32
 F_TARGET = F_REF * N_DIV
 T_REF = 1 / F_REF
-SETTLE_T = 3e-6          # settling run length
+SETTLE_T = 2e-6          # settling run length: lock came by 1.12 us at the worst corner (ss_hot)
 SETTLE_DV = 0.10         # preset vctrl offset from the lock point (V): about 7 MHz at 75 MHz/V
 SETTLE_LAG_NS = 2.0      # preset divider phase error: first divider edge 2 ns after its reference edge
-XTOR_T = 0.15e-6         # transistor run length: the first divider edge at ~12 ns, then ten reference cycles
+XTOR_T = 0.125e-6        # transistor run length: the first divider edge at ~12 ns, ten reference cycles, 13 ns spare
 XTOR_STEP_NS = 0.5       # phase step of the transistor run: reference edge 0.5 ns before the divider's
 XTOR_CYCLES = 10
 T_RST = 10e-9            # divider reset released (transistor run)
@@ -61,7 +61,7 @@ def pfd_cleared(inst, vdd, ref_high=False, div_high=False):
     Six-NAND flip-flop with D = 1, clrb = 1: clock low holds n1 n2 n3 high and n4 low; clock high after a clear
     holds n2 high and n1 n3 low, n4 high. q = 0, qb = 1 either way.
     """
-    out = [f"v({inst}.clrb)={vdd:.4g}"]
+    out = [f"v({inst}.clrbu)={vdd:.4g}", f"v({inst}.clrbd)={vdd:.4g}"]
     for ff, high in (("xfu", ref_high), ("xfd", div_high)):
         lv = {"n1": 0 if high else vdd, "n2": vdd, "n3": 0 if high else vdd, "n4": vdd if high else 0,
               "q": 0, "qb": vdd}
@@ -92,7 +92,7 @@ def settle_deck(c, fit):
 vdd vdd 0 {c.vdd}
 {logic('arm', 0, c.vdd)}{logic('cp_en', 1, c.vdd)}{logic('pre', 0, c.vdd)}
 {logic('cp_code0', CP_CODE[0], c.vdd)}{logic('cp_code1', CP_CODE[1], c.vdd)}
-xpfd vdd 0 ref div arm up upb dn dnb lecor_pfd
+xpfd vdd 0 ref div arm up upb dn dnb wide lecor_pfd
 xcp vdd 0 up upb dn dnb cp_en pre cp_code0 cp_code1 vctrl lecor_cp
 xlf vctrl 0 lecor_lf
 * the eight varactors' capacitance on vctrl at the lock point, measured by the oscillator runs at this corner
@@ -137,7 +137,7 @@ vrstb rstb 0 pwl(0 0 {T_RST:.6g} 0 {T_RST + 50e-12:.6g} {c.vdd})
 {logic('cp_en', 1, c.vdd)}{logic('pre', 0, c.vdd)}{logic('arm', 1, c.vdd)}{logic('out_en', 1, c.vdd)}
 {logic('cp_code0', CP_CODE[0], c.vdd)}{logic('cp_code1', CP_CODE[1], c.vdd)}
 xpll vdd 0 ref rstb bias_en tail_en cpl_strong b0 b1 b2 b3 cp_en pre cp_code0 cp_code1 arm out_en vctrl
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt div ord0 ord1 ord2 lecor_pll
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt div ord0 ord1 ord2 wide lecor_pll
 * the receiver's samplers: 20 fF on each phase
 {loads}
 .ic v(vctrl)={vlock:.6g} v(xpll.xlf.zc)={vlock:.6g} {' '.join(ics)}
@@ -207,7 +207,7 @@ def replay(blocks, t, w, t_ref, t_div, t0, n=None, arm=False):
 def main():
     c = Corner()
     t0 = time.time()
-    fit = model_bench.fit_corner(c)
+    fit = model_bench.fit_corner(c, all_bands=False)
     print(f"# block runs and fit: {time.time() - t0:.0f} s", flush=True)
     model_bench.print_fit(fit)
 

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import edge, linear  # noqa: E402
-from lecor_sim import Corner, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
+from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
 import osc  # noqa: E402
 import pfdcp  # noqa: E402
@@ -202,11 +202,11 @@ SLEW_T = (2e-9, 3e-9, 5e-9, 6e-9)   # pulse on, ramp start, ramp end, pulse off
 
 
 def slew_points(vdd):
-    return np.linspace(0.15, vdd - 0.15, 9)
+    return np.linspace(0.15, vdd - 0.15, 5)     # the node capacitances vary slowly: five points, 0.38 V apart
 
 
 def slew_deck(c):
-    """UP (DN) steered to a vctrl that a source ramps up (down) at SLEW_RATE through the pulse, at nine points."""
+    """UP (DN) steered to a vctrl that a source ramps up (down) at SLEW_RATE through the pulse, at five points."""
     vdd = c.vdd
     t_on, t_r0, t_r1, t_off = SLEW_T
     dv = 0.5 * SLEW_RATE * (t_r1 - t_r0)
@@ -266,7 +266,7 @@ vh hi 0 {{vdd}}
 vrs rs 0 pwl(0 0 5n 0 5.1n {vdd} 9n {vdd} 9.1n 0 15n 0 15.1n {vdd} 19n {vdd} 19.1n 0)
 vds ds 0 pwl(0 0 5.3n 0 5.4n {vdd} 9.3n {vdd} 9.4n 0 18n 0 18.1n {vdd} 22n {vdd} 22.1n 0)
 {driver('r', 'rs', 'ref')}{driver('d', 'ds', 'div')}
-xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
+xpfd vdd 0 ref div hi up upb dn dnb wide lecor_pfd
 * the pump as the detector's load, vctrl held at vdd/2
 vvc vc 0 {vdd / 2:.4f}
 xcp vdd 0 up upb dn dnb hi 0 hi 0 vc lecor_cp
@@ -289,7 +289,7 @@ vrstb rstb 0 pwl(0 0 1n 0 1.05n {c.vdd})
 xdiv vdd 0 rstb ck cnt div lecor_div
 * loads: div into the detector (its reference input held low), cnt into the counter's input and wire (~20 fF)
 vrf rf 0 0
-xpfd vdd 0 rf div 0 up upb dn dnb lecor_pfd
+xpfd vdd 0 rf div 0 up upb dn dnb wide lecor_pfd
 ccnt cnt 0 20f
 """
     control = f"""
@@ -408,8 +408,30 @@ def lock_band_points(vdd, v_pre):
     return sorted(set(round(float(p), 4) for p in pts))
 
 
-def fit_corner(c, workers=2, log=print):
-    """Every block run at corner c, and the fit. Two ngspice at once at most."""
+def bisect_bands(f_of, f_target=F_TARGET, n=16):
+    """The band nearest the target from the fewest band runs: both end bands, then bisection of the pair that
+    brackets the target (the bands' frequencies fall as the code rises). f_of(band) -> Hz. Returns (pick, {band:
+    Hz} of the bands run). Fails as search_pick does when no band brackets the target."""
+    f = {0: f_of(0), n - 1: f_of(n - 1)}
+    if not (f[n - 1] <= f_target <= f[0]):
+        raise lm.MeasureError(f"no band brackets {f_target / 1e9:.3f} GHz at the preset: the search fails")
+    lo, hi = 0, n - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        f[mid] = f_of(mid)
+        if f[mid] > f_target:
+            lo = mid
+        else:
+            hi = mid
+    return (lo if abs(f[lo] - f_target) <= abs(f[hi] - f_target) else hi), f
+
+
+def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
+    """Every block run at corner c, and the fit. Two ngspice at once at most.
+
+    full=False, for the linear loop alone: the lock band at six points over the window, no detector or divider
+    run (t_reset, t_cut and div_delay are then nan and blocks is None). all_bands=False: the lock band found by
+    bisection over six band runs instead of sixteen (f_pre is nan for the bands not run; the same pick)."""
     vdd = c.vdd
     nl = c.netlist.read_text()
     v_pre = round(read_preset(run(c, "preset", preset_deck(c)), vdd), 4)
@@ -424,17 +446,25 @@ def fit_corner(c, workers=2, log=print):
             run(c, f"tune_b{band:02d}_{v:.3f}", tuning_deck(c, band, v, nl)) / "waves.dat", osc.WAVE_NAMES)))
 
     try:
-        f_ends = {b: submit_tuning(b, v_pre) for b in range(16)}
+        f_ends = {b: submit_tuning(b, v_pre) for b in range(16)} if all_bands else {}
         f_pump = submit("pump", pump_deck(c))
         f_slew = submit("slew", slew_deck(c))
         f_lf = submit("lf", pfdcp.ac_deck(c))
-        f_pfd = submit("pfd", pfd_deck(c))
-        f_div = submit("div", div_deck(c))
+        f_pfd = submit("pfd", pfd_deck(c)) if full else None
+        f_div = submit("div", div_deck(c)) if full else None
 
-        f_pre = np.array([f_ends[b].result() for b in range(16)])
-        log("# every band at the preset (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in enumerate(f_pre)))
-        band = search_pick(f_pre)
-        v_pts = lock_band_points(vdd, v_pre)
+        if all_bands:
+            f_pre = np.array([f_ends[b].result() for b in range(16)])
+            log("# every band at the preset (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in enumerate(f_pre)))
+            band = search_pick(f_pre)
+        else:
+            band, seen = bisect_bands(lambda b: submit_tuning(b, v_pre).result())
+            f_pre = np.array([seen.get(b, np.nan) for b in range(16)])
+            f_ends = {b: ex.submit(lambda x=x: x) for b, x in seen.items()}
+            log("# bands at the preset by bisection (GHz): "
+                + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in sorted(seen.items())))
+        v_pts = lock_band_points(vdd, v_pre) if full else sorted(
+            set([round(v_pre, 4)] + [round(float(x), 4) for x in np.linspace(osc.V_MARGIN, vdd - osc.V_MARGIN, 5)]))
         f_pts = {p: f_ends[band] if abs(p - v_pre) < 1e-9 else submit_tuning(band, p) for p in v_pts}
         f_ramp = ex.submit(osc._ramp, c, band, osc.V_MARGIN, vdd - osc.V_MARGIN, nl, "cv")
 
@@ -442,8 +472,12 @@ def fit_corner(c, workers=2, log=print):
         v_node, c_up, c_dn = read_slew(f_slew.result(), vdd, v_pump, i_up, i_dn)
         fr, d = lm.read_wrdata(f_lf.result() / "ac.txt", ["yre", "yim"])
         r, c1, c2_lf = pfdcp.fit_lf(fr, d["yre"] + 1j * d["yim"])
-        t_reset, t_cut = read_pfd(f_pfd.result(), vdd)
-        div_delay, cnt_ratio, div_ratio = read_div(f_div.result(), vdd)
+        if full:
+            t_reset, t_cut = read_pfd(f_pfd.result(), vdd)
+            div_delay, cnt_ratio, div_ratio = read_div(f_div.result(), vdd)
+        else:
+            t_reset = t_cut = div_delay = float("nan")
+            cnt_ratio, div_ratio = [CNT_DIV], [N_DIV]
         f_curve = [f_pts[p].result() for p in v_pts]
         cv = f_ramp.result()
     finally:
@@ -459,7 +493,8 @@ def fit_corner(c, workers=2, log=print):
     cvar = float(np.interp(vlock, cv["v"], cv["c"]))
     fit = Fit(c.name, vdd, v_pre, f_pre, band, tuning, cv["v"], cv["c"], pump, c_pump, r, c1, c2_lf, t_reset,
               t_cut, div_delay, cnt_ratio, div_ratio, vlock, float(tuning.kvco(vlock)), cvar, None, None)
-    fit.blocks = edge.Blocks(tuning, pump, r, c1, fit.c2_at(vlock), t_reset, t_cut, div_delay, N_DIV, CNT_DIV)
+    if full:
+        fit.blocks = edge.Blocks(tuning, pump, r, c1, fit.c2_at(vlock), t_reset, t_cut, div_delay, N_DIV, CNT_DIV)
     fit.loop = fit.loop_at(vlock)
     return fit
 
@@ -516,7 +551,41 @@ def main():
         emit("bw_mhz", linear.bandwidth(p) / 1e6, "{:.3f}")
         emit("pm_deg", pm, "{:.2f}")
     noise_figures(c, fit)
+    cold_start(c, fit)
     emit_cost()
+
+
+ORD_STOP_NS = 20.0        # sampler: 111 about 20 ns after ck0 stops (the div bench measures it; not run here)
+
+
+def cold_start(c, fit):
+    """The start-up deck (light form) at the corner, then the cold start of the RTL in Icarus around the plant
+    built from this fit and those start-up figures (tb/coldstart.py): coldstart_us, rst_n's release to lock."""
+    import startup as su
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+    import coldstart
+    from model import plant
+    folder = run(c, "startup_light", su.light_deck(c, su.mismatch_header(c), c.netlist.read_text()))
+    t, w = lm.read_wrdata(folder / "waves.dat", su.LIGHT_NAMES)
+    s = su.measure_light(t, w, c.vdd)
+    if "start_ns" not in s:
+        raise lm.MeasureError(f"start-up deck: the ring did not start (amplitude {s['amp_v']:.3f} V)")
+    emit("bias_start_ns", s["bias_ns"], "{:.2f}")
+    emit("ring_start_ns", s["start_ns"], "{:.2f}")
+    emit("ring_forward", s["forward_phase"], "{:.0f}")
+    startup = dict(bias_start_ns=s["bias_ns"], ring_start_ns=s["start_ns"], forward=s["forward_phase"],
+                   ord_stop_ns=ORD_STOP_NS, sources={
+                       "start-up deck (light form), this bench run": "bias_start_ns (supply at 90 % to the tanks' "
+                       "bias within 10 %), ring_start_ns (supply at 90 % to the tank at 90 % of its amplitude, "
+                       "the bias rise counted in it again), forward (the tank phases' mode)",
+                       "stated": f"ord_stop_ns {ORD_STOP_NS:g} (the sampler's clock-loss time; not run here)"})
+    params = plant.params_from_fit(fit, startup, source=f"model bench at {c.name}, live fit")
+    try:
+        d = coldstart.run(params, c.dir / "coldstart")
+    except coldstart.ColdStartError as e:
+        raise SimError(f"cold start: {e}") from e
+    print(f"# cold start (model with the RTL in Icarus), states (us: code): {d.get('states')}", flush=True)
+    emit("coldstart_us", d["coldstart_us"], "{:.3f}")
 
 
 def noise_figures(c, fit):

@@ -161,7 +161,7 @@ Vrs rs 0 pulse(0 {{vdd}} 4.95n 100p 100p 4.9n 10n)
 {REF_DRIVER}* oscillator and divider: behavioural, f = {F_OSC:.6g} Hz at vctrl = {vlock:.4f} V, gain {kvco:.6g} Hz/V
 Xvco vctrl div vdd 0 behav_vcodiv f0={F_OSC:.6g} v0={vlock:.5f} kvco={kvco:.6g} ndiv={N_DIV} ph0=0
 * detector (armed, as in lock), pump (cp_en=1, pre=0, cp_code=01), filter
-Xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
+Xpfd vdd 0 ref div hi up upb dn dnb wide lecor_pfd
 Xcp vdd 0 up upb dn dnb hi 0 hi 0 vctrl lecor_cp
 Xlf vctrl 0 lecor_lf
 * the eight varactors' capacitance on vctrl at the lock point (oscillator's load on the filter)

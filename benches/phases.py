@@ -26,7 +26,7 @@ F_TOL = 2e6               # 0.06 % of 3.2 GHz: a fraction of a degree over the m
 SEARCH_RUNS = 8
 
 # spacing run
-T_SETTLE = 10e-9          # after the operating point: the buffers' stage-1 bias settles with ~2.8 ns
+T_SETTLE = 8e-9           # after the operating point: the buffers' stage-1 bias settles with ~2.8 ns
 T_MEAS = 2.5e-9           # 8 cycles measured
 IB = {"ib_reg": 200e-6, "ib_cpl": 100e-6, "ib_buf": 200e-6, "ib_smp": 10e-6}
 

@@ -52,7 +52,8 @@ def mismatch_header(corner):
     return path
 
 
-def startup_body(corner, netlist_text):
+def startup_body(corner, netlist_text, n_full=N_FULL, sampler=True):
+    """The deck's body; n_full = 0 and sampler = False give the light form (input stages only, no sampler)."""
     v = corner.vdd
     vmid = 0.5 * v
     lines = [
@@ -72,14 +73,18 @@ def startup_body(corner, netlist_text):
     lines.append("Xosc vdd 0 vctrl b0 b1 b2 b3 ib_reg ib_cpl vdd vdd t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc")
     # four buffers and four input stages share ib_buf (200 uA: 25 uA each through their parallel input diodes);
     # buffers enabled, out on 20 fF
-    for k in range(N_FULL):
+    for k in range(n_full):
         lines.append(f"Xbuf{k} vdd 0 {PHASES[k]} {PHASES[(k + 4) % 8]} vdd ib_buf ck{k} out{k} lecor_obuf")
         lines.append(f"XCo{k} out{k} 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 20 fF: out's load")
-    for k in range(N_FULL, 8):
+    for k in range(n_full, 8):
         lines.append(f"Xin{k} vdd 0 {PHASES[k]} {PHASES[(k + 4) % 8]} ib_buf cp{k} cn{k} lecor_obin")
         lines.append(f"XCp{k} cp{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ ~15 fF: stage 1's load, "
                      "sized for the tank frequency of a whole buffer (band 8, tt)")
         lines.append(f"XCn{k} cn{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ same, other rail")
+    if not sampler:
+        lines.append("* light form: no sampler; its 10 uA bias into a diode stand-in (the sampler's input NMOS)")
+        lines.append("XMsmp ib_smp ib_smp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1")
+        return "\n".join(lines)
     lines.append("Xsmp vdd 0 ck0 ck1 ck2 ck3 ord0 ord1 ord2 ib_smp lecor_sampler")
     if is_real(netlist_text, "lecor_dload"):
         lines.append("* every ck carries one lecor_dload (on ck0 it stands for the divider's first stage)")
@@ -102,6 +107,56 @@ def startup_deck(corner, header, netlist_text):
                      includes=("analog/lecor_osc.spice",), control=ctl, options="method=trap reltol=1e-3")
     # the mismatch header in place of the corner's
     return text.replace(f".include {corner.header}\n", f".include {header}\n", 1)
+
+
+def light_deck(corner, header, netlist_text):
+    """The start-up deck with every tank node on a buffer input stage and no sampler: the bias and ring start
+    times and the mode, for the cold-start model (the ring sees the same transistors; about a third of the
+    whole deck's time)."""
+    body = startup_body(corner, netlist_text, n_full=0, sampler=False)
+    ctl = "\n".join([
+        f"tran {TSTEP:.4g} {T_STOP:.4g} 0 {TSTEP:.4g}",
+        "wrdata waves.dat " + " ".join(f"v({n})" for n in LIGHT_NAMES),
+    ])
+    text = deck_text(corner, "start-up, light: supply ramp, strong coupling, mismatch, input stages only", body,
+                     includes=("analog/lecor_osc.spice",), control=ctl, options="method=trap reltol=1e-3")
+    return text.replace(f".include {corner.header}\n", f".include {header}\n", 1)
+
+
+LIGHT_NAMES = ["vdd", "ib_reg", "t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n"]
+
+
+def measure_light(t, w, vdd):
+    """Bias and ring start times of a light run: dict(bias_ns, start_ns, forward_phase, amp_v, lag_deg).
+
+    bias_ns: supply at 90 % to ib_reg (the tanks' bias mirror) within 10 % of its final value for good;
+    start_ns: supply at 90 % to stage 0's envelope at 90 % of its final amplitude (as measure()).
+    """
+    if t[-1] < 0.95 * T_STOP:
+        raise lm.MeasureError("start-up run ended early")
+    sup = lm.crossings(t, w["vdd"], 0.9 * vdd, "rise")
+    if sup.size == 0:
+        raise lm.MeasureError("supply never reaches 90 %")
+    t_from = t[-1] - T_FINAL
+    m = t >= t_from
+    ib = w["ib_reg"]
+    ib_final = float(np.mean(ib[m]))
+    if not ib_final > 0.1:
+        raise lm.MeasureError(f"bias never starts (ib_reg {ib_final:.3f} V at the end)")
+    off = np.nonzero(np.abs(ib - ib_final) > 0.1 * ib_final)[0]
+    t_bias = t[off[-1] + 1] if off.size and off[-1] + 1 < t.size else t[0]
+    out = dict(bias_ns=max(t_bias - sup[0], 0.0) * 1e9)
+    diffs = [w[f"t{k}p"] - w[f"t{k}n"] for k in range(4)]
+    amp = 0.5 * (float(np.max(diffs[0][m])) - float(np.min(diffs[0][m])))
+    out["amp_v"] = amp
+    if not amp > 0.1:
+        out.update(forward_phase=0)
+        return out
+    lags, fwd = ring_mode(t, diffs, t_from)
+    c, p = envelope(t, diffs[0], 0.5e-9)
+    up = np.nonzero(p >= 0.9 * amp)[0]
+    out.update(forward_phase=int(fwd), lag_deg=lags[0], start_ns=(c[up[0]] - sup[0]) * 1e9)
+    return out
 
 
 WAVE_NAMES = ["vdd", "t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n", "ord0", "ord1", "ord2"]

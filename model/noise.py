@@ -32,8 +32,8 @@ REF_10K_DBC = -130.0
 
 TSTEP = 1.5625e-12           # 200 steps a cycle at 3.2 GHz
 T_SETTLE = 3e-9
-KICKS_PER_NODE = 12                                      # 48 kicks in all
-KICK_SPACING_CYCLES = (9 + 1 / KICKS_PER_NODE) / 4       # four nodes interleaved: each node's kicks step by 1/12 cycle
+KICKS_PER_NODE = 10                                      # 40 kicks in all (fourier_fit needs 10 a node)
+KICK_SPACING_CYCLES = (9 + 1 / KICKS_PER_NODE) / 4       # four nodes interleaved: each node's kicks step by 1/10 cycle
 KICK_WIDTH = 4e-12           # charge = current x 4 ps (2 ps edges)
 STEP_QUIET = 3e-9             # after the kicks, before the first bias step
 STEP_SETTLE = 5e-9
@@ -626,7 +626,7 @@ def detector(corner, f):
     div_driver = driver_copy(REF_DRIVER, {"rs": "ds", "rin": "din", "rb": "db", "ref": "div"}, "D")
     defs = _netlist_defs(corner)
     ports = defs["lecor_pfd"][0] if "lecor_pfd" in defs else []
-    conn = dict(zip(ports, ["vdd", "0", "ref", "div", "hi", "up", "upb", "dn", "dnb"]))
+    conn = dict(zip(ports, ["vdd", "0", "ref", "div", "hi", "up", "upb", "dn", "dnb", "wide"]))
     devices = flatten_devices(defs, "lecor_pfd", "xpfd", conn)
     nets = sorted({n for _, c, _ in devices for n in c if n not in ("0", "vdd", "hi")})
     body = f"""
@@ -634,7 +634,7 @@ Vdd vdd 0 {{vdd}}
 Vh hi 0 {{vdd}}
 Vrs rs 0 pulse(0 {{vdd}} 4.95n 100p 100p 4.9n 10n)
 Vds ds 0 pulse(0 {{vdd}} 4.95n 100p 100p 4.9n 10n)
-{REF_DRIVER}{div_driver}Xpfd vdd 0 ref div hi up upb dn dnb lecor_pfd
+{REF_DRIVER}{div_driver}Xpfd vdd 0 ref div hi up upb dn dnb wide lecor_pfd
 Xcp vdd 0 up upb dn dnb hi 0 hi 0 vctrl lecor_cp
 Vct vctrl 0 {{vdd/2}}
 """

@@ -31,7 +31,8 @@ def settles(state, ck):
 def test_pfd_cleared_is_a_held_state(ref_high, div_high):
     text = loop.pfd_cleared("xpfd", VDD, ref_high=ref_high, div_high=div_high)
     ics = {m[0]: float(m[1]) for m in re.findall(r"v\(([\w.]+)\)=([\d.eE+-]+)", text)}
-    assert ics["xpfd.clrb"] == pytest.approx(VDD)
+    assert ics["xpfd.clrbu"] == pytest.approx(VDD)
+    assert ics["xpfd.clrbd"] == pytest.approx(VDD)
     for ff, ck in (("xfu", ref_high), ("xfd", div_high)):
         st = {n: int(round(ics[f"xpfd.{ff}.{n}"] / VDD)) for n in ("n1", "n2", "n3", "n4", "q", "qb")}
         assert st["q"] == 0

@@ -217,3 +217,27 @@ def test_pump_sweep_ends_at_vdd(vdd):
     n = round(vdd / step)
     # the last point, n steps up, is vdd itself; the stop lies beyond it and short of the next
     assert start == 0 and n * step == pytest.approx(vdd, abs=1e-9) and vdd < stop < vdd + step
+
+
+def test_bisect_bands_picks_as_the_full_scan_does_with_fewer_runs():
+    f = 3.5e9 - 37e6 * np.arange(16)            # falls as the code rises
+    for target in (3.2e9, 3.21e9, 3.19e9, 3.5e9, 3.5e9 - 37e6 * 15):
+        runs = []
+        pick, seen = mb.bisect_bands(lambda b: runs.append(b) or f[b], f_target=target)
+        assert pick == mb.search_pick(f, f_target=target)
+        assert len(runs) <= 6 and set(seen) == set(runs)
+
+
+def test_bisect_bands_takes_the_nearer_of_the_pair_either_way():
+    f = np.array([3.5e9 - 40e6 * b for b in range(16)])
+    lo = 7                                       # bands 7 and 8 bracket the target
+    assert mb.bisect_bands(lambda b: f[b], f_target=f[lo] - 10e6)[0] == lo
+    assert mb.bisect_bands(lambda b: f[b], f_target=f[lo] - 30e6)[0] == lo + 1
+
+
+def test_bisect_bands_fails_beyond_the_end_bands():
+    f = 3.5e9 - 37e6 * np.arange(16)
+    with pytest.raises(MeasureError):
+        mb.bisect_bands(lambda b: f[b], f_target=3.6e9)
+    with pytest.raises(MeasureError):
+        mb.bisect_bands(lambda b: f[b], f_target=2.9e9)

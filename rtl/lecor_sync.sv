@@ -1,0 +1,20 @@
+module lecor_sync #(
+    parameter int              W    = 1,
+    parameter logic [W-1:0]    INIT = '0
+) (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic [W-1:0] d,
+    output logic [W-1:0] q
+);
+    logic [W-1:0] meta;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            meta <= INIT;
+            q    <= INIT;
+        end else begin
+            meta <= d;
+            q    <= meta;
+        end
+endmodule

@@ -145,3 +145,48 @@ The loop, model, phases, outen and ripple benches were not run at any crossing, 
 mismatch samples (the startup bench has the kit's mismatch on at its one fixed seed). The passive crossings
 were not run at 1.71 V nor at the temperature ends, and at 1.89 V and -40 °C only on the oscillator. The
 skewed corners were not run with low or high passives. No cell was changed for these runs.
+
+## Sampler, divider and buffer enable after the mends
+
+Schematic; each entry is one `signoff sim` run of the named bench, on 2026-12-20 from 19:59 to 21:05 UTC, with the work tree's cells
+(lecor_sampler with the four-stage input chains and the bucket pump; lecor_div with and without the clock
+buffer on q3, as marked). Commands:
+
+    signoff sim signoff/crossings/lecor-crossings.toml {startup,div} --corner C [--at temp=27 | --at vdd=1.89] --out build/crossings/NAME
+    signoff sim signoff/lecor.toml {startup,div} --corner {tt,ss_hot,ff_cold} --out build/crossings/NAME
+
+"sf, 27 C" is sf_cold with `--at temp=27`; "sf_cold, 1.89 V" is sf_cold with `--at vdd=1.89`. "ord 000 from" is
+read from the startup run's own waveform file (the last time any ord bit is not low); CPU s is the bench's
+cpu_s (bench and ngspice). The middle column's div runs had the divider before the q3 buffer; the last
+column is the final pair of cells.
+
+| corner | startup forward / ord / ord 000 from (ns) / CPU s | div sampler_ok / smp_loss_code / smp_loss_ns / offset rise, fall (ps) / fmax (GHz) / CPU s | div with the buffered q3 (final cells): same figures |
+|---|---|---|---|
+| tt | 1 / 000 / 44.2 / 249 | 1 / 7 / 15.3 / 2.5, 2.5 / 4.6 / 244 | 1 / 7 / 15.3 / 2.5, 2.5 / 4.6 / 250 |
+| ss_hot | 1 / 000 / 103.4 / 213 | 1 / 7 / 14.1 / -7.5, 7.5 / 4.6 / 209 | 1 / 7 / 14.1 / -7.5, 7.5 / 4.6 / 273 |
+| ff_cold | 1 / 000 / 31.7 / 241 | 1 / 7 / 13.8 / 2.5, -2.5 / 4.6 / 249 | 1 / 7 / 13.8 / 2.5, -2.5 / 4.6 / 242 |
+| ss_cold | 1 / 000 / 70.5 / 180 | 1 / 7 / 16.6 / 17.5, -2.5 / 4.6 / 212 | not run |
+| sf_cold | 1 / 000 / 44.4 / 229 | 1 / 7 / 15.8 / 7.5, -7.5 / 4.6 / 244 | 1 / 7 / 15.8 / 7.5, -7.5 / 4.6 / 229 |
+| sf, 27 C | 1 / 000 / 47.7 / 245 | 1 / 7 / 15.3 / 7.5, -2.5 / 3.85 / 217 | 1 / 7 / 15.3 / 7.5, -2.5 / 4.6 / 210 |
+| sf_cold, 1.89 V | not run | 1 / 7 / 16.1 / 7.5, -2.5 / 4.6 / 202 | not run |
+| ss_rc_low | 1 / 000 / 47.7 / 183 | 1 / 7 / 12 / 12.5, 2.5 / 4.6 / 277 | not run |
+| fs_cold | 1 / 000 / 37.3 / 228 | 1 / 7 / 19.2 / 2.5, 2.5 / 4.6 / 217 | 1 / 7 / 19.2 / 2.5, 2.5 / 4.6 / 194 |
+| sf_hot | not run | not run | 1 / 7 / 14.8 / 7.5, -2.5 / 4.6 / 242 |
+| fs_hot | not run | not run | 1 / 7 / 14.6 / 2.5, 7.5 / 4.6 / 274 |
+
+Buffer enable retiming (lecor_obuf), row min_pulse (>= 40 %): the crossing configuration has no outen bench,
+so benches/outen.py was run by hand with signoff's environment (SIGNOFF_HEADER a header of the same form as
+signoff's for the corner, SIGNOFF_NETLIST the analog/ files of its seven cells), by a short shell script not kept in the project:
+
+| corner | min_pulse_pct | runts | on_share (%) | CPU s |
+|---|---|---|---|---|
+| sf_cold | 47.58 | 0 | 53.0-54.3 | 106 |
+| sf_hot | 48.19 | 0 | not read | 78 |
+| fs_cold | 46.30 | 0 | 49.3-50.5 | 109 |
+| fs_hot | 44.82 | 0 | not read | 86 |
+
+lecor_obuf was not changed: every run met 40 %.
+
+Divider (lecor_div) TSPC and static stages: fmax_ghz 4.6 (the highest tested) at every corner above with the
+final cells; sf at 27 C read 3.85 before the q3 buffer (cnt/8 edge count 7, 9, 7, ... at 4.2 GHz; see the
+design notes, "Sampler at the slow and skewed corners").

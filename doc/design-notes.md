@@ -154,6 +154,26 @@ startup 14.0, div 11.8, arm 7.7, outen 4.7; the faults' reruns (startup three ti
 unit tests make the rest. On a 2-core machine the same work would take about 116 minutes of wall time, close
 to CI's 120.
 
+The logic adds its bench (about 2 CPU-minutes, and as much again for its fault), and the model bench a light
+start-up deck and the cold start (about 1 CPU-minute a corner). The detector's stale rule and wide output took
+lecor_pfd from 110 to 200 devices, and every transient that carries it grew: the arm bench from about 150 to
+250 CPU-seconds a corner, the pfdcp bench's lock run from about 130 to 200 a temperature. Each bench prints its
+ngspice runs' CPU seconds (the largest eight), which found where to cut. Cuts, each checked at tt against the
+figures before (schematic, `signoff sim`, 21:00-21:50 UTC, other runs on the machine):
+
+| cut | CPU saved (estimate, whole run) | check at tt |
+|---|---|---|
+| ISF from 40 kicks, not 48 (fourier_fit needs 10 a node; 32 failed) | about 3 minutes (model six times) | jitter 0.3525 ps, before 0.3527 |
+| ripple: lock band by bisection (6 band runs, not 16), six points on its curve, no detector or divider run | about 9 minutes | pj_pp_ps 41.50, before 41.58 (39.9 in the last whole run, older cells) |
+| loop: lock band by bisection (same pick as the full scan, tested) | about 3 minutes | band 6, as before |
+| pump slew deck at five vctrl points, not nine | about 3 minutes (model, loop, ripple) | not run alone at tt; in the whole run |
+| phases: 8 ns settling, not 10 (2.9 time constants of the stage-1 bias) | about 4 minutes | three samples: 1.652, 1.245, 1.554 degrees against 1.637, 1.302, 1.476 |
+| loop transistor run 0.125 us, not 0.15 (ten cycles and 13 ns) | about 4 minutes | counts all 32, agree 1.86 %, power 56.9 mW |
+| loop settling run 2 us, not 3 (locked by 1.12 us at the worst corner) | about 4 minutes | not run alone; in the whole run |
+
+Tried and not taken: the pfdcp lock run at 0.8 us (its last 0.4 us not yet settled: ripple tone 200 uV against
+65 uV at 1.2 us, tt, -40 C) and KLU for it (201 CPU-seconds against 191).
+
 ## Loop model (model/, benches/model.py)
 
 The edge-by-edge model (model/edge.py) moves from event to event: reference edges, divider edges, the end of
@@ -419,7 +439,7 @@ First cut of lecor_pfd, lecor_cp, lecor_lf, the behavioural oscillator and divid
    finite gm), which leaves 17 fC a cycle at the bottom of the window (static offset about 60 ps there).
 
 7. **Armed detector pumps the wrong way after a reference pause (arm bench, ff_cold: wrong_way_count = 30;
-   tt and ss_hot: 0). Not fixed in this cut.** During the pause the DN flip-flop stays set (its output cut).
+   tt and ss_hot: 0). First attempt; the second is point 8.** During the pause the DN flip-flop stays set (its output cut).
    The first returning reference edge sets UP and the pair clears at once, so that edge is spent on the stale
    DN. At ff_cold the loop was still 0.96 ns behind from the -3 ns step when the pause came, so the next
    divider edge arrived after the clear: DN set again and held for the rest of the period, and from then on
@@ -432,8 +452,94 @@ First cut of lecor_pfd, lecor_cp, lecor_lf, the behavioural oscillator and divid
    divider edge. The 1 ns cut stays as it is. With arm = 0 the detector stays a plain tri-state detector, so
    the band search and LOCKWAIT keep frequency detection.
 
+8. **Armed detector pumps the wrong way after a reference pause: second attempt, met.** Cause as in point 7:
+   the DN flip-flop held through the pause spent the first returning reference edge. The proposal of point 7
+   (a second rise delay of about 5 ns marking a flip-flop held over half a period) was not built: it marks the
+   state by the age of the edge that set it, so a divider leading the returning reference by less than half a
+   period (its newer edges ignored by the held flip-flop) would also be called stale, and the kept UP would be
+   pumped (cut to 1 ns) against a leading divider. Fix: a state is stale while arm = 1 when its delayed state
+   (lu or ld, the 1 ns rise delay already there) is high and its own clock input is low (its last edge came
+   over the clock's high time ago: half a period, the divider's last stage being a /2). Each flip-flop now has
+   its own clear, NAND3(qu, qd, not stale-other): the other side's edge clears the stale state alone and keeps
+   its own, which then meets the next edge. No new delay element; with arm = 0 the detector is the plain
+   tri-state detector. The reference's duty sets the UP side's threshold (the bench's is 49 %).
+   wrong_way_count after the fix: 0 at tt, ss_hot, ff_cold, sf_cold, sf_hot, fs_cold, fs_hot, ff_hot_lv
+   (first attempt: 30 at ff_cold, ff_hot_lv, sf_hot).
+   A divider edge that arrives while the stale state is being cleared (within about 0.4 ns of the returning
+   reference edge) is lost, as before the fix; the kept UP then lasts a period and is cut (the right sign:
+   the divider lags) and sets wide once (sf_hot, first cycle after the pause).
+9. **wide missed DN pulses of 1.0 to 1.4 ns (scratch, tt).** The first cut sampled the flag at the
+   reference edge itself and cleared it 3 gate delays later. A DN pulse that began before the reference edge
+   and reached 1 ns just after it raised ld after the sample, inside the clear: counted in neither cycle. Fix:
+   sample at a rise delay of the reference edge (res_high_po l = 6 into the same 5 x 5 um MIM: 0.81 ns at tt,
+   0.58 ff_cold, 1.16 ss_hot; scratch): by then the reset has ended, so such a pulse has set the flag or ended;
+   it tracks the cut's rise delay (same resistor and capacitor), so it ends before an UP that began at the
+   edge can set the flag. wide changes 1.05 ns after the reference edge at tt (0.77 ff_cold, 1.48 ss_hot).
+10. **Clear pulse too short (scratch, tt).** Three unit inverters gave a runt on the clear (1.38 V low) into
+    the flip-flop used as the flag; wide stayed high once set. Fix: a longer pulse, and the flag is a NAND
+    latch (clear over set) instead of a flip-flop. The pulses are now each one inverter at long L into a NAND
+    (clear: L = 1, 220 ps at tt, 162 ff_cold, 316 ss_hot; set: L = 0.6, 129 / 94 / 179 ps; scratch, full
+    swing), in place of chains of five and three unit inverters (12 devices fewer; the detector's simulation
+    cost grows with its device count, see below).
+11. **wide counted a held state twice (sf_hot, arm bench: wide_in_lock 2).** With a level-set latch a state still
+    high when the clear ended set the flag again. Fix: the latch is set by a short pulse at each rise of lu
+    or ld; the sampled value is the flag or the level at the sample, so a state held over a whole cycle
+    still counts in each cycle. The bench leaves the cycles from two reference edges before the pause to two
+    after it unjudged (the lost divider edge of point 8 is a real long UP there).
+12. **Cut time grew with the new loads on lu and ld (scratch, model pfd deck, tt: 1.045 to 1.092 ns).**
+    The stale NAND3 and wide's NOR load the rise-delay stage's output. A 2x output inverter made it longer
+    (1.106 ns: it loads the slow node); left at unit size.
+13. **Reset pulse under 150 ps at ff_cold with the split clears at 6x (scratch, model pfd deck: 148.9 ps).**
+    One NAND3 per flip-flop at NMOS 4.5x gave 199.2 ps at tt (187.9 before), 6x gave 180.5 ps at tt and
+    148.9 ps at ff_cold. Fix: 5x (2.1 um): 156.5 ps at ff_cold and 244.6 ps at ss_cold (156.8 and 238.9 with
+    the single NAND2 before).
+
+### Cut time and wide threshold at the corners (arm bench)
+
+`signoff sim signoff/lecor.toml arm --corner C` (tt, ss_hot, ff_cold) and
+`signoff sim signoff/crossings/lecor-crossings.toml arm --corner C` (the others), schematic, 20:58-21:18 UTC,
+the final netlist:
+
+| corner | wrong_way_count | cut_count | wide_ns (UP / DN) | cut_up_ns / cut_dn_ns | wide_in_lock / wide_missed (lock cycles) | cpu_s (arm run, ramp run) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 45 | 0.9773 (0.9773 / 1.0053) | 1.0951 / 1.1155 | 0 / 0 (61) | 242 (arm 218, ramp 23) |
+| ss_hot | 0 | 39 | 1.3908 (1.3908 / 1.4176) | 1.5825 / 1.6074 | 0 / 0 (66) | 246 (arm 214, ramp 31) |
+| ff_cold | 0 | 55 | 0.6922 (0.7081 / 0.6922) | 0.7868 / 0.8037 | 0 / 0 (57) | 255 (arm 217, ramp 36) |
+| sf_cold | 0 | 44 | 0.9744 (0.9744 / 0.9982) | 1.1294 / 1.1317 | 0 / 0 (61) | 256 (arm 215, ramp 39) |
+| sf_hot | 0 | 50 | 0.9614 (0.9614 / 0.9947) | 1.0935 / 1.1082 | 0 / 0 (60) | 249 (arm 216, ramp 32) |
+| fs_cold | 0 | 43 | 0.9847 (0.9847 / 1.024) | 1.1159 / 1.1302 | 0 / 0 (63) | 289 (arm 250, ramp 37) |
+| fs_hot | 0 | 42 | 1.1091 (1.1091 / 1.1382) | 1.2353 / 1.2589 | 0 / 0 (63) | 282 (arm 246, ramp 35) |
+| ff_hot_lv | 0 | 56 | 0.7969 (0.7969 / 0.8334) | 0.9216 / 0.9446 | 0 / 0 (54) | 253 (arm 222, ramp 30) |
+
+cut_up_ns / cut_dn_ns: output pulse of a 2 ns UP / DN with arm = 1 (ramp run). wide_ns: shortest output pulse
+(arm = 0) that set wide, 45 ps steps. The cut follows the rise delay's RC (res_high_po into MIM) and the
+inverters' trip: it is longest at ss_hot (res_high, cap_high, slow devices, 125 C) and shortest at ff_cold.
+The skewed corners sit between tt and fs_hot: the PMOS into Rd and the trip points move it by at most 0.15 ns.
+The spread was there before this change (model pfd deck, scratch, lecor_pfd before: 0.740 ns at ff_cold,
+1.519 ns at ss_hot, 1.045 ns at tt).
+
+### Simulation cost
+
+lecor_pfd went from 110 to 200 MOS devices (stale gating 20, wide 70). The arm bench's closed-loop run, both
+detectors run side by side at tt (scratch, 20:52 UTC, 71831 time points each): 141 s with the detector before,
+220 s now (+56 %). The arm bench per corner: about 150 s before, 242-289 s now (the closed-loop run 214-250 s,
+the ramp run 23-39 s; CPU time moved by up to 20 % between runs of the same deck on this shared machine). Every
+transient that carries the detector grows about the same way: pfdcp's lock run (184-210 s per temperature at tt
+now, 255 and 246 s for the whole bench at -40 and 125 C), the loop bench's settling run, the model's detector
+deck (10 s before, 18-20 s now), the noise estimate's detector run.
+
+### Model pfd deck (benches/model.py's pfd_deck and read_pfd, scratch)
+
+| corner | reset pulse before / now | cut before / now |
+|---|---|---|
+| tt | 187.9 / 191.7 ps | 1.045 / 1.092 ns |
+| ss_cold | 238.9 / 244.6 ps | 1.543 / 1.605 ns |
+| ss_hot | 224.1 / 233.9 ps | 1.519 / 1.580 ns |
+| ff_cold | 156.8 / 156.5 ps | 0.740 / 0.780 ns |
+
 ### Open points (not done in this cut)
-- Point 7: the armed detector after a reference pause (arm row missed at ff_cold).
+- The reference's duty sets the stale rule's threshold on the UP side (the benches use 49 %); the
+  specification does not state it: the datasheet gives the range the detector was run with.
 - The dummy buffer's residual offset at the window ends (point 6); a second gain stage would remove it.
 - C2_mim first assumed 0.5 pF of varactor on vctrl. The oscillator bench's cvar has moved with the oscillator's
   design: 0.89-0.95 pF at tt in an earlier run, 0.61-0.67 pF in the latest (tt, 125 C and -40 C). C2_mim is now
@@ -564,6 +670,82 @@ tanks stopping to all three ord outputs high.
 - Clock-loss detection took ~30 ns at ss_hot (the bench's code window caught ord mid-transition, 1.07 V).
   Cause: detector trip ~0.55 V and 5 uA bleed. Fix: detector P 3.5x N (trip ~0.9 V), 7.5 uA bleed:
   15-18 ns after a stop in scratch runs.
+
+### Sampler at the slow and skewed corners (cause, fix)
+
+Figures from the schematic. "Scratch" runs are copies of the div bench's sampler decks (four lecor_obuf on
+tank-like sources at 3.2 GHz into lecor_sampler, ib 10 uA; or the offset decks' ideal 30 ps pulses through
+200 ohm) with the sampler's inner nodes written out; the bench runs are named by command and corner.
+
+- Clock-loss detector never armed with a slow nfet (ss_cold, sf_cold, sf at 27 C, ss_rc_low). Cause: not
+  the pump window but the clock that fed it. The input inverter (N 1 / P 2, kept small as the load each phase
+  sees) drove the N 6 / P 12 second inverter at fan-out 6, so within a 156 ps half period c0b rose to only
+  1.34 V at ss_cold, 1.28 V at sf_cold and 1.56 V even at tt (scratch, ideal pulses). clk then bottomed at
+  0.42 V (ss_cold), 0.25 V (sf_cold), 0.09 V (sf, 27 C); the Schmitt trigger never flipped (sy 0 V, ks at vdd),
+  the pump window never opened and alive stayed at 0 V, so ord read 111. Fix: four inverters a phase on the
+  clock path and on each data path (N 1 / P 2 input, then 2 / 4, 4 / 8, 7 / 14), fan-out about 2 a stage;
+  clk now swings -0.04 to 1.77 V at ss_cold and sf_cold (scratch).
+- First try: the second inverter cut to N 3.5 / P 7 (fan-out 3.5 at both stages). At sf_cold clk rose to only
+  1.53 V and spent ~75 ps low a cycle; the Schmitt's output sy reached 1.0 V; the offset decks read 111 over
+  the whole grid (alive 0.43 V after 10 ns). Fix: the four-stage chain above.
+- Pump window was a race of gate delays: the old pump conducted while ks = 0 and w3 = 0 (three minimum
+  inverters later), a ~60 ps window whose width and height follow the P/N ratio. Fix: a bucket pump, 18 fF
+  MIM filled to vdd while clk is high (XP1, gate sy) and emptied into alive while clk is low (XP2, gate ks);
+  every cycle moves 18 fF x (vdd - alive) whatever the edges' timing, and a static (Schmitt-squared) clock
+  leaves one switch off. With the old Schmitt (P 3 / N 1.5 stacks) and 2 um switches, sy lagged clk by ~90 ps
+  at ss_cold and the bucket emptied only ~0.34 V a cycle (alive 1.28 V at 9.5 ns). Fix: Schmitt stacks
+  P 5 / N 2.5 (feedback 0.7 um), switches 3 um: alive 1.57 V at ss_cold, 1.76 V at fs_cold.
+- Clock-loss time too long with the stronger pump: alive now sits 0.1-0.3 V below vdd, and with 112 fF it took
+  16.4-21.7 ns (fs_cold 21.7, scratch, Ca 85 fF); the trip of the long-L inverter lies at 0.38-0.67 V over the
+  corners (it follows the nfet threshold, not the P/N ratio). Fix: Ca 66 fF (5.75 um square):
+  13.8-19.2 ns over nine corners (table below).
+- Data-path dummy load retrimmed for the new chain: with the first dummy (N 2.8 / P 1.6) the sampling instant
+  sat late, +7.5 to +17.5 ps (tt rising +12.5, ss_hot falling +17.5); N 8 / P 4.6 gave tt +7.5 / +2.5;
+  N 10.5 / P 6 gives tt +2.5 / +2.5 (scratch).
+
+Scratch table, final cell (modes: codes of fwd45 / bwd45 / fwd135 / bwd135; loss: ns from the tanks' stop to
+ord = 111; arm: ns from t = 0 to the last 111 at start; offsets on the bench's 5 ps grid):
+
+| corner | modes | loss code | loss (ns) | arm (ns) | alive before stop (V) | alive at trip (V) | offset rise / fall (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 7 / 2 / 5 | 7 | 15.3 | 2.5 | 1.68 | 0.58 | +2.5 / +2.5 |
+| ss_hot | 0 / 7 / 2 / 5 | 7 | 14.1 | 2.9 | 1.59 | 0.61 | -7.5 / +7.5 |
+| ff_cold | 0 / 7 / 2 / 5 | 7 | 13.8 | 2.2 | 1.75 | 0.59 | +2.5 / -2.5 |
+| ss_cold | 0 / 7 / 2 / 5 | 7 | 16.6 | 3.5 | 1.57 | 0.41 | +17.5 / -2.5 |
+| sf_cold | 0 / 7 / 2 / 5 | 7 | 15.8 | 3.1 | 1.57 | 0.38 | +7.5 / -7.5 |
+| sf, 27 C | 0 / 7 / 2 / 5 | 7 | 15.3 | 2.8 | 1.58 | 0.46 | +7.5 / -2.5 |
+| sf_cold at 1.89 V | 0 / 7 / 2 / 5 | 7 | 16.1 | 2.5 | 1.76 | 0.54 | +7.5 / -2.5 |
+| fs_cold | 0 / 7 / 2 / 5 | 7 | 19.2 | 2.3 | 1.76 | 0.64 | +2.5 / +2.5 |
+
+### Divider at sf, 27 C
+
+- cnt read wrong at 4.2 GHz at sf (1.71 V, 27 C): `signoff sim signoff/crossings/lecor-crossings.toml div
+  --corner sf_cold --at temp=27` printed fmax_ghz 3.85 (cnt/8 WRONG at 4.2 GHz, right at 3.85 and 4.6 GHz;
+  div/32 right at all four). Cause: q3 (cnt's node) clocked the next static stage directly, and that stage's
+  transmission-gate load on q3 follows its own state, which alternates at every rising edge of q3: cnt's
+  period alternated 1895.9 / 1917.0 ps (+-11 ps about 8 x 238 ps, scratch copy of the bench's 4.2 GHz deck),
+  and with cnt's edge near a ck edge the edge count read 7, 9, 7, 9. Fix: a two-inverter clock buffer
+  (XB3A-D) between q3 and the /16 stage, as q1 and q2 already had: periods 1904.8-1907.9 ps, counts 8 (same
+  deck); the bench then read fmax_ghz 4.6 at sf, 27 C.
+
+### Sampler's falling-input sampling instant at sf_cold, 1.89 V
+
+- Falling inputs read 1 over the whole +-30 ps grid (the div bench's offset decks; crossing run). Cause: the
+  same weak input inverter. Scratch copy of the offset deck at sf_cold, 1.89 V, inputs at 0 ps, edge times at
+  vdd/2 after ck0's rising edge: the data path's first node d1b fell at +28 ps for a rising input but rose at
+  +85 ps for a falling one (P 2 um into fan-out 6), and e1 crossed at +67 and +107 ps, 40 ps apart, against
+  clk at +83 ps. Fix: the four-stage chain; e1 now crosses at +119 ps (rising) and +127 ps (falling) against
+  clk at +129 ps, and the bench reads +7.5 / -2.5 ps there.
+- The sampling instant at ss_cold reads +17.5 ps for rising inputs (-2.5 falling), +12.5 at ss_rc_low; the
+  rise-fall split changes sign from cold (+20 ps at ss_cold) to hot (-15 ps at ss_hot), so no fixed P/N split
+  of the delay pair centres both: open against the 10 ps of the architecture's interface table.
+
+Stopped ring held at any DC level:
+
+Scratch DC sweep of ck0 from 0 to vdd in 2 mV steps (ck1..ck3 static), final cell, at tt, ss_hot, ss_cold, sf_cold,
+sf_hot, fs_cold and fs_hot (ff_cold did not converge in 7 minutes and was stopped): alive stays at or below 3 mV
+and ord0 at vdd for every level; sy and ks sit at a rail at every step (the Schmitt trigger snaps within
+one step), so the bucket's switches are never both on.
 
 ## Noise estimate
 
@@ -874,3 +1056,35 @@ div bench at tt after all the changes above (schematic, `signoff sim signoff/lec
 x1n), obuf_duty_pct 52.0 (50.61), obuf_ck_duty_pct 49.18, obuf_power_mw 3.001 (2.663), ib_buf_ua 200,
 sampler_ok 1, smp_loss_code 7, fmax_ghz 4.6. Eight buffers: about +2.7 mW, so the loop's 52.1 mW at tt becomes
 about 54.8 mW (estimate from obuf_power_mw x 8; the loop bench was not rerun). The osc bench was not rerun.
+
+## Logic (rtl/, tb/, model/plant.py)
+The sequencer, count windows, lor and registers are in doc/logic.md. The logic's bench (bench logic, no corners)
+runs the reset test in Icarus and 39 cocotb cases around model/plant.py, the analog part as the logic sees it,
+built from the model bench's fitted figures of each corner (tests/cases/plant_*.json, generated by
+tb/plant_cases.py from the whole sign-off run of commit 7956c43). Figures below: RTL in Icarus with the plant
+(model), by hand unless a sign-off run is named.
+
+### Failures met (cause, fix)
+| failure | cause | fix |
+|---|---|---|
+| the div_clk and cnt_clk domains stayed X through reset (a cold start hung in LIVE) | their reset synchronisers took rst_n itself; with those clocks stopped and rst_n low from time zero no event cleared them | both domains take the clk_ref domain's synchronised reset as their asynchronous input: it asserts with rst_n and is a real edge by the first clk_ref edge (reset test: reset_x = 0) |
+| ORDER passed in one cycle | the count of consecutive forward codes ran in every state and reached 8 in LIVE | it counts only in ORDER after the settling wait |
+| lor would never clear during the search | with strictly consecutive good samples, a divider off the reference's frequency repeats a sample now and then | lor clears after 64 samples with a reference edge and no 8-sample gap among them |
+| a held vctrl drifted 55 mV under 1 uA for 1 us, the plant's test expected 42 mV | the test took the charge over C1 + C2 only; vctrl also carries the leakage's drop across R | the known answer has both terms (model/edge.py's filter_step in closed form) |
+| the manual-band case searched although CTRL.manual was written | the bench's bus writes fell inside reset and were lost | the bench writes once the bus is live (three clk_ref cycles after release) and checks every output known there |
+| one Icarus process slowed as it ran on through many cases (a case 0.17 s alone, 7 s as the 29th) | measured: the same case repeated slows about 10 % a repeat in one simulator process | cases run in groups of six, one process a group, two at once: 86 to 121 CPU seconds for all 39 |
+| with groups side by side, one group's cases never ran and another's ran twice | cocotb's runner keeps a run's settings on the runner object, which two threads shared | each process gets its own copy of the built runner |
+| a planted fault (void windows counted in LOCKED) passed the gap cases | each case ended before the window holding the gap was decided | the gap cases judge two windows past the gap |
+| a failed case made the runner exit the interpreter, so the cold-start runner raised nothing | cocotb's runner exits on a failed case under pytest, and on a simulator error always | the exit is caught; the result files decide (a case with no record is a failure, no result file an error) |
+
+### Checks of the bench itself
+Each planted on a copy of rtl/ by hand (not committed, except the fault that signoff plants,
+tests/faults/search_inverted.patch): the LOCKED row with arm = 0; the fifth count taking the farther band; lor
+not freezing band and cp_code; wide ignored for lock; the tails left on in RESTART; void windows counted in
+LOCKED; the search's comparison inverted. Each made at least one case fail.
+
+### Cold start (model with the RTL)
+Lock comes only at the end of a count window, so the cold start moves in whole windows: 14.975 us at tt,
+ss_hot and ff_cold on the tests/cases parameter sets (bands 6, 2 and 12), 23.975 us with three order restarts
+(DR-9). LOCKWAIT takes three windows at each corner: one while the loop settles, then two good ones. The budget
+differs from the plan's line in that LIVE is one whole window (1.38 us) and a restart costs 2.2 to 3.0 us.

@@ -1,46 +1,223 @@
-# Lecor logic: the rules it is to be built to
+# Lecor logic: reference
 
-`lecor_ctrl` (SystemVerilog, `rtl/`) is not built yet; it stands in signoff/pending. This page holds the rules
-that its design and its cocotb bench must follow, including those added by the second review of the plan
-(doc/design_review.rst). The plan's own description (architecture, section "Logic") holds where this page is
-silent.
+`lecor_ctrl` (rtl/, synthesisable SystemVerilog) starts the ring, picks the band, closes the loop, judges lock
+and watches the reference. It runs on three asynchronous clocks and a register bus on the reference clock.
+The plan's own description (architecture, section "Logic") holds where this page is silent.
 
-## Frequency count (second review, case 1)
-- `cnt_clk` is the divider's /8 node: 400 MHz at 3.2 GHz. Over a window of 128 reference cycles (1.28 us) it
-  gives **512** counts, 6.25 MHz of oscillator frequency a count (not 1024 at 3.125 MHz). A band step of about
-  37 MHz is about 6 counts, so the five-count search still resolves one band.
-- Targets and thresholds follow: search target 512; lock when |count - 512| <= 1 in two consecutive windows;
-  loss of lock when |count - 512| >= 4. The window stays 128 cycles, which keeps the cold-start budget.
-- The model's `cnt_clk` must be the transistor divider's /8 node: the model's count at the lock point is
-  compared with f_osc / 8 from the divider bench at the same corner (the div bench checks cnt = f/8 by edge
-  count), so a model written to the old figure cannot pass.
+## Ports of `lecor_ctrl`
 
-## Dead or stopped ring (case 3)
-- Each count window is timed on `clk_ref`. If the held-data handshake from the `cnt_clk` domain has not
-  answered within 8 reference cycles after a window ends, the count is taken as 0: in LIVE the sequencer
-  restarts the tails; in LOCKED (or LOCKWAIT) lock drops, out_en drops and the sequencer goes to ORDER.
-- The sampler forces ord = 111 (not forward) when ck0 has stopped for about 20 ns (analog/lecor_sampler), and
-  the sequencer reads ord all the time while locked, so a stopped ring drops lock by that path too.
-- cocotb cases: ring dead after tail_en (restart, then order_fail after three); ring stops while LOCKED (lock
-  and out_en fall within 2 windows).
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | reference, 100 MHz (the detector's ref) |
+| rst_n | in | 1 | reset, low active: asynchronous assert, synchronous release in each domain |
+| div_clk | in | 1 | divider /32 output (100 MHz at lock; its rising edge is the detector's edge) |
+| cnt_clk | in | 1 | divider /8 node (400 MHz at 3.2 GHz, up to 440 MHz at the top of the range) |
+| ord | in | 3 | sampler code; 000 = forward 45-degree mode; 111 when ck0 has stopped (about 20 ns); asynchronous |
+| wide | in | 1 | lecor_pfd: high for the reference cycle after one with an UP or DN pulse over about 1 ns |
+| reg_addr, reg_wdata, reg_we, reg_re | in | 4, 8, 1, 1 | register bus on clk_ref |
+| reg_rdata | out | 8 | registered: valid one cycle after reg_re, held until the next read |
+| bias_en, tail_en, cpl_strong | out | 1 each | bias, ring tails, strong coupling |
+| band | out | 4 | capacitor band (the search's trial or pick; manual mode: BAND) |
+| cp_en, pre, cp_code | out | 1, 1, 2 | pump enable, vctrl preset, pump current code (= CP) |
+| arm, out_en, lock | out | 1 each | detector arm, output enable, lock |
+| cal_fail, order_fail | out | 1 each | sticky failures |
+| lor | out | 1 | reference lost (lecor_lor's flop, div_clk domain) |
 
-## Phase lock, not only frequency (case 5)
-- Lock needs, besides the count, that no detector pulse is wider than about 1 ns on any reference cycle of both
-  lock windows. The PFD's wide-pulse detector (built for arm, analog/lecor_pfd) is to be brought out as a
-  status to the logic (a port to add to lecor_pfd and lecor_pll) and synchronised to clk_ref; any wide pulse or
-  cycle slip in LOCKED clears lock. The count stays as a coarse check.
+The sequencer state is `state[3:0]` at the top level of `lecor_ctrl`, also in STATUS[7:4].
 
-## Every control in every state (case 6)
-| state | bias_en | tail_en | cpl_strong | pre | cp_en | arm | out_en | lock |
-|---|---|---|---|---|---|---|---|---|
-| RESET | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
-| BIAS | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
-| LIVE | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
-| ORDER (and its restarts: tails off 0.5 us) | 1 | 1 (0 while restarting) | 1 | 1 | 0 | 0 | 0 | 0 |
-| NORMAL | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
-| SEARCH | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
-| CLOSE, LOCKWAIT | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
-| LOCKED | 1 | 1 | 0 | 0 | 1 | 1 | 1 | 1 |
+## States and their controls
+Each control is a flop loaded from the row of the state being entered, in the same edge as the state itself.
+Every retry path (loss of lock back to ORDER, a LOCKWAIT time-out into another search, LOR back to LOCKWAIT, a
+restart) drives the row of the state it enters, never a value left by the state it came from; the logic bench
+asserts the row on each.
 
-Every retry path (loss of lock back to ORDER, a LOCKWAIT time-out into another search) drives the row of the
-state it enters, never the values left by the state it came from. cocotb asserts this row on each retry path.
+| state | code | bias_en | tail_en | cpl_strong | pre | cp_en | arm | out_en | lock |
+|---|---|---|---|---|---|---|---|---|---|
+| RESET | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
+| BIAS | 1 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| LIVE | 2 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| ORDER | 3 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| RESTART (tails off) | 4 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
+| NORMAL | 5 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
+| SEARCH | 6 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
+| CLOSE | 7 | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
+| LOCKWAIT | 8 | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
+| LOCKED | 9 | 1 | 1 | 0 | 0 | 1 | 1 | 1 | 1 |
+| LOR (reference lost) | 10 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| FAIL | 11 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
+
+Overrides on top of the row: CTRL.out_off forces out_en = 0; CTRL.cpl_ovr forces cpl_strong = CTRL.cpl_val;
+lor = 1 forces cp_en = 0, lock = 0 and out_en = 0 at once, by a gate from lecor_lor's flop, so it acts with clk_ref
+stopped. band and cp_code are frozen while lor = 1 (as seen on clk_ref) and in LOR. cal_fail and order_fail are
+sticky until rst_n or the start of the next run (RESET to BIAS: after a restart, or CTRL.en set again).
+band resets to 8 (the search's first trial), cp_code to CP's reset value 01.
+
+## Sequence and timing
+Parameters of `lecor_ctrl` (defaults; reference cycles of 10 ns).
+
+| parameter | default | time | use |
+|---|---|---|---|
+| T_BIAS | 32 | 0.32 us | BIAS |
+| T_WIN | 128 | 1.28 us | count window (target 512) |
+| T_WIN5 | 256 | 2.56 us | fifth search count (target 1024) |
+| T_ANS | 8 | 0.08 us | wait for the count after a window; decision point |
+| T_ORD_WAIT | 16 | 0.16 us | ORDER: settle before reading ord |
+| T_ORD_WIN | 64 | 0.64 us | ORDER: time to see ord = 000 |
+| N_ORD_OK | 8 | 0.08 us | ORDER: consecutive ord = 000 cycles |
+| T_RESTART | 50 | 0.5 us | RESTART: tails off |
+| T_NORMAL | 32 | 0.32 us | NORMAL: settle at normal coupling |
+| T_STEP | 8 | 0.08 us | SEARCH: settle after each trial code |
+| T_LOCKWAIT | 1000 | 10 us | LOCKWAIT time-out |
+| N_RESTARTS | 3 | | restarts before FAIL (order_fail) |
+
+| state | leaves when | to |
+|---|---|---|
+| RESET | CTRL.en = 1 (rst_n released) | BIAS |
+| BIAS | T_BIAS cycles | LIVE |
+| LIVE | one window: count >= 256 / count < 256 or no answer | ORDER / failure |
+| ORDER | after T_ORD_WAIT, ord = 000 on N_ORD_OK consecutive cycles within T_ORD_WIN / not | NORMAL / failure |
+| failure | RESTARTS < 3: RESTARTS + 1 / RESTARTS = 3 (the fourth failure) | RESTART / FAIL, order_fail = 1 |
+| RESTART | T_RESTART cycles | BIAS |
+| NORMAL | T_NORMAL cycles (manual mode: band = BAND) | SEARCH (manual: CLOSE) |
+| SEARCH | pick made / pick beyond an end band | CLOSE / FAIL, cal_fail = 1 |
+| CLOSE | 1 cycle | LOCKWAIT |
+| LOCKWAIT | two consecutive good windows | LOCKED |
+| LOCKWAIT | no answer (count 0) | ORDER |
+| LOCKWAIT | T_LOCKWAIT cycles: first time-out / second (no lock between) | SEARCH (manual: CLOSE) / FAIL, cal_fail = 1 |
+| LOCKED | loss of lock | ORDER |
+| CLOSE, LOCKWAIT, LOCKED | lor = 1 | LOR |
+| LOR | lor = 0 | LOCKWAIT (frozen codes, fresh windows, no search) |
+| FAIL | restart or CTRL.en = 0 | RESET |
+| any | CTRL.en = 0, or a restart written | RESET |
+
+A failure is a LIVE count below 256 (or no answer) or an ORDER time-out. RESTARTS counts the failures that
+restarted the ring since the run started (rst_n, or RESET to BIAS); a lock does not clear it.
+
+Durations by the parameters (counted from the RTL, not a simulation): a window takes one cycle to start,
+T_WIN cycles and T_ANS + 1 to its decision: 138 cycles back to back (1.38 us), 266 for the fifth count; a search
+step T_STEP + 137 = 145 cycles.
+
+| phase | cycles | us |
+|---|---|---|
+| RESET to BIAS, BIAS | 1 + 32 | 0.33 |
+| LIVE (one window) | 138 | 1.38 |
+| ORDER (ord forward at once / time-out) | 25 / 80 | 0.25 / 0.80 |
+| NORMAL | 32 | 0.32 |
+| SEARCH (four steps and the fifth count) | 4 x 145 + 8 + 265 | 8.53 |
+| CLOSE, then two good windows | 1 + 2 x 138 | 2.77 |
+| cold start, no restart, the loop settled by the first window | 1358 | 13.6 |
+| each restart after LIVE / after an ORDER time-out (RESTART, BIAS, LIVE again) | 50 + 32 + 138 / + 80 | 2.2 / 3.0 |
+
+## Frequency count
+- cnt_clk is the divider's /8 node: 400 MHz at 3.2 GHz. A window of 128 reference cycles (1.28 us) gives **512**
+  counts, 6.25 MHz of oscillator frequency a count; the fifth search count over 256 cycles gives 1024, 3.125 MHz
+  a count. A band step of about 37 MHz is about 6 counts in a 128-cycle window.
+- Each window is timed on clk_ref. The count crosses back by a held-data handshake; a window whose count has not
+  come back T_ANS = 8 reference cycles after its end is a count of 0 (a dead or stopped ring): a failure in LIVE,
+  loss of lock in LOCKWAIT and LOCKED. The counter side is then reset (see Crossings), so it recovers when cnt_clk
+  starts again; a window the counter did not see from its start gets no answer.
+- A ring dead after tail_en gives no count: three restarts, then FAIL with order_fail. A ring that stops while
+  LOCKED drops lock and out_en within two windows by the count, and sooner by ord (the sampler forces 111 about
+  20 ns after ck0 stops; 8 consecutive cycles, after the 2-flop synchroniser: about 0.12 us).
+- A window is decided T_ANS cycles after its end, after the missing-edge flag's crossing latency: in CLOSE,
+  LOCKWAIT and LOCKED a window during which lecor_lor flagged a missing reference edge (or lor was high) is
+  void: it is discarded and counted again. In SEARCH the divider is not at the reference's frequency, so only lor
+  acts there.
+- The count saturates at 2047.
+- The model's cnt_clk is the divider's /8 node: the model's count at the lock point is held against f_osc / 8
+  from the divider bench at the same corner.
+
+## Search
+- The bands' frequencies fall as the code rises (band 0 is the fastest). vctrl is held at the preset (pre = 1).
+- Four binary steps, MSB first: set the trial code, wait T_STEP = 8 cycles, count over 128 cycles; count > 512
+  (too fast) keeps the bit. The result c is the last code found too fast (0 when none); band c + 1 is too slow.
+- The fifth count, over 256 cycles, is on the bracketing band not counted in the fourth step: c + 1 when the
+  fourth step kept its bit, else c. When the steps end on band 0 (nothing kept) or band 15 (everything kept) the
+  fifth count is on that end band.
+- Pick: the nearer of the two, |2 c4 - 1024| (fourth step) against |c5 - 1024| (fifth); a tie takes the lower code.
+- cal_fail (to FAIL) when the pick is band 0 and its 256-cycle count (c5, or 2 c4) is below 1024 - 24, or band
+  15 and above 1024 + 24: the target beyond an end band by more than about 75 MHz. cal_fail never enables the
+  outputs.
+- lor during the search: the trial code is held while lor = 1; once lor clears the search starts again from its
+  first step.
+
+## Lock
+- LOCKWAIT: back-to-back windows; two consecutive (void windows are skipped) with |count - 512| <= 1 and no wide
+  cycle in either -> LOCKED. Lock needs the phase too: a detector pulse wider than about 1 ns on any reference
+  cycle of either window keeps it out of LOCKED; the count is the coarse check.
+- LOCKED: windows go on. Loss of lock (lock = 0 and out_en = 0 in the same cycle, to ORDER): a window with
+  |count - 512| >= 4, wide on 4 consecutive cycles (a slip), ord not 000 on 8 consecutive cycles, or a missing
+  count (count 0). A stopped ring drops lock by the count and by ord (the sampler forces 111).
+
+## lecor_lor (div_clk domain)
+- A reference /2 toggle (clk_ref domain) is sampled on div_clk's falling edge through two flops. A sample equal to
+  the one before is a missing reference edge.
+- A missing edge raises a flag held for 8 div cycles, synchronised into clk_ref: it voids the window in CLOSE,
+  LOCKWAIT and LOCKED.
+- No change for 8 consecutive div cycles -> lor = 1 (a gap of 7 reference edges is a void window, a gap of 8 is
+  lor). lor = 0 again after 64 div cycles with a reference edge and no 8-cycle gap among them; single missing
+  samples do not restart the 64, so lor clears while the divider runs off the reference's frequency (a search
+  trial band, or LOR with the pump off).
+- lor = 1 forces cp_en, lock and out_en low at once (also with clk_ref stopped; out_en reaches each buffer through
+  its retimed enable) and freezes band and cp_code. lor in CLOSE, LOCKWAIT or LOCKED -> LOR; lor clearing ->
+  LOCKWAIT with the frozen codes and fresh windows, no new search.
+
+## Modes
+
+| mode | set by | effect |
+|---|---|---|
+| automatic | CTRL.manual = 0 | the search picks the band |
+| manual band | CTRL.manual = 1 | no search: band = BAND (follows BAND except while frozen) |
+| hold | CTRL.hold = 1 | in LOCKWAIT and LOCKED the loop stays closed: loss of lock goes to LOCKWAIT (lock and out_en fall), the LOCKWAIT time-out and a missing count do nothing; band and cp_code stay frozen |
+| outputs off | CTRL.out_off = 1 | out_en = 0 in every state |
+| restart | write CTRL.restart = 1 | back to RESET and run again; flags and RESTARTS clear |
+| coupling override | CTRL.cpl_ovr = 1 | cpl_strong = CTRL.cpl_val in every state |
+| disabled | CTRL.en = 0 | held in RESET |
+
+## Registers (clk_ref; write on the rising edge with reg_we; reg_rdata valid one cycle after reg_re, held)
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x0 | CTRL | [0] en, [1] restart (write 1; reads 0), [2] manual, [3] hold, [4] out_off, [5] cpl_ovr, [6] cpl_val, [7] 0 | 0x01 | rw |
+| 0x1 | BAND | [3:0] manual band code | 0x08 | rw |
+| 0x2 | CP | [1:0] cp_code (00 240 uA, 01 300, 10 375, 11 465) | 0x01 | rw |
+| 0x3 | STATUS | [0] lock, [1] cal_fail, [2] order_fail, [3] lor, [7:4] state | 0x00 | ro |
+| 0x4 | FOUND | [3:0] band in use (search pick or manual) | 0x00 | ro |
+| 0x5 | COUNT_LO | last decided window's count [7:0] | 0x00 | ro |
+| 0x6 | COUNT_HI | [2:0] last decided window's count [10:8] | 0x00 | ro |
+| 0x7 | RESTARTS | [1:0] ring restarts | 0x00 | ro |
+
+Writes to ro addresses are ignored; unused addresses (0x8 to 0xF) read 0; unused bits read 0.
+
+## Crossings
+
+| signal | from | to | how |
+|---|---|---|---|
+| rst_n | pin | each domain | reset synchroniser: asynchronous assert, release after two edges of the domain's clock |
+| ord[2:0] | sampler | clk_ref | 2-flop synchroniser per bit; only 8 consecutive equal cycles are acted on |
+| wide | lecor_pfd | clk_ref | 2-flop synchroniser |
+| window (start/stop level) | clk_ref | cnt_clk | 2-flop synchroniser; a new window starts only after the last answer has returned |
+| count[10:0] + ack | cnt_clk | clk_ref | held-data handshake: the count is held from the edge ack falls until the next window ends; ack through a 2-flop synchroniser |
+| counter reset | clk_ref | cnt_clk | after a window with no answer: asynchronous assert, release on cnt_clk |
+| reference /2 toggle | clk_ref | div_clk | two flops on div_clk's falling edge |
+| missing-edge flag | div_clk | clk_ref | level held 8 div cycles; 2-flop synchroniser |
+| lor | div_clk | clk_ref | 2-flop synchroniser (sequencer, STATUS); used directly only in the output gates |
+
+Resets: rst_n clears the reference domain at once and releases it two clk_ref edges after it rises; the div_clk
+and cnt_clk domains take the reference domain's reset as theirs (asserted with it, released two of their own
+edges later), so every flop is known from the first clk_ref edge of a reset, with the divider's clocks stopped.
+The register bus takes writes from the third clk_ref edge after rst_n rises. The held count is stable for at least
+one clk_ref cycle before it is taken (ack through two flops): a timing constraint of one clk_ref period covers it.
+
+## Checks
+
+| check | command (from the project's root) | result |
+|---|---|---|
+| reset | `iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv && vvp -n build/reset_tb.vvp` | `reset_x = 0` |
+| lint | `verilator --lint-only -Wall --top-module lecor_ctrl rtl/*.sv` | no warnings |
+| synthesis | `yosys -p "read_slang rtl/*.sv --top lecor_ctrl; synth -top lecor_ctrl"` | no latches; 1178 generic cells, 207 of them flops |
+
+The reset test samples all 25 output bits every nanosecond: 100 ns in reset and 400 ns after release with
+div_clk and cnt_clk stopped, then the same with them running (with register reads after release); it fails
+without printing when the samples are short, a sample in reset is off the RESET row, or the sequencer does not
+leave RESET.
