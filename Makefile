@@ -1,6 +1,7 @@
 # Lecor: eight-phase 3.2 GHz clock generator on SKY130.
 #   make loop   the loop bench at the typical corner (signoff sim), its figures, doc/plots/lock_tt.png
 #   make osc    the oscillator bench at the typical corner, doc/plots/tuning_tt.png
+#   make logic  the logic's bench (reset test and cocotb cases around the loop model)
 #   make test   unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending
 #   make results  doc/results.md from the last sign-off run's tables
 # Each target installs what it needs (a virtual environment in .venv) on a fresh machine.
@@ -14,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
 
-.PHONY: all venv loop osc test unit signoff pending results crossings clean
+.PHONY: all venv loop osc logic test unit signoff pending results crossings clean
 
 all: test
 
@@ -43,6 +44,10 @@ loop: $(PY)
 
 osc: $(PY)
 	$(call sim_tt,osc,tuning,doc/plots/tuning_tt.png)
+
+logic: $(PY)
+	@mkdir -p build
+	signoff sim signoff/lecor.toml logic --out $(SIM).logic
 
 unit: $(PY)
 	$(PY) -m pytest -q tests

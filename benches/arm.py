@@ -220,7 +220,7 @@ Cvar vctrl 0 {CVAR_PLAN:.4g}
 """
     t_stop = T0 + N_CYC * PERIOD
     control = f"""
-tran 10p {t_stop:.5g} 0 20p
+tran 10p {t_stop:.5g} 0 50p
 wrdata arm.txt v(ref) v(div) i(vm) v(wide)
 """
     return deck_text(corner, "arm: armed pulse cut under reference steps and a pause", body,

@@ -14,7 +14,8 @@ starts it at full swing.
      window centre gets a run with vctrl held, ramped over the window in 40 ns and held: the curve f(vctrl),
      the capacitance that vctrl sees (ramp source's mean current over the ramp rate), and kvco_mhz_v, cvar_pf,
      vlock_v, band_lock at the 3.2 GHz crossing; lag_deg (T1 behind T0) and lead_deg (cgp0 ahead of tp1).
-  3. Oxide stress: band 0 (the largest swing) at strong coupling, vctrl at each end of the window, the tanks
+  3. Oxide stress, at the top supply (vdd >= 1.85 V) only: band 0 (the largest swing) at strong coupling, vctrl
+     at each end of the window, the tanks
      loaded by the eight whole lecor_obuf (each out and ck on 20 fF): vox_max_v, the largest |Vgs|, |Vgd|, |Vgb|
      of any MOS device inside lecor_osc from 6 to 18 ns (steady at strong coupling).
 Last: cpu_s, time_points, ngspice_runs. Importable: osc_body(), end_deck(), measure_band(), find_lock().
@@ -432,6 +433,7 @@ def find_lock(corner, f_target=F_TARGET, workers=2):
 
 
 # ----------------------------------------------------------------------------------------------- vox
+VOX_VDD_MIN = 1.85        # stress grows with the supply: the runs are made at the top of the range (1.89 V)
 
 def vox_deck(corner, vctrl, nodes, netlist_text, t_stop=18e-9, t_from=6e-9):
     # whole buffers: with input stages alone the tank swing reads ~0.2 % low, and so would the stress
@@ -487,8 +489,8 @@ def main():
     if np.any(np.diff(f_bot) >= 0) or np.any(np.diff(f_top) >= 0):
         raise OscError("frequency does not fall monotonically with the band code")
     cands = lock_candidates(f_bot, f_top, vbot, vtop)
-    # ramp of the best candidate alongside the two oxide-stress runs
-    devs, nodes, vjobs = vox_jobs(corner, nl)
+    # ramp of the best candidate alongside the two oxide-stress runs (at the top supply only)
+    devs, nodes, vjobs = vox_jobs(corner, nl) if corner.vdd >= VOX_VDD_MIN else (None, None, [])
     jobs = [(f"ramp_b{cands[0]:02d}", ramp_deck(corner, cands[0], vbot, vtop, nl))] + vjobs
     folders = run_many(corner, jobs, workers=2)
     cv = ramp_curve(*lm.read_wrdata(folders[0] / "waves.dat", WAVE_NAMES), vbot, vtop)
@@ -512,14 +514,19 @@ def main():
     print("# vctrl capacitance (pF): " + " ".join(f"{v:.2f}:{c * 1e12:.3f}" for v, c in zip(cv["v"], cv["c"])),
           flush=True)
     vox = max((read_vox(devs, nodes, fo) + (tag,) for (tag, _), fo in zip(vjobs, folders[1:])),
-              key=lambda r: r[0])
-    print(f"# vox: V{vox[2]} of {vox[1]} = {vox[0]:.3f} V, strong coupling, band 0, vctrl at the window {vox[3][4:]}",
-          flush=True)
+              key=lambda r: r[0]) if vjobs else None
+    if vox:
+        print(f"# vox: V{vox[2]} of {vox[1]} = {vox[0]:.3f} V, strong coupling, band 0, vctrl at the window "
+              f"{vox[3][4:]}", flush=True)
+    else:
+        print(f"# vox: not run at {corner.vdd:.2f} V (oxide stress is judged at the top supply, {VOX_VDD_MIN} V "
+              "and above)", flush=True)
     emit("fmin_ghz", f_bot.min() / 1e9, "{:.4f}")
     emit("fmax_ghz", f_top.max() / 1e9, "{:.4f}")
     emit("overlap_pct", overlap_pct(f_bot, f_top), "{:.1f}")
     emit("kvco_mhz_v", kvco / 1e6, "{:.1f}")
-    emit("vox_max_v", vox[0], "{:.3f}")
+    if vox:
+        emit("vox_max_v", vox[0], "{:.3f}")
     emit("cvar_pf", cvar * 1e12, "{:.3f}")
     emit("band_lock", band, "{:.0f}")
     emit("vlock_v", vl, "{:.3f}")

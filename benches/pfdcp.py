@@ -169,7 +169,7 @@ Cvar vctrl 0 {cvar:.4g}
 .ic v(vctrl)={vlock:.5f} v(xlf.zc)={vlock:.5f} v(xcp.dum)={vlock:.5f}
 """
     control = f"""
-tran 10p {T_STOP:.4g} {T_STOP - T_MEAS - 20e-9:.4g} 20p
+tran 10p {T_STOP:.4g} {T_STOP - T_MEAS - 20e-9:.4g} 50p
 wrdata lock.txt v(ref) v(div) v(up) v(dn) v(vctrl)
 """
     return deck_text(corner, "pfdcp lock: detector, pump and filter locked to a behavioural oscillator",

@@ -32,14 +32,14 @@ REF_10K_DBC = -130.0
 
 TSTEP = 1.5625e-12           # 200 steps a cycle at 3.2 GHz
 T_SETTLE = 3e-9
-KICKS_PER_NODE = 10                                      # 40 kicks in all (fourier_fit needs 10 a node)
-KICK_SPACING_CYCLES = (9 + 1 / KICKS_PER_NODE) / 4       # four nodes interleaved: each node's kicks step by 1/10 cycle
+KICKS_PER_NODE = 8                                       # 32 kicks in all (fourier_fit needs 2 x order + 2 a node)
+KICK_SPACING_CYCLES = (9 + 1 / KICKS_PER_NODE) / 4       # four nodes interleaved: each node's kicks step by 1/8 cycle
 KICK_WIDTH = 4e-12           # charge = current x 4 ps (2 ps edges)
 STEP_QUIET = 3e-9             # after the kicks, before the first bias step
 STEP_SETTLE = 5e-9
 STEP_MEASURE = 3e-9
 BIAS_POINTS = 16
-FOURIER_ORDER = 4
+FOURIER_ORDER = 3                # harmonics to the third: the tanks' ISF is near a sine
 NOISE_GRID = "dec 10 1k 10g"
 
 # kicked nodes: name, tank, node inside the wrapped oscillator copy (t{k}p is the copy's port), charge (C)

@@ -171,8 +171,24 @@ figures before (schematic, `signoff sim`, 21:00-21:50 UTC, other runs on the mac
 | loop transistor run 0.125 us, not 0.15 (ten cycles and 13 ns) | about 4 minutes | counts all 32, agree 1.86 %, power 56.9 mW |
 | loop settling run 2 us, not 3 (locked by 1.12 us at the worst corner) | about 4 minutes | not run alone; in the whole run |
 
+The first whole run with the logic (commit 877456d, 2026-12-20 21:49-22:31 UTC) ended SIGNOFF OPEN but took
+42.0 minutes and 254.8 CPU-minutes (250.2 user, 4.6 system), over the budget: eight benches side by side
+cost more CPU a run than the same run alone (phases samples 55 to 82 CPU-seconds against 44 to 58 by hand).
+Bench CPU in that run: loop 48.6 minutes, model 31.8, pfdcp 26.4, osc 24.1, phases 22.8, startup 14.4, arm 13.0,
+div 12.4, ripple 9.4, outen 5.2, logic 1.6; the faults: lf_r_half 26.3 (model three times), cc_rb_swapped 12.3
+(startup three times), search_inverted 4.9 (the logic bench, whose failing cases run to their time-outs).
+Second cuts, checked against that run's decks (schematic):
+
+| cut | CPU saved (estimate) | check |
+|---|---|---|
+| pfdcp lock run: longest step 50 ps, not 20 (the settling run's step) | about 12 minutes | tt -40 C: 70 CPU-s against 191, tone 59 against 65 uV, static phase 6.9 against 3.7 ps; ff_cold 125 C (the worst spur): 70 s, tone 316 against 285 uV (spur about 0.9 dB higher), static phase 30.4 against 28.8 ps |
+| arm closed-loop run: longest step 50 ps, not 20 | about 5 minutes | ff_cold: 114 CPU-s against about 215; the bench at tt, ss_hot and ff_cold below |
+| oxide stress run at the top supply only (the osc_vox row is judged at ff_cold, 1.89 V) | about 6 minutes (four osc runs without their two vox runs of about 45 s) | crossing configuration: its vox row at fs_cold and fs_hot (1.89 V) |
+| ISF from 32 kicks, Fourier fit to the third harmonic, not 40 to the fourth | about 3 minutes | model bench at tt below |
+
 Tried and not taken: the pfdcp lock run at 0.8 us (its last 0.4 us not yet settled: ripple tone 200 uV against
-65 uV at 1.2 us, tt, -40 C) and KLU for it (201 CPU-seconds against 191).
+65 uV at 1.2 us, tt, -40 C), measuring it over its last 0.2 us of 1.0 us (tone 37 to 292 uV against 69 to
+285 uV over 0.4 us: the tone wanders between windows), and KLU for it (201 CPU-seconds against 191).
 
 ## Loop model (model/, benches/model.py)
 
@@ -216,6 +232,13 @@ bw and pm are judged where a band stands half a band step plus one count of the 
 and below 3.2 GHz at the search preset (SR-2): the lock band's curve shifted by that much. The preset is lecor_cp's
 own vctrl with pre = 1, from an operating-point run in the same bench run; the bands' steps and the pick are
 taken at it. plateau_v is the centre of the span where the lock band's Kvco stays above 90 % of its peak.
+
+Where the model and lecor_pfd now differ: the edge model has no stale-state rule (it acts only after a reference
+pause, which the model's runs do not hold), and its wide flag uses the cut time t_cut (1.09 ns at tt) where the
+circuit's wide threshold is 0.98-1.01 ns at tt and wide changes about 1 ns after the reference edge (arm bench).
+The steered-node run takes five vctrl points since the CI cuts (nine before). The loop and ripple benches find
+the lock band by bisection over six band runs (the same pick as the full scan); the model bench runs every band,
+which the cold start's plant needs.
 
 ### Results (schematic)
 Model bench, `signoff sim signoff/lecor.toml model --corner C`, one corner at a time, the preset at 6/14 of vdd
