@@ -30,7 +30,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Count the divider's /8 node over 128 reference cycles; a fifth count picks the nearer of the two
        bracketing bands; cal_fail only beyond band 0 or 15.
      - cocotb cases with the target at band edges and mid-band, from each corner's fitted curves.
-     - not built (logic)
+     - met: the logic bench's band-edge and mid-band cases at tt, ss_hot and ff_cold curves, and the targets
+       beyond band 0 and band 15 (cal_fail)
    * - DR-2
      - Bandwidth holds 1.5 to 4 MHz only for loop gain x0.56 to 1.55; Kvco and Icp x R spread more over the
        corners.
@@ -69,8 +70,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Reference /2 toggle sampled on div_clk's falling edge; the armed detector cuts pulses over 1 ns at its
        outputs only; lor forces cp_en, lock and out_en low.
      - project row arm_wrong_way (arm bench); cocotb cases of aligned edges and a stopped reference.
-     - open at ff_cold (30 wrong-way cycles after a pause; also at the crossings ff_hot_lv and sf_hot); logic
-       not built
+     - met: arm_wrong_way 0 at every corner and at five crossings (second attempt: a held state is stale
+       while its delayed state is high and its clock low); the logic bench's stopped-reference and gap cases
    * - DR-7
      - Varactor and device oxide at vdd + A - vctrl: 2.02 V at ff, 2.56 V at start-up with strong coupling.
      - high
@@ -84,13 +85,14 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
        111 when ck0 stops.
      - project rows startup_forward (startup bench, no .ic, mismatch), sampler_modes, sampler_clock_loss; fault
        cc_rb_swapped; cocotb cases with a dead ring and wrong modes.
-     - transistor rows met, fault caught; logic not built
+     - met: transistor rows and the fault; the logic bench's dead-ring, wrong-mode and three-restart cases; the
+       sampler's clock-loss detector mended for the slow and skewed crossings
    * - DR-9
      - The cold-start budget left out two lock windows and up to three restarts: 31 us against 30.
      - medium
      - Count of 512 with a fifth count and live and order checks: about 17 us, 21 us with restarts.
      - row coldstart (model with the logic); cocotb case with three restarts.
-     - not built (logic)
+     - met: coldstart 14.975 us at every corner; 23.175 us in the logic bench's case with three restarts
    * - DR-10
      - The kit's flip-flops toggle at 1.0 to 1.2 GHz at ss_hot; the spacing split left out Cc and Rb mismatch.
      - medium
@@ -102,38 +104,40 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - high
      - Target 512, lock within 1, loss at 4 (doc/logic.md); the model's cnt is f/8.
      - div bench cnt_ok_3p2 (the transistor /8 node); the model bench checks its cnt against it.
-     - transistor and model parts met; logic not built
+     - met: the logic counts 512 over 128 reference cycles and 1024 over the fifth window
    * - case 2
      - No bench started the bias or the ring from zero.
      - medium
      - A start-up bench from a supply ramp with the real bias, no .ic and mismatch.
      - project row startup_forward at every corner; its start time is to feed the cold-start model.
-     - met; the cold-start model waits for the logic
+     - met: the model bench runs the start-up deck (input stages as the load) and feeds its bias and ring
+       start times and mode to the cold start
    * - case 3
      - A stopped ring hangs the count handshake and can keep lock = 1.
      - high
      - Windows timed on clk_ref, a missing answer is a count of 0; the sampler forces 111 without ck0.
      - project row sampler_clock_loss (div bench); cocotb cases of a dead and a stopped ring.
-     - sampler met at the three corners; logic not built; at the crossings the clock-loss detector fails at
-       ss_cold, sf_cold, sf 27 C and ss_rc_low (doc/corners.md), listed
+     - met: the logic bench's dead-ring and stopped-ring cases; the sampler's clock-loss detector (a bucket
+       pump fed by four-stage input chains) reads 111 at every corner and crossing run (doc/corners.md)
    * - case 4
      - The armed detector pumps the wrong way after a phase error over 1 ns.
      - high
      - The cut gates the outputs only; both flip-flops keep taking edges.
      - project row arm_wrong_way (arm bench: +3 ns, -3 ns steps and a ten-cycle pause).
-     - open at ff_cold (first attempt)
+     - met at every corner and five crossings (second attempt)
    * - case 5
      - Lock by count alone passes a loop that slips a cycle every few microseconds.
      - medium
      - Lock also needs no detector pulse over about 1 ns in both windows (the PFD's wide output).
      - cocotb lock cases; the arm bench shows the wide threshold.
-     - not built (logic, the PFD's wide port)
+     - met: lecor_pfd's wide output (arm bench: threshold 0.69 to 1.42 ns over the corners); the logic
+       bench's slip case clears lock with the count right
    * - case 6
      - Retries re-enter ORDER and SEARCH with the controls of the state they came from.
      - medium
      - Every control defined in every state and on every retry path (doc/logic.md).
      - cocotb asserts the state's row on each retry path.
-     - not built (logic)
+     - met: the row is asserted on entry to every state in every case of the logic bench
    * - SR-1
      - The first loop's benches add up to 320 to 450 CPU-minutes; the next stage adds the model, 20 phase
        samples, outen and a fault: over CI's limit on two cores.
@@ -149,8 +153,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Search preset at the centre of the Kvco plateau (a tap of the pump's preset arms); fifth count over 256
        reference cycles; bw and pm judged at both extreme lock points.
      - model bench prints bw_mhz and pm_deg at both extreme lock points at every corner; cocotb band-edge cases.
-     - preset tap built (6/14 of vdd) and both extreme points judged; bw_min still open at ss_hot, where the
-       plateau sits near 0.33 vdd; the fifth count comes with the logic
+     - preset tap (6/14 of vdd), both extreme points and the fifth count built (band-edge cases met);
+       bw_min still open at ss_hot, where the plateau sits near 0.33 vdd
    * - SR-3
      - Dividing the gap by the step, a model with half the loop gain scored under 20 %.
      - medium
@@ -172,4 +176,5 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - lecor_lor flags every missing edge; a window holding the flag is void; relock in LOCKWAIT with frozen
        codes.
      - cocotb gaps of 1, 7, 8 and 200 reference cycles at a window's first, middle and last cycle.
-     - not built (logic)
+     - met: the twelve gap cases (a single missing edge keeps lock; 8 and more go through LOR and relock
+       without a search)

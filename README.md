@@ -9,70 +9,80 @@ forward mode. Eight CML-to-CMOS buffers give the phases ph0..ph7, 45° (39 ps) a
 
 Every analog block is in transistors (schematic), and the loop locks at every corner. An edge-by-edge loop
 model, fitted at each corner to block runs made in the same bench run, gives the bandwidth, the phase margin and
-the jitter estimate and agrees with the transistors. The logic, the drawn capacitor array and the logic's flow
-are not built yet; they stand in `signoff/pending` with every row not yet met.
+the jitter estimate and agrees with the transistors. The logic (rtl/, SystemVerilog) starts the bias and the
+ring under strong coupling, checks the ring's direction through the sampler, searches the band by frequency
+count, closes the loop, flags lock and enables the outputs; it detects loss of lock and loss of the reference
+and carries a register block (doc/logic.md). The drawn capacitor array and the logic's flow are not built yet;
+they stand in `signoff/pending` with every row not yet met.
 
 ```
  ref 100M ─► PFD ─up/dn─► CP ─► LF ─vctrl─► OSC: T0 → T1 → T2 → T3 ─┐  (T3 takes T0 crossed)
-             ▲ arm        ▲ cp_en pre cp_code │  ▲ band[3:0] cpl_strong tail_en │
+             ▲ arm  wide  ▲ cp_en pre cp_code │  ▲ band[3:0] cpl_strong tail_en │
              │            (Icp = V/R_rep)     │  └───────────────────────────────┘
              │                                ▼ 8 tank phases
          div 100M ◄─ DIV ÷2 ÷2 (TSPC) ÷2 ÷2 ÷2 (static) ◄─ ck0     OBUF ×8: CML→CMOS, retimed enable
              │         └─ cnt 400M (÷8 node)                DLOAD ×7 ◄─ ck1..7  └─► ph0..ph7, 20 fF each
              ▼                                  SAMPLER ◄─ ck0..ck3 ─► ord[2:0]
   BIAS: self-biased reference with start-up ─► tails (regeneration, coupling), OBUF, SAMPLER
+  LOGIC (lecor_ctrl): clk_ref div cnt ord wide, register bus ─► sequencer, band search, lock, lor ─► bias_en
+        tail_en cpl_strong band cp_en pre cp_code arm out_en; lock cal_fail order_fail lor
 ```
 
 ## Results
 
 Figures of one whole `signoff run signoff/lecor.toml` through `.ci/run` in a clean clone with an empty HOME
-(2026-12-20, commit 7956c43, 35 minutes and 232 CPU-minutes on 8 cores; doc/results.md lists every row at
-every corner). No layout is drawn: transistor
-figures are from the schematic, and model figures from the loop model fitted to schematic block runs at the same
-corner. The lock rests on two runs a corner (bench loop): a settling run of the transistor detector, pump and
-filter around an oscillator and divider fitted at the corner (locked within 23, 38 and 17 ps after 0.78, 1.12
-and 0.69 us at tt, ss_hot and ff_cold), and ten reference cycles of the whole loop in transistors from lock
-with a 0.5 ns step (32 cycles in each; the error fell from 640 to 164 ps at tt, 868 to 520 ps at ss_hot, 469 to
-74 ps at ff_cold). Rows marked *open* stand in `signoff/pending`.
+(2026-12-20, commit f3228c5, 38 minutes and 224 CPU-minutes on 8 cores; doc/results.md lists every row
+at every corner). No layout is drawn: transistor figures are from the schematic, model figures from the loop
+model fitted to schematic block runs at the same corner, and the logic's from the RTL in Icarus. The lock rests
+on two runs a corner (bench loop): a settling run of the transistor detector, pump and filter around an
+oscillator and divider fitted at the corner (locked within 30, 31 and 16 ps after 0.77, 1.12 and 0.68 us at tt,
+ss_hot and ff_cold), and ten reference cycles of the whole loop in transistors from lock with a 0.5 ns step (32
+cycles in each; the error fell from 688 to 179 ps at tt, 938 to 575 ps at ss_hot, 505 to 80 ps at ff_cold).
+Rows marked *open* stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | kind, bench |
 |---|---|---|---|---|---|
 | osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.915 | 2.756 | 3.093 | schematic, osc (worst of -40 and 125 °C) |
 | osc_fmax: highest band's top | ≥ 3.28 GHz | 3.495 | 3.3085 | 3.705 | schematic, osc (worst of -40 and 125 °C) |
 | osc_overlap: adjacent bands | ≥ 20 % | 40.7 | 32.1 | 44.7 | schematic, osc (worst of -40 and 125 °C) |
-| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 1.94, 2.11 | 2.29, **0.83** | 1.56, 2.55 | model, at both extreme lock points (*open*: bw_min at ss_hot) |
-| pm: phase margin | ≥ 50° | 57.6, 60.2 | 59.4, 53.0 | 50.7, 58.4 | model, at both extreme lock points |
-| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.353 | 0.376 | 0.338 | model, estimate from .noise and the ISF |
-| spur: reference spur | ≤ -40 dBc | -89.1 | -86.3 | -78.8 | schematic, pfdcp (worst of -40 and 125 °C) |
-| spacing: adjacent-phase error | ≤ 5° | 3.35 | | | schematic, phases (worst of 20 mismatch samples, tt) |
+| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 1.92, 2.09 | 2.25, **0.83** | 1.52, 2.54 | model, at both extreme lock points (*open*: bw_min at ss_hot) |
+| pm: phase margin | ≥ 50° | 57.5, 60.1 | 59.4, 52.9 | 50.3, 58.3 | model, at both extreme lock points |
+| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.351 | 0.383 | 0.336 | model, estimate from .noise and the ISF |
+| coldstart: reset to lock flag | ≤ 30 us | 14.975 | 14.975 | 14.975 | model with the RTL in Icarus (start-up deck at the corner) |
+| spur: reference spur | ≤ -40 dBc | -85.1 | -89.1 | -79.0 | schematic, pfdcp (worst of -40 and 125 °C) |
+| spacing: adjacent-phase error | ≤ 5° | 3.40 | | | schematic, phases (worst of 20 mismatch samples, tt) |
 | min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.7 | 46.9 | 48.6 | schematic, outen (40 toggles over a vernier) |
-| power: whole loop, loaded buffers | ≤ 60 mW | 54.9 | | | schematic, loop transistor run (tt only) |
+| power: whole loop, loaded buffers | ≤ 60 mW | 56.9 | | | schematic, loop transistor run (tt only; 53.7 at ss_hot, 60.7 at ff_cold) |
 | lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, loop: settling run and transistor run |
-| model_agree: model against transistors | ≤ 20 % | 1.73 | 3.32 | 7.31 | model against schematic, loop transistor run |
-| coldstart | ≤ 30 us | | | | *open*: the logic is not built |
-| jitter_stretch (stretch) | ≤ 1.2 ps | 0.353 | 0.376 | 0.338 | model, estimate |
-| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 39.9 | 42.8 | 36.6 | model from measured pushing (missed; gates nothing) |
-| settle_agree (project, SR-3) | ≤ 20 % | 6.41 | 9.40 | 4.78 | model against schematic, loop settling run |
+| model_agree: model against transistors | ≤ 20 % | 1.63 | 4.17 | 7.75 | model against schematic, loop transistor run |
+| logic_cases, logic_failures, logic_reset_x | ≥ 6, = 0, = 0 | 39, 0, 0 | | | RTL in Icarus: cocotb cases around the model at tt; reset test |
+| route, setup, hold (flow) | | | | | *open*: the flow is not built |
+| jitter_stretch (stretch) | ≤ 1.2 ps | 0.351 | 0.383 | 0.336 | model, estimate |
+| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 41.5 | 44.4 | 36.7 | model from measured pushing (missed; gates nothing) |
+| settle_agree (project, SR-3) | ≤ 20 % | 6.27 | 9.45 | 4.25 | model against schematic, loop settling run |
 | osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, osc, strong coupling, -40 and 125 °C |
 | startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, startup: supply ramp, real bias, no .ic, mismatch |
 | c2_total (project, DR-3) | 1.2-2.2 pF | 1.42-1.77 | 1.61-1.69 | 1.54-1.59 | schematic, pfdcp (-40 and 125 °C) |
 | div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | schematic, div (4.6 GHz is the highest tested) |
 | sampler_modes, sampler_clock_loss (project) | = 1, = 7 | 1, 7 | 1, 7 | 1, 7 | schematic, div |
-| arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | **30** | schematic, arm (*open* at ff_cold) |
-| logic and flow rows | | | | | *open*: the logic is not built |
+| arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | 0 | schematic, arm (+3 ns, -3 ns steps and a ten-cycle pause) |
 
 Own figures, not rows (the same run): search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd); lock band 6 / 2 / 12
 at 0.633 / 0.825 / 0.840 V, Kvco there 83 / 71 / 85 MHz/V; Icp 296 / 237 / 371 uA with the filter's R 16.0 /
-19.0 / 13.4 k; C2 in total 1.85 / 1.72 / 1.70 pF at the lock point; reset pulse 188 / 224 / 157 ps; divider delay
-712 / 927 / 554 ps; cnt = f/8 at every corner. The jitter estimate's largest shares at tt: the reference floor
-(stated: -130 dBc/Hz at 10 kHz, -150 dBc/Hz floor) 0.22 ps, the pump 0.17 ps, the divider 0.11 ps; the
-oscillator's sources together about 0.1 ps (doc/plots/phase_noise_tt.png). Random jitter and phase noise are
+19.0 / 13.4 k; C2 in total 1.85 / 1.72 / 1.70 pF at the lock point; reset pulse 192 / 234 / 157 ps; divider delay
+763 / 1002 / 594 ps; cnt = f/8 at every corner; detector cut 1.10 / 1.58 / 0.79 ns and wide threshold 0.98 /
+1.39 / 0.69 ns (arm bench); start-up deck: bias 28 / 24 / 35 ns and ring 34 / 108 / 21 ns after the supply,
+forward mode. The cold start is the same at the three corners because lock comes only at the end of a count
+window: BIAS at 0.025 us, ORDER 1.725, SEARCH 2.295, LOCKWAIT 10.835, LOCKED 14.975 us (doc/logic.md). The jitter
+estimate's largest shares at tt: the reference floor (stated: -130 dBc/Hz at 10 kHz, -150 dBc/Hz floor) 0.22 ps,
+the pump 0.17 ps, the divider 0.11 ps (doc/plots/phase_noise_tt.png). Random jitter and phase noise are
 estimates from simulated sensitivities and device noise, never figures from a noiseless transient.
 
 The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
-the skewed corners at both temperature ends) were run once outside CI on each block's shortest bench
-(doc/corners.md, `make crossings`): every specification row held there; the sampler's clock-loss detector,
-the armed detector after a pause and the cross pair's oxide stress at two crossings did not, and are listed.
+the skewed corners at both temperature ends) were run outside CI on each block's shortest bench
+(doc/corners.md, `make crossings`): every specification row held there. The sampler's clock-loss detector and
+the armed detector after a pause, which failed at some crossings, are mended; the cross pair's oxide stress at
+two crossings and the sampler's timing offset at two are listed in `signoff/pending`.
 
 ## Commands
 
@@ -80,10 +90,10 @@ the armed detector after a pause and the cross pair's oxide stress at two crossi
     make test    # unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending
 
 `make loop` runs to its plot whenever the bench itself ran, lists the rows not met, and fails only when a run
-failed. `make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png; `make crossings` runs the
-crossing corners. Each target makes its own Python
-environment (.venv: numpy, scipy, matplotlib, pytest, cocotb) on a fresh machine; ngspice 45 and the SKY130 kit
-under `PDK_ROOT` must be installed.
+failed. `make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png; `make logic` runs the
+logic's bench (reset test and cocotb cases); `make crossings` runs the crossing corners. Each target makes its own Python
+environment (.venv: numpy, scipy, matplotlib, pytest, cocotb) on a fresh machine; ngspice 45, Icarus Verilog and
+the SKY130 kit under `PDK_ROOT` must be installed.
 
 The project needs the sign-off command `signoff` (on PATH). It judges what the project builds; the project
 writes no check of its own for what it checks. **Only a last line of `SIGNOFF PASS` is signed off.** Until
@@ -96,8 +106,10 @@ then `make test` ends in `SIGNOFF OPEN` (everything that fails is on the pending
 | analog/ | one leaf cell a file (hand-written SPICE, sizes explained beside the devices); `lecor_osc.spice` and `lecor_pll.spice` are the levels above |
 | benches/ | the bench scripts (plain ngspice decks written around the corner's models and cells), their measurement code, and behavioural stand-ins used only by benches |
 | signoff/ | `lecor.limits.toml` (the specification's rows, locked), `lecor.toml` (cells, benches, project rows, faults), `pending` |
-| model/ | the loop model: edge by edge (`edge.py`), linear (`linear.py`), and the noise estimate (`noise.py`) |
-| tests/ | unit tests of the measurement code and the model; `faults/` planted design slips (patches) |
+| model/ | the loop model: edge by edge (`edge.py`), linear (`linear.py`), the noise estimate (`noise.py`), and the analog part as the logic sees it (`plant.py`) |
+| rtl/ | the logic: `lecor_ctrl` (sequencer, count windows, search, lock) with `lecor_lor`, the registers and the synchronisers, one module a file |
+| tb/ | the logic's benches: the reset test (Icarus) and the cocotb cases around the model; the cold-start runner |
+| tests/ | unit tests of the measurement code and the model; `cases/` the logic bench's parameter sets (generated); `faults/` planted design slips (patches) |
 | doc/ | design notes, the review table, the logic's rules, results, plots |
 
 ## Documents
@@ -105,5 +117,5 @@ then `make test` ends in `SIGNOFF OPEN` (everything that fails is on the pending
 - doc/design-notes.md: each design failure met (cause, fix), the benches' speed and CI's time, the model.
 - doc/corners.md: the crossing corners, run once outside CI.
 - doc/design_review.rst: the review table (DR-1 to DR-10, the second reading's cases 1 to 6, SR-1 to SR-5).
-- doc/logic.md: the rules the logic is to be built to.
+- doc/logic.md: the logic's reference: ports, states and their controls, timing, the register map, the modes.
 - doc/results.md: the figures of the last sign-off run.

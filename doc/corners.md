@@ -68,8 +68,12 @@ after it, so signoff took no figure; the printed value is then given in brackets
 | arm wrong_way_count, project | = 0 | 0 | **30 missed** | 0 | 0 | 0 | **30 missed** | 0 | 0 |
 
 Benches: osc (fmin, fmax, overlap, vox), pfdcp (spur, c2_total), startup, div (div_toggle, sampler_ok,
-smp_loss_code), arm. The osc_vox row binds at ff_cold alone in the project's configuration; it is held at
-every crossing here. The tested divider frequencies stop at 4.6 GHz, so div_toggle reads 4.6 wherever every
+smp_loss_code), arm. The osc_vox row binds at ff_cold alone in the project's configuration; it was held at
+every crossing in these runs. Since then the osc bench runs oxide stress at the top supply (1.85 V and above)
+only, so the crossing configuration holds the row at fs_cold and fs_hot, and the other crossings need
+`--at vdd=1.89` for it. The sampler, divider and armed-detector rows of this table were run again after their
+mends (below, and the arm bench in the design notes: wrong_way_count 0 at sf_cold, sf_hot, fs_cold, fs_hot and
+ff_hot_lv). The tested divider frequencies stop at 4.6 GHz, so div_toggle reads 4.6 wherever every
 tested frequency divides.
 
 Runs moved with `--at`:

@@ -145,6 +145,8 @@ Whole `.ci/run` in a clean clone with an empty HOME, on this 8-core machine, tim
 | first loop | 8adb574 | 70 min | 225 CPU-minutes | SIGNOFF OPEN |
 | first whole run of this part | 862a63c | 36.9 min | 245.3 CPU-minutes (240.7 + 4.6) | SIGNOFF FAIL: seven pending rows had nothing failing under them |
 | second | 7956c43 | 35.1 min | 231.5 CPU-minutes (227.3 + 4.2) | SIGNOFF OPEN |
+| with the logic, first | 877456d | 42.0 min | 254.8 CPU-minutes (250.2 + 4.6) | SIGNOFF OPEN, over the budget |
+| with the logic, second | f3228c5 | 37.7 min | 224.2 CPU-minutes (220.0 + 4.2) | SIGNOFF OPEN |
 
 Between the two, the oscillator's impulse sensitivity is read from 48 kicks instead of 64 (about 2.5 CPU-minutes
 less a model run, six runs with the fault), and the osc_vox row is judged on the osc bench's two temperature-end
@@ -182,9 +184,14 @@ Second cuts, checked against that run's decks (schematic):
 | cut | CPU saved (estimate) | check |
 |---|---|---|
 | pfdcp lock run: longest step 50 ps, not 20 (the settling run's step) | about 12 minutes | tt -40 C: 70 CPU-s against 191, tone 59 against 65 uV, static phase 6.9 against 3.7 ps; ff_cold 125 C (the worst spur): 70 s, tone 316 against 285 uV (spur about 0.9 dB higher), static phase 30.4 against 28.8 ps |
-| arm closed-loop run: longest step 50 ps, not 20 | about 5 minutes | ff_cold: 114 CPU-s against about 215; the bench at tt, ss_hot and ff_cold below |
+| arm closed-loop run: longest step 50 ps, not 20 | about 5 minutes | ff_cold: 114 CPU-s against about 215; the bench at tt, ss_hot and ff_cold (by hand): wrong_way_count 0, cut and wide threshold unchanged, 126-182 CPU-s a corner |
 | oxide stress run at the top supply only (the osc_vox row is judged at ff_cold, 1.89 V) | about 6 minutes (four osc runs without their two vox runs of about 45 s) | crossing configuration: its vox row at fs_cold and fs_hot (1.89 V) |
-| ISF from 32 kicks, Fourier fit to the third harmonic, not 40 to the fourth | about 3 minutes | model bench at tt below |
+| ISF from 32 kicks, Fourier fit to the third harmonic, not 40 to the fourth | about 3 minutes | model bench at tt (by hand, 22:38 UTC): jitter 0.3512 ps against 0.3522 in that run |
+
+Bench CPU in the second run with the logic (f3228c5): loop 49.4 minutes, model 28.8, phases 21.9, osc 16.0,
+pfdcp 15.4, startup 14.7, div 12.8, ripple 10.5, arm 8.0, outen 5.3, logic 1.6; the faults: lf_r_half 23.2,
+cc_rb_swapped 11.1, search_inverted 4.0. On a 2-core machine that is about 112 minutes of wall time, close to
+CI's 120: the drawn array and the flow must bring their own cuts.
 
 Tried and not taken: the pfdcp lock run at 0.8 us (its last 0.4 us not yet settled: ripple tone 200 uV against
 65 uV at 1.2 us, tt, -40 C), measuring it over its last 0.2 us of 1.0 us (tone 37 to 292 uV against 69 to
@@ -782,7 +789,7 @@ spectra by source to noise.json; `python -m model.noise plot JSON PNG` draws the
 ### Sources and how each is referred
 | source | run (schematic, at the corner) | referred as |
 |---|---|---|
-| cross pair, coupling pair, tails (osc_pair, osc_coupling, osc_tail) | a short run for the frequency, then one transient of two oscillator copies sharing time steps, one kicked: 12 kicks at spread phases at each of four nodes (48 in all) of the ring (tank node 10 fC, tail and coupling tail 8 fC, coupling gate 2 fC, 4 ps each); `.noise` of each device with its terminals held at 16 bias points of a cycle | impulse sensitivity of its drain less that of its source (four harmonics fitted); white noise weighted by its square over the cycle, flicker by its mean; four tanks |
+| cross pair, coupling pair, tails (osc_pair, osc_coupling, osc_tail) | a short run for the frequency, then one transient of two oscillator copies sharing time steps, one kicked: 8 kicks at spread phases at each of four nodes (32 in all) of the ring (tank node 10 fC, tail and coupling tail 8 fC, coupling gate 2 fC, 4 ps each); `.noise` of each device with its terminals held at 16 bias points of a cycle | impulse sensitivity of its drain less that of its source (three harmonics fitted); white noise weighted by its square over the cycle, flicker by its mean; four tanks |
 | tails' slow noise, mirror diodes (osc_tail, osc_mirror) | the same transient: a 1 % step of each tail reference after the kicks | measured pushing, Hz per A |
 | coils, bank, Rb and the other passives (osc_passive) | `.noise` of the oscillator with its tails off, every tank node and coupling gate held | current into tank 0's holders near 3.2 GHz, white |
 | varactor gate bias (osc_varactor_bias) | `.noise` of the same deck at tank 0's six varactor gates | bound: Kvco²/8 times the noisiest gate's voltage noise |
@@ -1108,6 +1115,8 @@ LOCKED; the search's comparison inverted. Each made at least one case fail.
 
 ### Cold start (model with the RTL)
 Lock comes only at the end of a count window, so the cold start moves in whole windows: 14.975 us at tt,
-ss_hot and ff_cold on the tests/cases parameter sets (bands 6, 2 and 12), 23.975 us with three order restarts
-(DR-9). LOCKWAIT takes three windows at each corner: one while the loop settles, then two good ones. The budget
+ss_hot and ff_cold on the tests/cases parameter sets (bands 6, 2 and 12; tb/coldstart.py by hand), 23.975 us
+with three order restarts by the same runner, 23.175 us in the logic bench's case with three restarts (DR-9; whole
+sign-off run of f3228c5). The model bench's own cold start (its live fit and start-up deck) gave 14.975 us at
+each corner in that run. LOCKWAIT takes three windows at each corner: one while the loop settles, then two good ones. The budget
 differs from the plan's line in that LIVE is one whole window (1.38 us) and a restart costs 2.2 to 3.0 us.

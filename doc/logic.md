@@ -108,6 +108,21 @@ step T_STEP + 137 = 145 cycles.
 | cold start, no restart, the loop settled by the first window | 1358 | 13.6 |
 | each restart after LIVE / after an ORDER time-out (RESTART, BIAS, LIVE again) | 50 + 32 + 138 / + 80 | 2.2 / 3.0 |
 
+### Timing per corner (model with the RTL)
+The model bench runs the cold start at each corner: the RTL in Icarus around model/plant.py built from that
+corner's fit and its start-up deck (whole sign-off run of commit f3228c5, schematic block runs). Times from
+rst_n's release, in us.
+
+| corner | bias, ring start (start-up deck, ns) | band picked | BIAS | LIVE | ORDER | NORMAL | SEARCH | CLOSE | LOCKWAIT | LOCKED (coldstart_us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28, 34 | 6 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ss_hot | 24, 108 | 2 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ff_cold | 35, 21 | 12 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+
+The corners differ in the band picked, not in time: the ring runs well inside BIAS (tens of ns), and lock comes
+at the end of LOCKWAIT's third window at each (the first while the loop settles, then two good ones). With three
+order restarts the cold start is 23.175 us (logic bench, case three_restarts_then_good, tt). The row's limit is 30 us.
+
 ## Frequency count
 - cnt_clk is the divider's /8 node: 400 MHz at 3.2 GHz. A window of 128 reference cycles (1.28 us) gives **512**
   counts, 6.25 MHz of oscillator frequency a count; the fifth search count over 256 cycles gives 1024, 3.125 MHz
