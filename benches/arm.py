@@ -23,7 +23,7 @@ measure the gain.
 """
 import numpy as np
 
-from lecor_meas import MeasureError, crossings, read_wrdata
+from lecor_meas import MeasureError, crossings, high_pulses, read_wrdata
 from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, emit_cost, main_guard, run_many
 
 F_REF = 100e6
@@ -95,18 +95,6 @@ def cycle_judgements(t, i_pump, t_ref, t_div, period=PERIOD, e_min=E_MIN, q_min=
         out.append((e, q, bool(wrong)))
     if not out:
         raise MeasureError("cycle_judgements: no whole period around any divider edge")
-    return out
-
-
-def high_pulses(t, y, level):
-    """(start, width) of each complete high pulse of y at `level`."""
-    rise = crossings(t, y, level, "rise")
-    fall = crossings(t, y, level, "fall")
-    out = []
-    for r in rise:
-        k = np.searchsorted(fall, r)
-        if k < fall.size:
-            out.append((float(r), float(fall[k] - r)))
     return out
 
 

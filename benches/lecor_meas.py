@@ -62,6 +62,18 @@ def crossings(t, y, level, edge="rise"):
     return t[idx] + (t[idx + 1] - t[idx]) * (-y0) / (y1 - y0)
 
 
+def high_pulses(t, y, level):
+    """(start, width) of each complete high pulse of y at `level` (rising crossing to the next falling one)."""
+    rise = crossings(t, y, level, "rise")
+    fall = crossings(t, y, level, "fall")
+    out = []
+    for r in rise:
+        k = np.searchsorted(fall, r)
+        if k < fall.size:
+            out.append((float(r), float(fall[k] - r)))
+    return out
+
+
 def frequency(t, y, level, t_from=None, t_to=None, min_cycles=4):
     """Mean frequency of y over [t_from, t_to] from its rising crossings of `level` (Hz)."""
     tc = crossings(t, y, level, "rise")

@@ -21,7 +21,7 @@ import math
 
 import numpy as np
 
-from lecor_meas import MeasureError, crossings, fm_spur_dbc, pair_edges, read_wrdata, tone_amplitude
+from lecor_meas import MeasureError, crossings, fm_spur_dbc, high_pulses, pair_edges, read_wrdata, tone_amplitude
 from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, emit_cost, main_guard, run
 
 F_REF = 100e6
@@ -38,13 +38,7 @@ T_MEAS = 0.4e-6            # measured over the last 0.4 us (40 reference cycles)
 
 def pulse_widths(t, y, level):
     """Widths of the high pulses of y (rising crossing to the next falling crossing of `level`)."""
-    rise = crossings(t, y, level, "rise")
-    fall = crossings(t, y, level, "fall")
-    widths = []
-    for r in rise:
-        k = np.searchsorted(fall, r)
-        if k < fall.size:
-            widths.append(fall[k] - r)
+    widths = [w for _, w in high_pulses(t, y, level)]
     if not widths:
         raise MeasureError("pulse_widths: no complete high pulse")
     return np.array(widths)

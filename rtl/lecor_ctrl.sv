@@ -96,7 +96,7 @@ module lecor_ctrl #(
 
     // window results
     logic [CW-1:0] c_dist;
-    logic          c_fast, c_lock, c_loss, c_live, loss;
+    logic          c_fast, c_lock, c_loss, c_live, loss, ring_fail;
     logic [CW:0]   d4, d5, two_c4, cnt256;
     logic [3:0]    pick, code_new;
 
@@ -164,6 +164,7 @@ module lecor_ctrl #(
         ord_set     = 1'b0;
         flags_clr   = 1'b0;
         loss        = 1'b0;
+        ring_fail   = 1'b0;
 
         case (state)
             S_RESET:
@@ -179,27 +180,15 @@ module lecor_ctrl #(
                 if (w_done) begin
                     if (!w_dead && c_live)
                         state_n = S_ORDER;
-                    else if (restarts == 2'(N_RESTARTS)) begin
-                        state_n = S_FAIL;
-                        ord_set = 1'b1;
-                    end else begin
-                        state_n    = S_RESTART;
-                        restarts_n = restarts + 1'b1;
-                    end
+                    else
+                        ring_fail = 1'b1;
                 end
             end
             S_ORDER:
                 if (ord_ok == OKW'(N_ORD_OK))
                     state_n = S_NORMAL;
-                else if (tmr == TMW'(T_ORD_WAIT + T_ORD_WIN - 1)) begin
-                    if (restarts == 2'(N_RESTARTS)) begin
-                        state_n = S_FAIL;
-                        ord_set = 1'b1;
-                    end else begin
-                        state_n    = S_RESTART;
-                        restarts_n = restarts + 1'b1;
-                    end
-                end
+                else if (tmr == TMW'(T_ORD_WAIT + T_ORD_WIN - 1))
+                    ring_fail = 1'b1;
             S_RESTART:
                 if (tmr == TMW'(T_RESTART - 1))
                     state_n = S_BIAS;
@@ -296,6 +285,17 @@ module lecor_ctrl #(
             default:
                 state_n = S_RESET;
         endcase
+
+        // a dead ring (LIVE) or a wrong mode (ORDER): restart the tails, or give up after N_RESTARTS
+        if (ring_fail) begin
+            if (restarts == 2'(N_RESTARTS)) begin
+                state_n = S_FAIL;
+                ord_set = 1'b1;
+            end else begin
+                state_n    = S_RESTART;
+                restarts_n = restarts + 1'b1;
+            end
+        end
 
         if (restart_p || !en)
             state_n = S_RESET;

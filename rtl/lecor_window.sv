@@ -54,6 +54,14 @@ module lecor_window #(
             void_win <= 1'b0;
             wide_win <= 1'b0;
         end else begin
+            // a window's flags and its answer, while it runs and while it waits
+            if (ph == P_RUN || ph == P_WAIT) begin
+                seen     <= seen | ack;
+                void_win <= void_win | void_in;
+                wide_win <= wide_win | wide_in;
+                if (abort)
+                    aborted <= 1'b1;
+            end
             case (ph)
                 P_IDLE:
                     if (start && ready) begin
@@ -69,11 +77,6 @@ module lecor_window #(
                     end
                 P_RUN: begin
                     t        <= t + 1'b1;
-                    seen     <= seen | ack;
-                    void_win <= void_win | void_in;
-                    wide_win <= wide_win | wide_in;
-                    if (abort)
-                        aborted <= 1'b1;
                     if (abort || t == t_end) begin
                         ph  <= P_WAIT;
                         t   <= '0;
@@ -82,11 +85,6 @@ module lecor_window #(
                 end
                 P_WAIT: begin
                     t        <= t + 1'b1;
-                    seen     <= seen | ack;
-                    void_win <= void_win | void_in;
-                    wide_win <= wide_win | wide_in;
-                    if (abort)
-                        aborted <= 1'b1;
                     // ack fell: held count stable
                     if (seen && !ack && !got) begin
                         got   <= 1'b1;
