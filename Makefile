@@ -2,7 +2,8 @@
 #   make loop   the loop bench at the typical corner (signoff sim), its figures, doc/plots/lock_tt.png
 #   make osc    the oscillator bench at the typical corner, doc/plots/tuning_tt.png
 #   make logic  the logic's bench (reset test and cocotb cases around the loop model)
-#   make test   unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending
+#   make layout the drawn array: build/gds/lecor_array.gds and doc/plots/layout_array.png
+#   make test   unit tests, the layout, then `signoff run` whole on every configuration in signoff/, then signoff/pending
 #   make results  doc/results.md from the last sign-off run's tables
 # Each target installs what it needs (a virtual environment in .venv) on a fresh machine.
 
@@ -10,12 +11,12 @@ SHELL   := /bin/bash
 PY3     ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
-PKGS    := numpy scipy matplotlib pytest cocotb==2.1.0   # tb/run.py lists the cases through cocotb 2.1's test generator
+PKGS    := numpy scipy matplotlib pytest gdstk==1.0.2 cocotb==2.1.0   # tb/run.py lists the cases through cocotb 2.1's test generator
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
 
-.PHONY: all venv loop osc logic test unit signoff pending results crossings clean
+.PHONY: all venv loop osc logic test unit signoff pending results crossings layout clean
 
 all: test
 
@@ -52,7 +53,7 @@ logic: $(PY)
 unit: $(PY)
 	$(PY) -m pytest -q tests
 
-signoff: $(PY)
+signoff: $(PY) layout
 	@mkdir -p build; set -o pipefail; status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -77,6 +78,10 @@ crossings: $(PY)
 	  --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot 2>&1 | tee build/crossings.log; s=$$?; \
 	echo "== rows not met at the crossings:"; grep -v "| met" build/crossings/spec/table.md | tail -n +3 || true; \
 	[ $$s -le 1 ] && ! grep -q "the command of bench .* exited" build/crossings.log
+
+# The array's layout: build/gds/lecor_array.gds and doc/plots/layout_array.png
+layout: $(PY)
+	$(PY) layout/array.py --png
 
 clean:
 	rm -rf build $(VENV)

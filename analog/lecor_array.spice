@@ -19,11 +19,11 @@
 *
 * Banks: per stage and bit, a MIM pair tp - Cb - x - switch - y - Cb - tn. On, the switch's midpoint is a virtual
 * ground and each node sees Cb; off, Cb in series with the switch's drain junction (a few % left). Binary Cb:
-* 4.26, 6.08, 8.65, 12.3 um squares ~ 39, 78, 155, 310 fF, ~37 fF of change a node per LSB: ~34 MHz a band at
-* 3.2 GHz, and a coarse range of ~2.91-3.51 GHz at tt, so that the kit's corners (ss_hot -6.5 % at the top band,
-* ff_cold +6 % at the bottom, measured) still leave ~1 % beyond 3.12-3.28 GHz (DR-4).
-* Switches nfet_01v8 L 0.15, W 5/10/20/40 (binary, so on and off C scale together): Ron ~ 15 ohm at the MSB, a Q
-* of ~25 for the switched C, against the coil's 10.
+* 4.65, 6.65, 9.49, 13.49 um squares ~ 47, 94, 187, 374 fF, ~44 fF of change a node per LSB: ~41 MHz a band, and a
+* coarse range of ~2.85-3.56 GHz at tt, so that the kit's corners (ss_hot -5.3 % at the top band, ff_cold +6.1 % at
+* the bottom, measured) leave 2 % beyond 3.12-3.28 GHz, about 1 % of it for the drawn array's wiring (DR-4).
+* Switches nfet_01v8 L 0.15, W 5.5/11/22/44 (binary, so on and off C scale together): Ron ~ 14 ohm at the MSB, a Q
+* of ~23 for the switched C, against the coil's 10.
 * Off-state bias: x and y go through 50 kohm res_high_po (0.02 mS load a node) to bsK, which a small inverter
 * supplied from vb_bank drives: bK=0 -> bsK = vb_bank. An off switch's drain carries ~0.9 of the tank swing
 * (0.6 V at strong coupling in band 0), so its bias sits near the middle of the 0 .. 1.95 V that the oxide allows:
@@ -64,90 +64,90 @@ XMbp3 bs3 b3 vb_bank vb_bank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 XMbn3 bs3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bank of stage 0: bit 0 (LSB) .. bit 3 (MSB)
-XCb0p0 tp0 x0_0 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XCb0n0 tn0 y0_0 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XMs0_0 x0_0 b0 y0_0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCb0p0 tp0 x0_0 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XCb0n0 tn0 y0_0 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XMs0_0 x0_0 b0 y0_0 vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XRx0_0 x0_0 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy0_0 y0_0 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb1p0 tp0 x1_0 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XCb1n0 tn0 y1_0 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XMs1_0 x1_0 b1 y1_0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCb1p0 tp0 x1_0 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XCb1n0 tn0 y1_0 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XMs1_0 x1_0 b1 y1_0 vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XRx1_0 x1_0 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy1_0 y1_0 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb2p0 tp0 x2_0 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XCb2n0 tn0 y2_0 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XMs2_0 x2_0 b2 y2_0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCb2p0 tp0 x2_0 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XCb2n0 tn0 y2_0 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XMs2_0 x2_0 b2 y2_0 vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XRx2_0 x2_0 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy2_0 y2_0 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb3p0 tp0 x3_0 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XCb3n0 tn0 y3_0 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XMs3_0 x3_0 b3 y3_0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCb3p0 tp0 x3_0 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XCb3n0 tn0 y3_0 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XMs3_0 x3_0 b3 y3_0 vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XRx3_0 x3_0 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy3_0 y3_0 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 
 * bank of stage 1: bit 0 (LSB) .. bit 3 (MSB)
-XCb0p1 tp1 x0_1 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XCb0n1 tn1 y0_1 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XMs0_1 x0_1 b0 y0_1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCb0p1 tp1 x0_1 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XCb0n1 tn1 y0_1 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XMs0_1 x0_1 b0 y0_1 vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XRx0_1 x0_1 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy0_1 y0_1 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb1p1 tp1 x1_1 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XCb1n1 tn1 y1_1 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XMs1_1 x1_1 b1 y1_1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCb1p1 tp1 x1_1 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XCb1n1 tn1 y1_1 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XMs1_1 x1_1 b1 y1_1 vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XRx1_1 x1_1 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy1_1 y1_1 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb2p1 tp1 x2_1 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XCb2n1 tn1 y2_1 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XMs2_1 x2_1 b2 y2_1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCb2p1 tp1 x2_1 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XCb2n1 tn1 y2_1 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XMs2_1 x2_1 b2 y2_1 vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XRx2_1 x2_1 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy2_1 y2_1 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb3p1 tp1 x3_1 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XCb3n1 tn1 y3_1 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XMs3_1 x3_1 b3 y3_1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCb3p1 tp1 x3_1 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XCb3n1 tn1 y3_1 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XMs3_1 x3_1 b3 y3_1 vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XRx3_1 x3_1 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy3_1 y3_1 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 
 * bank of stage 2: bit 0 (LSB) .. bit 3 (MSB)
-XCb0p2 tp2 x0_2 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XCb0n2 tn2 y0_2 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XMs0_2 x0_2 b0 y0_2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCb0p2 tp2 x0_2 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XCb0n2 tn2 y0_2 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XMs0_2 x0_2 b0 y0_2 vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XRx0_2 x0_2 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy0_2 y0_2 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb1p2 tp2 x1_2 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XCb1n2 tn2 y1_2 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XMs1_2 x1_2 b1 y1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCb1p2 tp2 x1_2 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XCb1n2 tn2 y1_2 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XMs1_2 x1_2 b1 y1_2 vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XRx1_2 x1_2 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy1_2 y1_2 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb2p2 tp2 x2_2 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XCb2n2 tn2 y2_2 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XMs2_2 x2_2 b2 y2_2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCb2p2 tp2 x2_2 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XCb2n2 tn2 y2_2 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XMs2_2 x2_2 b2 y2_2 vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XRx2_2 x2_2 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy2_2 y2_2 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb3p2 tp2 x3_2 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XCb3n2 tn2 y3_2 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XMs3_2 x3_2 b3 y3_2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCb3p2 tp2 x3_2 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XCb3n2 tn2 y3_2 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XMs3_2 x3_2 b3 y3_2 vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XRx3_2 x3_2 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy3_2 y3_2 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 
 * bank of stage 3: bit 0 (LSB) .. bit 3 (MSB)
-XCb0p3 tp3 x0_3 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XCb0n3 tn3 y0_3 sky130_fd_pr__cap_mim_m3_1 w=4.26 l=4.26
-XMs0_3 x0_3 b0 y0_3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCb0p3 tp3 x0_3 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XCb0n3 tn3 y0_3 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
+XMs0_3 x0_3 b0 y0_3 vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XRx0_3 x0_3 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy0_3 y0_3 bs0 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb1p3 tp3 x1_3 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XCb1n3 tn3 y1_3 sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
-XMs1_3 x1_3 b1 y1_3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCb1p3 tp3 x1_3 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XCb1n3 tn3 y1_3 sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65
+XMs1_3 x1_3 b1 y1_3 vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XRx1_3 x1_3 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy1_3 y1_3 bs1 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb2p3 tp3 x2_3 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XCb2n3 tn3 y2_3 sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-XMs2_3 x2_3 b2 y2_3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCb2p3 tp3 x2_3 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XCb2n3 tn3 y2_3 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XMs2_3 x2_3 b2 y2_3 vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XRx2_3 x2_3 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy2_3 y2_3 bs2 vss sky130_fd_pr__res_high_po_0p35 l=52.7
-XCb3p3 tp3 x3_3 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XCb3n3 tn3 y3_3 sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-XMs3_3 x3_3 b3 y3_3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCb3p3 tp3 x3_3 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XCb3n3 tn3 y3_3 sky130_fd_pr__cap_mim_m3_1 w=13.49 l=13.49
+XMs3_3 x3_3 b3 y3_3 vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58
 XRx3_3 x3_3 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 XRy3_3 y3_3 bs3 vss sky130_fd_pr__res_high_po_0p35 l=52.7
 .ends lecor_array

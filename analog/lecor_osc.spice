@@ -16,22 +16,8 @@ Xcoil2 t2p t2n vdd vss lecor_coil
 Xtank3 vdd vss vctrl t3p t3n cgp3 cgn3 ib_reg ib_cpl cpl_strong tail_en vb_cpl vb_bank lecor_tank
 Xcoil3 t3p t3n vdd vss lecor_coil
 Xarray t0p t1p t2p t3p t0n t1n t2n t3n cgp0 cgp1 cgp2 cgp3 cgn0 cgn1 cgn2 cgn3 vb_cpl vb_bank b0 b1 b2 b3 vss lecor_array
-* wire load estimate: tank nodes to the array and the buffers (~150 um of wide metal), 10 fF each
-XCw0p t0p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCw0n t0n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCw1p t1p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCw1n t1n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCw2p t2p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCw2n t2n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCw3p t3p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCw3n t3n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-* wire load estimate: array to coupling gates (~60 um), 4 fF each
-XCg0p cgp0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-XCg0n cgn0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-XCg1p cgp1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-XCg1n cgn1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-XCg2p cgp2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-XCg2n cgn2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-XCg3p cgp3 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-XCg3n cgn3 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* wire loads: the drawn lecor_array holds every route between the tanks' ports and the coupling gates' ports
+* (the tank-to-Cc routes, the banks, Cc and Rb to cg), simulated from its extraction; the floorplan puts each
+* tank against its section's side of the array. What stays outside, the route from each tank node to its
+* buffer, is an estimate in lecor_pll.
 .ends lecor_osc

@@ -35,7 +35,8 @@ xdl6 vdd vss ck6 lecor_dload
 xdl7 vdd vss ck7 lecor_dload
 * phase-order sampler on ck0..ck3
 xsmp vdd vss ck0 ck1 ck2 ck3 ord0 ord1 ord2 ib_smp lecor_sampler
-* wire load estimates (first cut, before any layout; vctrl's is in lecor_lf): each tank node to its buffer
+* wire load estimates of this level, which is not drawn (vctrl's is in lecor_lf; the array's routes are in its
+* extraction): each tank node to its buffer
 * ~60 um at ~0.05 fF/um; each ck to its load ~50 um; div back to the PFD ~100 um
 cw_t0p t0p vss 3f
 cw_t0n t0n vss 3f

@@ -23,6 +23,7 @@ CNT_WINDOW = 256          # fifth count of the search: reference cycles
 CNT_DIV = 8               # cnt is the divider's /8 node
 V_STEP_PUMP = 0.05        # pump DC sweep step (V)
 T_DIV_RUN = 28e-9
+DIV_STEP = 3.125e-12      # 100 steps a cycle of the 3.2 GHz clock: the delay within 0.1 ps of 2 ps steps
 F_CK = 3.2e9
 T_TUNE = 12e-9            # lock band's tuning runs: the ring settles about 0.5 MHz lower after 6 ns than at 2.5 ns
 T_TUNE_FROM = 6e-9
@@ -293,7 +294,7 @@ xpfd vdd 0 rf div 0 up upb dn dnb wide lecor_pfd
 ccnt cnt 0 20f
 """
     control = f"""
-tran 2p {T_DIV_RUN:.4g} 0 2p
+tran {DIV_STEP:.4g} {T_DIV_RUN:.4g} 0 {DIV_STEP:.4g}
 wrdata div.txt v(ck) v(xdiv.q1) v(xdiv.q1b) v(xdiv.q2b) v(xdiv.q3) v(xdiv.q4) v(xdiv.q5) v(cnt) v(div)
 """
     return deck_text(c, "model div: lecor_div at 3.2 GHz, delay and ratios", body, control=control,
