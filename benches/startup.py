@@ -31,8 +31,8 @@ from osc import cell_is_real as is_real  # noqa: E402
 
 TSTEP = 6.25e-12
 T_RAMP = 10e-9            # supply rise
-T_STOP = 150e-9           # rise, bias start-up (~30 ns at ss_hot), ring growth from the mismatch seed (~20 ns
-                          # a decade at ss_hot with strong coupling), the sampler's reads
+T_STOP = 130e-9           # rise, bias start-up (~30 ns at ss_hot), ring growth from the mismatch seed (~20 ns
+                          # a decade at ss_hot with strong coupling; full at ~87 ns there), the sampler's reads
 T_FINAL = 8e-9            # the last 8 ns give the final amplitude, the phases and the code
 R_SRC = 2.0               # supply source resistance (bench)
 BAND = 8

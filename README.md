@@ -12,8 +12,11 @@ model, fitted at each corner to block runs made in the same bench run, gives the
 the jitter estimate and agrees with the transistors. The logic (rtl/, SystemVerilog) starts the bias and the
 ring under strong coupling, checks the ring's direction through the sampler, searches the band by frequency
 count, closes the loop, flags lock and enables the outputs; it detects loss of lock and loss of the reference
-and carries a register block (doc/logic.md). The drawn capacitor array and the logic's flow are not built yet;
-they stand in `signoff/pending` with every row not yet met.
+and carries a register block (doc/logic.md). The capacitor array (lecor_array: the coupling capacitors and
+resistors and the four switched banks) is drawn by one gdstk script (layout/array.py), signed off as a drawn
+block (signoff/array.toml: DRC, LVS, the coupling lead on the extraction), and every bench that holds it
+simulates its extraction. The logic's flow is not built yet; it stands in `signoff/pending` with every row not
+yet met.
 
 ```
  ref 100M ─► PFD ─up/dn─► CP ─► LF ─vctrl─► OSC: T0 → T1 → T2 → T3 ─┐  (T3 takes T0 crossed)
@@ -87,13 +90,14 @@ two crossings and the sampler's timing offset at two are listed in `signoff/pend
 ## Commands
 
     make loop    # the loop bench at tt through `signoff sim`: its figures, and doc/plots/lock_tt.png
-    make test    # unit tests, then `signoff run` whole on every configuration in signoff/, then signoff/pending
+    make test    # unit tests, the layout, then `signoff run` whole on every configuration in signoff/, then signoff/pending
 
 `make loop` runs to its plot whenever the bench itself ran, lists the rows not met, and fails only when a run
 failed. `make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png; `make logic` runs the
-logic's bench (reset test and cocotb cases); `make crossings` runs the crossing corners. Each target makes its own Python
-environment (.venv: numpy, scipy, matplotlib, pytest, cocotb) on a fresh machine; ngspice 45, Icarus Verilog and
-the SKY130 kit under `PDK_ROOT` must be installed.
+logic's bench (reset test and cocotb cases); `make layout` draws the array (build/gds/lecor_array.gds, never
+committed, and doc/plots/layout_array.png); `make crossings` runs the crossing corners. Each target makes its own
+Python environment (.venv: numpy, scipy, matplotlib, pytest, gdstk, cocotb) on a fresh machine; ngspice 45,
+Icarus Verilog, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT` must be installed.
 
 The project needs the sign-off command `signoff` (on PATH). It judges what the project builds; the project
 writes no check of its own for what it checks. **Only a last line of `SIGNOFF PASS` is signed off.** Until
@@ -105,7 +109,8 @@ then `make test` ends in `SIGNOFF OPEN` (everything that fails is on the pending
 |---|---|
 | analog/ | one leaf cell a file (hand-written SPICE, sizes explained beside the devices); `lecor_osc.spice` and `lecor_pll.spice` are the levels above |
 | benches/ | the bench scripts (plain ngspice decks written around the corner's models and cells), their measurement code, and behavioural stand-ins used only by benches |
-| signoff/ | `lecor.limits.toml` (the specification's rows, locked), `lecor.toml` (cells, benches, project rows, faults), `pending` |
+| signoff/ | `lecor.limits.toml` (the specification's rows, locked), `lecor.toml` (cells, benches, project rows, faults), `array.toml` (the drawn array: DRC, LVS, its lead row and fault), `pending` |
+| layout/ | `array.py`: lecor_array drawn with gdstk |
 | model/ | the loop model: edge by edge (`edge.py`), linear (`linear.py`), the noise estimate (`noise.py`), and the analog part as the logic sees it (`plant.py`) |
 | rtl/ | the logic: `lecor_ctrl` (sequencer, count windows, search, lock) with `lecor_lor`, the registers and the synchronisers, one module a file |
 | tb/ | the logic's benches: the reset test (Icarus) and the cocotb cases around the model; the cold-start runner |

@@ -1120,3 +1120,70 @@ with three order restarts by the same runner, 23.175 us in the logic bench's cas
 sign-off run of f3228c5). The model bench's own cold start (its live fit and start-up deck) gave 14.975 us at
 each corner in that run. LOCKWAIT takes three windows at each corner: one while the loop settles, then two good ones. The budget
 differs from the plan's line in that LIVE is one whole window (1.38 us) and a restart costs 2.2 to 3.0 us.
+
+## The drawn array (layout/array.py, signoff/array.toml)
+
+lecor_array is drawn by one gdstk script: four copies of one stage section (its bank, its Cc/Rb pair and taps)
+turned by 90 degrees about a centre square that holds the four bias inverters. Cc and Rb sit at the receiving
+stage, beside its coupling-gate ports, so the long routes (tank K+1 to stage K's Cc, 214.13 um each, 8 via4
+each, printed by the script) lie on the tank side. Every route crosses its pair once in the corner notch (one
+wire on met5 over the other's met4 bridge); the wrap link (tank 0 to stage 3, crossed in the schematic) takes
+the same crossing drawn unswapped. Bits run in the same order in every bank, and each section's n half mirrors
+its p half. `make layout` builds build/gds/lecor_array.gds and doc/plots/layout_array.png; the sign-off's DRC
+(the kit's KLayout deck and Magic's full rules), LVS (netgen on Magic's extraction) and extraction run in
+signoff/array.toml, with the lead row on the extracted array alone (benches/lead.sp). In signoff/lecor.toml the
+array has its layout key, so every bench that holds it simulates Magic's extraction (capacitance only); the
+wire-load estimates that the drawing now holds (lecor_osc's tank-node and coupling-gate MIMs) are gone, and
+lecor_pll keeps its estimates for the tank-to-buffer routes, which are not drawn.
+
+### Range widened first (schematic, DR-4)
+The drawing was expected to take about 1 % from the top band. Before it, the schematic left 0.9 % at the top
+(3.310 GHz, ss_hot) and 0.8 % at the bottom (3.096 GHz, ff_cold). Sizes now: banks Cb 4.65 / 6.65 / 9.49 /
+13.49 um (switches 5.5 / 11 / 22 / 44 um); varactors three slices a side on taps 0.36 / 0.55 / 0.725 vdd (W 20 /
+10 / 23 um, L 0.5, Ca 15.1 / 10.62 / 8.37 um; ladder 75 kohm); cross pair W 26 with Cx 7.4 um; fixed MIM 22.6 um;
+the filter's C2 MIM 13.95 um (0.40 pF: the varactors now load vctrl with 0.9 to 1.5 pF).
+
+| failure | cause | fix |
+|---|---|---|
+| ring did not start within 150 ns at ss_hot (startup bench, band 8) | the wider range put 20 % more C on the MSB and more varactor load on the tank, and the on MSB switch stays lossy while its channel, lifted by the supply's rise, discharges through its 50 kohm bias (about 40 ns) | cross pair W 20 -> 26 with Cx 6.5 -> 7.4 um (same coupling ratio, same oxide stress): start 81 ns at ss_hot |
+| oxide stress 1.935 V (osc_vox, ff_cold) with the top slice on 0.75 vdd | the top slice's gate, depleted at the window top, couples about 0.86 of the swing, not the 0.6 estimated from its Cmax | top tap 0.725 vdd: 1.915 V (schematic) |
+| Kvco 58.8 MHz/V at ss_hot 125 C (intermediate sizes) | the lock point lies up to about +-0.3 V from the window centre, and the C-V curves move about 0.3 V from -40 to 125 C | slices re-weighted (LP fit of the widths over six corner and temperature points) |
+| Kvco dips of 57-58 MHz/V at ff_cold (first sizes, four slices) | a gap between the low slices and the top one; a fourth slice's best weight came out near zero | three slices with the middle one on 0.55 vdd |
+| top band 0.3 % beyond 3.28 GHz at ss_hot after extraction (3.3072 GHz) | the extraction takes about 2.5 % from the top band, not 1 %: the bank nodes' plate and junction capacitance (about 1.6 %, in series with the off switches) and the tank routes' own (about 1.7 %), less 0.3 % for the fingered switches' shared diffusions | fixed MIM 22.83 -> 22.6 um (about 20 fF a node): 3.3332 GHz after extraction |
+
+Osc bench, schematic: before the fixed-MIM trim, with the first-cut wire estimates (runs of 01:00-01:30 UTC),
+fmax 3.3737 GHz at ss_hot -40 C and fmin 3.0337 GHz at ff_cold 125 C; after the trim, schematic array without
+the estimates (`signoff sim ... osc --schematic`, 01:44 UTC), fmax 3.4190 GHz (ss_hot) and fmin 3.0578 GHz
+(ff_cold); least overlap 36.4 %, Kvco at the lock point 70.7-87.4 MHz/V. On the extraction (same commit, by
+hand at 01:33-01:40 UTC): fmax 3.3332 GHz at ss_hot (1.6 % beyond 3.28), fmin 2.9997 GHz at ff_cold (3.9 %
+below 3.12), least overlap 28.7 %, Kvco 73.3-85.4 MHz/V, vox 1.904 V. Whole-run figures: doc/results.md.
+
+### Layout failures met (cause, fix)
+| failure | cause | fix |
+|---|---|---|
+| rpm.2, psdm.2 | one implant block per bias resistor at 1.4 um pitch left 0.13 um gaps (rpm needs 0.84) | one rpm/psdm/npc block over each resistor column |
+| licon, mcon, via2 0.165 or 0.175 wide; spacing errors | switch rows and cut arrays centred on half-grid points and snapped edge by edge | centres and array origins on the 5 nm grid first |
+| LVS: res_generic_po, narrow taps, psdm 0.16 wide | the mirrored half's boxes (x0 > x1) shrank in the drawing helpers | every helper sorts its coordinates |
+| licon.1, ct.1 on tap rings | side strips overlapped at the ring's corners | side strips stop at the corners |
+| li.5 | switch source/drain licons 0.0675 um from the li end | licons kept 0.1 um inside the diffusion |
+| licon.9, psdm.5a | inverter pfet gate contact 0.23 um from p+ diffusion | gate pad 0.34 um away |
+| psdm.1 | neighbouring sections' edge taps 0.15 um apart | one strip inside each section |
+| capm.2b_a, capm.11 | the vb_cpl met3 line 0.85 um from the largest bank MIM | 2 um margin at the section edge |
+| m3.2 | two inverter stubs 0.29 um apart | vb_bank stub moved |
+| first floorplan, a row of four stages with full-width met5 tank tracks: tank nets 84-93 fF (-7 / +2 %), 19 fF between neighbouring stages' tracks, the wrap-around route three times the others | a row cannot give a ring equal links | the pinwheel: one section turned four times, each link the same drawing turned; tank nets 62-63 fF, at most 1.5 fF to another stage's tank |
+| tn nets 3 % above tp | the tank port stubs crossed the incoming lanes on the n side only | tank ports at the band's end where the pair leaves its section; no stubs |
+| pair coupling 10 fF | the pair's two wires ran one lane apart up the notch | tn steps three lanes away first (same length): 6 fF |
+| a route past the block's edge | the top edge kept the old outer lane after the lanes were reordered | top edge from the outermost lane |
+| one-finger switches overlapped the next row, bars off the plates | a 5.5 or 11 um single finger is taller than its bank row's pitch | switches stacked up the column on their own pitch in a taller ring, node bars across the fingers at the row centre |
+| nominal tank spacing error 1.29 degrees on the extraction (0.12 on the schematic; phases bench, tt, no mismatch) | the wrap link ran nested instead of crossed: tp0-tn0 5.24 fF against 6.11, tp0-vss +1.19 and tn0-vss -0.84 fF against the other stages | the wrap link drawn with the other links' crossing: tp0-tn0 6.01 fF, 0.19 degree |
+
+Left as it is: each tank wire's capacitance to vss differs by 0.7-0.8 fF between the wrap link and the others
+(sum a tank within 0.13 fF); it comes from the section's two outgoing halves and two incoming lanes, not from the
+route. The extraction counts met4 over each MIM's top plate as extra plate capacitance (0.09 fF/um2, about 4.5 %
+on every Cb and Cc, as on the kit's own generated MIM); the plates keep the kit generator's full via3 array.
+
+### Switch fingers and simulation time
+Magic extracts each finger as a device. With 3 / 3 / 5 / 5 fingers the 16 switches became 64 devices, and the
+extraction made the oscillator-only decks 31 % slower (instruction counts, valgrind: 10.31 G against 13.55 G for
+one band-end run), two thirds of it from the extra devices. Now 1 / 1 / 3 / 3 fingers (32 devices): odd counts
+keep the x and y sides mirror images.
