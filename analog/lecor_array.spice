@@ -21,7 +21,8 @@
 * ground and each node sees Cb; off, Cb in series with the switch's drain junction (a few % left). Binary Cb:
 * 4.65, 6.65, 9.49, 13.49 um squares ~ 47, 94, 187, 374 fF, ~44 fF of change a node per LSB: ~41 MHz a band, and a
 * coarse range of ~2.85-3.56 GHz at tt, so that the kit's corners (ss_hot -5.3 % at the top band, ff_cold +6.1 % at
-* the bottom, measured) leave 2 % beyond 3.12-3.28 GHz, about 1 % of it for the drawn array's wiring (DR-4).
+* the bottom, measured) leave 2 % beyond 3.12-3.28 GHz on the schematic (DR-4); the drawn array's extraction takes
+* ~2.5 % from the top band (bank nodes' plate and junction C, tank routes), which the tank's fixed MIM gives back.
 * Switches nfet_01v8 L 0.15, W 5.5/11/22/44 (binary, so on and off C scale together): Ron ~ 14 ohm at the MSB, a Q
 * of ~23 for the switched C, against the coil's 10.
 * Off-state bias: x and y go through 50 kohm res_high_po (0.02 mS load a node) to bsK, which a small inverter

@@ -183,9 +183,28 @@ def tuning_deck(c, band, v, nl):
     """The oscillator and its loads (benches/osc.py's body, with lecor_pll's tank wire loads) with vctrl held, run
     long enough to settle."""
     body = osc.osc_body(c, band, f"{v:.4f}", strong=False, netlist_text=nl)
-    control = f"tran {osc.TSTEP:.4g} {T_TUNE:.4g} 0 {osc.TSTEP:.4g}\nwrdata waves.dat {osc.WAVES}"
     return deck_text(c, f"model tuning: band {band}, vctrl {v:.3f} V", body, includes=("analog/lecor_osc.spice",),
-                     control=control, options="method=trap reltol=1e-3")
+                     control=tuning_control(), options="method=trap reltol=1e-3")
+
+
+def tuning_control(data="waves.dat"):
+    return f"tran {osc.TSTEP:.4g} {T_TUNE:.4g} 0 {osc.TSTEP:.4g}\nwrdata {data} {osc.WAVES}"
+
+
+def tunings_deck(c, points, nl):
+    """Tuning points [(name, band, vctrl)] as one run, each point's tuning_deck; its data in {name}.dat."""
+    bodies = [(n, osc.osc_body(c, b, f"{v:.4f}", strong=False, netlist_text=nl)) for n, b, v in points]
+    return osc.batch_deck(c, f"model tuning, {len(points)} points", bodies, tuning_control("{name}.dat"))
+
+
+def run_tunings(c, points, nl):
+    """Frequencies (Hz) of tuning points [(band, vctrl)], one run."""
+    pts = [(f"tune_b{b:02d}_{v:.3f}", b, v) for b, v in points]
+    name = osc.batch_name([n for n, _, _ in pts], "tune")
+    for n, _, _ in pts:
+        (c.dir / name / f"{n}.dat").unlink(missing_ok=True)
+    folder = run(c, name, tunings_deck(c, pts, nl))
+    return [tuning_point(*lm.read_wrdata(folder / f"{n}.dat", osc.WAVE_NAMES)) for n, _, _ in pts]
 
 
 def tuning_point(t, w):
@@ -442,12 +461,14 @@ def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
     def submit(name, deck):
         return ex.submit(run, c, name, deck)
 
-    def submit_tuning(band, v):
-        return ex.submit(lambda: tuning_point(*lm.read_wrdata(
-            run(c, f"tune_b{band:02d}_{v:.3f}", tuning_deck(c, band, v, nl)) / "waves.dat", osc.WAVE_NAMES)))
+    def submit_tuning(points):
+        """Tuning points [(band, vctrl)] in `workers` runs side by side: {point: call giving its Hz}."""
+        parts = osc.shares(points, workers)
+        futs = [ex.submit(run_tunings, c, p, nl) for p in parts]
+        return {pt: (lambda f=f, k=k: f.result()[k]) for f, p in zip(futs, parts) for k, pt in enumerate(p)}
 
     try:
-        f_ends = {b: submit_tuning(b, v_pre) for b in range(16)} if all_bands else {}
+        f_ends = {b: f for (b, _), f in submit_tuning([(b, v_pre) for b in range(16)]).items()} if all_bands else {}
         f_pump = submit("pump", pump_deck(c))
         f_slew = submit("slew", slew_deck(c))
         f_lf = submit("lf", pfdcp.ac_deck(c))
@@ -455,18 +476,19 @@ def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
         f_div = submit("div", div_deck(c)) if full else None
 
         if all_bands:
-            f_pre = np.array([f_ends[b].result() for b in range(16)])
+            f_pre = np.array([f_ends[b]() for b in range(16)])
             log("# every band at the preset (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in enumerate(f_pre)))
             band = search_pick(f_pre)
         else:
-            band, seen = bisect_bands(lambda b: submit_tuning(b, v_pre).result())
+            band, seen = bisect_bands(lambda b: submit_tuning([(b, v_pre)])[(b, v_pre)]())
             f_pre = np.array([seen.get(b, np.nan) for b in range(16)])
-            f_ends = {b: ex.submit(lambda x=x: x) for b, x in seen.items()}
+            f_ends = {b: (lambda x=x: x) for b, x in seen.items()}
             log("# bands at the preset by bisection (GHz): "
                 + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in sorted(seen.items())))
         v_pts = lock_band_points(vdd, v_pre) if full else sorted(
             set([round(v_pre, 4)] + [round(float(x), 4) for x in np.linspace(osc.V_MARGIN, vdd - osc.V_MARGIN, 5)]))
-        f_pts = {p: f_ends[band] if abs(p - v_pre) < 1e-9 else submit_tuning(band, p) for p in v_pts}
+        rest = submit_tuning([(band, p) for p in v_pts if abs(p - v_pre) >= 1e-9])
+        f_pts = {p: f_ends[band] if abs(p - v_pre) < 1e-9 else rest[(band, p)] for p in v_pts}
         f_ramp = ex.submit(osc._ramp, c, band, osc.V_MARGIN, vdd - osc.V_MARGIN, nl, "cv")
 
         v_pump, i_up, i_dn, i_leak, c_pump = read_pump(f_pump.result(), vdd)
@@ -479,7 +501,7 @@ def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
         else:
             t_reset = t_cut = div_delay = float("nan")
             cnt_ratio, div_ratio = [CNT_DIV], [N_DIV]
-        f_curve = [f_pts[p].result() for p in v_pts]
+        f_curve = [f_pts[p]() for p in v_pts]
         cv = f_ramp.result()
     finally:
         ex.shutdown(wait=True, cancel_futures=True)

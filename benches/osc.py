@@ -8,7 +8,8 @@ the tanks (design notes, "Bench speed"). Normal coupling except in run 3.
 Every run starts the ring with a forward-phased charge kick (bench current pulses, 0.1 ns) instead of a node .ic:
 an .ic on the tank nodes forces ~60 mA into the coils at the operating point and takes 4 ns to settle, the kick
 starts it at full swing.
-  1. Band ends: 32 short runs (16 bands x vctrl at the window's two ends, 0.35 V and vdd - 0.35 V), frequency from
+  1. Band ends: 32 short points (16 bands x vctrl at the window's two ends, 0.35 V and vdd - 0.35 V) in two runs
+     side by side, each point set by alter after a reset, each with its own tran; frequency from
      stage 0's differential zero crossings after 2.5 ns: fmin_ghz, fmax_ghz, overlap_pct.
   2. Lock band: of the bands whose ends bracket 3.2 GHz, the one whose (interpolated) crossing lies nearest the
      window centre gets a run with vctrl held, ramped over the window in 40 ns and held: the curve f(vctrl),
@@ -233,10 +234,77 @@ WAVES = "v(t0p) v(t0n) v(t1p) v(t1n) v(xosc.cgp0) v(vctrl) i(vctrl)"
 WAVE_NAMES = ["t0p", "t0n", "t1p", "t1n", "cgp0", "vctrl", "ivctrl"]
 
 
+def end_control(data="waves.dat"):
+    return f"tran {TSTEP:.4g} {T_END:.4g} 0 {TSTEP:.4g}\nwrdata {data} {WAVES}"
+
+
 def end_deck(corner, band, vctrl, netlist_text, buffers=()):
     body = osc_body(corner, band, f"{vctrl:.4f}", strong=False, netlist_text=netlist_text, buffers=buffers)
-    ctl = f"tran {TSTEP:.4g} {T_END:.4g} 0 {TSTEP:.4g}\nwrdata waves.dat {WAVES}"
-    return _deck(corner, f"osc band {band}, vctrl {vctrl:.3f} V", body, ctl)
+    return _deck(corner, f"osc band {band}, vctrl {vctrl:.3f} V", body, end_control())
+
+
+_SOURCE = re.compile(r"([vi]\w*) (\S+) (\S+) (?:pulse\((.*)\)|(\S+))", re.I)
+
+
+def netlist_number(text):
+    """A plain number as the netlist reads it (its digits times a power of ten: 1.4500 as 14500 * 1e-4), written as
+    an expression for alter, whose own reading of 1.4500 (1.45) is one bit apart."""
+    m = re.fullmatch(r"([+-]?)(\d*)(?:\.(\d*))?(?:e([+-]?\d+))?", text, flags=re.I)
+    if not m or not (m.group(2) or m.group(3)):
+        raise OscError(f"batch: {text!r} is not a plain number")
+    digits = (m.group(2) + (m.group(3) or "")).lstrip("0") or "0"
+    if len(digits) > 15:
+        raise OscError(f"batch: {text!r} has more digits than a double holds exactly")
+    e = int(m.group(4) or 0) - len(m.group(3) or "")
+    return ("-" if m.group(1) == "-" else "") + digits + (f" * 1e{e}" if e and digits != "0" else "")
+
+
+def alter_lines(base, body):
+    """alter commands that make deck body `base` into `body`; they may differ only in sources' values."""
+    a, b = base.splitlines(), body.splitlines()
+    if len(a) != len(b):
+        raise OscError("batch: the points' circuits differ")
+    out = []
+    for x, y in zip(a, b):
+        if x == y:
+            continue
+        mx, my = _SOURCE.fullmatch(x), _SOURCE.fullmatch(y)
+        kind = [(m.group(1, 2, 3), m.group(4) is None) if m else None for m in (mx, my)]
+        if kind[0] is None or kind[0] != kind[1]:
+            raise OscError(f"batch: {y!r} is not a change of a source's value")
+        if my.group(4) is not None:
+            out.append(f"alter @{my.group(1)}[pulse] = [ {my.group(4)} ]")
+        else:
+            out.append(f"alter @{my.group(1)}[dc] = {netlist_number(my.group(5))}")
+    return out
+
+
+def batch_deck(corner, title, points, control):
+    """Decks [(name, body)] of one circuit as one run: the first body; before each later point a reset and alters
+    to its sources' values; each point's `control`, its {name} filled in."""
+    base = points[0][1]
+    ctl = []
+    for k, (name, body) in enumerate(points):
+        if k:
+            ctl += ["reset"] + alter_lines(base, body)
+        ctl += [control.format(name=name), "destroy all"]
+    return _deck(corner, title, base, "\n".join(ctl))
+
+
+def ends_deck(corner, points, netlist_text):
+    """Band-end points [(name, band, vctrl)] as one run, each point's end_deck; its data in {name}.dat."""
+    bodies = [(n, osc_body(corner, b, f"{v:.4f}", strong=False, netlist_text=netlist_text)) for n, b, v in points]
+    return batch_deck(corner, f"osc band ends, {len(points)} points", bodies, end_control("{name}.dat"))
+
+
+def shares(items, n):
+    """items in n runs of nearly equal length, in order."""
+    n = min(max(1, n), len(items))
+    return [items[k * len(items) // n:(k + 1) * len(items) // n] for k in range(n)]
+
+
+def batch_name(names, tag):
+    return names[0] if len(names) == 1 else f"{names[0]}..{names[-1][len(tag) + 1:]}"
 
 
 def ramp_pwl(v0, v1):
@@ -368,10 +436,14 @@ def lock_candidates(f_bot, f_top, vbot, vtop, f_target=F_TARGET):
 # ----------------------------------------------------------------------------------------------- API
 
 def _ends(corner, bands_v, netlist_text, tag, workers=2):
-    """Run band-end decks for [(band, vctrl)]; returns [(f, amp)]."""
-    jobs = [(f"{tag}_b{b:02d}_{v:.3f}", end_deck(corner, b, v, netlist_text)) for b, v in bands_v]
-    folders = run_many(corner, jobs, workers)
-    return [end_point(*lm.read_wrdata(fo / "waves.dat", WAVE_NAMES)) for fo in folders]
+    """Band-end points [(band, vctrl)] in `workers` runs side by side; returns [(f, amp)]."""
+    parts = shares([(f"{tag}_b{b:02d}_{v:.3f}", b, v) for b, v in bands_v], workers)
+    jobs = [(batch_name([n for n, _, _ in p], tag), ends_deck(corner, p, netlist_text)) for p in parts]
+    for (folder, _), p in zip(jobs, parts):
+        for n, _, _ in p:
+            (corner.dir / folder / f"{n}.dat").unlink(missing_ok=True)
+    folders = run_many(corner, jobs, len(jobs))
+    return [end_point(*lm.read_wrdata(fo / f"{n}.dat", WAVE_NAMES)) for fo, p in zip(folders, parts) for n, _, _ in p]
 
 
 def _ramp(corner, band, v0, v1, netlist_text, tag="ramp"):

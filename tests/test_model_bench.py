@@ -241,3 +241,22 @@ def test_bisect_bands_fails_beyond_the_end_bands():
         mb.bisect_bands(lambda b: f[b], f_target=3.6e9)
     with pytest.raises(MeasureError):
         mb.bisect_bands(lambda b: f[b], f_target=2.9e9)
+
+
+def test_tunings_deck_is_each_tuning_deck_in_one_run():
+    obin = ".subckt lecor_obin vdd vss ip in ib cp cn\nXM1 cn ip vss vss n w=1 l=1\n.ends\n"
+    pts = [("tune_b07_0.770", 7, 0.77), ("tune_b09_0.770", 9, 0.77), ("tune_b07_1.450", 7, 1.45)]
+    deck = mb.tunings_deck(FakeCorner, pts, obin)
+    single = mb.tuning_deck(FakeCorner, 7, 0.77, obin)
+    head, ctl = deck.split(".control")
+    assert head.split("\n", 1)[1] == single.split(".control")[0].split("\n", 1)[1]
+    ctl = ctl.splitlines()
+    tran = mb.tuning_control().splitlines()[0]
+    assert tran.split()[2] == f"{mb.T_TUNE:.4g}" and [x for x in ctl if x.startswith("tran")] == [tran] * 3
+    assert [x.split()[1] for x in ctl if x.startswith("wrdata")] == [f"{n}.dat" for n, _, _ in pts]
+    assert ctl.count("reset") == 2
+    # the second point changes the band alone, the third vctrl alone
+    second = ctl[ctl.index("reset"):ctl.index(tran, ctl.index("reset"))]
+    third = ctl[ctl.index("reset", ctl.index("reset") + 1):]
+    assert any(x.startswith("alter @vb3[dc]") for x in second) and not any("@vctrl" in x for x in second)
+    assert "alter @vctrl[dc] = 14500 * 1e-4" in third and not any("@vb" in x for x in third)

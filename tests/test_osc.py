@@ -239,3 +239,73 @@ def test_whole_buffers_where_asked():
 def test_loads_missing_cell_fails(netlist, buffers):
     with pytest.raises(osc.OscError):
         osc.osc_body(FakeCorner, 8, "0.9", netlist_text=netlist, buffers=buffers)
+
+
+# ---------------------------------------------------------------- band ends in one run
+
+@pytest.mark.parametrize("text,expr", [
+    ("1.4500", "14500 * 1e-4"),     # the netlist reads 1.4500000000000002, alter's own 1.4500 one bit lower
+    ("0.3500", "3500 * 1e-4"),
+    ("1.8", "18 * 1e-1"),
+    ("0", "0"),
+    ("4.571e-11", "4571 * 1e-14"),
+    ("-0.05", "-5 * 1e-2"),
+    ("25", "25"),
+])
+def test_netlist_number_known_answer(text, expr):
+    assert osc.netlist_number(text) == expr
+
+
+@pytest.mark.parametrize("text", ["1k", "pulse(0", "", ".", "1.23456789012345678"])
+def test_netlist_number_bad_input_fails(text):
+    with pytest.raises(osc.OscError):
+        osc.netlist_number(text)
+
+
+def test_alter_lines_only_changed_sources():
+    base = osc.osc_body(FakeCorner, 0, "0.3500", netlist_text=OBIN)
+    body = osc.osc_body(FakeCorner, 5, "1.4500", netlist_text=OBIN)
+    alters = osc.alter_lines(base, body)
+    assert "alter @vctrl[dc] = 14500 * 1e-4" in alters
+    assert "alter @vb0[dc] = 18 * 1e-1" in alters and "alter @vb2[dc] = 18 * 1e-1" in alters
+    assert not any(a.startswith(("alter @vb1", "alter @vb3", "alter @ikick0")) for a in alters)
+    kick = next(x for x in body.splitlines() if x.startswith("ikick1"))
+    assert f"alter @ikick1[pulse] = [ {kick.split('(')[1].rstrip(')')} ]" in alters
+    assert osc.alter_lines(base, base) == []
+
+
+@pytest.mark.parametrize("change", [
+    lambda b: b.replace("cw_t0p t0p 0", "cw_t0p t0n 0"),          # a node, not a value
+    lambda b: b.replace("vcs cpl_strong 0 0", "vcs cpl_strong 0 {vdd}"),  # an expression, not a number
+    lambda b: b + "\nr9 t0p 0 1k",                                 # a device more
+])
+def test_alter_lines_other_changes_fail(change):
+    base = osc.osc_body(FakeCorner, 3, "0.9000", netlist_text=OBIN)
+    with pytest.raises(osc.OscError):
+        osc.alter_lines(base, change(base))
+
+
+class DeckCorner(FakeCorner):
+    header = Path("/nonexistent/header.spice")
+    netlist = Path("/nonexistent/netlist.spice")
+
+
+def test_ends_deck_one_tran_a_point():
+    pts = [("end_b00_0.350", 0, 0.35), ("end_b00_1.450", 0, 1.45), ("end_b07_0.350", 7, 0.35)]
+    deck = osc.ends_deck(DeckCorner, pts, OBIN)
+    single = osc.end_deck(DeckCorner, 0, 0.35, OBIN)
+    ctl = deck.split(".control")[1].splitlines()
+    assert deck.split(".control")[0].split("\n", 1)[1] == single.split(".control")[0].split("\n", 1)[1]
+    assert [x for x in ctl if x.startswith("tran")] == [osc.end_control().splitlines()[0]] * 3
+    assert [x.split()[1] for x in ctl if x.startswith("wrdata")] == [f"{n}.dat" for n, _, _ in pts]
+    assert ctl.count("reset") == 2 and ctl.count("destroy all") == 3
+    # each point's sources set after its reset and before its tran
+    third = ctl[ctl.index("reset", ctl.index("reset") + 1):]
+    assert "alter @vb0[dc] = 18 * 1e-1" in third[:third.index(osc.end_control().splitlines()[0])]
+
+
+def test_shares_keep_order_and_split_evenly():
+    assert osc.shares(list(range(32)), 2) == [list(range(16)), list(range(16, 32))]
+    assert osc.shares([1, 2, 3, 4], 2) == [[1, 2], [3, 4]]
+    assert osc.shares([5], 2) == [[5]] and osc.shares([], 2) == [] and osc.shares([1, 2], 0) == [[1, 2]]
+    assert [len(p) for p in osc.shares(list(range(5)), 2)] == [2, 3]

@@ -1182,8 +1182,38 @@ Left as it is: each tank wire's capacitance to vss differs by 0.7-0.8 fF between
 route. The extraction counts met4 over each MIM's top plate as extra plate capacitance (0.09 fF/um2, about 4.5 %
 on every Cb and Cc, as on the kit's own generated MIM); the plates keep the kit generator's full via3 array.
 
-### Switch fingers and simulation time
+### Phase-spacing budget on the extraction (phases bench, tt)
+Measured by hand with `signoff sim signoff/lecor.toml phases --corner tt` (20 mismatch samples) and nominal runs
+(no mismatch) on the drawn array before the last finger change (tank-pair capacitances within 0.03 fF of the
+final drawing's), against the same cells' schematic. The budget: tanks and coupling 1 degree, buffers 1 degree,
+loads and wiring 0.5 degree.
+
+| part | how measured | schematic | extracted |
+|---|---|---|---|
+| array, systematic | nominal tank spacing error | 0.12 | 0.19 |
+| loads | divider and sampler against equal dummy loads, nominal | under 0.001 | under 0.001 |
+| tanks and array, with mismatch | worst tank spacing of 20 samples; sigma of all spacings | 0.72; 0.26 | 0.87; 0.28 |
+| buffers | sigma of (buffered - tank) spacing | 0.86 | 0.86 |
+| all | worst spacing of 20 samples; sigma | 3.61; 0.94 | 3.67; 0.94 |
+
+The tanks and array keep within their share; the buffers remain the budget's open part, as before the drawing.
+
+### Simulation time with the extraction
 Magic extracts each finger as a device. With 3 / 3 / 5 / 5 fingers the 16 switches became 64 devices, and the
 extraction made the oscillator-only decks 31 % slower (instruction counts, valgrind: 10.31 G against 13.55 G for
-one band-end run), two thirds of it from the extra devices. Now 1 / 1 / 3 / 3 fingers (32 devices): odd counts
-keep the x and y sides mirror images.
+one band-end run), two thirds of it from the extra devices; decks with the whole buffers 7 % slower. Now
+1 / 1 / 3 / 3 fingers (32 devices; odd counts keep the x and y sides mirror images): 12.05 G (+17 %). Estimate
+for the whole CI before the cuts below: 224.2 + about 26 CPU-minutes (the array's own DRC, LVS, extraction and
+lead bench under 0.5). Cuts, each checked against the figures before it:
+
+| cut | CPU saved (estimate, whole run) | check |
+|---|---|---|
+| switches drawn with 1 / 1 / 3 / 3 fingers, not 3 / 3 / 5 / 5 | about 12 minutes | DRC, LVS; tank nets within 0.02 fF and bank nodes within 0.6 fF of before (extracted) |
+| model bench's divider deck at 3.125 ps steps (100 a cycle), not 2 ps | about 2.5 minutes | div_delay 763.28 against 763.19 ps, ratios unchanged (tt, scratch) |
+| the osc bench's 32 band-end points and the model bench's tuning points in batches (one ngspice run for 8 to 16 points: `reset`, `alter` on the sources that differ, `tran`), not one run a point | about 5 minutes (0.9 CPU-s of set-up a point) | every point's waves byte-identical to its single deck's (103 points, osc, model, ripple at tt) |
+| start-up deck 130 ns, not 150 (the ring is full at about 87 ns at ss_hot) | about 4 minutes (startup three times, its fault three times, the model's light deck) | startup at ss_hot: forward, start 88.2 ns, lag 45.2 degrees |
+
+Failure met: batched points at vctrl = 1.45 V were not bit-identical to their single decks. Cause: ngspice's
+netlist reader reads `1.4500` as 1.4500000000000002, and `alter ... = 1.4500` as 1.45; the one bit moved the
+operating point. Fix: values for `alter` are written as the netlist computes them (digits x 1eN); checked for
+every vctrl text from 0.0000 to 2.0000 and the corner supplies.
