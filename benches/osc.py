@@ -36,8 +36,8 @@ TSTEP = 6.25e-12          # 50 steps a cycle at 3.2 GHz
 T_END = 6e-9              # band-end runs: kick, 2.5 ns of settling, 3.5 ns (~11 cycles) measured
 T_SETTLE = 2.5e-9
 T_HOLD0 = 4e-9            # ramp runs: settling at the ramp's start
-T_RAMP = 40e-9            # vctrl ramp (27 mV/ns over the window: the varactor gates' bias RC of ~10 ns lags by
-                          # ~0.15 x 27 mV/ns x 10 ns ~ 40 mV of vctrl; said with the figures)
+T_RAMP = 40e-9            # vctrl ramp (27 mV/ns over the window): the varactor gates' bias RC lags it, by ~0.1 V
+                          # of vctrl with the larger gate MIMs (the model bench's static points read Kvco there)
 T_HOLD1 = 3e-9            # hold at the ramp's end
 N_WIN = 10                # frequency windows along the ramp (4 ns, ~13 cycles each)
 V_MARGIN = 0.35           # vctrl window: 0.35 V .. vdd - 0.35 V

@@ -26,8 +26,8 @@ def plot_lock(folder, out):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
     a1.plot(t * 1e6, w["vctrl"], lw=0.8)
     a1.set_ylabel("vctrl (V)")
-    a1.set_title("Lock at tt: loop bench, settling run, schematic\n(transistor PFD, CP, LF; oscillator and "
-                 "divider fitted at the corner)", fontsize=8)
+    a1.set_title("Lock at tt: loop bench, settling run, schematic\n(transistor PFD, CP, LF; oscillator, its array "
+                 "extracted, and divider fitted at the corner)", fontsize=8)
     a2.plot(r * 1e6, (d - r) * 1e12, ".", ms=2)
     a2.axhline(50, color="gray", lw=0.5)
     a2.axhline(-50, color="gray", lw=0.5)
@@ -54,7 +54,8 @@ def plot_tuning(prefix, out):
     ax.legend(fontsize=7, loc="upper left")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title("Tuning curves, 16 bands, normal coupling (osc bench, schematic; lock band ramped)", fontsize=8)
+    ax.set_title("Tuning curves, 16 bands, normal coupling\n(osc bench, schematic, lecor_array extracted; lock band "
+                 "ramped)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -11,7 +11,8 @@ Severity: **high** breaks a binding row or the part's function on some good part
 the verification or the CI time but no row by itself; **low** costs margin only. Status words: **met** (the
 row or run passes in the last whole sign-off run), **open** (run and printed, not met; listed in
 signoff/pending with its figure), **not built** (the part that answers it comes later; listed in
-signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project rows are in that file.
+signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project rows are in that file, and the
+drawn array's row in ``signoff/array.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Coarse range 2.94 to 3.50 GHz at tt, drift from the kit's corners; the range is widened before the array
        is drawn (2 % beyond the row at each end on the schematic).
      - rows osc_fmin, osc_fmax, osc_overlap at every corner and both temperature ends (osc bench).
-     - met on the schematic with under 1 % margin; the widening comes with the drawn array
+     - met on the extracted array (whole run of 653c850): 3.329 GHz at ss_hot (1.5 % beyond the row), 2.999 GHz
+       at ff_cold (3.9 %); on the schematic 3.419 and 3.058 GHz
    * - DR-5
      - About 600 BSIM4 devices at 50 steps a cycle: 3 us of settling is 55 min to 3 h a corner.
      - medium
@@ -153,8 +155,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - Search preset at the centre of the Kvco plateau (a tap of the pump's preset arms); fifth count over 256
        reference cycles; bw and pm judged at both extreme lock points.
      - model bench prints bw_mhz and pm_deg at both extreme lock points at every corner; cocotb band-edge cases.
-     - preset tap (6/14 of vdd), both extreme points and the fifth count built (band-edge cases met);
-       bw_min still open at ss_hot, where the plateau sits near 0.33 vdd
+     - met: bw 1.63 to 2.61 MHz at both extreme lock points at every corner (whole run of 653c850, after the
+       varactor slices were re-tapped with the widened range); band-edge cases met
    * - SR-3
      - Dividing the gap by the step, a model with half the loop gain scored under 20 %.
      - medium
@@ -168,8 +170,8 @@ signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project 
      - medium
      - 45 +- 15 degrees, judged on the extracted array with the coupling pair's gate load; Cc and Rb at the
        receiving stage.
-     - the array configuration's row (with the drawn array).
-     - not built (layout)
+     - the array configuration's row lead (benches/lead.sp, extracted array, every corner).
+     - met: 37.2 to 53.1 degrees over the eight paths and three corners (whole run of 653c850)
    * - SR-5
      - A single missing reference edge reads 516 counts, drops lock and forces a full search.
      - medium

@@ -975,8 +975,8 @@ def plot(json_path, png_path, run_name=""):
     ax.set_ylim(max(-200, float(np.min(total)) - 40), float(np.max(total)) + 10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=2, loc="lower left")
-    ax.set_title(f"Phase noise by source, {doc.get('corner', '')}, estimate (schematic) {run_name}".strip(),
-                 fontsize=8)
+    ax.set_title(f"Phase noise by source, {doc.get('corner', '')}, estimate\n(schematic, lecor_array extracted) "
+                 f"{run_name}".strip(), fontsize=8)
     fig.tight_layout()
     fig.savefig(png_path)
     plt.close(fig)

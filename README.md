@@ -33,53 +33,58 @@ yet met.
 
 ## Results
 
-Figures of one whole `signoff run signoff/lecor.toml` through `.ci/run` in a clean clone with an empty HOME
-(2026-12-20, commit f3228c5, 38 minutes and 224 CPU-minutes on 8 cores; doc/results.md lists every row
-at every corner). No layout is drawn: transistor figures are from the schematic, model figures from the loop
-model fitted to schematic block runs at the same corner, and the logic's from the RTL in Icarus. The lock rests
-on two runs a corner (bench loop): a settling run of the transistor detector, pump and filter around an
-oscillator and divider fitted at the corner (locked within 30, 31 and 16 ps after 0.77, 1.12 and 0.68 us at tt,
-ss_hot and ff_cold), and ten reference cycles of the whole loop in transistors from lock with a 0.5 ns step (32
-cycles in each; the error fell from 688 to 179 ps at tt, 938 to 575 ps at ss_hot, 505 to 80 ps at ff_cold).
-Rows marked *open* stand in `signoff/pending`.
+Figures of one whole `make test` through `.ci/run` in a clean clone with an empty HOME (2026-12-21, commit
+653c850, 40.5 minutes and 224.9 CPU-minutes on 8 cores; doc/results.md lists every row at every corner).
+Transistor figures are from the schematic with the drawn array's extraction in every bench that holds
+lecor_array (osc, startup, pfdcp, loop, model, ripple, phases, outen); model figures are from the loop model
+fitted to those block runs at the same corner; the logic's from the RTL in Icarus. The drawn array's own
+configuration (signoff/array.toml) ended SIGNOFF PASS: DRC zero in the kit's KLayout deck and Magic's rules, LVS
+match, the lead row met, its fault caught; 26,830 um2 (163.8 x 163.8 um). The lock rests on two runs a corner
+(bench loop): a settling run of the transistor detector, pump and filter around an oscillator and divider fitted
+at the corner (locked within 29, 31 and 18 ps after 0.72, 0.98 and 0.65 us at tt, ss_hot and ff_cold), and ten
+reference cycles of the whole loop in transistors from lock with a 0.5 ns step (32 cycles in each; the error
+fell from 688 to 180 ps at tt, 938 to 508 ps at ss_hot, 506 to 120 ps at ff_cold). Rows marked *open* stand in
+`signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | kind, bench |
 |---|---|---|---|---|---|
-| osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.915 | 2.756 | 3.093 | schematic, osc (worst of -40 and 125 °C) |
-| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.495 | 3.3085 | 3.705 | schematic, osc (worst of -40 and 125 °C) |
-| osc_overlap: adjacent bands | ≥ 20 % | 40.7 | 32.1 | 44.7 | schematic, osc (worst of -40 and 125 °C) |
-| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 1.92, 2.09 | 2.25, **0.83** | 1.52, 2.54 | model, at both extreme lock points (*open*: bw_min at ss_hot) |
-| pm: phase margin | ≥ 50° | 57.5, 60.1 | 59.4, 52.9 | 50.3, 58.3 | model, at both extreme lock points |
-| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.351 | 0.383 | 0.336 | model, estimate from .noise and the ISF |
+| osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.834 | 2.687 | 2.999 | schematic, array extracted, osc (worst of -40 and 125 °C) |
+| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.501 | 3.3288 | 3.691 | schematic, array extracted, osc (worst of -40 and 125 °C) |
+| osc_overlap: adjacent bands | ≥ 20 % | 31.2 | 27.2 | 35.0 | schematic, array extracted, osc (worst of -40 and 125 °C) |
+| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 2.42, 2.59 | 2.32, 1.63 | 2.33, 2.61 | model, at both extreme lock points |
+| pm: phase margin | ≥ 50° | 57.6, 60.1 | 59.0, 62.0 | 54.8, 57.5 | model, at both extreme lock points |
+| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.339 | 0.407 | 0.329 | model, estimate from .noise and the ISF |
 | coldstart: reset to lock flag | ≤ 30 us | 14.975 | 14.975 | 14.975 | model with the RTL in Icarus (start-up deck at the corner) |
-| spur: reference spur | ≤ -40 dBc | -85.1 | -89.1 | -79.0 | schematic, pfdcp (worst of -40 and 125 °C) |
-| spacing: adjacent-phase error | ≤ 5° | 3.40 | | | schematic, phases (worst of 20 mismatch samples, tt) |
-| min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.7 | 46.9 | 48.6 | schematic, outen (40 toggles over a vernier) |
-| power: whole loop, loaded buffers | ≤ 60 mW | 56.9 | | | schematic, loop transistor run (tt only; 53.7 at ss_hot, 60.7 at ff_cold) |
-| lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, loop: settling run and transistor run |
-| model_agree: model against transistors | ≤ 20 % | 1.63 | 4.17 | 7.75 | model against schematic, loop transistor run |
+| spur: reference spur | ≤ -40 dBc | -92.0 | -89.5 | -86.5 | schematic, array extracted, pfdcp (worst of -40 and 125 °C) |
+| spacing: adjacent-phase error | ≤ 5° | 3.67 | | | schematic, array extracted, phases (worst of 20 mismatch samples, tt) |
+| min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.6 | 46.9 | 48.6 | schematic, array extracted, outen (40 toggles over a vernier) |
+| power: whole loop, loaded buffers | ≤ 60 mW | 57.0 | | | schematic, array extracted, loop transistor run (tt only; 54.0 at ss_hot, 60.7 at ff_cold) |
+| lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, array extracted, loop: settling run and transistor run |
+| model_agree: model against transistors | ≤ 20 % | 3.90 | 3.15 | 4.67 | model against schematic, loop transistor run |
 | logic_cases, logic_failures, logic_reset_x | ≥ 6, = 0, = 0 | 39, 0, 0 | | | RTL in Icarus: cocotb cases around the model at tt; reset test |
 | route, setup, hold (flow) | | | | | *open*: the flow is not built |
-| jitter_stretch (stretch) | ≤ 1.2 ps | 0.351 | 0.383 | 0.336 | model, estimate |
-| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 41.5 | 44.4 | 36.7 | model from measured pushing (missed; gates nothing) |
-| settle_agree (project, SR-3) | ≤ 20 % | 6.27 | 9.45 | 4.25 | model against schematic, loop settling run |
-| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, osc, strong coupling, -40 and 125 °C |
-| startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, startup: supply ramp, real bias, no .ic, mismatch |
-| c2_total (project, DR-3) | 1.2-2.2 pF | 1.42-1.77 | 1.61-1.69 | 1.54-1.59 | schematic, pfdcp (-40 and 125 °C) |
+| jitter_stretch (stretch) | ≤ 1.2 ps | 0.339 | 0.407 | 0.329 | model, estimate |
+| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 40.1 | 50.7 | 33.8 | model from measured pushing (missed; gates nothing) |
+| settle_agree (project, SR-3) | ≤ 20 % | 6.54 | 9.06 | 4.43 | model against schematic, loop settling run |
+| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.902 | schematic, array extracted, osc, strong coupling, -40 and 125 °C |
+| startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, array extracted, startup: supply ramp, real bias, no .ic, mismatch |
+| c2_total (project, DR-3) | 1.2-2.2 pF | 1.74-1.84 | 1.50-1.61 | 1.42-1.50 | schematic, array extracted, pfdcp (-40 and 125 °C) |
 | div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | schematic, div (4.6 GHz is the highest tested) |
 | sampler_modes, sampler_clock_loss (project) | = 1, = 7 | 1, 7 | 1, 7 | 1, 7 | schematic, div |
 | arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | 0 | schematic, arm (+3 ns, -3 ns steps and a ten-cycle pause) |
+| lead (array, SR-4): coupling lead at 3.2 GHz, eight paths | 30-60° | 45.2 | 37.2 | 53.1 | extracted array alone, coupling devices at their bias (benches/lead.sp) |
 
-Own figures, not rows (the same run): search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd); lock band 6 / 2 / 12
-at 0.633 / 0.825 / 0.840 V, Kvco there 83 / 71 / 85 MHz/V; Icp 296 / 237 / 371 uA with the filter's R 16.0 /
-19.0 / 13.4 k; C2 in total 1.85 / 1.72 / 1.70 pF at the lock point; reset pulse 192 / 234 / 157 ps; divider delay
-763 / 1002 / 594 ps; cnt = f/8 at every corner; detector cut 1.10 / 1.58 / 0.79 ns and wide threshold 0.98 /
-1.39 / 0.69 ns (arm bench); start-up deck: bias 28 / 24 / 35 ns and ring 34 / 108 / 21 ns after the supply,
-forward mode. The cold start is the same at the three corners because lock comes only at the end of a count
-window: BIAS at 0.025 us, ORDER 1.725, SEARCH 2.295, LOCKWAIT 10.835, LOCKED 14.975 us (doc/logic.md). The jitter
-estimate's largest shares at tt: the reference floor (stated: -130 dBc/Hz at 10 kHz, -150 dBc/Hz floor) 0.22 ps,
-the pump 0.17 ps, the divider 0.11 ps (doc/plots/phase_noise_tt.png). Random jitter and phase noise are
-estimates from simulated sensitivities and device noise, never figures from a noiseless transient.
+Own figures, not rows (the same run): search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd); lock band 5 / 2 / 9
+at 0.747 / 0.929 / 0.665 V, Kvco there 87 / 82 / 86 MHz/V; Icp 296 / 237 / 369 uA with the filter's R 16.0 /
+19.0 / 13.4 k; C2 in total 1.92 / 1.66 / 1.99 pF at the lock point; reset pulse 192 / 234 / 157 ps; divider delay
+763 / 1002 / 594 ps; cnt = f/8 at every corner; detector cut 1.09 / 1.58 / 0.78 ns and wide threshold 0.98 /
+1.39 / 0.69 ns (arm bench); start-up deck: bias 26 / 24 / 33 ns and ring 33 / 92 / 20 ns after the supply,
+forward mode. Range margins on the extracted array: 1.5 % beyond 3.28 GHz at the top (ss_hot, -40 °C), 3.9 %
+below 3.12 GHz at the bottom (ff_cold, 125 °C); on the schematic (the same cells, no estimates) 3.419 and 3.058
+GHz. The cold start is the same at the three corners because lock comes only at the end of a count window: BIAS
+at 0.025 us, ORDER 1.725, SEARCH 2.295, LOCKWAIT 10.835, LOCKED 14.975 us (doc/logic.md). Random jitter and
+phase noise are estimates from simulated sensitivities and device noise, never figures from a noiseless
+transient (doc/plots/phase_noise_tt.png).
 
 The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
 the skewed corners at both temperature ends) were run outside CI on each block's shortest bench

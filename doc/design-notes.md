@@ -147,6 +147,7 @@ Whole `.ci/run` in a clean clone with an empty HOME, on this 8-core machine, tim
 | second | 7956c43 | 35.1 min | 231.5 CPU-minutes (227.3 + 4.2) | SIGNOFF OPEN |
 | with the logic, first | 877456d | 42.0 min | 254.8 CPU-minutes (250.2 + 4.6) | SIGNOFF OPEN, over the budget |
 | with the logic, second | f3228c5 | 37.7 min | 224.2 CPU-minutes (220.0 + 4.2) | SIGNOFF OPEN |
+| with the drawn array | 653c850 | 40.5 min | 224.9 CPU-minutes (221.6 + 3.3) | array SIGNOFF PASS, lecor SIGNOFF OPEN |
 
 Between the two, the oscillator's impulse sensitivity is read from 48 kicks instead of 64 (about 2.5 CPU-minutes
 less a model run, six runs with the fault), and the osc_vox row is judged on the osc bench's two temperature-end
@@ -1151,6 +1152,10 @@ the filter's C2 MIM 13.95 um (0.40 pF: the varactors now load vctrl with 0.9 to 
 | Kvco dips of 57-58 MHz/V at ff_cold (first sizes, four slices) | a gap between the low slices and the top one; a fourth slice's best weight came out near zero | three slices with the middle one on 0.55 vdd |
 | top band 0.3 % beyond 3.28 GHz at ss_hot after extraction (3.3072 GHz) | the extraction takes about 2.5 % from the top band, not 1 %: the bank nodes' plate and junction capacitance (about 1.6 %, in series with the off switches) and the tank routes' own (about 1.7 %), less 0.3 % for the fingered switches' shared diffusions | fixed MIM 22.83 -> 22.6 um (about 20 fF a node): 3.3332 GHz after extraction |
 
+Whole run of 653c850 (extracted array): fmax 3.3288 GHz at ss_hot -40 C (1.5 % beyond 3.28), fmin 2.9994 GHz
+at ff_cold 125 C (3.9 % below 3.12), least overlap 27.2 % (ss_hot 125 C), Kvco at the lock point 71.9-85.3
+MHz/V, vox 1.902 V; bw 1.63-2.61 MHz and pm 54.8-62.0 degrees at both extreme lock points.
+
 Osc bench, schematic: before the fixed-MIM trim, with the first-cut wire estimates (runs of 01:00-01:30 UTC),
 fmax 3.3737 GHz at ss_hot -40 C and fmin 3.0337 GHz at ff_cold 125 C; after the trim, schematic array without
 the estimates (`signoff sim ... osc --schematic`, 01:44 UTC), fmax 3.4190 GHz (ss_hot) and fmin 3.0578 GHz
@@ -1212,6 +1217,12 @@ lead bench under 0.5). Cuts, each checked against the figures before it:
 | model bench's divider deck at 3.125 ps steps (100 a cycle), not 2 ps | about 2.5 minutes | div_delay 763.28 against 763.19 ps, ratios unchanged (tt, scratch) |
 | the osc bench's 32 band-end points and the model bench's tuning points in batches (one ngspice run for 8 to 16 points: `reset`, `alter` on the sources that differ, `tran`), not one run a point | about 5 minutes (0.9 CPU-s of set-up a point) | every point's waves byte-identical to its single deck's (103 points, osc, model, ripple at tt) |
 | start-up deck 130 ns, not 150 (the ring is full at about 87 ns at ss_hot) | about 4 minutes (startup three times, its fault three times, the model's light deck) | startup at ss_hot: forward, start 88.2 ns, lag 45.2 degrees |
+
+Bench CPU in the whole run of 653c850 (cpu_s summed over its runs): loop 47.3 minutes, model 28.0, phases 20.9,
+pfdcp 15.8, osc 14.4, startup 14.0, div 13.4, ripple 9.4, arm 7.3, outen 5.7, logic 1.8; the faults: lf_r_half
+28.1 (model three times), cc_rb_swapped 12.1 (the layout redrawn, startup three times), search_inverted 5.0; the
+array's configuration (DRC, LVS, extraction, lead at three corners, its fault) under half a minute. On a 2-core
+machine that is about 112 minutes of wall time.
 
 Failure met: batched points at vctrl = 1.45 V were not bit-identical to their single decks. Cause: ngspice's
 netlist reader reads `1.4500` as 1.4500000000000002, and `alter ... = 1.4500` as 1.45; the one bit moved the
