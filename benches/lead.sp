@@ -1,4 +1,4 @@
-lead: lecor_array's coupling section, the lead of each coupling gate on its source tank node at 3.2 GHz
+lead: lecor_array's coupling section, the phase lead of each coupling gate on its source tank node at 3.2 GHz
 * tank nodes: sources at vdd in the forward mode (stage K at -45K degrees), 0.4 V a side
 * coupling devices as in lecor_tank: drain on the opposite tank node (Cgd's Miller load), normal tail current
 

@@ -192,19 +192,15 @@ def tuning_control(data="waves.dat"):
 
 
 def tunings_deck(c, points, nl):
-    """Tuning points [(name, band, vctrl)] as one run, each point's tuning_deck; its data in {name}.dat."""
-    bodies = [(n, osc.osc_body(c, b, f"{v:.4f}", strong=False, netlist_text=nl)) for n, b, v in points]
-    return osc.batch_deck(c, f"model tuning, {len(points)} points", bodies, tuning_control("{name}.dat"))
+    """Tuning points [(name, band, vctrl)] as one run, each point's tuning_deck."""
+    return osc.points_deck(c, "model tuning", points, nl, tuning_control("{name}.dat"))
 
 
 def run_tunings(c, points, nl):
     """Frequencies (Hz) of tuning points [(band, vctrl)], one run."""
     pts = [(f"tune_b{b:02d}_{v:.3f}", b, v) for b, v in points]
-    name = osc.batch_name([n for n, _, _ in pts], "tune")
-    for n, _, _ in pts:
-        (c.dir / name / f"{n}.dat").unlink(missing_ok=True)
-    folder = run(c, name, tunings_deck(c, pts, nl))
-    return [tuning_point(*lm.read_wrdata(folder / f"{n}.dat", osc.WAVE_NAMES)) for n, _, _ in pts]
+    folder = run(c, osc.fresh_batch(c, pts, "tune"), tunings_deck(c, pts, nl))
+    return [tuning_point(*tw) for tw in osc.read_points(folder, pts)]
 
 
 def tuning_point(t, w):

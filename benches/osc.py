@@ -291,10 +291,15 @@ def batch_deck(corner, title, points, control):
     return _deck(corner, title, base, "\n".join(ctl))
 
 
-def ends_deck(corner, points, netlist_text):
-    """Band-end points [(name, band, vctrl)] as one run, each point's end_deck; its data in {name}.dat."""
+def points_deck(corner, title, points, netlist_text, control):
+    """Oscillator points [(name, band, vctrl)], normal coupling, as one run; each point's data in {name}.dat."""
     bodies = [(n, osc_body(corner, b, f"{v:.4f}", strong=False, netlist_text=netlist_text)) for n, b, v in points]
-    return batch_deck(corner, f"osc band ends, {len(points)} points", bodies, end_control("{name}.dat"))
+    return batch_deck(corner, f"{title}, {len(points)} points", bodies, control)
+
+
+def ends_deck(corner, points, netlist_text):
+    """Band-end points [(name, band, vctrl)] as one run, each point's end_deck."""
+    return points_deck(corner, "osc band ends", points, netlist_text, end_control("{name}.dat"))
 
 
 def shares(items, n):
@@ -305,6 +310,19 @@ def shares(items, n):
 
 def batch_name(names, tag):
     return names[0] if len(names) == 1 else f"{names[0]}..{names[-1][len(tag) + 1:]}"
+
+
+def fresh_batch(corner, points, tag):
+    """The run folder's name for points [(name, ...)], with any data files of an earlier run there removed."""
+    folder = batch_name([p[0] for p in points], tag)
+    for p in points:
+        (corner.dir / folder / f"{p[0]}.dat").unlink(missing_ok=True)
+    return folder
+
+
+def read_points(folder, points):
+    """Each point's (t, waves) from its data file in the run's folder."""
+    return [lm.read_wrdata(folder / f"{p[0]}.dat", WAVE_NAMES) for p in points]
 
 
 def ramp_pwl(v0, v1):
@@ -438,12 +456,9 @@ def lock_candidates(f_bot, f_top, vbot, vtop, f_target=F_TARGET):
 def _ends(corner, bands_v, netlist_text, tag, workers=2):
     """Band-end points [(band, vctrl)] in `workers` runs side by side; returns [(f, amp)]."""
     parts = shares([(f"{tag}_b{b:02d}_{v:.3f}", b, v) for b, v in bands_v], workers)
-    jobs = [(batch_name([n for n, _, _ in p], tag), ends_deck(corner, p, netlist_text)) for p in parts]
-    for (folder, _), p in zip(jobs, parts):
-        for n, _, _ in p:
-            (corner.dir / folder / f"{n}.dat").unlink(missing_ok=True)
+    jobs = [(fresh_batch(corner, p, tag), ends_deck(corner, p, netlist_text)) for p in parts]
     folders = run_many(corner, jobs, len(jobs))
-    return [end_point(*lm.read_wrdata(fo / f"{n}.dat", WAVE_NAMES)) for fo, p in zip(folders, parts) for n, _, _ in p]
+    return [end_point(*tw) for fo, p in zip(folders, parts) for tw in read_points(fo, p)]
 
 
 def _ramp(corner, band, v0, v1, netlist_text, tag="ramp"):

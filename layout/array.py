@@ -66,25 +66,27 @@ def cuts(c, lay, x0, y0, x1, y1, size, space):
             R(c, lay, sx + i * p, sy + j * p, sx + i * p + size, sy + j * p + size)
 
 
-def via1(c, x, y):
+VIAS = {"via1": ((0.075, "via1"), (0.16, "m1"), (0.16, "m2")),      # cut and its two landings, half sides
+        "via2": ((0.1, "via2"), (0.185, "m2"), (0.165, "m3")),
+        "via4": ((0.4, "via4"), (0.6, "m4"), (0.8, "m5"))}
+
+
+def via(c, kind, x, y):
     x, y = g(x), g(y)
-    R(c, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    R(c, "m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    R(c, "m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    for h, lay in VIAS[kind]:
+        R(c, lay, x - h, y - h, x + h, y + h)
+
+
+def via1(c, x, y):
+    via(c, "via1", x, y)
 
 
 def via2(c, x, y):
-    x, y = g(x), g(y)
-    R(c, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    R(c, "m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    R(c, "m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    via(c, "via2", x, y)
 
 
 def via4(c, x, y):
-    x, y = g(x), g(y)
-    R(c, "via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    R(c, "m4", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-    R(c, "m5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+    via(c, "via4", x, y)
 
 
 def mcon(c, x, y):

@@ -1,4 +1,4 @@
-"""Known answers and bad inputs for the lead bench's measurement (the control block of benches/lead.sp)."""
+"""Known answers and bad inputs for the phase-lead measurement (the control block of benches/lead.sp)."""
 import math
 import re
 import subprocess
@@ -49,7 +49,7 @@ def test_high_pass_known_answers_each_path_from_its_source(tmp_path):
 
 
 def test_wrong_source_reads_45_degrees_off(tmp_path):
-    # cgp0 taken from tp0 (its own stage), which leads tp1 by 45 degrees: the lead reads 45 degrees more
+    # cgp0 taken from tp0 (its own stage), which leads tp1 by 45 degrees: the phase lead reads 45 degrees more
     circuit = "\n".join(high_pass(g, "tp0" if k == 0 else s, 750, 66e-15, k) for k, (g, s) in enumerate(PATHS))
     leads, _, out = run_deck(circuit, tmp_path)
     assert leads[0] - leads[1] == pytest.approx(45.0, abs=0.01), out

@@ -309,3 +309,18 @@ def test_shares_keep_order_and_split_evenly():
     assert osc.shares([1, 2, 3, 4], 2) == [[1, 2], [3, 4]]
     assert osc.shares([5], 2) == [[5]] and osc.shares([], 2) == [] and osc.shares([1, 2], 0) == [[1, 2]]
     assert [len(p) for p in osc.shares(list(range(5)), 2)] == [2, 3]
+
+
+def test_fresh_batch_names_the_run_and_clears_only_its_points_data(tmp_path):
+    class Here:
+        dir = tmp_path
+    pts = [("end_b00_0.350", 0, 0.35), ("end_b07_1.450", 7, 1.45)]
+    folder = tmp_path / "end_b00_0.350..b07_1.450"
+    folder.mkdir()
+    for n in ("end_b00_0.350", "end_b07_1.450", "other"):
+        (folder / f"{n}.dat").write_text("stale")
+    assert osc.fresh_batch(Here, pts, "end") == folder.name
+    assert sorted(p.name for p in folder.iterdir()) == ["other.dat"]
+    assert osc.fresh_batch(Here, pts[:1], "end") == "end_b00_0.350"
+    with pytest.raises(Exception):
+        osc.read_points(folder, pts)

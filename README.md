@@ -39,7 +39,7 @@ Transistor figures are from the schematic with the drawn array's extraction in e
 lecor_array (osc, startup, pfdcp, loop, model, ripple, phases, outen); model figures are from the loop model
 fitted to those block runs at the same corner; the logic's from the RTL in Icarus. The drawn array's own
 configuration (signoff/array.toml) ended SIGNOFF PASS: DRC zero in the kit's KLayout deck and Magic's rules, LVS
-match, the lead row met, its fault caught; 26,830 um2 (163.8 x 163.8 um). The lock rests on two runs a corner
+match, the coupling-lead row met, its fault caught; 26,830 um2 (163.8 x 163.8 um). The lock rests on two runs a corner
 (bench loop): a settling run of the transistor detector, pump and filter around an oscillator and divider fitted
 at the corner (locked within 29, 31 and 18 ps after 0.72, 0.98 and 0.65 us at tt, ss_hot and ff_cold), and ten
 reference cycles of the whole loop in transistors from lock with a 0.5 ns step (32 cycles in each; the error

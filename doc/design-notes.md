@@ -1132,7 +1132,7 @@ wire on met5 over the other's met4 bridge); the wrap link (tank 0 to stage 3, cr
 the same crossing drawn unswapped. Bits run in the same order in every bank, and each section's n half mirrors
 its p half. `make layout` builds build/gds/lecor_array.gds and doc/plots/layout_array.png; the sign-off's DRC
 (the kit's KLayout deck and Magic's full rules), LVS (netgen on Magic's extraction) and extraction run in
-signoff/array.toml, with the lead row on the extracted array alone (benches/lead.sp). In signoff/lecor.toml the
+signoff/array.toml, with the coupling-lead row on the extracted array alone (benches/lead.sp). In signoff/lecor.toml the
 array has its layout key, so every bench that holds it simulates Magic's extraction (capacitance only); the
 wire-load estimates that the drawing now holds (lecor_osc's tank-node and coupling-gate MIMs) are gone, and
 lecor_pll keeps its estimates for the tank-to-buffer routes, which are not drawn.
@@ -1168,7 +1168,7 @@ below 3.12), least overlap 28.7 %, Kvco 73.3-85.4 MHz/V, vox 1.904 V. Whole-run 
 |---|---|---|
 | rpm.2, psdm.2 | one implant block per bias resistor at 1.4 um pitch left 0.13 um gaps (rpm needs 0.84) | one rpm/psdm/npc block over each resistor column |
 | licon, mcon, via2 0.165 or 0.175 wide; spacing errors | switch rows and cut arrays centred on half-grid points and snapped edge by edge | centres and array origins on the 5 nm grid first |
-| LVS: res_generic_po, narrow taps, psdm 0.16 wide | the mirrored half's boxes (x0 > x1) shrank in the drawing helpers | every helper sorts its coordinates |
+| LVS: res_generic_po, narrow taps, psdm 0.16 wide | the mirrored half's boxes (x0 > x1) shrank in the drawing functions | every drawing function sorts its coordinates |
 | licon.1, ct.1 on tap rings | side strips overlapped at the ring's corners | side strips stop at the corners |
 | li.5 | switch source/drain licons 0.0675 um from the li end | licons kept 0.1 um inside the diffusion |
 | licon.9, psdm.5a | inverter pfet gate contact 0.23 um from p+ diffusion | gate pad 0.34 um away |
