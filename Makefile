@@ -40,10 +40,10 @@ define sim_tt
 	exit $$failed
 endef
 
-loop: $(PY)
+loop: $(PY) layout
 	$(call sim_tt,loop,lock,doc/plots/lock_tt.png)
 
-osc: $(PY)
+osc: $(PY) layout
 	$(call sim_tt,osc,tuning,doc/plots/tuning_tt.png)
 
 logic: $(PY)
@@ -72,7 +72,7 @@ test: unit
 	@$(MAKE) --no-print-directory signoff; s=$$?; $(MAKE) --no-print-directory pending; exit $$s
 
 # the crossing corners, once, outside CI
-crossings: $(PY)
+crossings: $(PY) layout
 	@mkdir -p build; set -o pipefail; \
 	signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc -j 1 --out build/crossings \
 	  --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot 2>&1 | tee build/crossings.log; s=$$?; \

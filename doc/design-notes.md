@@ -1187,6 +1187,12 @@ Left as it is: each tank wire's capacitance to vss differs by 0.7-0.8 fF between
 route. The extraction counts met4 over each MIM's top plate as extra plate capacitance (0.09 fF/um2, about 4.5 %
 on every Cb and Cc, as on the kit's own generated MIM); the plates keep the kit generator's full via3 array.
 
+### Checks of the drawn array's benches and faults (cause, fix)
+| failure | cause | fix |
+|---|---|---|
+| the coupling fault (Rb and Cc exchanged) would have crashed instead of failing startup_forward | with the array drawn, a swap in the schematic alone no longer matches the layout, so the extraction, and with it the bench, cannot run | the fault patches the schematic and the drawing alike, and its build redraws the layout: startup at tt reads forward 0 (lag -44.8 degrees, code 111) |
+| the lead deck's known-answer tests failed on a path left unmeasured | ngspice's `vector(8)` sentinel, and a ratio kept from the previous path after a failed `let` | sentinels from `0 * vector(8)`, and `unlet r` before each path |
+
 ### Phase-spacing budget on the extraction (phases bench, tt)
 Measured by hand with `signoff sim signoff/lecor.toml phases --corner tt` (20 mismatch samples) and nominal runs
 (no mismatch) on the drawn array before the last finger change (tank-pair capacitances within 0.03 fF of the
