@@ -1,38 +1,10 @@
-* lecor_array: the ring's coupling network and the four switched banks (the one block that gets drawn).
-*   tpK tnK   tank nodes of stage K;  cgpK cgnK  coupling-pair gates of stage K
-*   vb_cpl    gate bias from the tanks (0.69 vdd): the Rb ends
-*   vb_bank   0.33 vdd from the tanks: the supply of the banks' off-state bias
-*   b0..b3    band code, shared by all four banks; bK=1 switches capacitor K in (the frequency falls)
-*
-* Coupling (the technique): stage K's coupling gates take stage K+1 through a series MIM Cc and a res_high_po Rb to
-* vb_cpl; stage 3 takes stage 0 crossed. cgpK follows tp(K+1), which lags tpK by 45 degrees in the forward mode;
-* the high-pass Cc-Rb with its corner at 3.2 GHz leads by 45 degrees, so cgpK is in phase with tpK and the
-* coupling current adds to the regeneration current (extra negative conductance at the stage's own resonance).
-* Corner: 1/(2 pi Rb Cc_eff) = 3.2 GHz with Cc_eff = Cc + the coupling device's Cgs (~13 fF) + its Miller Cgd
-* (~5 fF) + Rb's own poly-substrate C and the wire (~8 fF): 40 + 26 ~ 66 fF, Rb ~ 750 ohm. Rb is set ~12 % above
-* that (825 ohm): the poly-R x MIM product spreads -24 % (ff_cold) to +27 % (ss_hot), and the phase lead measured
-* 57 / 49 / 40 degrees (ff_cold / tt / ss_hot) with 740 ohm; 825 ohm centres it at ~45 at tt.
-*   Cc: MIM 4.3 x 4.3 um ~ 40 fF: 3x the device's Cgs (gate gets ~0.6 of the next stage's swing at the corner),
-*       small so that the series Cc-Rb loads the next tank by only ~0.3 mS (~8 % of its loss).
-*   Rb: res_high_po 2.85 um wide, l 6.0 um, ~825 ohm: the wide body and head give ~0.8 % sigma (body 2.1 %/sqrt(area),
-*       head 6.3 %/sqrt(w)), i.e. ~0.3 degree of phase a section, for the spacing budget (DR-10).
-*
-* Banks: per stage and bit, a MIM pair tp - Cb - x - switch - y - Cb - tn. On, the switch's midpoint is a virtual
-* ground and each node sees Cb; off, Cb in series with the switch's drain junction (a few % left). Binary Cb:
-* 4.65, 6.65, 9.49, 13.49 um squares ~ 47, 94, 187, 374 fF, ~44 fF of change a node per LSB: ~41 MHz a band, and a
-* coarse range of ~2.85-3.56 GHz at tt, so that the kit's corners (ss_hot -5.3 % at the top band, ff_cold +6.1 % at
-* the bottom, measured) leave 2 % beyond 3.12-3.28 GHz on the schematic (DR-4); the drawn array's extraction takes
-* ~2.5 % from the top band (bank nodes' plate and junction C, tank routes), which the tank's fixed MIM gives back.
-* Switches nfet_01v8 L 0.15, W 5.5/11/22/44 (binary, so on and off C scale together): Ron ~ 14 ohm at the MSB, a Q
-* of ~23 for the switched C, against the coil's 10.
-* Off-state bias: x and y go through 50 kohm res_high_po (0.02 mS load a node) to bsK, which a small inverter
-* supplied from vb_bank drives: bK=0 -> bsK = vb_bank. An off switch's drain carries ~0.9 of the tank swing
-* (0.6 V at strong coupling in band 0), so its bias sits near the middle of the 0 .. 1.95 V that the oxide allows:
-* drain ~0.05 .. 1.15 V against a gate at 0 (biased at vb_cpl it reached |Vgs| = 1.90 V at tt, over the limit at
-* ff_cold), and never low enough to forward-bias a junction or turn the switch on. bK=1 -> bsK = 0, the switch
-* sees Vgs = vdd. The inverters draw no static current.
+* lecor_array: coupling network and switched banks of the ring
 .subckt lecor_array tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 cgp0 cgp1 cgp2 cgp3 cgn0 cgn1 cgn2 cgn3 vb_cpl vb_bank b0 b1 b2 b3 vss
 
+* coupling: stage K takes stage K+1 through a Cc-Rb high-pass that leads by 45 degrees at 3.2 GHz
+* cc 40 fF, 3x the coupling pair's cgs, so it loads the next tank by only 0.3 mS
+* rb 825 ohm sits 12 % above the corner value to centre the lead at tt, because r x c spreads -24 % to +27 %
+* rb 2.85 um wide for 0.8 % sigma, 0.3 degree a section
 * stage 0: coupling from stage 1
 XCcp0 tp1 cgp0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XCcn0 tn1 cgn0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
@@ -54,7 +26,9 @@ XCcn3 tp0 cgn3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XRbp3 cgp3 vb_cpl vss sky130_fd_pr__res_high_po_2p85 l=6.0
 XRbn3 cgn3 vb_cpl vss sky130_fd_pr__res_high_po_2p85 l=6.0
 
-* off-state bias inverters, one a bit, shared by the four banks (pfet well on vb_bank, its source)
+* off-state bias inverters, one a bit, shared by the four banks
+* an off switch's drain carries 0.9 of the tank swing, so it is biased from vb_bank (0.33 vdd). Biased from
+* vb_cpl it reached |vgs| = 1.90 V at tt and passed the oxide limit at ff_cold.
 XMbp0 bs0 b0 vb_bank vb_bank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMbn0 bs0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMbp1 bs1 b1 vb_bank vb_bank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -64,6 +38,9 @@ XMbn2 bs2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMbp3 bs3 b3 vb_bank vb_bank sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMbn3 bs3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* banks: binary cb of 47, 94, 187 and 374 fF, about 41 MHz a band
+* switches binary so on and off c scale together, 14 ohm at the msb (q of 23)
+* off-state bias through 50 kohm, 0.02 mS a node
 * bank of stage 0: bit 0 (LSB) .. bit 3 (MSB)
 XCb0p0 tp0 x0_0 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCb0n0 tn0 y0_0 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65

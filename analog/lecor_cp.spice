@@ -1,21 +1,6 @@
-* lecor_cp: current-steering charge pump for the Lecor loop.
-* Icp = V_mid / R_rep x mirror ratio, V_mid = vdd/2 from a resistor divider. R_rep is 15 units of the same
-* res_high_po unit (w = 1.41, l = 7.46, about 2 k) as the filter's R (8 units), so Icp x R = (vdd/2) x ratio x 8/15
-* and tracks the supply only: ratio 10 at cp_code = 01 gives 300 uA and Icp x R = 4.8 V at 1.8 V.
-* Reference: OTA1 drives the PMOS reference Mref so that its drain, loaded by R_rep, sits at V_mid; Mref's
-* gate (pg) is the UP source bias, and Mref works at the same drain voltage as the UP source at mid-window.
-* A PMOS copy of Mref feeds the NMOS reference Mnref, whose gate (ng) OTA2 sets so that its drain also sits at
-* V_mid: the DN sink bias. Both mirrors are thus matched at vctrl = V_mid; long devices (PMOS L = 2, NMOS L = 3)
-* keep the drift with vctrl inside the 5 % UP/DN match over 0.35 .. vdd-0.35 V (there is no headroom for a
-* cascode), and Vov of about 0.2 V keeps them saturated at the window ends.
-* cp_code scales both mirrors by gate switching of finger groups: fingers 32 (always) + 8 (code0) + 18 (code1)
-* + 4 (code0 and code1): 32/40/50/62 fingers = 240/300/375/465 uA (x1.25 steps within 1 %).
-* Steering: each source/sink is switched between vctrl and a dummy node that a unity-gain buffer (complementary
-* input pairs, so it follows vctrl over the whole window) holds at vctrl. cp_en = 0 steers both to the dummy.
-* pre = 1 ties vctrl to the search preset, 6/14 of vdd, through arms of 8 and 6 units of the same resistor unit.
-* All amplifiers are biased from one resistor-set reference inside the cell (nb: about 8 uA per unit at tt).
-
-* --- logic gates for the steering drive (L = 0.15) ---
+* lecor_cp: current-steering charge pump
+* cp_en = 0 steers the source and the sink to a dummy node that a unity-gain buffer holds at vctrl.
+* steering drive gates
 .subckt lecor_cp_inv a y vdd vss wn=0.42 wp=0.84
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -41,7 +26,7 @@ XMN a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 XMP a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lecor_cp_tg
 
-* --- five-transistor OTA, NMOS input: out rises with inp (diode side). Tail 10 uA from nb. ---
+* five-transistor ota, out rises with inp
 .subckt lecor_cp_ota inp inn out nb vdd vss
 * input pair W/L = 4/0.5: weak inversion at 5 uA, gm about 0.15 mS, offset a few mV
 XM1 a inp t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,29 +35,30 @@ XM2 out inn t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 * for pfet_01v8) keeps the input pair saturated
 XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail: 1x copy of the bias diode (10 uA)
+* tail: 1x copy of the bias diode
 XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends lecor_cp_ota
 
 .subckt lecor_cp vdd vss up upb dn dnb cp_en pre cp_code0 cp_code1 vctrl
 
-* --- bias: res_high_po (about 110 k) into a diode NMOS, about 8 uA at tt; sets the amplifier tails only ---
+* amplifier bias: 110 k into a diode, 8 uA at tt
 XRb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=120
 XMb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS bias for the buffer's PMOS pair: a 1x NMOS copy into a PMOS diode
 XMb2 pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- V_mid = vdd/2: two equal res_high_po (about 90 k each, 10 uA), filtered by 1 pF MIM ---
+* v_mid = vdd/2, filtered by 1 pF
 XRm1 vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=100
 XRm2 vmid vss vss sky130_fd_pr__res_high_po_0p35 l=100
 XCm vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* --- reference current: OTA1 holds X (top of R_rep) at V_mid; I0 = V_mid / R_rep = 30 uA at tt ---
+* reference current: OTA1 holds x at V_mid across R_rep, 30 uA at tt
+* Icp x R = (vdd/2) x ratio x 8/15 follows the supply only, 4.8 V at ratio 10 (cp_code 01, 300 uA).
 XA1 x vmid pg nb vdd vss lecor_cp_ota
 * Mref: 4 fingers of the UP source unit (W = 30, L = 2: Vov about 0.2 V at 7.5 uA a finger)
 XMref x pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* R_rep: 15 units in series (30 k); the filter's R is 8 of the same unit
+* R_rep: 15 units in series (30 k), the filter's R is 8 of the same unit
 XRr1 x r1 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRr2 r1 r2 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRr3 r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=7.46
@@ -88,24 +74,26 @@ XRr12 r11 r12 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRr13 r12 r13 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRr14 r13 r14 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRr15 r14 vss vss sky130_fd_pr__res_high_po_1p41 l=7.46
-* OTA1 compensation: pg carries the UP source gates (about 30 pF at code 11), the dominant pole; 2 pF MIM more
-* holds it at code 00
+* OTA1 compensation: the up source gates on pg (30 pF at code 11) are the dominant pole, 2 pF more holds it at
+* code 00
 XCpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* --- NMOS reference: PMOS copy of Mref into Mnref; OTA2 holds Mnref's drain y at V_mid ---
+* nmos reference: OTA2 holds Mnref's drain at V_mid, so both mirrors match at vctrl = V_mid
+* Long devices keep the drift with vctrl inside the 5 % up/dn match from 0.35 V to vdd - 0.35 V, where there is
+* no headroom for a cascode.
 XMp2 y pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * Mnref: 4 fingers of the DN sink unit (W = 9, L = 3: Vov about 0.2 V at 7.5 uA a finger)
 XMnref y ng vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XA2 y vmid ng nb vdd vss lecor_cp_ota
 XCng ng vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* --- code decoding (static) ---
+* code decoding
 Xic0 cp_code0 c0b vdd vss lecor_cp_inv
 Xic1 cp_code1 c1b vdd vss lecor_cp_inv
 Xic01 cp_code0 cp_code1 c01b vdd vss lecor_cp_nand2 wn=0.42 wp=0.42
 Xic01i c01b c01 vdd vss lecor_cp_inv
 
-* --- UP source: unit W = 30, L = 2 fingers, source vdd, drain nu ---
+* up source: 32 fingers always, 8 with code0, 18 with code1, 4 with both (240/300/375/465 uA)
 XMu0 nu pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=32 mult=32 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMu1 nu pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=8 mult=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMu2 nu pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=18 mult=18 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -118,7 +106,7 @@ XMtu1 pg1 cp_code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 Xtu01 pg pg01 c01 c01b vdd vss lecor_cp_tg
 XMtu01 pg01 c01 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* --- DN sink: unit W = 9, L = 3 fingers, source vss, drain nd ---
+* dn sink, the same finger groups
 XMd0 nd ng vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 m=32 mult=32 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMd1 nd ng0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 m=8 mult=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMd2 nd ng1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 m=18 mult=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -130,7 +118,7 @@ XMtd1 ng1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 Xtd01 ng ng01 c01 c01b vdd vss lecor_cp_tg
 XMtd01 ng01 c01b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* --- steering drive: one gate level for each switch, so the four switch gates move together ---
+* steering drive: one gate level for each switch, so the four switch gates move together
 Xien cp_en cpenb vdd vss lecor_cp_inv
 * UP to vctrl (PMOS, on low) = nand(up, cp_en); UP to dummy = nor(upb, cpenb): on while up = 0 or cp_en = 0
 Xgu1 up cp_en gupv vdd vss lecor_cp_nand2
@@ -139,17 +127,16 @@ Xgu2 upb cpenb gupd vdd vss lecor_cp_nor2
 Xgd1 dnb cpenb gdnv vdd vss lecor_cp_nor2
 Xgd2 dn cp_en gdnd vdd vss lecor_cp_nand2
 
-* --- switches, minimum L for speed: PMOS W = 20 drops about 0.25 V at 300 uA mid-window (pfet_01v8's high
-* threshold); towards the window top it saturates and acts as the UP source's cascode, leaving the source about
-* 0.3 V. NMOS W = 8 does the same towards the window bottom. ---
+* switches, minimum L for speed
+* The pmos drops 0.25 V at 300 uA mid-window and saturates towards the window top, where it acts as the up
+* source's cascode and leaves the source 0.3 V. The nmos does the same towards the window bottom.
 XMsu1 vctrl gupv nu vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMsu2 dum gupd nu vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMsd1 vctrl gdnv nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMsd2 dum gdnd nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* --- dummy buffer: unity gain, NMOS and PMOS input pairs in parallel (50 uA tails), outputs joined at dum.
-* It absorbs the UP-DN difference at dum (up to about 10 uA at the window ends) and follows vctrl within
-* +45 mV at 0.4 V and -18 mV at 1.4 V (tt); near V_mid within 5 mV. ---
+* dummy buffer: complementary input pairs in parallel (50 uA tails), so dum follows vctrl over the whole window
+* It absorbs up to 10 uA of up-dn difference and follows vctrl within +45 mV at 0.4 V and -18 mV at 1.4 V (tt).
 * NMOS pair, low-Vt, with low-Vt PMOS loads: works for vctrl from about 0.75 V to the top of the window
 XMbn1 an vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMbn2 dum dum tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -166,9 +153,9 @@ XMbp5 tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 p
 * dummy node reservoir: 2 pF MIM holds dum through a steered pulse (0.15 V/ns at 300 uA)
 XCd dum vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* --- preset: pre = 1 ties vctrl to 6/14 of vdd (0.76 V at tt) through 8 + 6 units (6.9 k from vctrl); switches
-* at the rails. 6/14: the centre of the tuning curves' steep part at tt (0.43 vdd; vdd/2 sat above it). It moves
-* with the varactors' threshold too: near 0.33 vdd at ss_hot and 0.50 at ff_cold ---
+* preset: pre = 1 ties vctrl to 6/14 of vdd (0.76 V at tt) through 8 + 6 units, 6.9 k from vctrl
+* 6/14 is the centre of the tuning curves' steep part at tt, where vdd/2 sat above it. The centre moves with
+* the varactors' threshold to 0.33 vdd at ss_hot and 0.50 vdd at ff_cold.
 Xipre pre preb vdd vss lecor_cp_inv
 XMpp pu preb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRp1 pu p1 vss sky130_fd_pr__res_high_po_1p41 l=7.46

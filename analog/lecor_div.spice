@@ -1,18 +1,6 @@
-* lecor_div: divide-by-32 of the CMOS clock ck: TSPC /2, TSPC /2, then three static /2 stages.
-* cnt = the /8 node (400 MHz at 3.2 GHz in), div = the /32 node (100 MHz). rstb = 0 resets every stage
-* (the outputs go low while the clock runs; the static stages reset with or without a clock).
-*
-* TSPC /2 (Yuan-Svensson, positive edge): qb = NOT D after each rising edge, and D = qb, so qb toggles.
-*   stage 1 (n1 = NOT D while clk = 0), stage 2 (n2 precharged while clk = 0, evaluates NOT n1 while clk = 1),
-*   stage 3 (qb = NOT n2 while clk = 1, held while clk = 0). Reset: an NMOS holds n1 low, so n2 stays high and
-*   qb is pulled low at each clk = 1.
-* Static /2: a master-slave flip-flop of transmission gates and inverters (transparent master while its clock is
-*   low), D = NOT Q; reset by a NAND in the master and a NOR in the slave, so Q = 0 whatever the clock does.
-*   The kit's standard flip-flops toggle at only 1.0-1.2 GHz at ss_hot, against ~0.96 GHz needed at the first
-*   static stage at a 3.85 GHz input; these are sized for margin at ss_hot.
-* Junction areas: ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29).
+* lecor_div: divide-by-32 of the clock ck, cnt from the /8 node and div from the /32 node
 
-* ---------------------------------------------------------------- TSPC divide-by-2 (pins: clock in, qb out)
+* tspc divide-by-2, positive edge
 .subckt lecor_div_tspc vdd vss clk qb rst
 * stage 1: n1 = NOT qb while clk = 0
 XM1 a1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series P pair 2/2: charges n1 within half a 4 GHz period
@@ -29,8 +17,9 @@ XM8 qb clk c3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XM9 c3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair 1.5/1.5
 .ends lecor_div_tspc
 
-* ---------------------------------------------------------------- static toggle flip-flop (positive edge)
-* q toggles at each rising edge of clk; rst = 1 (rstb = 0) forces q = 0.
+* static toggle flip-flop, positive edge
+* The kit's standard flip-flops toggle at only 1.0 to 1.2 GHz at ss_hot, against 0.96 GHz needed at the first
+* static stage at a 3.85 GHz input, so these are sized for margin. The reset holds q = 0 with or without a clock.
 .subckt lecor_div_sff vdd vss clk q rst rstb
 XIC1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ local clock inverter: the four TGs' complement
 XIC2 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ P = 2 N
@@ -58,7 +47,6 @@ XTG1 sa ckb qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 XTG2 sa clk qb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ keeper TG, P side
 .ends lecor_div_sff
 
-* ---------------------------------------------------------------- the divider
 .subckt lecor_div vdd vss rstb ck cnt div
 XIR1 rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ rst = NOT rstb for the TSPC and NOR resets
 XIR2 rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ P = 2 N

@@ -1,27 +1,11 @@
-* lecor_obuf: CML-to-CMOS buffer for one tank phase, with an ungated clock ck and a gated output out.
-*
-* ip/in: tank nodes (DC near vdd, about +-0.4 V), into the input stage lecor_obin: AC-coupled through MIM into
-* an NMOS CML pair (600 uA tail, 24 x ib, ~1 V swing) whose gates sit at vcm from the 25 uA bias (ib), so no
-* gate sees the tank's DC (oxide limit). The CML pair drives, through a second MIM coupling, two self-biased
-* inverters (stage 1: a res_high_po from output to input holds each at its own trip point, so the duty cycle
-* centres on 50 %). x1p is in phase with ip, x1n opposite.
-* ck  = NOT x1n: the ungated clock in phase with ip (drives the divider, a dummy load or the sampler).
-* out = NOT NAND(x1p, en_r) = ip-phase AND en_r, drives 20 fF. ck and out hang off different stage-1 rails,
-*       so the load on ck does not reach out. Each rail carries a dummy of the other rail's gate.
-* en_r is en through three latches, transparent while the phase is low (L1), high (L2) and low (L3), so
-* en_r changes only while the phase is low, while x1p holds the NAND high, and is steady when the phase
-* rises. An en that changes as a latch closes leaves it a half period to resolve before the next one
-* closes, so en_r is at a rail even for an asynchronous en. L3 drives the NAND's enable inputs directly.
-* Speed: the kit's inverter is ~25 ps at fan-out 1, so CML plus two CMOS stages (ck) or three (out) take
-* ~100 / ~135 ps at tt, well above a 40 ps budget; the CMOS stages use nfet_01v8_lvt pull-downs for speed
-* (pfet lvt needs L >= 0.35).
-* Junction areas: ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29) (one contacted diffusion end).
+* lecor_obuf: cml-to-cmos buffer for one tank phase, with an ungated clock ck and a gated output out
+* The cmos stages use nfet_01v8_lvt pull-downs for speed, because pfet lvt needs L >= 0.35.
 .subckt lecor_obuf vdd vss ip in en ib ck out
 
-* ---- input stage: bias, input coupling, CML pair with its tail and loads (cp in phase with ip, cn opposite)
+* input stage, cp in phase with ip
 XIN vdd vss ip in ib cp cn lecor_obin
 
-* ---- CML to CMOS: AC coupling into self-biased inverters (stage 1)
+* cml to cmos: ac coupling into self-biased inverters
 XCC1 cp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF: ~4x stage 1's gate, ~80 % of the CML swing passes
 XCC2 cn an sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same, other rail
 XRF1 x1n ap vss sky130_fd_pr__res_high_po_0p35 l=50 $ ~48 k feedback holds ap at the trip point (duty 50 %); 48 k x 98 fF = 4.7 ns >> period, settles in ~20 ns
@@ -31,14 +15,16 @@ XP1A x1n ap vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 XN1B x1p an vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same, other rail
 XP1B x1p an vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same, other rail
 
-* ---- ck = NOT x1n (ungated)
+* ungated clock
+* ck and out hang off different rails, each with a dummy of the other's gate, so the load on ck does not
+* reach out.
 XN3 ck x1n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives ~15-20 fF (TSPC input, dummy load or sampler) plus wire
 XP3 ck x1n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ P = 2 N
 Cwck ck vss 3f $ wire load estimate: ck route to its divider, dummy load or sampler
 XN3D ckd x1p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ dummy of XN3 on x1p: equal rail loads, equal rail delays
 XP3D ckd x1p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ dummy of XP3
 
-* ---- out = NOT g, g = NAND(x1p, en_r)
+* gated output, out = x1p and en_r
 XN5A g x1p n5 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clock device next to the output; series pair 6/6 ~ a 3 um N: fast g edge, 1.5x the area of 4/4 for match
 XN5B n5 en_r vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable device at the bottom: static while enabled
 XP5A g x1p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pull-up matched to the series N pair
@@ -50,9 +36,9 @@ XN5D gd x1n n5d vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12
 XN5E n5d vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of XN5B, always on
 XP5D gd x1n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of XP5A
 
-* ---- enable retiming: en through three inverters, then three latches (L1 on while the phase is low,
-* L2 while high, L3 while low), each a pass gate from an unstacked inverter into its node, that node's
-* inverter, and a clocked keeper back from that inverter
+* enable retiming: three latches open while the phase is low, high and low
+* en_r changes only while the phase is low, when x1p holds the nand high. An en that changes as a latch closes
+* has half a period to resolve before the next one closes, so en_r is at a rail even for an asynchronous en.
 XEI1 e1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ en input, minimum: a light load on the shared en net, so its edge stays fast
 XEI2 e1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en input, minimum
 XEI3 e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper

@@ -1,10 +1,4 @@
-* lecor_osc: the coupled oscillator, four LC stages in a ring with phase-shifted capacitive coupling.
-* Four lecor_tank, four lecor_coil (centre taps on vdd, substrate on vss) and one lecor_array; no other cells.
-*   ib_reg 200 uA and ib_cpl 100 uA flow in and are shared by the four stages' mirror diodes (50 / 25 uA each).
-*   b3..b0: band code, bK=1 switches bank capacitor K in, so the frequency falls as the code rises.
-*   Phases: ph_k = T_k+ = tkp, ph_(k+4) = T_k- = tkn; in the forward mode T_(k+1) lags T_k by 45 degrees.
-*   The four stages' vb outputs are tied (vb_cpl, the coupling gates' bias), and their vbb (vb_bank, the banks'
-*   off-state bias).
+* lecor_osc: four LC stages in a ring with phase-shifted capacitive coupling
 .subckt lecor_osc vdd vss vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en t0p t0n t1p t1n t2p t2n t3p t3n
 
 Xtank0 vdd vss vctrl t0p t0n cgp0 cgn0 ib_reg ib_cpl cpl_strong tail_en vb_cpl vb_bank lecor_tank
@@ -16,8 +10,6 @@ Xcoil2 t2p t2n vdd vss lecor_coil
 Xtank3 vdd vss vctrl t3p t3n cgp3 cgn3 ib_reg ib_cpl cpl_strong tail_en vb_cpl vb_bank lecor_tank
 Xcoil3 t3p t3n vdd vss lecor_coil
 Xarray t0p t1p t2p t3p t0n t1n t2n t3n cgp0 cgp1 cgp2 cgp3 cgn0 cgn1 cgn2 cgn3 vb_cpl vb_bank b0 b1 b2 b3 vss lecor_array
-* wire loads: the drawn lecor_array holds every route between the tanks' ports and the coupling gates' ports
-* (the tank-to-Cc routes, the banks, Cc and Rb to cg), simulated from its extraction; the floorplan puts each
-* tank against its section's side of the array. What stays outside, the route from each tank node to its
-* buffer, is an estimate in lecor_pll.
+* The routes between the tanks and the coupling gates are in the drawn array's extraction. The route from each
+* tank node to its buffer is an estimate in lecor_pll.
 .ends lecor_osc

@@ -1,23 +1,8 @@
-* lecor_pfd: tri-state phase-frequency detector for the Lecor loop (100 MHz reference and divider).
-* Two resettable edge-triggered flip-flops (D tied high) built from static CMOS NAND gates; their outputs are
-* ANDed (one NAND3 per flip-flop, whose active-low output is its clear) and clear both. The overlap of UP and DN
-* that this leaves (the reset pulse: about 200 ps at tt, 250 ps at ss and -40 C) keeps the pump out of a dead zone.
-* arm=1 (locked): an UP or DN that stays high for more than about 1 ns is cut at the outputs only. Each flip-flop
-* state drives a rise-delay stage (res_high_po into MIM, fast discharge by an NMOS); when either delayed state
-* is high and arm=1, both UP and DN outputs are gated off until that flip-flop is cleared. Both flip-flops keep
-* taking edges. A state held past the rise delay while its own clock input is low (its edge came over half a
-* period ago) is stale: the other side's edge clears it alone and keeps its own state, so after a reference
-* pause the returning edge is compared with the next divider edge, not spent on the held DN.
-* The delayed states fall a few gate delays after the flip-flops clear, so the gate never opens on a live pulse.
-* arm=0: a plain tri-state detector (frequency detection for the search and the lock wait).
-* Outputs up/upb and dn/dnb drive the pump's steering gates (two gate inputs each, about 10 fF).
-* wide: a level set about 1 ns after each reference rising edge (0.8 ns at ff_cold, 1.5 ns at ss_hot) when an
-* UP or DN state lasted over the rise delay (about 1 ns) in the reference cycle before, with arm at 0 or 1; it
-* drives the logic's synchroniser (one flip-flop input).
-* Logic gates: nfet_01v8 / pfet_01v8 at L = 0.15; junction areas from W x 0.29 um diffusion. pfet_01v8 has a
-* high threshold (|Vgs| about 1.1 V at 1 uA/um), so the PMOS of the gates on the timing paths are widened.
-
-* --- gates (P/N about 2:1 for equal edges) ---
+* lecor_pfd: tri-state phase-frequency detector with a long-pulse cut and the wide level
+* The reset pulse (about 200 ps at tt) keeps the pump out of a dead zone. With arm = 1 an up or dn held for
+* more than about 1 ns is cut at the outputs only, and both flip-flops keep taking edges.
+* pfet_01v8 has a high threshold (|vgs| about 1.1 V at 1 uA/um), so the pmos on the timing paths are widened.
+* gates, p/n about 2:1 for equal edges
 .subckt lecor_pfd_inv a y vdd vss wn=0.42 wp=0.84
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -71,8 +56,7 @@ XMP2 y a p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=
 XMP3 p b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends lecor_pfd_oai21
 
-* --- resettable flip-flop, D = 1: q rises on a rising ck; clrb = 0 clears it at once and holds it clear;
-* after clrb returns, q waits for the next rising ck (the classic six-NAND edge-triggered latch pair) ---
+* resettable flip-flop, d = 1, six-nand edge-triggered
 .subckt lecor_pfd_dff ck clrb q vdd vss
 * gates on the clear-to-q path (n2, qb, q: two gate delays, over half the reset pulse) at 2-4x the unit widths
 Xn4 n3 clrb n4 vdd vss lecor_pfd_nand2
@@ -83,7 +67,7 @@ Xq n2 qb q vdd vss lecor_pfd_nand2 wn=2.52 wp=3.36
 Xqb q n3 clrb qb vdd vss lecor_pfd_nand3 wn=2.52 wp=3.36
 .ends lecor_pfd_dff
 
-* --- D flip-flop, rising edge (the same six-NAND pair without the clear), for the wide level; unit gates ---
+* d flip-flop for the wide level, unit gates
 .subckt lecor_pfd_dffd ck d q vdd vss
 Xn4 n3 d n4 vdd vss lecor_pfd_nand2
 Xn1 n4 n2 n1 vdd vss lecor_pfd_nand2
@@ -93,16 +77,14 @@ Xq n2 qb q vdd vss lecor_pfd_nand2
 Xqb q n3 qb vdd vss lecor_pfd_nand2
 .ends lecor_pfd_dffd
 
-* --- rise delay of about 1 ns: q high charges c through Rd (res_high_po, 12 k) into Cd (MIM, 53 fF);
-* 0.69 Rd Cd ~ 0.45 ns to the threshold, plus the inverters and the slow ramp: 1.1 ns at tt (cut output pulse,
-* 0.79 ff_cold, 1.58 ss_hot). q low discharges c through the NMOS in tens of ps. ---
+* rise delay: 1.1 ns at tt (0.79 ns ff_cold, 1.58 ns ss_hot), fast discharge
 .subckt lecor_pfd_long q qdel vdd vss
 Xi0 q qi vdd vss lecor_pfd_inv
 * PMOS charges through Rd; NMOS resets c directly (fast)
 XMP p qi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRd p c vss sky130_fd_pr__res_high_po_0p35 l=13
 XMN c qi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Cd: 5 x 5 um MIM, about 53 fF, sets the 1 ns with Rd
+* Cd: 5 x 5 um MIM, 53 fF, sets the 1 ns with Rd (12 k)
 XCd c vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xi1 c cb vdd vss lecor_pfd_inv
 Xi2 cb qdel vdd vss lecor_pfd_inv
@@ -111,27 +93,24 @@ Xi2 cb qdel vdd vss lecor_pfd_inv
 .subckt lecor_pfd vdd vss ref div arm up upb dn dnb wide
 Xfu ref clrbu qu vdd vss lecor_pfd_dff
 Xfd div clrbd qd vdd vss lecor_pfd_dff
-* reset: the NAND of both states is each flip-flop's clear itself (no added inverters): its delay plus the
-* flip-flop's two-gate clear-to-q path (130 ps) make the reset pulse. One NAND3 per flip-flop, same input order,
-* so both clears fall together; NMOS 5x (three in series) into three clear inputs (about 8 fF): the reset pulse
-* stays as with one NAND2 (157 ps at ff_cold, 245 ps at ss and -40 C; 149 ps at 6x). The PMOS (release of the
-* clear) is not on the critical path.
+* reset: one nand3 per flip-flop is its clear, same input order so both clears fall together
+* Its delay and the two-gate clear-to-q path (130 ps) make the reset pulse, 157 ps at ff_cold and 245 ps at ss
+* and -40 C. The nmos are 5x for three clear inputs (about 8 fF).
 Xru qu qd nsd clrbu vdd vss lecor_pfd_nand3 wn=2.1 wp=0.84
 Xrd qu qd nsu clrbd vdd vss lecor_pfd_nand3 wn=2.1 wp=0.84
-* stale state while armed: a flip-flop held past the rise delay while its own clock is low (its edge came over
-* half a period ago, 50 % duty) is stale; the other side's edge then clears it alone and keeps its own state,
-* so that edge is compared with the next one. lu, ld (not qu, qd): no race with a state just set.
+* stale state while armed
+* A state held past the rise delay while its own clock is low is over half a period old. The other side's
+* edge then clears it alone and keeps its own state, so after a reference pause the returning edge is compared
+* with the next divider edge. The delayed lu and ld are used so there is no race with a state just set.
 Xsu lu refb arm nsu vdd vss lecor_pfd_nand3
 Xsd ld divb arm nsd vdd vss lecor_pfd_nand3
 * pulse cut while armed: either state high for over 1 ns gates both outputs
 Xlu qu lu vdd vss lecor_pfd_long
 Xld qd ld vdd vss lecor_pfd_long
 Xcut lu ld arm en vdd vss lecor_pfd_oai21
-* outputs: NAND with the enable (PMOS 1.5x: the output pulse keeps the flip-flop's width within 10 ps), then two
-* equal-delay paths: a pass gate (always on) and an inverter for up (dn), two inverters for upb (dnb); the pass
-* gate stands in for the first inverter's delay (PMOS 3x, to pass the rising edge), so the true and complement
-* outputs cross within 5 ps and the pump's two steering switches change together (a 56 ps skew here cost
-* 25 fC a cycle, a 73 ps static phase offset)
+* outputs: nand with the enable, then a pass gate and an inverter for up, two inverters for upb
+* The pass gate stands in for the first inverter's delay, so true and complement cross within 5 ps and the
+* pump's steering switches change together. A 56 ps skew here cost 25 fC a cycle, a 73 ps static phase offset.
 Xgu qu en xu vdd vss lecor_pfd_nand2 wn=0.84 wp=1.26
 Xpu xu pu vdd vss lecor_pfd_pass wn=0.42 wp=1.26
 Xou pu up vdd vss lecor_pfd_inv wn=1.26 wp=2.52
@@ -142,16 +121,15 @@ Xpd xd pd vdd vss lecor_pfd_pass wn=0.42 wp=1.26
 Xod pd dn vdd vss lecor_pfd_inv wn=1.26 wp=2.52
 Xbd1 xd yd vdd vss lecor_pfd_inv wn=0.6 wp=1.2
 Xbd2 yd dnb vdd vss lecor_pfd_inv wn=1.26 wp=2.52
-* wide: a flag latch set by each rise of lu or ld, sampled with the level itself about 0.8 ns after each
-* reference edge (the reset has ended: a pulse that began before the edge has set the flag or ended), then
-* cleared; a state held across the sample counts for the cycle it rose in and, only if still held at the next
-* sample, for the next one
-* one unit inverter on each input (equal loads keep ref and div matched)
+* wide: a flag latch set by each rise of lu or ld, sampled about 0.8 ns after each reference edge, then cleared
+* A state held across the sample counts for the cycle it rose in, and for the next one only if still held at
+* the next sample.
+* one unit inverter on each input, equal loads on ref and div
 Xir ref refb vdd vss lecor_pfd_inv
 Xid div divb vdd vss lecor_pfd_inv
-* sample clock rck: rise delay of refb's fall, as in lecor_pfd_long with Rd at 5.5 k (l = 6): 0.8 ns after
-* the reference edge at tt (0.58 ff_cold, 1.16 ss_hot), ending before an UP that began at the edge reaches the
-* rise delay: both follow the same resistor and capacitor
+* sample clock rck: rise delay as in lecor_pfd_long with Rd at 5.5 k, 0.8 ns at tt
+* It ends before an up that began at the edge reaches the rise delay, at every corner, because both follow the
+* same resistor and capacitor.
 XMwp wrp refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRw wrp wrc vss sky130_fd_pr__res_high_po_0p35 l=6
 XMwn wrc refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

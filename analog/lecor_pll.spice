@@ -1,21 +1,16 @@
-* lecor_pll: the whole Lecor loop, the level above the leaf cells (it draws nothing of its own).
-*   ref 100 MHz -> PFD -> CP -> LF -> vctrl -> four coupled LC stages -> eight buffered phases ph0..ph7
-*   ck0 (ungated clock of ph0) -> divider: cnt = /8 (400 MHz), div = /32 (100 MHz) -> PFD
-*   ck0..ck3 -> phase-order sampler -> ord[2:0]; ck1..ck7 carry dummy loads that replicate the divider input
-* Tank k gives ph_k = T_k+ and ph_(k+4) = T_k-. The controls (bias_en ... out_en) come from the logic;
-* wide (the detector's long-pulse level) goes to it.
-* The receiver's 20 fF sampler load on each phase is the bench's, not this cell's.
+* lecor_pll: the whole loop, the level above the leaf cells
+* The receiver's 20 fF sampler load on each phase belongs to the bench, not to this cell.
 .subckt lecor_pll vdd vss ref rstb bias_en tail_en cpl_strong b0 b1 b2 b3 cp_en pre cp_code0 cp_code1 arm
 + out_en vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt div ord0 ord1 ord2 wide
-* bias: currents sourced into the consumers' mirrors
+* bias
 xbias vdd vss bias_en ib_osc ib_cpl ib_buf ib_smp lecor_bias
 * detector, pump and filter
 xpfd vdd vss ref div arm up upb dn dnb wide lecor_pfd
 xcp vdd vss up upb dn dnb cp_en pre cp_code0 cp_code1 vctrl lecor_cp
 xlf vctrl vss lecor_lf
-* the coupled oscillator: four stages, four coils, the capacitor array
+* coupled oscillator
 xosc vdd vss vctrl b0 b1 b2 b3 ib_osc ib_cpl cpl_strong tail_en t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc
-* eight CML-to-CMOS buffers; each takes its phase on ip and the opposite one on in
+* eight buffers, ph_k from T_k+ and ph_(k+4) from T_k-
 xob0 vdd vss t0p t0n out_en ib_buf ck0 ph0 lecor_obuf
 xob1 vdd vss t1p t1n out_en ib_buf ck1 ph1 lecor_obuf
 xob2 vdd vss t2p t2n out_en ib_buf ck2 ph2 lecor_obuf
@@ -24,7 +19,7 @@ xob4 vdd vss t0n t0p out_en ib_buf ck4 ph4 lecor_obuf
 xob5 vdd vss t1n t1p out_en ib_buf ck5 ph5 lecor_obuf
 xob6 vdd vss t2n t2p out_en ib_buf ck6 ph6 lecor_obuf
 xob7 vdd vss t3n t3p out_en ib_buf ck7 ph7 lecor_obuf
-* divider on ck0; the other seven clocks carry its replica load
+* divider on ck0, its replica load on the other seven clocks
 xdiv vdd vss rstb ck0 cnt div lecor_div
 xdl1 vdd vss ck1 lecor_dload
 xdl2 vdd vss ck2 lecor_dload
@@ -35,9 +30,8 @@ xdl6 vdd vss ck6 lecor_dload
 xdl7 vdd vss ck7 lecor_dload
 * phase-order sampler on ck0..ck3
 xsmp vdd vss ck0 ck1 ck2 ck3 ord0 ord1 ord2 ib_smp lecor_sampler
-* wire load estimates of this level, which is not drawn (vctrl's is in lecor_lf; the array's routes are in its
-* extraction): each tank node to its buffer
-* ~60 um at ~0.05 fF/um; each ck to its load ~50 um; div back to the PFD ~100 um
+* wire load estimates of this undrawn level: tank node to buffer 60 um at 0.05 fF/um, ck to load 50 um, div
+* back to the detector 100 um
 cw_t0p t0p vss 3f
 cw_t0n t0n vss 3f
 cw_t1p t1p vss 3f
@@ -55,6 +49,6 @@ cw_ck5 ck5 vss 3f
 cw_ck6 ck6 vss 3f
 cw_ck7 ck7 vss 3f
 cw_div div vss 5f
-* wide to the logic's synchroniser ~100 um
+* wide to the logic's synchroniser, 100 um
 cw_wide wide vss 5f
 .ends lecor_pll

@@ -1,26 +1,5 @@
-"""Armed pulse-cut bench (arm): lecor_pfd with arm=1, lecor_cp and lecor_lf closed through the behavioural
-oscillator and divider, with reference phase steps of +3 ns and -3 ns and a reference pause of ten cycles.
-
-The cut (an UP or DN over about 1 ns gates both outputs until the flip-flops clear) must never pump the wrong
-way. For every divider edge, the pump's net charge in the reference period around it is compared with the phase
-error there (t_div - t_ref, reference edge within half a period; no reference edge: the divider is ahead). A
-cycle pumps the wrong way when its error is at least 100 ps and its charge is at least 20 fC the other way.
-Figures: wrong_way_count (project row: 0), cut_count (cycles with |error| over 1.5 ns whose charge was held
-under 1.5 ns x Icp: the cut acted), pause_cycles (divider edges with no reference edge); cpu_s, time_points,
-ngspice_runs.
-The detector's wide output (a level set about 1 ns after each reference edge when the cycle before held an UP
-or DN pulse over about 1 ns) carries the logic's load. In this run, cycles whose pulses all come from errors under
-0.5 ns must leave wide low (wide_in_lock, over wide_lock_cycles such cycles), and cycles with an error over 1.5 ns
-must set it (wide_missed); cycles from two reference edges before the pause to two after it are not judged.
-A second, short run (ramp): lecor_pfd with arm=0 into lecor_cp (vctrl held at vdd/2), driven at 200 MHz with
-the divider edge 0.4 to 1.3 ns after the reference edge (45 ps steps), then as far before it. wide_ns is the
-shortest UP or DN pulse at the detector's output (vdd/2 to vdd/2) that set wide; wide_up_ns and wide_dn_ns
-each side's; wide_gap_ps the larger of the two sides' steps between the longest pulse that left wide low and
-the shortest that set it. Then arm rises and one UP and one DN of 2 ns are cut: cut_up_ns, cut_dn_ns are the
-output pulses left.
-The oscillator's gain is the plan's 75 MHz/V here (the cut's logic does not depend on it); this bench does not
-measure the gain.
-"""
+"""Armed pulse-cut bench: after reference steps of +3 ns and -3 ns and a ten-cycle pause, the cut must never
+pump the wrong way."""
 import numpy as np
 
 from lecor_meas import MeasureError, crossings, high_pulses, read_wrdata
@@ -62,7 +41,7 @@ def ref_pwl(vdd, edges, tr=100e-12, high=4.9e-9):
     return "pwl(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in pts) + ")"
 
 
-# ------------------------------------------------------------------ measurement (tested in tests/test_arm.py)
+# measurement
 
 def cycle_judgements(t, i_pump, t_ref, t_div, period=PERIOD, e_min=E_MIN, q_min=Q_MIN):
     """Per divider edge: (error s or None for no reference edge, net charge C into vctrl, wrong-way flag).

@@ -1,22 +1,16 @@
-* behav_vcodiv: behavioural oscillator and divide-by-32, for benches only (never part of the IP).
-* f_osc(vctrl) = f0 + kvco (vctrl - v0) + k2 (vctrl - v0)^2, fitted to the oscillator bench at a corner.
-* The divided clock's phase is carried by a quadrature pair (qx, qy) rotating at f_osc / ndiv, so no state
-* grows without bound: d(qx)/dt = -w qy + g (1 - r^2) qx, d(qy)/dt = w qx + g (1 - r^2) qy, w = 2 pi f_osc / ndiv,
-* with g a slow amplitude hold (r -> 1). Trapezoidal integration keeps the phase to ppm at 10 ps steps.
-* The pair is kicked to phase ph0 (degrees) by a 100 ps current pulse at t = 0; the divider's rising edge is at
-* phase 180, so the first one comes (180 - ph0)/360 of a divider period after t = 0. A steep tanh squares qy and
-* two kit inverters give a real-edged clock `div`.
-* vctrl is only sensed (no load): the varactors' capacitance belongs in the deck as a capacitor.
-* dly: the divider's clock-to-output delay is not modelled here; add it to ph0 if needed.
+* behav_vcodiv: behavioural oscillator and divide-by-32 for benches, never part of the IP
+* vctrl is only sensed, and the divider's clock-to-output delay is not modelled.
 .subckt behav_vcodiv vctrl div vdd vss f0=3.2e9 v0=0.9 kvco=75e6 k2=0 ndiv=32 ph0=0 g=2e7
-* integrator state in volts on 1 pF; currents are C dq/dt
+* The divided phase is a quadrature pair rotating at f_osc / ndiv with a slow amplitude hold g, so no state
+* grows without bound. Trapezoidal integration keeps the phase to ppm at 10 ps steps.
+* state in volts on 1 pF
 Cx qx vss 1e-12
 Cy qy vss 1e-12
 Bx vss qx i = 1e-12 * ( -{6.283185307/ndiv} * ({f0} + {kvco}*(v(vctrl,vss)-{v0}) + {k2}*(v(vctrl,vss)-{v0})**2) * v(qy,vss)
 + + {g} * (1 - v(qx,vss)**2 - v(qy,vss)**2) * v(qx,vss) )
 By vss qy i = 1e-12 * ( {6.283185307/ndiv} * ({f0} + {kvco}*(v(vctrl,vss)-{v0}) + {k2}*(v(vctrl,vss)-{v0})**2) * v(qx,vss)
 + + {g} * (1 - v(qx,vss)**2 - v(qy,vss)**2) * v(qy,vss) )
-* start: the kick puts the state at (cos ph0, sin ph0)
+* start: a 100 ps kick to (cos ph0, sin ph0), so the first rising edge comes (180 - ph0)/360 of a period later
 Ikx vss qx pwl(0 0 10p {1e-12*cos(ph0*3.14159265/180)/100e-12} 100p {1e-12*cos(ph0*3.14159265/180)/100e-12} 110p 0)
 Iky vss qy pwl(0 0 10p {1e-12*sin(ph0*3.14159265/180)/100e-12} 100p {1e-12*sin(ph0*3.14159265/180)/100e-12} 110p 0)
 * squaring: the raw clock is high while qy < 0 (phase 180 to 360); its rising edge is qy falling through zero
@@ -28,9 +22,8 @@ XM3 div sqb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XM4 div sqb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends behav_vcodiv
 
-* behav_vcodiv_curve: the same divided quadrature pair, its frequency read from node fghz (GHz, a voltage) that the
-* deck drives from the band's measured tuning curve, f(vctrl) as a pwl of v(vctrl). No kick: the deck starts the
-* pair by .ic on qx, qy (cos ph0, sin ph0), so div starts at its level for that phase with no false edge.
+* the same pair with its frequency from node fghz (GHz as a voltage), driven by a measured tuning curve
+* It has no kick. The deck starts the pair by .ic on qx and qy, so div starts at its level with no false edge.
 .subckt behav_vcodiv_curve fghz div vdd vss ndiv=32 g=2e7
 Cx qx vss 1e-12
 Cy qy vss 1e-12

@@ -1,24 +1,4 @@
-"""Divider bench (div): lecor_div driven as on the chip, plus the figures of the cells around it.
-
-Decks (plain ngspice, one corner each, two at a time):
-  div_fNNNN  a tank-like differential sine (vdd DC, +-0.4 V, through 200 ohm) into two lecor_obuf; the first
-             one's ck clocks lecor_div, the second one's ck a lecor_dload (equal-load check). rstb is released
-             at 2 ns; every rising edge of ck, cnt and div is counted. One deck per input frequency, stepped
-             upward; fmax_ghz is the highest frequency up to which every tested frequency divides exactly.
-             The 3.2 GHz deck also gives the buffer's delay, duty cycle and power (settled, after 20 ns).
-  bias       lecor_bias with diode-connected loads like its consumers (eight lecor_obuf on ib_buf); en rises
-             at 20 ns; the four currents at 1 us and the time until each is within 10 % of its final value.
-  smp_*      four lecor_obuf on four tank phases (each ck with a lecor_dload) into lecor_sampler, for the four
-             ring modes; and the forward mode with the tanks stopped at 8 ns (clock loss).
-  off_*      the sampler alone, fed pulses with 30 ps edges through 200 ohm: ck1..ck3 each put one rising (or
-             falling) edge at a set delay from ck0's rising edge; the delay where the read bit flips is the
-             sampling instant (offset), for rising and for falling inputs.
-Figures: fmax_ghz, cnt_ok_3p2, obuf_delay_ps, obuf_ck_delay_ps, obuf_duty_pct, obuf_ck_duty_pct,
-obuf_power_mw, dload_skew_ps, ib_osc_ua, ib_cpl_ua, ib_buf_ua, ib_smp_ua, bias_start_ns,
-smp_code_fwd45, smp_code_bwd45, smp_code_fwd135, smp_code_bwd135 (ord0 ord1 ord2 read as a binary number:
-000 = 0, 111 = 7, 010 = 2, 101 = 5), sampler_ok, smp_loss_code, smp_loss_ns, smp_offset_rise_ps, smp_offset_fall_ps, smp_offset_ps (the larger
-magnitude of the two, signed); last cpu_s, time_points, ngspice_runs.
-"""
+"""Divider bench: lecor_div behind two lecor_obuf as on the chip, with the bias, the buffers and the sampler."""
 import math
 import sys
 from pathlib import Path
@@ -39,7 +19,7 @@ T_STOP = 8e-9                       # clock-loss run: tanks stop here
 OFF_DELAYS_PS = tuple(range(-30, 31, 5))    # sampling-instant grid; an offset outside it is an error
 
 
-# ---------------------------------------------------------------- measurements (tested in tests/test_div.py)
+# measurements
 
 def divides_exactly(t_ck, t_out, n, t_from=0.0, min_periods=2):
     """True when every period of the divided output, from t_from on, holds exactly n rising ck edges.
@@ -157,7 +137,7 @@ def settle_time(t, y, t0, frac=0.1):
     return float(t[bad[-1] + 1] - t0)
 
 
-# ---------------------------------------------------------------- decks
+# decks
 
 def tank_sources(name, f, phase_deg, stop=None):
     """A tank-like pair nodes {name}p/{name}n: vdd +- AMP sin, lagging phase_deg, through RSRC."""
@@ -299,7 +279,7 @@ def offset_jobs(corner):
     return out
 
 
-# ---------------------------------------------------------------- main
+# main
 
 def main():
     c = Corner()

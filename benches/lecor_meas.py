@@ -1,7 +1,4 @@
-"""Measurements that turn ngspice waveforms into the Lecor figures.
-
-Every function fails (MeasureError) on missing, short or garbled input rather than return a zero.
-"""
+"""Measurements of ngspice waveforms; each raises MeasureError on missing, short or garbled input."""
 import math
 from pathlib import Path
 

@@ -1,10 +1,4 @@
-"""Running ngspice for the Lecor benches.
-
-A bench is a Python script that signoff starts in the project's root once per corner (and sample). It writes
-plain ngspice decks around $SIGNOFF_HEADER (models, corner, temperature) and $SIGNOFF_NETLIST (the leaf cells),
-runs them in $SIGNOFF_DIR, one thread each, and prints its figures as "name = value". Any simulation that fails
-raises SimError, and the bench then exits non-zero: a check that can't run is never a pass.
-"""
+"""Running ngspice for the benches; a failed simulation raises SimError and the bench exits non-zero."""
 import os
 import re
 import resource

@@ -1,12 +1,3 @@
-"""Lock judgements of the loop bench, from edge times (seconds).
-
-settled():  the settling run is locked when, over the last `n` reference cycles, every divider edge lies
-            within `max_err` of its reference edge and the mean oscillator frequency (N / divider period) is
-            within `ppm` of the target.
-count_and_sign(): the transistor run started in lock with a phase step shows N oscillator cycles in each of
-            its first `n` reference cycles, and a correction of the right sign: the control voltage moves the
-            way that removes the first phase error, and the error then shrinks.
-"""
 import numpy as np
 
 from lecor_meas import MeasureError, pair_edges  # noqa: F401 (pair_edges is used by the loop bench too)

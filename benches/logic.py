@@ -1,11 +1,3 @@
-"""Bench logic: lecor_ctrl's reset test in Icarus and its cocotb cases in the loop, the analog part at tt.
-
-    .venv/bin/python benches/logic.py [FOLDER]        (FOLDER defaults to $SIGNOFF_DIR)
-
-Prints reset_x (outputs unknown after reset, from tb/reset_tb.sv), cases (cases run), failures (failed checks,
-every case's), a '#' line for each failed case, then cpu_s. Icarus or cocotb failing to run, or a missing or
-garbled result, exits non-zero with no figure of that kind.
-"""
 import json
 import os
 import re

@@ -1,4 +1,4 @@
-"""Bench loop: the closed loop at one corner in the two-run form (design review DR-5), replayed by the model."""
+"""Loop bench: a settling run around a fitted oscillator and a transistor run from lock, replayed by the model."""
 import math
 import sys
 import time

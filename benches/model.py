@@ -1,4 +1,3 @@
-"""Bench model: the blocks simulated at the corner, the loop model fitted to them, the linear loop, the noise."""
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,7 +28,7 @@ T_TUNE = 12e-9            # lock band's tuning runs: the ring settles about 0.5 
 T_TUNE_FROM = 6e-9
 
 
-# measurements (tests/test_model_bench.py)
+# measurements
 
 def trace_delay(t_out, chain):
     """Delay from the input edge that caused the last output edge, tracing back one stage at a time.
@@ -553,7 +552,7 @@ def main():
     c = Corner()
     fit = fit_corner(c)
     print_fit(fit)
-    # SR-2: half the band step plus one count of the fifth window either side of the target at the preset
+    # window: half the band step plus one count of the fifth window either side of the target at the preset
     step = band_step(fit.f_pre, fit.band)
     count = F_REF * CNT_DIV / CNT_WINDOW
     d = step / 2 + count

@@ -1,26 +1,4 @@
-"""Bench osc: the coupled oscillator's tuning curves, lock point, varactor load on vctrl and oxide stress.
-
-lecor_osc (four lecor_tank, four lecor_coil, lecor_array), tails and buffer inputs fed from the bench's own
-current sources. In runs 1 and 2 each tank node is loaded by the buffer's input stage lecor_obin twice (as ip of
-one buffer and in of another, as the eight lecor_obuf load it in the parent), each lecor_obin's outputs on an
-estimate of the buffer's stage 1: the buffers' CMOS stages make a run about four times slower and do not reach
-the tanks (design notes, "Bench speed"). Normal coupling except in run 3.
-Every run starts the ring with a forward-phased charge kick (bench current pulses, 0.1 ns) instead of a node .ic:
-an .ic on the tank nodes forces ~60 mA into the coils at the operating point and takes 4 ns to settle, the kick
-starts it at full swing.
-  1. Band ends: 32 short points (16 bands x vctrl at the window's two ends, 0.35 V and vdd - 0.35 V) in two runs
-     side by side, each point set by alter after a reset, each with its own tran; frequency from
-     stage 0's differential zero crossings after 2.5 ns: fmin_ghz, fmax_ghz, overlap_pct.
-  2. Lock band: of the bands whose ends bracket 3.2 GHz, the one whose (interpolated) crossing lies nearest the
-     window centre gets a run with vctrl held, ramped over the window in 40 ns and held: the curve f(vctrl),
-     the capacitance that vctrl sees (ramp source's mean current over the ramp rate), and kvco_mhz_v, cvar_pf,
-     vlock_v, band_lock at the 3.2 GHz crossing; lag_deg (T1 behind T0) and lead_deg (cgp0 ahead of tp1).
-  3. Oxide stress, at the top supply (vdd >= 1.85 V) only: band 0 (the largest swing) at strong coupling, vctrl
-     at each end of the window, the tanks
-     loaded by the eight whole lecor_obuf (each out and ck on 20 fF): vox_max_v, the largest |Vgs|, |Vgd|, |Vgb|
-     of any MOS device inside lecor_osc from 6 to 18 ns (steady at strong coupling).
-Last: cpu_s, time_points, ngspice_runs. Importable: osc_body(), end_deck(), measure_band(), find_lock().
-"""
+"""Oscillator bench: tuning curves, lock point, varactor load on vctrl and oxide stress."""
 import math
 import re
 import sys
@@ -52,7 +30,7 @@ class OscError(SimError):
     pass
 
 
-# ----------------------------------------------------------------------------------------------- netlist
+# netlist
 
 def subckt_defs(text):
     """{name: (ports, default parameters, device lines)}, continuation lines joined, comments dropped."""
@@ -153,7 +131,7 @@ def vox_from_waves(devices, waves):
     return best
 
 
-# ----------------------------------------------------------------------------------------------- decks
+# decks
 
 def _code_bits(band):
     if not 0 <= int(band) <= 15:
@@ -215,10 +193,10 @@ def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None, buffers=(
             lines.append(f"XCn{k} cn{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ same, other rail")
     lines.append("* wire loads of the level above")
     lines += tank_wire_loads((ROOT / "analog/lecor_pll.spice").read_text())
-    # start: a forward-phased charge kick, 0.75 pC across each stage (about the steady differential amplitude on
-    # its ~0.8 pF), stage k kicked k/8 of a period after stage 0, so the ring starts in the forward mode at full
-    # swing and settles in a few ns; the sources carry no current after 0.1 ns
-    f_guess = 3.5e9 - 37e6 * int(band)     # the frequency plan: 45 degrees between stages at the band's frequency
+    # start: forward-phased kick, 0.75 pC a stage, stage k k/8 of a period late
+    # The kick starts the ring at full swing in its mode. An .ic on the tank nodes would force about 60 mA into
+    # the coils at the operating point and take 4 ns to settle.
+    f_guess = 3.5e9 - 37e6 * int(band)     # the band's rough frequency, for the kick spacing
     for k in range(4):
         td = 10e-12 + k / f_guess / 8
         lines.append(f"ikick{k} t{k}n t{k}p pulse(0 {KICK_I} {td:.4g} 10p 10p 40p 1)")
@@ -339,7 +317,7 @@ def ramp_deck(corner, band, v0, v1, netlist_text):
     return _deck(corner, f"osc band {band}, vctrl ramp {v0:.3f} .. {v1:.3f} V", body, ctl)
 
 
-# ----------------------------------------------------------------------------------------------- measurement
+# measurement
 
 def amplitude(t, x, t_from):
     """Half the peak-to-peak of x after t_from."""
@@ -451,7 +429,7 @@ def lock_candidates(f_bot, f_top, vbot, vtop, f_target=F_TARGET):
     return [b for _, b in sorted(out)]
 
 
-# ----------------------------------------------------------------------------------------------- API
+# API
 
 def _ends(corner, bands_v, netlist_text, tag, workers=2):
     """Band-end points [(band, vctrl)] in `workers` runs side by side; returns [(f, amp)]."""
@@ -519,7 +497,7 @@ def find_lock(corner, f_target=F_TARGET, workers=2):
     raise OscError(f"no band's ramp crosses {f_target / 1e9:.3f} GHz")
 
 
-# ----------------------------------------------------------------------------------------------- vox
+# vox
 VOX_VDD_MIN = 1.85        # stress grows with the supply: the runs are made at the top of the range (1.89 V)
 
 def vox_deck(corner, vctrl, nodes, netlist_text, t_stop=18e-9, t_from=6e-9):
@@ -561,7 +539,7 @@ def read_vox(devs, nodes, folder):
     return vox_from_waves(devs, waves)
 
 
-# ----------------------------------------------------------------------------------------------- main
+# main
 
 def main():
     corner = Corner()

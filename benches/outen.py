@@ -1,4 +1,3 @@
-"""Bench outen: the narrowest pulse on any phase while out_en is switched off and on, at the lock point."""
 import math
 import sys
 from pathlib import Path

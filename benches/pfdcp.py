@@ -1,22 +1,4 @@
-"""Detector, pump and filter bench (pfdcp): lecor_pfd, lecor_cp and lecor_lf in steady lock.
-
-Three decks at the corner signoff gives (its models, supply and temperature):
-  dc    lecor_cp with vctrl held by a source and swept over the window 0.35 V .. vdd - 0.35 V, UP alone and DN
-        alone (cp_code = 01): icp_ua (mean of UP and DN at vdd/2) and updn_match_pct (worst |UP - DN| over the
-        window, as a share of their mean).
-  ac    lecor_lf alone: its admittance from 10 kHz to 20 MHz, fitted to R + C1 in series with C2 in shunt:
-        lf_r_kohm, lf_c1_pf, lf_c2_pf; icpr_v = Icp x R.
-  lock  the loop closed through the behavioural oscillator and divider (benches/behav_vcodiv.spice) with the
-        oscillator's gain at this corner; the reference is a pulse source through 50 ohm and two kit inverters.
-        Started at the lock point, run 1.2 us; over the last 0.4 us: the 100 MHz tone on vctrl gives spur_dbc
-        (narrow-band FM on the oscillator's gain), the UP-and-DN overlap gives reset_ps, and divider minus
-        reference edge times give static_phase_ps (positive: the divider lags).
-The oscillator's gain, lock voltage and varactor capacitance on vctrl come from find_lock(corner) in
-benches/osc.py (transistor oscillator runs at this corner, the tanks loaded by the buffers' input stages, about a
-minute); they are printed as kvco_mhz_v, vctrl_lock_v and, with the filter's C2, c2_total_pf. Last: cpu_s,
-time_points, ngspice_runs. Without find_lock the bench says the gain is assumed
-(75 MHz/V, 0.5 pF of varactor) and spur_dbc is then not a measured figure.
-"""
+"""Detector, pump and filter bench: the pump's dc sweep, the filter's admittance and the loop in steady lock."""
 import math
 
 import numpy as np
@@ -27,14 +9,14 @@ from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, emit_cost, 
 F_REF = 100e6
 N_DIV = 32
 F_OSC = F_REF * N_DIV
-KVCO_ASSUMED = 75e6        # Hz/V, architecture plan, used only until the oscillator bench gives its own
+KVCO_ASSUMED = 75e6        # Hz/V, used only until the oscillator bench gives its own
 CVAR_ASSUMED = 0.5e-12     # F, varactors' capacitance on vctrl assumed in lecor_lf's C2
 WINDOW_MARGIN = 0.35       # V, vctrl window 0.35 .. vdd - 0.35
 T_STOP = 1.2e-6
 T_MEAS = 0.4e-6            # measured over the last 0.4 us (40 reference cycles)
 
 
-# ------------------------------------------------------------------ measurements (tested in tests/test_pfdcp.py)
+# measurements
 
 def pulse_widths(t, y, level):
     """Widths of the high pulses of y (rising crossing to the next falling crossing of `level`)."""
@@ -106,7 +88,7 @@ def fit_lf(f, y):
     return float(r), float(c1), float(c2)
 
 
-# ------------------------------------------------------------------ decks
+# decks
 
 def dc_deck(corner):
     vdd = corner.vdd
@@ -170,7 +152,7 @@ wrdata lock.txt v(ref) v(div) v(up) v(dn) v(vctrl)
                      body, includes=("benches/behav_vcodiv.spice",), control=control, options="method=trap")
 
 
-# ------------------------------------------------------------------ oscillator gain
+# oscillator gain
 
 def oscillator_gain(corner):
     """(kvco Hz/V, vctrl at lock V, cvar F, measured?) from the oscillator bench, or the assumed values."""
@@ -191,7 +173,7 @@ def oscillator_gain(corner):
     return float(kvco), float(vlock), float(cvar), True
 
 
-# ------------------------------------------------------------------ main
+# main
 
 def main():
     corner = Corner()

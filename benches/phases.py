@@ -1,4 +1,3 @@
-"""Bench phases: spacing of the eight buffered phases at the lock point, one mismatch sample a run."""
 import math
 import os
 import re

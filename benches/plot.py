@@ -1,9 +1,3 @@
-"""Small PNG plots for the docs, from the waveform files a bench left in its run folder.
-
-    plot.py lock   RUN_FOLDER OUT.png   the loop bench's settling run (vctrl and phase error per reference cycle)
-    plot.py tuning RUN_PREFIX OUT.png   the oscillator bench's tuning curves, all bands, from each run folder
-                                        whose name starts with RUN_PREFIX's last part (tuning.csv)
-"""
 import sys
 from pathlib import Path
 
@@ -60,7 +54,11 @@ def plot_tuning(prefix, out):
     fig.savefig(out)
 
 
+USAGE = """usage: plot.py lock RUN_FOLDER OUT.png
+       plot.py tuning RUN_PREFIX OUT.png"""
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     {"lock": plot_lock, "tuning": plot_tuning}[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -1,7 +1,4 @@
-"""Periodic jitter at the outputs for 20 mV peak to peak of supply ripple at 1 MHz (stretch row supply_pj).
-
-The parts are added peak to peak as if they were in phase, so pj_pp_ps is a bound.
-"""
+"""The periodic jitter parts are added peak to peak as if in phase, so pj_pp_ps is a bound."""
 import importlib.util
 import math
 import sys
@@ -41,7 +38,7 @@ def fit_function():
     return mod.fit_corner
 
 
-# measurements (tests/test_ripple.py)
+# measurements
 
 def pushing(f_hi, f_lo, dv=DV):
     """Sensitivity (per V) from values on vdd + dv and vdd - dv."""

@@ -1,22 +1,5 @@
-"""Bench startup: the ring started from rest under strong coupling picks the forward 45-degree mode (DR-8).
-
-lecor_osc at band 8 with vctrl at the window centre. Each tank node is loaded by two buffer inputs, as in the
-parent: whole lecor_obuf on the four sampled phases T0+..T3+ (their ck0..ck3 drive lecor_sampler, each ck also a
-lecor_dload, on ck0 standing for the divider's first stage; 20 fF stand-ins while that cell is a placeholder), and
-the buffer's input stage lecor_obin on T0-..T3-, its outputs on an estimate of stage 1's load. So the tanks see
-the same transistors as with eight buffers and the sampler gets real edges, while the four unsampled buffers'
-CMOS stages (which reach neither) are left out for speed. The
-supply rises from 0 to vdd in 10 ns through 2 ohm; tail_en and cpl_strong sit on the supply (tails on, strong
-coupling from the start). No .ic: the kit's mismatch is on (MC_MM_SWITCH=1 in the header, fixed seed), so the
-ring starts from its own asymmetry. Bias from lecor_bias when it is a real cell,
-else from bench current sources that rise with the supply.
-
-Prints forward (1 only when the ring runs and its tank phases read the forward mode, T1, T2, T3 lagging T0 by
-45, 90, 135 degrees within 22.5, and the sampler's code reads 000), start_ns (from the supply at 90 % to the
-tank amplitude at 90 % of its final value), lag_deg (T1 behind T0), ord_code (the sampler's code, ord2 ord1
-ord0 as a number) and amp_v, then cpu_s, time_points, ngspice_runs. A ring that does not start prints forward = 0
-and no timing.
-"""
+"""Start-up bench: the ring started from rest under strong coupling, with mismatch and without .ic, must pick
+the forward mode."""
 import math
 import re
 import sys

@@ -1,18 +1,19 @@
 Lecor design review
 ===================
 
-The plan was read three times by readers who had no part in it: the design review of the plan (DR-1 to DR-10),
-a second reading of the plan and the specification (cases 1 to 6), and a review of the first loop with the plan
-for the model, corners, layout and flow (SR-1 to SR-5). Every finding was a failing case worked by hand; none
-came from simulation. The table gives each one with its severity, the fix taken into the design (or the reason
-for none), the test or run that covers it, and its status after the last whole sign-off run.
+The findings come from three readings: the design review of the plan (DR-1 to DR-10), a second reading of the
+plan and the specification (cases 1 to 6), and a review of the first loop together with the plan for the model,
+corners, layout and flow (SR-1 to SR-5). Each finding is a failing case argued on paper, not a simulation
+result. The table gives each one with its severity, the fix taken into the design (or the reason for none), the
+test or run that covers it, and its status after the last whole sign-off run.
 
-Severity: **high** breaks a binding row or the part's function on some good parts; **medium** breaks a budget,
-the verification or the CI time but no row by itself; **low** costs margin only. Status words: **met** (the
-row or run passes in the last whole sign-off run), **open** (run and printed, not met; listed in
-signoff/pending with its figure), **not built** (the part that answers it comes later; listed in
-signoff/pending). A row is a row of ``signoff run signoff/lecor.toml``; project rows are in that file, and the
-drawn array's row in ``signoff/array.toml``.
+A **high** finding breaks a binding row or the part's function on some good parts. A **medium** one breaks a
+budget, the verification or the CI time, but no row by itself. A **low** one costs margin only.
+
+A status of **met** means the row or run passes in the last whole sign-off run. **open** means it is run and
+printed but not met, and it is listed in signoff/pending with its figure. **not built** means the part that
+answers it comes later, and it is listed in signoff/pending. A row is a row of ``signoff run
+signoff/lecor.toml``. The project rows are in that file, and the drawn array's row is in ``signoff/array.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -25,158 +26,164 @@ drawn array's row in ``signoff/array.toml``.
      - test or run
      - status
    * - DR-1
-     - Counting div_clk over 256 reference cycles gives 12.5 MHz a count against a 34 MHz band step; a four-step
-       search ends on one side, cal_fail trips on about 40 % of good parts.
+     - Counting div_clk over 256 reference cycles gives 12.5 MHz a count against a 34 MHz band step. A four-step
+       search ends on one side, and cal_fail trips on about 40 % of good parts.
      - high
-     - Count the divider's /8 node over 128 reference cycles; a fifth count picks the nearer of the two
-       bracketing bands; cal_fail only beyond band 0 or 15.
+     - Count the divider's /8 node over 128 reference cycles. A fifth count picks the nearer of the two
+       bracketing bands, and cal_fail is set only beyond band 0 or 15.
      - cocotb cases with the target at band edges and mid-band, from each corner's fitted curves.
      - met: the logic bench's band-edge and mid-band cases at tt, ss_hot and ff_cold curves, and the targets
        beyond band 0 and band 15 (cal_fail)
    * - DR-2
-     - Bandwidth holds 1.5 to 4 MHz only for loop gain x0.56 to 1.55; Kvco and Icp x R spread more over the
-       corners.
+     - Bandwidth holds 1.5 to 4 MHz only for loop gain x0.56 to 1.55, and Kvco and Icp x R spread more over
+       the corners.
      - high
-     - Icp = V_mid / R_rep with R_rep of the filter's resistor unit (Icp x R within 8 %); graded varactor slices
-       for Kvco 65 to 85 MHz/V at the lock point; cp_code as the margin.
-     - pfdcp bench prints icpr_v at every corner; model rows bw_min, bw_max and pm, judged at both extreme lock
-       points the search allows.
+     - Icp = V_mid / R_rep with R_rep of the filter's resistor unit (Icp x R within 8 %), graded varactor slices
+       for Kvco 65 to 85 MHz/V at the lock point, and cp_code as the margin.
+     - The pfdcp bench prints icpr_v at every corner. Model rows bw_min, bw_max and pm are judged at both
+       extreme lock points the search allows.
      - bw_max and pm met at every corner; bw_min open: 0.83 MHz at ss_hot at the lower extreme lock point
        (second attempt)
    * - DR-3
-     - The eight varactors load vctrl at loop frequencies; a 0.5 pF C2 can't be built and PM falls to 42 to 53
+     - The eight varactors load vctrl at loop frequencies. A 0.5 pF C2 can't be built, and PM falls to 42 to 53
        degrees while a netlist-only model claims 62.
      - high
-     - C2 about 1.5 pF in total with the varactors; the model takes the varactors' load at the lock point from
-       an oscillator run at the same corner.
-     - project row c2_total (pfdcp bench); row pm; rows model_agree and the settling run's agreement.
+     - C2 is about 1.5 pF in total with the varactors. The model takes the varactors' load at the lock point
+       from an oscillator run at the same corner.
+     - Project row c2_total (pfdcp bench), row pm, rows model_agree and the settling run's agreement.
      - met: c2_total, pm, model_agree (1.7 to 7.3 %) and the settling run's agreement (4.8 to 9.4 %)
    * - DR-4
-     - 3.45 GHz x 0.95 is below 3.28 GHz at ss_hot; extraction only adds capacitance.
+     - 3.45 GHz x 0.95 is below 3.28 GHz at ss_hot, and extraction only adds capacitance.
      - high
-     - Coarse range 2.94 to 3.50 GHz at tt, drift from the kit's corners; the range is widened before the array
-       is drawn (2 % beyond the row at each end on the schematic).
+     - Coarse range 2.94 to 3.50 GHz at tt, with the drift taken from the kit's corners. The range is widened
+       before the array is drawn (2 % beyond the row at each end on the schematic).
      - rows osc_fmin, osc_fmax, osc_overlap at every corner and both temperature ends (osc bench).
      - met on the extracted array (whole run of 653c850): 3.329 GHz at ss_hot (1.5 % beyond the row), 2.999 GHz
        at ff_cold (3.9 %); on the schematic 3.419 and 3.058 GHz
    * - DR-5
      - About 600 BSIM4 devices at 50 steps a cycle: 3 us of settling is 55 min to 3 h a corner.
      - medium
-     - Measured 25.6 steps a second (about 5 h a corner); the loop bench takes the two-run form.
-     - loop bench: settling run and ten-cycle transistor run at every corner; speed in the design notes.
+     - Measured 25.6 steps a second (about 5 h a corner), so the loop bench takes the two-run form.
+     - Loop bench with a settling run and a ten-cycle transistor run at every corner. The speed is in the design
+       notes.
      - met
    * - DR-6
-     - Sampling the reference on div_clk at 100 MHz fires lor in steady lock; with the reference gone DN runs
+     - Sampling the reference on div_clk at 100 MHz fires lor in steady lock. With the reference gone, DN runs
        vctrl away before lor freezes it.
      - high
-     - Reference /2 toggle sampled on div_clk's falling edge; the armed detector cuts pulses over 1 ns at its
-       outputs only; lor forces cp_en, lock and out_en low.
-     - project row arm_wrong_way (arm bench); cocotb cases of aligned edges and a stopped reference.
+     - A reference /2 toggle is sampled on div_clk's falling edge. The armed detector cuts pulses over 1 ns at
+       its outputs only, and lor forces cp_en, lock and out_en low.
+     - Project row arm_wrong_way (arm bench), and cocotb cases of aligned edges and a stopped reference.
      - met: arm_wrong_way 0 at every corner and at five crossings (second attempt: a held state is stale
        while its delayed state is high and its clock low); the logic bench's stopped-reference and gap cases
    * - DR-7
      - Varactor and device oxide at vdd + A - vctrl: 2.02 V at ff, 2.56 V at start-up with strong coupling.
      - high
-     - Varactors AC-coupled through MIM, gates biased through res_high_po; pre held from reset to CLOSE.
-     - project row osc_vox: largest device stress at ff_cold with strong coupling (osc bench).
+     - Varactors AC-coupled through MIM with their gates biased through res_high_po, and pre held from reset to
+       CLOSE.
+     - Project row osc_vox, the largest device stress at ff_cold with strong coupling (osc bench).
      - met
    * - DR-8
-     - Strong coupling came after the ring had chosen its mode; a stopped ring read as forward.
+     - Strong coupling came after the ring had chosen its mode, and a stopped ring read as forward.
      - high
-     - cpl_strong = 1 from reset; live check before ORDER; the sampler resets to a non-forward code and forces
-       111 when ck0 stops.
-     - project rows startup_forward (startup bench, no .ic, mismatch), sampler_modes, sampler_clock_loss; fault
-       cc_rb_swapped; cocotb cases with a dead ring and wrong modes.
+     - cpl_strong = 1 from reset and a live check before ORDER. The sampler resets to a non-forward code and
+       forces 111 when ck0 stops.
+     - Project rows startup_forward (startup bench, no .ic, mismatch), sampler_modes and sampler_clock_loss,
+       the fault cc_rb_swapped, and cocotb cases with a dead ring and wrong modes.
      - met: transistor rows and the fault; the logic bench's dead-ring, wrong-mode and three-restart cases; the
        sampler's clock-loss detector mended for the slow and skewed crossings
    * - DR-9
-     - The cold-start budget left out two lock windows and up to three restarts: 31 us against 30.
+     - The cold-start budget left out two lock windows and up to three restarts, giving 31 us against 30.
      - medium
-     - Count of 512 with a fifth count and live and order checks: about 17 us, 21 us with restarts.
-     - row coldstart (model with the logic); cocotb case with three restarts.
+     - A count of 512 with a fifth count and live and order checks takes about 17 us, and 21 us with restarts.
+     - Row coldstart (model with the logic) and a cocotb case with three restarts.
      - met: coldstart 14.975 us at every corner; 23.175 us in the logic bench's case with three restarts
    * - DR-10
-     - The kit's flip-flops toggle at 1.0 to 1.2 GHz at ss_hot; the spacing split left out Cc and Rb mismatch.
+     - The kit's flip-flops toggle at 1.0 to 1.2 GHz at ss_hot, and the spacing split left out Cc and Rb
+       mismatch.
      - medium
-     - Static stages as transistor-level flops sized for 1.3 GHz at ss_hot; split 1 / 1 / 0.5 degrees.
-     - project row div_toggle (div bench); row spacing (phases bench, 20 mismatch samples).
+     - Static stages as transistor-level flops sized for 1.3 GHz at ss_hot, and a split of 1 / 1 / 0.5 degrees.
+     - Project row div_toggle (div bench) and row spacing (phases bench, 20 mismatch samples).
      - met: div_toggle; spacing 3.35 degrees worst of 20 samples (second attempt; the first read 7.88)
    * - case 1
-     - The frequency count at 3.2 GHz is 512, not 1024; logic built to 1024 reads every band as slow.
+     - The frequency count at 3.2 GHz is 512, not 1024, so logic built to 1024 reads every band as slow.
      - high
-     - Target 512, lock within 1, loss at 4 (doc/logic.md); the model's cnt is f/8.
-     - div bench cnt_ok_3p2 (the transistor /8 node); the model bench checks its cnt against it.
+     - Target 512, lock within 1 and loss at 4 (see the logic reference). The model's cnt is f/8.
+     - The div bench's cnt_ok_3p2 (the transistor /8 node), against which the model bench checks its cnt.
      - met: the logic counts 512 over 128 reference cycles and 1024 over the fifth window
    * - case 2
      - No bench started the bias or the ring from zero.
      - medium
      - A start-up bench from a supply ramp with the real bias, no .ic and mismatch.
-     - project row startup_forward at every corner; its start time is to feed the cold-start model.
+     - Project row startup_forward at every corner. Its start time feeds the cold-start model.
      - met: the model bench runs the start-up deck (input stages as the load) and feeds its bias and ring
        start times and mode to the cold start
    * - case 3
      - A stopped ring hangs the count handshake and can keep lock = 1.
      - high
-     - Windows timed on clk_ref, a missing answer is a count of 0; the sampler forces 111 without ck0.
-     - project row sampler_clock_loss (div bench); cocotb cases of a dead and a stopped ring.
+     - Windows are timed on clk_ref and a missing answer is a count of 0. The sampler forces 111 without ck0.
+     - Project row sampler_clock_loss (div bench) and cocotb cases of a dead and a stopped ring.
      - met: the logic bench's dead-ring and stopped-ring cases; the sampler's clock-loss detector (a bucket
-       pump fed by four-stage input chains) reads 111 at every corner and crossing run (doc/corners.md)
+       pump fed by four-stage input chains) reads 111 at every corner and crossing run ("Lecor at the crossing
+       corners")
    * - case 4
      - The armed detector pumps the wrong way after a phase error over 1 ns.
      - high
-     - The cut gates the outputs only; both flip-flops keep taking edges.
+     - The cut gates the outputs only, and both flip-flops keep taking edges.
      - project row arm_wrong_way (arm bench: +3 ns, -3 ns steps and a ten-cycle pause).
      - met at every corner and five crossings (second attempt)
    * - case 5
      - Lock by count alone passes a loop that slips a cycle every few microseconds.
      - medium
      - Lock also needs no detector pulse over about 1 ns in both windows (the PFD's wide output).
-     - cocotb lock cases; the arm bench shows the wide threshold.
+     - cocotb lock cases, and the wide threshold in the arm bench.
      - met: lecor_pfd's wide output (arm bench: threshold 0.69 to 1.42 ns over the corners); the logic
        bench's slip case clears lock with the count right
    * - case 6
      - Retries re-enter ORDER and SEARCH with the controls of the state they came from.
      - medium
-     - Every control defined in every state and on every retry path (doc/logic.md).
+     - Every control is defined in every state and on every retry path (see the logic reference).
      - cocotb asserts the state's row on each retry path.
      - met: the row is asserted on entry to every state in every case of the logic bench
    * - SR-1
-     - The first loop's benches add up to 320 to 450 CPU-minutes; the next stage adds the model, 20 phase
-       samples, outen and a fault: over CI's limit on two cores.
+     - The first loop's benches add up to 320 to 450 CPU-minutes, and the next stage adds the model, 20 phase
+       samples, outen and a fault. That is over CI's limit on two cores.
      - medium
      - Oscillator-only runs load the tanks with the buffer's input stage alone (lecor_obin, used inside
-       lecor_obuf); full buffers stay in phases, outen and the loop's transistor run.
-     - every bench prints cpu_s and time_points; the whole CI's CPU-minutes in the design notes.
+       lecor_obuf). Full buffers stay in phases, outen and the loop's transistor run.
+     - Every bench prints cpu_s and time_points, and the whole CI's CPU-minutes are in the design notes.
      - met: the whole CI run's CPU-minutes are in the design notes, "CI time"
    * - SR-2
-     - The fifth count can pick the wrong neighbour, so the lock lands where Kvco is about 35 MHz/V: BW 1.24 to
-       1.35 MHz, or out of the band's reach.
+     - The fifth count can pick the wrong neighbour, so the lock lands where Kvco is about 35 MHz/V, with a
+       bandwidth of 1.24 to 1.35 MHz, or out of the band's reach.
      - high
-     - Search preset at the centre of the Kvco plateau (a tap of the pump's preset arms); fifth count over 256
-       reference cycles; bw and pm judged at both extreme lock points.
-     - model bench prints bw_mhz and pm_deg at both extreme lock points at every corner; cocotb band-edge cases.
+     - The search preset sits at the centre of the Kvco plateau (a tap of the pump's preset arms), the fifth
+       count runs over 256 reference cycles, and bw and pm are judged at both extreme lock points.
+     - The model bench prints bw_mhz and pm_deg at both extreme lock points at every corner, and cocotb runs
+       band-edge cases.
      - met: bw 1.63 to 2.61 MHz at both extreme lock points at every corner (whole run of 653c850, after the
        varactor slices were re-tapped with the widened range); band-edge cases met
    * - SR-3
      - Dividing the gap by the step, a model with half the loop gain scored under 20 %.
      - medium
-     - agree_pct divides by the transistors' own correction over the run; the settling run's agreement is a
+     - agree_pct divides by the transistors' own correction over the run, and the settling run's agreement is a
        project row at 20 %.
-     - row model_agree (loop bench); project row on the settling run; the model fault in the filter or pump.
+     - Row model_agree (loop bench), the project row on the settling run, and the model fault in the filter or
+       pump.
      - met: model_agree and the settling run's agreement at every corner; the fault lf_r_half (the filter's R
        from 4 units) fails pm
    * - SR-4
      - The coupling lead's +-10 degrees left no room for layout.
      - medium
-     - 45 +- 15 degrees, judged on the extracted array with the coupling pair's gate load; Cc and Rb at the
-       receiving stage.
+     - 45 +- 15 degrees, judged on the extracted array with the coupling pair's gate load, with Cc and Rb at
+       the receiving stage.
      - the array configuration's row lead (benches/lead.sp, extracted array, every corner).
      - met: 37.2 to 53.1 degrees over the eight paths and three corners (whole run of 653c850)
    * - SR-5
      - A single missing reference edge reads 516 counts, drops lock and forces a full search.
      - medium
-     - lecor_lor flags every missing edge; a window holding the flag is void; relock in LOCKWAIT with frozen
-       codes.
+     - lecor_lor flags every missing edge and a window holding the flag is void. The loop relocks in LOCKWAIT
+       with frozen codes.
      - cocotb gaps of 1, 7, 8 and 200 reference cycles at a window's first, middle and last cycle.
      - met: the twelve gap cases (a single missing edge keeps lock; 8 and more go through LOR and relock
        without a search)

@@ -1,5 +1,3 @@
-"""lecor_array drawn on sky130: python layout/array.py [--png] writes build/gds/lecor_array.gds
-(and doc/plots/layout_array.png, drawn from this script's own polygons)."""
 import math
 import os
 import sys

@@ -1,4 +1,3 @@
-"""Edge-by-edge loop model: detector, pump, filter, oscillator and divider, events at reference and divider edges."""
 import math
 from dataclasses import dataclass
 

@@ -1,4 +1,3 @@
-"""Linear loop: charge pump, second-order passive filter (R + C1 in series, C2 shunt), oscillator, divide by N."""
 import math
 from dataclasses import dataclass
 

@@ -1,9 +1,5 @@
-"""Phase noise and integrated jitter of the loop: an estimate from device noise and simulated sensitivities.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an
-estimate. The oscillator's sensitivity is its impulse sensitivity function, read from small charge kicks in one
-transient; the device noise is `.noise` of each device with its terminals held at the cycle's bias points.
-"""
+"""Phase noise and jitter as an estimate, from each device's .noise at its bias points and the ring's
+sensitivity read from charge kicks, because ngspice has no periodic noise analysis."""
 import json
 import math
 import sys

@@ -1,23 +1,4 @@
-"""The analog part as the logic sees it: bias, ring and sampler, detector, pump, filter and divider, per corner.
-
-Inputs each step: the logic's controls (constant over the step) and the reference's rising edges. Outputs: the
-edges of div_clk, cnt_clk, ord and wide. The parameter set is a plain dict (tests/cases/plant_*.json, or
-params_from_fit for a live fit of the model bench); every figure in it names where it came from.
-
-    bias        up t_bias after bias_en rises; down at once when it falls
-    ring        starts t_ring after tail_en with the bias up (no divider edge before); stops at once when
-                tail_en or bias_en falls; each start takes the next mode asked for (forward, wrong, dead)
-    ord         000 forward, ORD_WRONG in a wrong mode, 111 before the first start and t_ord_stop after a stop
-    f(v, b)     the lock band's curve shifted to band b's frequency at the preset: f_L(v) + f_pre[b] - f_L(v_pre)
-    vctrl       pre = 1: pulled to v_pre through the preset arms, R_pre = 6/14 R (8 and 6 units of the filter's
-                8-unit resistor), exact on R, C1, C2: time constants 9 ns and 0.51 us with the tt case file
-                (0.67 us ss_hot, 0.38 us ff_cold); pre = 0, cp_en = 0: held on the filter (the pump leakage only);
-                cp_en = 1: detector, pump and filter of model/edge.py, the pump scaled by cp_code
-    cnt_clk     rises every 8 oscillator cycles, falls 4 later (the /8 node; its own delay left out)
-    div_clk     rises every 32 cycles, falls 16 later, both div_delay after the count
-    wide        set at each reference rising edge: high when a pulse lasted over t_cut in the cycle before
-cpl_strong does not move the frequency here (its effect is left out).
-"""
+"""The analog part as the logic sees it, at one corner. cpl_strong does not move the frequency here."""
 import copy
 import json
 import math

@@ -1,12 +1,3 @@
-"""Cold start of the logic with the analog part at one corner: rst_n's release to lock = 1 (model bench, row
-coldstart).
-
-    run(params, out_dir, restarts=0) -> dict(coldstart_us, states, band, ...)
-
-params: a parameter set of model/plant.py (a tests/cases file, or plant.params_from_fit). The RTL is built with
-Icarus through cocotb in out_dir. Fails (ColdStartError) when Icarus or cocotb can't run, or lock does not come
-within 60 us.
-"""
 import json
 import sys
 from pathlib import Path

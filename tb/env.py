@@ -1,4 +1,3 @@
-"""lecor_ctrl in its loop: the reference, the analog part (model/plant.py) and the register bus, with a checker."""
 import json
 import os
 import sys

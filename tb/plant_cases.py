@@ -1,10 +1,3 @@
-"""Parameter sets of the analog part (model/plant.py) at tt, ss_hot and ff_cold, from a whole sign-off run's logs.
-
-    .venv/bin/python tb/plant_cases.py RUN_SPEC_DIR "RUN LABEL" [OUT_DIR]
-
-RUN_SPEC_DIR holds the benches' folders (model/CORNER/command.log, startup/..., div/...). Writes
-OUT_DIR/plant_CORNER.json (tests/cases by default). A missing log, line or figure fails.
-"""
 import json
 import re
 import sys
@@ -129,9 +122,12 @@ def dumps(d):
     return "{\n" + ",\n".join(f" {json.dumps(k)}: {json.dumps(v)}" for k, v in d.items()) + "\n}\n"
 
 
+USAGE = 'usage: plant_cases.py RUN_SPEC_DIR "RUN LABEL" [OUT_DIR]'
+
+
 def main(argv):
     if len(argv) not in (3, 4):
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     spec, label = Path(argv[1]), argv[2]
     dest = Path(argv[3]) if len(argv) == 4 else ROOT / "tests" / "cases"

@@ -38,7 +38,7 @@ module reset_tb;
         samples++;
     endtask
 
-    // held in reset, then released; one sample a nanosecond, register reads after release
+    // reset, then release with register reads
     task automatic phase(input int reset_ns, input int after_ns);
         rst_n = 1'b0;
         repeat (reset_ns) begin

@@ -1,12 +1,3 @@
-"""Build lecor_ctrl with Icarus and run the cocotb cases; a result file of one record a case.
-
-    .venv/bin/python tb/run.py BUILD_DIR [CASE ...]
-
-Writes BUILD_DIR/results.jsonl (one record a case: checks, failures, failed checks) and BUILD_DIR/summary.json.
-Cases run in groups, one simulator process a group, two processes at once.
-A case that ran no record (a crash, a time-out) counts as one failure. Exits non-zero when Icarus or cocotb
-can't run or a case's result is missing.
-"""
 import copy
 import json
 import sys
@@ -123,9 +114,12 @@ def summarise(xmls, res, names):
     return out
 
 
+USAGE = "usage: run.py BUILD_DIR [CASE ...]"
+
+
 def main(argv):
     if len(argv) < 2:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         s = run(argv[1], argv[2:] or None)

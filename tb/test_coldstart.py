@@ -1,4 +1,3 @@
-"""One cold start of lecor_ctrl in its loop, for the model bench (tb/coldstart.py sets the inputs)."""
 import json
 import os
 import sys

@@ -1,4 +1,3 @@
-"""Cases of lecor_ctrl in its loop (cocotb, Icarus), the analog part from model/plant.py."""
 import sys
 from pathlib import Path
 
@@ -109,7 +108,7 @@ async def cold_start_to_lock(dut):
     env.chk.write()
 
 
-# targets from each corner's curves (DR-1, SR-2)
+# targets from each corner's curves
 
 def nearest(f_pre, f):
     return int(np.argmin(np.abs(np.asarray(f_pre) - f)))
@@ -238,7 +237,7 @@ async def beyond_band15(dut):
     await beyond_case(dut, 15)
 
 
-# reference lost while locked (DR-6)
+# reference lost while locked
 
 @case
 async def reference_stops_mid_lock(dut):
@@ -273,7 +272,7 @@ async def reference_stops_mid_lock(dut):
     c.write()
 
 
-# reference gaps at a window's first, middle and last cycle (SR-5)
+# reference gaps at a window's first, middle and last cycle
 
 async def gap_case(dut, n, where):
     env, t = await locked(dut, f"gap_{n}_{where}")
@@ -389,7 +388,7 @@ async def three_restarts_then_good(dut):
     c.write()
 
 
-# lock that is not phase lock (case 5), and a loop that never locks
+# lock that is not phase lock, and a loop that never locks
 
 @case
 async def slip_with_count_right(dut):

@@ -1,4 +1,3 @@
-"""Tests of the arm bench's per-cycle judgement: right and wrong signs, pause, thresholds, bad input fails."""
 import sys
 from pathlib import Path
 

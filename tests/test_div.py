@@ -1,4 +1,3 @@
-"""Tests of the divider bench's measurements (benches/div.py) on signals with known answers."""
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ def edges(period, n, t0=0.0):
     return t0 + period * np.arange(n)
 
 
-# ---- divides_exactly
+# divides_exactly
 
 def test_divides_exactly_true_for_eight():
     ck = edges(0.3125e-9, 400)
@@ -52,7 +51,7 @@ def test_divides_exactly_fails_on_missing_edges():
         div.divides_exactly(np.array([]), edges(8.0, 10), 8)
 
 
-# ---- highest_passing
+# highest_passing
 
 def test_highest_passing_stops_at_first_failure_either_order():
     assert div.highest_passing({3.2: True, 3.85: True, 4.2: False, 4.6: True}) == 3.85
@@ -67,7 +66,7 @@ def test_highest_passing_fails_when_nothing_divides():
         div.highest_passing({})
 
 
-# ---- delay_and_duty
+# delay_and_duty
 
 def square(t, period, delay, duty, vdd):
     ph = np.mod(t - delay, period) / period
@@ -100,7 +99,7 @@ def test_delay_and_duty_fails_on_flat_output():
         div.delay_and_duty(t, np.sin(2 * np.pi * 3.2e9 * t), np.zeros_like(t), 1.8)
 
 
-# ---- code_from_levels
+# code_from_levels
 
 def test_code_from_levels_bit_order():
     assert div.code_from_levels([1.8, 0.0, 0.0], 1.8) == 0b100
@@ -118,7 +117,7 @@ def test_code_from_levels_rejects_garbage():
         div.code_from_levels([float("nan"), 0.0, 0.0], 1.8)
 
 
-# ---- settle_time
+# settle_time
 
 def test_settle_time_known_value():
     t = np.linspace(0, 1e-6, 10001)
@@ -133,7 +132,7 @@ def test_settle_time_fails_without_a_final_value():
         div.settle_time(t, np.zeros_like(t), 0.0)
 
 
-# ---- flip_point
+# flip_point
 
 def test_flip_point_rising_and_falling():
     d = [-30, -20, -10, 0, 10, 20, 30]

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the phase-lead measurement (the control block of benches/lead.sp)."""
 import math
 import re
 import subprocess

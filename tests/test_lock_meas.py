@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the loop bench's lock judgements (benches/lock_meas.py)."""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the logic bench's readers (benches/logic.py, tb/run.py, tb/plant_cases.py)."""
 import json
 import sys
 from pathlib import Path

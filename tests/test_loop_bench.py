@@ -1,4 +1,3 @@
-"""The loop bench's detector reset state, behavioural tuning curve and model replay (benches/loop.py)."""
 import re
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the waveform measurements in benches/lecor_meas.py."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the model bench's measurements (benches/model.py)."""
 import sys
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the edge-by-edge loop model (model/edge.py)."""
 import math
 import sys
 from pathlib import Path

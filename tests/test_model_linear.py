@@ -1,4 +1,3 @@
-"""The linear loop (model/linear.py) against the closed forms of a second-order type-II loop."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Tests of the noise estimate's arithmetic: known answers tight enough for a factor of 2 or a sign; bad input fails."""
 import json
 import math
 import sys

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the oscillator bench's measurements (benches/osc.py)."""
 import math
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ import osc  # noqa: E402
 from lecor_meas import MeasureError  # noqa: E402
 
 
-# ---------------------------------------------------------------- overlap
+# overlap
 
 def test_overlap_known_answer():
     # band 0 spans 3.40..3.50, band 1 spans 3.36..3.45: overlap 3.45 - 3.40 = 50 MHz of a 100 MHz span
@@ -42,7 +41,7 @@ def test_overlap_bad_input_fails(f_bot, f_top):
         osc.overlap_pct(f_bot, f_top)
 
 
-# ---------------------------------------------------------------- lock point
+# lock point
 
 def test_crossing_known_answer():
     v = np.linspace(0.35, 1.45, 12)
@@ -71,7 +70,7 @@ def test_lock_candidates_nearest_centre_first():
         osc.lock_candidates([3.3e9], [3.4e9], 0.35, 1.45)
 
 
-# ---------------------------------------------------------------- waveforms
+# waveforms
 
 def tank_waves(f, amp, t_end, tstep=6.25e-12, lag_deg=45.0):
     t = np.arange(0, t_end, tstep)
@@ -147,7 +146,7 @@ def test_ramp_curve_wrong_sign_or_short_fails():
         osc.ramp_curve(t[m], {k: x[m] for k, x in w.items()}, 0.35, 1.45)
 
 
-# ---------------------------------------------------------------- oxide stress
+# oxide stress
 
 def test_vox_picks_the_largest_in_either_order():
     t = np.linspace(0, 1e-9, 200)
@@ -191,7 +190,7 @@ def test_obuf_placeholder_detected():
     assert osc.obuf_is_real(".subckt lecor_obuf vdd vss ip in en ib ck out\nXM1 ck ip vss vss n w=1 l=1\n.ends\n")
 
 
-# ---------------------------------------------------------------- loads on the tank nodes
+# loads on the tank nodes
 
 OBIN = ".subckt lecor_obin vdd vss ip in ib cp cn\nXM1 cn ip vss vss n w=1 l=1\n.ends\n"
 OBUF = ".subckt lecor_obuf vdd vss ip in en ib ck out\nXM1 ck ip vss vss n w=1 l=1\n.ends\n"
@@ -241,7 +240,7 @@ def test_loads_missing_cell_fails(netlist, buffers):
         osc.osc_body(FakeCorner, 8, "0.9", netlist_text=netlist, buffers=buffers)
 
 
-# ---------------------------------------------------------------- band ends in one run
+# band ends in one run
 
 @pytest.mark.parametrize("text,expr", [
     ("1.4500", "14500 * 1e-4"),     # the netlist reads 1.4500000000000002, alter's own 1.4500 one bit lower

@@ -1,4 +1,3 @@
-"""Tests of the pfdcp bench's measurements: known answers, worst picked in both orders, bad input fails."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the analog part as the logic sees it (model/plant.py)."""
 import copy
 import json
 import sys

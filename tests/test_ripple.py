@@ -1,4 +1,3 @@
-"""Tests of the ripple bench's arithmetic: known answers, signs, a factor of 2; bad input fails."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Known answers and bad inputs for the start-up bench's measurements (benches/startup.py)."""
 import math
 import sys
 from pathlib import Path

@@ -1,10 +1,10 @@
 # Lecor at the crossing corners
 
-The specification holds Lecor from 1.71 to 1.89 V and from -40 to 125 °C on every process corner of the kit. The
-sign-off configuration runs three corners (tt, ss_hot, ff_cold). The crossings below pair the other ends of
-that range. They were run once, outside CI, on each block's shortest bench. Every figure here is from the
-schematic (no layout is drawn), from one `signoff sim` run of the named bench at the named corner, except
-the inner nodes of the sampler, which come from scratch copies of two bench decks.
+Lecor must work from 1.71 to 1.89 V and from -40 to 125 °C on every process corner of the kit. The sign-off
+configuration runs three corners (tt, ss_hot, ff_cold), and the crossings below pair the other ends of that
+range. They were run once, outside CI, on each block's shortest bench. Every figure here is from the schematic
+(the array was not yet drawn) and from one `signoff sim` run of the named bench at the named corner. The only
+exception is the sampler's inner nodes, which come from scratch copies of two bench decks.
 
 ## Corners
 
@@ -19,11 +19,11 @@ the inner nodes of the sampler, which come from scratch copies of two bench deck
 | fs_cold | fs | 1.89 V | -40 °C | typical | skewed process (fast nfet, slow pfet) |
 | fs_hot | fs | 1.89 V | 125 °C | typical | skewed process |
 
-The slow and fast crossings carry the passives of their process, as the specification's ss_hot and ff_cold do.
-The corners, benches and rows are in signoff/crossings/lecor-crossings.toml, outside the folder that CI runs.
-Its rows hold the specification's limits and the project's own, on the same figures as signoff/lecor.toml, and
-carry no `at` (each crossing sits at one temperature). Its cell lists follow signoff/lecor.toml and must be
-kept equal to it.
+The slow and fast crossings carry the passives of their process, as ss_hot and ff_cold do. The corners, benches
+and rows are in signoff/crossings/lecor-crossings.toml, outside the folder that CI runs. Its rows hold the
+specification's limits and the project's own on the same figures as signoff/lecor.toml, and carry no `at`
+because each crossing sits at one temperature. Its cell lists must be kept equal to those of
+signoff/lecor.toml.
 
 A few more runs moved a crossing's supply or temperature with `--at` where a worse case was suspected: sf at
 27 °C (the case first seen), fs_cold at 1.71 V, sf_cold at 1.89 V, and the oscillator at 1.89 V and -40 °C
@@ -31,16 +31,23 @@ for ss_cold, ss_rc_low and ff_rc_high (oxide stress grows with supply and falls 
 
 ## Commands
 
-Run on 2026-12-20 from 14:22 to 16:21 UTC, at commit 31bdfd6 with that afternoon's uncommitted cells and
-benches of the work tree (lecor_obin split out of lecor_obuf, the faster osc and startup benches). At most
-two ngspice runs went at once (div and osc start two themselves):
+The runs were made on 2026-12-20 from 14:22 to 16:21 UTC, at commit 31bdfd6 with that afternoon's uncommitted
+cells and benches of the work tree (lecor_obin split out of lecor_obuf, the faster osc and startup benches). At
+most two ngspice runs went at once, because div and osc start two themselves.
 
     signoff sim signoff/crossings/lecor-crossings.toml BENCH --corner CORNER [--at vdd=V --at temp=T] --out DIR
 
-CPU (bench and ngspice, from `time`): arm 130-170 s a corner, startup 205-290 s, pfdcp 170-205 s, div 175-240 s,
-osc 150-205 s; 47 runs, 9,130 s (152 CPU-minutes) in all, with 5 scratch decks of the sampler (below) taking
-a further 300 s. One call, not yet run whole, runs the five benches at the eight corners one at a time
-(about 125 CPU-minutes, without the `--at` runs):
+| bench | CPU a corner (bench and ngspice, from `time`) |
+|---|---|
+| arm | 130 to 170 s |
+| startup | 205 to 290 s |
+| pfdcp | 170 to 205 s |
+| div | 175 to 240 s |
+| osc | 150 to 205 s |
+
+The 47 runs took 9,130 s (152 CPU-minutes) in all, and 5 scratch decks of the sampler (below) a further 300 s.
+One call, not yet run whole, runs the five benches at the eight corners one at a time (about 125 CPU-minutes,
+without the `--at` runs):
 
     signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc -j 1 --out build/crossings \
         --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
@@ -50,8 +57,8 @@ same figures.
 
 ## Results by row
 
-Status: **met**, **missed**, or **no value** (the bench failed before it printed the row's figure, or failed
-after it, so signoff took no figure; the printed value is then given in brackets).
+Each entry is **met**, **missed** or **no value**. No value means the bench failed before or after it printed
+the row's figure, so signoff took no figure, and the printed value is then given in brackets.
 
 | row | limit | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -67,28 +74,28 @@ after it, so signoff took no figure; the printed value is then given in brackets
 | smp_loss_code, project | = 7 | no value (7) | 7 | 7 | 7 | no value (7) | 7 | 7 | 7 |
 | arm wrong_way_count, project | = 0 | 0 | **30 missed** | 0 | 0 | 0 | **30 missed** | 0 | 0 |
 
-Benches: osc (fmin, fmax, overlap, vox), pfdcp (spur, c2_total), startup, div (div_toggle, sampler_ok,
-smp_loss_code), arm. The osc_vox row binds at ff_cold alone in the project's configuration; it was held at
-every crossing in these runs. Since then the osc bench runs oxide stress at the top supply (1.85 V and above)
-only, so the crossing configuration holds the row at fs_cold and fs_hot, and the other crossings need
-`--at vdd=1.89` for it. The sampler, divider and armed-detector rows of this table were run again after their
-mends (below, and the arm bench in the design notes: wrong_way_count 0 at sf_cold, sf_hot, fs_cold, fs_hot and
-ff_hot_lv). The tested divider frequencies stop at 4.6 GHz, so div_toggle reads 4.6 wherever every
-tested frequency divides.
+The rows come from the osc bench (fmin, fmax, overlap, vox), the pfdcp bench (spur, c2_total), the startup
+bench, the div bench (div_toggle, sampler_ok, smp_loss_code) and the arm bench. The osc_vox row binds at
+ff_cold alone in the project's configuration, but it was held at every crossing in these runs. The osc bench
+now runs oxide stress at the top supply (1.85 V and above) only, so the crossing configuration holds the row at
+fs_cold and fs_hot, and the other crossings need `--at vdd=1.89` for it. The sampler, divider and
+armed-detector rows of this table were run again after their mends (see below, and the arm bench in the design
+notes, which read wrong_way_count 0 at sf_cold, sf_hot, fs_cold, fs_hot and ff_hot_lv). The tested divider
+frequencies stop at 4.6 GHz, so div_toggle reads 4.6 wherever every tested frequency divides.
 
-Runs moved with `--at`:
+The runs moved with `--at` gave the following.
 
 | run | figures | rows |
 |---|---|---|
 | startup, sf_cold at 27 °C | forward 0, ring forward (lag 44.6°), ord 111, amplitude 0.833 V | startup_forward missed |
 | startup, fs_cold at 1.71 V | forward 1, ord 000, start 92.2 ns, amplitude 0.620 V | met |
 | div, fs_cold at 1.71 V | fmax 4.6 GHz, sampler_ok 1, smp_loss_code 7, offsets +17.5 / -12.5 ps | met |
-| div, sf_cold at 1.89 V | fmax 4.6 GHz, sampler_ok 1, smp_loss_code 7; the bench then failed (offset) | no value |
+| div, sf_cold at 1.89 V | fmax 4.6 GHz, sampler_ok 1, smp_loss_code 7, then the bench failed (offset) | no value |
 | osc, ss_cold at 1.89 V | fmin 2.7468, fmax 3.3189 GHz, overlap 45.5 %, vox 1.891 V | met |
 | osc, ss_rc_low at 1.89 V, -40 °C | fmin 3.0862, fmax 3.6962 GHz, overlap 51.6 %, vox **2.018 V** | osc_vox missed |
 | osc, ff_rc_high at 1.89 V, -40 °C | fmin 2.7467, fmax 3.3272 GHz, overlap 45.2 %, vox 1.890 V | met |
 
-Every specification row held at every crossing. The nearest are osc_fmin at ff_hot_lv (3.0984 GHz) and
+Every specification row held at every crossing. The nearest to their limits are osc_fmin at ff_hot_lv (3.0984 GHz) and
 ss_rc_low (3.0876 GHz), with low capacitance, and osc_fmax at ss_cold (3.3134 GHz) and ff_rc_high
 (3.3235 GHz), with high capacitance. The passives move the tank frequency more than the transistors do, so the
 range's ends follow the capacitor corner.
@@ -97,13 +104,14 @@ range's ends follow the capacitor corner.
 
 **The sampler's clock-loss detector never arms with a slow nfet at low supply or high frequency** (ss_cold,
 sf_cold, sf at 27 °C, ss_rc_low). The ring starts forward at every one of these (lags 44.6, 90.4 and
-135.5-135.7°), but ord reads 111, so startup forward = 0. At ss_cold and sf_cold the div bench also reads 111
+135.5 to 135.7°), but ord reads 111, so startup forward = 0. At ss_cold and sf_cold the div bench also reads 111
 for all four modes (sampler_ok = 0).
 Scratch decks of the div bench's forward-mode sampler deck, with the inner nodes written out, show the cause.
 The sampler's clock inverter (lecor_sampler XC0A/XC0B, N 6 µm against 39 µm of latch-clock and Schmitt gates)
-does not pull its clock low within the short low phase: the internal clk bottoms at 0.43 V at sf_cold and
+does not pull its clock low within the short low phase. The internal clk bottoms at 0.43 V at sf_cold and
 0.94 V at ss_cold, high for 71 % and 100 % of the cycle. The Schmitt trigger never flips (sy stays near 0 V,
-ks at vdd), so the pump window never opens, node alive stays at 0 V, dead stays high and forces ord to 111.
+ks at vdd). The pump window therefore never opens, node alive stays at 0 V, and dead stays high and forces ord
+to 111.
 At ss_rc_low the div bench's deck (3.2 GHz, a bench 10 µA bias) still works, with clk down to 0.03 V, but in
 the startup bench (a scratch copy of its deck with the inner nodes written out) the ring runs at 3.34 GHz in
 band 8 (low capacitance), clk bottoms at 0.30 V and the detector fails there too. At sf_cold with 1.89 V
@@ -115,7 +123,7 @@ flip_point fails and the bench exits 1. At ss_cold and sf_cold (1.71 V) the same
 ord is forced to 111. The figures that the div bench printed before it failed are given in brackets above.
 
 **The armed detector pumps the wrong way after the reference pause at ff_hot_lv and sf_hot**, as at the
-specification's ff_cold: wrong_way_count 30. From the first divider edge after the pause (edge 110) to the end
+specification's ff_cold, with wrong_way_count 30. From the first divider edge after the pause (edge 110) to the end
 of the run, every cycle pumps DN (-200 to -245 fC) while the divider lags by 0.56 ns (sf_hot) or 1.1 ns
 (ff_hot_lv) and more. This is the open item already listed for ff_cold. The other six crossings read 0.
 
@@ -129,19 +137,19 @@ current sources, so this stress does not yet include the bias spread below.
 
 | figure | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| ib_osc (µA, plan 200), div | 139.6 | 295.4 | 280.4 | 156.9 | 158.0 | 245.3 | 165.3 | 254.2 |
+| ib_osc (µA, 200 by design), div | 139.6 | 295.4 | 280.4 | 156.9 | 158.0 | 245.3 | 165.3 | 254.2 |
 | bias_start (ns), div | 228.7 | 67.9 | 110.9 | 168.1 | 149.6 | 102.8 | 186.2 | 141.0 |
 | start (ns), startup | 71.7 | 52.7 | 40.2 | 33.2 | 31.7 | 62.2 | 27.2 | 52.2 |
 | amplitude (V), startup | 0.624 | 1.072 | 1.357 | 0.650 | 0.723 | 0.859 | 0.906 | 1.023 |
 | obuf delay (ps), div | 184.7 | 125.2 | 156.8 | 123.6 | 157.2 | 148.9 | 127.0 | 132.0 |
-| Icp·R (V, plan 4.8 ± 8 %), pfdcp | 4.484 | 4.488 | 4.738 | 4.741 | 4.491 | 4.510 | 4.972 | 4.967 |
+| Icp·R (V, 4.8 ± 8 % by design), pfdcp | 4.484 | 4.488 | 4.738 | 4.741 | 4.491 | 4.510 | 4.972 | 4.967 |
 | Kvco at lock (MHz/V), pfdcp | 81.1 | 83.2 | 81.6 | 85.3 | 84.5 | 73.5 | 72.9 | 77.9 |
 | lock band, osc | 2 | 12 | 12 | 2 | 7 | 7 | 6 | 6 |
 
-lecor_bias gives -30 % to +48 % of its planned currents across the crossings (it scales as 1/(µR²), with no
-trim). The tails, buffers and sampler see this spread in the startup and div benches; the osc and pfdcp
-benches use bench current sources. Kvco at the lock point reads 85.3 MHz/V at ff_rc_high, just over the
-plan's 65-85 MHz/V, and Icp·R stays within the plan's 4.8 V ± 8 % at every crossing.
+lecor_bias gives -30 % to +48 % of its design currents across the crossings, because it scales as 1/(µR²) with
+no trim. The tails, buffers and sampler see this spread in the startup and div benches, while the osc and pfdcp
+benches use bench current sources. Kvco at the lock point reads 85.3 MHz/V at ff_rc_high, just over the design
+range of 65 to 85 MHz/V. Icp·R stays within 4.8 V ± 8 % at every crossing.
 
 ## Not run
 
@@ -152,17 +160,17 @@ skewed corners were not run with low or high passives. No cell was changed for t
 
 ## Sampler, divider and buffer enable after the mends
 
-Schematic; each entry is one `signoff sim` run of the named bench, on 2026-12-20 from 19:59 to 21:05 UTC, with the work tree's cells
-(lecor_sampler with the four-stage input chains and the bucket pump; lecor_div with and without the clock
-buffer on q3, as marked). Commands:
+These figures are from the schematic. Each entry is one `signoff sim` run of the named bench on 2026-12-20 from
+19:59 to 21:05 UTC, with the work tree's cells (lecor_sampler with the four-stage input chains and the bucket
+pump, lecor_div with and without the clock buffer on q3, as marked). The commands were:
 
     signoff sim signoff/crossings/lecor-crossings.toml {startup,div} --corner C [--at temp=27 | --at vdd=1.89] --out build/crossings/NAME
     signoff sim signoff/lecor.toml {startup,div} --corner {tt,ss_hot,ff_cold} --out build/crossings/NAME
 
-"sf, 27 C" is sf_cold with `--at temp=27`; "sf_cold, 1.89 V" is sf_cold with `--at vdd=1.89`. "ord 000 from" is
-read from the startup run's own waveform file (the last time any ord bit is not low); CPU s is the bench's
-cpu_s (bench and ngspice). The middle column's div runs had the divider before the q3 buffer; the last
-column is the final pair of cells.
+"sf, 27 C" is sf_cold with `--at temp=27`, and "sf_cold, 1.89 V" is sf_cold with `--at vdd=1.89`. "ord 000
+from" is read from the startup run's own waveform file (the last time any ord bit is not low). CPU s is the
+bench's cpu_s (bench and ngspice). The middle column's div runs had the divider before the q3 buffer, and the
+last column is the final pair of cells.
 
 | corner | startup forward / ord / ord 000 from (ns) / CPU s | div sampler_ok / smp_loss_code / smp_loss_ns / offset rise, fall (ps) / fmax (GHz) / CPU s | div with the buffered q3 (final cells): same figures |
 |---|---|---|---|
@@ -178,9 +186,10 @@ column is the final pair of cells.
 | sf_hot | not run | not run | 1 / 7 / 14.8 / 7.5, -2.5 / 4.6 / 242 |
 | fs_hot | not run | not run | 1 / 7 / 14.6 / 2.5, 7.5 / 4.6 / 274 |
 
-Buffer enable retiming (lecor_obuf), row min_pulse (>= 40 %): the crossing configuration has no outen bench,
-so benches/outen.py was run by hand with signoff's environment (SIGNOFF_HEADER a header of the same form as
-signoff's for the corner, SIGNOFF_NETLIST the analog/ files of its seven cells), by a short shell script not kept in the project:
+The crossing configuration has no outen bench, so the buffer's enable retiming (lecor_obuf, row min_pulse,
+at least 40 %) was checked by running benches/outen.py by hand with signoff's environment. SIGNOFF_HEADER was a
+header of the same form as signoff's for the corner and SIGNOFF_NETLIST the analog/ files of its seven cells,
+set by a short shell script that is not kept in the project.
 
 | corner | min_pulse_pct | runts | on_share (%) | CPU s |
 |---|---|---|---|---|
@@ -189,8 +198,8 @@ signoff's for the corner, SIGNOFF_NETLIST the analog/ files of its seven cells),
 | fs_cold | 46.30 | 0 | 49.3-50.5 | 109 |
 | fs_hot | 44.82 | 0 | not read | 86 |
 
-lecor_obuf was not changed: every run met 40 %.
+lecor_obuf was not changed, because every run met 40 %.
 
-Divider (lecor_div) TSPC and static stages: fmax_ghz 4.6 (the highest tested) at every corner above with the
-final cells; sf at 27 C read 3.85 before the q3 buffer (cnt/8 edge count 7, 9, 7, ... at 4.2 GHz; see the
-design notes, "Sampler at the slow and skewed corners").
+The divider (lecor_div) reads fmax_ghz 4.6, the highest tested, at every corner above with the final cells. sf
+at 27 C read 3.85 before the q3 buffer (cnt/8 edge count 7, 9, 7, ... at 4.2 GHz, see the design notes, section
+"Sampler at the slow and skewed corners").

@@ -1,9 +1,9 @@
 # Lecor design notes
 
-Each design failure met, with its cause and fix, and the measurements that chose the form of the benches.
-Figures here are from the schematic (no layout exists yet); each names the run that made it. "Scratch" means a
-hand-written deck run outside signoff while designing a block; "bench" means the project's bench script, run
-through `signoff sim` or by hand with a corner's header and the cells.
+These notes record each design failure met, with its cause and fix, and the measurements that chose the form of
+the benches. Figures are from the schematic unless they name the drawn array's extraction, and each names the
+run that made it. A scratch run is a hand-written deck run outside signoff while a block was designed. A bench
+run is the project's bench script, run through `signoff sim` or by hand with a corner's header and the cells.
 
 ## Loop run speed and the loop bench's form (design review DR-5)
 
@@ -17,37 +17,37 @@ with ngspice's default solver took 1.6 times as long (10 ns scratch run: 105 s a
 - The whole transistor loop from preset vctrl and band with a phase error needs about 1.3 us to settle (the
   settling run below) and 3 us to show it holds: 3 us / 0.16 ns a second = about 5.2 hours a corner, far over
   30 minutes. So the loop bench takes the two-run form.
-- Settling run (transistor PFD, pump and filter; behavioural oscillator and divider fitted at the corner):
-  3 us in about 5 minutes (tt: 313 s), with a 50 ps maximum step; a 10 ps step took over 12 minutes for 0.3 us
+- Settling run (transistor PFD, pump and filter, behavioural oscillator and divider fitted at the corner):
+  3 us in about 5 minutes (tt: 313 s), with a 50 ps maximum step. A 10 ps step took over 12 minutes for 0.3 us
   of the same deck and was dropped (the behavioural phase integrator needs no finer step: 200 steps a
   reference period). With the repairs below (detector cleared, measured tuning curve) it took 161 s and 150 s
   at tt (loop bench, two runs at 14:36 and 15:00 UTC, beside the transistor run).
 - Transistor run: 0.15 us (the divider's first edge at about 12 ns, then ten reference cycles) in about 16
-  minutes a corner. The plan's 0.5 us transistor run (53 minutes a corner at this speed) serves the comparison
-  with the model (agree_pct), which comes with the model; until then the ten cycles that the specification
-  asks for are what is run.
+  minutes a corner. The architecture's 0.5 us transistor run would take 53 minutes a corner at this speed, so
+  the ten cycles that the specification asks for are what is run, and the model is compared on them
+  (agree_pct).
 - The oscillator search that both the loop and the pfdcp bench make at their own corner (benches share no
-  results) takes 5 to 7 minutes; the loop bench takes about 27 minutes a corner in all on a quiet machine.
+  results) takes 5 to 7 minutes. The loop bench takes about 27 minutes a corner in all on a quiet machine.
   The loop bench now takes its lock point from the model's block runs (benches/model.py, fit_corner: 124 s and
   131 s at tt, two ngspice at a time, oscillator runs with the buffers' input stage alone) and runs the
   settling and transistor runs side by side: 973 CPU seconds and about 17 minutes at tt (first run).
 - In the whole sign-off run through .ci/run (eight runs at a time, each bench with up to two ngspice), the
   transistor run took 1081 s (tt), 991 s (ss_hot) and 1155 s (ff_cold), the oscillator search 408-508 s and
-  the settling run about 320 s; the spec check took 53 minutes in all and the fault's three start-up runs 16
+  the settling run about 320 s. The spec check took 53 minutes in all and the fault's three start-up runs 16
   more: the whole .ci/run took 70 minutes on this 8-core machine, over the 30 minutes CI aims at (the hard limit
   is 120). The largest shares: the oscillator bench (seven runs of about 15 minutes, two ngspice each), the loop
   bench (three of about 35) and the oscillator searches that pfdcp and loop each repeat at their corner.
 
 ### Loop bench: failures met
 - **Settling run first went the wrong way, then slipped.** At t = 0 the detector's flip-flops came out of the
-  operating point with DN set, and the first reference edge was spent clearing it; the detector then read the
+  operating point with DN set, and the first reference edge was spent clearing it. The detector then read the
   divider 7.7 ns ahead and pumped vctrl down to 0.05 V before two cycle slips brought it back. Cause: the
-  detector's state at the operating point, and the behavioural divider, whose start kick at t = 0 took div out
-  of mid-rail with a rising edge. Fix: both flip-flops are cleared at t = 0 by `.ic` on their six nodes at the
-  levels that ref and div start at (clock low: n1 n2 n3 high, n4 low; clock high: n2 n4 high, n1 n3 low; q low,
-  qb and the clear high), and the behavioural pair starts by `.ic` at its phase with no kick. The run now starts
-  with the intended 2.2 ns UP pulse and locks in 1.03 us (tt: 11 ps, -0.016 ppm). The transistor run starts
-  with the detector cleared the same way.
+  detector's state at the operating point, and the behavioural divider, whose start kick at t = 0 took div out of
+  mid-rail with a rising edge. Fix: both flip-flops are cleared at t = 0 by `.ic` on their six nodes at the levels
+  that ref and div start at (with the clock low n1, n2 and n3 high and n4 low, with the clock high n2 and n4 high
+  and n1 and n3 low, and always q low with qb and the clear high), and the behavioural pair starts by `.ic` at its
+  phase with no kick. The run now starts with the intended 2.2 ns UP pulse and locks in 1.03 us (tt: 11 ps,
+  -0.016 ppm). The transistor run starts with the detector cleared the same way.
 - **Behavioural oscillator was a straight line** through the lock point (70 MHz/V), while the transistor
   oscillator's curve flattens outside the window (about 15 MHz/V above 1.45 V at tt). The repaired settling run
   pushes vctrl to 1.6 V within 40 ns (scratch run of its first 100 ns, tt), where a line would overstate the
@@ -55,7 +55,7 @@ with ngspice's default solver took 1.6 times as long (10 ns scratch run: 105 s a
   behav_vcodiv_curve takes its frequency from a pwl of v(vctrl) drawn at 50 mV steps through the lock band's
   measured curve (13 tuning runs from 0 to vdd, the model's block runs at the corner).
 - **Transistor run started with a 2.45 ns error instead of 0.5 ns.** The reference was placed from a guess of
-  16 oscillator cycles from the divider's release to its first edge; the divider's reset state gives its
+  16 oscillator cycles from the divider's release to its first edge. The divider's reset state gives its
   first rising edge about 6 cycles after release (11.93 ns for a release at 10 ns, tt). With the detector
   armed, the 2.45 ns error was cut to 1 ns pulses and corrected slowly (still right in count and sign). Fix:
   the bench places the reference 0.5 ns before the 6-cycle edge, and judges the correction against the error
@@ -69,7 +69,7 @@ user time less its 0.9 s of set-up): 12.4 s with eight lecor_obuf, 2.9 s with ei
 2.1 ns of simulated time a CPU second.
 
 Fix: the buffer's input stage (bias, input MIMs, gate-bias resistors, CML pair, tail and loads) is the leaf cell
-lecor_obin, used inside lecor_obuf; the tank nodes see the same transistors either way.
+lecor_obin, used inside lecor_obuf. The tank nodes see the same transistors either way.
 
 | bench | tank loads now |
 |---|---|
@@ -80,8 +80,8 @@ lecor_obin, used inside lecor_obuf; the tank nodes see the same transistors eith
 
 ### Figures before and after (schematic, `signoff sim signoff/lecor.toml BENCH --corner tt -j 1`)
 
-"Before" is the last sign-off run (doc/results.md) or, where marked, the old bench files run by hand at tt with
-the same header and cells.
+"Before" is the last sign-off run ("Lecor: figures of the last sign-off run") or, where marked, the old bench
+files run by hand at tt with the same header and cells.
 
 | figure | before | after |
 |---|---|---|
@@ -99,9 +99,9 @@ the same header and cells.
 | div fmax_ghz, sampler_ok, smp_loss_code | 4.6, 1, 7 | 4.6, 1, 7 |
 | arm wrong_way_count | 0 | 0 |
 
-Frequencies agree within 0.1 MHz, Kvco, cvar and C2 within 0.2 %, the spur within 0.02 dB; the osc bench's
+Frequencies agree within 0.1 MHz, Kvco, cvar and C2 within 0.2 %, the spur within 0.02 dB. The osc bench's
 tank amplitude reads 0.4 % low (failure 2). The start-up bench's amplitude is 0.2 % higher and its lag 0.3
-degrees off; start_ns is the same to 0.01 ns. The cause was not isolated (two candidates: four buffers' CMOS
+degrees off. start_ns is the same to 0.01 ns. The cause was not isolated (two candidates: four buffers' CMOS
 stages no longer draw through the bench's 2 ohm supply resistance, and the mismatch draws follow the device
 list, which changed).
 
@@ -115,13 +115,21 @@ list, which changed).
 | div | 27 C | 192 | 97,133 | 21 | same decks |
 | arm | 27 C | 156 | 71,831 | 1 | same deck |
 
-What is left in pfdcp is its 1.2 us lock run (about 130 s); in osc the two oxide-stress runs with whole
-buffers (about 35 s); in startup the 150 ns run that ss_hot needs.
+What is left is the 1.2 us lock run in pfdcp (about 130 s), the two oxide-stress runs with whole buffers in osc
+(about 35 s), and the 150 ns run in startup that ss_hot needs.
 
-Estimate for CI (tt's cpu_s for every corner; not measured at ss_hot or ff_cold, and CPU seconds grow when
-eight benches share the machine): osc 7 runs (both temperature ends of three corners, and ff_cold for osc_vox),
-21 CPU-minutes (before 54); pfdcp 6 runs, 19 (before 28); startup 3 runs and 3 for the fault cc_rb_swapped, 21
-(before 45); div 3 runs, 10; arm 3 runs, 8. These five benches: about 78 CPU-minutes, against about 144 before.
+The estimate for CI below takes tt's cpu_s for every corner. It was not measured at ss_hot or ff_cold, and CPU
+seconds grow when eight benches share the machine.
+
+| bench | runs in CI | CPU-minutes | before |
+|---|---|---|---|
+| osc | 7 (both temperature ends of three corners, and ff_cold for osc_vox) | 21 | 54 |
+| pfdcp | 6 | 19 | 28 |
+| startup | 3, and 3 for the fault cc_rb_swapped | 21 | 45 |
+| div | 3 | 10 | |
+| arm | 3 | 8 | |
+| all five | | about 78 | about 144 |
+
 The loop bench's search (find_lock) also falls from about 140 to 49 CPU-seconds a corner.
 
 ### Failures met
@@ -129,12 +137,12 @@ The loop bench's search (find_lock) also falls from about 140 to 49 CPU-seconds 
    (stage 1's load in an `ac` run at its trip point) gave fmin 2.9088 against 2.9092 GHz at tt -40 C, and
    -0.49 / -0.44 MHz at band 0 top and band 15 bottom (scratch, against whole buffers). Cause: the CML swing
    sets the Miller load of the pair's Cgd on the tank, and a larger load on cp and cn lowers that swing, so the
-   frequency rises with the stand-in (3.15355 GHz with none, 3.15577 with 3.0 x 3.0 um; whole buffers
+   frequency rises with the stand-in (3.15355 GHz with none, 3.15577 with 3.0 x 3.0 um, whole buffers
    3.15526). Fix: 2.6 x 2.6 um (~15 fF), 3.15519 GHz.
 2. **Oxide stress read 3 mV low with input stages alone.** vox_max_v 1.838 against 1.841 V at tt -40 C: with
-   the frequency matched, the tank swing reads 0.2-0.4 % low (amp_v 0.810 against 0.813 at 27 C; stage 1's loss
+   the frequency matched, the tank swing reads 0.2-0.4 % low (amp_v 0.810 against 0.813 at 27 C, stage 1's loss
    is not a capacitor), and the stress follows the swing. A row with a maximum must not read low. Fix: the two
-   oxide-stress runs keep the eight whole buffers (26-47 CPU-seconds a run more at tt); 1.841 V.
+   oxide-stress runs keep the eight whole buffers (26-47 CPU-seconds a run more at tt), which read 1.841 V.
 
 ### CI time (second design review, SR-1)
 Whole `.ci/run` in a clean clone with an empty HOME, on this 8-core machine, timed by `/usr/bin/time` around it
@@ -153,7 +161,7 @@ Between the two, the oscillator's impulse sensitivity is read from 48 kicks inst
 less a model run, six runs with the fault), and the osc_vox row is judged on the osc bench's two temperature-end
 runs at ff_cold instead of a seventh run of its own. Bench CPU in the second run (cpu_s summed over its runs):
 loop 52.0 minutes (three corners), model 25.5, osc 21.5, phases 20.8 (20 samples), ripple 17.9, pfdcp 16.3,
-startup 14.0, div 11.8, arm 7.7, outen 4.7; the faults' reruns (startup three times, model three times) and the
+startup 14.0, div 11.8, arm 7.7, outen 4.7. The faults' reruns (startup three times, model three times) and the
 unit tests make the rest. On a 2-core machine the same work would take about 116 minutes of wall time, close
 to CI's 120.
 
@@ -178,7 +186,7 @@ The first whole run with the logic (commit 877456d, 2026-12-20 21:49-22:31 UTC) 
 42.0 minutes and 254.8 CPU-minutes (250.2 user, 4.6 system), over the budget: eight benches side by side
 cost more CPU a run than the same run alone (phases samples 55 to 82 CPU-seconds against 44 to 58 by hand).
 Bench CPU in that run: loop 48.6 minutes, model 31.8, pfdcp 26.4, osc 24.1, phases 22.8, startup 14.4, arm 13.0,
-div 12.4, ripple 9.4, outen 5.2, logic 1.6; the faults: lf_r_half 26.3 (model three times), cc_rb_swapped 12.3
+div 12.4, ripple 9.4, outen 5.2, logic 1.6. The faults: lf_r_half 26.3 (model three times), cc_rb_swapped 12.3
 (startup three times), search_inverted 4.9 (the logic bench, whose failing cases run to their time-outs).
 Second cuts, checked against that run's decks (schematic):
 
@@ -190,7 +198,7 @@ Second cuts, checked against that run's decks (schematic):
 | ISF from 32 kicks, Fourier fit to the third harmonic, not 40 to the fourth | about 3 minutes | model bench at tt (by hand, 22:38 UTC): jitter 0.3512 ps against 0.3522 in that run |
 
 Bench CPU in the second run with the logic (f3228c5): loop 49.4 minutes, model 28.8, phases 21.9, osc 16.0,
-pfdcp 15.4, startup 14.7, div 12.8, ripple 10.5, arm 8.0, outen 5.3, logic 1.6; the faults: lf_r_half 23.2,
+pfdcp 15.4, startup 14.7, div 12.8, ripple 10.5, arm 8.0, outen 5.3, logic 1.6. The faults: lf_r_half 23.2,
 cc_rb_swapped 11.1, search_inverted 4.0. On a 2-core machine that is about 112 minutes of wall time, close to
 CI's 120: the drawn array and the flow must bring their own cuts.
 
@@ -238,20 +246,20 @@ The linear loop's pump current is the UP and DN mean times C2/(C2 + c_node), c_n
 nodes at the lock point: a pulse that moves vctrl by dv leaves c_node·dv on the node (241.7 uA of 297.0 at tt).
 bw and pm are judged where a band stands half a band step plus one count of the fifth window (3.125 MHz) above
 and below 3.2 GHz at the search preset (SR-2): the lock band's curve shifted by that much. The preset is lecor_cp's
-own vctrl with pre = 1, from an operating-point run in the same bench run; the bands' steps and the pick are
+own vctrl with pre = 1, from an operating-point run in the same bench run. The bands' steps and the pick are
 taken at it. plateau_v is the centre of the span where the lock band's Kvco stays above 90 % of its peak.
 
 Where the model and lecor_pfd now differ: the edge model has no stale-state rule (it acts only after a reference
 pause, which the model's runs do not hold), and its wide flag uses the cut time t_cut (1.09 ns at tt) where the
 circuit's wide threshold is 0.98-1.01 ns at tt and wide changes about 1 ns after the reference edge (arm bench).
 The steered-node run takes five vctrl points since the CI cuts (nine before). The loop and ripple benches find
-the lock band by bisection over six band runs (the same pick as the full scan); the model bench runs every band,
+the lock band by bisection over six band runs (the same pick as the full scan). The model bench runs every band,
 which the cold start's plant needs.
 
 ### Results (schematic)
 Model bench, `signoff sim signoff/lecor.toml model --corner C`, one corner at a time, the preset at 6/14 of vdd
 (lecor_cp as it stands): tt 16:32, ss_hot 16:01, ff_cold 16:14 UTC. All figures are the model's, fitted to the
-schematic's block runs; jitter is an estimate. ss_hot ran before the pump sweep's repair (failure 6), whose sweep
+schematic's block runs. Jitter is an estimate. ss_hot ran before the pump sweep's repair (failure 6), whose sweep
 points differ there by under 5 uV. A first tt run (15:55 UTC) with the earlier lecor_obin bias gave the same
 bw and pm within 0.002 MHz and 0.01 deg (1.939 and 2.104 MHz) and jitter 0.3526 ps.
 
@@ -272,9 +280,9 @@ bw and pm within 0.002 MHz and 0.01 deg (1.939 and 2.104 MHz) and jitter 0.3526 
 | cpu_s, time points, ngspice runs | 538, 166,347, 46 | 560, 166,257, 46 | 565, 166,850, 46 |
 
 With the preset at vdd/2 (first attempt, tt only, model bench 15:31 UTC): bw_mhz 2.337 and 1.260, pm_deg 58.91 and
-55.06 (band 7; lock points 0.656 and 1.224 V, Kvco 81.1 and 45.0 MHz/V), jitter_ps 0.320. The loop bench's
+55.06 (band 7, lock points 0.656 and 1.224 V, Kvco 81.1 and 45.0 MHz/V), jitter_ps 0.320. The loop bench's
 figures (settle_agree_pct 4.96 %, agree_pct 9.81 %, loop bench 15:16 UTC) were made with the preset at vdd/2 and
-band 7, and before the wire loads moved into the oscillator body; the loop bench was not rerun.
+band 7, and before the wire loads moved into the oscillator body. The loop bench was not rerun.
 
 bw_min is missed at ss_hot (0.828 MHz): see failure 5 below. Row pm holds at every corner, with 0.67 degrees to
 spare at ff_cold.
@@ -282,7 +290,7 @@ spare at ff_cold.
 The planted slip tests/faults/lf_r_half.patch (the filter's R from 4 units) was run in a patched copy at tt:
 pm_deg 42.84 and 32.85, bw_mhz 1.524 and 0.989 (model bench, 15:39 UTC, the same code as above), so row pm is
 missed (55.06 deg unpatched). A first run (14:46 UTC) printed pm_deg 42.78 and 32.65, then the noise estimate
-failed under the slip and the bench exited 1, which voided every figure; the bench now prints no jitter when the
+failed under the slip and the bench exited 1, which voided every figure. The bench now prints no jitter when the
 estimate fails and keeps the loop's figures.
 
 ### Failures met
@@ -303,11 +311,11 @@ estimate fails and keeps the loop's figures.
    carry lecor_pll's tank wire loads, read from the cell. The lock point moved from 1.0229 to 1.0661 V, and
    agree_pct fell to 9.81 % (15:16 UTC). The loads are now added in benches/osc.py's oscillator body, so every
    bench built on it (osc, the model's tuning runs, the noise estimate, ripple) carries them once. osc bench at tt
-   after the move (`signoff sim signoff/lecor.toml osc --corner tt -j 1`, 16:08 UTC; before: "Bench speed"):
+   after the move (`signoff sim signoff/lecor.toml osc --corner tt -j 1`, 16:08 UTC, before: "Bench speed"):
    fmin_ghz 2.9080 / 2.9145 at -40 / 125 C (2.9091 / 2.9163), fmax_ghz 3.5003 / 3.4954 (3.5020 / 3.4981),
-   overlap_pct 48.3 / 40.7 (48.3 / 40.8), vox_max_v 1.843 at -40 C (1.841); 1.1 to 2.7 MHz lower. At 27 C:
+   overlap_pct 48.3 / 40.7 (48.3 / 40.8), vox_max_v 1.843 at -40 C (1.841). 1.1 to 2.7 MHz lower. At 27 C:
    fmin 2.9091, fmax 3.4990 GHz, lock band 6 at 0.656 V, kvco 77.0 MHz/V. cpu_s 211, 173, 146. That run also
-   carries the new lecor_obin bias (resistor and regular-Vt tail mirror); the osc bench's band-end decks at -40 C
+   carries the new lecor_obin bias (resistor and regular-Vt tail mirror). The osc bench's band-end decks at -40 C
    with and without the eight loads, the same cells (scratch, 16:35 UTC): band 15 at 0.35 V 2.90799 against
    2.91022 GHz, band 0 at 1.45 V 3.50026 against 3.50415 GHz, so the loads take 2.2 and 3.9 MHz and the new
    input stage gives back 1.1 and 2.2. The tuning runs are 12 ns long and read from 6 ns on, because a kicked
@@ -319,39 +327,39 @@ estimate fails and keeps the loop's figures.
 4. **bw_min missed with the search preset at vdd/2 (tt: 1.260 MHz).** The steep part of the tuning curves (75 to
    87 MHz/V) lies at about 0.5 to 1.0 V at tt, below V_mid = 0.9 V, so a band 21 MHz below the target at the
    preset locked at 1.22 V, where Kvco is 45 MHz/V and the UP source's node adds 0.9 pF. Fix (SR-2): lecor_cp's
-   preset arms tap 6/14 of vdd (8 + 6 units), the centre of the steep part at tt (0.4237 vdd as run; plateau_v
+   preset arms tap 6/14 of vdd (8 + 6 units), the centre of the steep part at tt (0.4237 vdd as run, plateau_v
    0.773 V). tt: 1.940 and 2.106 MHz.
-5. **With the preset at 6/14 of vdd, bw_min is met at tt and ff_cold only; ss_hot 0.828 MHz.** The steep part
-   does not follow vdd: plateau_v is 0.562 V at ss_hot (0.33 vdd), 0.774 V at tt (0.43) and 0.948 V at ff_cold
-   (0.50). The varactors' C-V moves with the device corner and temperature, not only with the taps. At ss_hot the
-   band 23.5 MHz below the target locks at 1.152 V (30.2 MHz/V); at ff_cold the band above locks at 0.497 V
-   (47.5 MHz/V, 1.559 MHz, pm 50.67 deg). Shifting each corner's lock-band curve from these runs over presets of
-   0.30 to 0.56 vdd (a scan by hand, the step held) finds no fraction that keeps both points above about
-   42 MHz/V at both outer corners (best near 0.40 vdd). Tried: 6/15 (9 + 6 units, 0.3989 / 0.3952 vdd
-   as run; model bench 16:20 and 16:26 UTC): ss_hot 1.128 and 2.202 MHz, pm 58.09 / 59.23; ff_cold 1.336 and
+5. **With the preset at 6/14 of vdd, bw_min is met at tt and ff_cold only, with 0.828 MHz at ss_hot.** The steep
+   part does not follow vdd: plateau_v is 0.562 V at ss_hot (0.33 vdd), 0.774 V at tt (0.43) and 0.948 V at
+   ff_cold (0.50). The varactors' C-V moves with the device corner and temperature, not only with the taps. At
+   ss_hot the band 23.5 MHz below the target locks at 1.152 V (30.2 MHz/V). At ff_cold the band above locks at
+   0.497 V (47.5 MHz/V, 1.559 MHz, pm 50.67 deg). Shifting each corner's lock-band curve from these runs over
+   presets of 0.30 to 0.56 vdd (a scan by hand, the step held) finds no fraction that keeps both points above
+   about 42 MHz/V at both outer corners (best near 0.40 vdd). Tried: 6/15 (9 + 6 units, 0.3989 / 0.3952 vdd as
+   run, model bench 16:20 and 16:26 UTC): ss_hot 1.128 and 2.202 MHz, pm 58.09 / 59.23. ff_cold 1.336 and
    2.735 MHz, pm **47.72** / 58.53 deg. That misses bw_min at both outer corners and pm at ff_cold, so 6/14 stays.
    Still open. Third attempt: cp_code chosen by the loop's measured gain (DR-2's fallback): after the search, a
    count at two preset levels gives Kvco where the loop will lock, and the code steps the pump by x1.25 per step
-   (up to x1.55 over code 01) where it is low; bw scales about with Kvco x Icp, so ss_hot's 0.828 MHz needs x1.8
+   (up to x1.55 over code 01) where it is low. bw scales about with Kvco x Icp, so ss_hot's 0.828 MHz needs x1.8
    at this preset, more than the codes give, but about x1.33 with the preset near 0.40 vdd (1.128 MHz), where pm
-   at ff_cold must then be held too (47.72 deg at 39.3 MHz/V: it falls with the loop's gain). Or a fourth varactor slice, which widens the steep part
-   so that both extreme points stay on it at every corner, or a preset that tracks the varactors' threshold (a
-   replica slice) instead of a fraction of vdd.
+   at ff_cold must then be held too (47.72 deg at 39.3 MHz/V: it falls with the loop's gain). Or a fourth varactor
+   slice, which widens the steep part so that both extreme points stay on it at every corner, or a preset that
+   tracks the varactors' threshold (a replica slice) instead of a fraction of vdd.
 6. **Model bench failed at ff_cold: "pump sweep does not span 0 to vdd".** At 1.89 V the sweep's 38 steps of
    0.049737 V summed past vdd and ngspice dropped the last point (1.840 V was the last). Fix: the sweep stops half a
-   step beyond vdd; the last point is vdd at 1.71, 1.8 and 1.89 V (tests/test_model_bench.py).
+   step beyond vdd. The last point is vdd at 1.71, 1.8 and 1.89 V (tests/test_model_bench.py).
 
 ## Oscillator (lecor_tank, lecor_coil, lecor_array, lecor_osc)
 
 First cut. Each entry: what failed, the cause, the fix. Figures are from the osc and startup benches
-(schematic; the osc bench feeds the tails from bench current sources, the startup bench from lecor_bias).
+(schematic, the osc bench feeds the tails from bench current sources, the startup bench from lecor_bias).
 
 ### Sizes in one place
 - Coil 1.5 nH a side, 3.02 ohm (Q 10 at 3.2 GHz), oxide 40 fF + 300 ohm to substrate at each end.
-- Tank node at 3.2 GHz: ~1.65 pF; fixed MIM 24 um square (~1.16 pF) a node; amplitude ~0.41 V a side at
+- Tank node at 3.2 GHz: ~1.65 pF. Fixed MIM 24 um square (~1.16 pF) a node. Amplitude ~0.41 V a side at
   normal coupling in the middle bands (0.50 V in band 0, 0.32 V in band 15).
 - Cross pair nfet_01v8_lvt 20/0.15, gates AC-coupled (Cx ~89 fF, Rg 30 kohm to vb = 0.69 vdd).
-- Coupling pair nfet_01v8_lvt 8/0.15; Cc ~40 fF MIM, Rb ~740 ohm res_high_po 2.85 x 5.2 um; lead measured 48.6
+- Coupling pair nfet_01v8_lvt 8/0.15. Cc ~40 fF MIM, Rb ~740 ohm res_high_po 2.85 x 5.2 um. The lead measured 48.6
   degrees at 3.2 GHz, tt (budget 45 +- 10).
 - Tails nfet_01v8 L 0.3: 2 mA (x40), 0.5 mA (x20) and +1.0 mA (x40, cpl_strong) from 50 / 25 uA.
 - Varactors: three slices a side, pfet_01v8 6/0.5, 11/0.5, 16/0.5, well on vctrl, source/drain on vss, gates through
@@ -369,48 +377,48 @@ First cut. Each entry: what failed, the cause, the fix. Figures are from the osc
    Fix: 32 short runs (6 ns) at the window's two ends for the bands' ranges and overlap, and a single 40 ns ramp
    for the lock band (Kvco, the capacitance on vctrl): 9.4 min a corner at tt with two runs at a time.
 3. **Start from a node .ic.** An .ic on the tank nodes is honoured at the operating point through the coils' 3 ohm,
-   which puts ~66 mA into each coil; the ring started at 3.2 V differential and took 4 ns to settle, with the bias
+   which puts ~66 mA into each coil. The ring started at 3.2 V differential and took 4 ns to settle, with the bias
    nodes disturbed for longer. An .ic on the DC-isolated cross-pair gates (0.1 V) is too gentle: the ring took
    10 ns to grow. Fix: a forward-phased charge kick from bench current pulses (0.75 pC a stage in 50 ps, stage k
    kicked k/8 of a period after stage 0): full swing at once, steady in ~2 ns.
 4. **Oxide stress of the bank switches (DR-7).** With the off-state drains biased at vb_cpl (1.30 V) the coupled
    tank swing took an off switch to |Vgs| = 1.90 V at tt with strong coupling in band 0 (over 1.95 V at ff_cold).
    Fix: the tanks export a second tap, vbb = 0.33 vdd, as the banks' off-state bias (new ports: lecor_tank vbb,
-   lecor_array vb_bank); now 1.24 V at tt.
+   lecor_array vb_bank). Now 1.24 V at tt.
 5. **Oxide stress of the cross pair and the top varactor slice.** With Cx 206 fF (86 % of the swing at the gate)
-   and vb = 0.72 vdd, the cross-pair gate reached Vgb 1.89 V at tt; the top varactor slice biased at vb reached
+   and vb = 0.72 vdd, the cross-pair gate reached Vgb 1.89 V at tt. The top varactor slice biased at vb reached
    Vgs 1.85 V. The limit is on the sum: gate top vb + aA and worst Vgd vdd + A - vb + aA add to vdd + A(1 + 2a),
    which must stay under 3.9 V. Fix: a ~0.7 (Cx 89 fF), vb = 0.69 vdd, top varactor tap 0.62 vdd. Now 1.73 V
-   (cross pair) and 1.65 V (varactor) at tt; the largest stress in lecor_osc is the 1.80 V of its logic inverters.
+   (cross pair) and 1.65 V (varactor) at tt. The largest stress in lecor_osc is the 1.80 V of its logic inverters.
 6. **Tuning range too wide, then Kvco too high, then too low at the lock point.** First sizes gave 2.88-3.62 GHz
    (bank 25 % too large). With the bank and fixed C set to 2.94-3.50 GHz, Kvco at the lock point was 97 MHz/V:
    three equal slices with taps 0.22 V apart summed to a steep S-curve. With taps 0.26 V apart and W 11 the peak
-   fell to 80 MHz/V, but at ~0.7 V; the search then locked band 8 at 1.03 V, where the curve had flattened to
+   fell to 80 MHz/V, but at ~0.7 V. The search then locked band 8 at 1.03 V, where the curve had flattened to
    63 MHz/V. The top tap cannot rise (oxide), so the curve flattens above ~1.15 V whatever the sizes. Fix:
    graded slices W 6 / 11 / 16 um (lowest tap to highest): 65-84 MHz/V from ~0.55 to ~1.1 V at tt (band 6 ramp),
    31-35 MHz/V at the window's ends. Still open: the lock point lands anywhere within about +-0.25 V of where
-   3.2 GHz falls in the chosen band, so Kvco at the lock point is not held to 65-85 MHz/V by construction; a
+   3.2 GHz falls in the chosen band, so Kvco at the lock point is not held to 65-85 MHz/V by construction. A
    fourth slice (the architecture allows 2-3) or a loop that measures Kvco (DR-2's fallback) would.
 
 7. **Range at the corners: ss_hot's top and ff_cold's bottom within 2-7 MHz of the rows.** With 2.93-3.48 GHz at
    tt, ss_hot gave fmax 3.2817 GHz (row: >= 3.28) and ff_cold fmin 3.1127 GHz (row: <= 3.12): the kit's corners
-   move the top band by -6.5 % and the bottom band by +6 %, more than the plan's ~5 %. Fix: bank +11 % (MIM
-   4.26 / 6.08 / 8.65 / 12.3 um, switches 5 / 10 / 20 / 40 um) and fixed MIM back to 23.7 um: band-end runs gave
-   3.310 GHz (ss_hot, band 0, top) and 3.089 GHz (ff_cold, band 15, bottom), ~1 % of margin each, before the
-   1 % that extraction may take from the top.
+   move the top band by -6.5 % and the bottom band by +6 %, more than the ~5 % in the architecture. Fix: bank
+   +11 % (MIM 4.26 / 6.08 / 8.65 / 12.3 um, switches 5 / 10 / 20 / 40 um) and fixed MIM back to 23.7 um: band-end
+   runs gave 3.310 GHz (ss_hot, band 0, top) and 3.089 GHz (ff_cold, band 15, bottom), ~1 % of margin each, before
+   the 1 % that extraction may take from the top.
 8. **Coupling lead at the corners.** With Rb 740 ohm the high-pass led by 57.2 degrees at ff_cold, 48.6 at tt and
    40.1 at ss_hot (budget 45 +- 10): poly-R times MIM spreads -24 % to +27 %. Fix: Rb 825 ohm (l 6.0 um), to
-   centre the spread on 45 at tt. The spread itself stays (about +-8 degrees); only a trimmed Rb would narrow it.
+   centre the spread on 45 at tt. The spread itself stays (about +-8 degrees). Only a trimmed Rb would narrow it.
 
-9. **Slow start at ss_hot.** The startup bench (60 ns, real lecor_bias, mismatch on) read a stopped ring at ss_hot:
-   the bias cell brings the tail references up only ~30 ns after the supply there, and the ring's small-signal
-   growth with strong coupling in band 8 is slow (about 20 ns a decade with bench current sources), so from the
-   ~1e-4 V seed that mismatch gives the ring had not grown by 60 ns. At tt it was full in 36 ns, at ff_cold in
-   22 ns. With 150 ns, ss_hot starts forward (code 000, lags 44.5 / 90.1 / 135.2 degrees) 94 ns after the supply,
-   at 0.67 V differential; the run takes 12 min. The start-up margin at ss_hot is thin: 125 C and the ss corner cut the cross pair's gm, and the
-   AC-coupled gates see only ~70 % of the swing (the oxide limit). Bench fix: 150 ns. Design fix still open:
-   a wider cross pair (W 20 -> ~30 um, ~+15 fF a node) for more gm at the same current, and a re-check of the
-   corners' ranges and oxide stress after it.
+9. **Slow start at ss_hot.** The startup bench (60 ns, real lecor_bias, mismatch on) read a stopped ring at
+   ss_hot: the bias cell brings the tail references up only ~30 ns after the supply there, and the ring's
+   small-signal growth with strong coupling in band 8 is slow (about 20 ns a decade with bench current sources),
+   so from the ~1e-4 V seed that mismatch gives the ring had not grown by 60 ns. At tt it was full in 36 ns, at
+   ff_cold in 22 ns. With 150 ns, ss_hot starts forward (code 000, lags 44.5 / 90.1 / 135.2 degrees) 94 ns after
+   the supply, at 0.67 V differential. The run takes 12 min. The start-up margin at ss_hot is thin: 125 C and the
+   ss corner cut the cross pair's gm, and the AC-coupled gates see only ~70 % of the swing (the oxide limit).
+   Bench fix: 150 ns. Design fix still open: a wider cross pair (W 20 -> ~30 um, ~+15 fF a node) for more gm at
+   the same current, and a re-check of the corners' ranges and oxide stress after it.
 
 ### Results of the first cut (schematic, bench current sources in the osc bench)
 | corner | fmin GHz | fmax GHz | overlap % | Kvco MHz/V (band, vctrl) | cvar pF | vox V | lead deg | run |
@@ -418,23 +426,22 @@ First cut. Each entry: what failed, the cause, the fix. Figures are from the osc
 | tt 27 C | 2.911 | 3.501 | 46.6 | 68.9 (7, 1.07 V) | 0.63 | 1.80 | 45.5 | 547 s |
 | ss_hot (ss, 1.71 V, 125 C) | 2.757 | 3.310 | 32.1 | 69.2 (2, 0.84 V) | 0.66 | 1.71 | 36.9 | 520 s |
 | ff_cold (ff, 1.89 V, -40 C), previous bank and Rb | 3.113 | 3.681 | 55.7 | 81.3 (13, 0.96 V) | 0.78 | 1.89 | 57.2 | 768 s |
-ff_cold with the final bank and Rb: band 15 at the window bottom 3.089 GHz (one band-end run); the whole bench
-was not rerun there.
-vox 1.80 V at tt is the tanks' enable inverters (gate to drain = vdd); the largest analog stress is the cross
-pair's Vgb (1.73 V at tt, 1.82 V at ff_cold before the last bank change). Start-up (mismatch on, real
+ff_cold with the final bank and Rb: band 15 at the window bottom 3.089 GHz (one band-end run). The whole bench was
+not rerun there. vox 1.80 V at tt is the tanks' enable inverters (gate to drain = vdd). The largest analog stress
+is the cross pair's Vgb (1.73 V at tt, 1.82 V at ff_cold before the last bank change). Start-up (mismatch on, real
 lecor_bias, real sampler, 60 ns runs): tt forward = 1, code 000, lags 44.5 / 90.1 / 135.3 degrees, start 36 ns
-after the supply reached 90 %; ff_cold forward = 1, code 000, 22 ns; ss_hot did not start within 60 ns, and with 150 ns starts forward at
-94 ns (item 9).
-With tests/faults/cc_rb_swapped.patch at tt: backward (lag -45.3 degrees), code 111, forward = 0.
+after the supply reached 90 %. ff_cold forward = 1, code 000, 22 ns. ss_hot did not start within 60 ns, and with
+150 ns starts forward at 94 ns (item 9). With tests/faults/cc_rb_swapped.patch at tt: backward (lag
+-45.3 degrees), code 111, forward = 0.
 
 ### What was run and what was not
-- Run by hand (the bench scripts, with the corner's header and the cells concatenated, one or two ngspice at a
-  time): osc at tt, ss_hot and ff_cold; startup at tt, and with the fault patch at tt. Not run: each corner's
-  other temperature end through signoff (signoff sim starts all three temperatures of a corner at once, six
-  ngspice runs, more than one designer's share of this machine); the extracted array.
-- In the osc bench the tails and buffers take bench current sources; the startup bench uses lecor_bias.
+- The bench scripts were run by hand, with the corner's header and the cells concatenated and one or two
+  ngspice at a time: osc at tt, ss_hot and ff_cold, and startup at tt, also with the fault patch. Each corner's
+  other temperature end was not run through signoff, because signoff sim starts all three temperatures of a
+  corner at once (six ngspice runs, more than a fair share of this machine). The extracted array was not run.
+- In the osc bench the tails and buffers take bench current sources. The startup bench uses lecor_bias.
 - The nwell-to-substrate junction of the varactors is not modelled (no such diode in the kit's continuous
-  models); only the varactors' own C and their source/drain junctions load vctrl.
+  models). Only the varactors' own C and their source/drain junctions load vctrl.
 
 ## Detector, pump and filter (lecor_pfd, lecor_cp, lecor_lf)
 
@@ -453,7 +460,7 @@ First cut of lecor_pfd, lecor_cp, lecor_lf, the behavioural oscillator and divid
    198 ps at tt, 250 ps at ss -40 C in a detector-and-pump run with aligned edges.
 2. **Pulse cut at 1.6 ns instead of 1 ns.** The 26 k / 53 fF rise delay plus the slow ramp into the detecting
    inverter and two gate delays gave 1.6 ns. Fix: Rd 12 k (res_high_po_0p35, l = 13): about 1.0 ns at tt.
-3. **Pump current 60 uA instead of 300 uA.** `mult=` on a kit MOS only scales its mismatch; it does not
+3. **Pump current 60 uA instead of 300 uA.** `mult=` on a kit MOS only scales its mismatch. It does not
    multiply the device. Fix: `m=N mult=N` on every multi-finger device.
 4. **UP/DN mismatch 6.9 % at vctrl = 0.35 V.** The DN sink at L = 1 has a large output conductance at
    0.3 V across it (no headroom for a cascode). Fix: DN sink fingers 9/3, UP source fingers 30/2 (same
@@ -462,26 +469,26 @@ First cut of lecor_pfd, lecor_cp, lecor_lf, the behavioural oscillator and divid
 5. **Static phase offset 73 ps in lock.** upb lagged up by 56 ps (two inverters against one), so the UP
    source floated at each turn-off and dumped its drain charge into the dummy: 25 fC lost per cycle with
    aligned edges. Fix: the up (dn) path is an always-on pass gate plus an inverter, the upb (dnb) path two
-   inverters; skew under 5 ps, 3-7 fC per cycle at vctrl = 0.9 V (static offset about 20 ps).
-6. **Dummy node 114 mV below vctrl at 1.4 V.** pfet_01v8 needs |Vgs| about 1.17 V at 1 uA/um (tt); as the
+   inverters. Skew under 5 ps, 3-7 fC per cycle at vctrl = 0.9 V (static offset about 20 ps).
+6. **Dummy node 114 mV below vctrl at 1.4 V.** pfet_01v8 needs |Vgs| about 1.17 V at 1 uA/um (tt). As the
    load of the buffer's NMOS pair it pushed that pair into triode above about 1.2 V, and as the PMOS input
    pair it worked only below about 0.4 V. Fix: low-Vt loads and PMOS pair (|Vgs| about 0.65 V), 50 uA tails.
    Residual: +45 mV at 0.4 V, -18 mV at 1.4 V (the buffer supplies the UP-DN difference at the dummy with
    finite gm), which leaves 17 fC a cycle at the bottom of the window (static offset about 60 ps there).
 
-7. **Armed detector pumps the wrong way after a reference pause (arm bench, ff_cold: wrong_way_count = 30;
-   tt and ss_hot: 0). First attempt; the second is point 8.** During the pause the DN flip-flop stays set (its output cut).
-   The first returning reference edge sets UP and the pair clears at once, so that edge is spent on the stale
-   DN. At ff_cold the loop was still 0.96 ns behind from the -3 ns step when the pause came, so the next
-   divider edge arrived after the clear: DN set again and held for the rest of the period, and from then on
-   every reference edge clears a DN set by the previous divider edge. The detector reads the divider 9 ns
-   ahead instead of 1 ns behind and pumps DN (cut to 1 ns, about -240 fC) each cycle while the divider lags
-   more, until it slips. At tt the returning edges were 86 ps apart, inside the clear, so nothing was lost.
-   Proposed fix (gating only, both flip-flops keep taking edges): while arm = 1, a flip-flop held for more than
-   half a period is stale. A second, longer rise delay (about 5 ns) marks it, and the other side's edge then
-   clears only the stale flip-flop and keeps its own state, so the returning edge is compared with the next
-   divider edge. The 1 ns cut stays as it is. With arm = 0 the detector stays a plain tri-state detector, so
-   the band search and LOCKWAIT keep frequency detection.
+7. **Armed detector pumps the wrong way after a reference pause (arm bench, ff_cold: wrong_way_count = 30, tt and
+   ss_hot: 0). First attempt. The second is point 8.** During the pause the DN flip-flop stays set (its output
+   cut). The first returning reference edge sets UP and the pair clears at once, so that edge is spent on the
+   stale DN. At ff_cold the loop was still 0.96 ns behind from the -3 ns step when the pause came, so the next
+   divider edge arrived after the clear: DN set again and held for the rest of the period, and from then on every
+   reference edge clears a DN set by the previous divider edge. The detector reads the divider 9 ns ahead instead
+   of 1 ns behind and pumps DN (cut to 1 ns, about -240 fC) each cycle while the divider lags more, until it
+   slips. At tt the returning edges were 86 ps apart, inside the clear, so nothing was lost. Proposed fix (gating
+   only, both flip-flops keep taking edges): while arm = 1, a flip-flop held for more than half a period is
+   stale. A second, longer rise delay (about 5 ns) marks it, and the other side's edge then clears only the stale
+   flip-flop and keeps its own state, so the returning edge is compared with the next divider edge. The 1 ns cut
+   stays as it is. With arm = 0 the detector stays a plain tri-state detector, so the band search and LOCKWAIT
+   keep frequency detection.
 
 8. **Armed detector pumps the wrong way after a reference pause: second attempt, met.** Cause as in point 7:
    the DN flip-flop held through the pause spent the first returning reference edge. The proposal of point 7
@@ -492,19 +499,19 @@ First cut of lecor_pfd, lecor_cp, lecor_lf, the behavioural oscillator and divid
    (lu or ld, the 1 ns rise delay already there) is high and its own clock input is low (its last edge came
    over the clock's high time ago: half a period, the divider's last stage being a /2). Each flip-flop now has
    its own clear, NAND3(qu, qd, not stale-other): the other side's edge clears the stale state alone and keeps
-   its own, which then meets the next edge. No new delay element; with arm = 0 the detector is the plain
+   its own, which then meets the next edge. No new delay element. With arm = 0 the detector is the plain
    tri-state detector. The reference's duty sets the UP side's threshold (the bench's is 49 %).
    wrong_way_count after the fix: 0 at tt, ss_hot, ff_cold, sf_cold, sf_hot, fs_cold, fs_hot, ff_hot_lv
    (first attempt: 30 at ff_cold, ff_hot_lv, sf_hot).
    A divider edge that arrives while the stale state is being cleared (within about 0.4 ns of the returning
-   reference edge) is lost, as before the fix; the kept UP then lasts a period and is cut (the right sign:
+   reference edge) is lost, as before the fix. The kept UP then lasts a period and is cut (the right sign:
    the divider lags) and sets wide once (sf_hot, first cycle after the pause).
 9. **wide missed DN pulses of 1.0 to 1.4 ns (scratch, tt).** The first cut sampled the flag at the
    reference edge itself and cleared it 3 gate delays later. A DN pulse that began before the reference edge
    and reached 1 ns just after it raised ld after the sample, inside the clear: counted in neither cycle. Fix:
    sample at a rise delay of the reference edge (res_high_po l = 6 into the same 5 x 5 um MIM: 0.81 ns at tt,
-   0.58 ff_cold, 1.16 ss_hot; scratch): by then the reset has ended, so such a pulse has set the flag or ended;
-   it tracks the cut's rise delay (same resistor and capacitor), so it ends before an UP that began at the
+   0.58 ff_cold, 1.16 ss_hot, scratch): by then the reset has ended, so such a pulse has set the flag or ended.
+   It tracks the cut's rise delay (same resistor and capacitor), so it ends before an UP that began at the
    edge can set the flag. wide changes 1.05 ns after the reference edge at tt (0.77 ff_cold, 1.48 ss_hot).
 10. **Clear pulse too short (scratch, tt).** Three unit inverters gave a runt on the clear (1.38 V low) into
     the flip-flop used as the flag; wide stayed high once set. Fix: a longer pulse, and the flag is a NAND
@@ -554,7 +561,7 @@ The spread was there before this change (model pfd deck, scratch, lecor_pfd befo
 lecor_pfd went from 110 to 200 MOS devices (stale gating 20, wide 70). The arm bench's closed-loop run, both
 detectors run side by side at tt (scratch, 20:52 UTC, 71831 time points each): 141 s with the detector before,
 220 s now (+56 %). The arm bench per corner: about 150 s before, 242-289 s now (the closed-loop run 214-250 s,
-the ramp run 23-39 s; CPU time moved by up to 20 % between runs of the same deck on this shared machine). Every
+the ramp run 23-39 s, CPU time moved by up to 20 % between runs of the same deck on this shared machine). Every
 transient that carries the detector grows about the same way: pfdcp's lock run (184-210 s per temperature at tt
 now, 255 and 246 s for the whole bench at -40 and 125 C), the loop bench's settling run, the model's detector
 deck (10 s before, 18-20 s now), the noise estimate's detector run.
@@ -569,30 +576,31 @@ deck (10 s before, 18-20 s now), the noise estimate's detector run.
 | ff_cold | 156.8 / 156.5 ps | 0.740 / 0.780 ns |
 
 ### Open points (not done in this cut)
-- The reference's duty sets the stale rule's threshold on the UP side (the benches use 49 %); the
+- The reference's duty sets the stale rule's threshold on the UP side (the benches use 49 %). The
   specification does not state it: the datasheet gives the range the detector was run with.
-- The dummy buffer's residual offset at the window ends (point 6); a second gain stage would remove it.
+- The dummy buffer's residual offset at the window ends (point 6). A second gain stage would remove it.
 - C2_mim first assumed 0.5 pF of varactor on vctrl. The oscillator bench's cvar has moved with the oscillator's
   design: 0.89-0.95 pF at tt in an earlier run, 0.61-0.67 pF in the latest (tt, 125 C and -40 C). C2_mim is now
-  0.82 pF (assumes 0.64 pF); the pfdcp bench prints c2_total_pf at each corner, and C2_mim follows cvar until
-  the oscillator is final. The plan keeps PM >= 55 degrees for C2 from 1.2 to 2.2 pF.
+  0.82 pF (assumes 0.64 pF). The pfdcp bench prints c2_total_pf at each corner, and C2_mim follows cvar until
+  the oscillator is final. In the architecture PM stays at or above 55 degrees for C2 from 1.2 to 2.2 pF.
 - The oscillator's gain at lock, as the oscillator bench measures it, moved from 95-99 MHz/V to 67-76 MHz/V at
-  tt between two runs of this bench (plan 75 MHz/V); Icp x R is 4.73-4.74 V at tt.
+  tt between two runs of this bench (75 MHz/V in the architecture). Icp x R is 4.73-4.74 V at tt.
 
 ## Bias, buffers, divider, dummy loads, sampler
 
-Cells: analog/lecor_obuf.spice (with its input stage lecor_obin.spice), lecor_div.spice, lecor_dload.spice, lecor_sampler.spice, lecor_bias.spice.
-Bench: benches/div.py (`signoff sim signoff/lecor.toml div --corner CORNER`), tests: tests/test_div.py.
+Cells: analog/lecor_obuf.spice (with its input stage lecor_obin.spice), lecor_div.spice, lecor_dload.spice,
+lecor_sampler.spice, lecor_bias.spice. Bench: benches/div.py (`signoff sim signoff/lecor.toml div --corner
+CORNER`), tests: tests/test_div.py.
 
 ### lecor_obuf (for the oscillator bench and the parents)
 
 Ports `vdd vss ip in en ib ck out`, as in the interface table.
 
-- ip/in: tank nodes straight in (AC-coupled inside through 50 fF MIM; gate bias from ib). Input load
+- ip/in: tank nodes straight in (AC-coupled inside through 50 fF MIM, gate bias from ib). Input load
   13 fF a side at 3.2 GHz (small-signal `ac` at the balanced point, tt, scratch deck).
 - Input stage: the bias (ib to vcm and the tail mirror), the input MIMs, the gate-bias resistors and the CML
   pair with its 600 uA tail and 1.7 k loads are the leaf cell lecor_obin (`vdd vss ip in ib cp cn`),
-  instantiated as XIN; everything a tank node sees is in it, so the oscillator-only benches load the tanks
+  instantiated as XIN. Everything a tank node sees is in it, so the oscillator-only benches load the tanks
   with lecor_obin alone (see "Bench speed"). The circuit is unchanged: the div bench at tt gave the same
   figures to the last digit before and after the split (obuf_delay_ps 137.3, obuf_duty_pct 50.61,
   obuf_power_mw 2.663). Probes of the input stage's inner nodes now go one level down (xbuf.xin.gp).
@@ -600,22 +608,22 @@ Ports `vdd vss ip in en ib ck out`, as in the interface table.
   trip point, tt, scratch deck). In a transient the stand-in that gives the tank the same frequency as a
   whole buffer is a ~15 fF MIM (2.6 x 2.6 um), not 12 fF: the CML swing sets the pair's Miller load on the
   tank, and stage 1 is non-linear (scratch, band 8 at 0.9 V, tt: 3.15355, 3.15402, 3.15479, 3.15519,
-  3.15577 GHz with none, 1.5, 2.3, 2.6, 3.0 um squares; whole buffers 3.15526 GHz).
+  3.15577 GHz with none, 1.5, 2.3, 2.6, 3.0 um squares, whole buffers 3.15526 GHz).
 - ib: 25 uA flowing INTO the pin (an 18 k resistor over the tail-mirror diode inside). The pin sits at
   1.25 V at tt, 1.34 V at ss_hot and 1.18 V at ff_cold (op of lecor_obin with 25 uA from an ideal source, no
   tank swing, scratch deck), so the source has about 0.37 V of headroom at ss_hot (0.27 V with the first
-  cut's two-diode stack); the tail node sits at 0.49-0.52 V over the three corners.
-  Eight buffers share one 200 uA net (their ib pins tied: eight equal stacks in parallel); the div bench
+  cut's two-diode stack). The tail node sits at 0.49-0.52 V over the three corners.
+  Eight buffers share one 200 uA net (their ib pins tied: eight equal stacks in parallel). The div bench
   runs lecor_bias into eight lecor_obuf that way (ib_buf_ua below).
 - ck: ungated clock in phase with ip. out: ip-phase AND en, with en retimed by three latches on the phase
-  (transparent while it is low, high, low; the last one's inverter drives the output NAND's enable input),
+  (transparent while it is low, high, low, the last one's inverter drives the output NAND's enable input),
   so en_r changes only while the phase is low. Each latch is a pass gate from an unstacked inverter, its
-  node's inverter and a clocked keeper; en enters through three inverters (the first minimum, a light load
+  node's inverter and a clocked keeper. en enters through three inverters (the first minimum, a light load
   on the shared en net). Latency from en to out: two to three periods.
-- Settling: the self-biased stage has a 4.7 ns time constant; a bench should run ~20 ns before it measures
+- Settling: the self-biased stage has a 4.7 ns time constant. A bench should run ~20 ns before it measures
   duty cycle. When the tank stops, ck and out settle to a DC level near mid-rail (the self-biased stage sits
-  at its trip point); the sampler's clock-loss detector is built for that.
-- Enable: the outen bench (row min_pulse) is the test; see "Phase spacing and output enable", second attempt.
+  at its trip point). The sampler's clock-loss detector is built for that.
+- Enable: the outen bench (row min_pulse) is the test. See "Phase spacing and output enable", second attempt.
 
 ### Figures printed by the div bench
 
@@ -644,46 +652,46 @@ Ports `vdd vss ip in en ib ck out`, as in the interface table.
 | run time (two ngspice at once) | 179 s | 188 s | 199 s |
 
 Figure meanings: obuf_delay_ps is from the tank's differential zero crossing (at the buffer's pins, after
-200 ohm) to out rising at vdd/2, 20 fF on out; obuf_ck_delay_ps the same to ck (ck driving lecor_div);
-duty cycles from 20 ns on; obuf_power_mw is the supply of the buffer that drives a lecor_dload (its own
-supply pin); dload_skew_ps = ck delay into lecor_dload minus ck delay into lecor_div (the dload also copies
-one sampler input, which ck in this deck does not carry, so a few ps are expected); smp_code_* read
-ord0 ord1 ord2 as a binary number (000 = 0, 111 = 7, 010 = 2, 101 = 5); smp_loss_ns is the time from the
+200 ohm) to out rising at vdd/2, 20 fF on out. obuf_ck_delay_ps the same to ck (ck driving lecor_div).
+Duty cycles from 20 ns on. obuf_power_mw is the supply of the buffer that drives a lecor_dload (its own
+supply pin). dload_skew_ps = ck delay into lecor_dload minus ck delay into lecor_div (the dload also copies
+one sampler input, which ck in this deck does not carry, so a few ps are expected). smp_code_* read
+ord0 ord1 ord2 as a binary number (000 = 0, 111 = 7, 010 = 2, 101 = 5). smp_loss_ns is the time from the
 tanks stopping to all three ord outputs high.
 
 ### Open items
 
 - Buffer delay: 97-170 ps against a 40 ps budget. The kit's inverter is ~25 ps at fan-out 1 at tt (39 ps at
   fan-out 2, rising), so a CML stage plus two CMOS stages (ck) or three (out) cannot reach 40 ps. The delay
-  is common to all eight phases; what it costs is supply sensitivity and delay mismatch (not yet measured).
+  is common to all eight phases. What it costs is supply sensitivity and delay mismatch (not yet measured).
 - Buffer power 2.4-3.0 mW against about 1-2 mW: the 600 uA CML tail is what makes stage 1 switch cleanly.
   Eight buffers: ~21 mW against 14 mW in the power split.
 - Loads on ck1..ck3: the sampler takes ck1..ck3 as inputs too, so if they also carry a lecor_dload (which
   copies one sampler input) they carry one sampler input more than ck0 (div + sampler) and ck4..ck7
-  (dload). The sampler's input is one inverter (N 1 / P 2, ~5 fF); dload_skew_ps says what ~one such input
-  costs (about 5 ps at tt). For equal loads the parent could leave the sampler-input copy out on ck1..ck3;
-  that needs a second dummy cell or a parameter (open, for the phases bench).
+  (dload). The sampler's input is one inverter (N 1 / P 2, ~5 fF). dload_skew_ps says what ~one such input
+  costs (about 5 ps at tt). For equal loads the parent could leave the sampler-input copy out on ck1..ck3.
+  That needs a second dummy cell or a parameter (open, for the phases bench).
 - Sampler timing offset (bench, 5 ps grid): up to 17.5 ps (falling inputs, tt and ff_cold) against
   <= 10 ps. The four mode codes read right at all three corners, with >= 21 ps left to the 39 ps margin.
-  Rising and falling inputs still sample ~20-30 ps apart; the XF/XG delay pair's P/N split is the knob
+  Rising and falling inputs still sample ~20-30 ps apart. The XF/XG delay pair's P/N split is the knob
   (XF P 10 / N 1.5 with XG P 4 / N 5 gave equal offsets at tt, but with the older, weaker clock path
-  ss_hot then lost the data pulses' width; not retried with the present clock path).
+  ss_hot then lost the data pulses' width, not retried with the present clock path).
 - Bias start-up was run from en rising with vdd already up (bench), and once in scratch at tt with a 50 ns
   vdd ramp and en 150 ns later (10 uA out 16 ns after en). No other initial state was forced.
-- Divider above 4.6 GHz was not tested; fmax_ghz is the highest tested frequency that divides.
+- Divider above 4.6 GHz was not tested. fmax_ghz is the highest tested frequency that divides.
 
 ### Design failures met (cause, fix)
 
 - CML gate bias from two stacked narrow nfet_01v8 diodes sat at 1.83 V at tt: no headroom for the bias's
-  PMOS. Cause: narrow-width threshold rise and body effect. Fix: lvt tail diode and wider devices; 1.34 V.
+  PMOS. Cause: narrow-width threshold rise and body effect. Fix: lvt tail diode and wider devices, giving 1.34 V.
 - Self-biased inverter after a 0.55 V CML swing: ~170 ps delay, soft edges. Cause: with a partial input
-  swing both devices conduct and the net drive is small; a weak cross-coupled pair between the two rails
+  swing both devices conduct and the net drive is small. A weak cross-coupled pair between the two rails
   fought stage 1 and made it worse. Fix: 1 V CML swing (600 uA, 1.7 k), no cross pair, fan-out ~1.5.
-- Enable retiming with minimum C2MOS latches took over 100 ps; the slave's node, loaded by a 10 um NOR
+- Enable retiming with minimum C2MOS latches took over 100 ps. The slave's node, loaded by a 10 um NOR
   enable PMOS, did not flip inside the low half-period and at ss_hot made 16 % runt pulses. Fix: gate with
   NAND(x1p, en_r) and an inverter (small enable PMOS), and let the slave drive en_r directly.
 - Divider static stages did not divide: transmission gates written with gate and source swapped
-  (d g s b order). Fix: pin order corrected; the TSPC and static stages then divide to 5.5 GHz with ideal
+  (d g s b order). Fix: pin order corrected. The TSPC and static stages then divide to 5.5 GHz with ideal
   20 ps edges at ss_hot (scratch).
 - Sampler, comparison with vdd/2: sampled 40-90 ps after ck0's edge, and a falling input ~40 ps earlier
   than a rising one. Cause: a StrongARM whose input pair sees vdd/2 on one side decides a 1 fast and a 0
@@ -692,7 +700,7 @@ tanks stopping to all three ord outputs high.
 - Sampler at ss_hot misread two modes: the outputs did not precharge in the short low phase of a slow,
   heavily loaded clock. Fix: clock driver N 6 / P 12 (and the data drivers with it), output precharge 2 um.
 - Clock-loss detector: a three-inverter delay chain of L = 0.5 devices could not follow 3.2 GHz and held
-  the pump window open; a node name (e1) was shared by the pump chain and a data path. Fix: minimum-L
+  the pump window open. A node name (e1) was shared by the pump chain and a data path. Fix: minimum-L
   chain, distinct node names.
 - Clock-loss detector with a stopped ring: the buffer's ck settles near mid-rail, not at a rail, which a
   logic edge detector can turn into a DC pump. Fix: a Schmitt trigger squares the clock first. The first
@@ -705,37 +713,37 @@ tanks stopping to all three ord outputs high.
 ### Sampler at the slow and skewed corners (cause, fix)
 
 Figures from the schematic. "Scratch" runs are copies of the div bench's sampler decks (four lecor_obuf on
-tank-like sources at 3.2 GHz into lecor_sampler, ib 10 uA; or the offset decks' ideal 30 ps pulses through
-200 ohm) with the sampler's inner nodes written out; the bench runs are named by command and corner.
+tank-like sources at 3.2 GHz into lecor_sampler, ib 10 uA, or the offset decks' ideal 30 ps pulses through
+200 ohm) with the sampler's inner nodes written out. The bench runs are named by command and corner.
 
 - Clock-loss detector never armed with a slow nfet (ss_cold, sf_cold, sf at 27 C, ss_rc_low). Cause: not
   the pump window but the clock that fed it. The input inverter (N 1 / P 2, kept small as the load each phase
   sees) drove the N 6 / P 12 second inverter at fan-out 6, so within a 156 ps half period c0b rose to only
   1.34 V at ss_cold, 1.28 V at sf_cold and 1.56 V even at tt (scratch, ideal pulses). clk then bottomed at
-  0.42 V (ss_cold), 0.25 V (sf_cold), 0.09 V (sf, 27 C); the Schmitt trigger never flipped (sy 0 V, ks at vdd),
+  0.42 V (ss_cold), 0.25 V (sf_cold), 0.09 V (sf, 27 C). The Schmitt trigger never flipped (sy 0 V, ks at vdd),
   the pump window never opened and alive stayed at 0 V, so ord read 111. Fix: four inverters a phase on the
-  clock path and on each data path (N 1 / P 2 input, then 2 / 4, 4 / 8, 7 / 14), fan-out about 2 a stage;
+  clock path and on each data path (N 1 / P 2 input, then 2 / 4, 4 / 8, 7 / 14), fan-out about 2 a stage.
   clk now swings -0.04 to 1.77 V at ss_cold and sf_cold (scratch).
 - First try: the second inverter cut to N 3.5 / P 7 (fan-out 3.5 at both stages). At sf_cold clk rose to only
-  1.53 V and spent ~75 ps low a cycle; the Schmitt's output sy reached 1.0 V; the offset decks read 111 over
+  1.53 V and spent ~75 ps low a cycle. The Schmitt's output sy reached 1.0 V. The offset decks read 111 over
   the whole grid (alive 0.43 V after 10 ns). Fix: the four-stage chain above.
 - Pump window was a race of gate delays: the old pump conducted while ks = 0 and w3 = 0 (three minimum
   inverters later), a ~60 ps window whose width and height follow the P/N ratio. Fix: a bucket pump, 18 fF
-  MIM filled to vdd while clk is high (XP1, gate sy) and emptied into alive while clk is low (XP2, gate ks);
-  every cycle moves 18 fF x (vdd - alive) whatever the edges' timing, and a static (Schmitt-squared) clock
+  MIM filled to vdd while clk is high (XP1, gate sy) and emptied into alive while clk is low (XP2, gate ks).
+  Every cycle moves 18 fF x (vdd - alive) whatever the edges' timing, and a static (Schmitt-squared) clock
   leaves one switch off. With the old Schmitt (P 3 / N 1.5 stacks) and 2 um switches, sy lagged clk by ~90 ps
   at ss_cold and the bucket emptied only ~0.34 V a cycle (alive 1.28 V at 9.5 ns). Fix: Schmitt stacks
   P 5 / N 2.5 (feedback 0.7 um), switches 3 um: alive 1.57 V at ss_cold, 1.76 V at fs_cold.
 - Clock-loss time too long with the stronger pump: alive now sits 0.1-0.3 V below vdd, and with 112 fF it took
-  16.4-21.7 ns (fs_cold 21.7, scratch, Ca 85 fF); the trip of the long-L inverter lies at 0.38-0.67 V over the
+  16.4-21.7 ns (fs_cold 21.7, scratch, Ca 85 fF). The trip of the long-L inverter lies at 0.38-0.67 V over the
   corners (it follows the nfet threshold, not the P/N ratio). Fix: Ca 66 fF (5.75 um square):
   13.8-19.2 ns over nine corners (table below).
 - Data-path dummy load retrimmed for the new chain: with the first dummy (N 2.8 / P 1.6) the sampling instant
-  sat late, +7.5 to +17.5 ps (tt rising +12.5, ss_hot falling +17.5); N 8 / P 4.6 gave tt +7.5 / +2.5;
+  sat late, +7.5 to +17.5 ps (tt rising +12.5, ss_hot falling +17.5). N 8 / P 4.6 gave tt +7.5 / +2.5.
   N 10.5 / P 6 gives tt +2.5 / +2.5 (scratch).
 
-Scratch table, final cell (modes: codes of fwd45 / bwd45 / fwd135 / bwd135; loss: ns from the tanks' stop to
-ord = 111; arm: ns from t = 0 to the last 111 at start; offsets on the bench's 5 ps grid):
+Scratch table, final cell (modes: codes of fwd45 / bwd45 / fwd135 / bwd135, loss: ns from the tanks' stop to
+ord = 111, arm: ns from t = 0 to the last 111 at start, offsets on the bench's 5 ps grid):
 
 | corner | modes | loss code | loss (ns) | arm (ns) | alive before stop (V) | alive at trip (V) | offset rise / fall (ps) |
 |---|---|---|---|---|---|---|---|
@@ -751,23 +759,23 @@ ord = 111; arm: ns from t = 0 to the last 111 at start; offsets on the bench's 5
 ### Divider at sf, 27 C
 
 - cnt read wrong at 4.2 GHz at sf (1.71 V, 27 C): `signoff sim signoff/crossings/lecor-crossings.toml div
-  --corner sf_cold --at temp=27` printed fmax_ghz 3.85 (cnt/8 WRONG at 4.2 GHz, right at 3.85 and 4.6 GHz;
+  --corner sf_cold --at temp=27` printed fmax_ghz 3.85 (cnt/8 WRONG at 4.2 GHz, right at 3.85 and 4.6 GHz,
   div/32 right at all four). Cause: q3 (cnt's node) clocked the next static stage directly, and that stage's
   transmission-gate load on q3 follows its own state, which alternates at every rising edge of q3: cnt's
   period alternated 1895.9 / 1917.0 ps (+-11 ps about 8 x 238 ps, scratch copy of the bench's 4.2 GHz deck),
   and with cnt's edge near a ck edge the edge count read 7, 9, 7, 9. Fix: a two-inverter clock buffer
   (XB3A-D) between q3 and the /16 stage, as q1 and q2 already had: periods 1904.8-1907.9 ps, counts 8 (same
-  deck); the bench then read fmax_ghz 4.6 at sf, 27 C.
+  deck). The bench then read fmax_ghz 4.6 at sf, 27 C.
 
 ### Sampler's falling-input sampling instant at sf_cold, 1.89 V
 
-- Falling inputs read 1 over the whole +-30 ps grid (the div bench's offset decks; crossing run). Cause: the
+- Falling inputs read 1 over the whole +-30 ps grid (the div bench's offset decks, crossing run). Cause: the
   same weak input inverter. Scratch copy of the offset deck at sf_cold, 1.89 V, inputs at 0 ps, edge times at
   vdd/2 after ck0's rising edge: the data path's first node d1b fell at +28 ps for a rising input but rose at
   +85 ps for a falling one (P 2 um into fan-out 6), and e1 crossed at +67 and +107 ps, 40 ps apart, against
-  clk at +83 ps. Fix: the four-stage chain; e1 now crosses at +119 ps (rising) and +127 ps (falling) against
+  clk at +83 ps. Fix: the four-stage chain. e1 now crosses at +119 ps (rising) and +127 ps (falling) against
   clk at +129 ps, and the bench reads +7.5 / -2.5 ps there.
-- The sampling instant at ss_cold reads +17.5 ps for rising inputs (-2.5 falling), +12.5 at ss_rc_low; the
+- The sampling instant at ss_cold reads +17.5 ps for rising inputs (-2.5 falling), +12.5 at ss_rc_low. The
   rise-fall split changes sign from cold (+20 ps at ss_cold) to hot (-15 ps at ss_hot), so no fixed P/N split
   of the delay pair centres both: open against the 10 ps of the architecture's interface table.
 
@@ -775,7 +783,7 @@ Stopped ring held at any DC level:
 
 Scratch DC sweep of ck0 from 0 to vdd in 2 mV steps (ck1..ck3 static), final cell, at tt, ss_hot, ss_cold, sf_cold,
 sf_hot, fs_cold and fs_hot (ff_cold did not converge in 7 minutes and was stopped): alive stays at or below 3 mV
-and ord0 at vdd for every level; sy and ks sit at a rail at every step (the Schmitt trigger snaps within
+and ord0 at vdd for every level. sy and ks sit at a rail at every step (the Schmitt trigger snaps within
 one step), so the bucket's switches are never both on.
 
 ## Noise estimate
@@ -785,7 +793,7 @@ transient. `estimate()` in model/noise.py makes its own block runs at the corner
 refers each source to where it enters the loop, shapes it by the linear loop of model/linear.py (oscillator by
 1/(1+G), pump and R as current on vctrl and the reference by NG/(1+G), detector and divider as timing at the
 detector input by G/(1+G), buffers straight) and integrates from 10 kHz to 40 MHz at 3.2 GHz. It writes the
-spectra by source to noise.json; `python -m model.noise plot JSON PNG` draws them (doc/plots/phase_noise_tt.png).
+spectra by source to noise.json. `python -m model.noise plot JSON PNG` draws them (doc/plots/phase_noise_tt.png).
 
 ### Sources and how each is referred
 | source | run (schematic, at the corner) | referred as |
@@ -799,9 +807,9 @@ spectra by source to noise.json; `python -m model.noise plot JSON PNG` draws the
 | detector, divider, buffers | transients (detector in lock into the pump; divider clocked by a buffer from a tank-like sine); every rail-to-rail net's last mid-rail crossing before the output edge, with `.noise` of the devices on it at that bias | per net S t_c / (2 I²) white and t_c² S_fl / I² slow (t_c its time from the rail at its slope, I its net device current); the buffer's CML stage by its output noise over its slope |
 | reference | stated | -130 dBc/Hz at 10 kHz falling 10 dB a decade to a -150 dBc/Hz floor |
 
-Not counted: lecor_bias's noise (the oscillator runs take bench current sources); the slow noise of the
-cross-pair and coupling-gate bias resistors (their noise near the carrier is in osc_passive); the ladder taps'
-correlation between varactor gates (the bound takes the gates as independent); the pump's noise while it is
+Not counted: lecor_bias's noise (the oscillator runs take bench current sources). The slow noise of the
+cross-pair and coupling-gate bias resistors (their noise near the carrier is in osc_passive). The ladder taps'
+correlation between varactor gates (the bound takes the gates as independent). The pump's noise while it is
 steered to its dummy.
 
 ### Failures met (cause, fix)
@@ -810,7 +818,7 @@ steered to its dummy.
   tanks, which settles within a cycle (90 fs, then 85 fs after 7 ns).
 - Scatter of ±1e11 rad/C on the tail node's sensitivity: the first reading pooled every crossing in a window,
   so a tank with two crossings counted twice while the tanks still differed by 300 fs. Fix: each tank's last
-  crossing before the read, then their mean; the fit's residual fell to 4-13 % of the sensitivity (the
+  crossing before the read, then their mean. The fit's residual fell to 4-13 % of the sensitivity (the
   coupling gate, kicked with 2 fC, stays at 20 %).
 - The bias steps read their baseline within 1.2 ns of the last kick (too few crossings, kicks still
   relaxing). Fix: 3 ns without kicks before the first step.
@@ -834,13 +842,13 @@ six digits.
 
 ### Results
 Two runs at tt, both estimates on the schematic: the model bench (`signoff sim signoff/lecor.toml model --corner
-tt`, 15:30 UTC: band 7, vctrl 1.066 V, 3.2068 GHz, the fitted loop at the lock point: Icp 241.7 uA effective,
-R 15.97 kohm, C1 22.02 pF, C2 1.565 pF, Kvco 66.6 MHz/V, bandwidth 1.89 MHz; the bench took 550 CPU seconds in
-all), and `estimate()` run by hand with the corner's models and the cells at band 7, vctrl 1.000 V (3.2022 GHz)
-with the plan's loop (Icp 300 uA, R 16 kohm, C1 22 pF, C2 1.5 pF, Kvco 70 MHz/V): 278 CPU seconds, of which
+tt`, 15:30 UTC: band 7, vctrl 1.066 V, 3.2068 GHz, the fitted loop at the lock point: Icp 241.7 uA effective, R
+15.97 kohm, C1 22.02 pF, C2 1.565 pF, Kvco 66.6 MHz/V, bandwidth 1.89 MHz, the bench took 550 CPU seconds in all),
+and `estimate()` run by hand with the corner's models and the cells at band 7, vctrl 1.000 V (3.2022 GHz) with the
+architecture's nominal loop (Icp 300 uA, R 16 kohm, C1 22 pF, C2 1.5 pF, Kvco 70 MHz/V): 278 CPU seconds, of which
 the impulse sensitivity run is about 230.
 
-| source | model bench (fs rms, 10 kHz-40 MHz) | by hand, plan loop (fs) |
+| source | model bench (fs rms, 10 kHz-40 MHz) | by hand, nominal loop (fs) |
 |---|---|---|
 | reference | 211 | 220 |
 | pump | 165 | 146 |
@@ -853,31 +861,31 @@ the impulse sensitivity run is about 230.
 
 doc/plots/phase_noise_tt.png draws the model bench run's spectra. The hand run's spectra taken through the loops
 at the two extreme lock points that the search allows (model bench, tt: 0.656 V with 2.34 MHz of bandwidth, 1.224
-V with 1.26 MHz; `reshaped()`, no new runs) give 334 and 312 fs.
+V with 1.26 MHz, `reshaped()`, no new runs) give 334 and 312 fs.
 
 Against the budgets (model bench): in-band sources 304 fs (budget 600), oscillator 97 fs (400), buffers 20 fs
-(300); the total 0.32 ps against the 0.8 ps target and the specification's 1.5 ps (1.2 ps stretch). Per edge, the
-detector's two paths take 278 fs rms, the divider 374 fs and a buffer 121 fs (the per-net charge estimate
-counts every net that crosses in the window, so it is likely high). The impulse sensitivity of the tank node
-peaks at 2.0e11 rad/C (a single tank of 1.65 pF at 0.41 V would give 3.7e11 for the ring of four); the tail
-node's is mostly at twice the carrier (8.5e10 rad/C). The 1 % reference steps gave 1.5e10 Hz/A (regeneration)
-and 1.6e10 Hz/A (coupling) in the model bench, 1.9e10 and 1.8e10 by hand. The pump's current noise with UP and DN on and vctrl held peaks 30 times
-over its floor at 31.6 MHz (an inner loop of the pump rings there); it is in the estimate as measured and costs
-little at 40 MHz and beyond the loop's bandwidth.
+(300). The total 0.32 ps against the 0.8 ps target and the specification's 1.5 ps (1.2 ps stretch). Per edge, the
+detector's two paths take 278 fs rms, the divider 374 fs and a buffer 121 fs (the per-net charge estimate counts
+every net that crosses in the window, so it is likely high). The impulse sensitivity of the tank node peaks at
+2.0e11 rad/C (a single tank of 1.65 pF at 0.41 V would give 3.7e11 for the ring of four). The tail node's is
+mostly at twice the carrier (8.5e10 rad/C). The 1 % reference steps gave 1.5e10 Hz/A (regeneration) and
+1.6e10 Hz/A (coupling) in the model bench, 1.9e10 and 1.8e10 by hand. The pump's current noise with UP and DN on
+and vctrl held peaks 30 times over its floor at 31.6 MHz (an inner loop of the pump rings there). It is in the
+estimate as measured and costs little at 40 MHz and beyond the loop's bandwidth.
 
 The same hand runs at the other corners, with corner headers written here after the tt header's pattern (ss:
-1.71 V, 125 C, high R and C; ff: 1.89 V, -40 C, low R and C), the plan's loop and points near 3.2 GHz:
-ff_cold band 13, 0.95 V (3.186 GHz) 324 fs (mirror diodes 129 fs, their coupling pushing 6.9e10 Hz/A);
-ss_hot band 2, 0.85 V (3.208 GHz) 363 fs (divider 170 fs, detector 139 fs: per edge 552 and 445 fs rms); 269-282
+1.71 V, 125 C, high R and C, ff: 1.89 V, -40 C, low R and C), the nominal loop and points near 3.2 GHz:
+ff_cold band 13, 0.95 V (3.186 GHz) 324 fs (mirror diodes 129 fs, their coupling pushing 6.9e10 Hz/A).
+ss_hot band 2, 0.85 V (3.208 GHz) 363 fs (divider 170 fs, detector 139 fs: per edge 552 and 445 fs rms). 269-282
 CPU seconds each.
 
 ### Supply ripple (stretch row supply_pj)
 
 benches/ripple.py measures, at the corner and the fitted lock point, the oscillator's pushing (two oscillator
 copies with lecor_bias, on vdd ± 10 mV), a buffer's delay and the divider's delay against their supply, and
-takes each through the fitted loop at 1 MHz for 20 mV peak to peak; pj_pp_ps adds the three peak to peak.
-Bench runs (`signoff sim signoff/lecor.toml ripple --corner CORNER`, 15:39 and 15:59 UTC; tt band 7 at
-1.066 V, ss_hot band 2 at 0.839 V; 324 and 316 CPU seconds with the fit), schematic. ff_cold was not run: the
+takes each through the fitted loop at 1 MHz for 20 mV peak to peak. pj_pp_ps adds the three peak to peak.
+Bench runs (`signoff sim signoff/lecor.toml ripple --corner CORNER`, 15:39 and 15:59 UTC, tt band 7 at
+1.066 V, ss_hot band 2 at 0.839 V, 324 and 316 CPU seconds with the fit), schematic. ff_cold was not run: the
 fit it imports stops there on the pump sweep (the model bench fails the same way).
 
 | part | sensitivity, tt / ss_hot | periodic jitter pk-pk, tt / ss_hot |
@@ -892,17 +900,17 @@ while the wells sit on vctrl, so a supply step acts like a vctrl step of the oth
 ladder's top on a fixed 1.8 V (a modified copy of lecor_tank, tt, band 7 at 1.000 V, the ripple bench's oscillator
 deck run by hand) gave +7.2 MHz/V against -32.4 MHz/V with the ladder on vdd at the same point, so the taps carry
 about -40 MHz/V. The divider's delay follows its supply as CMOS logic does. The stretch row needs a regulated
-supply for the oscillator's bias and the divider, or varactor taps referred to ground; neither is in this cut.
+supply for the oscillator's bias and the divider, or varactor taps referred to ground. Neither is in this cut.
 
 ## Phase spacing and output enable
 
-Benches benches/phases.py (row spacing) and benches/outen.py (row min_pulse); measurement tests
+Benches benches/phases.py (row spacing) and benches/outen.py (row min_pulse). Measurement tests
 tests/test_phases.py and tests/test_outen.py. All figures are from the schematic.
 
 ### Bench form
 - phases: lecor_osc, eight lecor_obuf with 20 fF (MIM) on each ph, lecor_div on ck0, lecor_dload on ck1..ck7,
   lecor_sampler on ck0..ck3, lecor_bias feeding the tails, the buffers and the sampler, wired and wire-loaded
-  as in lecor_pll; out_en at vdd; vctrl a bench source at the run's own lock point.
+  as in lecor_pll. out_en at vdd. vctrl a bench source at the run's own lock point.
 - outen: the same without divider and sampler: a lecor_dload on every ck (the replica of a divider and a
   sampler input), the sampler's bias into a kit diode. out_en comes from a PWL source through 50 ohm and
   20 fF into two kit inverters (N 1 / P 2, N 2 / P 4) and 10 fF of wire to the eight buffers.
@@ -911,17 +919,18 @@ tests/test_phases.py and tests/test_outen.py. All figures are from the schematic
   secant steps on vctrl to within 2 MHz. Four runs of about 2.6 CPU seconds at tt. The full deck then runs
   up to 3 MHz lower (3.1984-3.2002 GHz over the 20 samples at tt, 3.1969 GHz at ss_hot).
 - Start: operating point, then the forward-phased charge kick of the osc bench.
-- Mismatch: signoff runs a row with samples = 20 at tt alone; each sample's header loads the kit's tt_mm
+- Mismatch: signoff runs a row with samples = 20 at tt alone. Each sample's header loads the kit's tt_mm
   section (MC_MM_SWITCH=1) with `.option seed=N`, N = 1..20 = SIGNOFF_SEED. The phases bench reads both from
   the header, fails if they disagree, and prints mismatch = 1 (0 for a nominal header).
-- spacing_err_deg: each ph's rising crossings of vdd/2; the period from ph0's; each phase's position the
-  circular mean of its edges over the window; the spacing from ph_k to ph_k+1 (ph7 to ph0 last) modulo the
-  period; the worst |spacing - 45|. tank_spacing_err_deg: the same on the tanks' differential zero crossings.
+- spacing_err_deg is read from each ph's rising crossings of vdd/2, with the period taken from ph0's. Each
+  phase's position is the circular mean of its edges over the window, the spacing from ph_k to ph_k+1 (ph7 to
+  ph0 last) is taken modulo the period, and the figure is the worst |spacing - 45|. tank_spacing_err_deg is the
+  same on the tanks' differential zero crossings.
 - min_pulse_pct: every interval between successive vdd/2 crossings on each ph, from one period before the first
-  toggle to the end, as a share of the ring's period; an excursion that leaves a rail's band (25 % of the
+  toggle to the end, as a share of the ring's period. An excursion that leaves a rail's band (25 % of the
   supply) and returns without crossing vdd/2 counts as a pulse of 0. Toggles every (2 + 1/32) periods, 40 of
   them: each disable and each enable 1/16 of a period later than the last, 20 of each, so at least 16
-  positions each even with the period 0.1 % off; off_gap_pct / on_gap_pct print the largest gap between the
+  positions each even with the period 0.1 % off. off_gap_pct / on_gap_pct print the largest gap between the
   positions (ideal 6.25).
 
 ### Settling (phases)
@@ -932,11 +941,11 @@ bench's deck), in windows of 2.5 ns:
 |---|---|---|---|---|---|---|---|
 | spacing_err_deg | 2.93 | 2.94 | 2.79 | 2.72 | 2.66 | 2.63 | 2.63-2.67 |
 
-The single slow part is the buffers' self-biased stage 1 (48 k x 98 fF, 4.7 ns; about 2.8 ns in closed loop).
+The single slow part is the buffers' self-biased stage 1 (48 k x 98 fF, 4.7 ns, about 2.8 ns in closed loop).
 The bench settles 10 ns and measures 2.5 ns (8 cycles): 12.5 ns, about 50 CPU seconds of 64 a sample. Out duty
 cycles settle within 0.05 % by 8 ns (same run), which the outen bench uses. A nominal run (no mismatch, tt) reads
 0.062 degrees: the 6.25 ps time grid (the pattern repeats every four pairs, 39.06 / 6.25 = 6.25 steps). The
-same run shows that the unequal ck loads (ck0: divider and sampler; ck1..ck3: dummy and sampler; ck4..ck7:
+same run shows that the unequal ck loads (ck0: divider and sampler, ck1..ck3: dummy and sampler, ck4..ck7:
 dummy) do not reach ph: ph_k and ph_k+4 spacings agree within 0.001 degree, so lecor_dload is left as it is.
 
 ### Results, phases (row spacing, limit 5 degrees)
@@ -971,14 +980,14 @@ copies of the kit's device models with MC_MM_SWITCH at 0 (the random draws stay 
 
 Causes: (1) lecor_obin's tail XMT is written m=24 without mult=24 (XM1/XM2 m=2 without mult=2), so the kit
 draws one finger's mismatch for the whole device, sqrt(24) too large (the slip met in the pump, point 3 of the
-detector and pump's failures); its tail current then moves each buffer's delay and, through the input pair's
+detector and pump's failures). Its tail current then moves each buffer's delay and, through the input pair's
 capacitance, its tank's phase.
 (2) With the multipliers right the buffer's delay mismatch is still spread over every stage: sample 2 reads
-4.84 degrees; XMB1 (1 x 0.15, the CML gates' bias) is the largest single share. The budget asks for buffers
-within 1 degree (delay sigma 0.2 ps); the 20 samples give a spacing sigma of 2.08 degrees, about 1.3 ps of
+4.84 degrees. XMB1 (1 x 0.15, the CML gates' bias) is the largest single share. The budget asks for buffers
+within 1 degree (delay sigma 0.2 ps). The 20 samples give a spacing sigma of 2.08 degrees, about 1.3 ps of
 delay sigma a buffer. Fixes tried: none in the cells (scratch copies only, above). To be done in lecor_obin
 and lecor_obuf: mult= on every multi-finger device, larger XMB1, and larger devices on the edge path (stage 1,
-NAND, output inverter) or a shorter path; the sharing of ib_buf is not the cause (separate sources: 5.57).
+NAND, output inverter) or a shorter path. The sharing of ib_buf is not the cause (separate sources: 5.57).
 
 ### Results, outen (row min_pulse, limit 40 %)
 `signoff sim signoff/lecor.toml outen --corner C -j 2`, one corner at a time (40 toggles, 15:10-15:20 UTC):
@@ -990,35 +999,36 @@ NAND, output inverter) or a shorter path; the sharing of ib_buf is not the cause
 | ff_cold | 29.75 | ph6, high | 40 | 718 | 0 | 51.8-54.3 | 6.19 / 6.20 | 139 |
 
 on_share: rising edges per ring cycle over the toggles, 50 % when each enable and disable takes the same
-number of cycles; at ss_hot the disables often take one more (the master's slow pull-up below).
+number of cycles. At ss_hot the disables often take one more (the master's slow pull-up below).
 
 An earlier form with 32 toggles read 35.73 % (tt), 16.01 % (ss_hot) and 47.56 % (ff_cold): the narrowest pulse
 depends on where the toggles land, and a finer grid of positions would find narrower ones, down to runts.
 
 ### Failure: enable retiming passes mid-level enables (open)
-Traces of Xob6 at tt (the 20.40 % pulse, the bench's deck with inner nodes written): out_en rose during ph6's
-high half (about 120 ps from 10 to 90 % into the eight buffers); the master latch, transparent, took mb from
-1.73 V only to 0.65 V before the phase fell, and its minimum-size keeper did not restore it (mb stayed at
-0.46-0.79 V through the low half). The slave passed that level on: en_r reached 0.97 V, not vdd, and drifted
-to 0.41 V under its own keeper during the next high half, so the NAND's pull-down was half on and out rose
-only to 1.27 V: a 20 % pulse. A disable at tt did the same through the master's pull-up (P stack 2 / 2 um of
-pfet_01v8), ending mb at 1.0 V (traced in a first hand run of 32 toggles with the phases bench's clock loads:
-41.06 %, ph0). At ss_hot many positions give short pulses (75 pulses under 47 % in the run above). An out_en driver four times as strong (N 8 / P 16) at ss_hot still gave 13.3 %
-(32 toggles), so the latches, not the edge, are the cause. Fix (in lecor_obuf, not tried): a master that
-settles within a small part of the half period and a regenerative keeper that resolves a partial level
-before the slave opens (or a second retiming stage), so en_r is always at a rail; the spacing of the master's
-closing and the slave's opening also bears on it.
+Traces of Xob6 at tt (the 20.40 % pulse, the bench's deck with inner nodes written): out_en rose during ph6's high
+half (about 120 ps from 10 to 90 % into the eight buffers). The master latch, transparent, took mb from 1.73 V
+only to 0.65 V before the phase fell, and its minimum-size keeper did not restore it (mb stayed at 0.46-0.79 V
+through the low half). The slave passed that level on: en_r reached 0.97 V, not vdd, and drifted to 0.41 V under
+its own keeper during the next high half, so the NAND's pull-down was half on and out rose only to 1.27 V: a 20 %
+pulse. A disable at tt did the same through the master's pull-up (P stack 2 / 2 um of pfet_01v8), ending mb at
+1.0 V (traced in a first hand run of 32 toggles with the phases bench's clock loads: 41.06 %, ph0). At ss_hot many
+positions give short pulses (75 pulses under 47 % in the run above). An out_en driver four times as strong (N 8 /
+P 16) at ss_hot still gave 13.3 % (32 toggles), so the latches, not the edge, are the cause. Fix (in lecor_obuf,
+not tried): a master that settles within a small part of the half period and a regenerative keeper that resolves a
+partial level before the slave opens (or a second retiming stage), so en_r is always at a rail. The spacing of the
+master's closing and the slave's opening also bears on it.
 
 ### CPU
-phases: about 64 CPU seconds a sample, 21 minutes for the 20 samples; outen: 74-139 s a corner, about 5
-minutes for the three. Shorter settling (8 ns) would save about 16 % of phases and read 0.08 degree off in the sample above.
+phases: about 64 CPU seconds a sample, 21 minutes for the 20 samples. outen: 74-139 s a corner, about 5 minutes
+for the three. Shorter settling (8 ns) would save about 16 % of phases and read 0.08 degree off in the sample
+above.
 
 ### Second attempt: spacing (lecor_obin, lecor_obuf)
 Delay spread of one buffer, scratch design bench: sixteen buffers in one deck on one differential 3.2 GHz
 sine (1.5 +- 0.4 V through 100 ohm each), ib pins tied to one 400 uA source, each ck into a lecor_dload, 22 fF
-on each out; tt_mm, seed 2, 11.5 ns settled, 2.5 ns measured; sigma of out's rising-edge delay over the
+on each out. tt_mm, seed 2, 11.5 ns settled, 2.5 ns measured. Sigma of out's rising-edge delay over the
 sixteen. Groups switched off with copies of the kit's models at MC_MM_SWITCH 0 (draws kept in order).
-Schematic; sixteen draws a figure, so each sigma is good to about 20 %.
+Schematic. Sixteen draws a figure, so each sigma is good to about 20 %.
 
 | devices with mismatch | out delay sigma, ps |
 |---|---|
@@ -1034,11 +1044,11 @@ Schematic; sixteen draws a figure, so each sigma is good to about 20 %.
 | all, new input stage, first-cut output side / as drawn now (before the retiming change) | 0.66 / 0.59 |
 
 Causes: the eight ib pins share one net, so each bias stack's Vt (the 1 x 0.15 replica above all) set its
-share of ib and hence its tail current (delay -0.076 ps per 1 % of ib, first cut; -0.008 ps per 1 % now); the
+share of ib and hence its tail current (delay -0.076 ps per 1 % of ib, first cut, -0.008 ps per 1 % now). The
 load resistors' mismatch moves the CML RC, which sets the edge. Changes: mult= on XMT, XM1, XM2 (and in
-lecor_bias XM2, XO1-XO3, lecor_sampler XNB1, XNB2); XMB1 replaced by XRB (18 k, 0.45 V) and XMB2/XMT
-nfet_01v8 4 / 1 (tail current within 3.6 % of the first cut's at tt, op); XRL 2p85 x 13.7 (about 2.5 ps
-slower); stage 1 N 5 / P 10, NAND 6 / 6 / P 6, output inverter 4.5 / 9 (all lvt N; about 6 ps faster,
+lecor_bias XM2, XO1-XO3, lecor_sampler XNB1, XNB2). XMB1 replaced by XRB (18 k, 0.45 V) and XMB2/XMT
+nfet_01v8 4 / 1 (tail current within 3.6 % of the first cut's at tt, op). XRL 2p85 x 13.7 (about 2.5 ps
+slower). Stage 1 N 5 / P 10, NAND 6 / 6 / P 6, output inverter 4.5 / 9 (all lvt N, about 6 ps faster,
 +0.3 mW a buffer with its dload in this bench). Regular-Vt N devices (better Pelgrom constant) were slower
 and spread more.
 
@@ -1050,15 +1060,15 @@ and spread more.
 | --samples 4 -j 2, changes above with the retiming of attempt (c) below | 4 | 0.82-1.78 (sample 2: 0.82) | 0 | 0.32-0.50 | 68-73 |
 | -j 1, with the retiming of attempt (e) (keepers N 1.5 / P 3) | 20 | 0.98-3.52 (sample 18) | 0 | 0.09-0.72 | 53-79 |
 
-The 20-sample run is of the cells before the keepers went back to minimum (last change below); en is held
+The 20-sample run is of the cells before the keepers went back to minimum (last change below). en is held
 high there, so only the keepers' clock gates (about 1 um a rail less) differ. Sigma of the worst spacing
 over the 20 samples: 0.63 degree. The buffers' budget (1 degree, delay sigma 0.2 ps) is not met: the scratch
-bench gives about 0.6 ps a buffer; the rest is stage 1's trip-point offset over its input slope and the
+bench gives about 0.6 ps a buffer. The rest is stage 1's trip-point offset over its input slope and the
 NAND and output inverter.
 
 ### Second attempt: enable retiming (lecor_obuf)
 Scratch vernier: 32 buffers on the sine above, each with its own en driver (50 ohm, 20 fF, kit inverters
-N 1 / P 2 twice, 5 fF), disabled and enabled at k/32 of a period (k = 0..31); narrowest pulse on any out,
+N 1 / P 2 twice, 5 fF), disabled and enabled at k/32 of a period (k = 0..31). Narrowest pulse on any out,
 % of the period. Then `signoff sim signoff/lecor.toml outen --corner C -j 1` (schematic).
 
 | attempt | retiming | scratch tt / ss_hot | outen bench |
@@ -1071,13 +1081,13 @@ N 1 / P 2 twice, 5 fF), disabled and enabled at k/32 of a period (k = 0..31); na
 | (e) | all three latches pass gates from unstacked inverters, en through three inverters, keepers N 1.5 / P 3 | - / 48 (en with 60 fF) | 47.33 tt, 46.85 ss_hot; ff_cold no operating point |
 | (f) | (e) with minimum keepers (as drawn) | not run | 46.88 ss_hot (0 runts); ff_cold: no operating point (source stepping failed), stopped after 12.5 CPU minutes; tt not rerun |
 
-Failures met: (a) a near-metastable master closed at a mid level; (b) at ss_hot the stacked P pull-ups of
-L1 and L2 took most of a half period, so L1 closed at a mid level and resolved late; (c) in the bench the
+Failures met: (a) a near-metastable master closed at a mid level. (b) at ss_hot the stacked P pull-ups of
+L1 and L2 took most of a half period, so L1 closed at a mid level and resolved late. (c) in the bench the
 eight L1 inputs (4.5 um each) slowed the shared en to about 300 ps, L1 closed mid-level and the chain
-passed it on; (d) traced in the bench's deck at ss_hot (Xob6): each latch took most of its half period
+passed it on. (d) traced in the bench's deck at ss_hot (Xob6): each latch took most of its half period
 (L1 to 1.2 V, L2 to 0.35 V, L3 to 0.73 V at their closing), so en_r sat at 0.73-0.94 V while the phase rose
 (27.9 % pulse). (e) fixed the drive, but at ff_cold ngspice found no operating point (gmin and source
-stepping failed; the transient op had not finished 3 ns in 10 CPU minutes): with stage 1 at its trip point
+stepping failed, the transient op had not finished 3 ns in 10 CPU minutes): with stage 1 at its trip point
 every latch is half open and the strong keepers make each a bistable. Minimum keepers (f): source stepping
 converged in an op-only copy of the bench's ff_cold deck, but in the bench's own run it failed again and
 the transient op was still running after 12.5 CPU minutes (stopped). Open: the ff_cold operating point.
@@ -1086,14 +1096,14 @@ div bench at tt after all the changes above (schematic, `signoff sim signoff/lec
 281 CPU s): obuf_delay_ps 133.2 (137.3 before), obuf_ck_delay_ps 109.2 (96.8: more latch clock and dummy load on
 x1n), obuf_duty_pct 52.0 (50.61), obuf_ck_duty_pct 49.18, obuf_power_mw 3.001 (2.663), ib_buf_ua 200,
 sampler_ok 1, smp_loss_code 7, fmax_ghz 4.6. Eight buffers: about +2.7 mW, so the loop's 52.1 mW at tt becomes
-about 54.8 mW (estimate from obuf_power_mw x 8; the loop bench was not rerun). The osc bench was not rerun.
+about 54.8 mW (estimate from obuf_power_mw x 8, the loop bench was not rerun). The osc bench was not rerun.
 
 ## Logic (rtl/, tb/, model/plant.py)
-The sequencer, count windows, lor and registers are in doc/logic.md. The logic's bench (bench logic, no corners)
-runs the reset test in Icarus and 39 cocotb cases around model/plant.py, the analog part as the logic sees it,
-built from the model bench's fitted figures of each corner (tests/cases/plant_*.json, generated by
-tb/plant_cases.py from the whole sign-off run of commit 7956c43). Figures below: RTL in Icarus with the plant
-(model), by hand unless a sign-off run is named.
+The sequencer, count windows, lor and registers are described in "Lecor logic: reference". The logic's bench
+(bench logic, no corners) runs the reset test in Icarus and 39 cocotb cases around model/plant.py, the analog part
+as the logic sees it, built from the model bench's fitted figures of each corner (tests/cases/plant_*.json,
+generated by tb/plant_cases.py from the whole sign-off run of commit 7956c43). Figures below: RTL in Icarus with
+the plant (model), by hand unless a sign-off run is named.
 
 ### Failures met (cause, fix)
 | failure | cause | fix |
@@ -1109,40 +1119,47 @@ tb/plant_cases.py from the whole sign-off run of commit 7956c43). Figures below:
 | a failed case made the runner exit the interpreter, so the cold-start runner raised nothing | cocotb's runner exits on a failed case under pytest, and on a simulator error always | the exit is caught; the result files decide (a case with no record is a failure, no result file an error) |
 
 ### Checks of the bench itself
-Each planted on a copy of rtl/ by hand (not committed, except the fault that signoff plants,
-tests/faults/search_inverted.patch): the LOCKED row with arm = 0; the fifth count taking the farther band; lor
-not freezing band and cp_code; wide ignored for lock; the tails left on in RESTART; void windows counted in
-LOCKED; the search's comparison inverted. Each made at least one case fail.
+The following slips were each planted on a copy of rtl/ (not committed, except the fault that signoff plants,
+tests/faults/search_inverted.patch), and each made at least one case fail:
+
+- the LOCKED row with arm = 0,
+- the fifth count taking the farther band,
+- lor not freezing band and cp_code,
+- wide ignored for lock,
+- the tails left on in RESTART,
+- void windows counted in LOCKED,
+- the search's comparison inverted.
 
 ### Cold start (model with the RTL)
 Lock comes only at the end of a count window, so the cold start moves in whole windows: 14.975 us at tt,
-ss_hot and ff_cold on the tests/cases parameter sets (bands 6, 2 and 12; tb/coldstart.py by hand), 23.975 us
-with three order restarts by the same runner, 23.175 us in the logic bench's case with three restarts (DR-9; whole
+ss_hot and ff_cold on the tests/cases parameter sets (bands 6, 2 and 12, tb/coldstart.py by hand), 23.975 us
+with three order restarts by the same runner, 23.175 us in the logic bench's case with three restarts (DR-9, whole
 sign-off run of f3228c5). The model bench's own cold start (its live fit and start-up deck) gave 14.975 us at
-each corner in that run. LOCKWAIT takes three windows at each corner: one while the loop settles, then two good ones. The budget
-differs from the plan's line in that LIVE is one whole window (1.38 us) and a restart costs 2.2 to 3.0 us.
+each corner in that run. LOCKWAIT takes three windows at each corner, one while the loop settles and then two
+good ones. The budget differs from the architecture's in that LIVE is one whole window (1.38 us) and a restart
+costs 2.2 to 3.0 us.
 
 ## The drawn array (layout/array.py, signoff/array.toml)
 
 lecor_array is drawn by one gdstk script: four copies of one stage section (its bank, its Cc/Rb pair and taps)
 turned by 90 degrees about a centre square that holds the four bias inverters. Cc and Rb sit at the receiving
-stage, beside its coupling-gate ports, so the long routes (tank K+1 to stage K's Cc, 214.13 um each, 8 via4
-each, printed by the script) lie on the tank side. Every route crosses its pair once in the corner notch (one
-wire on met5 over the other's met4 bridge); the wrap link (tank 0 to stage 3, crossed in the schematic) takes
-the same crossing drawn unswapped. Bits run in the same order in every bank, and each section's n half mirrors
-its p half. `make layout` builds build/gds/lecor_array.gds and doc/plots/layout_array.png; the sign-off's DRC
-(the kit's KLayout deck and Magic's full rules), LVS (netgen on Magic's extraction) and extraction run in
-signoff/array.toml, with the coupling-lead row on the extracted array alone (benches/lead.sp). In signoff/lecor.toml the
-array has its layout key, so every bench that holds it simulates Magic's extraction (capacitance only); the
-wire-load estimates that the drawing now holds (lecor_osc's tank-node and coupling-gate MIMs) are gone, and
-lecor_pll keeps its estimates for the tank-to-buffer routes, which are not drawn.
+stage, beside its coupling-gate ports, so the long routes (tank K+1 to stage K's Cc, 214.13 um each, 8 via4 each,
+printed by the script) lie on the tank side. Every route crosses its pair once in the corner notch (one wire on
+met5 over the other's met4 bridge). The wrap link (tank 0 to stage 3, crossed in the schematic) takes the same
+crossing drawn unswapped. Bits run in the same order in every bank, and each section's n half mirrors its p half.
+`make layout` builds build/gds/lecor_array.gds and doc/plots/layout_array.png. The sign-off's DRC (the kit's
+KLayout deck and Magic's full rules), LVS (netgen on Magic's extraction) and extraction run in signoff/array.toml,
+with the coupling-lead row on the extracted array alone (benches/lead.sp). In signoff/lecor.toml the array has its
+layout key, so every bench that holds it simulates Magic's extraction (capacitance only). The wire-load estimates
+that the drawing now holds (lecor_osc's tank-node and coupling-gate MIMs) are gone, and lecor_pll keeps its
+estimates for the tank-to-buffer routes, which are not drawn.
 
 ### Range widened first (schematic, DR-4)
 The drawing was expected to take about 1 % from the top band. Before it, the schematic left 0.9 % at the top
 (3.310 GHz, ss_hot) and 0.8 % at the bottom (3.096 GHz, ff_cold). Sizes now: banks Cb 4.65 / 6.65 / 9.49 /
-13.49 um (switches 5.5 / 11 / 22 / 44 um); varactors three slices a side on taps 0.36 / 0.55 / 0.725 vdd (W 20 /
-10 / 23 um, L 0.5, Ca 15.1 / 10.62 / 8.37 um; ladder 75 kohm); cross pair W 26 with Cx 7.4 um; fixed MIM 22.6 um;
-the filter's C2 MIM 13.95 um (0.40 pF: the varactors now load vctrl with 0.9 to 1.5 pF).
+13.49 um (switches 5.5 / 11 / 22 / 44 um). Varactors three slices a side on taps 0.36 / 0.55 / 0.725 vdd (W 20 /
+10 / 23 um, L 0.5, Ca 15.1 / 10.62 / 8.37 um, ladder 75 kohm). Cross pair W 26 with Cx 7.4 um. Fixed MIM 22.6 um.
+The filter's C2 MIM 13.95 um (0.40 pF: the varactors now load vctrl with 0.9 to 1.5 pF).
 
 | failure | cause | fix |
 |---|---|---|
@@ -1154,14 +1171,15 @@ the filter's C2 MIM 13.95 um (0.40 pF: the varactors now load vctrl with 0.9 to 
 
 Whole run of 653c850 (extracted array): fmax 3.3288 GHz at ss_hot -40 C (1.5 % beyond 3.28), fmin 2.9994 GHz
 at ff_cold 125 C (3.9 % below 3.12), least overlap 27.2 % (ss_hot 125 C), Kvco at the lock point 71.9-85.3
-MHz/V, vox 1.902 V; bw 1.63-2.61 MHz and pm 54.8-62.0 degrees at both extreme lock points.
+MHz/V, vox 1.902 V. bw 1.63-2.61 MHz and pm 54.8-62.0 degrees at both extreme lock points.
 
-Osc bench, schematic: before the fixed-MIM trim, with the first-cut wire estimates (runs of 01:00-01:30 UTC),
-fmax 3.3737 GHz at ss_hot -40 C and fmin 3.0337 GHz at ff_cold 125 C; after the trim, schematic array without
-the estimates (`signoff sim ... osc --schematic`, 01:44 UTC), fmax 3.4190 GHz (ss_hot) and fmin 3.0578 GHz
-(ff_cold); least overlap 36.4 %, Kvco at the lock point 70.7-87.4 MHz/V. On the extraction (same commit, by
-hand at 01:33-01:40 UTC): fmax 3.3332 GHz at ss_hot (1.6 % beyond 3.28), fmin 2.9997 GHz at ff_cold (3.9 %
-below 3.12), least overlap 28.7 %, Kvco 73.3-85.4 MHz/V, vox 1.904 V. Whole-run figures: doc/results.md.
+Osc bench, schematic: before the fixed-MIM trim, with the first-cut wire estimates (runs of 01:00-01:30 UTC), fmax
+3.3737 GHz at ss_hot -40 C and fmin 3.0337 GHz at ff_cold 125 C. After the trim, schematic array without the
+estimates (`signoff sim ... osc --schematic`, 01:44 UTC), fmax 3.4190 GHz (ss_hot) and fmin 3.0578 GHz (ff_cold).
+Least overlap 36.4 %, Kvco at the lock point 70.7-87.4 MHz/V. On the extraction (same commit, by hand at
+01:33-01:40 UTC): fmax 3.3332 GHz at ss_hot (1.6 % beyond 3.28), fmin 2.9997 GHz at ff_cold (3.9 % below 3.12),
+least overlap 28.7 %, Kvco 73.3-85.4 MHz/V, vox 1.904 V. The whole run's figures are in "Lecor: figures of the
+last sign-off run".
 
 ### Layout failures met (cause, fix)
 | failure | cause | fix |
@@ -1183,9 +1201,9 @@ below 3.12), least overlap 28.7 %, Kvco 73.3-85.4 MHz/V, vox 1.904 V. Whole-run 
 | nominal tank spacing error 1.29 degrees on the extraction (0.12 on the schematic; phases bench, tt, no mismatch) | the wrap link ran nested instead of crossed: tp0-tn0 5.24 fF against 6.11, tp0-vss +1.19 and tn0-vss -0.84 fF against the other stages | the wrap link drawn with the other links' crossing: tp0-tn0 6.01 fF, 0.19 degree |
 
 Left as it is: each tank wire's capacitance to vss differs by 0.7-0.8 fF between the wrap link and the others
-(sum a tank within 0.13 fF); it comes from the section's two outgoing halves and two incoming lanes, not from the
+(sum a tank within 0.13 fF). It comes from the section's two outgoing halves and two incoming lanes, not from the
 route. The extraction counts met4 over each MIM's top plate as extra plate capacitance (0.09 fF/um2, about 4.5 %
-on every Cb and Cc, as on the kit's own generated MIM); the plates keep the kit generator's full via3 array.
+on every Cb and Cc, as on the kit's own generated MIM). The plates keep the kit generator's full via3 array.
 
 ### Checks of the drawn array's benches and faults (cause, fix)
 | failure | cause | fix |
@@ -1207,13 +1225,13 @@ loads and wiring 0.5 degree.
 | buffers | sigma of (buffered - tank) spacing | 0.86 | 0.86 |
 | all | worst spacing of 20 samples; sigma | 3.61; 0.94 | 3.67; 0.94 |
 
-The tanks and array keep within their share; the buffers remain the budget's open part, as before the drawing.
+The tanks and array keep within their share. The buffers remain the budget's open part, as before the drawing.
 
 ### Simulation time with the extraction
 Magic extracts each finger as a device. With 3 / 3 / 5 / 5 fingers the 16 switches became 64 devices, and the
 extraction made the oscillator-only decks 31 % slower (instruction counts, valgrind: 10.31 G against 13.55 G for
-one band-end run), two thirds of it from the extra devices; decks with the whole buffers 7 % slower. Now
-1 / 1 / 3 / 3 fingers (32 devices; odd counts keep the x and y sides mirror images): 12.05 G (+17 %). Estimate
+one band-end run), two thirds of it from the extra devices. Decks with the whole buffers 7 % slower. Now
+1 / 1 / 3 / 3 fingers (32 devices, odd counts keep the x and y sides mirror images): 12.05 G (+17 %). Estimate
 for the whole CI before the cuts below: 224.2 + about 26 CPU-minutes (the array's own DRC, LVS, extraction and
 lead bench under 0.5). Cuts, each checked against the figures before it:
 
@@ -1225,12 +1243,12 @@ lead bench under 0.5). Cuts, each checked against the figures before it:
 | start-up deck 130 ns, not 150 (the ring is full at about 87 ns at ss_hot) | about 4 minutes (startup three times, its fault three times, the model's light deck) | startup at ss_hot: forward, start 88.2 ns, lag 45.2 degrees |
 
 Bench CPU in the whole run of 653c850 (cpu_s summed over its runs): loop 47.3 minutes, model 28.0, phases 20.9,
-pfdcp 15.8, osc 14.4, startup 14.0, div 13.4, ripple 9.4, arm 7.3, outen 5.7, logic 1.8; the faults: lf_r_half
-28.1 (model three times), cc_rb_swapped 12.1 (the layout redrawn, startup three times), search_inverted 5.0; the
+pfdcp 15.8, osc 14.4, startup 14.0, div 13.4, ripple 9.4, arm 7.3, outen 5.7, logic 1.8. The faults: lf_r_half
+28.1 (model three times), cc_rb_swapped 12.1 (the layout redrawn, startup three times), search_inverted 5.0. The
 array's configuration (DRC, LVS, extraction, lead at three corners, its fault) under half a minute. On a 2-core
 machine that is about 112 minutes of wall time.
 
 Failure met: batched points at vctrl = 1.45 V were not bit-identical to their single decks. Cause: ngspice's
-netlist reader reads `1.4500` as 1.4500000000000002, and `alter ... = 1.4500` as 1.45; the one bit moved the
-operating point. Fix: values for `alter` are written as the netlist computes them (digits x 1eN); checked for
+netlist reader reads `1.4500` as 1.4500000000000002, and `alter ... = 1.4500` as 1.45. The one bit moved the
+operating point. Fix: values for `alter` are written as the netlist computes them (digits x 1eN). Checked for
 every vctrl text from 0.0000 to 2.0000 and the corner supplies.

@@ -1,23 +1,23 @@
 # Lecor logic: reference
 
 `lecor_ctrl` (rtl/, synthesisable SystemVerilog) starts the ring, picks the band, closes the loop, judges lock
-and watches the reference. It runs on three asynchronous clocks and a register bus on the reference clock.
-The plan's own description (architecture, section "Logic") holds where this page is silent.
+and watches the reference. It runs on three asynchronous clocks and has a register bus on the reference clock.
+Where this reference is silent, the architecture document, section "Logic", applies.
 
 ## Ports of `lecor_ctrl`
 
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk_ref | in | 1 | reference, 100 MHz (the detector's ref) |
-| rst_n | in | 1 | reset, low active: asynchronous assert, synchronous release in each domain |
-| div_clk | in | 1 | divider /32 output (100 MHz at lock; its rising edge is the detector's edge) |
+| rst_n | in | 1 | reset, low active, asserted asynchronously and released synchronously in each domain |
+| div_clk | in | 1 | divider /32 output, 100 MHz at lock (its rising edge is the detector's edge) |
 | cnt_clk | in | 1 | divider /8 node (400 MHz at 3.2 GHz, up to 440 MHz at the top of the range) |
-| ord | in | 3 | sampler code; 000 = forward 45-degree mode; 111 when ck0 has stopped (about 20 ns); asynchronous |
+| ord | in | 3 | sampler code, asynchronous (000 in the forward 45-degree mode, 111 about 20 ns after ck0 stops) |
 | wide | in | 1 | lecor_pfd: high for the reference cycle after one with an UP or DN pulse over about 1 ns |
 | reg_addr, reg_wdata, reg_we, reg_re | in | 4, 8, 1, 1 | register bus on clk_ref |
-| reg_rdata | out | 8 | registered: valid one cycle after reg_re, held until the next read |
+| reg_rdata | out | 8 | registered, valid one cycle after reg_re and held until the next read |
 | bias_en, tail_en, cpl_strong | out | 1 each | bias, ring tails, strong coupling |
-| band | out | 4 | capacitor band (the search's trial or pick; manual mode: BAND) |
+| band | out | 4 | capacitor band (the search's trial or pick, or BAND in manual mode) |
 | cp_en, pre, cp_code | out | 1, 1, 2 | pump enable, vctrl preset, pump current code (= CP) |
 | arm, out_en, lock | out | 1 each | detector arm, output enable, lock |
 | cal_fail, order_fail | out | 1 each | sticky failures |
@@ -26,10 +26,10 @@ The plan's own description (architecture, section "Logic") holds where this page
 The sequencer state is `state[3:0]` at the top level of `lecor_ctrl`, also in STATUS[7:4].
 
 ## States and their controls
-Each control is a flop loaded from the row of the state being entered, in the same edge as the state itself.
+Each control is a flop loaded from the row of the state being entered, on the same edge as the state itself.
 Every retry path (loss of lock back to ORDER, a LOCKWAIT time-out into another search, LOR back to LOCKWAIT, a
-restart) drives the row of the state it enters, never a value left by the state it came from; the logic bench
-asserts the row on each.
+restart) drives the row of the state it enters, never a value left by the state it came from. The logic bench
+asserts the row on each path.
 
 | state | code | bias_en | tail_en | cpl_strong | pre | cp_en | arm | out_en | lock |
 |---|---|---|---|---|---|---|---|---|---|
@@ -46,21 +46,26 @@ asserts the row on each.
 | LOR (reference lost) | 10 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | FAIL | 11 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
 
-Overrides on top of the row: CTRL.out_off forces out_en = 0; CTRL.cpl_ovr forces cpl_strong = CTRL.cpl_val;
-lor = 1 forces cp_en = 0, lock = 0 and out_en = 0 at once, by a gate from lecor_lor's flop, so it acts with clk_ref
-stopped. band and cp_code are frozen while lor = 1 (as seen on clk_ref) and in LOR. cal_fail and order_fail are
-sticky until rst_n or the start of the next run (RESET to BIAS: after a restart, or CTRL.en set again).
-band resets to 8 (the search's first trial), cp_code to CP's reset value 01.
+Three overrides act on top of the row:
+
+- CTRL.out_off forces out_en = 0.
+- CTRL.cpl_ovr forces cpl_strong = CTRL.cpl_val.
+- lor = 1 forces cp_en = 0, lock = 0 and out_en = 0 at once through a gate from lecor_lor's flop, so it acts
+  with clk_ref stopped.
+
+band and cp_code are frozen while lor = 1 (as seen on clk_ref) and in LOR. cal_fail and order_fail are sticky
+until rst_n or the start of the next run (RESET to BIAS after a restart, or CTRL.en set again). band resets to
+8 (the search's first trial) and cp_code to CP's reset value 01.
 
 ## Sequence and timing
-Parameters of `lecor_ctrl` (defaults; reference cycles of 10 ns).
+The parameters of `lecor_ctrl` are counted in reference cycles of 10 ns.
 
 | parameter | default | time | use |
 |---|---|---|---|
 | T_BIAS | 32 | 0.32 us | BIAS |
 | T_WIN | 128 | 1.28 us | count window (target 512) |
 | T_WIN5 | 256 | 2.56 us | fifth search count (target 1024) |
-| T_ANS | 8 | 0.08 us | wait for the count after a window; decision point |
+| T_ANS | 8 | 0.08 us | wait for the count after a window, then the decision |
 | T_ORD_WAIT | 16 | 0.16 us | ORDER: settle before reading ord |
 | T_ORD_WIN | 64 | 0.64 us | ORDER: time to see ord = 000 |
 | N_ORD_OK | 8 | 0.08 us | ORDER: consecutive ord = 000 cycles |
@@ -91,11 +96,11 @@ Parameters of `lecor_ctrl` (defaults; reference cycles of 10 ns).
 | any | CTRL.en = 0, or a restart written | RESET |
 
 A failure is a LIVE count below 256 (or no answer) or an ORDER time-out. RESTARTS counts the failures that
-restarted the ring since the run started (rst_n, or RESET to BIAS); a lock does not clear it.
+restarted the ring since the run started (rst_n, or RESET to BIAS). A lock does not clear it.
 
-Durations by the parameters (counted from the RTL, not a simulation): a window takes one cycle to start,
-T_WIN cycles and T_ANS + 1 to its decision: 138 cycles back to back (1.38 us), 266 for the fifth count; a search
-step T_STEP + 137 = 145 cycles.
+The durations below are counted from the RTL, not simulated. A window takes one cycle to start, T_WIN cycles,
+and T_ANS + 1 cycles to its decision, which is 138 cycles back to back (1.38 us) and 266 for the fifth count.
+A search step takes T_STEP + 137 = 145 cycles.
 
 | phase | cycles | us |
 |---|---|---|
@@ -109,9 +114,9 @@ step T_STEP + 137 = 145 cycles.
 | each restart after LIVE / after an ORDER time-out (RESTART, BIAS, LIVE again) | 50 + 32 + 138 / + 80 | 2.2 / 3.0 |
 
 ### Timing per corner (model with the RTL)
-The model bench runs the cold start at each corner: the RTL in Icarus around model/plant.py built from that
-corner's fit and its start-up deck (whole sign-off run of commit f3228c5, schematic block runs). Times from
-rst_n's release, in us.
+The model bench runs the cold start at each corner, with the RTL in Icarus around model/plant.py built from
+that corner's fit and its start-up deck (whole sign-off run of commit f3228c5, schematic block runs). Times are
+from rst_n's release, in us.
 
 | corner | bias, ring start (start-up deck, ns) | band picked | BIAS | LIVE | ORDER | NORMAL | SEARCH | CLOSE | LOCKWAIT | LOCKED (coldstart_us) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -119,63 +124,80 @@ rst_n's release, in us.
 | ss_hot | 24, 108 | 2 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
 | ff_cold | 35, 21 | 12 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
 
-The corners differ in the band picked, not in time: the ring runs well inside BIAS (tens of ns), and lock comes
-at the end of LOCKWAIT's third window at each (the first while the loop settles, then two good ones). With three
-order restarts the cold start is 23.175 us (logic bench, case three_restarts_then_good, tt). The row's limit is 30 us.
+The corners differ in the band picked but not in time, because the ring runs well inside BIAS (tens of ns)
+and lock comes at the end of LOCKWAIT's third window at each (the first while the loop settles, then two good
+ones). With three order restarts the cold start is 23.175 us (logic bench, case three_restarts_then_good, tt).
+The specification's limit is 30 us.
 
 ## Frequency count
-- cnt_clk is the divider's /8 node: 400 MHz at 3.2 GHz. A window of 128 reference cycles (1.28 us) gives **512**
-  counts, 6.25 MHz of oscillator frequency a count; the fifth search count over 256 cycles gives 1024, 3.125 MHz
-  a count. A band step of about 37 MHz is about 6 counts in a 128-cycle window.
-- Each window is timed on clk_ref. The count crosses back by a held-data handshake; a window whose count has not
-  come back T_ANS = 8 reference cycles after its end is a count of 0 (a dead or stopped ring): a failure in LIVE,
-  loss of lock in LOCKWAIT and LOCKED. The counter side is then reset (see Crossings), so it recovers when cnt_clk
-  starts again; a window the counter did not see from its start gets no answer.
-- A ring dead after tail_en gives no count: three restarts, then FAIL with order_fail. A ring that stops while
-  LOCKED drops lock and out_en within two windows by the count, and sooner by ord (the sampler forces 111 about
-  20 ns after ck0 stops; 8 consecutive cycles, after the 2-flop synchroniser: about 0.12 us).
-- A window is decided T_ANS cycles after its end, after the missing-edge flag's crossing latency: in CLOSE,
-  LOCKWAIT and LOCKED a window during which lecor_lor flagged a missing reference edge (or lor was high) is
-  void: it is discarded and counted again. In SEARCH the divider is not at the reference's frequency, so only lor
-  acts there.
-- The count saturates at 2047.
-- The model's cnt_clk is the divider's /8 node: the model's count at the lock point is held against f_osc / 8
-  from the divider bench at the same corner.
+cnt_clk is the divider's /8 node, 400 MHz at 3.2 GHz. A window of 128 reference cycles (1.28 us) gives **512**
+counts, 6.25 MHz of oscillator frequency a count. The fifth search count over 256 cycles gives 1024, 3.125 MHz a
+count. A band step of about 37 MHz is about 6 counts in a 128-cycle window. The count saturates at 2047.
+
+Each window is timed on clk_ref, and the count crosses back by a held-data handshake. A window whose count has
+not come back T_ANS = 8 reference cycles after its end is a count of 0 (a dead or stopped ring), which is a
+failure in LIVE and loss of lock in LOCKWAIT and LOCKED. The counter side is then reset (see Crossings), so it
+recovers when cnt_clk starts again. A window the counter did not see from its start gets no answer.
+
+A ring dead after tail_en gives no count, so the sequencer makes three restarts and then goes to FAIL with
+order_fail. A ring that stops while LOCKED drops lock and out_en within two windows by the count, and sooner by
+ord. The sampler forces 111 about 20 ns after ck0 stops, and 8 consecutive cycles after the 2-flop synchroniser
+take about 0.12 us.
+
+A window is decided T_ANS cycles after its end, which covers the missing-edge flag's crossing latency. In CLOSE,
+LOCKWAIT and LOCKED a window during which lecor_lor flagged a missing reference edge (or lor was high) is void,
+so it is discarded and counted again. In SEARCH the divider is not at the reference's frequency, so only lor
+acts there.
+
+The model's cnt_clk is also the divider's /8 node. The model's count at the lock point is held against
+f_osc / 8 from the divider bench at the same corner.
 
 ## Search
-- The bands' frequencies fall as the code rises (band 0 is the fastest). vctrl is held at the preset (pre = 1).
-- Four binary steps, MSB first: set the trial code, wait T_STEP = 8 cycles, count over 128 cycles; count > 512
-  (too fast) keeps the bit. The result c is the last code found too fast (0 when none); band c + 1 is too slow.
-- The fifth count, over 256 cycles, is on the bracketing band not counted in the fourth step: c + 1 when the
-  fourth step kept its bit, else c. When the steps end on band 0 (nothing kept) or band 15 (everything kept) the
-  fifth count is on that end band.
-- Pick: the nearer of the two, |2 c4 - 1024| (fourth step) against |c5 - 1024| (fifth); a tie takes the lower code.
-- cal_fail (to FAIL) when the pick is band 0 and its 256-cycle count (c5, or 2 c4) is below 1024 - 24, or band
-  15 and above 1024 + 24: the target beyond an end band by more than about 75 MHz. cal_fail never enables the
-  outputs.
-- lor during the search: the trial code is held while lor = 1; once lor clears the search starts again from its
-  first step.
+The bands' frequencies fall as the code rises, so band 0 is the fastest. vctrl is held at the preset (pre = 1)
+throughout the search.
+
+1. Four binary steps are taken, MSB first. Each sets the trial code, waits T_STEP = 8 cycles and counts over 128
+   cycles. A count above 512 (too fast) keeps the bit. The result c is the last code found too fast (0 when
+   none), and band c + 1 is too slow.
+2. The fifth count, over 256 cycles, is on the bracketing band not counted in the fourth step. That is c + 1
+   when the fourth step kept its bit, else c. When the steps end on band 0 (nothing kept) or band 15
+   (everything kept) the fifth count is on that end band.
+3. The pick is the nearer of the two, |2 c4 - 1024| (fourth step) against |c5 - 1024| (fifth). A tie takes the
+   lower code.
+
+cal_fail is set (to FAIL) when the pick is band 0 and its 256-cycle count (c5, or 2 c4) is below 1024 - 24, or
+band 15 and above 1024 + 24, which means the target lies beyond an end band by more than about 75 MHz. cal_fail
+never enables the outputs. The trial code is held while lor = 1, and once lor clears the search starts again
+from its first step.
 
 ## Lock
-- LOCKWAIT: back-to-back windows; two consecutive (void windows are skipped) with |count - 512| <= 1 and no wide
-  cycle in either -> LOCKED. Lock needs the phase too: a detector pulse wider than about 1 ns on any reference
-  cycle of either window keeps it out of LOCKED; the count is the coarse check.
-- LOCKED: windows go on. Loss of lock (lock = 0 and out_en = 0 in the same cycle, to ORDER): a window with
-  |count - 512| >= 4, wide on 4 consecutive cycles (a slip), ord not 000 on 8 consecutive cycles, or a missing
-  count (count 0). A stopped ring drops lock by the count and by ord (the sampler forces 111).
+LOCKWAIT runs windows back to back. Two consecutive windows (void windows are skipped) with |count - 512| <= 1
+and no wide cycle in either lead to LOCKED. Lock needs the phase too, because a detector pulse wider than about
+1 ns on any reference cycle of either window keeps the loop out of LOCKED. The count is only the coarse check.
+
+Windows go on in LOCKED. Any of the following is a loss of lock, which sets lock = 0 and out_en = 0 in the same
+cycle and goes to ORDER:
+
+- a window with |count - 512| >= 4,
+- wide on 4 consecutive cycles (a slip),
+- ord not 000 on 8 consecutive cycles,
+- a missing count (count 0).
+
+A stopped ring drops lock by the count and by ord, which the sampler forces to 111.
 
 ## lecor_lor (div_clk domain)
-- A reference /2 toggle (clk_ref domain) is sampled on div_clk's falling edge through two flops. A sample equal to
-  the one before is a missing reference edge.
-- A missing edge raises a flag held for 8 div cycles, synchronised into clk_ref: it voids the window in CLOSE,
-  LOCKWAIT and LOCKED.
-- No change for 8 consecutive div cycles -> lor = 1 (a gap of 7 reference edges is a void window, a gap of 8 is
-  lor). lor = 0 again after 64 div cycles with a reference edge and no 8-cycle gap among them; single missing
-  samples do not restart the 64, so lor clears while the divider runs off the reference's frequency (a search
-  trial band, or LOR with the pump off).
-- lor = 1 forces cp_en, lock and out_en low at once (also with clk_ref stopped; out_en reaches each buffer through
-  its retimed enable) and freezes band and cp_code. lor in CLOSE, LOCKWAIT or LOCKED -> LOR; lor clearing ->
-  LOCKWAIT with the frozen codes and fresh windows, no new search.
+A reference /2 toggle (clk_ref domain) is sampled on div_clk's falling edge through two flops. A sample equal to
+the one before is a missing reference edge. A missing edge raises a flag held for 8 div cycles and synchronised
+into clk_ref, where it voids the window in CLOSE, LOCKWAIT and LOCKED.
+
+No change for 8 consecutive div cycles sets lor = 1, so a gap of 7 reference edges is a void window and a gap
+of 8 is lor. lor returns to 0 after 64 div cycles with a reference edge and no 8-cycle gap among them. Single
+missing samples do not restart the 64, so lor clears while the divider runs off the reference's frequency (a
+search trial band, or LOR with the pump off).
+
+lor = 1 forces cp_en, lock and out_en low at once, also with clk_ref stopped, and freezes band and cp_code.
+out_en reaches each buffer through its retimed enable. lor in CLOSE, LOCKWAIT or LOCKED leads to LOR. When lor
+clears, the sequencer returns to LOCKWAIT with the frozen codes and fresh windows, with no new search.
 
 ## Modes
 
@@ -183,17 +205,20 @@ order restarts the cold start is 23.175 us (logic bench, case three_restarts_the
 |---|---|---|
 | automatic | CTRL.manual = 0 | the search picks the band |
 | manual band | CTRL.manual = 1 | no search: band = BAND (follows BAND except while frozen) |
-| hold | CTRL.hold = 1 | in LOCKWAIT and LOCKED the loop stays closed: loss of lock goes to LOCKWAIT (lock and out_en fall), the LOCKWAIT time-out and a missing count do nothing; band and cp_code stay frozen |
+| hold | CTRL.hold = 1 | the loop stays closed in LOCKWAIT and LOCKED. Loss of lock goes to LOCKWAIT (lock and out_en fall), the LOCKWAIT time-out and a missing count do nothing, and band and cp_code stay frozen |
 | outputs off | CTRL.out_off = 1 | out_en = 0 in every state |
-| restart | write CTRL.restart = 1 | back to RESET and run again; flags and RESTARTS clear |
+| restart | write CTRL.restart = 1 | back to RESET and run again, with the flags and RESTARTS cleared |
 | coupling override | CTRL.cpl_ovr = 1 | cpl_strong = CTRL.cpl_val in every state |
 | disabled | CTRL.en = 0 | held in RESET |
 
-## Registers (clk_ref; write on the rising edge with reg_we; reg_rdata valid one cycle after reg_re, held)
+## Registers
+
+The registers are on clk_ref. A write takes effect on the rising edge with reg_we, and reg_rdata is valid one
+cycle after reg_re and held.
 
 | addr | name | bits | reset | access |
 |---|---|---|---|---|
-| 0x0 | CTRL | [0] en, [1] restart (write 1; reads 0), [2] manual, [3] hold, [4] out_off, [5] cpl_ovr, [6] cpl_val, [7] 0 | 0x01 | rw |
+| 0x0 | CTRL | [0] en, [1] restart (write 1, reads 0), [2] manual, [3] hold, [4] out_off, [5] cpl_ovr, [6] cpl_val, [7] 0 | 0x01 | rw |
 | 0x1 | BAND | [3:0] manual band code | 0x08 | rw |
 | 0x2 | CP | [1:0] cp_code (00 240 uA, 01 300, 10 375, 11 465) | 0x01 | rw |
 | 0x3 | STATUS | [0] lock, [1] cal_fail, [2] order_fail, [3] lor, [7:4] state | 0x00 | ro |
@@ -202,27 +227,28 @@ order restarts the cold start is 23.175 us (logic bench, case three_restarts_the
 | 0x6 | COUNT_HI | [2:0] last decided window's count [10:8] | 0x00 | ro |
 | 0x7 | RESTARTS | [1:0] ring restarts | 0x00 | ro |
 
-Writes to ro addresses are ignored; unused addresses (0x8 to 0xF) read 0; unused bits read 0.
+Writes to ro addresses are ignored. Unused addresses (0x8 to 0xF) and unused bits read 0.
 
 ## Crossings
 
 | signal | from | to | how |
 |---|---|---|---|
-| rst_n | pin | each domain | reset synchroniser: asynchronous assert, release after two edges of the domain's clock |
-| ord[2:0] | sampler | clk_ref | 2-flop synchroniser per bit; only 8 consecutive equal cycles are acted on |
+| rst_n | pin | each domain | reset synchroniser, asserted asynchronously and released after two edges of the domain's clock |
+| ord[2:0] | sampler | clk_ref | 2-flop synchroniser per bit, acted on only after 8 consecutive equal cycles |
 | wide | lecor_pfd | clk_ref | 2-flop synchroniser |
-| window (start/stop level) | clk_ref | cnt_clk | 2-flop synchroniser; a new window starts only after the last answer has returned |
-| count[10:0] + ack | cnt_clk | clk_ref | held-data handshake: the count is held from the edge ack falls until the next window ends; ack through a 2-flop synchroniser |
-| counter reset | clk_ref | cnt_clk | after a window with no answer: asynchronous assert, release on cnt_clk |
+| window (start/stop level) | clk_ref | cnt_clk | 2-flop synchroniser, a new window starting only after the last answer has returned |
+| count[10:0] + ack | cnt_clk | clk_ref | held-data handshake, the count held from the edge ack falls until the next window ends, ack through a 2-flop synchroniser |
+| counter reset | clk_ref | cnt_clk | after a window with no answer, asserted asynchronously and released on cnt_clk |
 | reference /2 toggle | clk_ref | div_clk | two flops on div_clk's falling edge |
-| missing-edge flag | div_clk | clk_ref | level held 8 div cycles; 2-flop synchroniser |
-| lor | div_clk | clk_ref | 2-flop synchroniser (sequencer, STATUS); used directly only in the output gates |
+| missing-edge flag | div_clk | clk_ref | level held 8 div cycles, 2-flop synchroniser |
+| lor | div_clk | clk_ref | 2-flop synchroniser (sequencer, STATUS), used directly only in the output gates |
 
-Resets: rst_n clears the reference domain at once and releases it two clk_ref edges after it rises; the div_clk
-and cnt_clk domains take the reference domain's reset as theirs (asserted with it, released two of their own
-edges later), so every flop is known from the first clk_ref edge of a reset, with the divider's clocks stopped.
-The register bus takes writes from the third clk_ref edge after rst_n rises. The held count is stable for at least
-one clk_ref cycle before it is taken (ack through two flops): a timing constraint of one clk_ref period covers it.
+rst_n clears the reference domain at once and releases it two clk_ref edges after it rises. The div_clk and
+cnt_clk domains take the reference domain's reset as theirs (asserted with it, released two of their own edges
+later), so every flop is known from the first clk_ref edge of a reset, even with the divider's clocks stopped.
+The register bus takes writes from the third clk_ref edge after rst_n rises. The held count is stable for at
+least one clk_ref cycle before it is taken (ack through two flops), so a timing constraint of one clk_ref
+period covers it.
 
 ## Checks
 
@@ -230,9 +256,9 @@ one clk_ref cycle before it is taken (ack through two flops): a timing constrain
 |---|---|---|
 | reset | `iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv && vvp -n build/reset_tb.vvp` | `reset_x = 0` |
 | lint | `verilator --lint-only -Wall --top-module lecor_ctrl rtl/*.sv` | no warnings |
-| synthesis | `yosys -p "read_slang rtl/*.sv --top lecor_ctrl; synth -top lecor_ctrl"` | no latches; 1178 generic cells, 207 of them flops |
+| synthesis | `yosys -p "read_slang rtl/*.sv --top lecor_ctrl; synth -top lecor_ctrl"` | no latches, 1178 generic cells, 207 of them flops |
 
-The reset test samples all 25 output bits every nanosecond: 100 ns in reset and 400 ns after release with
-div_clk and cnt_clk stopped, then the same with them running (with register reads after release); it fails
-without printing when the samples are short, a sample in reset is off the RESET row, or the sequencer does not
+The reset test samples all 25 output bits every nanosecond, for 100 ns in reset and 400 ns after release with
+div_clk and cnt_clk stopped, then the same with them running (with register reads after release). It fails
+without printing when samples are missing, a sample in reset is off the RESET row, or the sequencer does not
 leave RESET.
