@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
 
-.PHONY: all venv loop osc logic test unit signoff pending results crossings layout clean
+.PHONY: all venv loop osc logic view test unit signoff pending results crossings layout clean
 
 all: test
 
@@ -50,6 +50,16 @@ logic: $(PY)
 	@mkdir -p build
 	signoff sim signoff/lecor.toml logic --out $(SIM).logic
 
+# The simulation view against the model at the three corners (the plot shows each), then
+# doc/plots/startup_timing.png from those runs
+view: $(PY)
+	@mkdir -p build; set -o pipefail; \
+	signoff sim signoff/lecor.toml view --corner tt,ss_hot,ff_cold -j 1 --out $(SIM).view 2>&1 | tee build/view.log; s=$$?; \
+	failed=0; [ $$s -le 1 ] || failed=1; \
+	grep -q "the command of bench view exited" build/view.log && failed=1; \
+	$(PY) view/plot_startup.py doc/plots/startup_timing.png $(SIM).view || failed=1; \
+	exit $$failed
+
 unit: $(PY)
 	$(PY) -m pytest -q tests
 
@@ -62,7 +72,7 @@ signoff: $(PY) layout
 	done; exit $$status
 
 results: $(PY)
-	$(PY) benches/results.py build/signoff/lecor/spec doc/results.md
+	$(PY) benches/results.py build/signoff/lecor/spec doc/results.md doc/datasheet.md
 
 pending:
 	@echo "== signoff/pending (open items, each still run and printed)"; cat signoff/pending

@@ -1,0 +1,325 @@
+# Lecor datasheet
+
+Lecor is an eight-phase 3.2 GHz clock generator for the quarter-rate samplers of a 12.8 Gb/s receiver, on
+SKY130 at 1.8 V ±5 % from -40 to 125 °C. An integer-N charge-pump loop multiplies a 100 MHz reference by 32.
+The oscillator is four differential LC stages in a ring. Each stage's coupling pair is driven from the next
+stage through a series capacitor and a gate-bias resistor whose high-pass corner at 3.2 GHz leads by 45°, so
+every stage runs at its own resonance and the ring prefers the forward mode. Eight CML-to-CMOS buffers give the
+phases ph[0] to ph[7], 45° (39.06 ps) apart, each with a glitch-free enable. A logic block on the reference clock
+starts the bias and the ring under strong coupling, checks the ring's direction, searches the capacitor band by
+frequency count, closes the loop, flags lock and enables the outputs. It also detects loss of lock and loss of
+the reference, and carries eight registers.
+
+The IP is delivered as two views that are connected at the chip's top level. The analog part is the transistor
+netlist `lecor_pll` (analog/), with the capacitor array `lecor_array` drawn. The logic is `lecor_ctrl` (rtl/,
+synthesisable SystemVerilog) for the chip's standard-cell flow. A simulation view of the whole IP,
+`lecor_view` (view/), serves the chip team's top-level runs.
+
+```
+ ref 100M ─► PFD ─up/dn─► CP ─► LF ─vctrl─► OSC: T0 → T1 → T2 → T3 ─┐  (T3 takes T0 crossed)
+             ▲ arm  wide  ▲ cp_en pre cp_code │  ▲ band[3:0] cpl_strong tail_en │
+             │                                │  └───────────────────────────────┘
+             │                                ▼ 8 tank phases
+         div 100M ◄─ DIV ÷2 ÷2 (TSPC) ÷2 ÷2 ÷2 (static) ◄─ ck0     OBUF ×8: CML→CMOS, retimed enable
+             │         └─ cnt 400M (÷8 node)                DLOAD ×7 ◄─ ck1..7  └─► ph0..ph7, 20 fF each
+             ▼                                  SAMPLER ◄─ ck0..ck3 ─► ord[2:0]
+  BIAS: self-biased reference with start-up ─► tails (regeneration, coupling), OBUF, SAMPLER
+  LOGIC (lecor_ctrl on ref_clk): sequencer, band search, lock, loss of reference, registers
+```
+
+## Pins
+
+The IP's pins are those of the simulation view plus the supplies.
+
+| pin | direction | domain, type | description |
+|---|---|---|---|
+| vdd | supply | 1.8 V ±5 % | the only supply of the analog part (oscillator, pump, buffers, divider, bias) |
+| vss | supply | ground | ground and substrate |
+| ref_clk | in | CMOS, 100 MHz | reference clock. It drives the phase detector (lecor_pll pin ref) and clocks the logic and its register bus |
+| rst_n | in | asynchronous, low active | reset. It is asserted asynchronously and released synchronously in each clock domain of the logic |
+| reg_addr[3:0] | in | ref_clk | register address |
+| reg_wdata[7:0] | in | ref_clk | write data, taken on the rising edge of ref_clk with reg_we |
+| reg_we | in | ref_clk | write enable |
+| reg_re | in | ref_clk | read enable |
+| reg_rdata[7:0] | out | ref_clk | read data, valid one cycle after reg_re and held until the next read |
+| ph[7:0] | out | CMOS, 3.2 GHz | the eight phases, ph[k] at k × 45° (ph[k] is lecor_pll's phk), each rated for 20 fF. They are low while the outputs are disabled |
+| lock | out | ref_clk | loop locked. It falls with the outputs on loss of lock or of the reference |
+| cal_fail | out | ref_clk | band search failed (the target lies beyond an end band, or no lock in two LOCKWAIT periods). Sticky |
+| order_fail | out | ref_clk | the ring did not start in the forward mode after three restarts. Sticky |
+| lor | out | asynchronous (divider clock) | reference lost. It forces the pump off, lock low and the outputs off at once, also while ref_clk is stopped |
+
+The connections between `lecor_pll` and `lecor_ctrl` stay inside the IP. They are listed for the chip
+team's own netlist of the two views.
+
+| lecor_ctrl port | lecor_pll pin | description |
+|---|---|---|
+| clk_ref | ref | the IP's ref_clk |
+| div_clk | div | divider output, 100 MHz at lock, whose rising edge is the detector's |
+| cnt_clk | cnt | divider ÷8 node, 400 MHz at 3.2 GHz |
+| ord[2:0] | ord2, ord1, ord0 | sampler code, 000 in the forward mode and 111 when the ring has stopped |
+| wide | wide | detector pulse over about 1 ns in the last reference cycle |
+| bias_en, tail_en, cpl_strong | bias_en, tail_en, cpl_strong | bias enable, ring tails, strong coupling |
+| band[3:0] | b3, b2, b1, b0 | capacitor band. The frequency falls as the code rises |
+| cp_en, pre, cp_code[1:0] | cp_en, pre, cp_code1, cp_code0 | pump enable, control-voltage preset, pump current code |
+| arm, out_en | arm, out_en | detector arm, output enable |
+| (none) | rstb | divider reset, low active. The logic needs no particular divider phase, so rstb may follow rst_n |
+| (none) | vctrl | control voltage, for observation only. A probe's load becomes part of the loop filter |
+
+## Operation
+
+After rst_n is released the logic runs its sequence without any register access, because CTRL.en resets to 1.
+It enables the bias and the ring's tails with strong coupling (BIAS), counts the ring's frequency once to
+see that it runs (LIVE), and checks through the sampler that the ring runs in the forward 45° mode (ORDER). A
+dead ring or a wrong mode turns the tails off and starts again (RESTART), three times at most before FAIL with
+order_fail. The coupling then drops to its normal current (NORMAL). The band search holds the control voltage
+at its preset and tries four codes by binary steps, each with a count over 128 reference cycles, then counts
+the bracketing band over 256 cycles and picks the nearer of the two (SEARCH). The loop is then closed
+(CLOSE) and the logic waits for two consecutive count windows within one count of 512 with no wide detector
+pulse (LOCKWAIT). In LOCKED the detector is armed, lock rises and the outputs are enabled.
+
+Loss of lock (a count off by four or more, wide on four consecutive cycles, a wrong ring mode or a missing
+count) clears lock and the outputs in the same cycle and returns to ORDER. A reference that stops for eight
+divider cycles raises lor, which acts at once, and the loop relocks in LOCKWAIT with the same band and pump
+code when the reference returns. The states, their controls and every transition are given in the logic's
+reference (doc/logic.md).
+
+The modes are set in CTRL.
+
+| mode | set by | effect |
+|---|---|---|
+| automatic | CTRL.manual = 0 | the search picks the band (the default) |
+| manual band | CTRL.manual = 1 | no search. The band is BAND, and a LOCKWAIT time-out closes the loop again instead of searching |
+| hold | CTRL.hold = 1 | in LOCKWAIT and LOCKED the loop stays closed. Loss of lock returns to LOCKWAIT (lock and the outputs fall), and a time-out or a missing count does nothing. Band and pump code stay frozen |
+| outputs off | CTRL.out_off = 1 | out_en = 0 in every state, so every phase is low |
+| restart | write CTRL.restart = 1 | back to RESET and a new run. The sticky flags and RESTARTS clear |
+| coupling override | CTRL.cpl_ovr = 1 | cpl_strong = CTRL.cpl_val in every state |
+| disabled | CTRL.en = 0 | held in RESET with the bias and tails off |
+
+A manual band is configured by writing BAND first and then CTRL = 0x07 (en, restart and manual). The pump
+current is changed by writing CP, which takes effect at once except while lor is high, when band and pump code
+are frozen. The band in use is read from FOUND and the last
+count from COUNT_LO and COUNT_HI. Register writes are accepted from the third ref_clk edge after rst_n rises.
+
+## Registers
+
+All registers are on ref_clk. A write takes place on the rising edge with reg_we. Writes to read-only
+addresses are ignored, addresses 0x8 to 0xF read 0, and unused bits read 0.
+
+| address | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] en, [1] restart, [2] manual, [3] hold, [4] out_off, [5] cpl_ovr, [6] cpl_val | 0x01 | rw | modes, as above. restart acts when written with 1 and reads 0 |
+| 0x1 | BAND | [3:0] | 0x08 | rw | manual band code |
+| 0x2 | CP | [1:0] | 0x01 | rw | pump current (00 240 µA, 01 300 µA, 10 375 µA, 11 465 µA) |
+| 0x3 | STATUS | [0] lock, [1] cal_fail, [2] order_fail, [3] lor, [7:4] state | 0x00 | ro | flags and the sequencer's state code |
+| 0x4 | FOUND | [3:0] | 0x00 | ro | band in use (the search's pick or BAND) |
+| 0x5 | COUNT_LO | [7:0] | 0x00 | ro | last decided window's count, bits 7 to 0 (512 at lock) |
+| 0x6 | COUNT_HI | [2:0] | 0x00 | ro | last decided window's count, bits 10 to 8 |
+| 0x7 | RESTARTS | [1:0] | 0x00 | ro | ring restarts since the run started |
+
+The state codes in STATUS[7:4] are RESET 0, BIAS 1, LIVE 2, ORDER 3, RESTART 4, NORMAL 5, SEARCH 6, CLOSE 7,
+LOCKWAIT 8, LOCKED 9, LOR 10 and FAIL 11.
+
+## Start-up timing
+
+The sequence runs RESET, BIAS, LIVE, ORDER, NORMAL, SEARCH, CLOSE, LOCKWAIT and LOCKED. Its durations are set
+by the logic's parameters in reference cycles of 10 ns, so the state times are the same at every corner, and the
+corners differ in the band picked. The bias and the ring start within BIAS, tens of nanoseconds after the supply,
+and lock comes at the end of LOCKWAIT's third window (the first while the loop settles, then two good ones). The
+times below are from the model with the RTL, the cold start of the model bench at each corner (the RTL in Icarus
+around the loop model fitted at the corner, with the bias and ring start times of the corner's start-up deck on
+the schematic). The runs were `signoff sim signoff/lecor.toml model --corner C` of 2026-12-21 on the circuits of
+commit fd71ecb, and the whole sign-off runs of commits f3228c5 and 653c850 gave the same state times. Times are
+counted from rst_n's release, in µs.
+
+| corner | bias, ring start (ns) | lock band | BIAS | LIVE | ORDER | NORMAL | SEARCH | CLOSE | LOCKWAIT | LOCKED |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 26, 33 | 5 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ss_hot | 24, 92 | 2 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ff_cold | 33, 20 | 9 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+
+The outputs are enabled with lock, and each buffer's retimed enable passes two to three oscillator periods
+later (under 1 ns). Each ring restart adds 2.2 µs (3.0 µs after an ORDER time-out), so the cold start with three
+restarts is 23.175 µs (logic bench, tt). The specification's limit is 30 µs. A search that ends beyond an end
+band, or a second LOCKWAIT time-out, ends in FAIL with cal_fail and leaves the outputs off.
+
+![Start-up timing at the three corners](plots/startup_timing.png)
+
+## Characteristics
+
+<!-- characteristics: generated by `make results` (benches/results.py); edits between the markers are lost -->
+
+Figures of the whole sign-off run of commit 653c850 (2026-12-21), taken from that run's tables as kept in doc/results.md and set in the form that `make results` (benches/results.py) generates from a run's tables. The second lock point's bw and pm figures and the array row's tt figure are the rounded ones of the same run's summary in the README. Each corner's column holds the worst figure at that corner, over both temperature ends and the mismatch samples where the row takes them. Jitter figures are estimates. The last row is from the drawn array's own configuration (signoff/array.toml), on its extraction alone.
+
+| row | characteristic | limit | tt | ss_hot | ff_cold | unit | worst at | status | kind, bench |
+|---|---|---|---|---|---|---|---|---|---|
+| osc_fmin | lowest frequency of the lowest band, Vctrl window bottom | at most 3.12 | 2.8339 | 2.6867 | 2.9994 | GHz | ff_cold temp=125 | met | schematic, lecor_array extracted, osc |
+| osc_fmax | highest frequency of the highest band, Vctrl window top | at least 3.28 | 3.5008 | 3.3288 | 3.6906 | GHz | ss_hot temp=-40 | met | schematic, lecor_array extracted, osc |
+| osc_overlap | least overlap of adjacent bands, as a share of a band's span | at least 20 | 31.2 | 27.2 | 35 | % | ss_hot temp=125 | met | schematic, lecor_array extracted, osc |
+| bw_min | closed-loop -3 dB bandwidth | at least 1.5 | 2.42 | 1.627 | 2.33 | MHz | ss_hot | met | model, lecor_array extracted, model |
+| bw_max | closed-loop -3 dB bandwidth | at most 4 | 2.59 | 2.32 | 2.607 | MHz | ff_cold | met | model, lecor_array extracted, model |
+| pm | phase margin | at least 50 | 57.6 | 59 | 54.76 | deg | ff_cold | met | model, lecor_array extracted, model |
+| jitter | rms jitter 10 kHz-40 MHz, estimated | at most 1.5 | 0.3386 | 0.407 | 0.3288 | ps | ss_hot | met | model (estimate), lecor_array extracted, model |
+| coldstart | cold start to lock flag, model with the logic | at most 30 | 14.975 | 14.975 | 14.975 | us | tt | met | model with the RTL, lecor_array extracted, model |
+| spur | reference spur at 100 MHz offset | at most -40 | -92.026 | -89.514 | -86.491 | dBc | ff_cold temp=125 | met | schematic, lecor_array extracted, pfdcp |
+| spacing | worst adjacent-phase spacing error of the eight buffered phases | at most 5 | 3.665 |  |  | deg | tt sample 9 | met | schematic, lecor_array extracted, phases |
+| min_pulse | narrowest pulse on any phase while outputs are enabled or disabled, share of a period | at least 40 | 47.57 | 46.85 | 48.55 | % | ss_hot | met | schematic, lecor_array extracted, outen |
+| power | whole loop with loaded buffers | at most 60 | 56.978 |  |  | mW | tt | met | schematic, lecor_array extracted, loop |
+| lock_tt | transistor loop reaches and holds lock, typical | at least 1 | 1 |  |  |  | tt | met | schematic (settling run with a fitted oscillator, and transistor run), lecor_array extracted, loop |
+| lock | transistor loop reaches and holds lock, every corner | at least 1 | 1 | 1 | 1 |  | tt | met | schematic (settling run with a fitted oscillator, and transistor run), lecor_array extracted, loop |
+| model_agree | largest gap between model and transistor phase-step responses over the transistor run, share of the transistors' own correction in that run | at most 20 | 3.9 | 3.15 | 4.67 | % | ff_cold | met | model against schematic, lecor_array extracted, loop |
+| logic_cases | bench cases run | at least 6 | 39 |  |  |  | tt | met | RTL, logic |
+| logic_failures | failed checks of the logic's bench | at most 0 | 0 |  |  |  | tt | met | RTL, logic |
+| logic_reset_x | outputs unknown after reset, Icarus | at most 0 | 0 |  |  |  | tt | met | RTL, logic |
+| route_violations | detailed-route violations | at most 0 |  |  |  |  |  | not measured | routed logic, flow |
+| setup_slack | worst setup slack, slow and fast, 5 % derate | at least 0 |  |  |  | ns |  | not measured | routed logic, flow |
+| hold_slack | worst hold slack, slow and fast, 5 % derate | at least 0 |  |  |  | ns |  | not measured | routed logic, flow |
+| jitter_stretch (stretch) | rms jitter 10 kHz-40 MHz, estimated | at most 1.2 | 0.3386 | 0.407 | 0.3288 | ps | ss_hot | met | model (estimate), lecor_array extracted, model |
+| supply_pj (stretch) | periodic jitter peak-to-peak for 20 mV supply ripple at 1 MHz | at most 1 | 40.089 | 50.683 | 33.772 | ps | ss_hot | missed | model, lecor_array extracted, ripple |
+| osc_vox (project) | largest \|Vgs\|, \|Vgd\|, \|Vgb\| of any oscillator device, strong coupling | at most 1.95 |  |  | 1.902 | V | ff_cold temp=125 | met | schematic, lecor_array extracted, osc |
+| c2_total (project) | the filter's C2 in total with the varactors' load on vctrl at the lock point (DR-3): the plan keeps PM >= 55 deg from 1.2 to 2.2 pF | at least 1.2, at most 2.2 | 1.8398 | 1.4965 | 1.4152 | pF | ff_cold temp=125 | met | schematic, lecor_array extracted, pfdcp |
+| startup_forward (project) | ring started from rest under strong coupling settles in the forward 45-degree mode (DR-8) | at least 1 | 1 | 1 | 1 |  | tt | met | schematic, lecor_array extracted, startup |
+| div_toggle (project) | highest input frequency the divider divides correctly: 1.1 x 3.50 GHz, the top of the coarse range (DR-10) | at least 3.85 | 4.6 | 4.6 | 4.6 | GHz | tt | met | schematic, div |
+| sampler_modes (project) | the transistor sampler, fed by four buffers on four tank phases, reads all four ring modes right (DR-8) | at least 1 | 1 | 1 | 1 |  | tt | met | schematic, div |
+| sampler_clock_loss (project) | with the tanks stopped, the sampler reads 111, never the forward code 000 (DR-8) | at least 7 | 7 | 7 | 7 |  | tt | met | schematic, div |
+| arm_wrong_way (project) | armed detector: the pulse cut never pumps the wrong way under +3 ns and -3 ns reference steps and a ten-cycle reference pause (DR-6) | at most 0 | 0 | 0 | 0 |  | tt | met | schematic, arm |
+| settle_agree (project) | largest gap between model and settling-run phase errors over every reference edge of that run, share of the run's own correction (SR-3) | at most 20 | 6.54 | 9.06 | 4.43 | % | ss_hot | met | model against schematic, lecor_array extracted, loop |
+| lead | each of the eight coupling gates' phase lead on its source tank node at 3.2 GHz, loaded by its coupling device at the normal coupling current (45 +- 15 degrees, design review SR-4: at least cos 15 = 0.97 of the coupling current in phase) | at least 30, at most 60 | 45.2 | 37.231 | 53.053 | deg | ff_cold | met | extracted array alone, lead |
+
+<!-- end of characteristics -->
+
+## Jitter by source
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. The model bench refers the noise of each source, from `.noise` runs of its devices at their bias points
+in a cycle and from the oscillator's impulse sensitivity, to where it enters the loop, shapes it by the loop
+fitted at the corner and integrates it from 10 kHz to 40 MHz at 3.2 GHz. The shares add in power. The table is
+from the model bench at each corner (`signoff sim signoff/lecor.toml model --corner C`, 2026-12-21 from 08:59,
+09:19 and 09:36 UTC, the circuits of commit fd71ecb, model fitted to the schematic with the array extracted). Its
+totals equal those of the whole sign-off run of commit 653c850.
+
+| source | tt (fs) | ss_hot (fs) | ff_cold (fs) |
+|---|---|---|---|
+| reference | 223 | 213 | 229 |
+| charge pump | 170 | 231 | 130 |
+| divider | 109 | 160 | 110 |
+| phase detector | 95 | 150 | 78 |
+| loop filter resistor | 66 | 85 | 53 |
+| oscillator, tail mirror diodes | 62 | 43 | 108 |
+| oscillator, varactor gate bias | 43 | 54 | 35 |
+| oscillator, cross pairs | 42 | 53 | 37 |
+| oscillator, coils, banks and other passives | 34 | 40 | 31 |
+| oscillator, tails | 33 | 31 | 38 |
+| oscillator, coupling pairs | 28 | 33 | 27 |
+| output buffers | 20 | 23 | 18 |
+| total, rms 10 kHz to 40 MHz | 339 | 407 | 329 |
+
+The specification's limit is 1.5 ps (1.2 ps as a stretch row).
+
+The reference is taken at -130 dBc/Hz at 10 kHz from a 100 MHz carrier, falling 10 dB a decade towards a floor of
+-150 dBc/Hz. Inside the loop's bandwidth it reaches the outputs 30 dB higher (N = 32). Its share scales with the
+reference's rms phase noise, so a reference 6 dB worse at every offset gives 446 fs for that share and about 514 fs
+in total at tt. The estimate covers the IP up to its phase outputs. It holds no noise of the supply, of lecor_bias
+or of the receiver's clock wiring and samplers. Periodic jitter from supply ripple is given under Integration.
+
+![Phase noise by source at tt, estimate, whole sign-off run of commit 653c850](plots/phase_noise_tt.png)
+
+## Power by block
+
+The supply current of each block was read once at tt, in a copy of the loop bench's transistor run with a 0 V
+source in each block's supply and in each tank's two tail sources (whole lecor_pll in transistors with the array
+extracted, started in lock with a 0.5 ns phase step, outputs enabled, 20 fF on each phase, normal coupling). The
+loop bench ran with `signoff sim signoff/lecor.toml loop --corner tt` on the circuits of commit fd71ecb
+(2026-12-21, 08:59 to 09:25 UTC), and its copy ran from 09:25 to 09:43 UTC. Each figure is the mean over the run's
+second half (62.5 to 125 ns), the window of loop.power_mw. The blocks add up to the supply's current, and the total
+agrees with that run's loop.power_mw of 56.978 mW.
+
+| block | cells | current (mA) | power (mW) |
+|---|---|---|---|
+| oscillator, regeneration tails (2.27 mA a tank) | 4 × lecor_tank, 4 × lecor_coil | 9.084 | 16.35 |
+| oscillator, coupling tails (0.59 mA a tank) | 4 × lecor_tank | 2.351 | 4.23 |
+| oscillator, varactor bias ladders and enables | 4 × lecor_tank | 0.091 | 0.16 |
+| output buffers with their 20 fF loads | 8 × lecor_obuf (lecor_obin inside) | 13.599 | 24.48 |
+| phase-order sampler | lecor_sampler | 4.068 | 7.32 |
+| divider and dummy loads | lecor_div, 7 × lecor_dload | 1.348 | 2.43 |
+| detector, pump and filter | lecor_pfd, lecor_cp, lecor_lf | 0.574 | 1.03 |
+| bias, with the reference currents it sends to the tails, buffers and sampler | lecor_bias | 0.537 | 0.97 |
+| IP | lecor_pll | 31.651 | 56.97 |
+| the bench's reference driver (two inverters) | not part of the IP | 0.004 | 0.01 |
+
+The divider takes 0.41 mW of its row and the seven dummy loads 2.02 mW. The detector takes 0.15 mW and the pump
+0.88 mW. The same bench gave 54.0 mW at ss_hot and 60.7 mW at ff_cold in the whole sign-off run of commit
+653c850, and the specification's limit is 60 mW at tt. Strong coupling, which is on from BIAS to ORDER during
+start-up, triples the coupling tails' current by its mirror ratio, about 8.5 mW more than the table (an
+estimate, not simulated).
+
+## Area
+
+Only the capacitor array is drawn. Every other figure below is an estimate, and its basis is given.
+
+| part | area (µm²) | basis |
+|---|---|---|
+| capacitor array, lecor_array | 26,830 (163.8 × 163.8 µm) | drawn (layout/array.py), the array's own sign-off run of commit 653c850 |
+| four coils | 490,000 (810,000 with spacing) | estimate. Each is a centre-tapped octagonal spiral of two turns, 10 µm wide at 2 µm spacing, on the kit's thick top metal (met5, 29 mΩ/sq), 350 µm across. The current-sheet expression for planar spirals gives 3.1 nH across the coil, the model's 2 × 1.5 nH, and the winding's 6.3 Ω gives Q ≈ 10 at 3.2 GHz. A 50 µm clearance on each side to the next coil or block gives 450 µm squares |
+| four tanks, lecor_tank | 20,400 | estimate from the netlist (rule below) |
+| charge pump, lecor_cp | 37,400 | estimate from the netlist. The pump's current sources are 66 units of 30 × 2 µm and 9 × 3 µm |
+| loop filter, lecor_lf | 14,700 | estimate. C1 is 22 pF of MIM at the kit's 2.0 fF/µm² (10,940 µm² of plates), with C2's 0.4 pF and the 16 kΩ resistor |
+| eight output buffers, lecor_obuf | 15,300 | estimate from the netlist |
+| bias, detector, divider, seven dummy loads, sampler | 5,900 | estimate from the netlist |
+| analog part without the coils | 120,600 | the drawn array and the estimates above |
+| logic, lecor_ctrl routed | **open** | from the logic's routed flow (sky130hd), not yet run to completion |
+
+The estimates from the netlists take each device's area and multiply it by a layout factor. A transistor counts
+W × (L + 0.58 µm) for its diffusions, times 4 for wells, taps and routing. A MIM capacitor counts its plate times
+1.3. A resistor counts its body times 3 for its heads and spacing. The same rule gives 6,900 µm² for the array,
+which was drawn at 3.9 times that because its routes are drawn at equal lengths around a common centre. The
+blocks without that constraint should come nearer the rule, but the estimates are uncertain by a factor of about
+two. The coils set the IP's size, about 0.93 mm² with their spacing and before the logic.
+
+![The drawn capacitor array](plots/layout_array.png)
+
+## Integration
+
+**Supply.** vdd is 1.8 V ±5 % at the IP's pins. The characteristics are taken at 1.71 V (ss_hot), 1.8 V (tt) and
+1.89 V (ff_cold). The oscillator, the divider and the buffers are on vdd without a regulator, so supply noise
+reaches the phases directly. The stretch row for periodic jitter is missed. A ripple of 20 mV peak to peak at 1 MHz
+gives 40 ps peak to peak at tt (51 ps at ss_hot, 34 ps at ff_cold, model from the measured pushing of the
+oscillator, divider and buffers). This is about 2 to 2.5 ps for each millivolt of ripple near 1 MHz, so vdd must be
+a quiet supply of its own, decoupled on chip, and never shared with the receiver's switching logic. The decoupling
+capacitance is the chip team's choice and was not simulated with the IP.
+
+**Reference.** ref_clk is a CMOS clock at 100 MHz. The benches drive it through two inverters of the kit from a
+source with 100 ps edges. The armed detector tells a state held over a reference pause by the reference's high
+time, and it was run with a duty cycle of 49 % only, so the reference should keep its duty near 50 %. Its phase
+noise enters the jitter as assumed above. The reference also clocks the logic and the register bus, so a stopped
+reference stops the sequencer, and lor then turns the pump and the outputs off from the divider's side.
+
+**Reset and registers.** rst_n may be asserted at any time. The logic is known from the first ref_clk edge of a
+reset, with the divider's clocks stopped, and needs no register access to lock. Register access is synchronous to
+ref_clk, and writes are taken from the third ref_clk edge after rst_n rises.
+
+**Outputs.** Each phase is rated for 20 fF, the receiver's sampler input with its wire. The eight phases must be
+routed with matched length and load to the samplers, because the spacing row (3.7° worst of 20 mismatch samples
+at tt, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°. No fixed phase relation
+between ph[0] and ref_clk is specified. While the outputs are disabled every phase is low, and an enable or disable
+never gives a pulse narrower than 40 % of a period.
+
+**Known limits.** The following items are open.
+
+| item | state |
+|---|---|
+| periodic jitter from supply ripple (stretch row) | missed, 34 to 51 ps peak to peak against 1 ps. A regulated supply for the oscillator and divider is not in this release |
+| oxide stress at two crossing corners | the cross pair's Vgd reached 1.964 V (fs_cold) and 2.018 V (ss_rc_low) at 1.89 V and -40 °C in band 0 with strong coupling, against 1.95 V, on the schematic before the range was widened. It holds at ff_cold (1.902 V) and was not rerun at the crossings |
+| sampler's timing offset at two crossing corners | +17.5 ps (ss_cold) and +12.5 ps (ss_rc_low) against the 10 ps planned. The sampler still reads all four ring modes right there, and a mode's margin is 39 ps |
+| routed logic | the logic's flow (route, setup and hold slack) is not complete |
+| coils | the coils are pi models with Q = 10 and are not drawn. The frequency range reaches 1.5 % beyond the specification's 3.28 GHz at the top (ss_hot) and 3.9 % below its 3.12 GHz at the bottom (ff_cold) with the array extracted, and a drawn coil's inductance and capacitance must keep within that |
+
+## Plots
+
+| plot | content | run, kind |
+|---|---|---|
+| plots/tuning_tt.png | every band's frequency over the control voltage at tt | oscillator bench at tt, schematic with the array extracted |
+| plots/lock_tt.png | control voltage and divider phase error in the settling run at tt | loop bench at tt, settling run, schematic with the array extracted and a fitted oscillator |
+| plots/phase_noise_tt.png | phase noise by source at tt | model bench of the run of commit 653c850, estimate |
+| plots/startup_timing.png | states and controls from reset to lock at the three corners | simulation view, model with the RTL |
+| plots/layout_array.png | the drawn capacitor array | layout/array.py |
+| plots/layout_logic.png | the routed logic | the logic's flow |
