@@ -1,12 +1,3 @@
-# Lecor: eight-phase 3.2 GHz clock generator on SKY130.
-#   make loop   the loop bench at the typical corner (signoff sim), its figures, doc/plots/lock_tt.png
-#   make osc    the oscillator bench at the typical corner, doc/plots/tuning_tt.png
-#   make logic  the logic's bench (reset test and cocotb cases around the loop model)
-#   make layout the drawn array: build/gds/lecor_array.gds and doc/plots/layout_array.png
-#   make test   unit tests, the layout, then `signoff run` whole on every configuration in signoff/, then signoff/pending
-#   make results  doc/results.md from the last sign-off run's tables
-# Each target installs what it needs (a virtual environment in .venv) on a fresh machine.
-
 SHELL   := /bin/bash
 PY3     ?= python3
 VENV    := .venv
@@ -16,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
 
-.PHONY: all venv loop osc logic view test unit signoff pending results crossings layout clean
+.PHONY: all venv loop osc logic view flow test unit signoff pending results crossings layout clean
 
 all: test
 
@@ -59,6 +50,12 @@ view: $(PY)
 	grep -q "the command of bench view exited" build/view.log && failed=1; \
 	$(PY) view/plot_startup.py doc/plots/startup_timing.png $(SIM).view || failed=1; \
 	exit $$failed
+
+# the logic through the kit's OpenROAD flow (the flow bench's figures), then doc/plots/layout_logic.png from its layout
+flow: $(PY)
+	@mkdir -p build
+	$(PY) benches/flow.py build/flow
+	flow/run.sh --no-flow --png build/flow/flow
 
 unit: $(PY)
 	$(PY) -m pytest -q tests

@@ -45,7 +45,7 @@ module lecor_ctrl #(
     localparam int WRW = $clog2(N_WIDE + 1);
     localparam logic [CW:0] TGT2 = (CW + 1)'(2 * CNT_TARGET);
 
-    // row: {bias_en, tail_en, cpl_strong, pre, cp_en, arm, out_en, lock}
+    // row bits bias_en, tail_en, cpl_strong, pre, cp_en, arm, out_en, lock
     function automatic logic [7:0] row(input logic [3:0] s);
         case (s)
             S_RESET:                  row = 8'b0011_0000;
@@ -95,16 +95,17 @@ module lecor_ctrl #(
     logic [7:0]     row_q, row_n;
 
     // window results
-    logic [CW-1:0] c_dist;
     logic          c_fast, c_lock, c_loss, c_live, loss, ring_fail;
-    logic [CW:0]   d4, d5, two_c4, cnt256;
+    logic [CW:0]   two_c4, c5;
+    logic [CW+1:0] sum45;
+    logic          up4, up5, near4, near5, cal_low, cal_high;
     logic [3:0]    pick, code_new;
 
     // divider domains reset from the reference's
     lecor_rstsync u_rst_ref (.clk(clk_ref), .arst_n(rst_n), .rst_n(rst_ref_n));
     lecor_rstsync u_rst_cnt (.clk(cnt_clk), .arst_n(rst_ref_n && !cnt_clr), .rst_n(rst_cnt_n));
 
-    // into clk_ref; ord resets to not forward
+    // synchronisers into clk_ref, ord resetting to not forward
     lecor_sync #(.W(3), .INIT(3'b111)) u_ord  (.clk(clk_ref), .rst_n(rst_ref_n), .d(ord), .q(ord_s));
     lecor_sync #(.W(1))                u_wide (.clk(clk_ref), .rst_n(rst_ref_n), .d(wide), .q(wide_s));
     lecor_sync #(.W(1))                u_ack  (.clk(clk_ref), .rst_n(rst_ref_n), .d(ack), .q(ack_s));
@@ -126,19 +127,43 @@ module lecor_ctrl #(
         .status({state, lor_s, ord_q, cal_q, row_q[0] && !lor_s}), .found(found_q), .count(count_last),
         .restarts, .en, .restart(restart_p), .manual, .hold, .out_off, .cpl_ovr, .cpl_val, .band_reg, .cp_reg);
 
-    // counts against the targets
-    assign c_dist = (w_count >= CW'(CNT_TARGET)) ? w_count - CW'(CNT_TARGET) : CW'(CNT_TARGET) - w_count;
+    // counts against the targets, each a comparison with a constant
     assign c_fast = w_count > CW'(CNT_TARGET);
-    assign c_lock = c_dist <= CW'(LOCK_TOL);
-    assign c_loss = c_dist >= CW'(LOSS_TOL);
+    assign c_lock = w_count >= CW'(CNT_TARGET - LOCK_TOL) && w_count <= CW'(CNT_TARGET + LOCK_TOL);
+    assign c_loss = w_count <= CW'(CNT_TARGET - LOSS_TOL) || w_count >= CW'(CNT_TARGET + LOSS_TOL);
     assign c_live = w_count >= CW'(CNT_LIVE);
 
-    // fifth count: the nearer band, a tie to the lower code
+    // the nearer of the fourth and fifth counts, a tie to the lower code
     assign two_c4 = {s_c4, 1'b0};
-    assign d4     = (two_c4 >= TGT2) ? two_c4 - TGT2 : TGT2 - two_c4;
-    assign d5     = ({1'b0, w_count} >= TGT2) ? {1'b0, w_count} - TGT2 : TGT2 - {1'b0, w_count};
-    assign pick   = (d4 < d5) ? s_b4 : (d5 < d4) ? s_b5 : (s_b4 < s_b5) ? s_b4 : s_b5;
-    assign cnt256 = (pick == s_b5) ? {1'b0, w_count} : two_c4;
+    assign c5     = {1'b0, w_count};
+    assign up4    = two_c4 >= TGT2;
+    assign up5    = c5 >= TGT2;
+    assign sum45  = two_c4 + c5;
+
+    // distances compared without forming them, by the counts on one side of the target and by their sum across it
+    always_comb
+        case ({up4, up5})
+            2'b11: begin
+                near4 = two_c4 < c5;
+                near5 = c5 < two_c4;
+            end
+            2'b00: begin
+                near4 = c5 < two_c4;
+                near5 = two_c4 < c5;
+            end
+            2'b10: begin
+                near4 = sum45 < {TGT2, 1'b0};
+                near5 = sum45 > {TGT2, 1'b0};
+            end
+            default: begin
+                near4 = sum45 > {TGT2, 1'b0};
+                near5 = sum45 < {TGT2, 1'b0};
+            end
+        endcase
+
+    assign pick     = near4 ? s_b4 : near5 ? s_b5 : (s_b4 < s_b5) ? s_b4 : s_b5;
+    assign cal_low  = (pick == s_b5) ? c5 < TGT2 - (CW + 1)'(CAL_TOL) : two_c4 < TGT2 - (CW + 1)'(CAL_TOL);
+    assign cal_high = (pick == s_b5) ? c5 > TGT2 + (CW + 1)'(CAL_TOL) : two_c4 > TGT2 + (CW + 1)'(CAL_TOL);
 
     assign code_new = c_fast ? band_q : s_code;
 
@@ -226,8 +251,7 @@ module lecor_ctrl #(
                             end else begin
                                 band_auto_n = code_new | (4'b0100 >> s_step);
                             end
-                        end else if ((pick == 4'd0 && cnt256 < TGT2 - (CW + 1)'(CAL_TOL)) ||
-                                     (pick == 4'd15 && cnt256 > TGT2 + (CW + 1)'(CAL_TOL))) begin
+                        end else if ((pick == 4'd0 && cal_low) || (pick == 4'd15 && cal_high)) begin
                             state_n = S_FAIL;
                             cal_set = 1'b1;
                         end else begin
@@ -286,7 +310,7 @@ module lecor_ctrl #(
                 state_n = S_RESET;
         endcase
 
-        // a dead ring (LIVE) or a wrong mode (ORDER): restart the tails, or give up after N_RESTARTS
+        // a dead ring or a wrong mode restarts the tails, N_RESTARTS times at most
         if (ring_fail) begin
             if (restarts == 2'(N_RESTARTS)) begin
                 state_n = S_FAIL;
@@ -319,7 +343,8 @@ module lecor_ctrl #(
         if (flags_clr)
             restarts_n = 2'd0;
 
-        w_abort = state_n != state || (state == S_SEARCH && lor_s);
+        // a window's own result never aborts it, as it has ended then
+        w_abort = (state_n != state && !w_done) || (state == S_SEARCH && lor_s);
         w_start = w_want && !w_iss && w_ready && !w_abort;
         if (w_start)
             w_iss_n = 1'b1;

@@ -28,7 +28,7 @@ module lecor_lor #(
         if (!rst_ref_n) ref_t <= 1'b0;
         else            ref_t <= ~ref_t;
 
-    // falling edge: mid reference cycle at lock
+    // falling edge, mid reference cycle at lock
     assign div_n = ~div_clk;
 
     lecor_rstsync u_rst (.clk(div_n), .arst_n(rst_n), .rst_n(rst_div_n));

@@ -1,3 +1,4 @@
+(* keep_hierarchy *)
 module lecor_rstsync (
     input  logic clk,
     input  logic arst_n,

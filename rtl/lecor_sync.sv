@@ -1,3 +1,4 @@
+(* keep_hierarchy *)
 module lecor_sync #(
     parameter int              W    = 1,
     parameter logic [W-1:0]    INIT = '0

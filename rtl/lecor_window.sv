@@ -37,7 +37,8 @@ module lecor_window #(
     assign ready    = (ph == P_IDLE) && !ack;
     // after the flag's crossing latency
     assign done     = (ph == P_WAIT) && (t == TW'(T_ANS)) && !aborted;
-    assign count    = got ? cnt_q : '0;
+    // cleared at each start, so it reads 0 until an answer
+    assign count    = cnt_q;
     assign dead     = !got;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -54,7 +55,7 @@ module lecor_window #(
             void_win <= 1'b0;
             wide_win <= 1'b0;
         end else begin
-            // a window's flags and its answer, while it runs and while it waits
+            // flags and answer of the running window
             if (ph == P_RUN || ph == P_WAIT) begin
                 seen     <= seen | ack;
                 void_win <= void_win | void_in;
@@ -72,6 +73,7 @@ module lecor_window #(
                         got      <= 1'b0;
                         aborted  <= 1'b0;
                         lng      <= long_win;
+                        cnt_q    <= '0;
                         void_win <= void_in;
                         wide_win <= wide_in;
                     end
@@ -85,7 +87,7 @@ module lecor_window #(
                 end
                 P_WAIT: begin
                     t        <= t + 1'b1;
-                    // ack fell: held count stable
+                    // ack fell, the held count stable
                     if (seen && !ack && !got) begin
                         got   <= 1'b1;
                         cnt_q <= held;
@@ -101,7 +103,7 @@ module lecor_window #(
                     end
                 end
                 default: begin
-                    // no answer: counter side reset
+                    // no answer, counter side reset
                     t <= t + 1'b1;
                     if (t == TW'(T_CLR - 1))
                         cnt_clr <= 1'b0;

@@ -131,7 +131,8 @@ of the run, every cycle pumps DN (-200 to -245 fC) while the divider lags by 0.5
 Both are the cross pair's gate-drain voltage (lecor_tank XM1) in band 0 with strong coupling, with vctrl at
 the window top. The last sign-off run read 1.890 V at ff_cold, equal to the supply, so the
 project's row, held at ff_cold alone, does not see the worst case. The osc bench feeds the tails from bench
-current sources, so this stress does not yet include the bias spread below.
+current sources, so this stress does not yet include the bias spread below. Both are mended (section "Oxide
+stress after the strong coupling leg was halved").
 
 ## Own figures
 
@@ -203,3 +204,21 @@ lecor_obuf was not changed, because every run met 40 %.
 The divider (lecor_div) reads fmax_ghz 4.6, the highest tested, at every corner above with the final cells. sf
 at 27 C read 3.85 before the q3 buffer (cnt/8 edge count 7, 9, 7, ... at 4.2 GHz, see the design notes, section
 "Sampler at the slow and skewed corners").
+
+## Oxide stress after the strong coupling leg was halved
+
+After the range was widened for the drawn array, oxide stress read 1.998 V at fs_cold and 2.050 V at ss_rc_low
+moved to 1.89 V and -40 °C. The strong coupling leg of lecor_tank was then halved (+0.5 mA, design notes,
+"Oxide stress at the crossings"). Schematic with the drawn array's extraction, one `signoff sim` run of the osc
+bench each, 2026-12-21:
+
+| run | vox_max_v, before | vox_max_v, after | largest analog stress after |
+|---|---|---|---|
+| fs_cold | 1.998 | 1.891 | top varactor slice's gate, 1.886 V |
+| ss_rc_low at 1.89 V, -40 °C | 2.050 | 1.891 | top varactor slice's gate, 1.886 V |
+| fs_hot | not run | 1.892 | |
+
+The 1.891 V is the tanks' enable logic, whose gates sit at the supply. These runs feed the tails from the
+bench's ideal references. With lecor_bias's own currents (+11 to +53 % of plan at ss_rc_low and ff_cold) the
+stress reaches 2.00 to 2.30 V in scratch decks, which stays open in signoff/pending (osc-vox-bias). The start-up
+bench read forward at ss_cold and sf_cold after the change (67.2 and 30.2 ns).

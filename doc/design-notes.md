@@ -361,7 +361,8 @@ First cut. Each entry: what failed, the cause, the fix. Figures are from the osc
 - Cross pair nfet_01v8_lvt 20/0.15, gates AC-coupled (Cx ~89 fF, Rg 30 kohm to vb = 0.69 vdd).
 - Coupling pair nfet_01v8_lvt 8/0.15. Cc ~40 fF MIM, Rb ~740 ohm res_high_po 2.85 x 5.2 um. The lead measured 48.6
   degrees at 3.2 GHz, tt (budget 45 +- 10).
-- Tails nfet_01v8 L 0.3: 2 mA (x40), 0.5 mA (x20) and +1.0 mA (x40, cpl_strong) from 50 / 25 uA.
+- Tails nfet_01v8 L 0.3: 2 mA (x40), 0.5 mA (x20) and +1.0 mA (x40, cpl_strong) from 50 / 25 uA. The strong leg
+  is now +0.5 mA (x20), see "Oxide stress at the crossings".
 - Varactors: three slices a side, pfet_01v8 6/0.5, 11/0.5, 16/0.5, well on vctrl, source/drain on vss, gates through
   300-370 fF MIM, biased at 0.33, 0.475, 0.62 vdd through 30 kohm.
 - Bank: binary MIM 34.9/69.8/139/279 fF a side, nfet_01v8 switches 4.5/9/18/36 um, off-state drains at 0.33 vdd.
@@ -1252,3 +1253,195 @@ Failure met: batched points at vctrl = 1.45 V were not bit-identical to their si
 netlist reader reads `1.4500` as 1.4500000000000002, and `alter ... = 1.4500` as 1.45. The one bit moved the
 operating point. Fix: values for `alter` are written as the netlist computes them (digits x 1eN). Checked for
 every vctrl text from 0.0000 to 2.0000 and the corner supplies.
+
+## Simulation view (view/, benches/view.py)
+
+lecor_view holds the real lecor_ctrl from rtl/ (with lecor_lor and the registers) and a behavioural analog part
+reduced from model/plant.py. The corner is the parameter CORNER ("tt", "ss_hot" or "ff_cold"), whose figures are
+in view/lecor_view_timing.svh. The bias comes up t_bias after bias_en, and the ring starts t_ring after tail_en in
+the mode that the corner's start-up deck reached. A band's frequency is the lock band's curve moved to that band's
+frequency at the preset. The detector with its cut and wide flag, the pump (currents and node capacitances over
+vctrl, scaled by cp_code), the exact filter and the preset arms are the plant's. The frequency is taken once a
+cycle, so the eight phases are exactly an eighth of a cycle apart. Each phase's buffer takes out_en only while its
+phase is low. The view has no jitter, no supply or temperature inside a corner, no mismatch, no frequency effect
+of cpl_strong, and a sampler that is a delay (t_ord_stop).
+
+view/gen_timing.py writes the timing header and view/plant_CORNER.json from the parameter set that the model bench
+fits and runs its cold start with (model/CORNER/coldstart/plant.json in the run's folder). The committed files
+come from `signoff sim signoff/lecor.toml model --corner C --out build/lead/model_C` at the three corners,
+2026-12-21 10:33 to 10:55 UTC, on the circuits of commit a867712 (schematic with the drawn array's extraction):
+bands 5, 2 and 9, presets 0.7626, 0.7287 and 0.798 V, cold start 14.975 us at each corner.
+
+The view bench runs a cold start at 100 MHz, holds lock, stops the reference for 100 cycles, brings it back and
+waits for the relock, then two cold starts at 97.5 and 102.5 MHz (3.12 and 3.28 GHz). The model's cold start is
+tb/coldstart.py on the same parameter set. `make view`, 2026-12-21 11:00 UTC, model kind:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold start, view and model (us) | 14.975, 14.975 | 14.975, 14.975 | 14.975, 14.975 |
+| coldstart_err_pct (row view_coldstart, at most 10) | 0 | 0 | 0 |
+| states_match, state_gap_us (rows view_states, view_state_gap) | 1, 0 | 1, 0 | 1, 0 |
+| phase_order_ok (row view_order) | 1 | 1 | 1 |
+| spacing_err_deg | 0.0012 | 0.0012 | 0.0009 |
+| freq_ratio | 32.000000 | 32.000000 | 32.000000 |
+| lor_delay_ns (first missing edge to lor) | 95.12 | 95.17 | 95.09 |
+| hold_drift_ppm over the 1 us gap | -297 | -311 | -287 |
+| lor_ok (row view_lor) | 1 | 1 | 1 |
+| relock_us, with no new search | 4.820 | 4.820 | 4.820 |
+| range_lock (3.12 and 3.28 GHz) | 2 | 2 | 2 |
+| cpu_s | 28 | 27 | 25 |
+
+The hold drift comes from the one armed DN pulse that the detector passes before lor rises (about 0.3 pC, 13 mV
+on vctrl). The cold-start row moves in whole count windows: one LOCKWAIT window is 1.38 us, 9.2 % of 14.975 us,
+so the row catches a missed lock or a wrong pick of the search, not a settling error within a window. The rows
+view_states and view_state_gap hold every state's entry time to one reference cycle. A scratch copy of the view
+with its pump at a quarter of its current still locked at 14.975 us at tt.
+
+| failure | cause | fix |
+|---|---|---|
+| the bench could not set the corner with iverilog's -P | Icarus 13 does not bind a string parameter passed down from an enclosing module's string parameter | the bench passes the corner as a literal through a macro (-DLECOR_CORNER); a chip team's instance sets it as a literal |
+| the analog part did not compile | Icarus 13 lets no function call a task, assigns no slice of a two-dimensional array and allows no automatic variable inside fork ... join_none | the table look-up and the filter's closed form are void functions, each table is a one-dimensional array, and the detector's and ring's timers are delayed nonblocking assignments of a generation number |
+| 17 CPU-seconds for 15 us of simulation | vctrl and the frequency were taken every eighth of a cycle | taken once a cycle: 7 s with the same state times |
+| `import model` found benches/model.py | benches/ stood first on the path | the project root goes first |
+
+## Datasheet figures
+
+The datasheet's characteristics table is written by `make results` from the same run tables as doc/results.md,
+between two marker lines. A corner's column holds the worst value there. A missing or garbled table, a row of the
+configuration missing from the run, or markers missing, doubled or reversed fail (tests/test_results.py).
+
+| failure | cause | fix |
+|---|---|---|
+| doc/results.md's "Every run" table showed one bw and one pm a corner (tt: bw 2.59, pm 60.12) where the model bench prints both lock points (2.415 and 2.59 MHz, 57.58 and 60.12 degrees) | the pivot kept values by place, so a place's second value replaced its first | the pivot joins both values of a place; the datasheet takes the worst |
+
+Power by block at tt comes from a scratch copy of the loop bench's transistor run with a 0 V source in each
+block's supply inside lecor_pll and in each tank's tail sources (not kept in the project). The loop bench ran
+first (`signoff sim signoff/lecor.toml loop --corner tt --out build/datasheet/loop`, 2026-12-21 08:59 to 09:25
+UTC, circuits of commit fd71ecb, schematic with the array extracted, cpu_s 1930: power 56.978 mW, locked 1,
+agree_pct 3.9, settle_agree_pct 6.54). The copy ran from 09:25 to 09:43 UTC on one thread (1022 CPU-seconds).
+Means over 62.5 to 125 ns, the window of power_mw. The strong coupling leg changed after this run, but it is off
+in lock, so the figures stand.
+
+| block | mA | mW |
+|---|---|---|
+| regeneration tails (4 tanks, 2.271 mA each) | 9.084 | 16.35 |
+| coupling tails (4 tanks, 0.588 mA each, normal coupling) | 2.351 | 4.23 |
+| tank ladders and enables | 0.091 | 0.16 |
+| lecor_obuf x 8 with lecor_obin and 20 fF loads | 13.599 | 24.48 |
+| lecor_sampler | 4.068 | 7.32 |
+| lecor_div | 0.227 | 0.41 |
+| lecor_dload x 7 | 1.121 | 2.02 |
+| lecor_cp | 0.491 | 0.88 |
+| lecor_pfd | 0.083 | 0.15 |
+| lecor_bias | 0.537 | 0.97 |
+| bench reference driver | 0.004 | 0.01 |
+| sum, and i(vdd) of the same run | 31.655 | 56.978 |
+
+The sampler takes 7.3 mW, 13 % of the loop's power, about three times the divider and its dummy loads. It runs
+at 3.2 GHz in every state, also in lock, where only its mode check is used. The architecture's power split does
+not list it.
+
+Area basis for the estimates: device sums from the leaf netlists (transistors W x (L + 0.58 um), MIM plates,
+res_high_po bodies) times layout factors 4, 1.3 and 3. The same rule gives 6,866 um2 for lecor_array, which is
+drawn at 26,830 um2 (3.9 times), so the estimates are uncertain by about a factor of two. Coils: the current-sheet
+expression for an octagonal spiral, two turns of 10 um at 2 um on met5, 350 um outer, gives 3.11 nH and 6.3 ohm
+(Q 9.9 at 3.2 GHz). MIM density 2.0 fF/um2.
+
+## Oxide stress at the crossings (lecor_tank)
+
+The osc bench judges oxide stress in band 0 at strong coupling at the top supply, with the tails on bench current
+sources. After the range was widened for the drawn array, the crossings read (schematic with the array extracted,
+`signoff sim signoff/crossings/lecor-crossings.toml osc --corner C [--at vdd=1.89 --at temp=-40]`, 2026-12-21):
+
+| run (UTC) | vox_max_v | cross pair Vgd, Vgb | top varactor slice Vgs | swing a side | fmin, fmax (GHz), overlap (%) |
+|---|---|---|---|---|---|
+| fs_cold, before, 09:00 | 1.998 | 1.998, 1.930 | 1.953 | 0.79 V | 2.8234, 3.4997, 41.7 |
+| fs_cold, after, 09:40 | 1.891 | 1.814, 1.852 | 1.886 | 0.69 V | 2.8231, 3.4992, 41.8 |
+| ss_rc_low at 1.89 V, -40 °C, before, 09:08 | 2.050 | 2.050, 1.934 | 1.946 | 0.84 V | 2.9868, 3.6806, 42.8 |
+| ss_rc_low at 1.89 V, -40 °C, after, 09:46 | 1.891 | 1.878, 1.864 | 1.886 | 0.74 V | 2.9866, 3.6801, 42.9 |
+
+**Failure: oxide stress 1.998 V at fs_cold and 2.050 V at ss_rc_low at 1.89 V, -40 °C.** Cause: the cross pair's
+worst Vgd falls where a drain is at its top (vdd + A) and its gate, which takes the opposite node through Cx, at
+its bottom (vb - aA, a about 0.75), so Vgd = vdd - vb + A(1 + a). The strong coupling leg's +1.0 mA added to the
+tank's 2.5 mA drove the swing to 0.8 V a side in band 0, where the tank's resistance is highest. Strong coupling
+only chooses the mode at start-up. Fix: the strong leg XM7 from W 80 to 40 (+0.5 mA, 1.0 mA of coupling in all).
+Scratch decks with copies of the tank gave 1.915 V at fs_cold for +0.7 mA, 1.901 and 1.917 V for +0.6 mA, and
+1.886 V at both for +0.5 mA, taken for its margin. The 1.891 V after the fix is the tanks' enable logic, whose
+gates sit at the supply; the largest analog stress is the top varactor slice's gate (1.886 V). Runs after the
+change: osc at tt, ss_hot and ff_cold (band ends within 0.02 % of the run of 653c850, the top margin at ss_hot
+-40 °C 1.47 % against 1.49 %, osc_vox 1.890 V at ff_cold at both temperature ends), startup at tt, ss_hot and
+ff_cold (forward, lag 45.2 to 45.3 degrees, start 33.2, 89.7 and 20.2 ns, ss_hot 1.5 ns later than before), and
+at ss_cold and sf_cold (forward, 67.2 and 30.2 ns). fs_hot reads 1.892 V. Bench CPU about 7,160 s and scratch
+decks about 2,100 s.
+
+**Open: the real bias's spread.** The osc bench's ideal 200 and 100 uA references hide the bias cell's spread.
+With the bias cell's own output currents (measured into the four mirror diodes) put into the bench's oxide-stress
+deck (the new tank, band 0, window top; scratch, not a row):
+
+| case | bias current against plan | strong coupling | normal coupling |
+|---|---|---|---|
+| ss_rc_low, 1.89 V, -40 °C | +11 % | 2.026 V | not run |
+| ss_rc_low, 1.89 V, 27 °C | +43 % | 2.295 V | 2.071 V |
+| ff_cold, 125 °C | +53 % | 2.166 V | 2.003 V |
+
+Normal coupling already fails there, so a smaller strong leg cannot mend it. The swing must be held by tail
+references with less spread than lecor_bias's -30 to +53 %, by an amplitude loop, or by the lower tank supply of
+the regulated rails (the architecture's supply-rejection section). Listed in signoff/pending (osc-vox-bias).
+
+## Sampler's sampling instant: third attempt (not met)
+
+The two attempts before are in "Sampler at the slow and skewed corners": the delay pair's P/N split (equal offsets
+at tt, the data pulses lost their width at ss_hot, not kept), and the dummy-load retrim after the four-stage chains
+(kept: met at tt, ss_hot and ff_cold, missed at ss_cold and ss_rc_low). The first cut's change from a comparison
+with vdd/2 to one with the input's own complement mended a 40 to 90 ps error and is not counted.
+
+A scratch harness (not kept) ran the div bench's offset deck with three probe delays a deck and narrowed the
+flip to 1.25 ps. It falls in the bench's 5 ps cells at ss_cold, tt, ss_hot, ff_cold and ss_rc_low. Present cell,
+rise / fall: tt +4.0 / +1.2 ps, ss_hot -7.2 / +6.9, ff_cold +1.2 / -3.7, ss_cold +15.3 / -4.4, ss_rc_low +12.5 /
++1.2, sf_cold +8.3 / -8.3, fs_cold +4.7 / +3.3 (2026-12-21 10:05 to 10:15 UTC, schematic).
+
+Cause. For a rising input, f falls through XF's weak n (1.5 um) about 40 ps before d rises through XG's p, so d
+and f cross near ground (0.17 V at ss_cold, 0.31 V at tt, 0.34 V at ss_hot), where the lvt input pair barely
+conducts and the latch waits. A falling input crosses high (1.26 to 1.29 V). The wait costs 37, 22 and 22 ps at
+ss_cold, tt and ss_hot. The delay pair adds 18, 20 and 37 ps to the rising path, which cancels the wait at tt
+only: +20 ps at ss_cold, -14 ps at ss_hot. The pfet's edges slow far more than the nfet's at ss_cold (an inverter
+at fan-out 8: 122 ps rising against 27 ps falling, 94 against 50 ps at ss_hot).
+
+Changes tried in scratch copies (rise / fall at tt, ss_hot, ss_cold):
+
+| change | result |
+|---|---|
+| two balanced stages more on the data side | -36 / -19, -43 / -28, -47 / -25 ps: the data comes 35 ps late |
+| d from the fourth stage, f an inverter of d (best sizing) | within 10 ps at tt, ss_hot, ss_cold, ss_rc_low, fs_cold and fs_hot; falling inputs -17 to -19 ps at ff_cold, sf_cold, ff_hot_lv, sf_hot and ff_rc_high (d falls before f rises) |
+| d from one slow stage, f from two fast ones in parallel | +0.6 and +3.1 ps at ss_cold, -27.5 and -21.9 ps at ss_hot |
+| four input devices a latch | ss_hot +13.4 / -25.9, ss_cold +13.4 / -37.8; an output left at 0.61 V at tt |
+
+Not kept. lecor_sampler keeps its devices. What would remove the cause rather than trim it is a complement that
+comes from the ring (the buffers' CML stage has both polarities), which changes lecor_sampler's ports, or a sense
+latch with n and p input pairs. The harness cost about 8,000 CPU-seconds. The row stays open with its best figure
+(+17.5 ps at ss_cold in the div bench's 5 ps cells).
+
+## Stretch rows
+
+jitter_stretch (1.2 ps): met at every corner with no change, 0.338, 0.407 and 0.329 ps at tt, ss_hot and ff_cold
+(model bench, estimate, `build/lead/model_C` runs of 2026-12-21 on the circuits of a867712). The oscillator's
+share is the largest part at ss_hot. No attempt beyond the design as it stands was needed.
+
+supply_pj (1 ps): one attempt, in a scratch copy of the project. The ladder's top resistor (vdd to vk3) was
+replaced by a pfet mirror (W 60 / L 2) fed by an nfet (W 3.25 / L 1) on the coupling reference ib_cpl, about 24
+uA into vk3, so vk3, vb, vk2, vk1 and vbb are I x R to ground. dvk3/dvdd fell from 0.725 to 0.157 at tt (0.228 at
+ss_hot, 0.135 at ff_cold; the nfet's output conductance leaves the rest). Ripple bench at tt (schematic, 09:52
+and 10:04 UTC, cpu_s 379 and 462):
+
+| part | the ladder on vdd | taps referred to ground |
+|---|---|---|
+| oscillator pushing (MHz/V) | -31.887 | -10.786 |
+| oscillator (ps pk-pk) | 21.777 | 7.337 |
+| divider (ps) | 16.553 | 16.539 |
+| buffer (ps) | 1.953 | 1.953 |
+| pj_pp_ps (row 1 ps) | 40.282 | 25.830 |
+
+The copy's osc bench at tt: fmin 2.8352, fmax 3.4951 GHz, overlap 30.2 %, Kvco at lock 78.9 and 76.0 MHz/V.
+Not kept. With lecor_bias's spread the taps would move by about +20 % at ss_hot and -16 % at ff_cold against the
+ladder (estimated, not run), shifting the range, Kvco and the top slice's oxide margin, and even with no
+oscillator pushing the divider and a buffer leave 18.5 ps. The row needs the regulated rails.
