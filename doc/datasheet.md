@@ -254,7 +254,7 @@ estimate, not simulated).
 
 ## Area
 
-Only the capacitor array is drawn. Every other figure below is an estimate, and its basis is given.
+The capacitor array is drawn and the logic is routed. Every other figure below is an estimate, and its basis is given.
 
 | part | area (µm²) | basis |
 |---|---|---|
@@ -266,14 +266,14 @@ Only the capacitor array is drawn. Every other figure below is an estimate, and 
 | eight output buffers, lecor_obuf | 15,300 | estimate from the netlist |
 | bias, detector, divider, seven dummy loads, sampler | 5,900 | estimate from the netlist |
 | analog part without the coils | 120,600 | the drawn array and the estimates above |
-| logic, lecor_ctrl routed | **open** | from the logic's routed flow (sky130hd), not yet run to completion |
+| logic, lecor_ctrl routed | 30,340 (core 28,935) | routed on sky130hd by the logic's flow, 1,847 cells at 40 % utilisation (`signoff sim signoff/lecor.toml flow`, 2026-12-21, commit 2f47c4f's logic) |
 
 The estimates from the netlists take each device's area and multiply it by a layout factor. A transistor counts
 W × (L + 0.58 µm) for its diffusions, times 4 for wells, taps and routing. A MIM capacitor counts its plate times
 1.3. A resistor counts its body times 3 for its heads and spacing. The same rule gives 6,900 µm² for the array,
 which was drawn at 3.9 times that because its routes are drawn at equal lengths around a common centre. The
 blocks without that constraint should come nearer the rule, but the estimates are uncertain by a factor of about
-two. The coils set the IP's size, about 0.93 mm² with their spacing and before the logic.
+two. The coils set the IP's size, about 0.95 mm² with their spacing and the logic.
 
 ![The drawn capacitor array](plots/layout_array.png)
 
@@ -308,9 +308,9 @@ never gives a pulse narrower than 40 % of a period.
 | item | state |
 |---|---|
 | periodic jitter from supply ripple (stretch row) | missed, 34 to 51 ps peak to peak against 1 ps. A regulated supply for the oscillator and divider is not in this release |
-| oxide stress at two crossing corners | the cross pair's Vgd reached 1.964 V (fs_cold) and 2.018 V (ss_rc_low) at 1.89 V and -40 °C in band 0 with strong coupling, against 1.95 V, on the schematic before the range was widened. It holds at ff_cold (1.902 V) and was not rerun at the crossings |
+| oxide stress with the bias cell's spread | with the oscillator's tails fed by ideal references the largest stress is 1.891 V at fs_cold and at ss_rc_low moved to 1.89 V and -40 °C (against 1.95 V). With lecor_bias's own currents, which run 11 to 53 % above plan at those corners, scratch runs reach 2.00 to 2.30 V in band 0 at the window's top |
 | sampler's timing offset at two crossing corners | +17.5 ps (ss_cold) and +12.5 ps (ss_rc_low) against the 10 ps planned. The sampler still reads all four ring modes right there, and a mode's margin is 39 ps |
-| routed logic | the logic's flow (route, setup and hold slack) is not complete |
+| routed logic | routed with no violation and positive slack at both corners (setup 0.030 ns, hold 0.055 ns). The flow's own LVS (`make lvs`) fails as installed and is not used, and the routed logic has no sign-off DRC or LVS of its own |
 | coils | the coils are pi models with Q = 10 and are not drawn. The frequency range reaches 1.5 % beyond the specification's 3.28 GHz at the top (ss_hot) and 3.9 % below its 3.12 GHz at the bottom (ff_cold) with the array extracted, and a drawn coil's inductance and capacitance must keep within that |
 
 ## Plots

@@ -1445,3 +1445,51 @@ The copy's osc bench at tt: fmin 2.8352, fmax 3.4951 GHz, overlap 30.2 %, Kvco a
 Not kept. With lecor_bias's spread the taps would move by about +20 % at ss_hot and -16 % at ff_cold against the
 ladder (estimated, not run), shifting the range, Kvco and the top slice's oxide margin, and even with no
 oscillator pushing the divider and a buffer leave 18.5 ps. The row needs the regulated rails.
+
+## The logic's flow (flow/, benches/flow.py)
+
+`flow/run.sh` takes rtl/ (top lecor_ctrl) through the kit's stock OpenROAD flow on sky130hd, `make -f
+$FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish`, in a work folder of its own. NUM_CORES comes from the
+environment (2 when unset). The flow reads the SystemVerilog through its slang front end, with yosys's own adders
+(SYNTH_ARGS = -noabc) and no half-adder cells, which chained the counter's carries. The router's seed is fixed
+(OR_SEED = 7). The bench `flow` (no corners) prints route_violations, setup_slack_ns and hold_slack_ns (the worse
+corner of each) and its own figures: cells, core and die area, the synchronisers kept and cpu_s. The flow's
+`make lvs` fails as installed and is not used. Nothing stands in for a sign-off DRC or LVS of the routed logic:
+the project relies on the router's own count (0 violations, 0 antenna violations).
+
+Corners. The slow corner is sky130_fd_sc_hd__ss_n40C_1v60. 1.60 V is the kit's highest ss supply below 1.71 V with
+a library at both temperature ends, and at that supply the cells are slower at -40 °C than at 100 °C (an inverter
+0.040 against 0.032 ns, a dfrtp's clock to Q 0.61 against 0.59 ns at the smallest table entry). The fast corner
+is sky130_fd_sc_hd__ff_n40C_1v95, the first supply above 1.89 V, where a flop's clock to Q is shortest.
+Synthesis maps against the slow library. The SDC sets a 5 % derate (early 0.95, late 1.05).
+
+Constraints (flow/lecor_ctrl.sdc). clk_ref 10 ns. div_clk 8 ns, because f_osc / 32 reaches 120 MHz at the
+divider's tested top of 3.85 GHz during the search. cnt_clk 2.05 ns (488 MHz), because f_osc / 8 is 481 MHz
+there. The three clocks are asynchronous. Clock uncertainty is 0.05 ns, taken as the clocks' jitter alone since
+they are propagated through a built tree and derated. The register bus is timed on clk_ref. ord, wide and rst_n
+enter through 2-flop synchronisers. The analog-facing controls get half a reference cycle, and lor, cp_en, out_en
+and lock also 4 ns from div_clk's falling edge, where lecor_lor launches them. Cells with three or four series
+PMOS and mux2 are not used, because they take 1 to 1.5 ns at the slow corner. lecor_sync, lecor_rstsync and
+lecor_slice carry keep_hierarchy, so synthesis merges nothing across a synchroniser, and the bench counts the
+synchronisers whose two flops are both in the routed netlist.
+
+| failure | cause | fix |
+|---|---|---|
+| setup missed by 2.5 ns on cnt_clk and 1.2 ns on clk_ref at the slow corner; 20 CPU-minutes, most in repair after global routing | the 11-bit counter incremented, compared with 2047 and muxed in one 2 ns cycle, and the window decodes drove every bit. At ss_n40C_1v60 a dfrtp's clock to Q is 0.8 to 0.9 ns and its setup 0.35 ns, which leaves about two gates | lecor_count rebuilt so that every flop has one or two gates before it (doc/logic.md, "Frequency count"). Compared cycle by cycle with the previous module in Icarus: 6.36 million cnt_clk cycles, 6,781 windows of 0 to 2,100 counts, saturation and resets inside windows, no difference; ten slips planted in the new module each gave differences |
+| the search's pick formed two distances from the target and compared them, two carry chains in series | | the distances are compared without forming them. Proved equal to the previous lecor_ctrl by yosys's equiv_make and equiv_simple (515 equivalences); with the search fault applied 4 stay unproven |
+| the window's synchroniser into cnt_clk reset high and mapped to a set flop (1.23 ns clock to Q) | | the window is synchronised inverted, resetting low |
+| one flop drove nine bits through a buffer | yosys merged three equal copies of a flag flop | the copies live in lecor_slice, kept whole |
+| or4 and or3 cells (1.4 ns each at the slow corner) on the decision paths | the mapping chose them | those cells are not used, and synthesis maps against the slow library |
+| a reset-removal check on the count domain stayed 0.04 ns short | the flow's hold repair inserts no buffer while a setup violation remains | closed once setup closed |
+| setup -0.035 ns at the slow corner with 0.10 ns of clock uncertainty | | uncertainty 0.05 ns (the reason above): setup +0.030 ns |
+
+Two changes were not proved equal and rest on the benches: a window's own result no longer aborts it, and
+lecor_window clears its count at each start instead of gating it. `held` is now stable from ack's fall until
+the edge after the next start. Checks after them: the logic bench (39 cases, 0 failures, reset_x 0), the view bench
+(every row met at the three corners), the search fault (86 failures, as before), Verilator lint clean.
+
+Result (`signoff sim signoff/lecor.toml flow --out build/flow/sim`, 2026-12-21, ended 12:26 UTC): route
+violations 0, setup slack 0.030 ns (slow), hold slack 0.055 ns, 1,847 cells, core 28,935 um2, die 30,340 um2,
+9 of 9 synchronisers kept (24 flops), 962 CPU-seconds and 637 s of wall time on two cores, about half of it in
+detailed routing. The setup margin is about one repair step. The new counter simulates about 2.4 times slower in
+Icarus, so the logic bench takes longer.

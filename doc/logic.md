@@ -134,6 +134,11 @@ cnt_clk is the divider's /8 node, 400 MHz at 3.2 GHz. A window of 128 reference 
 counts, 6.25 MHz of oscillator frequency a count. The fifth search count over 256 cycles gives 1024, 3.125 MHz a
 count. A band step of about 37 MHz is about 6 counts in a 128-cycle window. The count saturates at 2047.
 
+The counter (lecor_count) keeps every flop within one or two gates of its inputs, so that it counts at 488 MHz
+at the slow corner. Its two low bits step on every cnt_clk edge of a window, and the nine high bits (three
+lecor_slice of three bits) load an increment that is prepared a cycle or two ahead from registered group carries.
+This holds because counting runs without a break from a window's start.
+
 Each window is timed on clk_ref, and the count crosses back by a held-data handshake. A window whose count has
 not come back T_ANS = 8 reference cycles after its end is a count of 0 (a dead or stopped ring), which is a
 failure in LIVE and loss of lock in LOCKWAIT and LOCKED. The counter side is then reset (see Crossings), so it
@@ -237,7 +242,7 @@ Writes to ro addresses are ignored. Unused addresses (0x8 to 0xF) and unused bit
 | ord[2:0] | sampler | clk_ref | 2-flop synchroniser per bit, acted on only after 8 consecutive equal cycles |
 | wide | lecor_pfd | clk_ref | 2-flop synchroniser |
 | window (start/stop level) | clk_ref | cnt_clk | 2-flop synchroniser, a new window starting only after the last answer has returned |
-| count[10:0] + ack | cnt_clk | clk_ref | held-data handshake, the count held from the edge ack falls until the next window ends, ack through a 2-flop synchroniser |
+| count[10:0] + ack | cnt_clk | clk_ref | held-data handshake, the count held from the edge ack falls until the edge after the next window's start, ack through a 2-flop synchroniser |
 | counter reset | clk_ref | cnt_clk | after a window with no answer, asserted asynchronously and released on cnt_clk |
 | reference /2 toggle | clk_ref | div_clk | two flops on div_clk's falling edge |
 | missing-edge flag | div_clk | clk_ref | level held 8 div cycles, 2-flop synchroniser |
@@ -256,7 +261,8 @@ period covers it.
 |---|---|---|
 | reset | `iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv && vvp -n build/reset_tb.vvp` | `reset_x = 0` |
 | lint | `verilator --lint-only -Wall --top-module lecor_ctrl rtl/*.sv` | no warnings |
-| synthesis | `yosys -p "read_slang rtl/*.sv --top lecor_ctrl; synth -top lecor_ctrl"` | no latches, 1178 generic cells, 207 of them flops |
+| synthesis | `yosys -p "read_slang rtl/*.sv --top lecor_ctrl; synth -top lecor_ctrl"` | no latches, 1221 generic cells, 217 of them flops |
+| flow | `make flow` (the kit's stock OpenROAD flow on sky130hd, flow/) | 1847 cells routed with no violation, worst setup slack 0.030 ns and hold slack 0.055 ns over the slow and fast corners |
 
 The reset test samples all 25 output bits every nanosecond, for 100 ns in reset and 400 ns after release with
 div_clk and cnt_clk stopped, then the same with them running (with register reads after release). It fails
