@@ -35,64 +35,66 @@ configure and integrate the IP.
 
 ## Results
 
-Figures of one whole `make test` through `.ci/run` in a clean clone with an empty HOME (2026-12-21, commit
-653c850, 40.5 minutes and 224.9 CPU-minutes on 8 cores; doc/results.md lists every row at every corner).
-Transistor figures are from the schematic with the drawn array's extraction in every bench that holds
-lecor_array (osc, startup, pfdcp, loop, model, ripple, phases, outen); model figures are from the loop model
-fitted to those block runs at the same corner; the logic's from the RTL in Icarus. The drawn array's own
-configuration (signoff/array.toml) ended SIGNOFF PASS: DRC zero in the kit's KLayout deck and Magic's rules, LVS
-match, the coupling-lead row met, its fault caught; 26,830 um2 (163.8 x 163.8 um). The lock rests on two runs a corner
-(bench loop): a settling run of the transistor detector, pump and filter around an oscillator and divider fitted
-at the corner (locked within 29, 31 and 18 ps after 0.72, 0.98 and 0.65 us at tt, ss_hot and ff_cold), and ten
-reference cycles of the whole loop in transistors from lock with a 0.5 ns step (32 cycles in each; the error
-fell from 688 to 180 ps at tt, 938 to 508 ps at ss_hot, 506 to 120 ps at ff_cold). Rows marked *open* stand in
-`signoff/pending`.
+Figures of one whole `make test` through `.ci/run` in a clean clone with an empty HOME (2026-12-21 12:53-14:09
+UTC, commit e54821a, 75.9 minutes and 471.9 CPU-minutes on 8 cores of an Intel Xeon at 2.00 GHz;
+doc/results.md lists every row at every corner). Transistor figures are from the schematic with the drawn
+array's extraction in every bench that holds lecor_array (osc, startup, pfdcp, loop, model, ripple, phases,
+outen); model figures are from the loop model fitted to those block runs at the same corner; the logic's from
+the RTL in Icarus and from its routed netlist. Both configurations ended SIGNOFF PASS. The drawn array's own
+(signoff/array.toml): DRC zero in the kit's KLayout deck and Magic's rules, LVS match, the coupling-lead row met,
+its fault caught; 26,830 um2 (163.8 x 163.8 um). The lock rests on two runs a corner (bench loop): a settling run
+of the transistor detector, pump and filter around an oscillator and divider fitted at the corner (locked within
+25, 30 and 18 ps after 0.72, 0.98 and 0.65 us at tt, ss_hot and ff_cold), and ten reference cycles of the whole
+loop in transistors from lock with a 0.5 ns step (32 cycles in each; the error fell from 688 to 180 ps at tt,
+938 to 509 ps at ss_hot, 506 to 120 ps at ff_cold). Items not met stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | kind, bench |
 |---|---|---|---|---|---|
 | osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.834 | 2.687 | 2.999 | schematic, array extracted, osc (worst of -40 and 125 °C) |
-| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.501 | 3.3288 | 3.691 | schematic, array extracted, osc (worst of -40 and 125 °C) |
+| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.500 | 3.3282 | 3.690 | schematic, array extracted, osc (worst of -40 and 125 °C) |
 | osc_overlap: adjacent bands | ≥ 20 % | 31.2 | 27.2 | 35.0 | schematic, array extracted, osc (worst of -40 and 125 °C) |
 | bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 2.42, 2.59 | 2.32, 1.63 | 2.33, 2.61 | model, at both extreme lock points |
 | pm: phase margin | ≥ 50° | 57.6, 60.1 | 59.0, 62.0 | 54.8, 57.5 | model, at both extreme lock points |
-| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.339 | 0.407 | 0.329 | model, estimate from .noise and the ISF |
+| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.338 | 0.407 | 0.329 | model, estimate from .noise and the ISF |
 | coldstart: reset to lock flag | ≤ 30 us | 14.975 | 14.975 | 14.975 | model with the RTL in Icarus (start-up deck at the corner) |
-| spur: reference spur | ≤ -40 dBc | -92.0 | -89.5 | -86.5 | schematic, array extracted, pfdcp (worst of -40 and 125 °C) |
+| spur: reference spur | ≤ -40 dBc | -92.2 | -88.9 | -82.9 | schematic, array extracted, pfdcp (worst of -40 and 125 °C) |
 | spacing: adjacent-phase error | ≤ 5° | 3.67 | | | schematic, array extracted, phases (worst of 20 mismatch samples, tt) |
 | min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.6 | 46.9 | 48.6 | schematic, array extracted, outen (40 toggles over a vernier) |
 | power: whole loop, loaded buffers | ≤ 60 mW | 57.0 | | | schematic, array extracted, loop transistor run (tt only; 54.0 at ss_hot, 60.7 at ff_cold) |
 | lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, array extracted, loop: settling run and transistor run |
-| model_agree: model against transistors | ≤ 20 % | 3.90 | 3.15 | 4.67 | model against schematic, loop transistor run |
+| model_agree: model against transistors | ≤ 20 % | 4.04 | 3.26 | 4.51 | model against schematic, loop transistor run |
 | logic_cases, logic_failures, logic_reset_x | ≥ 6, = 0, = 0 | 39, 0, 0 | | | RTL in Icarus: cocotb cases around the model at tt; reset test |
-| route, setup, hold (flow) | | | | | *open*: the flow is not built |
-| jitter_stretch (stretch) | ≤ 1.2 ps | 0.339 | 0.407 | 0.329 | model, estimate |
-| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 40.1 | 50.7 | 33.8 | model from measured pushing (missed; gates nothing) |
-| settle_agree (project, SR-3) | ≤ 20 % | 6.54 | 9.06 | 4.43 | model against schematic, loop settling run |
-| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.902 | schematic, array extracted, osc, strong coupling, -40 and 125 °C |
+| route_violations, setup_slack, hold_slack | = 0, ≥ 0, ≥ 0 ns | 0, 0.030, 0.055 | | | routed logic, flow (the kit's OpenROAD flow on sky130hd; worse of its slow and fast corners) |
+| jitter_stretch (stretch) | ≤ 1.2 ps | 0.338 | 0.407 | 0.329 | model, estimate |
+| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 40.3 | 50.8 | 33.8 | model from measured pushing (missed; gates nothing) |
+| settle_agree (project, SR-3) | ≤ 20 % | 6.38 | 9.04 | 4.42 | model against schematic, loop settling run |
+| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, array extracted, osc, strong coupling, -40 and 125 °C |
 | startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, array extracted, startup: supply ramp, real bias, no .ic, mismatch |
-| c2_total (project, DR-3) | 1.2-2.2 pF | 1.74-1.84 | 1.50-1.61 | 1.42-1.50 | schematic, array extracted, pfdcp (-40 and 125 °C) |
+| c2_total (project, DR-3) | 1.2-2.2 pF | 1.74-1.83 | 1.50-1.60 | 1.41-1.50 | schematic, array extracted, pfdcp (-40 and 125 °C) |
 | div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | schematic, div (4.6 GHz is the highest tested) |
 | sampler_modes, sampler_clock_loss (project) | = 1, = 7 | 1, 7 | 1, 7 | 1, 7 | schematic, div |
 | arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | 0 | schematic, arm (+3 ns, -3 ns steps and a ten-cycle pause) |
+| view_coldstart (project): view against model | ≤ 10 % | 0.0 | 0.0 | 0.0 | simulation view in Icarus against the model's cold start |
+| view_states, view_state_gap, view_order, view_lor (project) | = 1, ≤ 0.01 us, = 1, = 1 | 1, 0, 1, 1 | 1, 0, 1, 1 | 1, 0, 1, 1 | simulation view in Icarus |
 | lead (array, SR-4): coupling lead at 3.2 GHz, eight paths | 30-60° | 45.2 | 37.2 | 53.1 | extracted array alone, coupling devices at their bias (benches/lead.sp) |
 
 Own figures, not rows (the same run): search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd); lock band 5 / 2 / 9
-at 0.747 / 0.929 / 0.665 V, Kvco there 87 / 82 / 86 MHz/V; Icp 296 / 237 / 369 uA with the filter's R 16.0 /
-19.0 / 13.4 k; C2 in total 1.92 / 1.66 / 1.99 pF at the lock point; reset pulse 192 / 234 / 157 ps; divider delay
-763 / 1002 / 594 ps; cnt = f/8 at every corner; detector cut 1.09 / 1.58 / 0.78 ns and wide threshold 0.98 /
-1.39 / 0.69 ns (arm bench); start-up deck: bias 26 / 24 / 33 ns and ring 33 / 92 / 20 ns after the supply,
-forward mode. Range margins on the extracted array: 1.5 % beyond 3.28 GHz at the top (ss_hot, -40 °C), 3.9 %
-below 3.12 GHz at the bottom (ff_cold, 125 °C); on the schematic (the same cells, no estimates) 3.419 and 3.058
-GHz. The cold start is the same at the three corners because lock comes only at the end of a count window: BIAS
-at 0.025 us, ORDER 1.725, SEARCH 2.295, LOCKWAIT 10.835, LOCKED 14.975 us (doc/logic.md). Random jitter and
-phase noise are estimates from simulated sensitivities and device noise, never figures from a noiseless
-transient (doc/plots/phase_noise_tt.png).
+at 0.751 / 0.930 / 0.668 V, Kvco there 86 / 82 / 86 MHz/V; Icp 296 / 237 / 369 uA with the filter's R 16.8 /
+19.0 / 14.5 k at 125 °C; C2 in total 1.74-1.83 / 1.50-1.60 / 1.41-1.50 pF; reset pulse 196-202 / 242-251 /
+161-170 ps; detector cut 1.10 / 1.58 / 0.79 ns and wide threshold 0.98 / 1.39 / 0.69 ns (arm bench); start-up
+deck: ring 33 / 90 / 20 ns after the supply, forward mode; the routed logic 1,847 cells, 30,340 um2. Range
+margins on the extracted array: 1.5 % beyond 3.28 GHz at the top (ss_hot, -40 °C), 3.9 % below 3.12 GHz at the
+bottom (ff_cold, 125 °C). The cold start is the same at the three corners because lock comes only at the end of
+a count window: BIAS at 0.025 us, ORDER 1.725, SEARCH 2.295, LOCKWAIT 10.835, LOCKED 14.975 us (doc/logic.md);
+the simulation view gives the same instants and returns lock 4.82 us after the reference comes back. Random
+jitter and phase noise are estimates from simulated sensitivities and device noise, never figures from a
+noiseless transient (doc/plots/phase_noise_tt.png).
 
 The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
 the skewed corners at both temperature ends) were run outside CI on each block's shortest bench
-(doc/corners.md, `make crossings`): every specification row held there. The sampler's clock-loss detector and
-the armed detector after a pause, which failed at some crossings, are mended; the cross pair's oxide stress at
-two crossings and the sampler's timing offset at two are listed in `signoff/pending`.
+(doc/corners.md, `make crossings`): every specification row held there, and the cross pair's oxide stress holds
+1.95 V there with ideal tail references. The oxide stress with lecor_bias's own spread and the sampler's timing
+offset at two crossings are listed in `signoff/pending`.
 
 ## Commands
 
@@ -111,8 +113,11 @@ Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts un
 under `PDK_ROOT` must be installed.
 
 The project needs the sign-off command `signoff` (on PATH). It judges what the project builds; the project
-writes no check of its own for what it checks. **Only a last line of `SIGNOFF PASS` is signed off.** Until
-then `make test` ends in `SIGNOFF OPEN` (everything that fails is on the pending list) or fails.
+writes no check of its own for what it checks. **Only a last line of `SIGNOFF PASS` is signed off.** A last
+line of `SIGNOFF OPEN` means that everything that failed is on the pending list; `SIGNOFF FAIL` fails `make
+test`. The whole run above ended SIGNOFF PASS for both configurations. The open items in `signoff/pending`
+stand under the project's own keys (no colon): the sign-off command does not judge them, and each is printed at
+the end of `make test`.
 
 ## Layout of the repository
 

@@ -156,6 +156,17 @@ Whole `.ci/run` in a clean clone with an empty HOME, on this 8-core machine, tim
 | with the logic, first | 877456d | 42.0 min | 254.8 CPU-minutes (250.2 + 4.6) | SIGNOFF OPEN, over the budget |
 | with the logic, second | f3228c5 | 37.7 min | 224.2 CPU-minutes (220.0 + 4.2) | SIGNOFF OPEN |
 | with the drawn array | 653c850 | 40.5 min | 224.9 CPU-minutes (221.6 + 3.3) | array SIGNOFF PASS, lecor SIGNOFF OPEN |
+| with the logic's flow and the view | e54821a | 75.9 min | 471.9 CPU-minutes (466.6 + 5.3), on an Intel Xeon Processor @ 2.00GHz | array SIGNOFF PASS, lecor SIGNOFF PASS |
+
+The rows before e54821a were timed on faster hosts of the same 8 cores (their CPU model was not recorded). The
+run of e54821a (2026-12-21 12:53-14:09 UTC) was on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz` (lscpu),
+where the same CI of 653c850 had taken 464 CPU-minutes against 224.9 on the faster host. Scaled by that ratio,
+e54821a's run is about 229 CPU-minutes on the faster host, within the 240 allowed; the scale is an estimate, not
+a run there. Bench CPU in the run of e54821a (cpu_s summed over its runs): loop 84.2 minutes, model 66.8, phases
+50.6, pfdcp 34.3, startup 27.3, osc 27.3, ripple 21.1, div 20.9, flow 16.6, arm 13.1, outen 10.3, logic 3.3, view
+1.6. The faults: lf_r_half 53.6 (model three times), cc_rb_swapped 27.7 (startup three times), search_inverted
+10.7. The wall time's tail is the loop bench: its fits, settling run and transistor run follow one another, and
+for the last 20 minutes two or three ngspice runs were all that ran.
 
 Between the two, the oscillator's impulse sensitivity is read from 48 kicks instead of 64 (about 2.5 CPU-minutes
 less a model run, six runs with the fault), and the osc_vox row is judged on the osc bench's two temperature-end
