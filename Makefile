@@ -6,6 +6,7 @@ PKGS    := numpy scipy matplotlib pytest gdstk==1.0.2 cocotb==2.1.0   # tb/run.p
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
+comma   := ,
 
 .PHONY: all venv loop osc logic view flow test unit signoff pending results crossings layout clean
 
@@ -20,7 +21,7 @@ venv: $(PY)
 # One bench at tt through `signoff sim`, then its plot. signoff sim also exits 1 when a row has no value yet (an
 # open row): the target goes on to the plot, lists the rows not met, and fails only when the bench's own run failed.
 define sim_tt
-	@mkdir -p build; set -o pipefail; \
+	@mkdir -p build; set -o pipefail; echo "$(4)"; \
 	signoff sim signoff/lecor.toml $(1) --corner tt --out $(SIM).$(1) 2>&1 | tee build/$(1)_tt.log; s=$$?; \
 	failed=0; [ $$s -le 1 ] || failed=1; \
 	grep -q "the command of bench $(1) exited" build/$(1)_tt.log && failed=1; \
@@ -32,10 +33,10 @@ define sim_tt
 endef
 
 loop: $(PY) layout
-	$(call sim_tt,loop,lock,doc/plots/lock_tt.png)
+	$(call sim_tt,loop,lock,doc/plots/lock_tt.png,== bench loop at tt: the blocks' fits$(comma) a 2 us settling run and 0.12 us of the whole loop in transistors$(comma) up to three ngspice runs at once; about 27 CPU-minutes$(comma) printed only at the end: about 20 minutes on 8 cores and 25 on 2 (Intel Xeon at 2.0 GHz))
 
 osc: $(PY) layout
-	$(call sim_tt,osc,tuning,doc/plots/tuning_tt.png)
+	$(call sim_tt,osc,tuning,doc/plots/tuning_tt.png,== bench osc at tt: the band ends and tuning curves at -40 and 125 C; about 7 CPU-minutes$(comma) printed at the end)
 
 logic: $(PY)
 	@mkdir -p build

@@ -75,17 +75,26 @@ XRr13 r12 r13 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRr14 r13 r14 vss sky130_fd_pr__res_high_po_1p41 l=7.46
 XRr15 r14 vss vss sky130_fd_pr__res_high_po_1p41 l=7.46
 * OTA1 compensation: the up source gates on pg (30 pF at code 11) are the dominant pole, 2 pF more holds it at
-* code 00
+* code 00 (loop 1: 75 deg or more at every code and corner, cpbias bench)
 XCpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * nmos reference: OTA2 holds Mnref's drain at V_mid, so both mirrors match at vctrl = V_mid
 * Long devices keep the drift with vctrl inside the 5 % up/dn match from 0.35 V to vdd - 0.35 V, where there is
 * no headroom for a cascode.
-XMp2 y pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=4 mult=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* Mnref: 4 fingers of the DN sink unit (W = 9, L = 3: Vov about 0.2 V at 7.5 uA a finger)
-XMnref y ng vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 m=4 mult=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* Mp2: 8 fingers, twice Mref (60 uA at tt): the pair's noise, most of the output floor, reaches the sinks at half
+* the ratio (fingers / 8), half its power; 30 uA more from the supply
+XMp2 y pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 m=8 mult=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Mnref: 8 fingers of the DN sink unit (W = 9, L = 3: Vov about 0.2 V at 7.5 uA a finger)
+XMnref y ng vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 m=8 mult=8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XA2 y vmid ng nb vdd vss lecor_cp_ota
 XCng ng vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* loop 2 zero: y alone is the pair's ro, a second pole near 4 MHz under the 30 MHz crossing (no margin: code 00
+* oscillated). Rz holds y at 15 k above 2.6 MHz (the zero with Cz), so loop 2 crosses at 7 to 24 MHz on the ng
+* pole alone, 60 deg or more; Cz blocks dc, so no current flows while y sits at V_mid. A larger Rz moves the
+* crossing up into the y and OTA poles, a smaller one puts more of OTA2's noise on the output
+XRz y yz vss sky130_fd_pr__res_high_po_0p35 l=14.5
+* Cz: 4 pF MIM, the zero well under the crossing
+XCz yz vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 
 * code decoding
 Xic0 cp_code0 c0b vdd vss lecor_cp_inv

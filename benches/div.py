@@ -16,6 +16,7 @@ AMP = 0.4                           # tank swing a side, V
 MODES = {"fwd45": 45.0, "bwd45": -45.0, "fwd135": 135.0, "bwd135": -135.0}   # lag of tank k+1 on tank k
 EXPECT = {"fwd45": 0b000, "bwd45": 0b111, "fwd135": 0b010, "bwd135": 0b101}
 T_STOP = 8e-9                       # clock-loss run: tanks stop here
+T_SMP = 8e-9                        # mode and offset runs: codes steady from 3.9 ns at the slowest corner (ss_hot)
 OFF_DELAYS_PS = tuple(range(-30, 31, 5))    # sampling-instant grid; an offset outside it is an error
 
 
@@ -237,13 +238,14 @@ def smp_deck(corner, lag_deg, stop=None):
     parts.append("Iis vdd ibs 10u")
     parts.append("XS vdd vss ck0 ck1 ck2 ck3 ord0 ord1 ord2 ibs lecor_sampler")
     body = "\n".join(parts)
-    t_end = 10e-9 if stop is None else stop + 30e-9
+    t_end = T_SMP if stop is None else stop + 30e-9
     ctl = f"""
 tran 1p {t_end:.4g} 0 6.25p
 wrdata smp.dat v(ord0) v(ord1) v(ord2) v(ck0)
 """
+    # klu: the default solver's waves (within 20 nV), 10-25 % less CPU
     return deck_text(corner, f"lecor div bench: sampler, lag {lag_deg:g} deg", body, control=ctl,
-                     options="method=trap")
+                     options="method=trap klu")
 
 
 def offset_deck(corner, delays_ps, rising):
@@ -257,12 +259,12 @@ def offset_deck(corner, delays_ps, rising):
         lines.append(f"Vc{k} s{k} 0 pulse({lo} {hi} {1e-9 + dl * 1e-12:.6g} 30p 30p {T / 2 - 30e-12:.6g} {T:.6g})")
         lines.append(f"Rc{k} s{k} ck{k} 200")
     lines += ["Iis vdd ibs 10u", "XS vdd vss ck0 ck1 ck2 ck3 ord0 ord1 ord2 ibs lecor_sampler"]
-    ctl = """
-tran 1p 10n 0 2p
+    ctl = f"""
+tran 1p {T_SMP:.4g} 0 2p
 wrdata off.dat v(ord0) v(ord1) v(ord2)
 """
     return deck_text(corner, "lecor div bench: sampler offset", "\n".join(lines), control=ctl,
-                     options="method=trap")
+                     options="method=trap klu")
 
 
 def offset_jobs(corner):

@@ -207,16 +207,21 @@ def replay(blocks, t, w, t_ref, t_div, t0, n=None, arm=False):
 def main():
     c = Corner()
     t0 = time.time()
-    fit = model_bench.fit_corner(c, all_bands=False)
-    print(f"# block runs and fit: {time.time() - t0:.0f} s", flush=True)
-    model_bench.print_fit(fit)
+    # ngspice at once: two for the bands and the lock band's points, one for the blocks' runs and then the
+    # settling run; the transistor run takes the first two's place as soon as the lock point is known
+    with ThreadPoolExecutor(max_workers=1) as blocks, ThreadPoolExecutor(max_workers=1) as whole:
+        started = {}
 
-    t1 = time.time()
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        f_settle = ex.submit(run, c, "settle", settle_deck(c, fit))
-        f_xtor = ex.submit(run, c, "xtor", xtor_deck(c, fit.band, fit.vlock))
+        def at_lock(band, vlock, tuning):
+            print(f"# lock point after {time.time() - t0:.0f} s: band {band}, vctrl {vlock:.4f} V; transistor run "
+                  "started", flush=True)
+            started["xtor"] = whole.submit(run, c, "xtor", xtor_deck(c, band, vlock))
 
-        s = judge_settle(f_settle.result(), c.vdd)
+        fit = model_bench.fit_corner(c, workers=2, all_bands=False, on_lock=at_lock, fit_pool=blocks)
+        print(f"# block runs and fit: {time.time() - t0:.0f} s", flush=True)
+        model_bench.print_fit(fit)
+        t1 = time.time()
+        s = judge_settle(blocks.submit(run, c, "settle", settle_deck(c, fit)).result(), c.vdd)
         print(f"# settle run: {time.time() - t1:.0f} s", flush=True)
         emit("settle_locked", int(s["locked"]))
         emit("settle_err_ps", s["worst"] * 1e12)
@@ -229,8 +234,9 @@ def main():
               f"{e_s[k] * 1e12:.0f} ps run, {e_m[k] * 1e12:.0f} ps model", flush=True)
         emit("settle_agree_pct", edge.agree_pct(e_m, e_s), "{:.2f}")
 
-        x = judge_xtor(f_xtor.result(), c.vdd, fit.kvco)
-    print(f"# xtor run: {time.time() - t1:.0f} s for {XTOR_T * 1e6:.2f} us; counts {x['counts']}", flush=True)
+        x = judge_xtor(started["xtor"].result(), c.vdd, fit.kvco)
+    print(f"# xtor run: done {time.time() - t0:.0f} s after the start, {XTOR_T * 1e6:.3f} us; counts {x['counts']}",
+          flush=True)
     emit("xtor_ok", int(x["ok"]))
     emit("xtor_count_min", min(x["counts"]))
     emit("xtor_count_max", max(x["counts"]))

@@ -21,7 +21,7 @@ F_TARGET = F_REF * N_DIV
 CNT_WINDOW = 256          # fifth count of the search: reference cycles
 CNT_DIV = 8               # cnt is the divider's /8 node
 V_STEP_PUMP = 0.05        # pump DC sweep step (V)
-T_DIV_RUN = 28e-9
+T_DIV_RUN = 16e-9         # two div edges (the delay traced back from the second) and five cnt periods
 DIV_STEP = 3.125e-12      # 100 steps a cycle of the 3.2 GHz clock: the delay within 0.1 ps of 2 ps steps
 F_CK = 3.2e9
 T_TUNE = 12e-9            # lock band's tuning runs: the ring settles about 0.5 MHz lower after 6 ns than at 2.5 ns
@@ -441,20 +441,25 @@ def bisect_bands(f_of, f_target=F_TARGET, n=16):
     return (lo if abs(f[lo] - f_target) <= abs(f[hi] - f_target) else hi), f
 
 
-def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
-    """Every block run at corner c, and the fit. Two ngspice at once at most.
+def fit_corner(c, workers=2, log=print, full=True, all_bands=True, on_lock=None, fit_pool=None):
+    """Every block run at corner c, and the fit. `workers` ngspice at once, and one more in fit_pool if given.
 
     full=False, for the linear loop alone: the lock band at six points over the window, no detector or divider
     run (t_reset, t_cut and div_delay are then nan and blocks is None). all_bands=False: the lock band found by
-    bisection over six band runs instead of sixteen (f_pre is nan for the bands not run; the same pick)."""
+    bisection over six band runs instead of sixteen (f_pre is nan for the bands not run; the same pick).
+    on_lock(band, vlock, tuning), if given, is called as soon as the lock band's curve is in, before the other
+    block runs are read: a run that needs only the lock point starts there. fit_pool, if given, runs the blocks'
+    own runs (pump, slew, filter, detector, divider, varactor ramp) beside the band and lock-band runs, which
+    keep the `workers`; without it they all share the `workers`."""
     vdd = c.vdd
     nl = c.netlist.read_text()
     v_pre = round(read_preset(run(c, "preset", preset_deck(c)), vdd), 4)
     log(f"# search preset: vctrl {v_pre:.4f} V with pre = 1 ({v_pre / vdd:.4f} vdd)")
     ex = ThreadPoolExecutor(max_workers=max(1, workers))
+    fx = ex if fit_pool is None else fit_pool
 
     def submit(name, deck):
-        return ex.submit(run, c, name, deck)
+        return fx.submit(run, c, name, deck)
 
     def submit_tuning(points):
         """Tuning points [(band, vctrl)] in `workers` runs side by side: {point: call giving its Hz}."""
@@ -462,20 +467,26 @@ def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
         futs = [ex.submit(run_tunings, c, p, nl) for p in parts]
         return {pt: (lambda f=f, k=k: f.result()[k]) for f, p in zip(futs, parts) for k, pt in enumerate(p)}
 
+    futs = []
     try:
-        f_ends = {b: f for (b, _), f in submit_tuning([(b, v_pre) for b in range(16)]).items()} if all_bands else {}
+        if all_bands:
+            f_ends = {b: f for (b, _), f in submit_tuning([(b, v_pre) for b in range(16)]).items()}
+        else:
+            # the bisection's two end bands side by side, before the blocks' runs
+            ends = {b: submit_tuning([(b, v_pre)])[(b, v_pre)] for b in (0, 15)}
         f_pump = submit("pump", pump_deck(c))
         f_slew = submit("slew", slew_deck(c))
         f_lf = submit("lf", pfdcp.ac_deck(c))
         f_pfd = submit("pfd", pfd_deck(c)) if full else None
         f_div = submit("div", div_deck(c)) if full else None
+        futs = [f for f in (f_pump, f_slew, f_lf, f_pfd, f_div) if f is not None]
 
         if all_bands:
             f_pre = np.array([f_ends[b]() for b in range(16)])
             log("# every band at the preset (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in enumerate(f_pre)))
             band = search_pick(f_pre)
         else:
-            band, seen = bisect_bands(lambda b: submit_tuning([(b, v_pre)])[(b, v_pre)]())
+            band, seen = bisect_bands(lambda b: ends[b]() if b in ends else submit_tuning([(b, v_pre)])[(b, v_pre)]())
             f_pre = np.array([seen.get(b, np.nan) for b in range(16)])
             f_ends = {b: (lambda x=x: x) for b, x in seen.items()}
             log("# bands at the preset by bisection (GHz): "
@@ -484,7 +495,16 @@ def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
             set([round(v_pre, 4)] + [round(float(x), 4) for x in np.linspace(osc.V_MARGIN, vdd - osc.V_MARGIN, 5)]))
         rest = submit_tuning([(band, p) for p in v_pts if abs(p - v_pre) >= 1e-9])
         f_pts = {p: f_ends[band] if abs(p - v_pre) < 1e-9 else rest[(band, p)] for p in v_pts}
-        f_ramp = ex.submit(osc._ramp, c, band, osc.V_MARGIN, vdd - osc.V_MARGIN, nl, "cv")
+        f_ramp = fx.submit(osc._ramp, c, band, osc.V_MARGIN, vdd - osc.V_MARGIN, nl, "cv")
+        futs.append(f_ramp)
+
+        f_curve = [f_pts[p]() for p in v_pts]
+        tuning = edge.Tuning(v_pts, f_curve)
+        vlock = tuning.vctrl_at(F_TARGET)
+        if vlock is None:
+            raise lm.MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.3f} GHz over 0 .. vdd")
+        if on_lock is not None:
+            on_lock(band, vlock, tuning)
 
         v_pump, i_up, i_dn, i_leak, c_pump = read_pump(f_pump.result(), vdd)
         v_node, c_up, c_dn = read_slew(f_slew.result(), vdd, v_pump, i_up, i_dn)
@@ -496,18 +516,19 @@ def fit_corner(c, workers=2, log=print, full=True, all_bands=True):
         else:
             t_reset = t_cut = div_delay = float("nan")
             cnt_ratio, div_ratio = [CNT_DIV], [N_DIV]
-        f_curve = [f_pts[p]() for p in v_pts]
         cv = f_ramp.result()
     finally:
+        # a failure leaves no run of this fit behind in the shared pool
+        for f in futs:
+            f.cancel()
         ex.shutdown(wait=True, cancel_futures=True)
+        for f in futs:
+            if not f.cancelled():
+                f.exception()
 
     if any(x != CNT_DIV for x in cnt_ratio) or any(x != N_DIV for x in div_ratio):
         raise lm.MeasureError(f"transistor divider: cnt every {cnt_ratio} and div every {div_ratio} ck edges")
-    tuning = edge.Tuning(v_pts, f_curve)
     pump = edge.Pump(v_pump, i_up, i_dn, i_leak, v_node, c_up, c_dn)
-    vlock = tuning.vctrl_at(F_TARGET)
-    if vlock is None:
-        raise lm.MeasureError(f"band {band} does not reach {F_TARGET / 1e9:.3f} GHz over 0 .. vdd")
     cvar = float(np.interp(vlock, cv["v"], cv["c"]))
     fit = Fit(c.name, vdd, v_pre, f_pre, band, tuning, cv["v"], cv["c"], pump, c_pump, r, c1, c2_lf, t_reset,
               t_cut, div_delay, cnt_ratio, div_ratio, vlock, float(tuning.kvco(vlock)), cvar, None, None)
@@ -549,41 +570,52 @@ def print_fit(fit, log=print):
 
 
 def main():
+    import startup as su
+    from model import noise
     c = Corner()
-    fit = fit_corner(c)
-    print_fit(fit)
-    # window: half the band step plus one count of the fifth window either side of the target at the preset
-    step = band_step(fit.f_pre, fit.band)
-    count = F_REF * CNT_DIV / CNT_WINDOW
-    d = step / 2 + count
-    print(f"# band step {step / 1e6:.2f} MHz, one count of the fifth window {count / 1e6:.3f} MHz: "
-          f"lock points where the band stands +-{d / 1e6:.2f} MHz from the target at the preset", flush=True)
-    fc, pm = linear.phase_margin(fit.loop)
-    emit("bw_lock_mhz", linear.bandwidth(fit.loop) / 1e6, "{:.3f}")
-    emit("pm_lock_deg", pm, "{:.2f}")
-    for tag, (vx, kv) in zip(("above", "below"), extreme_lock_points(fit.tuning, fit.v_pre, d)):
-        p = fit.loop_at(vx)
-        fc, pm = linear.phase_margin(p)
-        print(f"# band {tag} the target: lock at {vx:.3f} V, Kvco {kv / 1e6:.1f} MHz/V, Icp {p.icp * 1e6:.1f} uA "
-              f"(effective), C2 {p.c2 * 1e12:.3f} pF, unity gain {fc / 1e6:.3f} MHz", flush=True)
-        emit("bw_mhz", linear.bandwidth(p) / 1e6, "{:.3f}")
-        emit("pm_deg", pm, "{:.2f}")
-    noise_figures(c, fit)
-    cold_start(c, fit)
+    # ngspice at once: two for the bands and the lock band's points, then for the oscillator's noise runs and the
+    # divider's; one for the start-up deck (it needs nothing of the fit), the blocks' runs and their noise runs
+    with ThreadPoolExecutor(max_workers=1) as blocks, ThreadPoolExecutor(max_workers=2) as after:
+        f_light = blocks.submit(run, c, "startup_light", su.light_deck(c, su.mismatch_header(c),
+                                                                          c.netlist.read_text()))
+        runs = {}
+
+        def at_lock(band, vlock, tuning):
+            runs.update(noise.start_runs(c, band, vlock, float(tuning.kvco(vlock)), after, blocks, logic_pool=after))
+
+        fit = fit_corner(c, on_lock=at_lock, fit_pool=blocks)
+        print_fit(fit)
+        # window: half the band step plus one count of the fifth window either side of the target at the preset
+        step = band_step(fit.f_pre, fit.band)
+        count = F_REF * CNT_DIV / CNT_WINDOW
+        d = step / 2 + count
+        print(f"# band step {step / 1e6:.2f} MHz, one count of the fifth window {count / 1e6:.3f} MHz: "
+              f"lock points where the band stands +-{d / 1e6:.2f} MHz from the target at the preset", flush=True)
+        fc, pm = linear.phase_margin(fit.loop)
+        emit("bw_lock_mhz", linear.bandwidth(fit.loop) / 1e6, "{:.3f}")
+        emit("pm_lock_deg", pm, "{:.2f}")
+        for tag, (vx, kv) in zip(("above", "below"), extreme_lock_points(fit.tuning, fit.v_pre, d)):
+            p = fit.loop_at(vx)
+            fc, pm = linear.phase_margin(p)
+            print(f"# band {tag} the target: lock at {vx:.3f} V, Kvco {kv / 1e6:.1f} MHz/V, Icp {p.icp * 1e6:.1f} uA "
+                  f"(effective), C2 {p.c2 * 1e12:.3f} pF, unity gain {fc / 1e6:.3f} MHz", flush=True)
+            emit("bw_mhz", linear.bandwidth(p) / 1e6, "{:.3f}")
+            emit("pm_deg", pm, "{:.2f}")
+        noise_figures(c, fit, runs)
+        cold_start(c, fit, f_light.result())
     emit_cost()
 
 
 ORD_STOP_NS = 20.0        # sampler: 111 about 20 ns after ck0 stops (the div bench measures it; not run here)
 
 
-def cold_start(c, fit):
-    """The start-up deck (light form) at the corner, then the cold start of the RTL in Icarus around the plant
-    built from this fit and those start-up figures (tb/coldstart.py): coldstart_us, rst_n's release to lock."""
+def cold_start(c, fit, folder):
+    """The cold start of the RTL in Icarus around the plant built from this fit and the figures of the start-up
+    deck (light form) run at the corner in `folder` (tb/coldstart.py): coldstart_us, rst_n's release to lock."""
     import startup as su
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
     import coldstart
     from model import plant
-    folder = run(c, "startup_light", su.light_deck(c, su.mismatch_header(c), c.netlist.read_text()))
     t, w = lm.read_wrdata(folder / "waves.dat", su.LIGHT_NAMES)
     s = su.measure_light(t, w, c.vdd)
     if "start_ns" not in s:
@@ -606,10 +638,11 @@ def cold_start(c, fit):
     emit("coldstart_us", d["coldstart_us"], "{:.3f}")
 
 
-def noise_figures(c, fit):
+def noise_figures(c, fit, runs=None):
+    """The jitter estimate at the lock point; runs: its runs started at the lock point (noise.start_runs)."""
     from model import noise
     try:
-        res = noise.estimate(c, fit.loop, c.dir / "noise", band=fit.band, vctrl=fit.vlock)
+        res = noise.estimate(c, fit.loop, c.dir / "noise", band=fit.band, vctrl=fit.vlock, runs=runs or None)
     except Exception as e:
         # the loop's figures above stand; the jitter rows get no value and fail
         print(f"noise estimate failed, no jitter figure: {type(e).__name__}: {e}", file=sys.stderr, flush=True)

@@ -506,7 +506,10 @@ def vox_deck(corner, vctrl, nodes, netlist_text, t_stop=18e-9, t_from=6e-9):
     ctl = [f"tran {TSTEP:.4g} {t_stop:.4g} {t_from:.4g} {TSTEP:.4g}"]
     for k in range(0, len(nodes), 20):
         ctl.append(f"wrdata vox{k // 20:02d}.dat " + " ".join(f"v({n})" for n in nodes[k:k + 20]))
-    return _deck(corner, f"osc strong coupling, band 0, vctrl {vctrl:.3f} V", body, "\n".join(ctl))
+    # klu: the default solver's waves (within 10 nV), about a fifth less CPU with the eight whole buffers
+    return deck_text(corner, f"osc strong coupling, band 0, vctrl {vctrl:.3f} V", body,
+                     includes=("analog/lecor_osc.spice",), control="\n".join(ctl),
+                     options="method=trap reltol=1e-3 klu")
 
 
 def oscillator_devices(netlist_text):

@@ -1,10 +1,15 @@
 """Detector, pump and filter bench: the pump's dc sweep, the filter's admittance and the loop in steady lock."""
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
+# the model package (project root) before this folder, whose model.py is the model bench
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import linear  # noqa: E402
 from lecor_meas import MeasureError, crossings, fm_spur_dbc, high_pulses, pair_edges, read_wrdata, tone_amplitude
-from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, emit_cost, main_guard, run
+from lecor_sim import REF_DRIVER, Corner, SimError, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 
 F_REF = 100e6
 N_DIV = 32
@@ -52,6 +57,29 @@ def updn_match_pct(i_up, i_dn):
     if np.any(mean <= 0):
         raise MeasureError("updn_match_pct: a pump current is zero")
     return float(np.max(np.abs(i_up - i_dn) / mean) * 100.0)
+
+
+def pump_at(v, i_up, i_dn, vx):
+    """Mean of the UP and DN currents (A) at vx, from a sweep over v; fails outside the sweep."""
+    v = np.asarray(v, float)
+    i_up = np.asarray(i_up, float)
+    i_dn = np.asarray(i_dn, float)
+    if v.size < 2 or i_up.shape != v.shape or i_dn.shape != v.shape or np.any(np.diff(v) <= 0):
+        raise MeasureError("pump_at: the sweep needs equal arrays over a rising vctrl")
+    if not np.all(np.isfinite(i_up + i_dn)) or not math.isfinite(vx) or not v[0] <= vx <= v[-1]:
+        raise MeasureError(f"pump_at: {vx} V outside the sweep {v[0]:.3f} .. {v[-1]:.3f} V, or a current not finite")
+    i = 0.5 * (float(np.interp(vx, v, i_up)) + float(np.interp(vx, v, i_dn)))
+    if not i > 0:
+        raise MeasureError(f"pump_at: no pump current at {vx:.3f} V")
+    return i
+
+
+def loop_pm_deg(icp, r, c1, c2, kvco, n=N_DIV):
+    """Phase margin (deg) of the linear loop (model/linear.py) from the bench's own values at the lock point."""
+    vals = (icp, r, c1, c2, kvco)
+    if not all(math.isfinite(x) and x > 0 for x in vals):
+        raise MeasureError(f"loop_pm_deg: Icp, R, C1, C2 and Kvco must be positive, got {vals}")
+    return linear.phase_margin(linear.LoopParams(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=n))[1]
 
 
 def lf_admittance(f, r, c1, c2):
@@ -104,7 +132,8 @@ Xcu vdd 0 hi 0 0 hi hi 0 hi 0 cu lecor_cp
 * DN alone
 Xcd vdd 0 0 hi hi 0 hi 0 hi 0 cd lecor_cp
 """
-    n = int(round((hi - lo) / 0.01))
+    # 0.05 V points: the currents are smooth (0.03 % off a 0.01 V grid between points), the worst match is at an end
+    n = int(round((hi - lo) / 0.05))
     control = f"""
 dc vv {lo:.4f} {hi:.4f} {(hi - lo) / n:.6f}
 wrdata dc.txt i(vmu) i(vmd)
@@ -194,6 +223,7 @@ def main():
             raise MeasureError("a pump current flows the wrong way")
         icp = 0.5 * (np.interp(corner.vdd / 2, v, i_up) + np.interp(corner.vdd / 2, v, i_dn))
         match = updn_match_pct(i_up, i_dn)
+        icp_lock = pump_at(v, i_up, i_dn, vlock)
     except MeasureError as e:
         raise SimError(f"dc: {e}") from e
 
@@ -240,6 +270,9 @@ def main():
     emit("vctrl_lock_v", vmean)
     if measured:
         emit("kvco_mhz_v", kvco / 1e6)
+        # the loop at the lock point from this bench's own values: pump there, filter, C2 with the varactors
+        emit("icp_lock_ua", icp_lock * 1e6)
+        emit("pm_deg", loop_pm_deg(icp_lock, r, c1, c2 + cvar, kvco), "{:.2f}")
     emit("spur_dbc", spur)
     emit_cost()
 

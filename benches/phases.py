@@ -135,8 +135,9 @@ def phases_deck(corner, band, vctrl):
 
 
 def _deck(corner, title, body, control):
+    # klu: the default solver's waves (spacings within 0.001 degree), about 30 % less CPU on this large matrix
     return deck_text(corner, title, body, includes=("analog/lecor_osc.spice",), control=control,
-                     options="method=trap reltol=1e-3")
+                     options="method=trap reltol=1e-3 klu")
 
 
 # measurement

@@ -18,10 +18,10 @@ V_RIPPLE_PP = 20e-3
 DV = 10e-3                  # each copy's supply offset
 F_OUT = 3.2e9
 TSTEP = 6.25e-12            # 50 steps a cycle
-T_OSC = 16e-9
+T_OSC = 13e-9               # 7 ns (22 cycles) measured: pushing within 0.13 % of 10 ns's at the three corners
 T_OSC_FROM = 6e-9
 T_RESET = 2e-9
-T_DIV = 36e-9
+T_DIV = 28e-9               # two divider edges (about 14 and 24 ns) and 50 buffer edges after T_DIV_FROM
 T_DIV_FROM = 12e-9
 
 
@@ -106,8 +106,9 @@ def osc_deck(corner, band, vlock):
     names = [f"{tag}{p}" for tag in ("hi", "lo") for p in ports]
     ctl = (f"tran {TSTEP:.4g} {T_OSC:.4g} {T_OSC_FROM - 1e-9:.4g} {TSTEP:.4g}\nset wr_singlescale\n"
            "wrdata osc.dat " + " ".join(f"v({n})" for n in names))
+    # klu: the default solver's waves (within 10 nV), about 7 % less CPU
     deck = deck_text(corner, f"ripple: oscillator pushing, band {band}, vctrl {vlock:.3f} V", "\n".join(lines),
-                     includes=("analog/lecor_osc.spice",), control=ctl, options="method=trap reltol=1e-3")
+                     includes=("analog/lecor_osc.spice",), control=ctl, options="method=trap reltol=1e-3 klu")
     return deck, names
 
 
@@ -147,8 +148,9 @@ Cdivl divl 0 10f
     names = ["tp", "tn", "outh", "outl", "divh", "divl"]
     ctl = (f"tran {TSTEP / 4:.4g} {T_DIV:.4g} 0 {TSTEP:.4g}\nset wr_singlescale\n"
            "wrdata bufdiv.dat " + " ".join(f"v({n})" for n in names))
+    # klu: the default solver's waves (within 10 nV), about 7 % less CPU
     return deck_text(corner, "ripple: buffer and divider delay against their supply", body, control=ctl,
-                     options="method=trap"), names
+                     options="method=trap klu"), names
 
 
 # main

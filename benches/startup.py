@@ -86,8 +86,9 @@ def startup_deck(corner, header, netlist_text):
         f"tran {TSTEP:.4g} {T_STOP:.4g} 0 {TSTEP:.4g}",
         "wrdata waves.dat v(vdd) v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n) v(ord0) v(ord1) v(ord2)",
     ])
+    # klu: the default solver's waves (within 2 uV), about 30 % less CPU on this large matrix
     text = deck_text(corner, "startup: supply ramp, strong coupling, mismatch, no .ic", body,
-                     includes=("analog/lecor_osc.spice",), control=ctl, options="method=trap reltol=1e-3")
+                     includes=("analog/lecor_osc.spice",), control=ctl, options="method=trap reltol=1e-3 klu")
     # the mismatch header in place of the corner's
     return text.replace(f".include {corner.header}\n", f".include {header}\n", 1)
 

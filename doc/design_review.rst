@@ -1,9 +1,10 @@
 Lecor design review
 ===================
 
-The findings come from three readings: the design review of the plan (DR-1 to DR-10), a second reading of the
-plan and the specification (cases 1 to 6), and a review of the first loop together with the plan for the model,
-corners, layout and flow (SR-1 to SR-5). Each finding is a failing case argued on paper, not a simulation
+The findings come from four readings: the design review of the plan (DR-1 to DR-10), a second reading of the
+plan and the specification (cases 1 to 6), a review of the first loop together with the plan for the model,
+corners, layout and flow (SR-1 to SR-5), and a third review of the logic, model and array as built with the plan
+beyond the specification (RV-1, SR-6 to SR-10). Each finding is a failing case argued on paper, not a simulation
 result. The table gives each one with its severity, the fix taken into the design (or the reason for none), the
 test or run that covers it, and its status after the last whole sign-off run.
 
@@ -176,7 +177,8 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - Row model_agree (loop bench), the project row on the settling run, and the model fault in the filter or
        pump.
      - met: model_agree and the settling run's agreement at every corner; the fault lf_r_half (the filter's R
-       from 4 units) fails pm
+       from 4 units) fails the project row pfdcp_pm (the linear loop's phase margin from the pfdcp bench's
+       own fits), and failed pm in the runs before that row
    * - SR-4
      - The coupling lead's +-10 degrees left no room for layout.
      - medium
@@ -192,3 +194,57 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - cocotb gaps of 1, 7, 8 and 200 reference cycles at a window's first, middle and last cycle.
      - met: the twelve gap cases (a single missing edge keeps lock; 8 and more go through LOR and relock
        without a search)
+   * - RV-1
+     - The pump's two replica-bias loops ring: with UP and DN on, its output-current noise peaks +31 dB over its
+       floor at 32 MHz at tt (code 01), +36 dB at 45 MHz at ff_cold, +30 dB at 21 MHz at ss_hot (code 00), a
+       pole pair one step from oscillating, whose tones 20 to 46 MHz from the carrier the spur row cannot see.
+     - high
+     - Loop 2 (OTA2 holding y, the replica pair's drain, at V_mid) had two slow poles, ng and the
+       high-impedance y, and crossed unity at 20 to 47 MHz with no phase left. A 15 k resistor in series with
+       a 4 pF MIM from y to vss puts a zero at 2.6 MHz, so the loop crosses on the ng pole alone; the replica
+       pair doubled (8 fingers) halves its noise in the output. Loop 1 already had 75 degrees or more.
+     - Project rows cp_bias_pm_deg (each loop's phase margin from its loop gain, a probe inside the loop) and
+       cp_noise_peak_db (the output noise's peak over its floor), every corner and cp_code (cpbias bench).
+     - met in bench runs at tt, ss_hot and ff_cold (cpbias, schematic, 15:26-15:29 UTC): least margin 60.5 to
+       64.4 degrees (before: -4.2 to -1.7, oscillating at cp_code 00), noise peak 0.3 to 0.6 dB over the
+       floor (before: 30.1 to 35.2 dB); the whole run after the fix is recorded in the design notes
+   * - SR-6
+     - The varactor taps are fractions of their rail (-40 MHz/V): on a rail with 26 dB of rejection the
+       oscillator still pushes 1.44 MHz/V from vdd (1.3 ps against its 0.5 ps share).
+     - medium
+     - The taps from a heavily filtered reference (at least 46 dB at 1 MHz, never bypassed); the coils' rail at
+       least 28 dB.
+     - Project row osc_push_mhz_v (at most 0.55, from vdd, regulators in the deck, every corner).
+     - not built: the regulated rails come later (signoff/pending, supply-rails)
+   * - SR-7
+     - The output moves by d_out - H d_fb, and at 1 MHz the loop's H has turned in phase, so equal buffers on vdd
+       (-115 ps/V) still leave 1.6 to 2.0 ps against a 0.2 ps share.
+     - medium
+     - The buffers' CMOS stages on a regulated rail (at least 22 dB), lecor_obin on vdd.
+     - Project row buf_push_ps_v (at most 11); spacing and min_pulse re-run.
+     - not built: the regulated rails come later (signoff/pending, supply-rails)
+   * - SR-8
+     - The /32 delay (0.7 to 0.9 ns) is over twice ck0's period and spreads with process and temperature, so a
+       single ck0 flop retiming it meets its aperture somewhere between the corners and the feedback edge jumps
+       a period.
+     - high
+     - Retime in stages (the /4 or /2 node, then ck0), or no retiming and at least 37 dB on the divider's rail.
+     - A div-bench row: every retiming flop's setup and hold margin at least 25 % of its period at every corner
+       and both temperature ends.
+     - not built: the divider's regulated rail comes later (signoff/pending, supply-rails)
+   * - SR-9
+     - With the taps on the regulated rail, a bypass mode at ff_cold lifts the top tap to about 1.68 V, and the
+       varactor gate reaches 2.0 to 2.2 V against 1.95 V.
+     - high
+     - The taps and vb come from references that bypass never touches.
+     - osc_vox judged in bypass at ff_cold, strong coupling, band 0.
+     - not built: the bypass mode comes with the regulated rails (signoff/pending, supply-rails)
+   * - SR-10
+     - Sensitivities taken on each block's own rail miss the paths around the regulators (bias mirrors,
+       lecor_obin, the pump's V_mid), and a transient with the ripple through the loop costs about 100
+       CPU-minutes per simulated microsecond.
+     - medium
+     - Per rail, S_rail x PSRR(1 MHz) from an AC run, plus S_direct from two copies on vdd +-10 mV with the rails
+       held; the method checked once against open-loop transients at 10 MHz.
+     - The ripple bench in that form; the transient check recorded in the design notes.
+     - not built: the ripple bench takes that form with the regulators (signoff/pending, supply-rails)

@@ -3,7 +3,7 @@ sensitivity read from charge kicks, because ngspice has no periodic noise analys
 import json
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +26,7 @@ BAND = (1e4, 40e6)
 REF_FLOOR_DBC = -150.0
 REF_10K_DBC = -130.0
 
-TSTEP = 1.5625e-12           # 200 steps a cycle at 3.2 GHz
+TSTEP = 3.125e-12            # 100 steps a cycle at 3.2 GHz: kicks, and the divider's and buffer's edges
 T_SETTLE = 3e-9
 KICKS_PER_NODE = 8                                       # 32 kicks in all (fourier_fit needs 2 x order + 2 a node)
 KICK_SPACING_CYCLES = (9 + 1 / KICKS_PER_NODE) / 4       # four nodes interleaved: each node's kicks step by 1/8 cycle
@@ -375,9 +375,10 @@ def isf_deck(corner, band, vctrl, tank_nodes, f_osc):
     waves = [f"v({c}{k}{s})" for c in "rk" for k in range(4) for s in "pn"] + [f"v({n})" for n in tank_nodes]
     ctl = [f"tran {TSTEP / 4:.4g} {t_stop:.4g} {T_SETTLE - 1e-9:.4g} {TSTEP:.4g}", "set wr_singlescale",
            "wrdata isf.dat " + " ".join(waves)]
+    # klu: the two copies' matrix; the default solver's waves within 10 nV, a sixth less CPU
     deck = deck_text(corner, f"noise: oscillator impulse sensitivity, band {band}, vctrl {vctrl:.3f} V",
                      "\n".join(lines), includes=("analog/lecor_osc.spice",), control="\n".join(ctl),
-                     options="method=trap reltol=1e-3")
+                     options="method=trap reltol=1e-3 klu")
     return deck, kicks, (t1, t2, t_stop)
 
 
@@ -872,22 +873,55 @@ def default_lock(corner):
     return band, vlock
 
 
-def estimate(corner, loop, out_dir, band=None, vctrl=None):
+def offsets():
+    """Offsets (Hz) that every spectrum of the estimate is given on: the band, 240 steps."""
+    return np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 241)
+
+
+class _Now:
+    """An executor that runs each call at once, in the caller's thread."""
+
+    def submit(self, fn, *args):
+        fut = Future()
+        try:
+            fut.set_result(fn(*args))
+        except Exception as e:  # kept for result(), as a pool's future keeps it
+            fut.set_exception(e)
+        return fut
+
+
+def start_runs(corner, band, vctrl, kvco, osc_pool, block_pool, logic_pool=None):
+    """The estimate's runs, started: {part: future} for estimate(runs=...). The oscillator's chain (its
+    frequency, the kicks, its devices, its passives) in osc_pool; the pump and filter and the detector in
+    block_pool; the divider and buffer in logic_pool (block_pool if none)."""
+    f = offsets()
+    return {"oscillator": osc_pool.submit(oscillator, corner, band, vctrl, f, kvco),
+            "pump_filter": block_pool.submit(pump_filter, corner, vctrl, f),
+            "detector": block_pool.submit(detector, corner, f),
+            "logic": (logic_pool or block_pool).submit(divider_and_buffer, corner, f)}
+
+
+def estimate(corner, loop, out_dir, band=None, vctrl=None, runs=None):
     """Integrated jitter (10 kHz to 40 MHz at 3.2 GHz) and each source's share, an estimate.
 
+    runs: {part: future} from start_runs at the same band and vctrl, started earlier; without them the runs are
+    made here, the oscillator's beside the others (two ngspice at once).
     Returns {"total_ps", "shares": {source: ps}, "not_counted": [...], "note", "f_osc_hz", "json", ...};
     writes noise.json (spectra by source and total, dBc/Hz) into out_dir.
     """
     if band is None or vctrl is None:
         band, vctrl = default_lock(corner)
-    f = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 241)
-    # the oscillator's runs beside the loop blocks' (two ngspice at once)
-    with ThreadPoolExecutor(max_workers=1) as ex:
-        fut = ex.submit(oscillator, corner, band, vctrl, f, loop.kvco)
-        s_on, s_on_white, s_lf = pump_filter(corner, vctrl, f)
-        overlap, det_var, det_fl, det_nets = detector(corner, f)
-        logic = divider_and_buffer(corner, f)
-        osc_sphi, detail = fut.result()
+    f = offsets()
+    if runs is None:
+        with ThreadPoolExecutor(max_workers=1) as ex:
+            runs = start_runs(corner, band, vctrl, loop.kvco, ex, _Now())
+            runs["oscillator"].result()
+    if sorted(runs) != ["detector", "logic", "oscillator", "pump_filter"]:
+        raise NoiseError(f"estimate: runs {sorted(runs)} are not the estimate's four parts")
+    s_on, s_on_white, s_lf = runs["pump_filter"].result()
+    overlap, det_var, det_fl, det_nets = runs["detector"].result()
+    logic = runs["logic"].result()
+    osc_sphi, detail = runs["oscillator"].result()
     duty = overlap * F_REF
     raw = {"osc": list(osc_sphi.items()),
            "current": [("pump", gated_current(s_on, s_on_white, duty)), ("filter_r", s_lf)],

@@ -290,3 +290,22 @@ def test_phase_gap_in_either_order():
     th = [0.0, 0.5, 1.0, 4.0]
     assert noise.phase_gap(th) == pytest.approx(3.0)
     assert noise.phase_gap(th[::-1]) == pytest.approx(3.0)
+
+
+def test_estimate_takes_only_its_four_runs():
+    from concurrent.futures import Future
+    done = Future()
+    done.set_result(None)
+    for runs in ({"oscillator": done}, {k: done for k in ("oscillator", "pump_filter", "detector", "logic", "x")}):
+        with pytest.raises(noise.NoiseError):
+            noise.estimate(None, LOOP, "unused", band=5, vctrl=0.75, runs=runs)
+
+
+def test_now_executor_runs_at_once_and_keeps_failures_for_result():
+    now = noise._Now()
+    seen = []
+    fut = now.submit(lambda a, b: seen.append(a + b) or a * b, 2, 3)
+    assert seen == [5] and fut.result() == 6
+    bad = now.submit(lambda: 1 / 0)
+    with pytest.raises(ZeroDivisionError):
+        bad.result()

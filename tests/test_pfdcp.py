@@ -109,3 +109,65 @@ def test_spur_from_tone_uses_gain_and_amplitude():
     a = fm_spur_dbc(75e6, 1e-3, 100e6)
     assert a == pytest.approx(20 * math.log10(7.5e-4 / 2), abs=1e-9)
     assert fm_spur_dbc(150e6, 1e-3, 100e6) - a == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_pump_at_is_the_mean_of_up_and_dn_at_the_point():
+    v = np.linspace(0.35, 1.45, 111)
+    i_up = 300e-6 - 20e-6 * (v - 0.35)          # 300 uA at 0.35 V falling to 278 uA
+    i_dn = 280e-6 + 20e-6 * (v - 0.35)
+    assert pfdcp.pump_at(v, i_up, i_dn, 0.35) == pytest.approx(290e-6, rel=1e-9)
+    assert pfdcp.pump_at(v, i_up * 2, i_dn * 2, 0.9) == pytest.approx(580e-6, rel=1e-9)
+    # the same answer with UP and DN given either way round
+    assert pfdcp.pump_at(v, i_dn, i_up, 0.9) == pytest.approx(pfdcp.pump_at(v, i_up, i_dn, 0.9), rel=1e-12)
+
+
+def test_pump_at_fails_outside_the_sweep_or_on_garbled_input():
+    v = np.linspace(0.35, 1.45, 111)
+    i = np.full(v.size, 300e-6)
+    for vx in (0.3, 1.5, float("nan")):
+        with pytest.raises(MeasureError):
+            pfdcp.pump_at(v, i, i, vx)
+    bad = i.copy()
+    bad[50] = np.nan
+    with pytest.raises(MeasureError):
+        pfdcp.pump_at(v, bad, i, 0.9)
+    with pytest.raises(MeasureError):
+        pfdcp.pump_at(v[:-1], i, i, 0.9)
+    with pytest.raises(MeasureError):
+        pfdcp.pump_at(v[::-1], i, i, 0.9)
+    with pytest.raises(MeasureError):
+        pfdcp.pump_at(v, -i, -i, 0.9)       # current the wrong way
+
+
+def pm_by_hand(icp, r, c1, c2, kvco, n=32):
+    """Phase margin of the charge-pump loop from its closed form: atan(w tz) - atan(w tp) at |G| = 1."""
+    tz, tp, ct = r * c1, r * c1 * c2 / (c1 + c2), c1 + c2
+
+    def mag(w):
+        return icp * kvco / (n * ct * w ** 2) * math.sqrt(1 + (w * tz) ** 2) / math.sqrt(1 + (w * tp) ** 2)
+    lo, hi = 2 * math.pi * 1e3, 2 * math.pi * 1e10
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if mag(mid) > 1 else (lo, mid)
+    w = math.sqrt(lo * hi)
+    return math.degrees(math.atan(w * tz) - math.atan(w * tp))
+
+
+def test_loop_pm_known_answer():
+    vals = (296e-6, 16e3, 22e-12, 1.83e-12, 81e6)
+    pm = pfdcp.loop_pm_deg(*vals)
+    assert pm == pytest.approx(pm_by_hand(*vals), abs=0.01)
+    assert 55 < pm < 62
+    # R halved (the fault lf_r_half) takes it well under 50 degrees
+    assert pfdcp.loop_pm_deg(296e-6, 8e3, 22e-12, 1.83e-12, 81e6) == pytest.approx(
+        pm_by_hand(296e-6, 8e3, 22e-12, 1.83e-12, 81e6), abs=0.01)
+    assert pfdcp.loop_pm_deg(296e-6, 8e3, 22e-12, 1.83e-12, 81e6) < 48
+    # twice the gain moves it by degrees, not by rounding
+    assert abs(pfdcp.loop_pm_deg(592e-6, 16e3, 22e-12, 1.83e-12, 81e6) - pm) > 3
+
+
+def test_loop_pm_garbled_input_fails():
+    for vals in ((0.0, 16e3, 22e-12, 1.83e-12, 81e6), (296e-6, -16e3, 22e-12, 1.83e-12, 81e6),
+                 (296e-6, 16e3, float("nan"), 1.83e-12, 81e6), (296e-6, 16e3, 22e-12, 1.83e-12, float("inf"))):
+        with pytest.raises(MeasureError):
+            pfdcp.loop_pm_deg(*vals)

@@ -1504,3 +1504,326 @@ violations 0, setup slack 0.030 ns (slow), hold slack 0.055 ns, 1,847 cells, cor
 9 of 9 synchronisers kept (24 flops), 962 CPU-seconds and 637 s of wall time on two cores, about half of it in
 detailed routing. The setup margin is about one repair step. The new counter simulates about 2.4 times slower in
 Icarus, so the logic bench takes longer.
+
+## CI's cost: block benches
+
+The phases, pfdcp, startup, osc, ripple, div and outen benches cost 192 CPU-minutes in the whole run of
+e54821a (2026-12-21 12:53-14:09 UTC, 471.9 CPU-minutes in all), and the fault cc_rb_swapped another 27.7 in
+startup's deck. Each cut below was timed as a pair: the same deck of that run (its header and cells, ngspice run
+by hand at nice 10) before and after the cut, side by side under the same load, 2026-12-21 14:18-15:57 UTC. Then
+each bench was run at tt through `signoff sim signoff/lecor.toml BENCH --corner tt --out /work/runs/cost2/NAME`
+(work tree of e54821a with these changes; schematic with the drawn array's extraction) and every figure it
+printed was compared with that run's. Another sign-off run and other work shared the machine, so only the
+pairs' CPU seconds compare.
+
+Most of the saving is ngspice's KLU solver (`.option klu`). On the large decks (the ring, the array's extraction
+and whole buffers) the default solver spent a quarter to a third of its time factoring and solving (startup 26 %,
+phases 32 %). KLU gives the same waves (the largest difference in any written node is 2 uV, in startup) with the
+same time points and iterations within one. Device evaluation is then most of what is left.
+
+| cut | CPU at tt, same deck before / after (s) | check: figures before / after | run (UTC) |
+|---|---|---|---|
+| phases: klu in the spacing and lock-search decks | spacing deck 109.7 / 76.5 (sample 9, side by side; 103.2 / 69.4 one after the other); a lock-search run 7.5 / 7.9 side by side (5.16 / 4.04 one after the other): no saving measured there | `--samples 5 -j 2`: samples 1-5 spacing_err_deg 1.016, 1.952, 1.584, 1.848, 1.100, and tank_spacing_err_deg, freq_ghz, band_lock, vlock_v, the same to the last digit printed; samples 6, 9, 20 by hand: 2.191, 3.673, 2.566 / the same, every pair's spacing to 0.001 degree; then all 20 samples (`-j 2`): every figure and every lock-search step the same as that run's, the row 3.673 degrees at sample 9, the bench 30.2 CPU-minutes (50.6 in that run, under another load) | phases1, 14:46-14:54; phases20, 15:29-15:47 |
+| startup: klu | 554.8 / 387.8 (overlapping for 8 of their 12 minutes) | forward 1, forward_phase 1, ord_code 0, amp_v 0.861, start_ns 33.20, lag_deg 45.2 / the same | startup1, 14:58-15:08; at ss_hot (startup_ss, 15:47-15:54): 1, 1, 0, 0.627, 89.71, 45.2 / the same |
+| osc: klu in the two oxide-stress decks (whole buffers; run at ff_cold only) | 89.5 / 69.4 (ff_cold, -40 C, vox_top) | vox 1.8903 V (xtank2.xm18 gd) / the same; every node within 10 nV (the decks by hand; the bench at ff_cold runs three ngspice, not run here) | scratch, 14:44-14:47 |
+| pfdcp: the pump's dc sweep at 0.05 V, not 0.01 V (23 to 25 points, the window's ends kept) | 19.6 / 5.1 (tt, -40 C); 41.4 / 7.9 (ff_cold, -40 C) | icp_ua 304.143 / 304.143, updn_match_pct 3.61765 / 3.61765 at -40 C, 281.761 and 3.58423 at 125 C / the same (the worst point is the window's bottom at every corner and temperature), every lock figure the same; the currents between points within 0.03 % of the 0.01 V sweep (the six runs' sweeps); icp_lock_ua 304.07 (on the 0.01 V sweep 304.08) | pfdcp1, 15:16-15:21 |
+| div: klu in the sampler's mode, loss and offset decks; mode and offset decks 8 ns, not 10 (T_SMP) | smp_fwd45 24.4 / 19.4; off_r2 14.9 / 11.0; smp_loss (klu only) 72.9 / 54.8 | every figure the same (codes 0, 7, 2, 5, sampler_ok 1, smp_loss_code 7, smp_loss_ns 15.3, offsets 2.5 / 2.5 ps, fmax 4.6 GHz, buffer and bias figures); the codes are steady from 3.5 / 3.9 / 3.2 ns (modes and offsets, tt / ss_hot / ff_cold, read from that run's waves), and read over the last 2 ns (modes) or 1 ns (offsets) of 8 ns they give the same codes and offsets at the three corners | div1, 15:07-15:12 |
+| ripple: klu in both decks; pushing run 13 ns, not 16 (7 ns, 22 cycles measured); buffer and divider run 28 ns, not 36 (two divider edges after 12 ns) | ripple_osc 60.7 / 39.2; ripple_bufdiv 74.9 / 55.6 | osc_push_mhz_v -31.887 / -31.875, buf_push_ps_v -97.648 / -97.665, div_push_ps_v -683.006 / -682.95, pj_pp_ps 40.2825 / 40.273; the same windows on that run's waves at ss_hot and ff_cold: pushing -37.268 / -37.221 and -29.496 / -29.492 MHz/V, buffer -134.192 / -134.155 and -70.066 / -70.064 ps/V, divider -912.611 / -912.620 and -473.890 / -473.951 ps/V | ripple1, 15:12-15:16 |
+| outen: its lock search through phases' decks (klu) | none measured (phases' search run above) | min_pulse_pct 47.57, pulses 688, runts 0, on_share 50.5-51.8, gaps 6.08 / 6.08, freq 3.1985, every search step / the same | outen1, 14:58-15:05 |
+
+Estimate for the whole run, from that run's own CPU seconds by run and the pairs' ratios: phases 11.1 CPU-minutes
+(its spacing decks, 36.9 minutes, at 0.70), startup 8.2 and as much again in cc_rb_swapped's three runs (at
+0.70), osc 1.4 (its four oxide-stress runs), pfdcp 2.6 (six sweeps), ripple 2.2, div about 3 (the offset runs'
+own CPU was not printed in that run; taken as 10 s each): about 37 of the 192 + 28 CPU-minutes. The loop and
+model benches, which fit the same blocks, are not in it.
+
+Tried and not taken:
+- phases without the divider and sampler (a lecor_dload on every ck, as outen has), and with no ck loads at all:
+  68-70 s with klu became 48-56 and 36-42 s, but the worst spacing read 0.04-0.08 degree lower in four of five
+  samples (2, 6, 9, 10, 20: -0.044, -0.081, -0.043, +0.023, -0.079 with the dummy loads, +0.031, -0.079, -0.042,
+  -0.048, -0.072 with none; sample 9 3.630 against 3.673). The real loads add to the error, and a row with a
+  maximum must not read low. Of note for lecor_pll: ck1..ck3 carry the sampler's input and a lecor_dload (which
+  holds a copy of a sampler input), so two sampler inputs, against one on ck4..ck7.
+- phases at a 12.5 ps longest step: 103 to 56 s, but the ring ran 9 MHz lower (3.18943 against 3.19841 GHz,
+  trapezoidal error) and single spacings moved up to 0.5 degree (tank figure 0.402 against 0.445).
+- phases' settling cut below 8 ns: the figure is still moving there. Sample 9 over 2.5 ns windows from 6, 7, 8,
+  10 and 13 ns: 3.605, 3.683, 3.673, 3.581 and 3.479 degrees (scratch run of 16 ns). At 8 ns the bench reads
+  about 0.2 degree above its value at 13 ns for that sample, so it errs high.
+- phases' lock search with 5 ns runs: the frequencies read 0.16 MHz higher on average (the 100 search runs of
+  that run), so every lock point moves, for about 0.5 s a run.
+- pfdcp's lock run at a 100 ps longest step: 150 to 106 s, but vctrl_lock_v 0.88272 against 0.87443 V, static
+  phase 2.21 against 2.87 ps, tone 38.9 against 60.2 uV (tt, -40 C). The behavioural oscillator's phase runs fast
+  by about (w h)^2 / 12 at step h (w its 100 MHz), and the loop moves vctrl to match: 13 mV at 100 ps by that
+  estimate if every step were the longest, 8.3 mV seen; at 50 ps the estimate is about 3 mV.
+- osc's oxide-stress runs shorter: the varactor stress at the window's top still rises over the run (1.8420 V by
+  8 ns, 1.8453 V by 18 ns, ff_cold, -40 C), so a shorter run would read low.
+- osc's band-end batches and ramp with klu: 66.8 / 65.7 and 35.7 / 33.7 s, within the machine's noise. They are
+  find_lock's decks too (pfdcp, loop, model), so they were left as they were.
+- startup stopped once the mode and code are steady: the amplitude still falls at 130 ns at tt (8 ns windows
+  ending at 60, 100 and 130 ns: 1.25, 0.96 and 0.86 V), so amp_v and start_ns would change, and ss_hot needs the
+  whole run (ord 000 from 94.6 ns).
+- div's clock-loss run shorter: the code comes 13.8-15.3 ns after the tanks stop at the three corners and 19.2 ns
+  at fs_cold (crossings), so it keeps 30 ns.
+
+Failures met: none in the benches. Open: the pfdcp lock run (about 190 CPU-s of each of its six runs) settles
+for 0.78 us. The 100 ps trial suggests that part of what settles is the behavioural oscillator's error pulling
+vctrl away from its .ic (about 3 mV at 50 ps by the estimate above); that was not measured. The ripple
+bench could start its buffer and divider run beside the model's fit (it needs no lock point) and its pushing run
+from the fit's lock-point callback, which cuts wall time only; the fault cc_rb_swapped was not rerun (its deck
+is startup's, checked at tt and ss_hot). The pfdcp check ran on lecor_cp as in e54821a: with the pump's new
+bias loops the 0.05 V sweep rests on the same two points (smooth currents, the worst match at a window end),
+to be read again on its first run.
+
+## CI's cost: loop and model benches, faults
+
+In the whole run of e54821a (2026-12-21 12:53-14:09 UTC, 471.9 CPU-minutes) the loop bench took 84.2 CPU-minutes,
+the model bench 66.8 and the fault lf_r_half 53.6 (the whole model bench at three corners). Within the spec check
+the model bench ran first (tt 12:54-13:15, 1209 s) and the loop bench after it (tt 13:17-13:43, 1550 s), the
+longest chain. Each deck cut below was timed as a pair: the same deck of that run (its header and cells) run by
+hand at nice 10 before and after the cut under the same load, 2026-12-21 14:23-15:44 UTC, and its figures read
+by the bench's own code (the fit and the estimate rebuilt from that run's stored outputs, with only the cut deck
+and the runs that read it made anew). Then the two benches were run at tt through `signoff sim signoff/lecor.toml
+BENCH --corner tt --out /work/runs/cost1/NAME` (work tree of f1fbbfa with these changes, lecor_cp as committed;
+schematic with the drawn array's extraction) and every figure they printed was compared with that run's. Other
+runs shared the machine, so only the pairs' CPU seconds compare.
+
+| cut | CPU at tt, same deck before / after (s) | check: figures before / after | run (UTC) |
+|---|---|---|---|
+| loop: the transistor run starts at the lock point (the bands and the lock band's curve), beside the blocks' runs, and the settling run after the fit; three ngspice at most (two for the bands and the lock band's points, then the transistor run; one for the blocks' runs, then the settling run) | none (wall time: transistor run started 175 s after the bench's start, against the whole fit's 392 s; the bench done 1215 s after its start, against 1549 s) | every figure printed the same to the last digit: settle_agree_pct 6.38, agree_pct 4.04, power_mw 56.9761, xtor errors 688 to 180 ps, counts 32, settle_err_ps 25.1758; cpu_s 1648 / 1598 | r02_loop_tt, 14:47-15:08 |
+| model: the start-up deck (light form) runs from the start, and the oscillator's, pump's, detector's and divider's noise runs from the lock point; three ngspice at most | none (wall time: the bench 1209 s / 459 s) | every figure the same but the jitter shares below; cpu_s 1344 / 945 with the deck cuts below | r06_model_tt, 15:20-15:28 |
+| lecor_div fit run 16 ns, not 28 (loop and model): two div edges, the delay traced from the second, five cnt periods | 70.3 / 41.4 | div_delay 763.28 / 763.29 ps (tt), 1001.67 / 1001.68 (ss_hot), 593.82 / 593.83 (ff_cold); cnt every 8, div every 32 | div_base, div_16n, div_16n_ss, div_16n_ff |
+| ISF run (noise_isf) at a 3.125 ps longest step, not 1.5625 (100 steps a cycle; the kicked and unkicked copies share every step) | 456.9 / 258.9 | jitter 0.3379 / 0.3379 ps (tt), 0.4071 / 0.4071 (ss_hot); the oscillator's shares within 1.2 % at tt (passive 0.0335 / 0.0339, mirror 0.0586 / 0.0581) and 2.6 % at ss_hot (mirror 0.0425 / 0.0414); its frequency 3.2039 / 3.2031 GHz | isf_base, isf_2x, isf_2x_ss, 14:23-14:40 |
+| the same run with klu | 230.0 / 190.7 | the same time points, every written node within 10 nV; the same estimate to the last digit | isf_2x_r, isf_2x_klu, 15:30-15:36 |
+| divider and buffer noise run (noise_div) at 3.125 ps, not 1.5625 | 47.9 / 30.3 | jitter 0.3379 / 0.3380 ps, divider 0.1091 / 0.1093, buffers 0.0201 / 0.0202, divider edge 362.9 / 363.3 fs rms | ndiv_base, ndiv_2x, 14:39-14:40 |
+| fault lf_r_half aimed at a pfdcp row (pfdcp_pm, at -40 C at the three corners) instead of the model bench's pm | the fault 53.6 / about 18 CPU-minutes in that run's terms (its three -40 C pfdcp runs took 357, 355 and 383 CPU-s); in the patched copy 298, 273 and 321 CPU-s | below | r01, r03, r05 |
+
+The model bench at tt with the first five cuts (r06): jitter 0.3380 against 0.3379 ps (pair 0.0425, coupling
+0.0279, tail 0.0337, mirror 0.0581, passive 0.0339, divider 0.1093, buffers 0.0202 against 0.0423, 0.0277, 0.0336,
+0.0586, 0.0335, 0.1091, 0.0201); bw 2.416 and 2.590 MHz, pm 57.58 and 60.12 degrees, coldstart 14.975 us and every
+fitted figure the same. Its largest runs: noise_isf 244 (522 in that run), startup_light 143, the four tuning runs
+61-76, cv 44, div 42 CPU-s. klu in the ISF run came after r06 and was checked by its pair alone (lecor_cp changed
+in the work tree at 15:29, so a later bench run would not compare).
+
+Row pfdcp_pm (project): the phase margin of model/linear.py's loop from the pfdcp bench's own values at its lock
+point: the filter's R, C1 and C2 with the varactors' load (c2_total_pf), the pump's UP and DN mean at the lock
+vctrl (icp_lock_ua, from its dc sweep) and the oscillator's gain there (find_lock). It is judged at -40 C, where
+it is lowest at every corner, on the runs that the bench makes for its other rows, so the main run gains no run.
+The faulty copy (tests/faults/lf_r_half.patch applied, `signoff sim ... pfdcp --corner C --at temp=-40`) runs
+the bench three times instead of the model bench three times.
+
+| pfdcp_pm (deg) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| -40 C, this design | 58.97 | 61.88 | 59.37 |
+| 125 C, this design | 59.73 | 62.81 | 60.19 |
+| -40 C, lf_r_half (R 7.78 k at tt) | 45.34 | 50.72 | 40.96 |
+
+The design's figures are from that run's stored pfdcp outputs read by the new code, and 58.97 again live at tt
+(r01, 14:43-14:47); the fault's from the patched copy (r03 at tt, r05 at ss_hot and ff_cold, 14:55-15:20). The
+fault fails the row at tt and ff_cold; at ss_hot it meets it by 0.7 degree.
+
+cc_rb_swapped is left on startup_forward. No shorter bench sees the ring run backward: the osc bench's runs start
+the ring with a forward-phased kick, and in the patched copy (layout redrawn, `signoff sim ... osc --corner tt
+--at temp=-40`, r04, 196 CPU-s) the ring stayed forward (lag_deg 45.0) while lead_deg read -44.1 instead of +45.2:
+it sees the coupling network's phase, which signoff/array.toml's lead row already judges, not the mode. Six osc
+runs at the three corners cost about as much as the three start-up runs (27.3 against 27.7 CPU-minutes in that
+run); a row on lead_deg at -40 C alone would take three osc runs (856 CPU-s in that run) for that same phase.
+The light start-up deck sees the mode from rest, but only inside the whole model bench.
+
+Estimate for the whole run on that host, from that run's CPU seconds by run and the pairs' ratios: the ISF runs
+(1517 s) at 0.47 of their cost (0.567 for the step, 0.829 for klu) save 13.4 CPU-minutes, the divider fit runs
+(loop 244 s, model 260 s) at 0.59 save 3.5, noise_div (about 196 s) at 0.63 saves 1.2, and lf_r_half falls from
+53.6 to about 18.3: about 53 CPU-minutes in all, the whole run from 471.9 to about 418 before the other cuts. The
+faults check's wall time falls from lf_r_half's 1499 s to cc_rb_swapped's (1078 s in that run). In that run the
+loop bench's runs started at 13:17, as the model bench's ended, and ended with the spec check at 13:44; with the
+model bench at about 8 minutes and the loop bench at about 20 (r06, r02) that chain would take about 28 minutes
+instead of 49, if signoff orders the runs as it did (not run whole).
+
+Tried and not taken:
+- The settling run at a 100 ps longest step: 275.6 to 196.3 CPU-s, but its edge errors moved by up to 36 ps
+  (10 ps rms), settle_agree 6.38 to 6.67 %, settle_err 25.2 to 30.6 ps (the lock test's limit is 50 ps).
+- The settling run with klu: 265.7 CPU-s against 239.5 without (slower), edges within 7 ps.
+- The ISF run at 6.25 ps: 161.7 CPU-s and jitter 0.3380 ps, but the tail's share 0.0336 to 0.0349 (+4 %) and the
+  ring 3.9 MHz slow (3.2001 GHz).
+- The divider fit at 6.25 ps: delay 763.65 against 763.28 ps; the shorter run at 3.125 ps holds it to 0.01 ps.
+- Fewer points on the loop bench's lock-band curve: with 0.0 and 0.2 V dropped, no frequency that the settling
+  and transistor runs visit moves (0 Hz over 0.667-1.443 V at tt, 0.856-1.500 at ss_hot and 0.559-1.469 at
+  ff_cold, the stored fits replayed) and settle_agree and agree_pct stay, but plateau_v moves (0.2 to 11 mV with 0.0 V
+  dropped, up to 44 mV with both: the curve's span and its end slope), for about 12 CPU-s a point. Dropping vdd moves the curve by 34 kHz at
+  ss_hot near 1.5 V.
+- A shorter settling run, not tried: lock came at 0.72, 0.98 and 0.65 us, and the run's last reference cycles
+  are the lock row's evidence that it holds, so it stays 2 us.
+
+Sensitivity of the loop bench's figures to its fits (stored runs of that run replayed, three corners): div_delay
+±2 ps and t_reset +2 ps move settle_agree and agree_pct by 0.004 % at most, t_cut +10 ps by less; C2 +1 % moves
+agree_pct by 0.07 to 0.16 %. So the varactor ramp (cvar) keeps its run.
+
+Failures met (cause, fix):
+- One pool for all runs would have queued the bisection's band runs behind the blocks' runs (pump, slew, filter,
+  detector, divider), so the lock point would wait for the whole fit. The band and lock-band runs have their own
+  two workers and the blocks' runs a third; the two end bands run side by side.
+- A scratch pair ran the old deck as the new one: the step was replaced by a pattern written from the printed
+  step (1.562e-12), not the deck's (1.563e-12). The tran line is checked in each pair's deck since.
+
+Open: the light start-up deck (startup.light_deck, 143 CPU-s at tt) with klu took 107.8 against 142.2 CPU-s with
+the same figures (bias 26.41 ns, ring 32.72 ns, forward, lag 45.2 degrees; pair light_base, light_klu,
+15:30-15:42); it lives in benches/startup.py. The fault lf_r_half meets pfdcp_pm at ss_hot (50.72 degrees).
+
+## The pump's bias loops (lecor_cp, benches/cpbias.py)
+
+Finding RV-1 of the design review ("Lecor design review", third reading): lecor_cp's replica-bias loops ring.
+Loop 1: OTA1 holds x (Mref's drain into R_rep) at V_mid and drives pg, the up sources' gates. Loop 2: OTA2 holds
+y (Mp2 from pg into Mnref) at V_mid and drives ng, the dn sinks' gates.
+
+### Bench (cpbias)
+
+At each corner and cp_code (00, 01, 10, 11), with UP and DN on and vctrl held at vdd/2:
+
+- each loop's gain from a probe inside the loop, at the output of its lecor_cp_ota (XA1 into pg, XA2 into ng):
+  a 0 V source in series at the break and a 1 A AC current source into it, a voltage-injection and a
+  current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2) (Tian's method). The probe is also turned round (+
+  on the load side, current into the driving side); the two must agree within 0.5 degrees and 1 % (they agree
+  to 1e-9 degrees). Phase margin at the worst crossing of |T| = 1, unity-gain frequency there. AC 100 points a
+  decade, 1 kHz to 10 GHz.
+- the pump's output-current noise (`.noise`, 500 points a decade, 1 MHz to 1 GHz: a Q of 60 is 1.7 % wide, the
+  step 0.46 %). Floor: the median of the noise density from 1 to 10 MHz. Peak: the largest density from 1 MHz
+  to 1 GHz over that floor, in dB. Where there is no bump, the flicker rise at 1 MHz reads as a peak of 0.1 to
+  0.4 dB.
+- own figures: UP and DN currents at vdd/2 and the idle supply current (both steered to the dummy) per code.
+
+Rows: cp_bias_pm (cpbias.cp_bias_pm_deg, the worst of both loops and four codes, at least 45 deg) and
+cp_noise_peak (cpbias.cp_noise_peak_db, the worst of four codes, at most 6 dB), at tt, ss_hot and ff_cold. One
+deck a code (eight probed copies and three pumps for the currents) and one noise deck: 97 to 118 CPU-seconds a
+corner. Tests: tests/test_cpbias.py (a two-pole loop against its exact margin, a loop of two transconductors
+with a capacitor across the break against its return ratio with the probe both ways round, a resonance of known
+height over a flat floor, a grid too coarse for a Q of 60, the worst of unequal values in both orders, missing
+and garbled input).
+
+### What rang (before)
+
+`signoff sim signoff/lecor.toml cpbias --corner C --out /work/runs/cp/before_C`, 2026-12-21 14:34 to 14:37 UTC,
+schematic, circuits of f1fbbfa (lecor_cp as in e54821a). Loop 1 had 75 to 93 degrees. Loop 2 had none:
+
+| corner | code | loop 1 pm (deg) / ugf (MHz) | loop 2 pm / ugf | noise peak (dB) at (MHz) | floor (pA/rtHz) |
+|---|---|---|---|---|---|
+| tt | 00 | 77.5 / 9.50 | -3.1 / 32.28 | 24.6 at 32.1 | 40.4 |
+| tt | 01 | 83.0 / 8.59 | 1.3 / 31.47 | 30.8 at 31.5 | 50.7 |
+| tt | 10 | 87.1 / 8.64 | 2.4 / 31.76 | 23.5 at 31.9 | 63.0 |
+| tt | 11 | 92.8 / 7.08 | 8.7 / 29.99 | 11.9 at 30.3 | 77.2 |
+| ss_hot | 00 | 80.6 / 5.53 | -1.7 / 21.28 | 30.1 at 21.2 | 39.3 |
+| ss_hot | 01 | 84.9 / 5.29 | 2.1 / 20.92 | 26.5 at 21.0 | 49.8 |
+| ss_hot | 10 | 85.8 / 5.39 | 2.6 / 21.07 | 22.9 at 21.2 | 58.2 |
+| ss_hot | 11 | 92.5 / 4.82 | 8.5 / 20.20 | 12.0 at 20.4 | 72.4 |
+| ff_cold | 00 | 74.6 / 14.99 | -4.2 / 46.61 | 22.1 at 46.3 | 41.2 |
+| ff_cold | 01 | 80.4 / 13.35 | 0.8 / 45.01 | 35.2 at 45.1 | 51.6 |
+| ff_cold | 10 | 85.8 / 13.16 | 2.7 / 45.45 | 22.5 at 45.7 | 65.4 |
+| ff_cold | 11 | 90.8 / 10.65 | 9.2 / 42.28 | 11.7 at 42.7 | 79.9 |
+
+Both rows failed at every corner: cp_bias_pm_deg -3.14 / -1.65 / -4.20, cp_noise_peak_db 30.80 / 30.10 / 35.22
+(tt / ss_hot / ff_cold). At code 00 the margin is negative, so the pump oscillates. A scratch transient
+(lecor_cp alone, UP and DN on, code 00, vctrl held and stepped by 50 mV at 200 ns, 4 us) grew into a steady
+oscillation of the output current: 39 uA pk-pk at 27 MHz at tt, 24 uA at 19 MHz at ss_hot, 54 uA at 37 MHz at
+ff_cold (13 to 18 % of Icp), ng 11 to 13 mV pk-pk. At code 01 the same step rang down by a factor of 1.6 every
+200 ns at tt.
+
+Cause. Loop 2 has two slow poles. ng is OTA2's output into the sinks' gates (their area grows with the code) and
+Cng, the dominant pole at about 17 kHz. y is high impedance (the pair's ro), a second pole near 4 MHz (both read
+from the loop gain's phase). The loop's gain is 83 dB at 1 kHz and crosses at 20 to 47 MHz, where the phase is -180 deg or past it
+(tt, code 00: -103 deg at 1 MHz, -160 at 10 MHz, -182 at 30 MHz). Loop 1 has no such node: x is R_rep (30 k),
+so pg is its only slow pole.
+
+### Fix
+
+1. Loop 2: a series Rz-Cz from y to vss, 15 k (res_high_po_0p35, l = 14.5; 15.4 k at tt) and 4 pF (MIM, 44.5 x
+   44.5 um). Above the zero (2.6 MHz at tt) y sits at Rz, so loop 2 crosses on the ng pole alone. No DC current
+   flows at y = V_mid (Cz blocks it). Loop 1 is left as it was.
+2. Mp2 and Mnref 8 fingers instead of 4 (60 uA in the y branch at tt). The pair's noise is most of the output's
+   floor (Mnref 64 %, Mp2 23 % at 3.16 MHz, tt, code 01). The sinks copy it at half the ratio (fingers / 8), so
+   at half its power. 30 uA more from the supply. Icp and the match are unchanged, because each finger carries
+   the same 7.5 uA at the same drain voltage.
+
+Choice, by measurement (scratch decks, ideal R and C in lecor_cp, loop 2 at codes 00 and 11, three corners):
+
+- Rz alone sets the crossing (about 12 MHz at 20 k, 22 at 50 k, 28 at 100 k at tt, code 00). Above about 30 k it
+  moves up into the y pole and the OTA's own: 50 k gave 38 deg at ff_cold, 100 k 19 deg. Below about 15 k the
+  margin at ss_hot fell (15 k with 2 pF: 42 deg), because the zero was too close to the crossing.
+- With the pair at 4 fingers every working Rz-Cz (15 to 30 k, 2 to 4 pF) raised the 1-10 MHz floor by 10 to 23 %,
+  more with a smaller Rz (the kit's parts, about 25 k with 3 pF: 45.7, 57.0, 71.8, 88.3 pA at tt against 40.4,
+  50.7, 63.0, 77.2). Two causes, from a noise summary of each device
+  at 3.16 MHz. First, the loop's gain over its own noise has peaking near the new crossing: Mnref and Mp2 rose
+  from 46.9 to 50.4 pA. Second, OTA2's input noise, which the loop puts on y, now drives a current into Rz (13.7
+  pA rss at the output, most of it the input pair's flicker). A longer OTA2 tail (L 4 and 6 instead of 2, less
+  current) with a larger Rz (40 to 75 k) lowered the floor by 3 % at most, and was not kept.
+- With the pair at 8 fingers, 15 k and 4 pF (the kit's parts) gave 60.5 to 64.4 deg at code 00 over the three
+  corners, and a floor 7 to 18 % under the old one. 12 k with 6 pF (ideal parts) gave 63.5 to 67.5 deg for 50 %
+  more capacitor.
+- The loops' margins move by under 1 deg between vctrl = 0.35 V and vdd - 0.35 V (tt and ff_cold, codes 00 and
+  11, scratch).
+- The same step transient after the fix rings down within 60 ns (0.07 uA pk-pk from 260 to 400 ns at code 00,
+  tt).
+
+### After
+
+`signoff sim signoff/lecor.toml cpbias --corner C --out /work/runs/cp/after_C`, 2026-12-21 15:26:51 to 15:28:56
+UTC, schematic, this section's lecor_cp (after the run only its comments changed):
+
+| corner | code | loop 1 pm (deg) / ugf (MHz) | loop 2 pm / ugf | noise peak (dB) at (MHz) | floor (pA/rtHz), before / after |
+|---|---|---|---|---|---|
+| tt | 00 | 78.3 / 8.73 | 62.9 / 14.91 | 0.28 at 6.3 | 40.4 / 34.4 |
+| tt | 01 | 83.3 / 7.92 | 67.1 / 13.63 | 0.32 at 4.5 | 50.7 / 42.9 |
+| tt | 10 | 87.6 / 7.91 | 71.5 / 13.56 | 0.22 at 2.9 | 63.0 / 54.7 |
+| tt | 11 | 92.5 / 6.56 | 74.9 / 11.50 | 0.34 at 3.0 | 77.2 / 66.4 |
+| ss_hot | 00 | 81.1 / 5.09 | 64.4 / 8.45 | 0.51 at 3.9 | 39.3 / 34.5 |
+| ss_hot | 01 | 85.3 / 4.87 | 67.9 / 7.78 | 0.52 at 3.0 | 49.8 / 43.4 |
+| ss_hot | 10 | 86.4 / 4.95 | 71.8 / 7.79 | 0.52 at 1.8 | 58.2 / 53.9 |
+| ss_hot | 11 | 92.6 / 4.43 | 74.5 / 6.69 | 0.60 at 2.0 | 72.4 / 66.2 |
+| ff_cold | 00 | 75.7 / 13.75 | 60.5 / 23.80 | 0.33 at 10.9 | 41.2 / 33.8 |
+| ff_cold | 01 | 80.8 / 12.30 | 65.1 / 21.59 | 0.23 at 6.6 | 51.6 / 42.8 |
+| ff_cold | 10 | 86.3 / 12.04 | 70.2 / 21.23 | 0.13 at 4.1 | 65.4 / 54.7 |
+| ff_cold | 11 | 90.6 / 9.89 | 73.9 / 17.88 | 0.24 at 4.3 | 79.9 / 66.6 |
+
+cp_bias_pm_deg 62.91 / 64.36 / 60.49 deg, cp_noise_peak_db 0.34 / 0.60 / 0.33 dB (tt / ss_hot / ff_cold): both
+rows met. cpu_s 102 / 97 / 118 (before 108 / 102 / 117). After the bench's last edit (the code bits' check) it ran
+again at tt (`--out /work/runs/cp/final_tt`, 16:05:08 to 16:07:05 UTC): the same figures, cpu_s 114. The UP and DN currents at vdd/2 are the same to six
+digits at every code and corner: tt 238.0 / 297.4 / 371.5 / 460.3 uA (UP), 237.5 / 296.5 / 370.2 / 458.4 (DN).
+The idle supply rose by 29.9 uA at tt (474.8 to 504.7 uA at code 01, +54 uW), 23.8 uA at ss_hot (+41 uW) and 37.3
+uA at ff_cold (+71 uW).
+
+The other benches at tt, one at a time, schematic with the array extracted:
+
+| figure | before | after |
+|---|---|---|
+| pfdcp icp_ua, -40 / 125 C | 304.143 / 281.761 | 304.14 / 281.76 |
+| pfdcp updn_match_pct | 3.6177 / 3.5842 | 3.6176 / 3.5842 |
+| pfdcp spur_dbc | -92.22 / -94.39 | -91.87 / -94.20 |
+| pfdcp vctrl_ripple_mv | 0.0602 / 0.0507 | 0.0627 / 0.0519 |
+| pfdcp c2_total_pf | 1.8341 / 1.7365 | 1.8341 / 1.7365 |
+| pfdcp static_phase_ps | 2.87 / 36.98 | 2.85 / 36.97 |
+| pfdcp pm_deg (the loop from the bench's own fits) | 58.97 (-40 C, by hand) | 58.97 / 59.73 |
+| model icp_ua, c2_total_pf | 296.3, 1.916 | 296.3, 1.916 |
+| model bw_mhz, pm_deg (both extreme lock points) | 2.416, 2.590; 57.58, 60.12 | 2.416, 2.590; 57.58, 60.12 |
+| model jitter_ps (estimate) | 0.3379 | 0.3339 |
+| model jitter_pump_ps (estimate) | 0.1693 | 0.1611 |
+| loop locked, agree_pct, settle_agree_pct, power_mw | 1, 4.04, 6.38, 56.976 | 1, 3.97, 6.56, 57.030 |
+| loop settle_time_us, xtor_err10_ps | 0.725, 180.4 | 0.725, 180.7 |
+
+Before: the whole CI run of e54821a (/work/runs/ci_before, 2026-12-21, the same circuits apart from lecor_cp).
+pfdcp by hand at -40 C on the current bench file with that run's header and cells (lecor_cp as before,
+15:29-15:35 UTC) gave the CI run's figures to the last digit (spur -92.2246 dBc), so the pfdcp column compares
+the pump alone. After: `signoff sim signoff/lecor.toml pfdcp --corner tt --out /work/runs/cp/pfdcp_after`
+(15:29:14 to 15:35:38 UTC), `... model --corner tt --out /work/runs/cp/model_after` (15:38:31 to 15:46:39 UTC),
+`... loop --corner tt --out /work/runs/cp/loop_after` (15:51:14 to 16:10:23 UTC, cpu_s 1638). The model and loop bench files had been
+changed for speed by then (the estimate's oscillator step). Re-shaping the old run's pump spectrum with the new
+run's loop and grid gives 0.1693 ps again, so the pump's share fell by the circuit alone. Its slow part (the bias
+loops' noise, times the reset overlap's duty squared) fell from 0.0795 to 0.0600 ps, and its white part (the
+1 GHz level times the duty) stayed at 0.1495 ps. The estimate's pump run (10 points a decade) had landed on the
+ringing: 1874 pA/rtHz at 31.6 MHz before, 22 pA now. The spur rose by 0.2 to 0.35 dB and the ripple tone by 2 to
+4 %, 52 dB inside the row. The loop's power rose by 0.054 mW, the pump's 30 uA.
+
+### Failures met (cause, fix)
+
+| failure | cause | fix |
+|---|---|---|
+| loop 2 with no phase margin (-4 to +9 deg), code 00 oscillating at every corner | two slow poles in loop 2: ng (OTA2 into the sinks' gates) and y (two long devices' ro) | Rz-Cz from y to vss (15 k, 4 pF), a zero at 2.6 MHz, so loop 2 crosses at 7 to 24 MHz on the ng pole alone: 60 to 75 deg |
+| the first fix (Rz-Cz alone) raised the 1-10 MHz noise floor by 10 to 23 % | peaking of the new loop's gain over the pair's noise near its crossing, and OTA2's input noise driven into Rz | the replica pair Mp2, Mnref doubled (8 fingers), which halves the floor's main part: floor 7 to 18 % under the old one, +30 uA of supply |
+| the bench's first form took 325 CPU-s at tt, 305 in one run | one deck held all 44 pump copies, and ngspice's set-up grew faster than the copies (187 s before the operating point; 11 copies: 14 s) | one deck a code (11 copies) and one noise deck: about 100 CPU-s a corner |
+| the probed copy dropped an instance's parameters (a scratch variant with a parameter on XA2 read its default) | the OTA line was rebuilt from its nodes alone | parameters kept, and the .subckt line's own parameters kept apart from its ports; a test |
