@@ -115,7 +115,8 @@ under `PDK_ROOT` must be installed.
 The project needs the sign-off command `signoff` (on PATH). It judges what the project builds; the project
 writes no check of its own for what it checks. **Only a last line of `SIGNOFF PASS` is signed off.** A last
 line of `SIGNOFF OPEN` means that everything that failed is on the pending list; `SIGNOFF FAIL` fails `make
-test`. The whole run above ended SIGNOFF PASS for both configurations. The open items in `signoff/pending`
+test`. The whole run above ended SIGNOFF PASS for both configurations, and `signoff run signoff/lecor.toml
+--release` on the same commit ended SIGNOFF PASS with the release bars (design notes, "Release run"). The open items in `signoff/pending`
 stand under the project's own keys (no colon): the sign-off command does not judge them, and each is printed at
 the end of `make test`.
 

@@ -1827,3 +1827,15 @@ ringing: 1874 pA/rtHz at 31.6 MHz before, 22 pA now. The spur rose by 0.2 to 0.3
 | the first fix (Rz-Cz alone) raised the 1-10 MHz noise floor by 10 to 23 % | peaking of the new loop's gain over the pair's noise near its crossing, and OTA2's input noise driven into Rz | the replica pair Mp2, Mnref doubled (8 fingers), which halves the floor's main part: floor 7 to 18 % under the old one, +30 uA of supply |
 | the bench's first form took 325 CPU-s at tt, 305 in one run | one deck held all 44 pump copies, and ngspice's set-up grew faster than the copies (187 s before the operating point; 11 copies: 14 s) | one deck a code (11 copies) and one noise deck: about 100 CPU-s a corner |
 | the probed copy dropped an instance's parameters (a scratch variant with a parameter on XA2 read its default) | the OTA line was rebuilt from its nodes alone | parameters kept, and the .subckt line's own parameters kept apart from its ports; a test |
+
+## Release run
+
+`signoff run signoff/lecor.toml --release` in a clean clone of e54821a (2026-12-21 14:15-16:58 UTC, beside other
+runs on the machine: 2 h 43 min of wall time, 536.7 CPU-minutes) ended **SIGNOFF PASS** with the release bars:
+34 of 34 spec items passed (every row at the three corners), the three faults caught (cc_rb_swapped,
+lf_r_half, search_inverted), nothing not run. The stretch row jitter_stretch is met; the stretch row supply_pj
+(50.8 ps at ss_hot against 1 ps) is printed as missed and gates nothing, at a release too. The open items in
+signoff/pending stand under the project's own keys (no colon), which the sign-off command does not judge: the
+oxide stress with lecor_bias's own tail currents, the sampler's offset at two crossings, the supply row's
+attempt, the regulated rails not built, and the extra sampler input on ck1..ck3. signoff/array.toml was not run
+with --release in that run.
