@@ -96,6 +96,14 @@ the skewed corners at both temperature ends) were run outside CI on each block's
 1.95 V there with ideal tail references. The oxide stress with lecor_bias's own spread and the sampler's timing
 offset at two crossings are listed in `signoff/pending`.
 
+After that run the pump's replica-bias loops were compensated and the benches made cheaper: the whole CI of
+a9229e2 (2026-12-21 16:14-17:22 UTC, same host, a release run beside it for 44 minutes) ended SIGNOFF PASS for
+both configurations in 67.6 minutes and 409.0 CPU-minutes, with the new project rows cp_bias_pm (least phase
+margin of the pump's bias loops, ≥ 45°: 62.9 / 64.4 / 60.5), cp_noise_peak (the pump's output-noise peak over its
+floor, ≤ 6 dB: 0.34 / 0.60 / 0.33) and pfdcp_pm (the loop's phase margin from the pfdcp bench's fits, ≥ 50° at
+-40 °C: 59.0 / 61.9 / 59.4), jitter 0.334 / 0.402 / 0.326 ps (estimate) and power 57.03 mW at tt; doc/results.md
+holds that run's figures.
+
 ## Commands
 
     make loop    # the loop bench at tt through `signoff sim`: its figures, and doc/plots/lock_tt.png

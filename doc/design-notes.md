@@ -157,6 +157,7 @@ Whole `.ci/run` in a clean clone with an empty HOME, on this 8-core machine, tim
 | with the logic, second | f3228c5 | 37.7 min | 224.2 CPU-minutes (220.0 + 4.2) | SIGNOFF OPEN |
 | with the drawn array | 653c850 | 40.5 min | 224.9 CPU-minutes (221.6 + 3.3) | array SIGNOFF PASS, lecor SIGNOFF OPEN |
 | with the logic's flow and the view | e54821a | 75.9 min | 471.9 CPU-minutes (466.6 + 5.3), on an Intel Xeon Processor @ 2.00GHz | array SIGNOFF PASS, lecor SIGNOFF PASS |
+| the pump compensated, first cuts | a9229e2 | 67.6 min | 409.0 CPU-minutes (404.1 + 4.9), the same host; a release run beside it for its first 44 minutes | array SIGNOFF PASS, lecor SIGNOFF PASS |
 
 The rows before e54821a were timed on faster hosts of the same 8 cores (their CPU model was not recorded). The
 run of e54821a (2026-12-21 12:53-14:09 UTC) was on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz` (lscpu),
@@ -1839,3 +1840,18 @@ signoff/pending stand under the project's own keys (no colon), which the sign-of
 oxide stress with lecor_bias's own tail currents, the sampler's offset at two crossings, the supply row's
 attempt, the regulated rails not built, and the extra sampler input on ck1..ck3. signoff/array.toml was not run
 with --release in that run.
+
+## CI's cost after the first cuts (whole run of a9229e2)
+
+The whole `.ci/run` of a9229e2 in a clean clone with an empty HOME (2026-12-21 16:14-17:22 UTC, the same 8-core
+Intel Xeon Processor @ 2.00GHz as the run of e54821a) ended rc 0, array SIGNOFF PASS and lecor SIGNOFF PASS (37
+of 37 spec items with the rows cp_bias_pm, cp_noise_peak and pfdcp_pm; 3 of 3 faults): 67.6 minutes and 409.0
+CPU-minutes (404.1 user + 4.9 system), against 75.9 and 471.9 before. It is not a quiet figure: the release run
+of e54821a shared the machine until 16:58, and the benches that ran then cost more than in the pairs (loop 88.4
+CPU-minutes against 84.2 before, osc 32.4 against 27.3). Bench CPU: loop 88.4, model 56.3, phases 37.2, pfdcp 32.8,
+osc 32.4, startup 21.6, div 20.9, ripple 19.9, flow 17.5, arm 14.4, outen 9.8, cpbias 5.8, logic 3.3, view 1.4;
+faults cc_rb_swapped 19.4, lf_r_half 13.5 (pfdcp at -40 C at three corners), search_inverted 11.4. The cuts
+measured in pairs (the two sections above) add up to about 90 CPU-minutes of the 157 that a third takes; the
+run is cut by 13 %, not yet by a third, and a quiet run is still to be made. Left for the next cuts: the loop
+bench's transistor run (about 900 CPU-seconds a corner) and fits, the pfdcp lock runs (about 190 CPU-seconds in
+each of six), the start-up deck in its three fault reruns, and the model bench's tuning points.
