@@ -205,9 +205,9 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
        pair doubled (8 fingers) halves its noise in the output. Loop 1 already had 75 degrees or more.
      - Project rows cp_bias_pm_deg (each loop's phase margin from its loop gain, a probe inside the loop) and
        cp_noise_peak_db (the output noise's peak over its floor), every corner and cp_code (cpbias bench).
-     - met in bench runs at tt, ss_hot and ff_cold (cpbias, schematic, 15:26-15:29 UTC): least margin 60.5 to
-       64.4 degrees (before: -4.2 to -1.7, oscillating at cp_code 00), noise peak 0.3 to 0.6 dB over the
-       floor (before: 30.1 to 35.2 dB); the whole run after the fix is recorded in the design notes
+     - met (whole run of a9229e2): least margin 60.5 to 64.4 degrees over both loops and four codes (before:
+       -4.2 to -1.7, oscillating at cp_code 00), noise peak 0.33 to 0.60 dB over the floor (before: 30.1 to
+       35.2 dB); jitter estimate and loop rows re-run in that run
    * - SR-6
      - The varactor taps are fractions of their rail (-40 MHz/V): on a rail with 26 dB of rejection the
        oscillator still pushes 1.44 MHz/V from vdd (1.3 ps against its 0.5 ps share).
