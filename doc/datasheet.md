@@ -258,7 +258,7 @@ The divider takes 0.41 mW of its row and the seven dummy loads 2.02 mW. The dete
 e54821a, and the specification's limit is 60 mW at tt. Strong coupling, which is on from BIAS to ORDER during
 start-up, triples the coupling tails' current by its mirror ratio, about 8.5 mW more than the table (an
 estimate, not simulated). The pump's replica-bias compensation (after that table) added 30 µA to lecor_cp: +0.054 mW at tt, +0.041 at
-ss_hot and +0.071 at ff_cold (the cpbias bench's idle supply current, schematic, before and after), so the pump
+ss_hot and +0.071 at ff_cold (the cpbias bench's idle supply current, schematic, `signoff sim signoff/lecor.toml cpbias --corner C` before and after the change, 2026-12-21 14:34-14:37 and 15:26-15:29 UTC), so the pump
 now takes about 0.93 mW at tt.
 
 ## Area
