@@ -6,6 +6,7 @@ PKGS    := numpy scipy matplotlib pytest gdstk==1.0.2 cocotb==2.1.0   # tb/run.p
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
+RUNCACHE := build/runcache
 comma   := ,
 
 .PHONY: all venv loop osc logic view flow test unit signoff pending results crossings layout clean
@@ -33,7 +34,7 @@ define sim_tt
 endef
 
 loop: $(PY) layout
-	$(call sim_tt,loop,lock,doc/plots/lock_tt.png,== bench loop at tt: the blocks' fits$(comma) a 2 us settling run and 0.12 us of the whole loop in transistors$(comma) up to three ngspice runs at once; about 27 CPU-minutes$(comma) printed only at the end: about 20 minutes on 8 cores and 25 on 2 (Intel Xeon at 2.0 GHz))
+	$(call sim_tt,loop,lock,doc/plots/lock_tt.png,== bench loop at tt: the blocks' fits$(comma) a 2 us settling run and 0.12 us of the whole loop in transistors$(comma) up to three ngspice runs at once; about 28 CPU-minutes$(comma) printed only at the end: about 20 minutes on 8 cores and 25 on 2 (Intel Xeon at 2.0 GHz))
 
 osc: $(PY) layout
 	$(call sim_tt,osc,tuning,doc/plots/tuning_tt.png,== bench osc at tt: the band ends and tuning curves at -40 and 125 C; about 7 CPU-minutes$(comma) printed at the end)
@@ -61,12 +62,15 @@ flow: $(PY)
 unit: $(PY)
 	$(PY) -m pytest -q tests
 
+# Each configuration's run with an empty run cache (benches/run_cache.py): a deck run twice in it is made once
 signoff: $(PY) layout
 	@mkdir -p build; set -o pipefail; status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/$$(basename $$c .toml).signoff.log || status=1; \
+	  rm -rf $(RUNCACHE); mkdir -p $(RUNCACHE); \
+	  LECOR_RUN_CACHE=$(abspath $(RUNCACHE)) signoff run $$c | tee build/$$(basename $$c .toml).signoff.log || status=1; \
 	  tail -n 1 build/$$(basename $$c .toml).signoff.log | grep -q '^SIGNOFF FAIL' && status=1; \
+	  rm -rf $(RUNCACHE); \
 	done; exit $$status
 
 results: $(PY)

@@ -178,9 +178,9 @@ def measure(corner, band, vlock):
 def main():
     corner = Corner()
     fit_corner = fit_function()
-    # the linear loop alone: the lock band by bisection, its curve from six points over the window, no detector or
-    # divider run
-    fit = fit_corner(corner, workers=2, log=print, full=False, all_bands=False)
+    # the linear loop alone: the lock band from every band's run (the model and loop benches' own two runs, taken
+    # made under the run cache), its curve from six points over the window, no detector or divider run
+    fit = fit_corner(corner, workers=2, log=print, full=False, all_bands=True)
     k_osc, d_buf, d_div, f = measure(corner, fit.band, fit.vlock)
     print(f"# oscillator at band {fit.band}, vctrl {fit.vlock:.3f} V: {f['lo'] / 1e9:.6f} GHz on vdd - 10 mV, "
           f"{f['hi'] / 1e9:.6f} GHz on vdd + 10 mV", flush=True)

@@ -32,13 +32,16 @@ A = dict(CTRL=0, BAND=1, CP=2, STATUS=3, FOUND=4, COUNT_LO=5, COUNT_HI=6, RESTAR
 
 
 class Checker:
-    """Counts checks and failed checks of one case; a failed check is logged and kept."""
+    """Counts checks and failed checks of one case; a failed check is logged and kept. With stop, the first failed
+    check ends the case as cocotb's assert does: its record is written and the case fails there."""
 
-    def __init__(self, dut, case):
+    def __init__(self, dut, case, stop=False):
         self.dut, self.case = dut, case
+        self.stop = stop
         self.checks = 0
         self.failed = []
         self.notes = {}
+        self.written = False
 
     def check(self, ok, what):
         self.checks += 1
@@ -46,6 +49,8 @@ class Checker:
             t = get_sim_time("ns")
             self.failed.append(f"{t / 1e3:.3f} us: {what}")
             self.dut._log.error(f"check failed at {t / 1e3:.3f} us: {what}")
+            if self.stop:
+                self.write()
         return bool(ok)
 
     def eq(self, got, want, what):
@@ -56,7 +61,8 @@ class Checker:
         rec = dict(case=self.case, checks=self.checks, failures=len(self.failed), failed=self.failed,
                    notes=self.notes)
         path = os.environ.get("LECOR_RESULTS")
-        if path:
+        if path and not self.written:
+            self.written = True
             with open(path, "a") as f:
                 f.write(json.dumps(rec) + "\n")
         assert not self.failed, f"{self.case}: {len(self.failed)} failed checks: {self.failed[:3]}"
@@ -71,9 +77,9 @@ def val(h):
 class Env:
     """The bench around lecor_ctrl: the reference (with gaps), the analog part at a corner and the bus."""
 
-    def __init__(self, dut, case, corner="tt", f_ref=F_REF, starts=(), leak=0.0, params=None):
+    def __init__(self, dut, case, corner="tt", f_ref=F_REF, starts=(), leak=0.0, params=None, stop=False):
         self.dut = dut
-        self.chk = Checker(dut, case)
+        self.chk = Checker(dut, case, stop=stop)
         self.params = params if params is not None else plant.load(CASES / f"plant_{corner}.json")
         self.plant = plant.Plant(self.params, starts=starts, leak=leak)
         self.f_ref = f_ref
@@ -307,17 +313,27 @@ class Env:
         while self.k < k:
             await Timer(max(1, self.edge_ps(self.k + 1) - get_sim_time("ps") + 2), "ps")
 
-    async def until(self, cond, us, step=8):
-        """Wait until cond(env) holds, checked every `step` cycles, for at most `us`; True when it held."""
+    def held_in_fail(self):
+        """The logic sits in FAIL with no bus operation and no reset to come: it stays there, as FAIL is left only
+        by a restart, CTRL.en = 0 or rst_n (doc/logic.md, Sequence and timing)."""
+        return val(self.dut.state) == S["FAIL"] and not self.bus and self.bus_now is None and self.rst_at is None
+
+    async def until(self, cond, us, step=8, fail_ends=False):
+        """Wait until cond(env) holds, checked every `step` cycles, for at most `us`; True when it held. With
+        fail_ends (a cond that FAIL never meets: lock, or a state FAIL can't reach), the wait ends, False, as soon
+        as the logic is held in FAIL."""
         t_end = self.now_us() + us
         while self.now_us() < t_end:
             if cond(self):
                 return True
+            if fail_ends and self.held_in_fail():
+                self.chk.notes.setdefault("held_in_fail_us", round(self.now_us(), 3))
+                return False
             await self.cycles(step)
         return bool(cond(self))
 
-    async def until_state(self, s, us):
-        return await self.until(lambda e: val(e.dut.state) == s, us, step=1)
+    async def until_state(self, s, us, fail_ends=False):
+        return await self.until(lambda e: val(e.dut.state) == s, us, step=1, fail_ends=fail_ends)
 
     def v(self, name):
         return val(getattr(self.dut, name))

@@ -14,10 +14,16 @@ CAL_REACH = 120e6     # target beyond an end band at the preset (more than the 7
 case = cocotb.test(timeout_time=200, timeout_unit="us")
 
 
+def new_env(dut, name, **kw):
+    """The bench around a case: its first failed check ends the case (recorded as failed), as cocotb's assert
+    does."""
+    return Env(dut, name, stop=True, **kw)
+
+
 async def cold_start(env, us=T_COLD):
     """From reset to lock; the time from rst_n's release to lock = 1 (us), None when it never came."""
     await env.start()
-    ok = await env.until(lambda e: e.v("lock") == 1, us, step=4)
+    ok = await env.until(lambda e: e.v("lock") == 1, us, step=4, fail_ends=True)
     if not ok:
         return None
     t_rel = env.edge_ps(env.rst_release) / 1e6 + env.t_ref / 2e6
@@ -26,7 +32,7 @@ async def cold_start(env, us=T_COLD):
 
 
 async def locked(dut, case, **kw):
-    env = Env(dut, case, **kw)
+    env = new_env(dut, case, **kw)
     t = await cold_start(env)
     env.chk.check(t is not None, "first lock within 60 us")
     return env, t
@@ -89,7 +95,7 @@ def freeze_watch(env, band, cp):
 
 @case
 async def cold_start_to_lock(dut):
-    env = Env(dut, "cold_start_to_lock")
+    env = new_env(dut, "cold_start_to_lock")
     t = await cold_start(env)
     c = env.chk
     if c.check(t is not None, "lock within 60 us"):
@@ -124,7 +130,7 @@ async def target_case(dut, corner, where):
         # four tenths of the way to the next slower band: the nearest is b, 0.1 step (3 to 4 counts of the
         # fifth window) from the edge
         f = f_pre[b] + 0.4 * (f_pre[b + 1] - f_pre[b])
-    env = Env(dut, f"target_{where}_{corner}", params=params, f_ref=target_ref(f))
+    env = new_env(dut, f"target_{where}_{corner}", params=params, f_ref=target_ref(f))
     want = nearest(f_pre, f)
     env.chk.notes.update(target_ghz=round(f / 1e9, 5), want_band=want)
     t = await cold_start(env)
@@ -182,7 +188,7 @@ async def target_edge_ff_cold(dut):
 async def beyond_case(dut, end):
     f_pre = np.asarray(plant.load(CASES / "plant_tt.json")["f_pre_ghz"]) * 1e9
     f = f_pre[0] + CAL_REACH if end == 0 else f_pre[15] - CAL_REACH
-    env = Env(dut, f"beyond_band{end}", f_ref=target_ref(f))
+    env = new_env(dut, f"beyond_band{end}", f_ref=target_ref(f))
     env.chk.notes["target_ghz"] = round(f / 1e9, 4)
     await env.start()
     ok = await env.until(lambda e: e.v("cal_fail") == 1, T_COLD, step=4)
@@ -206,7 +212,7 @@ async def reachable_case(dut, end, d):
     """Target d beyond an end band at the preset, inside its tuning reach: no cal_fail, lock on that band."""
     f_pre = np.asarray(plant.load(CASES / "plant_tt.json")["f_pre_ghz"]) * 1e9
     f = f_pre[0] + d if end == 0 else f_pre[15] - d
-    env = Env(dut, f"reach_band{end}", f_ref=target_ref(f))
+    env = new_env(dut, f"reach_band{end}", f_ref=target_ref(f))
     env.chk.notes["target_ghz"] = round(f / 1e9, 4)
     t = await cold_start(env)
     c = env.chk
@@ -260,7 +266,7 @@ async def reference_stops_mid_lock(dut):
         await env.write(A["CP"], cp ^ 3)
         await env.cycles(2)
         c.eq(env.v("cp_code"), cp, "cp_code frozen in LOR after a CP write")
-    ok = await env.until(lambda e: e.v("lock") == 1 and e.v("out_en") == 1, 20.0)
+    ok = await env.until(lambda e: e.v("lock") == 1 and e.v("out_en") == 1, 20.0, fail_ends=True)
     c.check(ok, "relock within 20 us of the reference's return")
     c.eq(env.v("cp_code"), cp ^ 3, "cp_code = CP once LOR is left")
     seen = states_since(env, t_gap)
@@ -292,14 +298,14 @@ async def gap_case(dut, n, where):
         c.write()
         return
     env.on_cycle.append(place)
-    await env.until(lambda e: "k" in plan, 5.0, step=1)
+    await env.until(lambda e: "k" in plan, 5.0, step=1, fail_ends=True)
     if not c.check("k" in plan, "a window in LOCKED to place the gap"):
         c.write()
         return
     # past the end of the window that held the gap, and of the next one
     await env.cycles(n + 2 * WIN + 30)
     ok = await env.until(lambda e: e.v("out_en") == 1 and e.v("lock") == 1 and e.v("state") == S["LOCKED"],
-                         20.0)
+                         20.0, fail_ends=True)
     seen = states_since(env, plan["t"])
     c.check(S["SEARCH"] not in seen, f"no search after a gap of {n}: {seen}")
     c.check(ok, "outputs back on within 20 us")
@@ -325,7 +331,7 @@ for _n in (1, 7, 8, 200):
 
 @case
 async def ring_dead_after_tail_en(dut):
-    env = Env(dut, "ring_dead_after_tail_en", starts=["dead"] * 8)
+    env = new_env(dut, "ring_dead_after_tail_en", starts=["dead"] * 8)
     await env.start()
     ok = await env.until(lambda e: e.v("order_fail") == 1, T_COLD, step=4)
     c = env.chk
@@ -361,7 +367,7 @@ async def ring_stops_while_locked(dut):
 
 @case
 async def ring_wrong_mode(dut):
-    env = Env(dut, "ring_wrong_mode", starts=["wrong"])
+    env = new_env(dut, "ring_wrong_mode", starts=["wrong"])
     t = await cold_start(env)
     c = env.chk
     seq = [s for _, s in env.states]
@@ -375,7 +381,7 @@ async def ring_wrong_mode(dut):
 
 @case
 async def three_restarts_then_good(dut):
-    env = Env(dut, "three_restarts_then_good", starts=["wrong", "dead", "wrong", "forward"])
+    env = new_env(dut, "three_restarts_then_good", starts=["wrong", "dead", "wrong", "forward"])
     t = await cold_start(env)
     c = env.chk
     seq = [s for _, s in env.states]
@@ -411,7 +417,7 @@ async def slip_with_count_right(dut):
 @case
 async def lockwait_timeout(dut):
     # 45 uA out of vctrl: the loop holds frequency with pulses of about 1.5 ns, every cycle wide
-    env = Env(dut, "lockwait_timeout", leak=-45e-6)
+    env = new_env(dut, "lockwait_timeout", leak=-45e-6)
     await env.start()
     ok = await env.until(lambda e: e.v("cal_fail") == 1, 60.0, step=8)
     c = env.chk
@@ -434,7 +440,7 @@ async def lockwait_timeout(dut):
 
 @case
 async def registers(dut):
-    env = Env(dut, "registers")
+    env = new_env(dut, "registers")
     await env.start()
     c = env.chk
     await env.cycles(6)
@@ -476,12 +482,12 @@ async def registers(dut):
 
 @case
 async def mode_manual_band(dut):
-    env = Env(dut, "mode_manual_band")
+    env = new_env(dut, "mode_manual_band")
     await env.start()
     b = env.params["band_lock"]
     await env.write(A["BAND"], b)
     await env.write(A["CTRL"], 0x05)
-    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD)
+    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD, fail_ends=True)
     c = env.chk
     c.check(ok, "lock in manual mode")
     c.check(S["SEARCH"] not in [s for _, s in env.states], f"no search: {env.states}")
@@ -508,7 +514,7 @@ async def mode_hold(dut):
     c.eq((env.v("band"), env.v("cp_code")), (band, cp), "band and cp_code frozen")
     c.eq(env.v("cal_fail"), 0, "no time-out under hold")
     env.plant.leak = 0.0
-    ok = await env.until(lambda e: e.v("lock") == 1, 15.0)
+    ok = await env.until(lambda e: e.v("lock") == 1, 15.0, fail_ends=True)
     c.check(ok, "relock under hold once the leakage is gone")
     c.write()
 
@@ -542,7 +548,7 @@ async def mode_restart(dut):
     await env.write(A["CTRL"], 0x03)
     await env.cycles(2)
     c.eq(await env.read(A["CTRL"]), 0x01, "CTRL after restart (restart reads 0)")
-    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD)
+    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD, fail_ends=True)
     seen = states_since(env, t0)
     c.check(seen[:3] == [S["RESET"], S["BIAS"], S["LIVE"]], f"restart runs again from RESET: {seen}")
     c.check(ok, "lock again after restart")
@@ -551,13 +557,13 @@ async def mode_restart(dut):
 
 @case
 async def mode_coupling_override(dut):
-    env = Env(dut, "mode_coupling_override")
+    env = new_env(dut, "mode_coupling_override")
     await env.start()
     c = env.chk
     await env.write(A["CTRL"], 0x21)          # override to weak
     await env.cycles(2)
     c.eq(env.v("cpl_strong"), 0, "cpl_ovr with cpl_val = 0 in BIAS")
-    ok = await env.until_state(S["SEARCH"], 10.0)
+    ok = await env.until_state(S["SEARCH"], 10.0, fail_ends=True)
     c.check(ok, "start-up under the override")
     await env.write(A["CTRL"], 0x61)          # override to strong
     await env.cycles(2)
@@ -565,7 +571,7 @@ async def mode_coupling_override(dut):
     await env.write(A["CTRL"], 0x01)
     await env.cycles(2)
     c.eq(env.v("cpl_strong"), 0, "the row's value without the override in SEARCH")
-    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD)
+    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD, fail_ends=True)
     c.check(ok, "lock")
     c.write()
 
@@ -580,17 +586,17 @@ async def mode_enable_off(dut):
     row = tuple(env.v(n) for n in ("bias_en", "tail_en", "cpl_strong", "pre", "cp_en", "arm", "out_en", "lock"))
     c.eq(row, (0, 0, 1, 1, 0, 0, 0, 0), "RESET row with en = 0")
     await env.write(A["CTRL"], 0x01)
-    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD)
+    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD, fail_ends=True)
     c.check(ok, "lock after en = 1")
     c.write()
 
 
 @case
 async def reset_mid_search(dut):
-    env = Env(dut, "reset_mid_search")
+    env = new_env(dut, "reset_mid_search")
     await env.start()
     c = env.chk
-    ok = await env.until_state(S["SEARCH"], 10.0)
+    ok = await env.until_state(S["SEARCH"], 10.0, fail_ends=True)
     c.check(ok, "search reached")
     await env.cycles(200)
     env.rst_at = (env.k + 2, env.k + 6)
@@ -599,7 +605,7 @@ async def reset_mid_search(dut):
     c.eq((env.v("state"), row), (S["RESET"], (0, 0, 1, 1, 0, 0, 0, 0)), "in reset: RESET row")
     c.eq((env.v("band"), env.v("cp_code")), (8, 1), "codes in reset")
     t_rel = env.edge_ps(env.k + 2) / 1e6
-    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD)
+    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD, fail_ends=True)
     c.check(ok, "lock after the reset")
     c.check(states_since(env, t_rel)[:3] == [S["BIAS"], S["LIVE"], S["ORDER"]] or
             states_since(env, t_rel - 0.05)[:4] == [S["RESET"], S["BIAS"], S["LIVE"], S["ORDER"]],
@@ -610,10 +616,10 @@ async def reset_mid_search(dut):
 
 @case
 async def reference_stops_mid_search(dut):
-    env = Env(dut, "reference_stops_mid_search")
+    env = new_env(dut, "reference_stops_mid_search")
     await env.start()
     c = env.chk
-    ok = await env.until_state(S["SEARCH"], 10.0)
+    ok = await env.until_state(S["SEARCH"], 10.0, fail_ends=True)
     c.check(ok, "search reached")
     await env.cycles(300)                      # inside the third step
     t_gap = env.now_us()
@@ -626,7 +632,7 @@ async def reference_stops_mid_search(dut):
     await env.cycles(20)
     after = [b for t, st, b in env.bands if t >= t_clr - 0.05 and st == S["SEARCH"]]
     c.check(after[:1] == [8], f"the search starts again from its first step: bands {after}")
-    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD)
+    ok = await env.until(lambda e: e.v("lock") == 1, T_COLD, fail_ends=True)
     c.check(ok, "lock after the search")
     c.eq(env.v("band"), env.params["band_lock"], "band")
     c.write()

@@ -1855,3 +1855,99 @@ measured in pairs (the two sections above) add up to about 90 CPU-minutes of the
 run is cut by 13 %, not yet by a third, and a quiet run is still to be made. Left for the next cuts: the loop
 bench's transistor run (about 900 CPU-seconds a corner) and fits, the pfdcp lock runs (about 190 CPU-seconds in
 each of six), the start-up deck in its three fault reruns, and the model bench's tuning points.
+
+## CI's cost: identical runs made once
+
+In the whole run of a9229e2 (build folder of that run, every run.sp compared with its comments and include
+lines taken out, 2026-12-21 18:45 UTC) 51 decks ran two or three times at the same corner and temperature, 66
+runs in all that a run before had made: the model, loop and ripple
+benches fit the same blocks with the same decks (the preset, the pump, slew, filter and varactor-ramp runs at
+every corner, and the detector, divider and lock band's curve in the model and loop benches), and the osc
+bench's tuning ramp at each of its six corner-temperature pairs is the same deck as the pfdcp bench's lock-point
+ramp (osc.py's `_ramp` in both). The loop and ripple benches also ran the lock band's bisection (six single-band
+runs) where the model bench ran every band in two runs. Their outputs were the same to the byte: model and loop
+at tt (div, pfd, slew, cv, lf, pump, preset, the curve's six points), model and ripple (cv at tt), although the
+benches' cells files differ in which cells they hold.
+
+benches/run_cache.py makes such a run once within a sign-off run. The Makefile's sign-off target gives each
+configuration's `signoff run` an empty folder in LECOR_RUN_CACHE and removes it after; `lecor_sim.run` keys each
+deck by what ngspice reads (its version, the .spiceinit, every deck line that is not a comment, the content of
+every file included from the project or the run folders, the kit's model paths, and each subcircuit of the
+cells file that the deck reaches by name), holds a lock on the key across benches, and either takes the stored
+run's files or runs ngspice and stores them. A reused run's log is judged as a new run's, and each bench prints
+the runs it took ("# runs taken from an identical run ..."). A deck the key cannot read (a .lib line, a missing
+include) runs as before and is listed. Without LECOR_RUN_CACHE (`signoff sim`, `make loop`, a hand run of
+`signoff run`) every run is made. The loop and ripple benches now take the lock band from every band's run, the
+model bench's two runs (the same pick as the bisection's, by `search_pick`): alone they cost about 90 CPU-s more
+at tt, beside the model bench nothing.
+
+| check (tt, `signoff sim` with one cache for the three benches, 2026-12-21 18:35-19:00 UTC) | before (run of a9229e2) | after |
+|---|---|---|
+| model bench, every figure | | the same to the last digit; cpu_s 858 (it took cv, lf, pump and slew from the ripple bench, which started 60 s later and came to them first) |
+| ripple bench, every figure | osc_push_mhz_v -31.875, buf_push_ps_v -97.665, div_push_ps_v -682.953, pj_pp_ps 40.2713; cpu_s 400 | the same; cpu_s 256 (took the preset and the two band runs) |
+| loop bench, every figure | settle_agree_pct 6.56, agree_pct 3.97, power_mw 57.03, counts 32, errors 688 to 181 ps; cpu_s 1754 | the same; cpu_s 1217 (xtor 925, settle 286; eleven runs taken); the transistor run started 1 s after the bench (327 s before) and the bench ended after 927 s |
+
+The faulty copies take the runs that their patch does not reach: lf_r_half's pfdcp runs at -40 C can take every
+run whose deck does not reach lecor_lf (the band and ramp runs of the lock point, the pump's sweep);
+cc_rb_swapped's redrawn array reaches every start-up run, so it takes none.
+
+## CI's cost: the logic bench under its fault
+
+In the whole run of a9229e2 the logic bench took 198 CPU-s on the design and 687 on the fault search_inverted
+(tests/faults/search_inverted.patch, 86 failures). With the search inverted every search ends on a wrong band:
+LOCKWAIT times out (1000 cycles), a second search picks the same band, and the second time-out ends in FAIL with
+cal_fail, about 39.5 us after a case starts. The lock waits (cold_start's 60 us and the others) then ran on to
+their bounds with the logic in FAIL, and each case ran on after its first failed check through its later waits
+(a second 60 us lock wait after a restart or en = 0, the gap cases' wait for a window in LOCKED, the relock
+waits). The cases simulated 2.38 ms on the fault and 0.73 ms on the design (cocotb's simulated time, summed).
+
+The cut (tb/env.py, tb/test_lecor.py):
+- A wait for what FAIL never shows (lock = 1, LOCKED or SEARCH, a window in LOCKED: `until(..., fail_ends=True)`)
+  ends, False, once the logic is in FAIL with no bus operation queued or in flight and no reset planned. FAIL is
+  left only by a restart, CTRL.en = 0 or rst_n (doc/logic.md, Sequence and timing), and its row has lock = 0, so
+  the wait's check is decided there; it fails as at its bound, and the case's notes give held_in_fail_us. The
+  waits for cal_fail, order_fail and lor = 0 keep their bounds as they were.
+- The cases (`new_env`) end at their first failed check, as cocotb's assert does: the checker writes the case's
+  record (the checks made so far, that failure) and raises. A check that fails in the bench's cycle loop ends
+  the case the same way (cocotb ends a test whose task raised; a scratch case that failed a check from on_cycle
+  ended 0.272 us in, one record, FAIL). tb/test_coldstart.py (the model bench's cold start) runs on as before.
+- Bounds are still counts of simulated time; the case list, the checks and their order are the same.
+
+On the design no check fails and no lock wait meets FAIL, so every case makes the same checks at the same
+simulated times: the 39 records (checks, failures, notes such as coldstart_us 14.975) are the same to the byte,
+1820 checks, 731.7 us simulated. On the fault the same 35 cases fail and the same four pass
+(ring_dead_after_tail_en, lockwait_timeout, registers, mode_manual_band); each failed case ends at the same first
+failed check as before, earlier in simulated time (cold_start_to_lock at 39.472 us of its process, not 60.072);
+failures 86 to 35 (one a failed case), checks 1824 to 1698, simulated time 2.38 to 1.46 ms. logic_failures is
+still missed. Tests: tests/test_tb_env.py (the checker with and without stop, held_in_fail, a lock wait that
+ends at FAIL only with fail_ends and only with nothing queued, a condition met in FAIL still met).
+
+| run: `signoff sim signoff/lecor.toml logic --out /work/runs/s3_logic/NAME`, work tree of 97044d2 (UTC) | cpu_s | cases, failures, reset_x |
+|---|---|---|
+| design, before: before_correct 18:36-18:38, before_correct2 19:02-19:03, before_correct3 19:05-19:07 | 208, 171, 207 | 39, 0, 0 |
+| design, after: after_correct 18:51-18:53, after_correct2 19:00-19:02, after_correct3 19:07-19:09 | 234, 222, 222 | 39, 0, 0 |
+| fault, before: before_fault 18:38-18:44, before_fault2 19:14-19:20 | 618, 670 | 39, 86, 0 |
+| fault, after: after_fault 18:53-18:58, after_fault2 19:20-19:25 | 522, 558 | 39, 35, 0 |
+
+Before runs are from copies of the tree without the cut (the fault's with the patch applied by `patch -p1`),
+after runs from the tree and a patched copy with it. Other runs shared the 8-core machine (load 2.3 to 3.7), so a
+pair's CPU seconds move by about 20 %; the design's after runs read 7 to 30 % above its before runs, but the work
+is the same: cold_start_to_lock and mode_hold on the design under cocotb's profiler made 9,336,536 Python calls
+before and 9,379,413 after (+0.5 %, the wait's FAIL test; calls_orig, calls_new, 19:27-19:29). The fault's pairs
+fall 16 % (618 to 522, 670 to 558).
+
+Simulated time fell by 39 % on the fault but CPU by 16 %: the 26 us a failed case lost (66.4 to 40.1 us on
+average, mostly in FAIL with the ring stopped) cost 3.1 s of its 16.0 s (cocotb's real time a case, 0.12 s a
+microsecond), what is left 0.32 s a microsecond. What stays is the faulty logic's own way to FAIL, two
+LOCKWAIT time-outs and a second search (about 25 us a case in 35 cases), during which a lock could still come, so
+no check is decided. In a profile of the fault's cold_start_to_lock (prof, 18:59) the plant model's run
+(model/plant.py) took 13.5 of 23.9 s of the Python time, the cycle loop most of the rest.
+
+Failures met (cause, fix):
+- The first pair on the design read 208 and 234 CPU-s: the machine's load, not the cut (the same records; the
+  call counts above). Two more pairs, and the call counts, were taken to tell them apart.
+
+Open: the fault's cost is now 522 to 558 CPU-s, about 2.6 times the design's. Cutting more needs the plant model's
+cycle cheaper (model/, for both runs) or a verdict before FAIL; for the eight cases that also judge the 30 us
+cold start, the case is failed at 30 us without lock either way, but ending it there would record another check
+than its first in order, and would save about 9.5 us in each (about 25 CPU-s).
