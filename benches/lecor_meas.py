@@ -134,10 +134,14 @@ def pair_edges(t_ref, t_div, period=None):
 def tone_amplitude(t, y, f, t_from=None, t_to=None):
     """Amplitude (peak) of the component of y at frequency f over a whole number of its periods.
 
-    The waveform is resampled uniformly, so it may come from a variable-step transient.
+    The Fourier integral of the waveform as ngspice gives it, linear between its time points, taken segment by
+    segment in closed form: a variable-step transient's narrow features (the pump's pulses on vctrl, a few
+    hundred ps wide) count by their area, as no uniform resampling would.
     """
     t = np.asarray(t, float)
     y = np.asarray(y, float)
+    if t.shape != y.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("tone_amplitude: time and values must be equal arrays, time not falling")
     t0 = t[0] if t_from is None else t_from
     t1 = t[-1] if t_to is None else t_to
     n_per = math.floor((t1 - t0) * f + 1e-9)
@@ -146,11 +150,20 @@ def tone_amplitude(t, y, f, t_from=None, t_to=None):
     t1 = t0 + n_per / f
     if t0 < t[0] or t1 > t[-1] + 1e-15:
         raise MeasureError("tone_amplitude: window outside the waveform")
-    n = max(64 * n_per, 2048)
-    tu = t0 + (t1 - t0) * np.arange(n) / n
-    yu = np.interp(tu, t, y)
-    c = np.exp(-2j * math.pi * f * (tu - t0))
-    return 2.0 * abs(np.mean(yu * c))
+    t1 = min(t1, t[-1])
+    inside = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inside], [t1]))
+    ys = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    w = 2 * math.pi * f
+    h = np.diff(ts)
+    keep = h > 0
+    e = np.exp(-1j * w * (ts - t0))
+    # over a segment y = ya + s (t - ta): the integral of y e^{-jwt} is j/w (yb eb - ya ea) + s/w^2 (eb - ea); the
+    # first terms telescope, and eb - ea = ea (e^{-jwh} - 1) is taken as -2j sin(wh/2) e^{-jwh/2} ea
+    s = np.diff(ys)[keep] / h[keep]
+    de = -2j * np.sin(w * h[keep] / 2) * np.exp(-1j * w * h[keep] / 2) * e[:-1][keep]
+    total = 1j / w * (ys[-1] * e[-1] - ys[0] * e[0]) + np.sum(s * de) / w ** 2
+    return 2.0 * abs(total) / (t1 - t0)
 
 
 def fm_spur_dbc(kvco_hz_per_v, v_tone, f_tone):

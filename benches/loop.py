@@ -23,7 +23,8 @@ T_REF = 1 / F_REF
 SETTLE_T = 2e-6          # settling run length: lock came by 1.12 us at the worst corner (ss_hot)
 SETTLE_DV = 0.10         # preset vctrl offset from the lock point (V): about 7 MHz at 75 MHz/V
 SETTLE_LAG_NS = 2.0      # preset divider phase error: first divider edge 2 ns after its reference edge
-XTOR_T = 0.125e-6        # transistor run length: the first divider edge at ~12 ns, ten reference cycles, 13 ns spare
+XTOR_T = 0.116e-6        # transistor run length: the first divider edge at ~12 ns, ten reference cycles (the 11th
+                          # divider edge by 111.8 ns at every corner), 4 ns spare
 XTOR_STEP_NS = 0.5       # phase step of the transistor run: reference edge 0.5 ns before the divider's
 XTOR_CYCLES = 10
 T_RST = 10e-9            # divider reset released (transistor run)

@@ -156,8 +156,8 @@ wrdata ac.txt yre yim
 
 
 def lock_deck(corner, kvco, vlock, cvar):
-    # the first divider edge is placed at the first reference edge (5 ns): phase 180 at t = 5 ns
-    # (the behavioural divider's kick and output inverters add about 80 ps, the reference's inverters about 60)
+    # first edges near 5 ns, the reference's through its inverters and the divider's at phase 180 after its kick:
+    # the divider's comes 67 to 80 ps later at the six lock points, and the loop's correction of it is left on C1
     body = f"""
 Vdd vdd 0 {{vdd}}
 Vh hi 0 {{vdd}}

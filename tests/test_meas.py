@@ -65,6 +65,32 @@ def test_tone_amplitude_picks_the_right_tone():
     assert m.tone_amplitude(t, y, 200e6) == pytest.approx(1e-3, rel=1e-3)
 
 
+def test_tone_amplitude_counts_a_narrow_pulse_by_its_area():
+    # a 0.3 ns triangle of 2 mV every 10 ns on a flat line, on a variable-step grid: the 100 MHz component of a
+    # pulse train of area A each period T is 2 A / T (less by sinc^2 of the width: 0.9985 here)
+    T, width, hgt = 10e-9, 0.3e-9, 2e-3
+    t, y = [0.0], [0.5]
+    for k in range(40):
+        a = k * T + 3.1e-9
+        t += [a, a + width / 2, a + width, (k + 1) * T]
+        y += [0.5, 0.5 + hgt, 0.5, 0.5]
+    t, y = np.array(t), np.array(y)
+    want = 2 * (hgt * width / 2) / T * np.sinc(100e6 * width / 2) ** 2
+    assert m.tone_amplitude(t, y, 100e6, t_from=0.0, t_to=400e-9) == pytest.approx(want, rel=1e-6)
+    # twice the height, twice the tone; a later window of whole periods, the same
+    assert m.tone_amplitude(t, 0.5 + 2 * (y - 0.5), 100e6) == pytest.approx(2 * want, rel=1e-6)
+    assert m.tone_amplitude(t, y, 100e6, t_from=100e-9, t_to=300e-9) == pytest.approx(want, rel=1e-6)
+
+
+def test_tone_amplitude_garbled_input_fails():
+    with pytest.raises(m.MeasureError):
+        m.tone_amplitude(np.array([0.0, 2e-9, 1e-9]), np.zeros(3), 100e6)
+    with pytest.raises(m.MeasureError):
+        m.tone_amplitude(np.linspace(0, 5e-9, 10), np.zeros(10), 100e6)
+    with pytest.raises(m.MeasureError):
+        m.tone_amplitude(np.linspace(0, 50e-9, 10), np.zeros(9), 100e6)
+
+
 def test_fm_spur_known_answer():
     # 75 MHz/V, 1 mV at 100 MHz: beta = 7.5e-4, sideband -68.5 dBc
     assert m.fm_spur_dbc(75e6, 1e-3, 100e6) == pytest.approx(20 * math.log10(3.75e-4), abs=1e-9)

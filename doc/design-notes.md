@@ -1951,3 +1951,93 @@ Open: the fault's cost is now 522 to 558 CPU-s, about 2.6 times the design's. Cu
 cycle cheaper (model/, for both runs) or a verdict before FAIL; for the eight cases that also judge the 30 us
 cold start, the case is failed at 30 us without lock either way, but ending it there would record another check
 than its first in order, and would save about 9.5 us in each (about 25 CPU-s).
+
+## CI's cost: the pump's lock run and the arm bench
+
+In the whole run of a9229e2 (2026-12-21 16:14-17:22 UTC) the pfdcp bench's lock run took 161-212 CPU-s in each of
+its six runs and again in the three of the fault lf_r_half, the arm bench's arm deck 215-256 CPU-s and its ramp
+50-65 at each corner. Each trial below is that run's deck with one change, run by hand (`nice -n 10 ngspice -b
+run.sp`, one thread, in /work/runs/s3_pfdcp/NAME with the header and cells copied from that run) beside the deck
+as it was, 2026-12-21 18:32-19:35 UTC; other work shared the 8-core machine, so only a pair's CPU seconds
+compare. The figures were read from the written waves by the benches' own code (pfdcp: edge_offsets,
+overlap_width, tone_amplitude, fm_spur_dbc; arm: cycle_judgements, wide_agreement, read_ramp). The unchanged
+lock deck (tt, -40 C), arm deck and ramp deck (tt) gave that run's waves byte for byte.
+
+No cut was taken: each trial moved a figure or saved nothing. The lock run's tone is not settled in its window,
+and its sum aliases (below), so no change to the run's start or length holds the figures before it.
+
+| tried, not taken | CPU at tt, same deck before / after (s) | figures before / after | run (UTC) |
+|---|---|---|---|
+| lock: klu | 133.7 / 136.2 (tt, -40 C) | reset_ps 202.247 / 202.757, static_phase_ps 2.846 / 2.887, vctrl_ripple_mv 0.0627 / 0.0669, spur_dbc -91.87 / -91.31, vctrl_lock_v 0.87442 / 0.87444; 9324 time points against 9303 | lock_base2, lock_klu, 19:08-19:11 |
+| lock: tstep 50 ps, not 10 | no pair (148.0 beside a 3 s run) | the same 9303 time points and every figure to the last digit: no work saved | lock_ts50, 19:11-19:14 |
+| lock: started nearer the steady state: vctrl, C1 and the pump's dummy at find_lock's vctrl plus the behavioural oscillator's offset (3.04 mV at tt, -40 C; below), the reference delayed by the first edges' offset (72, 80 and 71 ps) | not timed (run at the same 1.2 us, to read every window) | tt, -40 C: vctrl_ripple_mv 0.0627 / 0.0087, spur_dbc -91.87 / -109.03, static_phase_ps 2.85 / 3.05; ss_hot, -40 C: 0.0761 / 0.0284, -89.69 / -98.26; tt, 125 C: 0.0519 / 0.0431, static_phase_ps 36.97 / 38.31, reset_ps 196.07 / 197.72 | align_tt_m40, align_ss_m40, 19:15-19:18; align_tt_125, 19:23-19:26 |
+| arm: longest step 100 ps, not 50 | 157.0 / 110.1 | wide_missed 0 / 7 (cycles 23-31 after the +3 ns step, errors 1.86-2.71 ns, read low); cycle errors up to 61 ps and charges up to 23 fC apart, least right-way charge 27.8 / 16.3 fC; cut_count 45, pause_cycles 10, wrong_way_count 0, wide_in_lock 0 and wide_lock_cycles 61 the same | arm_base_tt, arm_h100_tt, 19:03-19:06 |
+| ramp: longest step 100 ps, not 50 | 54.6 / 46.4 | wide_dn_ns 1.0053 / 1.0111, cut_up_ns 1.0951 / 1.1075, cut_dn_ns 1.1157 / 1.1064, wide_gap_ps 47.7 / 50.1, wide_up_ns 0.9773 / 0.9777 | ramp_base_tt, ramp_h100_tt, 19:07-19:08 |
+| ramp: tstep 50 ps, not 5 | 59.5 / 70.4 | every figure the same (7582 time points against 7585) | ramp_base2, ramp_ts50, 19:21-19:22 |
+
+The arm run's length is its case: the loop is still pulling in at cycles 59, 99 and 139 (errors 430, 471 and
+-177 ps at tt), and the cycles before the first step are 19 of the 61 lock cycles judged for wide (the bench
+needs 20), so a shorter run changes the counts it prints.
+
+### What settles in the lock run
+
+Runs of 3 us from the same six decks (long_POINT, 18:32-19:31 UTC, 351-460 CPU-s each), v(xlf.zc) and
+v(xcp.dum) written too, read in 0.4 us windows:
+
+- The behavioural oscillator runs slow at 50 ps steps (the trapezoidal rotation lags by (w h)^2 / 12, w = 2 pi
+  100 MHz), so the loop holds vctrl 2.92-3.44 mV above find_lock's vctrl. With the share of 50 ps steps in the
+  run (sum h^3 / sum h = 0.939 (50 ps)^2 at tt, -40 C) that estimate is 3.04 mV there, against 3.06 measured.
+- The first divider edge comes 67-80 ps after the first reference edge, against a static phase of -12.5 to
+  37 ps. The loop pumps up to take the difference out, and the charge that moved the phase stays on C1: zc rises
+  from 2.9-3.4 mV under its final value (the .ic) to 1.3-5.6 mV over it at 0.15-0.28 us, least where the
+  static phase is largest (tt and ss_hot at 125 C).
+- C1 then discharges into vctrl through R. zc's cycle means from 0.4 to 2.0 us fit an exponential of 331 and
+  369 ns at tt (-40, 125 C), 425 and 421 ns at ss_hot and 278 ns at ff_cold, 125 C, against R C1 of 343, 371,
+  432, 468 and 283 ns (ff_cold at -40 C wanders: below). The current (zc - vctrl) / R through the window is a
+  sawtooth on vctrl at 100 MHz, about T / (pi R C2) = 0.11 mV of tone for each mV on zc.
+- In the bench's window vctrl's mean and the reset pulse are within 0.05 mV (0.16 at ff_cold, -40 C) and 0.3 ps
+  of their values after 3 us, the static phase within 0.52 ps; it moves with C1's current too (2.00, 2.50 and
+  2.85 ps in windows ending 0.6, 0.8 and 1.2 us at tt, -40 C, 3.03 after 3 us).
+
+| point | zc over its final value at 0.8 / 1.2 us (mV) | static_phase_ps | reset_ps | vctrl_lock_v | tone, bench (uV) | tone, 4096 points a cycle (uV) | spur_dbc, bench |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 0.55 / 0.15 | 2.85 / 3.03 | 202.25 / 202.23 | 0.87442 / 0.87447 | 62.7 / 50.5 | 50.9 / 36.2 | -91.87 / -93.75 |
+| tt, 125 C | 0.18 / 0.07 | 36.97 / 37.00 | 196.07 / 196.08 | 0.68301 / 0.68300 | 51.9 / 44.8 | 50.4 / 42.9 | -94.20 / -95.46 |
+| ss_hot, -40 C | 0.89 / 0.36 | -12.58 / -12.53 | 250.58 / 250.56 | 1.16497 / 1.16497 | 76.1 / 43.5 | 63.5 / 7.4 | -89.69 / -94.53 |
+| ss_hot, 125 C | 0.47 / 0.17 | 19.23 / 19.75 | 241.59 / 241.32 | 1.00428 / 1.00433 | 77.1 / 60.4 | 58.2 / 35.5 | -90.21 / -92.33 |
+| ff_cold, -40 C | -0.01 / -0.11 | 6.16 / 6.41 | 161.72 / 161.80 | 1.22827 / 1.22843 | 112.4 / 133.5 | 10.9 / 99.4 | -87.49 / -85.99 |
+| ff_cold, 125 C | 0.37 / 0.11 | 14.51 / 14.10 | 171.08 / 171.15 | 1.03083 / 1.03081 | 148.0 / 142.9 | 151.3 / 147.9 | -85.48 / -85.79 |
+
+Figures over the bench's window (0.8-1.2 us) / over 2.6-3.0 us. Where C1 still settles (tt and ss_hot) the tone
+in the bench's window is 17 to 760 % above its value after 3 us by the finer sum, 16 to 75 % by the bench's.
+The row holds either way: its worst item, ff_cold at 125 C, reads -85.48 dBc against -85.79 after 3 us, 45 dB
+inside the limit.
+
+The tone's sum: tone_amplitude (benches/lecor_meas.py) takes vctrl on 64 points a reference cycle (156 ps),
+linearly interpolated. The pump's pulse is a spike of about 1.25 mV and 0.3 ns on vctrl (ss_hot, -40 C), and
+its area on that grid depends on where the grid falls. Against 4096 points a cycle (within 0.1 uV of 1024; the
+trapezoidal sum on the simulator's own points within 3.1 uV) the bench's tone reads from 24 uV low
+(align_tt_m40: 8.7 against 33.0) to 101 uV high (ff_cold, -40 C: 112.4 against 10.9); a9229e2's deck at tt,
+-40 C reads 11.8 uV high in the same window.
+
+Sampled every ten cycles from 1.0 us, vctrl's mean over a reference cycle repeats to 1 uV at ss_hot and ff_cold
+at 125 C, follows a pattern of 20 cycles (0.6 mV, from 1.7 us) at ss_hot, -40 C and of 40 cycles (1.3 mV) at
+tt, 125 C, and wanders without a pattern at tt, -40 C (2.0 mV) and ff_cold, -40 C (7.3 mV; single-cycle offsets
+4.2 to 9.1 ps). At ff_cold, -40 C the tone over 40 cycles (4096 points a cycle) takes 6.6 to 107 uV in windows
+ending from 1.2 to 3.0 us. The cause was not found.
+
+Failures met: none.
+
+Open:
+- The spur figure is an unsettled, aliased tone. A steady figure needs the tone summed on a finer grid
+  (tone_amplitude's resampling; pfdcp is its only user) and a start nearer the steady state or a longer run.
+  The start tried above does not settle it either: by the finer sum 32.1-36.8 uV in windows ending 0.6-1.2 us
+  against 36.2 after 3 us at tt, -40 C, but 17.4 falling to 9.3 uV against 7.4 at ss_hot, -40 C, and at tt,
+  125 C a static phase of 38.31 against 37.00 ps at 1.2 us: the loop then moves the whole static phase from
+  0 ps and leaves that charge on C1. Neither holds the figures of a9229e2's run, so the lock run keeps its start
+  and its 1.2 us.
+- In lf_r_half's three runs the lock run (about 190 CPU-s each, made again under the run cache because its deck
+  reaches lecor_lf) gives no figure that pfdcp_pm reads.
+- The ramp's figures move with its longest step between 25 and 50 ps too: wide_dn_ns 0.9612 / 1.0053 (one
+  45 ps ramp step), cut_dn_ns 1.1056 / 1.1157, wide_up_ns 0.9720 / 0.9773, wide_ns 0.9612 / 0.9773
+  (ramp_h25_tt, 19:33-19:34 UTC, 69.7 CPU-s). The arm deck at 25 ps was not run.
