@@ -2041,3 +2041,21 @@ Open:
 - The ramp's figures move with its longest step between 25 and 50 ps too: wide_dn_ns 0.9612 / 1.0053 (one
   45 ps ramp step), cut_dn_ns 1.1056 / 1.1157, wide_up_ns 0.9720 / 0.9773, wide_ns 0.9612 / 0.9773
   (ramp_h25_tt, 19:33-19:34 UTC, 69.7 CPU-s). The arm deck at 25 ps was not run.
+
+## The transistor run's length and the pump's tone
+
+The loop bench's transistor run ended at 0.125 us, 13 ns after its eleventh divider edge, the last that its
+figures read (111.49, 111.83 and 111.42 ns at tt, ss_hot and ff_cold in the whole run of a9229e2). It now ends at
+0.116 us. That run's stored waves cut at 0.116 us and judged by the bench's own code (2026-12-21 20:05 UTC) give
+the same counts, first and last errors, vctrl change and model replay at the three corners; power_mw, averaged
+over the run's second half, moves from 57.0296 to 57.0433 mW at tt (54.0737 to 54.0710 at ss_hot, 60.7509 to
+60.7641 at ff_cold; the row is judged at tt, at most 60). The run is 7 % shorter, about 65 CPU-s a corner.
+
+The pfdcp bench's tone on vctrl (and so spur_dbc) came from vctrl resampled on 64 points a reference cycle; the
+pump's pulse on vctrl is about 0.3 ns wide, so its area depended on where the grid fell. tone_amplitude now takes
+the Fourier integral of the waveform as ngspice gives it, linear between its points, in closed form segment by
+segment (a test: a train of 0.3 ns triangles on a variable-step grid against 2A/T sinc^2, to 1e-6). On the lock
+runs of a9229e2 (read again, 20:20 UTC) the tone moves from 62.75 to 50.91 uV at tt, -40 C, 51.85 to 50.41 at tt,
+125 C, 76.10 to 63.54 and 77.06 to 58.17 at ss_hot, 112.42 to 10.94 and 147.95 to 151.30 at ff_cold (-40 and
+125 C): the worst spur from -85.48 to about -85.29 dBc. That the lock run is not settled where the tone is read
+stands in signoff/pending (pfdcp-lock-unsettled).
