@@ -110,7 +110,10 @@ holds that run's figures.
     make test    # unit tests, the layout, then `signoff run` whole on every configuration in signoff/, then signoff/pending
 
 `make loop` runs to its plot whenever the bench itself ran, lists the rows not met, and fails only when a run
-failed. `make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png. `make logic` runs the
+failed. Within `make test` each configuration's `signoff run` has an empty run cache (LECOR_RUN_CACHE,
+benches/run_cache.py): a deck that another bench already ran in that run, with the same lines and the same cells
+that it reaches, takes that run's outputs, and each bench lists the runs it took; by hand (`signoff sim`,
+`signoff run`) every run is made. `make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png. `make logic` runs the
 logic's bench (reset test and cocotb cases), `make flow` the logic's OpenROAD flow (and draws
 doc/plots/layout_logic.png), `make view` the simulation view against the model at the three corners (and draws
 doc/plots/startup_timing.png). `make layout` draws the array (build/gds/lecor_array.gds, never committed, and
