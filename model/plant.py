@@ -3,9 +3,15 @@ import copy
 import json
 import math
 from dataclasses import dataclass
+from itertools import accumulate
 from pathlib import Path
 
 import numpy as np
+try:
+    # what np.interp calls for real data, without its checks (numpy 2); the same numbers as np.interp
+    from numpy._core.multiarray import interp as _interp
+except ImportError:  # another numpy: the public function, slower, the same results
+    _interp = np.interp
 
 from model import edge
 
@@ -18,14 +24,62 @@ WIDE_DELAY = 0.1e-9           # wide after the reference edge (assumed clock-to-
 H_MAX = 5e-9                  # longest interval with no event
 GRID = 9                      # points an interval for the phase integral
 _U = np.linspace(0.0, 1.0, GRID)
+_UL = _U.tolist()
 MODES = ("forward", "wrong", "dead")
 
 KEYS = ("corner", "vdd", "v_pre", "f_pre_ghz", "band_lock", "lock_curve", "pump", "pump_node", "r_kohm", "c1_pf",
         "c2_pf", "reset_ps", "cut_ns", "div_delay_ps", "bias_start_ns", "ring_start_ns", "forward", "ord_stop_ns")
 
 
+_SAME = (int, float, bool, str, type(None))   # copy.copy gives these back as they are
+
+
 class PlantError(ValueError):
     pass
+
+
+def _copy(x):
+    """copy.copy(x), faster for the plain values and lists of the state."""
+    if type(x) in _SAME:
+        return x
+    if type(x) is list:
+        return x[:]
+    return copy.copy(x)
+
+
+def _current(pump, v, up, dn):
+    """pump.current(v, up, dn) (edge.Pump), the same float operations."""
+    i = float(_interp(v, pump.v, pump.i_leak))
+    if up:
+        i += float(_interp(v, pump.v, pump.i_up))
+    if dn:
+        i -= float(_interp(v, pump.v, pump.i_dn))
+    return i
+
+
+def _c_node(pump, v, up, dn):
+    """pump.c_node(v, up, dn) (edge.Pump), the same float operations."""
+    c = 0.0
+    if up:
+        c += float(_interp(v, pump.v_node, pump.c_up))
+    if dn:
+        c += float(_interp(v, pump.v_node, pump.c_dn))
+    return c
+
+
+def _time(e):
+    return e[0]
+
+
+def _open(up, dn, t_up, t_dn):
+    """The earlier of the open UP and DN pulses' starts (None: none open)."""
+    if not (up or dn):
+        return None
+    if t_up is None:
+        return t_dn
+    if t_dn is None or not t_dn < t_up:
+        return t_up
+    return t_dn
 
 
 @dataclass
@@ -186,57 +240,72 @@ class Plant:
 
     def snapshot(self):
         """The state that a step changes (a cheap copy, to step again from here)."""
-        return {k: copy.copy(getattr(self, k)) for k in self.STATE}
+        d = self.__dict__
+        return {k: _copy(d[k]) for k in self.STATE}
 
     def restore(self, snap):
         for k, x in snap.items():
-            setattr(self, k, copy.copy(x))
+            setattr(self, k, _copy(x))
 
     # frequency and the filter
 
     def freq(self, v, band):
-        return np.interp(v, self.v_grid, self.f_grid) + self.f_shift[band]
+        return _interp(v, self.v_grid, self.f_grid) + self.f_shift[band]
 
     def _preset_path(self, v, vc1, i, s):
         """vctrl and C1's voltage at times s under the preset arms and a constant current i (exact)."""
         v_eq = self.v_pre + i * self.r_pre
         c = self.pre_inv @ np.array([v - v_eq, vc1 - v_eq])
-        x = self.pre_vec @ (c[:, None] * np.exp(np.outer(self.pre_lam, s)))
+        x = self.pre_vec @ (c[:, None] * np.exp(self.pre_lam[:, None] * s))
         return v_eq + x[0], v_eq + x[1]
-
-    def _path(self, i, c2, s):
-        """vctrl at times s into this interval (s[-1] its end), and the filter's state at its end."""
-        if self.ctl.pre:
-            vs, vc1s = self._preset_path(self.v, self.vc1, i, s)
-            return vs, (float(vs[-1]), float(vc1s[-1]))
-        vs = edge._v_of(self.b, self.v, self.vc1, i, s, c2) if s.size > 1 else None
-        return vs, edge.filter_step(self.b, self.v, self.vc1, i, float(s[-1]), c2)
 
     def _advance(self, h, i, c2, running):
         """Cycles over the next h, the filter's state at its end, and the cnt and divider edges it counts.
 
         cycles(s) = integral of f(vctrl(s)) (trapezoids on GRID points); an edge where cycles + cyc reaches a
-        multiple of 4: cnt toggles at every one, div at every fourth.
+        multiple of 4: cnt toggles at every one, div at every fourth. The nine points in plain floats, each
+        operation as the array form does it (edge._v_of, np.cumsum); exp, interpolation and the preset's matrix
+        products stay numpy's.
         """
         if h <= 0:
             return 0.0, (self.v, self.vc1), [], []
+        b, v, vc1 = self.b, self.v, self.vc1
         if not running:
-            return 0.0, self._path(i, c2, np.array([h]))[1], [], []
-        s = h * _U
-        vs, end = self._path(i, c2, s)
-        f = self.freq(vs, self.ctl.band)
-        cum = np.empty(GRID)
-        cum[0] = 0.0
-        np.cumsum(0.5 * (f[1:] + f[:-1]) * (h / (GRID - 1)), out=cum[1:])
-        k0 = math.floor(self.cyc / 4) + 1
-        k1 = math.floor((self.cyc + cum[-1]) / 4)
+            if self.ctl.pre:
+                vs, vc1s = self._preset_path(v, vc1, i, np.array([h]))
+                return 0.0, (float(vs[-1]), float(vc1s[-1])), [], []
+            return 0.0, edge.filter_step(b, v, vc1, i, h, c2), [], []
+        s = [h * u for u in _UL]
+        if self.ctl.pre:
+            vs, vc1s = self._preset_path(v, vc1, i, np.array(s))
+            end = (float(vs[-1]), float(vc1s[-1]))
+        else:
+            # edge._v_of, term by term
+            c1 = b.c1
+            ct = c1 + c2
+            tau = b.r * c1 * c2 / ct
+            u_inf = i * b.r * c1 / ct
+            q = c1 * vc1 + c2 * v
+            a = v - vc1 - u_inf
+            e = np.exp(np.array([-x / tau for x in s])).tolist()
+            vs = np.array([(q + i * x + c1 * (u_inf + a * y)) / ct for x, y in zip(s, e)])
+            end = edge.filter_step(b, v, vc1, i, s[-1], c2)
+        sh = float(self.f_shift[self.ctl.band])
+        f = [x + sh for x in _interp(vs, self.v_grid, self.f_grid).tolist()]
+        dh = h / (GRID - 1)
+        cum = [0.0, *accumulate([0.5 * (x + y) * dh for x, y in zip(f[1:], f)])]   # as np.cumsum: in turn
+        acc = cum[-1]
+        cyc = self.cyc
+        k0 = math.floor(cyc / 4) + 1
+        k1 = math.floor((cyc + acc) / 4)
         if k1 < k0:
-            return float(cum[-1]), end, [], []
-        ks = range(k0, k1 + 1)
-        ts = self.t + np.interp(4.0 * np.arange(k0, k1 + 1) - self.cyc, cum, s)
-        cnt = [(float(tk), "cnt_clk", 1 - (k & 1)) for k, tk in zip(ks, ts)]
-        div = [(float(tk) + self.b.div_delay, 1 if k % 8 == 0 else 0) for k, tk in zip(ks, ts) if k % 4 == 0]
-        return float(cum[-1]), end, cnt, div
+            return acc, end, [], []
+        t = self.t
+        ts = [t + x for x in _interp([4.0 * k - cyc for k in range(k0, k1 + 1)], cum, s).tolist()]
+        cnt = [(tk, "cnt_clk", 1 - (k & 1)) for k, tk in enumerate(ts, k0)]
+        dd = b.div_delay
+        div = [(tk + dd, 1 if k % 8 == 0 else 0) for k, tk in enumerate(ts, k0) if k % 4 == 0]
+        return acc, end, cnt, div
 
     # controls
 
@@ -286,54 +355,68 @@ class Plant:
         """
         b, ctl = self.b, self.ctl
         pump = self.pumps[ctl.cp_code & 3]
+        t_cut, vdd = b.t_cut, self.vdd
         refs = [x for x in sorted(t_ref) if self.t <= x < t_end]
         out = []
         while self.t < t_end:
             t = self.t
-            running = self.ring_at is not None and self.ring_at <= t
-            cands = [t_end, t + H_MAX]
-            if refs:
-                cands.append(refs[0])
-            if self.pending:
-                cands.append(self.pending[0][0])
-            if self.ord_at:
-                cands.append(self.ord_at[0][0])
-            if self.ring_at is not None and self.ring_at > t:
-                cands.append(self.ring_at)
-            if self.t_clear is not None:
-                cands.append(self.t_clear)
-            t_open = min(x for x in (self.t_up, self.t_dn) if x is not None) if (self.up or self.dn) else None
+            ring_at = self.ring_at
+            running = ring_at is not None and ring_at <= t
+            # the next event: the first smallest of t_end, t + H_MAX, the next reference edge, divider edge, ord
+            # change, ring start, detector reset, pulse cut and pump step, in this order
+            t_next = t_end
+            x = t + H_MAX
+            if x < t_next:
+                t_next = x
+            if refs and refs[0] < t_next:
+                t_next = refs[0]
+            if self.pending and self.pending[0][0] < t_next:
+                t_next = self.pending[0][0]
+            if self.ord_at and self.ord_at[0][0] < t_next:
+                t_next = self.ord_at[0][0]
+            if ring_at is not None and ring_at > t and ring_at < t_next:
+                t_next = ring_at
+            if self.t_clear is not None and self.t_clear < t_next:
+                t_next = self.t_clear
+            up, dn, cut = self.up, self.dn, self.cut
+            t_open = _open(up, dn, self.t_up, self.t_dn)
             if t_open is not None and not self.long_seen and self.t_clear is None:
-                cands.append(t_open + b.t_cut)
-            drive = ctl.cp_en and (self.up or self.dn) and not self.cut
-            up_on = bool(ctl.cp_en and self.up and not self.cut)
-            dn_on = bool(ctl.cp_en and self.dn and not self.cut)
-            i = pump.current(self.v, up_on, dn_on) + self.leak
-            c2 = b.c2 + pump.c_node(self.v, up_on, dn_on)
-            if drive:
-                cands.append(t + edge.PUMP_STEP)
-            t_next = max(min(cands), t)
+                x = t_open + t_cut
+                if x < t_next:
+                    t_next = x
+            up_on = bool(ctl.cp_en and up and not cut)
+            dn_on = bool(ctl.cp_en and dn and not cut)
+            i = _current(pump, self.v, up_on, dn_on) + self.leak
+            c2 = b.c2 + _c_node(pump, self.v, up_on, dn_on)
+            if ctl.cp_en and (up or dn) and not cut:
+                x = t + edge.PUMP_STEP
+                if x < t_next:
+                    t_next = x
+            if t > t_next:
+                t_next = t
             h = t_next - t
 
             # the oscillator's phase over the interval; a divider output due inside it ends the interval there
             cyc, end, cnt, div = self._advance(h, i, c2, running)
-            early = min((x for x, _ in div if x < t_next), default=None)
-            if early is not None:
-                t_next, h = early, early - t
-                cyc, end, cnt, div = self._advance(h, i, c2, running)
+            if div:
+                early = min((x for x, _ in div if x < t_next), default=None)
+                if early is not None:
+                    t_next, h = early, early - t
+                    cyc, end, cnt, div = self._advance(h, i, c2, running)
             out += cnt
-            self.pending = sorted(self.pending + div)
+            if div:
+                self.pending = sorted(self.pending + div)
             self.cyc += cyc
-            self.v, self.vc1 = end
-            self.v = min(max(self.v, 0.0), self.vdd)
+            v, self.vc1 = end
+            self.v = min(max(v, 0.0), vdd)
             self.t = t = t_next
 
             # events at t
             if self.t_clear is not None and t >= self.t_clear:
                 self.up = self.dn = self.cut = self.long_seen = False
                 self.t_up = self.t_dn = self.t_clear = None
-            t_open = min(x for x in (self.t_up, self.t_dn) if x is not None) if (self.up or self.dn) else None
-            if t_open is not None and not self.long_seen and self.t_clear is None and t >= t_open + b.t_cut:
+            t_open = _open(self.up, self.dn, self.t_up, self.t_dn)
+            if t_open is not None and not self.long_seen and self.t_clear is None and t >= t_open + t_cut:
                 self.long_seen = self.wide_now = True
                 if ctl.arm:
                     self.cut = True
@@ -346,7 +429,7 @@ class Plant:
                 refs.pop(0)
                 out.append((t + WIDE_DELAY, "wide", int(self.wide_now)))
                 # a pulse still open and already over t_cut makes the new cycle wide too
-                self.wide_now = t_open is not None and self.t_clear is None and t >= t_open + b.t_cut
+                self.wide_now = t_open is not None and self.t_clear is None and t >= t_open + t_cut
                 if not self.up and self.t_clear is None:
                     self.up, self.t_up = True, t
                     self._set_clear()
@@ -356,7 +439,7 @@ class Plant:
                 if level and not self.dn and self.t_clear is None:
                     self.dn, self.t_dn = True, t
                     self._set_clear()
-        out = sorted(self.held + out, key=lambda e: e[0])
+        out = sorted(self.held + out, key=_time)
         self.held = [e for e in out if e[0] >= t_end]
         return [e for e in out if e[0] < t_end]
 

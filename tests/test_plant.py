@@ -1,4 +1,5 @@
 import copy
+import hashlib
 import json
 import sys
 from pathlib import Path
@@ -232,3 +233,77 @@ def test_a_live_fit_gives_the_same_parameter_set():
             assert a == pytest.approx(b, rel=1e-9), k
     with pytest.raises(plant.PlantError):
         plant.params_from_fit(fit, {"bias_start_ns": 100.0})
+
+
+def pinned_run():
+    """tt from 0.3 V: a start cut short, a forward start at the preset, then the loop closed and armed at cp_code
+    10, with a missing and two late reference edges, and a step taken twice from a snapshot every seventh cycle."""
+    d = tt()
+    p = plant.Plant(d, starts=["wrong"])
+    p.v = p.vc1 = 0.3
+    out = []
+    ctl = plant.Controls(bias_en=1, tail_en=1, band=d["band_lock"])
+    for k in range(60):
+        if k == 20:
+            ctl.tail_en = 0
+        if k == 25:
+            ctl.tail_en = 1
+        if k == 40:
+            ctl.pre, ctl.cp_en, ctl.arm, ctl.cp_code = 0, 1, 1, 2
+        p.set_controls(ctl)
+        snap = p.snapshot()
+        late = 3e-9 if k in (50, 51) else 0.0
+        if k % 7 == 3:
+            p.run(k * T + 4e-9, [k * T + late])
+            p.restore(snap)
+        out += p.run((k + 1) * T, [] if k == 45 else [k * T + late])
+    return p, out
+
+
+def test_a_short_run_gives_the_same_events_to_the_bit():
+    # pinned from the model before its hot paths were made cheaper (design notes, CI's cost: the plant model):
+    # the digest holds every float of every event
+    p, out = pinned_run()
+    assert len(out) == 374
+    assert hashlib.sha256(repr(out).encode()).hexdigest() == \
+        "5c9ad38d0515864879b919e4a70639a4578345dc6b8f9cea2af8ac3dec3abb50"
+    assert (p.t, p.v, p.vc1, p.cyc) == (6e-07, 0.17364043544939634, 0.49937049618325036, 1009.6682031863302)
+    assert [e for e in out if e[1] == "ord"] == [(2.8419999999999996e-07, "ord", 0)]
+    assert all(type(t) is float for t, _, _ in out)
+
+
+def test_the_fast_pump_and_interpolation_are_the_pumps_own_to_the_bit():
+    p = plant.Plant(tt())
+    v = np.concatenate([np.linspace(-0.2, 2.0, 2001), [0.0, p.vdd, 0.9]])
+    for pump in p.pumps:
+        for up in (0, 1):
+            for dn in (0, 1):
+                for x in v.tolist():
+                    assert plant._current(pump, x, up, dn) == pump.current(x, up, dn)
+                    assert plant._c_node(pump, x, up, dn) == pump.c_node(x, up, dn)
+    assert np.array_equal(p.freq(v, 3), np.interp(v, p.v_grid, p.f_grid) + p.f_shift[3])
+    assert p.freq(v, 3)[0] > p.freq(v, 4)[0]
+
+
+def test_the_open_pulse_is_the_earlier_in_both_orders():
+    assert plant._open(True, True, 2e-9, 5e-9) == 2e-9
+    assert plant._open(True, True, 5e-9, 2e-9) == 2e-9
+    assert plant._open(True, False, 3e-9, None) == 3e-9
+    assert plant._open(False, True, None, 4e-9) == 4e-9
+    assert plant._open(False, False, 3e-9, 4e-9) is None
+
+
+def test_a_snapshot_is_its_own_copy():
+    d = tt()
+    p = plant.Plant(d)
+    ctl = plant.Controls(bias_en=1, tail_en=1, band=d["band_lock"])
+    run(p, ctl, 0.0, 300e-9)
+    snap = p.snapshot()
+    a = p.run(310e-9, [300e-9])
+    state = repr([(k, getattr(p, k)) for k in p.STATE])
+    for _ in range(2):
+        p.restore(snap)
+        p.pending.append((1.0, 1))
+        p.restore(snap)
+        assert p.run(310e-9, [300e-9]) == a
+        assert repr([(k, getattr(p, k)) for k in p.STATE]) == state

@@ -2059,3 +2059,88 @@ runs of a9229e2 (read again, 20:20 UTC) the tone moves from 62.75 to 50.91 uV at
 125 C, 76.10 to 63.54 and 77.06 to 58.17 at ss_hot, 112.42 to 10.94 and 147.95 to 151.30 at ff_cold (-40 and
 125 C): the worst spur from -85.48 to about -85.29 dBc. That the lock run is not settled where the tone is read
 stands in signoff/pending (pfdcp-lock-unsettled).
+
+## CI's cost: the plant model
+
+model/plant.py steps the analog part from event to event, about 19 intervals a reference cycle (the pump's
+0.2 ns steps while a pulse is open, the divider's edges, the reference). Each interval with the ring running took
+vctrl, f(vctrl) and the phase on GRID = 9 points as numpy arrays of nine: some 20 array operations, two of them
+interpolations, each 1.3 to 2.2 us on this machine however short the array, and np.interp's Python wrapper
+(asarray, iscomplexobj) in every lookup of the pump's current, node capacitance and tuning curve. In a
+profile of the fault's cold_start_to_lock (/work/runs/s3_logic/prof) the plant's run took 13.5 of 23.9 s.
+
+The cut (model/plant.py; what it computes is unchanged, float operation for float operation):
+- `_advance`: the nine points of vctrl (edge._v_of's expression term by term, in its order), the band's shift,
+  the trapezoids, their running sum (itertools.accumulate adds in turn, as np.cumsum does) and the edge times'
+  offsets are plain Python floats, each the same IEEE double operation as the array's element. exp (numpy's, on
+  the same nine-point array), the interpolations and the preset's matrix products are numpy's as before.
+- np.interp's compiled core (numpy._core.multiarray.interp, what np.interp calls for real data) without the
+  wrapper: in freq, for the edge times, and in `_current` and `_c_node`, edge.Pump's current and c_node with
+  their operations in their order.
+- `run`: the next event as a running minimum over the same candidates in the same order (the first smallest, as
+  min gave it); the open pulse's start without a generator; the divider's pending list sorted only when an edge
+  joined it (it is always sorted).
+- `snapshot`, `restore`: copy.copy only for what is not a number, string, None or list.
+- GRID, H_MAX, PUMP_STEP, the trapezoid rule, the re-step at a divider edge inside an interval and the order of
+  every sum stay.
+
+Checks (work tree of 2a04d6b, copied to /work/runs/s3_plant/base at 19:31 UTC; the fault's copy `copy` with
+tests/faults/search_inverted.patch applied; runs in /work/runs/s3_plant):
+- Replay: a recorder in a copy of the tree (rec, rec_fault) logged every call on a Plant (parameters, starts,
+  leak, controls, run with its events, snapshot, restore, stop_ring) in cold_start_to_lock, mode_hold,
+  ring_stops_while_locked, slip_with_count_right, three_restarts_then_good and target_edge_ss_hot on the design
+  and cold_start_to_lock and reference_stops_mid_search on the fault (19:40 UTC). Replayed on both plants
+  (replay.py): the events of all 20,631 runs the same in value and type, and the state after each of the 61,894
+  calls the same (its repr, every float to the bit).
+- `signoff sim signoff/lecor.toml logic`: cases.json the same to the byte before and after, on the design (39
+  cases, 0 failures, 1820 checks) and on the fault (39, 35, 1698); from /work/main after (main_after) the same
+  as before_correct.
+- `signoff sim signoff/lecor.toml view --corner tt`: the same figures (coldstart_us 14.975 ... range_lock 2) and
+  the same values.csv before and after.
+- The model bench's cold start (tb/coldstart.py on tests/cases/plant_tt, _ss_hot, _ff_cold and tt with one
+  restart; cold.sh, 19:58-19:59 UTC): coldstart.json and the printed lines the same to the byte.
+- tests/test_plant.py gains a short run (preset, a cut-short start, the loop closed and armed at cp_code 10, a
+  missing and two late reference edges, a step taken twice from a snapshot) pinned by the digest of every event,
+  the end state and its ord edge, taken from the model before the cut; the fast pump and tuning lookups against
+  edge.Pump's and np.interp's to the bit; the open pulse's start in both orders; a snapshot that a later step
+  does not touch. tests/test_plant.py, test_view.py, test_logic_bench.py, test_tb_env.py, test_startup_light.py
+  and test_model_edge.py: 91 passed (20:01 UTC).
+
+| run (UTC) | before | after |
+|---|---|---|
+| logic bench, design: before_correct 19:32-19:34, after_correct 19:48-19:50, main_after 19:59-20:01 | 203 CPU-s | 181, 164 |
+| logic bench, fault: before_fault 19:34-19:39, after_fault 19:50-19:54 | 527 | 419 |
+| view bench at tt: before_view 19:39, after_view 19:54 | 36 | 43 |
+| pair f1, fault, cold_start_to_lock and reference_stops_mid_search, 19:55-19:56 | 34.5 user-s | 25.6 |
+| pair f2, the same, 19:57-19:58 | 30.5 | 27.7 |
+| pair d1, design, cold_start_to_lock, mode_hold, three_restarts_then_good, 19:57 | 23.5 | 17.8 |
+| pair d2, the same, 20:03 | 24.5 | 21.4 |
+| replay of the recorded calls, two pairs side by side, 20:04-20:05 | 24.8, 33.1 CPU-s | 16.6, 21.8 |
+| the replay under cProfile, side by side, 20:02: Python calls | 19,139,852 | 8,966,410 |
+
+The logic bench runs two simulator processes, so its before and after runs were taken one after the other; a
+pair (pair.sh: tb/run.py, one process each) ran its old and new trees side by side on one core each. Other work
+shared the 8-core machine (load 1.4 at 19:58) and the pairs' cuts range from 9 to 26 %. The plant alone (the
+replay) takes a third less CPU and half the Python calls; the logic bench 11 to 19 % less on the design and
+20 % on the fault. The view bench is mostly Icarus; its two runs were not paired and its 36 and 43 CPU-s say
+nothing of the plant.
+
+The compiled core comes from numpy 2's private module (numpy._core.multiarray); where a numpy has no such module the
+plant takes np.interp itself, with the same numbers, only slower.
+
+Not taken:
+- A first cut that kept the nine-point arrays (np.interp's wrapper, np.outer and the float() calls gone, run
+  and snapshot as now): the replay 33.9 to 30.7 CPU-s side by side (10 %, about 19:44 UTC), the same events.
+- math.exp for the nine points: numpy's float64 exp on this machine (AVX-512) is its own SIMD routine, not
+  libm's, and may differ in the last bit.
+- The interpolation in plain Python (numpy's slope * (x - xp[j]) + fp[j]) and the preset's 2 x 2 matrix
+  products by hand: a compiler or BLAS may fuse the multiply and add; both stay numpy's.
+
+Failures met (cause, fix):
+- The first run from /work/main ended SIGNOFF ERROR, no signoff/lecor.toml: started from the run folder; run
+  again from /work/main.
+- pair.sh's first pair ended "Bad substitution" at once: the script ran under sh; run under bash.
+
+Open: the plant now imports numpy's private name numpy._core.multiarray.interp; a numpy that moves it fails at
+import, and tests/test_plant.py compares it with np.interp. The preset's intervals (matrix products and exp;
+42 % of the intervals in the replay, 4.5 of its 33 s under cProfile) are the largest part of what is left.
