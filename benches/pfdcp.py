@@ -202,6 +202,34 @@ def oscillator_gain(corner):
     return float(kvco), float(vlock), float(cvar), True
 
 
+# the pump's sweep and the filter's values, also the loop bench's (benches/looplin.py)
+
+def pump_sweep(corner, vlock):
+    """(Icp at vdd/2, worst UP/DN match %, Icp at vlock) from the pump's dc sweep over the window."""
+    folder = run(corner, "dc", dc_deck(corner))
+    try:
+        t, d = read_wrdata(folder / "dc.txt", ["iu", "id"])
+        v = t
+        i_up = -d["iu"]      # current out of the pump into the held vctrl (sourced)
+        i_dn = d["id"]       # current drawn by the pump from vctrl (sunk)
+        if np.any(i_up <= 0) or np.any(i_dn <= 0):
+            raise MeasureError("a pump current flows the wrong way")
+        icp = 0.5 * (np.interp(corner.vdd / 2, v, i_up) + np.interp(corner.vdd / 2, v, i_dn))
+        return icp, updn_match_pct(i_up, i_dn), pump_at(v, i_up, i_dn, vlock)
+    except MeasureError as e:
+        raise SimError(f"dc: {e}") from e
+
+
+def filter_values(corner):
+    """(R, C1, C2) of lecor_lf from its admittance."""
+    folder = run(corner, "ac", ac_deck(corner))
+    try:
+        f, d = read_wrdata(folder / "ac.txt", ["yre", "yim"])
+        return fit_lf(f, d["yre"] + 1j * d["yim"])
+    except MeasureError as e:
+        raise SimError(f"ac: {e}") from e
+
+
 # main
 
 def main():
@@ -212,28 +240,8 @@ def main():
               f"{CVAR_ASSUMED * 1e12:.1f} pF (benches/osc.py has no find_lock yet): spur_dbc is not yet "
               f"a measured figure", flush=True)
 
-    # pump currents over the window
-    folder = run(corner, "dc", dc_deck(corner))
-    try:
-        t, d = read_wrdata(folder / "dc.txt", ["iu", "id"])
-        v = t
-        i_up = -d["iu"]      # current out of the pump into the held vctrl (sourced)
-        i_dn = d["id"]       # current drawn by the pump from vctrl (sunk)
-        if np.any(i_up <= 0) or np.any(i_dn <= 0):
-            raise MeasureError("a pump current flows the wrong way")
-        icp = 0.5 * (np.interp(corner.vdd / 2, v, i_up) + np.interp(corner.vdd / 2, v, i_dn))
-        match = updn_match_pct(i_up, i_dn)
-        icp_lock = pump_at(v, i_up, i_dn, vlock)
-    except MeasureError as e:
-        raise SimError(f"dc: {e}") from e
-
-    # filter values
-    folder = run(corner, "ac", ac_deck(corner))
-    try:
-        f, d = read_wrdata(folder / "ac.txt", ["yre", "yim"])
-        r, c1, c2 = fit_lf(f, d["yre"] + 1j * d["yim"])
-    except MeasureError as e:
-        raise SimError(f"ac: {e}") from e
+    icp, match, icp_lock = pump_sweep(corner, vlock)
+    r, c1, c2 = filter_values(corner)
 
     # steady lock
     folder = run(corner, "lock", lock_deck(corner, kvco, vlock, cvar))
@@ -270,9 +278,7 @@ def main():
     emit("vctrl_lock_v", vmean)
     if measured:
         emit("kvco_mhz_v", kvco / 1e6)
-        # the loop at the lock point from this bench's own values: pump there, filter, C2 with the varactors
         emit("icp_lock_ua", icp_lock * 1e6)
-        emit("pm_deg", loop_pm_deg(icp_lock, r, c1, c2 + cvar, kvco), "{:.2f}")
     emit("spur_dbc", spur)
     emit_cost()
 

@@ -178,7 +178,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
        pump.
      - met: model_agree and the settling run's agreement at every corner; the fault lf_r_half (the filter's R
        from 4 units) fails the project row pfdcp_pm (the linear loop's phase margin from the pfdcp bench's
-       own fits), and failed pm in the runs before that row
+       block runs, bench looplin), and failed pm in the runs before that row
    * - SR-4
      - The coupling lead's +-10 degrees left no room for layout.
      - medium

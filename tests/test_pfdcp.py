@@ -171,3 +171,12 @@ def test_loop_pm_garbled_input_fails():
                  (296e-6, 16e3, float("nan"), 1.83e-12, 81e6), (296e-6, 16e3, 22e-12, 1.83e-12, float("inf"))):
         with pytest.raises(MeasureError):
             pfdcp.loop_pm_deg(*vals)
+
+
+def test_looplin_without_a_measured_oscillator_gain_fails(monkeypatch):
+    import looplin
+    from lecor_sim import SimError
+    monkeypatch.setattr(looplin, "Corner", lambda: None)
+    monkeypatch.setattr(pfdcp, "oscillator_gain", lambda c: (75e6, 0.9, 0.5e-12, False))
+    with pytest.raises(SimError):
+        looplin.main()

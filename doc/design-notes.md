@@ -2144,3 +2144,18 @@ Failures met (cause, fix):
 Open: the plant now imports numpy's private name numpy._core.multiarray.interp; a numpy that moves it fails at
 import, and tests/test_plant.py compares it with np.interp. The preset's intervals (matrix products and exp;
 42 % of the intervals in the replay, 4.5 of its 33 s under cProfile) are the largest part of what is left.
+
+## The fault lf_r_half on a short bench
+
+Row pfdcp_pm reads the pfdcp bench's oscillator gain and varactor load at the lock point, its pump sweep and its
+filter fit, but not its lock run; in the fault lf_r_half's three runs that lock run (about 190 CPU-s each, made
+anew under the run cache, as its deck holds lecor_lf) was most of the cost. The row's figure now comes from the
+bench looplin (benches/looplin.py): the same three parts through the pfdcp bench's own functions (pump_sweep,
+filter_values, oscillator_gain), the same decks, and no lock run. In the main run it takes every run from the
+pfdcp bench at -40 C (or gives them to it); in the fault's copy only the filter's admittance runs again.
+
+| check (`signoff sim`, one run cache, 2026-12-21 20:24-20:40 UTC) | before (run of a9229e2) | after |
+|---|---|---|
+| pfdcp at tt, -40 C | pm_deg 58.97, icp_lock_ua 304.07, c2_total_pf 1.83408, spur -91.8702 dBc; cpu_s 349 | the same but pm_deg (now looplin's) and the tone (vctrl_ripple_mv 0.0509, spur -93.6851: the Fourier integral above); cpu_s 182, its ac, dc and two lock-point runs taken from looplin, which started 20 s later and came to them first |
+| looplin at tt, -40 C | | pm_deg 58.97, icp_lock_ua 304.07, c2_total_pf 1.8341, kvco 81.272 MHz/V, vlock 0.8714 V; cpu_s 75 |
+| looplin in the patched copy (lf_r_half), -40 C | pfdcp's pm_deg 45.34 / 50.72 / 40.96 (tt / ss_hot / ff_cold, as recorded above) | 45.34 / 50.72 / 40.96; cpu_s 2 at tt (the filter's run alone; the rest taken), 98 and 108 at ss_hot and ff_cold, whose main runs were not in that cache |
