@@ -44,7 +44,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - The pfdcp bench prints icpr_v at every corner. Model rows bw_min, bw_max and pm are judged at both
        extreme lock points the search allows.
      - met: bw 1.63 to 2.61 MHz and pm 54.8 to 62.0 degrees at both extreme lock points at every corner
-       (whole run of e54821a); icpr_v 4.48 to 4.98 V
+       (whole run of e68ac8b); icpr_v 4.48 to 4.98 V
    * - DR-3
      - The eight varactors load vctrl at loop frequencies. A 0.5 pF C2 can't be built, and PM falls to 42 to 53
        degrees while a netlist-only model claims 62.
@@ -52,15 +52,15 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - C2 is about 1.5 pF in total with the varactors. The model takes the varactors' load at the lock point
        from an oscillator run at the same corner.
      - Project row c2_total (pfdcp bench), row pm, rows model_agree and the settling run's agreement.
-     - met: c2_total (1.41 to 1.83 pF), pm, model_agree (3.26 to 4.51 %) and the settling run's agreement
-       (4.42 to 9.04 %) (whole run of e54821a)
+     - met: c2_total (1.41 to 1.83 pF), pm, model_agree (3.39 to 4.61 %) and the settling run's agreement
+       (4.44 to 9.04 %) (whole run of e68ac8b)
    * - DR-4
      - 3.45 GHz x 0.95 is below 3.28 GHz at ss_hot, and extraction only adds capacitance.
      - high
      - Coarse range 2.94 to 3.50 GHz at tt, with the drift taken from the kit's corners. The range is widened
        before the array is drawn (2 % beyond the row at each end on the schematic).
      - rows osc_fmin, osc_fmax, osc_overlap at every corner and both temperature ends (osc bench).
-     - met on the extracted array (whole run of e54821a): 3.328 GHz at ss_hot (1.5 % beyond the row), 2.999 GHz
+     - met on the extracted array (whole run of e68ac8b): 3.328 GHz at ss_hot (1.5 % beyond the row), 2.999 GHz
        at ff_cold (3.9 %)
    * - DR-5
      - About 600 BSIM4 devices at 50 steps a cycle: 3 us of settling is 55 min to 3 h a corner.
@@ -85,7 +85,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
        CLOSE.
      - Project row osc_vox, the largest device stress at ff_cold with strong coupling (osc bench), and the
        crossing corners' vox rows (``make crossings``).
-     - met: 1.890 V at ff_cold (whole run of e54821a) and 1.891 V at fs_cold and ss_rc_low (crossing corners, ideal tail
+     - met: 1.890 V at ff_cold (whole run of e68ac8b) and 1.891 V at fs_cold and ss_rc_low (crossing corners, ideal tail
        references); open: with lecor_bias's own tail currents scratch decks reach 2.00 to 2.30 V
        (signoff/pending, osc-vox-bias)
    * - DR-8
@@ -109,7 +109,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - medium
      - Static stages as transistor-level flops sized for 1.3 GHz at ss_hot, and a split of 1 / 1 / 0.5 degrees.
      - Project row div_toggle (div bench) and row spacing (phases bench, 20 mismatch samples).
-     - met: div_toggle 4.6 GHz; spacing 3.67 degrees worst of 20 samples (whole run of e54821a; the first attempt read
+     - met: div_toggle 4.6 GHz; spacing 3.67 degrees worst of 20 samples (whole run of e68ac8b; the first attempt read
        7.88)
    * - case 1
      - The frequency count at 3.2 GHz is 512, not 1024, so logic built to 1024 reads every band as slow.
@@ -167,7 +167,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
        count runs over 256 reference cycles, and bw and pm are judged at both extreme lock points.
      - The model bench prints bw_mhz and pm_deg at both extreme lock points at every corner, and cocotb runs
        band-edge cases.
-     - met: bw 1.63 to 2.61 MHz at both extreme lock points at every corner (whole run of e54821a); band-edge cases
+     - met: bw 1.63 to 2.61 MHz at both extreme lock points at every corner (whole run of e68ac8b); band-edge cases
        met
    * - SR-3
      - Dividing the gap by the step, a model with half the loop gain scored under 20 %.
@@ -185,7 +185,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - 45 +- 15 degrees, judged on the extracted array with the coupling pair's gate load, with Cc and Rb at
        the receiving stage.
      - the array configuration's row lead (benches/lead.sp, extracted array, every corner).
-     - met: 37.2 to 53.1 degrees over the eight paths and three corners (whole run of e54821a)
+     - met: 37.2 to 53.1 degrees over the eight paths and three corners (whole run of e68ac8b)
    * - SR-5
      - A single missing reference edge reads 516 counts, drops lock and forces a full search.
      - medium
@@ -205,7 +205,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
        pair doubled (8 fingers) halves its noise in the output. Loop 1 already had 75 degrees or more.
      - Project rows cp_bias_pm_deg (each loop's phase margin from its loop gain, a probe inside the loop) and
        cp_noise_peak_db (the output noise's peak over its floor), every corner and cp_code (cpbias bench).
-     - met (whole run of a9229e2): least margin 60.5 to 64.4 degrees over both loops and four codes (before:
+     - met (whole runs of a9229e2 and e68ac8b): least margin 60.5 to 64.4 degrees over both loops and four codes (before:
        -4.2 to -1.7, oscillating at cp_code 00), noise peak 0.33 to 0.60 dB over the floor (before: 30.1 to
        35.2 dB); jitter estimate and loop rows re-run in that run
    * - SR-6

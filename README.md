@@ -101,8 +101,14 @@ a9229e2 (2026-12-21 16:14-17:22 UTC, same host, a release run beside it for 44 m
 both configurations in 67.6 minutes and 409.0 CPU-minutes, with the new project rows cp_bias_pm (least phase
 margin of the pump's bias loops, ≥ 45°: 62.9 / 64.4 / 60.5), cp_noise_peak (the pump's output-noise peak over its
 floor, ≤ 6 dB: 0.34 / 0.60 / 0.33) and pfdcp_pm (the loop's phase margin from the pfdcp bench's fits, ≥ 50° at
--40 °C: 59.0 / 61.9 / 59.4), jitter 0.334 / 0.402 / 0.326 ps (estimate) and power 57.03 mW at tt; doc/results.md
-holds that run's figures.
+-40 °C: 59.0 / 61.9 / 59.4), jitter 0.334 / 0.402 / 0.326 ps (estimate) and power 57.03 mW at tt.
+
+Then CI was cut by a third: the whole `.ci/run` of e68ac8b in a clean clone with an empty HOME, alone on the
+same host (2026-12-21 20:18-21:06 UTC, Intel Xeon Processor @ 2.00GHz, 8 cores), ended SIGNOFF PASS for both
+configurations in 48.1 minutes and 297.8 CPU-minutes, against 75.9 and 471.9 for e54821a (design notes, "CI's
+cost after the second cuts"). Its figures are those of a9229e2's run but the spur (worst -85.29 dBc, the pump's
+tone now summed as the Fourier integral of the waveform) and power (57.04 mW at tt); doc/results.md holds that
+run's figures.
 
 ## Commands
 

@@ -2159,3 +2159,50 @@ pfdcp bench at -40 C (or gives them to it); in the fault's copy only the filter'
 | pfdcp at tt, -40 C | pm_deg 58.97, icp_lock_ua 304.07, c2_total_pf 1.83408, spur -91.8702 dBc; cpu_s 349 | the same but pm_deg (now looplin's) and the tone (vctrl_ripple_mv 0.0509, spur -93.6851: the Fourier integral above); cpu_s 182, its ac, dc and two lock-point runs taken from looplin, which started 20 s later and came to them first |
 | looplin at tt, -40 C | | pm_deg 58.97, icp_lock_ua 304.07, c2_total_pf 1.8341, kvco 81.272 MHz/V, vlock 0.8714 V; cpu_s 75 |
 | looplin in the patched copy (lf_r_half), -40 C | pfdcp's pm_deg 45.34 / 50.72 / 40.96 (tt / ss_hot / ff_cold, as recorded above) | 45.34 / 50.72 / 40.96; cpu_s 2 at tt (the filter's run alone; the rest taken), 98 and 108 at ss_hot and ff_cold, whose main runs were not in that cache |
+
+## CI's cost after the second cuts (whole run of e68ac8b)
+
+The whole `.ci/run` of e68ac8b in a clean clone with an empty HOME, nothing else running on the machine (clone
+and a copy of the shared documents alone in their folder; 2026-12-21 20:17:54-21:06:00 UTC; `lscpu`: Intel(R)
+Xeon(R) Processor @ 2.00GHz, 8 cores, the same host as the runs of e54821a and a9229e2) ended rc 0, array SIGNOFF
+PASS and lecor SIGNOFF PASS (37 of 37 spec items in 2140 s, 3 of 3 faults in 651 s): 48.1 minutes and 297.8
+CPU-minutes (293.5 user + 4.3 system), against 75.9 minutes and 471.9 CPU-minutes for e54821a, quiet, on the same
+host: 37 % less CPU and 37 % less wall time. On the faster host the run of 653c850 took 224.9 CPU-minutes
+against 464 here, so this run would be about 144 there (an estimate by that ratio, not a run there). Every row's
+figure is that of the run of a9229e2 but the spur (the tone's new sum: worst -85.29 dBc against -85.48) and
+power (57.043 against 57.030 mW, the transistor run's shorter window).
+
+| bench or fault, CPU-minutes | e54821a (quiet) | a9229e2 (a release run beside it for 44 min) | e68ac8b (quiet) |
+|---|---|---|---|
+| loop | 84.2 | 88.4 | 55.2 |
+| model | 66.8 | 56.3 | 43.6 |
+| phases | 50.6 | 37.2 | 30.1 |
+| osc | 27.3 | 32.4 | 28.6 |
+| pfdcp | 34.3 | 32.8 | 25.7 |
+| div | 20.9 | 20.9 | 15.9 |
+| flow | 16.6 | 17.5 | 15.3 |
+| arm | 13.1 | 14.4 | 14.9 |
+| startup | 27.3 | 21.6 | 14.8 |
+| outen | 10.3 | 9.8 | 9.9 |
+| ripple | 21.1 | 19.9 | 7.2 |
+| cpbias | (not built) | 5.8 | 5.8 |
+| logic | 3.3 | 3.3 | 3.4 |
+| view | 1.6 | 1.4 | 1.7 |
+| looplin | (not built) | (not built) | 0.1 |
+| fault cc_rb_swapped | 27.7 | 19.4 | 16.4 |
+| fault search_inverted | 10.7 | 11.4 | 6.5 |
+| fault lf_r_half | 53.6 | 13.5 | 0.2 |
+| whole `.ci/run` | 471.9 | 409.0 | 297.8 |
+
+(Bench figures: the sum of cpu_s that each bench printed over its corners, samples and temperatures, which counts
+its ngspice runs; the rest of the whole is the unit tests, the layout, signoff's own checks and pip.)
+
+The run cache took 81 runs in the main check and 21 in the faults' copies (each bench's "# runs taken" line).
+Where the cuts came from, from the pairs and checks above: the first cuts (KLU in the large decks, shorter
+divider and ISF decks, independent runs side by side, the fault aimed at a pfdcp row), the run cache (the loop and
+ripple benches' fits, the pfdcp and osc benches' shared ramp, lf_r_half's lock-point runs), the fault on its
+short bench looplin, the logic bench's cases ending at their first failed check, the plant model's cheaper
+steps and the transistor run's 9 ns. No row's check was changed: the same rows, corners, samples and faults, and
+every figure the same as before its cut or moved by no more than recorded above.
+
+`make loop` on the same clone after that run (no run cache, so the bench made every run):
