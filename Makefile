@@ -34,7 +34,7 @@ define sim_tt
 endef
 
 loop: $(PY) layout
-	$(call sim_tt,loop,lock,doc/plots/lock_tt.png,== bench loop at tt: the blocks' fits$(comma) a 2 us settling run and 0.12 us of the whole loop in transistors$(comma) up to three ngspice runs at once; about 28 CPU-minutes$(comma) printed only at the end: about 20 minutes on 8 cores and 25 on 2 (Intel Xeon at 2.0 GHz))
+	$(call sim_tt,loop,lock,doc/plots/lock_tt.png,== bench loop at tt: the blocks' fits$(comma) a 2 us settling run and 0.12 us of the whole loop in transistors$(comma) up to three ngspice runs at once; about 23 CPU-minutes$(comma) printed only at the end: about 15 minutes on 8 cores and 21 on 2 (Intel Xeon at 2.0 GHz))
 
 osc: $(PY) layout
 	$(call sim_tt,osc,tuning,doc/plots/tuning_tt.png,== bench osc at tt: the band ends and tuning curves at -40 and 125 C; about 7 CPU-minutes$(comma) printed at the end)

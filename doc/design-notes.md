@@ -2205,4 +2205,10 @@ short bench looplin, the logic bench's cases ending at their first failed check,
 steps and the transistor run's 9 ns. No row's check was changed: the same rows, corners, samples and faults, and
 every figure the same as before its cut or moved by no more than recorded above.
 
-`make loop` on the same clone after that run (no run cache, so the bench made every run):
+`make loop` on the same clone after that run (no run cache, so the bench made every run; 2026-12-21
+21:09:43-21:24:21 UTC, a regulator helper's ngspice runs on two to three of the eight cores beside it): the
+layout, its message, then the loop bench at tt with every figure as in the whole run (settle_agree 6.56 %,
+agree_pct 3.97 %, power 57.0433 mW, counts 32, rows met) and doc/plots/lock_tt.png drawn; 14.6 minutes and 23.0
+CPU-minutes (1371.3 user + 9.6 system). Its message now says about 23 CPU-minutes, 15 minutes on 8 cores and 21
+on 2; the 2-core figure is an estimate from its longest chain (the preset, band and curve runs, about 300 s, then
+the transistor run, about 925 s), not a run on 2 cores.
