@@ -2212,3 +2212,14 @@ agree_pct 3.97 %, power 57.0433 mW, counts 32, rows met) and doc/plots/lock_tt.p
 CPU-minutes (1371.3 user + 9.6 system). Its message now says about 23 CPU-minutes, 15 minutes on 8 cores and 21
 on 2; the 2-core figure is an estimate from its longest chain (the preset, band and curve runs, about 300 s, then
 the transistor run, about 925 s), not a run on 2 cores.
+
+## The arm bench's step
+
+The pump's lock-run trials found the arm bench's ramp thresholds moving with the longest step (wide_dn_ns 0.9612
+at 25 ps against 1.0053 at 50 ps), and the arm deck at 25 ps had not been run. It was run by hand (the deck of
+a9229e2's run at tt with its longest step 25 ps, 2026-12-21 21:27-21:33 UTC, 256.8 CPU-s against about 157 at
+50 ps) and judged by the bench's own code: wrong_way_count 0, cut cycles 45, pause cycles 10, wide in lock 0,
+wide missed 0 over 61 lock cycles, the same as at 50 ps, so the row wrong_way_count does not depend on the step.
+The ramp's thresholds, which gate no row, move by up to one of the ramp's own 45 ps steps (wide_up 0.9773 /
+0.9720, wide_dn 1.0053 / 0.9612, cut_up 1.0951 / 1.0921, cut_dn 1.1157 / 1.1056 ns at 50 / 25 ps): within the
+ramp's resolution. The bench keeps 50 ps.
