@@ -1,0 +1,69 @@
+* lecor_vreg: regulator with its own reference, a regulated rail vout and a filtered reference output vref_f
+* vout: PMOS pass device, error amplifier on vdd, gate held by the amplifier's output resistance (the dominant pole).
+* the reference core runs from vout, so it sees vout's ripple, not vdd's
+* vref_f: a native NMOS follower from vout, its gate held by a second amplifier from a filtered copy of the reference.
+* parameters (the parent's load class): mp pass fingers of 10 um, mcs output capacitor fingers of ~1.8 pF
+
+* error amplifier: five-transistor ota, out rises with inp; tail mt x 10 uA
+.subckt lecor_vreg_ota inp inn out nb vdd vss mt=2
+XM1 a inp t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-Vt, wide: weak inversion, gm/I high; input at 0.73 V leaves the tail 0.3 V
+XM2 out inn t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt load: a sits ~0.55 V under the supply, so the pair stays saturated
+XM4 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the output follows the supply, as the pass gate must
+XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={mt} mult={mt} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of the core's diode
+.ends lecor_vreg_ota
+
+.subckt lecor_vreg vdd vss en vout vref_f mp=200 mcs=30
+* enable
+XIE1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enb = NOT en
+XIE2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference core: beta multiplier on vout, delta-Vgs of M1 and M2 across R1, 10 uA
+XM1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit, L = 1 um for matching
+XM2 pg ng sr vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4
+XR1 sr vss vss sky130_fd_pr__res_high_po_0p35 l=8 $ ~8.3 k: 10 uA, PTAT
+XM3 ng pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ low-Vt mirror: the core fits under 1.45 V
+XM4 pg pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XCP pg vout sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ ~70 fF: holds the mirror's Vsg against vout's ripple
+* start-up: while ng is low, su is high and MS pulls the pass gate down, so vout rises and the core starts
+XMSP su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up (~1 uA), off with en = 0
+XMSN su ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds su low once the core runs
+XMS g1 su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on the pass gate
+XMS2 pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on the core's mirror
+* off: every gate to its rail, so nothing conducts
+XPE pg en vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNE ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference output: vr = Vgs(M6) + I R2, 0.73 V
+XM5 vr pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA
+XR2 vr vd vss sky130_fd_pr__res_high_po_0p35 l=10 $ ~10 k: I R2 rises ~0.4 mV/K, as Vgs(M6) falls
+XM6 vd vd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 20: weak inversion, Vgs ~0.62 V falling ~0.4 mV/K
+XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ ~0.2 pF: small, so vr is up within ~50 ns
+* a copy for the filter, so that charging it does not pull vr
+XM5b vrb pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XR2b vrb vdb vss sky130_fd_pr__res_high_po_0p35 l=10
+XM6b vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* main loop: vout = vr (1 + Rt / Rb), 1.45-1.46 V
+XA1 fb vr g1 ng vdd vss lecor_vreg_ota mt=8 $ 80 uA: gm for ~30-60 MHz of crossing at full load
+XMP vout g1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m={mp} mult={mp} ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 mm: 14 mA at 0.25 V drop at ss_hot, still saturated
+XMoff g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: pass gate to vdd
+XCg1 g1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ ~1.6 pF to vdd, with the pass Cgs: the dominant pole, and the gate follows vdd
+XRt vout fb vss sky130_fd_pr__res_high_po_0p35 l=68 $ ~68 k
+XRb fb vss vss sky130_fd_pr__res_high_po_0p35 l=68 $ ~68 k: ~11 uA
+XCo vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ ~1.8 pF: more moves the light-load output pole into the crossing
+XCs vout cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={mcs} mult={mcs} $ ~54 pF with Rs: a zero near the no-load crossing
+XRs cs vss vss sky130_fd_pr__res_high_po_0p35 l=0.3 $ ~0.4 k
+
+* filtered reference loop: vref_f = vrf (1 + Rt2 / Rb2), 1.30 V
+XRf vrb vrf vss sky130_fd_pr__res_high_po_0p35 l=480 $ ~0.5 M
+XCf vrf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ ~0.8 pF: ~400 kHz, 8 dB off the copy's ripple at 1 MHz; settles in ~2 us
+XA2 vrf ff g2 ng vout vss lecor_vreg_ota mt=2 $ 20 uA, on vout: its output follows vout, not vdd
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4 $ ~3.2 pF to vss: the dominant pole, and the follower's gate stays still
+XMN2 vout g2 vref_f vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 m=40 mult=40 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, 800 um: Vgs ~0 at 0.12 mA with the body at vss, so the gate sits below vout; wide for gm/gds
+XMoff2 g2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: follower off
+XRt2 vref_f ff vss sky130_fd_pr__res_high_po_0p35 l=28 $ ~28 k
+XRb2 ff vss vss sky130_fd_pr__res_high_po_0p35 l=35 $ ~35 k: ~20 uA, the follower's least current
+XCo2 vref_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 mult=11 $ ~20 pF
+.ends lecor_vreg

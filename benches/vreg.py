@@ -1,0 +1,393 @@
+"""Regulator bench: lecor_vreg alone at the corner, for the vddo use (no, light and full load) and its vref_f output.
+
+Loads: vout sinks a current (0, I_LIGHT or I_FULL; a current source, which the tanks' tails are), vref_f a resistor
+of R_REF_F (the varactor taps' ladder, about 0.1 mA) at light and full load, nothing at no load. Figures:
+- vout_v, vref_f_v: dc at the corner's vdd, full load; vout_noload_v at no load.
+- dropout_v: a dc sweep of vdd at full load; the lowest vdd at which vout is still within DROP_FRAC of its value at
+  the corner's vdd, less vout there. vout_171_v: vout at vdd = 1.71 V, full load.
+- psrr_db, psrr_ref_db: -20 log10 |v(out) / v(vdd)| at 1 MHz (AC run, 1 V on vdd), the worst of the three loads,
+  for vout and for vref_f, and each load's own (psrr_{load}_db, psrr_ref_{load}_db); the whole curves, 10 kHz to
+  100 MHz, go to psrr.csv in the run's folder, and psrr_min_{load}_db is the least of vout's over that band.
+- pm_deg: the least phase margin of both loops (the main loop, ota xa1 into the pass gate, and vref_f's, ota xa2)
+  at each load, each by Tian's method at the ota's output (cpbias.py's probe), the probe both ways round; a margin
+  is taken into (-180, 180] deg, so a loop past -180 deg reads negative.
+- iq_ua: supply current with en on and no load on either output; ioff_ua: with en off.
+- settle_us: from en's rising edge until vout stays within SETTLE_FRAC of its final value, full load;
+  settle_ref_us the same for vref_f.
+"""
+import csv
+import math
+import re
+
+import numpy as np
+
+from cpbias import phase_margin, subckt_block, tian_loop_gain, worst
+from lecor_meas import MeasureError, read_wrdata
+from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run_many
+
+CELL = "lecor_vreg"
+OTA = "lecor_vreg_ota"
+LOOPS = (("1", "xa1"), ("2", "xa2"))    # loop, the ota instance whose output is broken: main loop, vref_f's loop
+I_FULL = 14e-3                          # vddo: the four coils' centre taps, vb and vbb, 10-14 mA
+I_LIGHT = 0.5e-3                        # between the two: the least margin at tt lay near 0.5 mA
+LOADS = ("no", "light", "full")
+R_REF_F = 13e3                          # vref_f into the taps' ladder, about 0.1 mA
+V_LOW = 0.3                             # the load current falls linearly to 0 below this (start from 0 V)
+F_PSRR = 1e6
+PSRR_BAND = (1e4, 1e8)
+AC_GRID = (50, 1e3, 1e10)               # points a decade, from, to
+V_AT = 1.71                             # dropout and vout at the lowest supply
+SWEEP = (1.2, 1.95, 0.005)              # vdd sweep for the dropout
+DROP_FRAC = 0.01
+SETTLE_FRAC = 0.01
+T_EN = 20e-9                            # en rises at T_EN in 1 ns
+T_STOP = 6e-6
+T_STEP = 1e-9
+AGREE_DEG = 0.5
+AGREE_PCT = 1.0
+
+
+# measurements
+
+def psrr_at(f, h, f0):
+    """Rejection in dB at f0: -20 log10 |h| interpolated on log f; h is the output per volt on the supply."""
+    f = np.asarray(f, float)
+    h = np.asarray(h, complex)
+    if f.ndim != 1 or f.shape != h.shape or f.size < 2:
+        raise MeasureError("psrr_at: f and h must be equal arrays of two or more points")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(h)) or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("psrr_at: f must be positive and rising, h finite")
+    if np.any(h == 0):
+        raise MeasureError("psrr_at: no signal at the output")
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasureError(f"psrr_at: {f0:.3g} Hz is outside the grid {f[0]:.3g}-{f[-1]:.3g} Hz")
+    db = -20 * np.log10(np.abs(h))
+    return float(np.interp(math.log10(f0), np.log10(f), db))
+
+
+def psrr_min(f, h, band):
+    """(least rejection in dB, its frequency) over band = (from, to), which the grid must cover."""
+    f = np.asarray(f, float)
+    h = np.asarray(h, complex)
+    lo, hi = band
+    tol = 1 + 1e-9
+    if f.size < 2 or f[0] > lo * tol or f[-1] < hi / tol:
+        raise MeasureError("psrr_min: the grid does not cover the band")
+    m = (f >= lo / tol) & (f <= hi * tol)
+    db = np.array([psrr_at(f, h, x) for x in f[m]])
+    k = int(np.argmin(db))
+    return float(db[k]), float(f[m][k])
+
+
+def dropout(vdd, vout, vout_nom, frac=DROP_FRAC):
+    """Dropout from a dc sweep (vdd rising): at the lowest vdd above which vout stays within frac of vout_nom,
+    vdd - vout there (interpolated). Fails when vout is never within, or already is at the sweep's bottom."""
+    vdd = np.asarray(vdd, float)
+    vout = np.asarray(vout, float)
+    if vdd.ndim != 1 or vdd.shape != vout.shape or vdd.size < 3:
+        raise MeasureError("dropout: vdd and vout must be equal arrays of three or more points")
+    if not np.all(np.isfinite(vdd)) or not np.all(np.isfinite(vout)) or np.any(np.diff(vdd) <= 0):
+        raise MeasureError("dropout: vdd must be rising, vout finite")
+    if not (math.isfinite(vout_nom) and vout_nom > 0):
+        raise MeasureError("dropout: no nominal vout")
+    err = np.abs(vout - vout_nom) - frac * vout_nom     # <= 0 inside the band
+    inside = err <= 0
+    if not inside[-1]:
+        raise MeasureError("dropout: vout is not within the band at the top of the sweep")
+    out = np.nonzero(~inside)[0]
+    if out.size == 0:
+        raise MeasureError("dropout: vout is within the band at the bottom of the sweep; sweep lower")
+    k = int(out[-1])                                    # last point outside; k + 1 is inside
+    a = err[k] / (err[k] - err[k + 1])
+    v_in = vdd[k] + a * (vdd[k + 1] - vdd[k])
+    v_out = vout[k] + a * (vout[k + 1] - vout[k])
+    return float(v_in - v_out)
+
+
+def settle_time(t, y, t0, frac=SETTLE_FRAC, tail=0.1):
+    """Time from t0 until y stays within frac of its final value (the mean of the last `tail` of the run).
+    Fails when the last `tail` of the run is not itself within the band, or y never leaves it after t0."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 10:
+        raise MeasureError("settle_time: t and y must be equal arrays of ten or more points")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("settle_time: t must be rising, y finite")
+    if not t[0] <= t0 < t[-1]:
+        raise MeasureError("settle_time: t0 is outside the run")
+    m_tail = t >= t[-1] - tail * (t[-1] - t0)
+    final = float(np.mean(y[m_tail]))
+    if final == 0:
+        raise MeasureError("settle_time: the final value is 0")
+    band = frac * abs(final)
+    if np.any(np.abs(y[m_tail] - final) > band):
+        raise MeasureError("settle_time: not settled by the end of the run")
+    after = t >= t0
+    off = np.nonzero(after & (np.abs(y - final) > band))[0]
+    if off.size == 0:
+        raise MeasureError("settle_time: the output was already settled at t0")
+    k = int(off[-1])
+    if k + 1 >= t.size:
+        raise MeasureError("settle_time: not settled by the end of the run")
+    # the crossing into the band between k and k + 1
+    e0, e1 = abs(y[k] - final) - band, abs(y[k + 1] - final) - band
+    a = e0 / (e0 - e1) if e0 != e1 else 1.0
+    return float(t[k] + a * (t[k + 1] - t[k]) - t0)
+
+
+def wrapped_margin(pm):
+    """A phase margin in deg taken into (-180, 180]: 376 deg (phase unwrapped upwards) is 16, 190 is -170."""
+    if pm is None or not math.isfinite(pm):
+        raise MeasureError("wrapped_margin: no margin")
+    w = math.fmod(pm + 180.0, 360.0)
+    if w <= 0:
+        w += 360.0
+    return w - 180.0
+
+
+# the cell with its loops broken
+
+def probed_cell(text):
+    """lecor_vreg as `lecor_vreg_probed`: each ota's output taken to a port of its own (brk_drv{k}) and the net it
+    drove made a port after it, so that a probe outside joins them. Fails unless each ota is found once."""
+    block = subckt_block(text, CELL)
+    head = block[0].split()
+    ports = [t for t in head[2:] if "=" not in t and t.lower() != "params:"]
+    params = [t for t in head[2:] if "=" in t]
+    body, found = [], {}
+    for s in block[1:-1]:
+        s = re.split(r"\s\$", s, maxsplit=1)[0]      # an inline comment
+        tok = s.split()
+        name = tok[0].lower() if tok else ""
+        loop = next((k for k, inst in LOOPS if inst == name), None)
+        if loop is not None:
+            nodes = [t for t in tok[1:] if "=" not in t]
+            if len(nodes) != 7 or nodes[-1].lower() != OTA:
+                raise SimError(f"{name} is not a {OTA} instance with six nodes")
+            if loop in found:
+                raise SimError(f"{name} appears twice in {CELL}")
+            found[loop] = nodes[2]
+            nodes[2] = f"brk_drv{loop}"
+            tok = [tok[0]] + nodes + [t for t in tok[1:] if "=" in t]
+        body.append(" ".join(tok))
+    if set(found) != {k for k, _ in LOOPS}:
+        raise SimError(f"{CELL}: ota instances {sorted(i for _, i in LOOPS)} not all found")
+    extra = []
+    for k, _ in LOOPS:
+        if found[k].lower() in [p.lower() for p in ports]:
+            raise SimError(f"loop {k}'s net {found[k]} is a port of {CELL}")
+        extra += [f"brk_drv{k}", found[k]]
+    lines = [f".subckt {CELL}_probed " + " ".join(ports + extra + params)] + body + [f".ends {CELL}_probed"]
+    return "\n".join(lines), found
+
+
+# decks
+
+def loads(tag, load, out="o", ref="f"):
+    """Load lines for one copy: vout's current sink, vref_f's resistor (none at no load)."""
+    if load == "no":
+        return []
+    if load not in ("light", "full"):
+        raise SimError(f"unknown load {load!r}")
+    i = I_FULL if load == "full" else I_LIGHT
+    return [f"Bl_{tag} {out}_{tag} 0 I = {i:.6g} * min(1, max(v({out}_{tag}), 0) / {V_LOW})",
+            f"Rl_{tag} {ref}_{tag} 0 {R_REF_F:.6g}"]
+
+
+def probe_vectors(key):
+    return [f"v(d_{key})", f"v(l_{key})"] if key.endswith("v") else [f"i(vp_{key})"]
+
+
+def ac_deck(corner, cell_text):
+    """One AC run: every loop at every load, the probe both ways, both injections; and at each load a plain copy
+    with 1 V ac on its supply (PSRR)."""
+    lines = [cell_text, "Vdd vdd 0 {vdd}", "Vh hi 0 {vdd}"]
+    probes = []
+    for load in LOADS:
+        for loop, _ in LOOPS:
+            for way in ("f", "r"):
+                for inj in ("v", "i"):
+                    key = f"{load}{loop}{way}{inj}"
+                    brk = []
+                    for k, _ in LOOPS:
+                        brk += [f"d_{key}", f"l_{key}"] if k == loop else [f"n{k}_{key}", f"n{k}_{key}"]
+                    lines.append(f"Xp_{key} vdd 0 hi o_{key} f_{key} " + " ".join(brk) + f" {CELL}_probed")
+                    lines += loads(key, load)
+                    plus, minus = (f"d_{key}", f"l_{key}") if way == "f" else (f"l_{key}", f"d_{key}")
+                    lines.append(f"Vp_{key} {plus} {minus} dc 0 ac {1 if inj == 'v' else 0}")
+                    lines.append(f"Ip_{key} 0 {minus} dc 0 ac {1 if inj == 'i' else 0}")
+                    probes.append(key)
+        key = f"s{load}"
+        lines += [f"Vs_{key} vs_{key} 0 dc {{vdd}} ac 1", f"Xs_{key} vs_{key} 0 hi o_{key} f_{key} {CELL}"]
+        lines += loads(key, load)
+    n, f0, f1 = AC_GRID
+    vecs = [v for key in probes for v in probe_vectors(key)]
+    vecs += [f"v({x}_s{load})" for load in LOADS for x in ("o", "f")]
+    lets, cols = [], []
+    for v in vecs:
+        tag = re.sub(r"\W", "_", v)
+        lets += [f"let re_{tag} = real({v})", f"let im_{tag} = imag({v})"]
+        cols += [f"re_{tag}", f"im_{tag}"]
+    control = "\n".join([f"ac dec {n} {f0:.4g} {f1:.4g}", *lets, "set wr_singlescale",
+                         "wrdata ac.txt " + " ".join(cols)])
+    return deck_text(corner, "vreg: loop gains (Tian probes at the ota outputs) and supply rejection",
+                     "\n".join(lines), control=control), probes, vecs
+
+
+DC_VECS = ("v(o_full)", "v(f_full)", "v(o_no)", "v(f_no)", "i(vdd_no)", "i(vdd_off)", "i(vdd_full)")
+
+
+def dc_deck(corner):
+    """Operating points: each load, and en off."""
+    lines = ["Vh hi 0 {vdd}"]
+    for load in LOADS:
+        lines += [f"Vdd_{load} vdd_{load} 0 {{vdd}}", f"X_{load} vdd_{load} 0 hi o_{load} f_{load} {CELL}"]
+        lines += loads(load, load)
+    lines += ["Vdd_off vdd_off 0 {vdd}", f"X_off vdd_off 0 0 o_off f_off {CELL}"]
+    control = "\n".join(["op", "print " + " ".join(DC_VECS) + " > dc.txt"])
+    return deck_text(corner, "vreg: operating points", "\n".join(lines), control=control)
+
+
+def sweep_deck(corner):
+    """The vdd sweep at full load, en tied to vdd (a copy of its own: the sweep solves only it)."""
+    lines = ["Vsw vsw 0 {vdd}", f"X_sw vsw 0 vsw o_sw f_sw {CELL}"] + loads("sw", "full")
+    a, b, c = SWEEP
+    control = "\n".join([f"dc Vsw {a} {b} {c}", "set wr_singlescale", "wrdata sweep.txt v(o_sw) v(f_sw)"])
+    return deck_text(corner, "vreg: the supply sweep, full load", "\n".join(lines), control=control)
+
+
+def tran_deck(corner):
+    """en rising at T_EN, full load on both outputs."""
+    lines = ["Vdd vdd 0 {vdd}", f"Ven en 0 pwl 0 0 {T_EN:.4g} 0 {T_EN + 1e-9:.4g} {{vdd}}",
+             f"X_t vdd 0 en o_t f_t {CELL}"] + loads("t", "full")
+    control = "\n".join([f"tran {T_STEP:.4g} {T_STOP:.4g} 0 {T_STEP:.4g}", "set wr_singlescale",
+                         "wrdata tran.txt v(o_t) v(f_t)"])
+    return deck_text(corner, "vreg: start from en, full load", "\n".join(lines), control=control,
+                     options="method=trap")
+
+
+# reading
+
+def read_print(path, names):
+    """{name: value} from an ngspice `print` of scalars into a file."""
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise MeasureError(f"no file {path}: {e}") from e
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if m:
+            try:
+                out[m.group(1).lower()] = float(m.group(2))
+            except ValueError as e:
+                raise MeasureError(f"{path}: garbled value {line!r}") from e
+    missing = [n for n in names if n.lower() not in out]
+    if missing:
+        raise MeasureError(f"{path}: missing {missing}")
+    return {n: out[n.lower()] for n in names}
+
+
+def read_ac(path, vecs):
+    names = []
+    for v in vecs:
+        names += [f"re:{v}", f"im:{v}"]
+    f, d = read_wrdata(path, names)
+    return f, {v: d[f"re:{v}"] + 1j * d[f"im:{v}"] for v in vecs}
+
+
+def loop_gain(ac, key_v, key_i, way):
+    """T at one break from its voltage- and current-injection copies (as cpbias.loop_gains)."""
+    vd, vl = ac[f"v(d_{key_v})"], ac[f"v(l_{key_v})"]
+    ip = ac[f"i(vp_{key_i})"]
+    if way == "f":
+        i_drv, i_load = -ip, ip + 1
+    else:
+        i_load, i_drv = -ip, ip + 1
+    return tian_loop_gain(vd, vl, i_drv, i_load)
+
+
+def main():
+    corner = Corner()
+    cell_text, nets = probed_cell(corner.netlist.read_text())
+    ac_text, probes, vecs = ac_deck(corner, cell_text)
+    f_ac, f_dc, f_sw, f_tr = run_many(corner, [("ac", ac_text), ("dc", dc_deck(corner)),
+                                               ("sweep", sweep_deck(corner)), ("tran", tran_deck(corner))], workers=1)
+    try:
+        f, ac = read_ac(f_ac / "ac.txt", vecs)
+        pm, ugf, disagree = {}, {}, 0.0
+        for load in LOADS:
+            for loop, _ in LOOPS:
+                res = {}
+                for way in ("f", "r"):
+                    t = loop_gain(ac, f"{load}{loop}{way}v", f"{load}{loop}{way}i", way)
+                    p, u = phase_margin(f, t)
+                    res[way] = (wrapped_margin(p), u)
+                (p_f, u_f), (p_r, u_r) = res["f"], res["r"]
+                if abs(p_f - p_r) > AGREE_DEG or abs(u_f / u_r - 1) * 100 > AGREE_PCT:
+                    raise MeasureError(f"loop {loop}, {load} load: the probe both ways round disagrees: "
+                                       f"{p_f:.2f} / {p_r:.2f} deg, {u_f / 1e6:.3f} / {u_r / 1e6:.3f} MHz")
+                disagree = max(disagree, abs(p_f - p_r))
+                pm[(loop, load)], ugf[(loop, load)] = p_f, u_f
+        ps, ps_ref, curves = {}, {}, {}
+        for load in LOADS:
+            h_o, h_f = ac[f"v(o_s{load})"], ac[f"v(f_s{load})"]
+            ps[load] = psrr_at(f, h_o, F_PSRR)
+            ps_ref[load] = psrr_at(f, h_f, F_PSRR)
+            curves[load] = (h_o, h_f)
+        band = (f >= PSRR_BAND[0] * (1 - 1e-9)) & (f <= PSRR_BAND[1] * (1 + 1e-9))
+        with open(corner.dir / "psrr.csv", "w", newline="") as fh:
+            w = csv.writer(fh)
+            w.writerow(["f_hz"] + [f"{x}_{load}_db" for load in LOADS for x in ("vout", "vref_f")])
+            for k in np.nonzero(band)[0]:
+                w.writerow([f"{f[k]:.6g}"] + [f"{-20 * math.log10(abs(curves[load][j][k])):.3f}"
+                                              for load in LOADS for j in (0, 1)])
+        pmin = {load: psrr_min(f, curves[load][0], PSRR_BAND) for load in LOADS}
+
+        dc = read_print(f_dc / "dc.txt", DC_VECS)
+        vs, d = read_wrdata(f_sw / "sweep.txt", ["o", "f"])
+        v_nom = float(np.interp(corner.vdd, vs, d["o"]))
+        drop = dropout(vs, d["o"], v_nom)
+        v171 = float(np.interp(V_AT, vs, d["o"]))
+
+        tt, dt = read_wrdata(f_tr / "tran.txt", ["o", "f"])
+        t_set = settle_time(tt, dt["o"], T_EN)
+        t_set_ref = settle_time(tt, dt["f"], T_EN)
+    except MeasureError as e:
+        raise SimError(str(e)) from e
+
+    (lw, ldw), pm_worst = worst(pm, "min")
+    lp, ps_worst = worst(ps, "min")
+    lr, ps_ref_worst = worst(ps_ref, "min")
+    print(f"# loop 1: ota xa1 into {nets['1']}; loop 2: ota xa2 into {nets['2']}; least margin loop {lw} at "
+          f"{ldw} load; full load {I_FULL * 1e3:.0f} mA (vout), {R_REF_F / 1e3:.0f} k (vref_f); PSRR curves in "
+          f"{corner.dir / 'psrr.csv'}", flush=True)
+    emit("vout_v", dc["v(o_full)"])
+    emit("vout_noload_v", dc["v(o_no)"])
+    emit("vref_f_v", dc["v(f_full)"])
+    emit("vref_f_noload_v", dc["v(f_no)"])
+    emit("dropout_v", drop)
+    emit("vout_171_v", v171)
+    emit("psrr_db", ps_worst)
+    emit("psrr_ref_db", ps_ref_worst)
+    for load in LOADS:
+        emit(f"psrr_{load}_db", ps[load])
+        emit(f"psrr_ref_{load}_db", ps_ref[load])
+        emit(f"psrr_min_{load}_db", pmin[load][0])
+        emit(f"psrr_min_{load}_mhz", pmin[load][1] / 1e6)
+    emit("pm_deg", pm_worst)
+    for load in LOADS:
+        for loop, _ in LOOPS:
+            emit(f"pm{loop}_{load}_deg", pm[(loop, load)])
+            emit(f"ugf{loop}_{load}_mhz", ugf[(loop, load)] / 1e6)
+    emit("iq_ua", -dc["i(vdd_no)"] * 1e6)
+    emit("ioff_ua", -dc["i(vdd_off)"] * 1e6)
+    emit("idd_full_ma", -dc["i(vdd_full)"] * 1e3)
+    emit("settle_us", t_set * 1e6)
+    emit("settle_ref_us", t_set_ref * 1e6)
+    emit("probe_ways_deg", disagree)
+    emit_cost()
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,261 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import vreg  # noqa: E402
+from cpbias import worst  # noqa: E402
+from lecor_meas import MeasureError  # noqa: E402
+from lecor_sim import SimError  # noqa: E402
+
+F = np.logspace(3, 10, 351)      # the bench's grid: 50 a decade
+
+
+# supply rejection
+
+def one_pole(f, a, fp):
+    return a / (1 + 1j * np.asarray(f, float) / fp)
+
+
+def test_psrr_known_answer():
+    # 0.1 / |1 + j 10|: 20 + 10 log10(101) dB at 1 MHz
+    assert vreg.psrr_at(F, one_pole(F, 0.1, 1e5), 1e6) == pytest.approx(20 + 10 * math.log10(101), abs=0.01)
+    assert vreg.psrr_at(F, np.full(F.size, 0.01 + 0j), 1e6) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_psrr_sees_a_factor_of_two_and_the_sign():
+    a = vreg.psrr_at(F, np.full(F.size, 0.01 + 0j), 1e6)
+    b = vreg.psrr_at(F, np.full(F.size, 0.02 + 0j), 1e6)
+    assert a - b == pytest.approx(20 * math.log10(2), abs=1e-9)
+    # an output that moves more than the supply has negative rejection
+    assert vreg.psrr_at(F, np.full(F.size, 2 + 0j), 1e6) == pytest.approx(-20 * math.log10(2), abs=1e-9)
+
+
+def test_psrr_min_takes_the_worst_point():
+    # a band-pass peak (Q 10) at 3 MHz lifts the output to 0.5: 6 dB there, 40 dB far from it
+    w0 = 3e6
+    s = 1j * F / w0
+    h = 0.01 + 0.49 * (0.1 * s) / (1 + 0.1 * s + s * s)
+    db, f = vreg.psrr_min(F, h, (1e4, 1e8))
+    assert f == pytest.approx(w0, rel=0.05)
+    assert db == pytest.approx(-20 * math.log10(0.5), abs=1.5)
+
+
+@pytest.mark.parametrize("bad", ["outside", "nan", "unequal", "zero", "falling"])
+def test_psrr_garbled_fails(bad):
+    f, h, f0 = F.copy(), one_pole(F, 0.1, 1e5), 1e6
+    if bad == "outside":
+        f0 = 1e11
+    elif bad == "nan":
+        h[20] = np.nan
+    elif bad == "unequal":
+        h = h[:-1]
+    elif bad == "zero":
+        h[:] = 0
+    else:
+        f = f[::-1]
+    with pytest.raises(MeasureError):
+        vreg.psrr_at(f, h, f0)
+
+
+def test_psrr_min_band_not_covered_fails():
+    with pytest.raises(MeasureError):
+        vreg.psrr_min(F[F < 5e7], one_pole(F[F < 5e7], 0.1, 1e5), (1e4, 1e8))
+
+
+# dropout
+
+def ideal_ldo(vdd, vnom, drop):
+    return np.minimum(vnom, np.asarray(vdd) - drop)
+
+
+@pytest.mark.parametrize("drop", [0.1, 0.2])
+def test_dropout_known_answer(drop):
+    vdd = np.arange(1.2, 1.95, 0.005)
+    v = vreg.dropout(vdd, ideal_ldo(vdd, 1.45, drop), 1.45)
+    # out of the 1 % band at vdd = 0.99 * 1.45 + drop, where vout = 0.99 * 1.45
+    assert v == pytest.approx(drop, abs=1e-6)
+
+
+def test_dropout_sweep_not_low_enough_or_never_within_fails():
+    vdd = np.arange(1.7, 1.95, 0.005)
+    with pytest.raises(MeasureError):
+        vreg.dropout(vdd, ideal_ldo(vdd, 1.45, 0.1), 1.45)      # in regulation over the whole sweep
+    vdd = np.arange(1.2, 1.95, 0.005)
+    with pytest.raises(MeasureError):
+        vreg.dropout(vdd, ideal_ldo(vdd, 1.45, 0.1) - 0.1, 1.45)   # never within 1 % of nominal
+
+
+@pytest.mark.parametrize("bad", ["nan", "unequal", "falling", "nominal"])
+def test_dropout_garbled_fails(bad):
+    vdd = np.arange(1.2, 1.95, 0.005)
+    vout, vnom = ideal_ldo(vdd, 1.45, 0.1), 1.45
+    if bad == "nan":
+        vout[5] = np.nan
+    elif bad == "unequal":
+        vout = vout[:-1]
+    elif bad == "falling":
+        vdd, vout = vdd[::-1], vout[::-1]
+    else:
+        vnom = float("nan")
+    with pytest.raises(MeasureError):
+        vreg.dropout(vdd, vout, vnom)
+
+
+# settling
+
+def first_order(tau, t0=20e-9, t_end=3e-6, n=3001, final=1.45):
+    t = np.linspace(0, t_end, n)
+    y = np.where(t < t0, 0.0, final * (1 - np.exp(-(t - t0) / tau)))
+    return t, y
+
+
+@pytest.mark.parametrize("tau", [50e-9, 100e-9])
+def test_settle_known_answer(tau):
+    t, y = first_order(tau)
+    # within 1 % after tau ln(100)
+    assert vreg.settle_time(t, y, 20e-9) == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_overshoot_counts():
+    t = np.linspace(0, 3e-6, 3001)
+    y = 1.45 * (1 + 0.1 * np.exp(-t / 100e-9))      # 10 % above, decaying
+    assert vreg.settle_time(t, y, 0.0) == pytest.approx(100e-9 * math.log(10), rel=0.01)
+
+
+@pytest.mark.parametrize("bad", ["ramp", "t0", "nan", "short", "already"])
+def test_settle_garbled_or_unsettled_fails(bad):
+    t, y = first_order(100e-9)
+    t0 = 20e-9
+    if bad == "ramp":
+        y = t * 1e6                                  # never settles
+    elif bad == "t0":
+        t0 = 5e-6
+    elif bad == "nan":
+        y[100] = np.nan
+    elif bad == "short":
+        t, y = t[:5], y[:5]
+    else:
+        y = np.full(t.size, 1.45)
+    with pytest.raises(MeasureError):
+        vreg.settle_time(t, y, t0)
+
+
+# margins and the worst
+
+def test_wrapped_margin():
+    assert vreg.wrapped_margin(376.0) == pytest.approx(16.0)
+    assert vreg.wrapped_margin(190.0) == pytest.approx(-170.0)
+    assert vreg.wrapped_margin(50.0) == pytest.approx(50.0)
+    assert vreg.wrapped_margin(-10.0) == pytest.approx(-10.0)
+    with pytest.raises(MeasureError):
+        vreg.wrapped_margin(float("nan"))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_margin_and_rejection_both_orders(order):
+    pm = [(("1", "no"), 64.6), (("1", "light"), 51.5), (("2", "full"), 91.4)]
+    ps = [("no", 35.8), ("full", 34.4), ("light", 36.1)]
+    if order:
+        pm, ps = pm[::-1], ps[::-1]
+    assert worst(dict(pm), "min") == (("1", "light"), 51.5)
+    assert worst(dict(ps), "min") == ("full", 34.4)
+
+
+# the Tian probe's currents: a known loop
+
+def tian_copies(a, ro, ri, way):
+    """ngspice's view of the probe in a unilateral loop: an amplifier of gain -a (output resistance ro) on the
+    driving side d, an input resistance ri on the load side l. Returns (v_d, v_l) of the voltage copy and i(vp)
+    of the current copy; T = a ri / (ri + ro)."""
+    out = []
+    for vs, ij in ((1.0, 0.0), (0.0, 1.0)):
+        vd, vl, ip = [], [], []
+        for ak in np.atleast_1d(a):
+            # unknowns v_d, v_l, i (through the source from its + node to its - node)
+            if way == "f":      # + on d, injection into l
+                m = [[1 / ro, ak / ro, 1], [0, -1 / ri, 1], [1, -1, 0]]
+                rhs = [0, -ij, vs]
+            else:               # + on l, injection into d
+                m = [[1 / ro, ak / ro, -1], [0, -1 / ri, -1], [-1, 1, 0]]
+                rhs = [ij, 0, vs]
+            x = np.linalg.solve(np.array(m, complex), np.array(rhs, complex))
+            vd.append(x[0]), vl.append(x[1]), ip.append(x[2])
+        out.append((np.array(vd), np.array(vl), np.array(ip)))
+    (vd, vl, _), (_, _, ip) = out
+    return vd, vl, ip
+
+
+@pytest.mark.parametrize("way", ["f", "r"])
+def test_loop_gain_known_answer_both_ways(way):
+    f = np.logspace(3, 9, 61)
+    a = 300 / (1 + 1j * f / 1e5)
+    ro, ri = 2e3, 8e3
+    vd, vl, ip = tian_copies(a, ro, ri, way)
+    ac = {"v(d_kv)": vd, "v(l_kv)": vl, "i(vp_ki)": ip}
+    t = vreg.loop_gain(ac, "kv", "ki", way)
+    assert np.allclose(t, a * ri / (ri + ro), rtol=1e-9)
+    pm, fu = vreg.phase_margin(f, t)
+    assert 85 < pm < 95
+    # the other way's currents read as this way's give a wrong loop gain
+    t_wrong = vreg.loop_gain(ac, "kv", "ki", "r" if way == "f" else "f")
+    assert not np.allclose(t_wrong, a * ri / (ri + ro), rtol=1e-3)
+
+
+# the cell with its loops broken
+
+CELL_TEXT = """\
+.subckt lecor_vreg vdd vss en vout vref_f mp=200 mcs=30
+XA1 fb vr g1 ng vdd vss lecor_vreg_ota mt=8 $ 80 uA
+XMP vout g1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m={mp}
+XA2 vrf ff g2 ng vout vss lecor_vreg_ota mt=2
+XMN2 vout g2 vref_f vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5
+.ends lecor_vreg
+"""
+
+
+def test_probed_cell_breaks_each_ota_output():
+    text, nets = vreg.probed_cell(CELL_TEXT)
+    assert nets == {"1": "g1", "2": "g2"}
+    lines = text.splitlines()
+    assert lines[0] == ".subckt lecor_vreg_probed vdd vss en vout vref_f brk_drv1 g1 brk_drv2 g2 mp=200 mcs=30"
+    assert "XA1 fb vr brk_drv1 ng vdd vss lecor_vreg_ota mt=8" in lines
+    assert "XA2 vrf ff brk_drv2 ng vout vss lecor_vreg_ota mt=2" in lines
+    assert any(l.startswith("XMP vout g1 ") for l in lines)
+
+
+def test_probed_cell_of_the_project_cell():
+    _, nets = vreg.probed_cell((ROOT / "analog" / "lecor_vreg.spice").read_text())
+    assert nets == {"1": "g1", "2": "g2"}
+
+
+@pytest.mark.parametrize("bad", ["missing", "twice", "nodes", "port"])
+def test_probed_cell_garbled_fails(bad):
+    text = CELL_TEXT
+    if bad == "missing":
+        text = text.replace("XA2 vrf ff g2 ng vout vss lecor_vreg_ota mt=2\n", "")
+    elif bad == "twice":
+        text = text.replace("XMP ", "XA1 fb vr g1 ng vdd vss lecor_vreg_ota\nXMP ")
+    elif bad == "nodes":
+        text = text.replace("XA2 vrf ff g2 ng vout vss", "XA2 vrf ff g2 ng vout")
+    else:
+        text = text.replace("vout vref_f mp", "vout vref_f g2 mp")
+    with pytest.raises(SimError):
+        vreg.probed_cell(text)
+
+
+def test_probed_cell_no_cell_fails():
+    with pytest.raises(SimError):
+        vreg.probed_cell(CELL_TEXT.replace("lecor_vreg ", "lecor_other "))
+
+
+def test_loads_unknown_fails():
+    assert vreg.loads("k", "no") == []
+    assert len(vreg.loads("k", "full")) == 2
+    with pytest.raises(SimError):
+        vreg.loads("k", "half")

@@ -2223,3 +2223,116 @@ wide missed 0 over 61 lock cycles, the same as at 50 ps, so the row wrong_way_co
 The ramp's thresholds, which gate no row, move by up to one of the ramp's own 45 ps steps (wide_up 0.9773 /
 0.9720, wide_dn 1.0053 / 0.9612, cut_up 1.0951 / 1.0921, cut_dn 1.1157 / 1.1056 ns at 50 / 25 ps): within the
 ramp's resolution. The bench keeps 50 ps.
+
+## lecor_vreg: the regulator leaf
+
+The regulator of the architecture's "Supply rejection" plan, designed and measured alone for the vddo use (the
+coils' centre taps, vb, vbb: 10-14 mA) with its filtered reference output vref_f for the varactor taps ("Lecor
+design review", SR-6, SR-9). Files: analog/lecor_vreg.spice, benches/vreg.py, tests/test_vreg.py.
+
+### Circuit and why
+
+- Pass device: PMOS (pfet_01v8, 200 fingers of 10/0.15 um), not a native follower. A native NMOS
+  (nfet_03v3_nvt) sits in the substrate, so with its source at 1.45 V its Vgs is about +0.25 V at 2.6 mA for
+  100 um (scratch run, tt): 14 mA would need the gate at about 1.7 V, above vdd at ss_hot. 2 mm keeps the pass
+  saturated at 14 mA with 0.25 V across it at ss_hot; 1 mm left it in triode there (below).
+- Reference: a beta multiplier (delta-Vgs of a 1:4 pair across R1, 10 uA, lecor_bias's core with low-Vt PMOS
+  mirrors) and vr = Vgs(M6) + I R2 = 0.73 V: M6 at W/L 20 is in weak inversion and falls about 0.4 mV/K, I R2
+  (R2 about 10 k) rises as much. The core runs from vout, not vdd, so it sees vout's ripple. A start-up path
+  (su, high while the core's diode is off) pulls the pass gate and the mirror gate down until the core runs.
+- Main loop: a five-transistor ota on vdd (low-Vt NMOS pair 16/0.5, low-Vt PMOS loads, 80 uA) drives the pass
+  gate. The gate's pole is dominant: the ota's output resistance with the pass Cgs and 1.6 pF MIM to vdd, so the
+  gate follows vdd above the loop's crossing. On vout: 1.8 pF MIM, and 54 pF MIM through about 0.4 k, whose
+  zero holds the no-load loop (the output pole is low there); more direct capacitance moves the light-load output
+  pole into the crossing. Divider 68 k / 68 k (11 uA).
+- vref_f: a native NMOS follower (nfet_03v3_nvt, 800/0.5 um) with its drain on vout, so vdd's ripple reaches it
+  only through vout and the follower's gds/gm. Its gate is held by a second ota on vout (its output follows
+  vout, not vdd) with 3.2 pF MIM to vss (the dominant pole), from a filtered copy of the reference (a second
+  output branch, 0.5 M and 0.8 pF, about 400 kHz); vref_f = 1.8 x the copy, 1.30 V, 20 pF MIM. The copy exists so
+  that charging the filter does not pull vr.
+- en = 0 takes every gate to its rail (the pass gate to vdd, the follower's gate to vss, the core off); the
+  start-up pull-up is off too.
+
+### Figures (schematic)
+
+Run: each corner's bench by hand, `SIGNOFF_HEADER=<sign-off run>/spec/cpbias/C/header.spice
+SIGNOFF_NETLIST=<run>/cells.spice (a copy of analog/lecor_vreg.spice) SIGNOFF_DIR=<run> SIGNOFF_CORNER=C
+SIGNOFF_VDD=V SIGNOFF_TEMP=T .venv/bin/python benches/vreg.py`, 2026-12-21 21:43:01-21:43:19 UTC, the three
+corners side by side, the cell and bench as committed after e109eca, 16-18 CPU-s a
+corner (Intel Xeon at 2.00 GHz). The bench is not in any signoff configuration. Loads: vout sinks a current
+source (0, 0.5 mA, 14 mA), vref_f into 13 k at light and full load.
+
+| figure | target | tt | ss_hot (1.71 V, 125 C) | ff_cold (1.89 V, -40 C) |
+|---|---|---|---|---|
+| vout, full load / no load (V) | about 1.45-1.5 | 1.458 / 1.481 | 1.448 / 1.498 | 1.463 / 1.481 |
+| vref_f, full load (V) | | 1.300 | 1.298 | 1.303 |
+| dropout at full load (V): dc sweep, 1 % out of band | <= 0.2 | 0.068 | 0.078 | 0.064 |
+| vout at vdd 1.71 V, full load (V) | | 1.457 | 1.448 | 1.461 |
+| vout PSRR at 1 MHz, worst of three loads (dB) | >= 28 | 34.4 | 30.5 | 34.0 |
+| vref_f PSRR at 1 MHz, worst of three loads (dB) | >= 46 | 51.3 | 48.5 | 49.6 |
+| phase margin, least of both loops and three loads (deg) | >= 45 | 51.5 | 52.5 | 55.8 |
+| main loop margin no / light / full load (deg) | | 64.6 / 51.5 / 58.7 | 75.0 / 52.5 / 67.9 | 63.8 / 55.8 / 61.6 |
+| main loop crossing no / light / full (MHz) | | 12.1 / 34.4 / 52.8 | 8.4 / 26.7 / 33.1 | 15.5 / 38.6 / 56.3 |
+| vref_f loop margin, least (deg) | | 65.4 | 59.5 | 71.4 |
+| quiescent current, en on, no load (uA) | well under 250 | 159.8 | 160.8 | 163.2 |
+| supply current, en off (uA) | nothing | 0.21 | 2.73 | 0.06 |
+| settling from en, vout within 1 %, full load (us) | <= 0.32 (BIAS) | 0.067 | 0.100 | 0.047 |
+| settling from en, vref_f within 1 % (us) | | 1.93 | 2.54 | 1.46 |
+
+The probe both ways round agreed to 1e-8 deg. Four instances at about 160 uA each take about 0.65 mA. vout's
+rejection is flat below about 300 kHz (33-41 dB at ss_hot over the three loads) and falls above the loop's
+reach: at full load its least over 10 kHz-100 MHz is -2.0 / -1.4 / -1.7 dB, at 95 / 76 / 100 MHz (psrr.csv in
+each run folder), where only the 1.8 pF and the load's own decoupling act. The en-off current at ss_hot is the 2 mm pass device's leakage at
+125 C with its gate at vdd. The operating points agree with the transients' ends (vout 1.4577 / 1.4479 /
+1.4635 V).
+
+Also run by hand on the same cell (2026-12-21 21:44-21:46 UTC, the bench's ac deck with the full load set to
+0.2, 2 and 10 mA): main-loop margin 52 / 54 / 54 deg at 0.2 mA, 53 / 52 / 59 at 2 mA, 57 / 63 / 61 at 10 mA (tt /
+ss_hot / ff_cold); vref_f's loop 88 deg or more. And `.noise` of vout (0.5 and 14 mA) and vref_f, 200 points a
+decade, 100 kHz to 1 GHz, at the three corners (21:43 UTC): no bump between 1 MHz and 1 GHz (the largest density there is at 1 MHz, the
+falling low-frequency noise; cpbias's noise_peak reads 1.5-2.2 dB for vout, 3.5-8.6 dB for vref_f, both at 1
+MHz). Densities (an estimate, from the devices' noise models): vout 196-314 nV/rtHz at 1-10 MHz and 540-720
+nV/rtHz at 100 kHz; vref_f 39-64 nV/rtHz and 460-590 nV/rtHz.
+
+### Design failures
+
+- Reference on vdd (lecor_bias's core copied): vout's rejection was 22 dB even at 1 kHz, the reference itself
+  -21 to -26 dB at 1 MHz (tt, 1.71 V). Cause: the beta multiplier without cascodes follows vdd through its mirror's Vds. Fix: the
+  core on vout, with the start-up kick on the pass gate.
+- vref_f from a PMOS pass on vout: 14 dB of loop gain at full load and vref_f following vout within 3 dB. Cause:
+  0.1 V across the pass device (triode), and the ota's output so low that its input pair left saturation. Fix:
+  the native follower, whose Vgs is near 0 at 0.12 mA with its source at 1.3 V.
+- The follower's ota on vdd: vref_f 28 dB. Cause: a five-transistor ota's output follows its own supply, so the
+  gate followed vdd. Fix: that ota on vout, and the gate's capacitor to vss.
+- Ota loads of pfet_01v8 in the follower's ota on vout: vref_f still followed vout within 3 dB at 10 kHz. Cause
+  (from the operating point, not probed device by device): pfet_01v8's |Vgs| of about 0.9 V put the mirror node
+  near 0.6 V under a 1.5 V supply, leaving the input device little Vds. Fix: low-Vt loads (as in lecor_cp_ota):
+  vref_f 44-51 dB.
+- vout moved with temperature: 1.418 V at ff_cold to 1.543 V at ss_hot, which left 0.17 V across the pass at
+  1.71 V and 13 dB. Cause: M6 (W/L 2 at 10 uA) near its zero-temperature-coefficient point, so only I R2 (PTAT)
+  moved. A PNP (Vbe + I R2, 1.25 V) was flat but left the core's output branch and the otas no room under a
+  1.45 V rail (at vout 1.43 V, full load: vout 23-24 dB, vref_f 30-32 dB); a divided 1.25 V from vr to ground
+  gave the self-supplied core a second operating point (the operating point found vout at 0.63-0.95 V at some
+  corners). Fix: M6 at W/L 20 in
+  weak inversion and R2 about 10 k: vr 0.73 V, vout 1.448-1.464 V at the three corners.
+- Slow start: vout within 1 % only after 0.43-0.76 us. Cause: the filter (0.5 M, 0.8 pF) charging from vr pulled
+  vr by a few percent for its whole time constant. Fix: the filter's own copy of the reference branch (10 uA):
+  0.05-0.10 us.
+- Loop margins 0-11 deg with 100 pF directly on vout, and 35-37 deg near 0.5 mA at tt once no and full load were
+  met (the light-load output pole inside the crossing; found by a load sweep, which the bench did not do). Fix:
+  the gate's pole dominant, 1.8 pF direct, the RC snubber for the no-load zero; the bench measures a light load.
+- 1 mm pass: 19 dB at ss_hot, full load. Cause: 0.25 V across it, out of saturation, gm ro low. Fix: 2 mm and
+  vout about 1.45 V.
+
+### Not done
+
+- Only the vddo use is measured. vddb (11-13 mA) and vddd (about 3 mA) set mp and mcs and need their own runs;
+  the bypass mode (a CTRL bit) is not built.
+- The start-up kick pulls the pass gate to vss until the core runs, so vout overshoots to 1.74 V (tt), 1.60 V
+  (ss_hot) and 1.84 V (ff_cold) for some tens of ns after en (the transients above); with the tails on in BIAS
+  that reaches the tanks. A softer kick is still to design; the oxide check (osc bench's vox_max_v) has not seen
+  it.
+- vref_f settles in 1.5-2.5 us, past BIAS; the search's first count starts about 2.3 us after reset.
+- Rejection above about 30 MHz rests on the load's decoupling, which is not in the bench.
+- No mismatch samples (the otas' offset moves vout), no layout: about 41,000 um2 of MIM an instance.
+- The regulator's noise is not in the jitter estimate yet.
