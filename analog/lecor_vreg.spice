@@ -5,12 +5,13 @@
 * parameters (the parent's load class): mp pass fingers of 10 um, mcs output capacitor fingers of ~1.8 pF
 
 * error amplifier: five-transistor ota, out rises with inp; tail mt x 10 uA
-.subckt lecor_vreg_ota inp inn out nb vdd vss mt=2
+.subckt lecor_vreg_ota inp inn out nb nbx vdd vss mt=2 mx=1
 XM1 a inp t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-Vt, wide: weak inversion, gm/I high; input at 0.73 V leaves the tail 0.3 V
 XM2 out inn t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt load: a sits ~0.55 V under the supply, so the pair stays saturated
 XM4 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the output follows the supply, as the pass gate must
 XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={mt} mult={mt} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of the core's diode
+XM6 t nbx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={mx} mult={mx} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up tail, off (nbx at vss) once running
 .ends lecor_vreg_ota
 
 .subckt lecor_vreg vdd vss en vout vref_f mp=200 mcs=30
@@ -25,11 +26,15 @@ XR1 sr vss vss sky130_fd_pr__res_high_po_0p35 l=8 $ ~8.3 k: 10 uA, PTAT
 XM3 ng pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ low-Vt mirror: the core fits under 1.45 V
 XM4 pg pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XCP pg vout sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ ~70 fF: holds the mirror's Vsg against vout's ripple
-* start-up: while ng is low, su is high and MS pulls the pass gate down, so vout rises and the core starts
+* start-up: while ng is low, su is high and MS pulls the pass gate down, so vout rises and the core starts;
+* the kick is a limited current, so the pass gate is not far below its regulated level when the ota takes it over
 XMSP su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up (~1 uA), off with en = 0
 XMSN su ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds su low once the core runs
-XMS g1 su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on the pass gate
-XMS2 pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on the core's mirror
+XMS g1 su sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ kick on the pass gate
+XRk sk vss vss sky130_fd_pr__res_high_po_0p35 l=80 $ ~80 k: ~15-20 uA, little spread with corner (an nmos alone at 1/0.5 left vout 13-27 % high)
+XMKP g1 vout kq g1 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast kick while vout < g1 - |Vth|: brings the gate down to the pass threshold quickly, off as vout rises
+XMKN kq su vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak kick on the core's mirror: a strong one overshoots vr, and vout with it
 * off: every gate to its rail, so nothing conducts
 XPE pg en vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNE ng enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,7 +51,7 @@ XR2b vrb vdb vss sky130_fd_pr__res_high_po_0p35 l=10
 XM6b vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * main loop: vout = vr (1 + Rt / Rb), 1.45-1.46 V
-XA1 fb vr g1 ng vdd vss lecor_vreg_ota mt=8 $ 80 uA: gm for ~30-60 MHz of crossing at full load
+XA1 fb vr g1 ng vss vdd vss lecor_vreg_ota mt=8 $ 80 uA: gm for ~30-60 MHz of crossing at full load
 XMP vout g1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m={mp} mult={mp} ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 mm: 14 mA at 0.25 V drop at ss_hot, still saturated
 XMoff g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: pass gate to vdd
 XCg1 g1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ ~1.6 pF to vdd, with the pass Cgs: the dominant pole, and the gate follows vdd
@@ -57,9 +62,23 @@ XCs vout cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={mcs} mult={mcs} $ ~54 pF wit
 XRs cs vss vss sky130_fd_pr__res_high_po_0p35 l=0.3 $ ~0.4 k
 
 * filtered reference loop: vref_f = vrf (1 + Rt2 / Rb2), 1.30 V
-XRf vrb vrf vss sky130_fd_pr__res_high_po_0p35 l=480 $ ~0.5 M
-XCf vrf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ ~0.8 pF: ~400 kHz, 8 dB off the copy's ripple at 1 MHz; settles in ~2 us
-XA2 vrf ff g2 ng vout vss lecor_vreg_ota mt=2 $ 20 uA, on vout: its output follows vout, not vdd
+XRf vrb vrf vss sky130_fd_pr__res_high_po_0p35 l=960 $ ~1 M
+XCf vrf vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ ~0.4 pF: the same ~400 kHz as 0.5 M / 0.8 pF, half the charge for the copy to deliver at start
+XA2 vrf ff g2 ng nbx vout vss lecor_vreg_ota mt=2 mx=8 $ 20 uA, on vout: its output follows vout, not vdd; 100 uA at start, for g2's slew
+* start-up window: x charges from a copy of the core's current once the core runs, reset by en = 0
+XMX x pg vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~0.6 uA
+XCx x vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ ~0.1 pF with the gates: a window of ~0.15-0.2 us after the core starts
+XNX x enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP1 xb x vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ratioed, threshold high: the bypass opens after the tail boost has faded
+XIN1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: little current while x passes slowly
+XIP2 xs xb vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIN2 xs xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBY vrb xs vrf vrf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ filter bypass while xs is low: vrf follows vrb at start; small, for little charge at turn-off
+XMBN vrb xb vrf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its nmos half: the pmos alone (Vsg 0.73 V) held vrf too loosely while the boost faded; off first, its charge of the other sign
+XMBC bc pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA for the boost's diode
+XMBS nbx x bc vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gated by x itself: the boost fades over ~50 ns, so its step does not kick vrf through A2's input
+XMBD nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as M1: the boost tail is mx x 10 uA
+XMBO nbx x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ boost off
 XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4 $ ~3.2 pF to vss: the dominant pole, and the follower's gate stays still
 XMN2 vout g2 vref_f vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 m=40 mult=40 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, 800 um: Vgs ~0 at 0.12 mA with the body at vss, so the gate sits below vout; wide for gm/gds
 XMoff2 g2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: follower off

@@ -12,8 +12,11 @@ of R_REF_F (the varactor taps' ladder, about 0.1 mA) at light and full load, not
   at each load, each by Tian's method at the ota's output (cpbias.py's probe), the probe both ways round; a margin
   is taken into (-180, 180] deg, so a loop past -180 deg reads negative.
 - iq_ua: supply current with en on and no load on either output; ioff_ua: with en off.
-- settle_us: from en's rising edge until vout stays within SETTLE_FRAC of its final value, full load;
-  settle_ref_us the same for vref_f.
+- start-up: four copies from en's rising edge at T_EN: en alone with the supply already up ("step") and the supply
+  ramping up together with en over T_RAMP ("ramp"), each at no and full load. overshoot_pct: the worst of
+  100 (peak of vout after T_EN / its final value - 1), each case's own as overshoot_{case}_{load}_pct.
+  settle_us: the worst time from T_EN until vout stays within SETTLE_FRAC of its final value; settle_ref_us the
+  same for vref_f; each case's own as settle_{case}_{load}_us and settle_ref_{case}_{load}_us.
 """
 import csv
 import math
@@ -41,6 +44,9 @@ SWEEP = (1.2, 1.95, 0.005)              # vdd sweep for the dropout
 DROP_FRAC = 0.01
 SETTLE_FRAC = 0.01
 T_EN = 20e-9                            # en rises at T_EN in 1 ns
+T_RAMP = 10e-9                          # the supply and en ramping up together
+STARTS = ("step", "ramp")
+START_LOADS = ("no", "full")
 T_STOP = 6e-6
 T_STEP = 1e-9
 AGREE_DEG = 0.5
@@ -135,6 +141,27 @@ def settle_time(t, y, t0, frac=SETTLE_FRAC, tail=0.1):
     return float(t[k] + a * (t[k + 1] - t[k]) - t0)
 
 
+def overshoot_pct(t, y, t0, frac=SETTLE_FRAC, tail=0.1):
+    """100 (max of y from t0 on / its final value - 1): the final value is the mean of the last `tail` of the run.
+    A rise from below reads about 0, never negative by more than the band. Fails when the last `tail` is not
+    within frac of its mean, the final value is not positive, or the input is garbled."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 10:
+        raise MeasureError("overshoot_pct: t and y must be equal arrays of ten or more points")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(y)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("overshoot_pct: t must be rising, y finite")
+    if not t[0] <= t0 < t[-1]:
+        raise MeasureError("overshoot_pct: t0 is outside the run")
+    m_tail = t >= t[-1] - tail * (t[-1] - t0)
+    final = float(np.mean(y[m_tail]))
+    if not final > 0:
+        raise MeasureError("overshoot_pct: the final value is not positive")
+    if np.any(np.abs(y[m_tail] - final) > frac * final):
+        raise MeasureError("overshoot_pct: not settled by the end of the run")
+    return float(100 * (np.max(y[t >= t0]) / final - 1))
+
+
 def wrapped_margin(pm):
     """A phase margin in deg taken into (-180, 180]: 376 deg (phase unwrapped upwards) is 16, 190 is -170."""
     if pm is None or not math.isfinite(pm):
@@ -147,9 +174,19 @@ def wrapped_margin(pm):
 
 # the cell with its loops broken
 
+def subckt_ports(text, name):
+    """The ports of `.subckt name` in a netlist text (parameters left out)."""
+    head = subckt_block(text, name)[0].split()
+    return [t for t in head[2:] if "=" not in t and t.lower() != "params:"]
+
+
 def probed_cell(text):
-    """lecor_vreg as `lecor_vreg_probed`: each ota's output taken to a port of its own (brk_drv{k}) and the net it
-    drove made a port after it, so that a probe outside joins them. Fails unless each ota is found once."""
+    """lecor_vreg as `lecor_vreg_probed`: each ota's output (its third port) taken to a port of its own (brk_drv{k})
+    and the net it drove made a port after it, so that a probe outside joins them. Fails unless each ota is found
+    once, with as many nodes as the ota's own subckt has ports."""
+    n_ota = len(subckt_ports(text, OTA))
+    if n_ota < 3:
+        raise SimError(f"{OTA} has {n_ota} ports; its output is the third")
     block = subckt_block(text, CELL)
     head = block[0].split()
     ports = [t for t in head[2:] if "=" not in t and t.lower() != "params:"]
@@ -162,8 +199,8 @@ def probed_cell(text):
         loop = next((k for k, inst in LOOPS if inst == name), None)
         if loop is not None:
             nodes = [t for t in tok[1:] if "=" not in t]
-            if len(nodes) != 7 or nodes[-1].lower() != OTA:
-                raise SimError(f"{name} is not a {OTA} instance with six nodes")
+            if len(nodes) != n_ota + 1 or nodes[-1].lower() != OTA:
+                raise SimError(f"{name} is not a {OTA} instance with {n_ota} nodes")
             if loop in found:
                 raise SimError(f"{name} appears twice in {CELL}")
             found[loop] = nodes[2]
@@ -256,14 +293,26 @@ def sweep_deck(corner):
     return deck_text(corner, "vreg: the supply sweep, full load", "\n".join(lines), control=control)
 
 
+def start_keys():
+    return [f"{s}_{load}" for s in STARTS for load in START_LOADS]
+
+
 def tran_deck(corner):
-    """en rising at T_EN, full load on both outputs."""
+    """The start-up copies: en rising at T_EN with the supply up (step), or the supply and en ramping up together
+    over T_RAMP (ramp); no and full load."""
     lines = ["Vdd vdd 0 {vdd}", f"Ven en 0 pwl 0 0 {T_EN:.4g} 0 {T_EN + 1e-9:.4g} {{vdd}}",
-             f"X_t vdd 0 en o_t f_t {CELL}"] + loads("t", "full")
+             f"Vramp vramp 0 pwl 0 0 {T_EN:.4g} 0 {T_EN + T_RAMP:.4g} {{vdd}}"]
+    vecs = []
+    for key in start_keys():
+        start, load = key.split("_")
+        sup, en = ("vdd", "en") if start == "step" else ("vramp", "vramp")
+        lines.append(f"X_{key} {sup} 0 {en} o_{key} f_{key} {CELL}")
+        lines += loads(key, load)
+        vecs += [f"v(o_{key})", f"v(f_{key})"]
     control = "\n".join([f"tran {T_STEP:.4g} {T_STOP:.4g} 0 {T_STEP:.4g}", "set wr_singlescale",
-                         "wrdata tran.txt v(o_t) v(f_t)"])
-    return deck_text(corner, "vreg: start from en, full load", "\n".join(lines), control=control,
-                     options="method=trap")
+                         "wrdata tran.txt " + " ".join(vecs)])
+    return deck_text(corner, "vreg: start-up from en, and from the supply with en", "\n".join(lines),
+                     control=control, options="method=trap")
 
 
 # reading
@@ -350,9 +399,13 @@ def main():
         drop = dropout(vs, d["o"], v_nom)
         v171 = float(np.interp(V_AT, vs, d["o"]))
 
-        tt, dt = read_wrdata(f_tr / "tran.txt", ["o", "f"])
-        t_set = settle_time(tt, dt["o"], T_EN)
-        t_set_ref = settle_time(tt, dt["f"], T_EN)
+        names = [f"{x}_{key}" for key in start_keys() for x in ("o", "f")]
+        tt, dt = read_wrdata(f_tr / "tran.txt", names)
+        ov, t_set, t_set_ref = {}, {}, {}
+        for key in start_keys():
+            ov[key] = overshoot_pct(tt, dt[f"o_{key}"], T_EN)
+            t_set[key] = settle_time(tt, dt[f"o_{key}"], T_EN)
+            t_set_ref[key] = settle_time(tt, dt[f"f_{key}"], T_EN)
     except MeasureError as e:
         raise SimError(str(e)) from e
 
@@ -383,8 +436,17 @@ def main():
     emit("iq_ua", -dc["i(vdd_no)"] * 1e6)
     emit("ioff_ua", -dc["i(vdd_off)"] * 1e6)
     emit("idd_full_ma", -dc["i(vdd_full)"] * 1e3)
-    emit("settle_us", t_set * 1e6)
-    emit("settle_ref_us", t_set_ref * 1e6)
+    ko, ov_worst = worst(ov, "max")
+    ks, set_worst = worst(t_set, "max")
+    kr, set_ref_worst = worst(t_set_ref, "max")
+    print(f"# start-up: worst overshoot {ko}, slowest vout {ks}, slowest vref_f {kr}", flush=True)
+    emit("overshoot_pct", ov_worst)
+    emit("settle_us", set_worst * 1e6)
+    emit("settle_ref_us", set_ref_worst * 1e6)
+    for key in start_keys():
+        emit(f"overshoot_{key}_pct", ov[key])
+        emit(f"settle_{key}_us", t_set[key] * 1e6)
+        emit(f"settle_ref_{key}_us", t_set_ref[key] * 1e6)
     emit("probe_ways_deg", disagree)
     emit_cost()
 

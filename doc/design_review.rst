@@ -215,7 +215,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - The taps from a heavily filtered reference (at least 46 dB at 1 MHz, never bypassed); the coils' rail at
        least 28 dB.
      - Project row osc_push_mhz_v (at most 0.55, from vdd, regulators in the deck, every corner).
-     - not built: the regulator leaf lecor_vreg is measured alone (vref_f 48.5 to 51.3 dB at 1 MHz, the vddo
+     - not built: the regulator leaf lecor_vreg is measured alone (vref_f 47.9 to 50.7 dB at 1 MHz, the vddo
        use 30.5 to 34.4 dB; benches/vreg.py by hand, design notes), not yet under the oscillator
        (signoff/pending, supply-rails)
    * - SR-7

@@ -146,6 +146,69 @@ def test_settle_garbled_or_unsettled_fails(bad):
         vreg.settle_time(t, y, t0)
 
 
+# start-up overshoot
+
+def start_run(bump, tau=50e-9, t0=20e-9, t_end=3e-6, n=3001, final=1.45):
+    """0 before t0, then final (1 + bump exp(-(t - t0) / tau)): a peak of 100 bump % just after t0."""
+    t = np.linspace(0, t_end, n)
+    y = np.where(t < t0, 0.0, final * (1 + bump * np.exp(-(t - t0) / tau)))
+    return t, y
+
+
+@pytest.mark.parametrize("bump", [0.04, 0.08])
+def test_overshoot_known_answer(bump):
+    t, y = start_run(bump)
+    # t0 is on the grid: the whole bump
+    assert vreg.overshoot_pct(t, y, 20e-9) == pytest.approx(100 * bump, rel=1e-3)
+
+
+def test_overshoot_a_dip_or_a_rise_from_below_is_not_one():
+    t, y = start_run(-0.1)                          # 10 % below, recovering
+    assert abs(vreg.overshoot_pct(t, y, 20e-9)) < 0.01
+    t, y = first_order(100e-9)
+    assert 0 <= vreg.overshoot_pct(t, y, 20e-9) < 0.01
+
+
+def test_overshoot_before_t0_does_not_count():
+    t, y = start_run(0.02)
+    y = np.where(t < 10e-9, 2.0, y)                 # 38 % high, but before t0
+    assert vreg.overshoot_pct(t, y, 20e-9) == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["ramp", "t0", "nan", "short", "unequal", "negative"])
+def test_overshoot_garbled_or_unsettled_fails(bad):
+    t, y = start_run(0.05)
+    t0 = 20e-9
+    if bad == "ramp":
+        y = t * 1e6
+    elif bad == "t0":
+        t0 = 5e-6
+    elif bad == "nan":
+        y[200] = np.nan
+    elif bad == "short":
+        t, y = t[:5], y[:5]
+    elif bad == "unequal":
+        y = y[:-1]
+    else:
+        y = -y
+    with pytest.raises(MeasureError):
+        vreg.overshoot_pct(t, y, t0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_overshoot_and_settling_both_orders(order):
+    ov = [("step_no", 3.6), ("ramp_no", 3.9), ("step_full", 0.4), ("ramp_full", -0.1)]
+    st = [("step_no", 0.13e-6), ("step_full", 0.24e-6), ("ramp_full", 0.2e-6)]
+    if order:
+        ov, st = ov[::-1], st[::-1]
+    assert worst(dict(ov), "max") == ("ramp_no", 3.9)
+    assert worst(dict(st), "max") == ("step_full", 0.24e-6)
+
+
+def test_start_keys():
+    assert vreg.start_keys() == ["step_no", "step_full", "ramp_no", "ramp_full"]
+
+
 # margins and the worst
 
 def test_wrapped_margin():
@@ -210,10 +273,13 @@ def test_loop_gain_known_answer_both_ways(way):
 # the cell with its loops broken
 
 CELL_TEXT = """\
+.subckt lecor_vreg_ota inp inn out nb nbx vdd vss mt=2 mx=1
+XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={mt}
+.ends lecor_vreg_ota
 .subckt lecor_vreg vdd vss en vout vref_f mp=200 mcs=30
-XA1 fb vr g1 ng vdd vss lecor_vreg_ota mt=8 $ 80 uA
+XA1 fb vr g1 ng vss vdd vss lecor_vreg_ota mt=8 $ 80 uA
 XMP vout g1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m={mp}
-XA2 vrf ff g2 ng vout vss lecor_vreg_ota mt=2
+XA2 vrf ff g2 ng nbx vout vss lecor_vreg_ota mt=2 mx=8
 XMN2 vout g2 vref_f vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5
 .ends lecor_vreg
 """
@@ -224,8 +290,8 @@ def test_probed_cell_breaks_each_ota_output():
     assert nets == {"1": "g1", "2": "g2"}
     lines = text.splitlines()
     assert lines[0] == ".subckt lecor_vreg_probed vdd vss en vout vref_f brk_drv1 g1 brk_drv2 g2 mp=200 mcs=30"
-    assert "XA1 fb vr brk_drv1 ng vdd vss lecor_vreg_ota mt=8" in lines
-    assert "XA2 vrf ff brk_drv2 ng vout vss lecor_vreg_ota mt=2" in lines
+    assert "XA1 fb vr brk_drv1 ng vss vdd vss lecor_vreg_ota mt=8" in lines
+    assert "XA2 vrf ff brk_drv2 ng nbx vout vss lecor_vreg_ota mt=2 mx=8" in lines
     assert any(l.startswith("XMP vout g1 ") for l in lines)
 
 
@@ -234,17 +300,27 @@ def test_probed_cell_of_the_project_cell():
     assert nets == {"1": "g1", "2": "g2"}
 
 
-@pytest.mark.parametrize("bad", ["missing", "twice", "nodes", "port"])
+def test_probed_cell_six_port_ota():
+    # the ota's node count is read from its own subckt: the cell before the start-up tail had six
+    text = CELL_TEXT.replace("inp inn out nb nbx vdd vss", "inp inn out nb vdd vss")
+    text = text.replace("g1 ng vss vdd vss", "g1 ng vdd vss").replace("g2 ng nbx vout vss", "g2 ng vout vss")
+    _, nets = vreg.probed_cell(text)
+    assert nets == {"1": "g1", "2": "g2"}
+
+
+@pytest.mark.parametrize("bad", ["missing", "twice", "nodes", "port", "no_ota"])
 def test_probed_cell_garbled_fails(bad):
     text = CELL_TEXT
     if bad == "missing":
-        text = text.replace("XA2 vrf ff g2 ng vout vss lecor_vreg_ota mt=2\n", "")
+        text = text.replace("XA2 vrf ff g2 ng nbx vout vss lecor_vreg_ota mt=2 mx=8\n", "")
     elif bad == "twice":
-        text = text.replace("XMP ", "XA1 fb vr g1 ng vdd vss lecor_vreg_ota\nXMP ")
+        text = text.replace("XMP ", "XA1 fb vr g1 ng vss vdd vss lecor_vreg_ota\nXMP ")
     elif bad == "nodes":
-        text = text.replace("XA2 vrf ff g2 ng vout vss", "XA2 vrf ff g2 ng vout")
-    else:
+        text = text.replace("XA2 vrf ff g2 ng nbx vout vss", "XA2 vrf ff g2 ng vout vss")
+    elif bad == "port":
         text = text.replace("vout vref_f mp", "vout vref_f g2 mp")
+    else:
+        text = text.replace(".subckt lecor_vreg_ota", ".subckt lecor_other_ota")
     with pytest.raises(SimError):
         vreg.probed_cell(text)
 

@@ -2336,3 +2336,88 @@ nV/rtHz at 100 kHz; vref_f 39-64 nV/rtHz and 460-590 nV/rtHz.
 - Rejection above about 30 MHz rests on the load's decoupling, which is not in the bench.
 - No mismatch samples (the otas' offset moves vout), no layout: about 41,000 um2 of MIM an instance.
 - The regulator's noise is not in the jitter estimate yet.
+
+### Start-up
+
+Two things kept the regulator from being ready inside BIAS ("Lecor logic: reference", "Sequence and timing": 32 reference
+cycles, 0.32 us, with the tails on).
+
+- vout overshoot. Cause: the start-up kick (MS, 1/0.5 um at the full gate drive) pulled the pass gate towards
+  vss until the core ran; by then the gate was 0.2-0.4 V below its regulated level, and the 80 uA ota needs
+  tens of ns to bring it back, while the pass device charges vout's 56 pF. The strong kick on the core's mirror
+  (MS2) also took vr to about 0.85 V for some ns, so the loop itself aimed high. Fix: a limited kick. MS drives
+  the gate through about 80 k (15-20 uA, with little spread between corners); a second path (MKP, MKN) pulls
+  harder only while vout is below g1 - |Vth|, which brings the gate to the pass threshold quickly and lets go as
+  vout rises; MS2 is weak (0.42/4 um).
+- vref_f settling. Cause: the filter (0.5 M, 0.8 pF) settles within 1 % in about 4.6 time constants, and the
+  follower's gate (3.2 pF) slews from the 20 uA ota. Fix: a start-up window in the cell. x charges from a copy of
+  the core's current (about 0.6 uA into about 0.1 pF) once the core runs, and en = 0 resets it. While x is low
+  a transmission gate (MBY, MBN) bypasses the filter's resistor and a 10 uA copy biases an extra tail of 80 uA
+  in the follower's ota (A2: 100 uA in all), so that vrf follows vrb and the gate slews about five times
+  faster. The boost's switch is gated by x itself, so the boost fades over about 50 ns; the bypass opens after it,
+  at a higher x (a ratioed inverter, pmos 0.42/0.5 against nmos 0.42/8), so that the fade does not move vrf. The filter is now 1 M and 0.4 pF
+  (the same pole), which halves the charge the copy delivers at start. In steady state x sits at vout: no
+  current, the bypass and the boost off.
+
+The bench now starts four copies from en (T_EN = 20 ns): en alone with the supply up ("step") and the supply
+ramping up together with en over 10 ns ("ramp"), each at no and full load. overshoot_pct is the worst of
+100 (vout's peak after en / its final value - 1), the final value being the mean over the run's last 10 %;
+settle_us and settle_ref_us are the worst of the four. The ota subckt gained a port (nbx, the start-up tail), so
+the probed cell reads the ota's node count from its own subckt line.
+
+Figures (schematic). Run: each corner's bench by hand as above (`SIGNOFF_HEADER=<sign-off run>/spec/cpbias/C/header.spice
+SIGNOFF_NETLIST=<run>/cells.spice SIGNOFF_DIR=<run> SIGNOFF_CORNER=C SIGNOFF_VDD=V SIGNOFF_TEMP=T
+.venv/bin/python benches/vreg.py`), the bench as changed here. Before: the cell of a205e84, 2026-12-21 22:10:53 UTC,
+the three corners side by side. After: the cell as changed here, 22:14:58-22:15:35 UTC. Uncommitted work tree on
+a205e84; 30-37 CPU-s a corner after (the tran run of four copies), 19-24 before.
+
+| figure | target | tt before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|---|
+| vout overshoot after en, worst of four (%) | <= 5 | 20.1 / 1.40 | 12.8 / 0.29 | 27.1 / 4.21 |
+| step, no / full load (%) | | 20.1 / 17.3 -> 1.24 / 0.22 | 12.8 / 10.5 -> 0.29 / 0.14 | 27.1 / 24.6 -> 3.99 / 3.57 |
+| ramp, no / full load (%) | | 19.2 / 19.2 -> 1.40 / 0.21 | 11.8 / 10.3 -> 0.25 / 0.14 | 26.9 / 24.7 -> 4.21 / 3.94 |
+| vout within 1 %, worst of four (us) | <= 0.32 (BIAS) | 0.074 / 0.212 | 0.106 / 0.245 | 0.057 / 0.168 |
+| vref_f within 1 %, worst of four (us) | <= 0.30 | 1.95 / 0.321 | 2.55 / 0.354 | 1.47 / 0.263 |
+| vref_f within 1 %, step no / full load (us) | | 1.93 / 1.93 -> 0.215 / 0.319 | 2.49 / 2.54 -> 0.235 / 0.352 | 1.47 / 1.46 -> 0.186 / 0.260 |
+| vref_f within 1 %, ramp no / full load (us) | | 1.95 / 1.94 -> 0.222 / 0.321 | 2.55 / 2.55 -> 0.232 / 0.354 | 1.47 / 1.47 -> 0.192 / 0.263 |
+| vref_f PSRR at 1 MHz, worst of three loads (dB) | >= 46 | 51.3 / 50.7 | 48.5 / 47.9 | 49.6 / 49.0 |
+| vout PSRR at 1 MHz, worst of three loads (dB) | >= 28 | 34.4 / 34.4 | 30.5 / 30.5 | 34.0 / 34.0 |
+| phase margin, least of both loops and three loads (deg) | >= 45 | 51.5 / 52.2 | 52.5 / 53.0 | 55.8 / 55.8 |
+| main loop margin no / light / full (deg), after | | 60.8 / 52.2 / 60.9 | 70.7 / 53.0 / 69.3 | 60.2 / 55.8 / 63.1 |
+| quiescent current, en on, no load (uA) | well under 250 | 159.8 / 159.8 | 160.8 / 160.9 | 163.2 / 163.2 |
+| supply current, en off (uA) | nothing | 0.21 / 0.21 | 2.73 / 2.73 | 0.06 / 0.06 |
+
+vout (1.448-1.463 V at full load, 1.481-1.498 V at no load), vref_f (1.298-1.303 V), the dropout (0.064-0.078 V)
+and vout at 1.71 V are the same to the printed digits. The main loop's margins moved by up to 4.3 deg (not traced
+to a device; A1 carries the new tail device, off): the least is still at light load. vref_f's rejection
+lost 0.6-0.9 dB at every load (not traced to a device). The start-up tail adds 80 uA in A2 for about 0.2 us after
+the core runs, not in iq.
+
+Failures met (scratch runs, schematic, 2026-12-21 21:51-22:14 UTC: a deck of the four start-up copies with internal
+nodes, 3 us, at the three corners):
+- A weaker kick alone (MS at 0.42/2 or 0.42/4): overshoot 0.3-6 %, but vout within 1 % only after 0.28-0.48 us at
+  ss_hot, full load. Cause: the gate's slow walk from vdd to the pass threshold. Fix: the resistor-limited kick
+  with the fast path MKP/MKN.
+- Faster starts, each against ff_cold's overshoot (worst of four): a low-Vt MKP 5.7 %, with su's pull-up at
+  0.42/2 as well 7.5 %, and with MS2 at 0.42/1 as well 11.3 %; MS2 at 0.42/1 alone 5.4 %; MKP/MKN at 4/0.5 5.0 %,
+  at 8/0.5 7.0 % (high-Vt, meant to let go earlier at no load: 5.1 % and 7.0 %, vref_f at full load no sooner).
+  vout within 1 % came up to 0.12 us sooner. Not kept.
+- The start-up tail also in the main ota (A1): ff_cold's overshoot 5.3 % (4.2 % without). Not kept.
+- A capacitor (0.3 and 0.5 pF) from g1 to an inverted su, meant to lift the gate when the kick lets go: at full
+  load vout was still at 0.68-0.78 V at 3 us (tt, ss_hot). Cause not probed (a second state of the core on vout or a
+  slow recovery); not kept.
+- The bypass as a pmos alone gated by x's slow ramp: vrf lagged vrb by 20-50 mV. Gated sharply but alone (Vsg
+  0.73 V): vrf rose 5-7 mV above vrb when the boost ended, and stayed there for the filter's 0.4 us. Cause
+  (an estimate, not probed device by device): the step of A2's tail node coupled through its input pair's gate
+  capacitance (some 45 fF) while the pmos held vrf too loosely. Fix: the nmos half, the boost faded by x itself,
+  the bypass opened after it.
+- A shorter window (x's current four times): the bypass opened before vrb had settled and vref_f took 0.5-1.1 us.
+
+Open:
+- vref_f within 1 % in 0.32 / 0.35 us at tt / ss_hot at full load (0.26 us at ff_cold; 0.19-0.24 us at no load),
+  against 0.30 us: it waits for vout, which at full load is within 1 % only after 0.20-0.25 us. A faster full-load
+  start costs ff_cold's overshoot (above); a start that regulates from the first ns (a soft-started reference with
+  the ota alive before the core) is not designed.
+- ff_cold's overshoot is 4.2 % against 5 %: little margin, and no mismatch or supply-slope cases (only 10 ns).
+- vref_f's noise with the 0.4 pF filter (kT/C higher than with 0.8 pF) is not rerun; the oxide check has not
+  seen the new start-up.
