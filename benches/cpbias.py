@@ -153,37 +153,44 @@ def subckt_block(text, name):
     raise SimError(f"subckt {name} not found whole in the netlist")
 
 
-def probed_cell(text):
-    """lecor_cp as `lecor_cp_probed`: each loop's OTA output taken to a port of its own (brk_drv{k}) and the
-    net it drove made a port after it, so that a probe outside joins them. Fails unless each OTA is found once."""
-    block = subckt_block(text, "lecor_cp")
+def probed_copy(text, cell, ota, loops, n_ota):
+    """`cell` as `{cell}_probed`: each loop's ota output (the ota's third port) taken to a port of its own
+    (brk_drv{k}) and the net it drove made a port after it, so that a probe outside joins them. Fails unless each
+    ota instance in `loops` ((loop, instance) pairs) is found once, with the ota's n_ota nodes."""
+    block = subckt_block(text, cell)
     head = block[0].split()
     ports = [t for t in head[2:] if "=" not in t and t.lower() != "params:"]
     params = [t for t in head[2:] if "=" in t]
     body, found = [], {}
     for s in block[1:-1]:
+        s = re.split(r"\s\$", s, maxsplit=1)[0]      # an inline comment
         tok = s.split()
         name = tok[0].lower() if tok else ""
-        loop = next((k for k, inst in LOOPS if inst == name), None)
+        loop = next((k for k, inst in loops if inst == name), None)
         if loop is not None:
             nodes = [t for t in tok[1:] if "=" not in t]
-            if len(nodes) != 7 or nodes[-1].lower() != OTA:
-                raise SimError(f"{name} is not a {OTA} instance with six nodes")
+            if len(nodes) != n_ota + 1 or nodes[-1].lower() != ota:
+                raise SimError(f"{name} is not a {ota} instance with {n_ota} nodes")
             if loop in found:
-                raise SimError(f"{name} appears twice in lecor_cp")
+                raise SimError(f"{name} appears twice in {cell}")
             found[loop] = nodes[2]
             nodes[2] = f"brk_drv{loop}"
             tok = [tok[0]] + nodes + [t for t in tok[1:] if "=" in t]
         body.append(" ".join(tok))
-    if set(found) != {k for k, _ in LOOPS}:
-        raise SimError(f"lecor_cp: OTA instances {sorted(i for _, i in LOOPS)} not all found")
+    if set(found) != {k for k, _ in loops}:
+        raise SimError(f"{cell}: {ota} instances {sorted(i for _, i in loops)} not all found")
     extra = []
-    for k, _ in LOOPS:
-        if found[k] in [p.lower() for p in ports]:
-            raise SimError(f"loop {k}'s net {found[k]} is a port of lecor_cp")
+    for k, _ in loops:
+        if found[k].lower() in [p.lower() for p in ports]:
+            raise SimError(f"loop {k}'s net {found[k]} is a port of {cell}")
         extra += [f"brk_drv{k}", found[k]]
-    lines = [".subckt lecor_cp_probed " + " ".join(ports + extra + params)] + body + [".ends lecor_cp_probed"]
+    lines = [f".subckt {cell}_probed " + " ".join(ports + extra + params)] + body + [f".ends {cell}_probed"]
     return "\n".join(lines), found
+
+
+def probed_cell(text):
+    """lecor_cp as `lecor_cp_probed`, each loop's OTA output broken for the probe (probed_copy)."""
+    return probed_copy(text, "lecor_cp", OTA, LOOPS, 6)
 
 
 def code_pins(code):
@@ -303,19 +310,23 @@ def read_noise(path):
     return f, d["s"]
 
 
+def probe_gain(ac, key_v, key_i, way):
+    """T at one break from its voltage-injection copy key_v and current-injection copy key_i, the probe's + side
+    on the driving side (way "f") or on the load side ("r")."""
+    vd, vl = ac[f"v(d_{key_v})"], ac[f"v(l_{key_v})"]
+    ip = ac[f"i(vp_{key_i})"]
+    # ip leaves the + node into the source: into the + side's network -ip, into the - side's ip + 1
+    if way == "f":
+        i_drv, i_load = -ip, ip + 1
+    else:
+        i_load, i_drv = -ip, ip + 1
+    return tian_loop_gain(vd, vl, i_drv, i_load)
+
+
 def loop_gains(ac):
     """{loop: (T forward, T reverse)} of one code from its probe copies (the probe both ways round)."""
-    def t_of(loop, way):
-        kv, ki = f"l{loop}{way}v", f"l{loop}{way}i"
-        vd, vl = ac[f"v(d_{kv})"], ac[f"v(l_{kv})"]
-        ip = ac[f"i(vp_{ki})"]
-        # ip leaves the + node into the source: into the + side's network -ip, into the - side's ip + 1
-        if way == "f":
-            i_drv, i_load = -ip, ip + 1
-        else:
-            i_load, i_drv = -ip, ip + 1
-        return tian_loop_gain(vd, vl, i_drv, i_load)
-    return {loop: (t_of(loop, "f"), t_of(loop, "r")) for loop, _ in LOOPS}
+    return {loop: tuple(probe_gain(ac, f"l{loop}{way}v", f"l{loop}{way}i", way) for way in "fr")
+            for loop, _ in LOOPS}
 
 
 def main():

@@ -106,7 +106,7 @@ def deck_key(deck, netlist, local_roots, spiceinit=""):
     are read, any other include (the kit's models) is keyed by its path."""
     netlist = Path(netlist).resolve()
     roots = [Path(r).resolve() for r in local_roots]
-    material, includes = [], []
+    material = []
 
     def take(text, where):
         for s in code_lines(text):
@@ -124,7 +124,6 @@ def deck_key(deck, netlist, local_roots, spiceinit=""):
             p = p.resolve()
             if p == netlist:
                 material.append(".include <cells>")
-                includes.append(None)
             elif any(r == p or r in p.parents for r in roots):
                 if not p.is_file():
                     raise Unkeyable(f"missing include {p}")
@@ -134,7 +133,7 @@ def deck_key(deck, netlist, local_roots, spiceinit=""):
                 material.append(f".include {p}")
 
     take(deck, "the deck")
-    if None not in includes:
+    if ".include <cells>" not in material:
         raise Unkeyable("the deck does not include the cells file")
     if not netlist.is_file():
         raise Unkeyable(f"missing cells file {netlist}")

@@ -24,7 +24,8 @@ import re
 
 import numpy as np
 
-from cpbias import phase_margin, subckt_block, tian_loop_gain, worst
+from cpbias import phase_margin, probe_vectors, probed_copy, read_ac, read_print, subckt_block, worst
+from cpbias import probe_gain as loop_gain
 from lecor_meas import MeasureError, read_wrdata
 from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run_many
 
@@ -181,41 +182,12 @@ def subckt_ports(text, name):
 
 
 def probed_cell(text):
-    """lecor_vreg as `lecor_vreg_probed`: each ota's output (its third port) taken to a port of its own (brk_drv{k})
-    and the net it drove made a port after it, so that a probe outside joins them. Fails unless each ota is found
-    once, with as many nodes as the ota's own subckt has ports."""
+    """lecor_vreg as `lecor_vreg_probed`, each ota's output broken for the probe (cpbias.probed_copy), with as many
+    nodes as the ota's own subckt has ports."""
     n_ota = len(subckt_ports(text, OTA))
     if n_ota < 3:
         raise SimError(f"{OTA} has {n_ota} ports; its output is the third")
-    block = subckt_block(text, CELL)
-    head = block[0].split()
-    ports = [t for t in head[2:] if "=" not in t and t.lower() != "params:"]
-    params = [t for t in head[2:] if "=" in t]
-    body, found = [], {}
-    for s in block[1:-1]:
-        s = re.split(r"\s\$", s, maxsplit=1)[0]      # an inline comment
-        tok = s.split()
-        name = tok[0].lower() if tok else ""
-        loop = next((k for k, inst in LOOPS if inst == name), None)
-        if loop is not None:
-            nodes = [t for t in tok[1:] if "=" not in t]
-            if len(nodes) != n_ota + 1 or nodes[-1].lower() != OTA:
-                raise SimError(f"{name} is not a {OTA} instance with {n_ota} nodes")
-            if loop in found:
-                raise SimError(f"{name} appears twice in {CELL}")
-            found[loop] = nodes[2]
-            nodes[2] = f"brk_drv{loop}"
-            tok = [tok[0]] + nodes + [t for t in tok[1:] if "=" in t]
-        body.append(" ".join(tok))
-    if set(found) != {k for k, _ in LOOPS}:
-        raise SimError(f"{CELL}: ota instances {sorted(i for _, i in LOOPS)} not all found")
-    extra = []
-    for k, _ in LOOPS:
-        if found[k].lower() in [p.lower() for p in ports]:
-            raise SimError(f"loop {k}'s net {found[k]} is a port of {CELL}")
-        extra += [f"brk_drv{k}", found[k]]
-    lines = [f".subckt {CELL}_probed " + " ".join(ports + extra + params)] + body + [f".ends {CELL}_probed"]
-    return "\n".join(lines), found
+    return probed_copy(text, CELL, OTA, LOOPS, n_ota)
 
 
 # decks
@@ -229,10 +201,6 @@ def loads(tag, load, out="o", ref="f"):
     i = I_FULL if load == "full" else I_LIGHT
     return [f"Bl_{tag} {out}_{tag} 0 I = {i:.6g} * min(1, max(v({out}_{tag}), 0) / {V_LOW})",
             f"Rl_{tag} {ref}_{tag} 0 {R_REF_F:.6g}"]
-
-
-def probe_vectors(key):
-    return [f"v(d_{key})", f"v(l_{key})"] if key.endswith("v") else [f"i(vp_{key})"]
 
 
 def ac_deck(corner, cell_text):
@@ -313,47 +281,6 @@ def tran_deck(corner):
                          "wrdata tran.txt " + " ".join(vecs)])
     return deck_text(corner, "vreg: start-up from en, and from the supply with en", "\n".join(lines),
                      control=control, options="method=trap")
-
-
-# reading
-
-def read_print(path, names):
-    """{name: value} from an ngspice `print` of scalars into a file."""
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise MeasureError(f"no file {path}: {e}") from e
-    out = {}
-    for line in text.splitlines():
-        m = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if m:
-            try:
-                out[m.group(1).lower()] = float(m.group(2))
-            except ValueError as e:
-                raise MeasureError(f"{path}: garbled value {line!r}") from e
-    missing = [n for n in names if n.lower() not in out]
-    if missing:
-        raise MeasureError(f"{path}: missing {missing}")
-    return {n: out[n.lower()] for n in names}
-
-
-def read_ac(path, vecs):
-    names = []
-    for v in vecs:
-        names += [f"re:{v}", f"im:{v}"]
-    f, d = read_wrdata(path, names)
-    return f, {v: d[f"re:{v}"] + 1j * d[f"im:{v}"] for v in vecs}
-
-
-def loop_gain(ac, key_v, key_i, way):
-    """T at one break from its voltage- and current-injection copies (as cpbias.loop_gains)."""
-    vd, vl = ac[f"v(d_{key_v})"], ac[f"v(l_{key_v})"]
-    ip = ac[f"i(vp_{key_i})"]
-    if way == "f":
-        i_drv, i_load = -ip, ip + 1
-    else:
-        i_load, i_drv = -ip, ip + 1
-    return tian_loop_gain(vd, vl, i_drv, i_load)
 
 
 def main():
