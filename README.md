@@ -106,7 +106,7 @@ floor, ≤ 6 dB: 0.34 / 0.60 / 0.33) and pfdcp_pm (the loop's phase margin from 
 Then CI was cut by a third: the whole `.ci/run` of e68ac8b in a clean clone with an empty HOME, alone on the
 same host (2026-12-21 20:18-21:06 UTC, Intel Xeon Processor @ 2.00GHz, 8 cores), ended SIGNOFF PASS for both
 configurations in 48.1 minutes and 297.8 CPU-minutes, against 75.9 and 471.9 for e54821a (design notes, "CI's
-cost after the second cuts"). Its figures are those of a9229e2's run but the spur (worst -85.29 dBc, the pump's
+cost after the second cuts"). Its figures (schematic with the drawn array extracted; the model's rows from the loop model fitted to those runs) are those of a9229e2's run but the spur (worst -85.29 dBc, the pump's
 tone now summed as the Fourier integral of the waveform) and power (57.04 mW at tt); doc/results.md holds that
 run's figures.
 
