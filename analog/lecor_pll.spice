@@ -4,12 +4,14 @@
 + out_en vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt div ord0 ord1 ord2 wide
 * bias
 xbias vdd vss bias_en ib_osc ib_cpl ib_buf ib_smp lecor_bias
+* the oscillator's regulated rail and its varactor taps' filtered reference, enabled with the bias
+xrego vdd vss bias_en vddo vref_f lecor_vreg mp=200 mcs=30
 * detector, pump and filter
 xpfd vdd vss ref div arm up upb dn dnb wide lecor_pfd
 xcp vdd vss up upb dn dnb cp_en pre cp_code0 cp_code1 vctrl lecor_cp
 xlf vctrl vss lecor_lf
 * coupled oscillator
-xosc vdd vss vctrl b0 b1 b2 b3 ib_osc ib_cpl cpl_strong tail_en t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc
+xosc vdd vss vddo vref_f vctrl b0 b1 b2 b3 ib_osc ib_cpl cpl_strong tail_en t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc
 * eight buffers, ph_k from T_k+ and ph_(k+4) from T_k-
 xob0 vdd vss t0p t0n out_en ib_buf ck0 ph0 lecor_obuf
 xob1 vdd vss t1p t1n out_en ib_buf ck1 ph1 lecor_obuf

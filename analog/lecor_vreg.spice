@@ -4,12 +4,12 @@
 * vref_f: a native NMOS follower from vout, its gate held by a second amplifier from a filtered copy of the reference.
 * parameters (the parent's load class): mp pass fingers of 10 um, mcs output capacitor fingers of ~1.8 pF
 
-* error amplifier: five-transistor ota, out rises with inp; tail mt x 10 uA
-.subckt lecor_vreg_ota inp inn out nb nbx vdd vss mt=2 mx=1
-XM1 a inp t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-Vt, wide: weak inversion, gm/I high; input at 0.73 V leaves the tail 0.3 V
-XM2 out inn t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt load: a sits ~0.55 V under the supply, so the pair stays saturated
-XM4 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the output follows the supply, as the pass gate must
+* error amplifier: five-transistor ota, out rises with inp; tail mt x 10 uA, loads ml x 4 um of length ll, inputs mi x 16 um
+.subckt lecor_vreg_ota inp inn out nb nbx vdd vss mt=2 mx=1 ml=1 ll=0.5 mi=1
+XM1 a inp t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-Vt, wide: weak inversion, gm/I high; input at 0.73 V leaves the tail 0.3 V
+XM2 out inn t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l={ll} m={ml} mult={ml} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt load: a sits ~0.55 V under the supply, so the pair stays saturated
+XM4 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l={ll} m={ml} mult={ml} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the output follows the supply, as the pass gate must
 XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={mt} mult={mt} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of the core's diode
 XM6 t nbx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={mx} mult={mx} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up tail, off (nbx at vss) once running
 .ends lecor_vreg_ota
@@ -27,12 +27,12 @@ XM3 ng pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 
 XM4 pg pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XCP pg vout sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ ~70 fF: holds the mirror's Vsg against vout's ripple
 * start-up: while ng is low, su is high and MS pulls the pass gate down, so vout rises and the core starts;
-* the kick is a limited current, so the pass gate is not far below its regulated level when the ota takes it over
+* the kick is a limited current; once the ota runs, vout follows vr as it rises (XCr)
 XMSP su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up (~1 uA), off with en = 0
 XMSN su ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds su low once the core runs
 XMS g1 su sk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ kick on the pass gate
-XRk sk vss vss sky130_fd_pr__res_high_po_0p35 l=80 $ ~80 k: ~15-20 uA, little spread with corner (an nmos alone at 1/0.5 left vout 13-27 % high)
-XMKP g1 vout kq g1 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast kick while vout < g1 - |Vth|: brings the gate down to the pass threshold quickly, off as vout rises
+XRk sk vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ ~20 k: vout passes 1 V ~0.11 us after en at ss_hot, full load (0.19 us with 80 k); vr's slow rise, not this resistor, holds vout's overshoot (an nmos alone at 1/0.5 left vout 13-27 % high)
+XMKP g1 vout kq g1 sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ fast kick while vout < g1 - |Vth|: brings the gate down to the pass threshold quickly, off as vout rises; low-Vt, so at ss -40 C it reaches the pass threshold (g1 ~0.67 V), where a standard one stopped near 1 V; narrow, so at 125 C it does not overdrive the pass (w=2: vout 11 % over at tt; w=1: 7 % at ss_hot)
 XMKN kq su vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak kick on the core's mirror: a strong one overshoots vr, and vout with it
 * off: every gate to its rail, so nothing conducts
@@ -44,19 +44,20 @@ XNS su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM5 vr pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA
 XR2 vr vd vss sky130_fd_pr__res_high_po_0p35 l=10 $ ~10 k: I R2 rises ~0.4 mV/K, as Vgs(M6) falls
 XM6 vd vd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 20: weak inversion, Vgs ~0.62 V falling ~0.4 mV/K
-XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ ~0.2 pF: small, so vr is up within ~50 ns
+XCr vr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ ~0.4 pF: vr rises no faster than vout can follow (a soft start) and the core's start-up spike reaches it filtered; with a 40 k kick, 0.2 pF let vr peak 3 % high and vout 6.5 % at ff_cold
 * a copy for the filter, so that charging it does not pull vr
 XM5b vrb pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XR2b vrb vdb vss sky130_fd_pr__res_high_po_0p35 l=10
 XM6b vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * main loop: vout = vr (1 + Rt / Rb), 1.45-1.46 V
-XA1 fb vr g1 ng vss vdd vss lecor_vreg_ota mt=8 $ 80 uA: gm for ~30-60 MHz of crossing at full load
+XA1 fb vr g1 ng vss vdd vss lecor_vreg_ota mt=8 ml=8 ll=1 $ 80 uA: gm for ~30-60 MHz of crossing at full load; 32 um / 1 um loads: at 125 C (ff) g1 sits 0.22-0.36 V under vdd at no and light load, where 4 um and 16 um loads of 0.5 um neared triode (loop gain 28 dB at dc, vout PSRR 24-28 dB at light load)
 XMP vout g1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m={mp} mult={mp} ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 mm: 14 mA at 0.25 V drop at ss_hot, still saturated
 XMoff g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: pass gate to vdd
 XCg1 g1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ ~1.6 pF to vdd, with the pass Cgs: the dominant pole, and the gate follows vdd
 XRt vout fb vss sky130_fd_pr__res_high_po_0p35 l=68 $ ~68 k
 XRb fb vss vss sky130_fd_pr__res_high_po_0p35 l=68 $ ~68 k: ~11 uA
+XCt vout fb sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ ~35 fF across Rt: cancels fb's pole (34 k with xa1's input); +13-18 deg at light load, 44.8 -> 58 deg at ss_hot -40 C
 XCo vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ ~1.8 pF: more moves the light-load output pole into the crossing
 XCs vout cs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={mcs} mult={mcs} $ ~54 pF with Rs: a zero near the no-load crossing
 XRs cs vss vss sky130_fd_pr__res_high_po_0p35 l=0.3 $ ~0.4 k
@@ -64,10 +65,10 @@ XRs cs vss vss sky130_fd_pr__res_high_po_0p35 l=0.3 $ ~0.4 k
 * filtered reference loop: vref_f = vrf (1 + Rt2 / Rb2), 1.30 V
 XRf vrb vrf vss sky130_fd_pr__res_high_po_0p35 l=960 $ ~1 M
 XCf vrf vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ ~0.4 pF: the same ~400 kHz as 0.5 M / 0.8 pF, half the charge for the copy to deliver at start
-XA2 vrf ff g2 ng nbx vout vss lecor_vreg_ota mt=2 mx=8 $ 20 uA, on vout: its output follows vout, not vdd; 100 uA at start, for g2's slew
+XA2 vrf ff g2 ng nbx vout vss lecor_vreg_ota mt=2 mx=32 ml=4 mi=2 $ 20 uA, on vout: its output follows vout, not vdd; ~80 uA more at start (32 fingers on XMBD's four), for g2's slew; 16 um loads: with 4 um the boosted ota stood ~28 mV off its loop's aim; 32 um inputs: ~20 mV more room for the tail at ss -40 C
 * start-up window: x charges from a copy of the core's current once the core runs, reset by en = 0
 XMX x pg vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~0.6 uA
-XCx x vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ ~0.1 pF with the gates: a window of ~0.15-0.2 us after the core starts
+XCx x vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ ~0.16 pF with the gates: x passes ~0.6 V (boost off) ~0.17 us and ~0.85 V (bypass open) ~0.25 us after the core starts
 XNX x enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1 xb x vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ratioed, threshold high: the bypass opens after the tail boost has faded
 XIN1 xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long: little current while x passes slowly
@@ -76,13 +77,13 @@ XIN2 xs xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 XMBY vrb xs vrf vrf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ filter bypass while xs is low: vrf follows vrb at start; small, for little charge at turn-off
 XMBN vrb xb vrf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its nmos half: the pmos alone (Vsg 0.73 V) held vrf too loosely while the boost faded; off first, its charge of the other sign
 XMBC bc pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA for the boost's diode
-XMBS nbx x bc vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gated by x itself: the boost fades over ~50 ns, so its step does not kick vrf through A2's input
-XMBD nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as M1: the boost tail is mx x 10 uA
-XMBO nbx x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ boost off
-XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4 $ ~3.2 pF to vss: the dominant pole, and the follower's gate stays still
+XMBS nbx x bc vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gated by x itself: no boost current once x nears vout
+XMBD nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four fingers at 2.5 uA: the boost tail is mx x 2.5 uA in weak inversion, so it holds its current at the 60-70 mV its node sees at ss -40 C (10 uA fingers gave 45 of 100 uA there)
+XMBO nbx x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost off near x = 0.6 V, before the bypass opens: the tail's step then lands on vrb, not on the filter
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 mult=3 $ ~2.4 pF to vss: the dominant pole, and the follower's gate stays still; 3.2 pF slewed g2 ~30 ns slower at start (ss -40 C)
 XMN2 vout g2 vref_f vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 m=40 mult=40 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native, 800 um: Vgs ~0 at 0.12 mA with the body at vss, so the gate sits below vout; wide for gm/gds
 XMoff2 g2 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: follower off
-XRt2 vref_f ff vss sky130_fd_pr__res_high_po_0p35 l=28 $ ~28 k
+XRt2 vref_f ff vss sky130_fd_pr__res_high_po_0p35 l=27.7 $ ~28 k: 1.30 V with A2's own offset
 XRb2 ff vss vss sky130_fd_pr__res_high_po_0p35 l=35 $ ~35 k: ~20 uA, the follower's least current
 XCo2 vref_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 mult=11 $ ~20 pF
 .ends lecor_vreg

@@ -15,6 +15,7 @@ from benches import model as model_bench  # noqa: E402
 from lecor_sim import Corner, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
 import lock_meas  # noqa: E402
+from osc import KICK_I  # noqa: E402
 
 F_REF = 100e6
 N_DIV = 32
@@ -123,12 +124,11 @@ def xtor_deck(c, band, vlock):
     # measures the actual first error and judges the correction against it.
     t_div1 = T_RST + DIV_FIRST_CYCLES / F_TARGET + 0.05e-9
     t_ref1 = t_div1 - XTOR_STEP_NS * 1e-9
-    kick = 0.05
-    ics = []
-    # a forward-phased kick on the four stages so that the ring is running in its mode from the start
-    for k in range(4):
-        a = kick * math.cos(math.radians(-45 * k))
-        ics += [f"v(xpll.t{k}p)={c.vdd + a:.4g}", f"v(xpll.t{k}n)={c.vdd - a:.4g}"]
+    # a forward-phased charge kick on the four stages (as the osc bench's), so that the ring is running in its
+    # mode from the start; an .ic on the tank nodes would have to know the regulated rail's dc at the corner, and
+    # one off by 0.35 V drove ~100 mA into the coils and stopped the ring
+    kicks = "\n".join(f"ikick{k} xpll.t{k}n xpll.t{k}p pulse(0 {KICK_I} {10e-12 + k / F_TARGET / 8:.4g} 10p 10p 40p 1)"
+                      for k in range(4))
     loads = "\n".join(f"cl{k} ph{k} 0 {LOAD_F:.3g}" for k in range(8))
     body = BENCH_INV + ref_source(c.vdd, t_ref1) + f"""
 vdd vdd 0 {c.vdd}
@@ -141,7 +141,8 @@ xpll vdd 0 ref rstb bias_en tail_en cpl_strong b0 b1 b2 b3 cp_en pre cp_code0 cp
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cnt div ord0 ord1 ord2 wide lecor_pll
 * the receiver's samplers: 20 fF on each phase
 {loads}
-.ic v(vctrl)={vlock:.6g} v(xpll.xlf.zc)={vlock:.6g} {' '.join(ics)}
+{kicks}
+.ic v(vctrl)={vlock:.6g} v(xpll.xlf.zc)={vlock:.6g}
 + {pfd_cleared('xpll.xpfd', c.vdd)}
 """
     control = f"""

@@ -24,6 +24,8 @@ IB_CPL = 100e-6           # 25 uA each
 IB_BUF = 25e-6            # each lecor_obin or lecor_obuf
 KICK_I = 15e-3            # start kick: 15 mA for 50 ps = 0.75 pC a stage
 F_TARGET = 3.2e9
+# the oscillator's regulator as lecor_pll holds it, enabled (the oscillator benches run it at its dc point)
+RAILS = "Xrego vdd 0 vdd vddo vref_f lecor_vreg mp=200 mcs=30"
 
 
 class OscError(SimError):
@@ -177,7 +179,8 @@ def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None, buffers=(
         lines.append(f"vb{k} b{k} 0 {v if bit else 0}")
     lines.append(f"vcs cpl_strong 0 {v if strong else 0}")
     lines.append("ven tail_en 0 {vdd}")
-    lines.append("Xosc vdd 0 vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en "
+    lines.append(RAILS)
+    lines.append("Xosc vdd 0 vddo vref_f vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en "
                  "t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc")
     ph = ["t0p", "t1p", "t2p", "t3p", "t0n", "t1n", "t2n", "t3n"]
     for k in range(8):
@@ -517,7 +520,7 @@ def oscillator_devices(netlist_text):
     subs = subckt_bodies(netlist_text + "\n" + (ROOT / "analog/lecor_osc.spice").read_text())
     if "lecor_osc" not in subs:
         raise OscError("lecor_osc not found")
-    top_nodes = ["vdd", "0", "vctrl", "b0", "b1", "b2", "b3", "ib_reg", "ib_cpl", "cpl_strong", "tail_en",
+    top_nodes = ["vdd", "0", "vddo", "vref_f", "vctrl", "b0", "b1", "b2", "b3", "ib_reg", "ib_cpl", "cpl_strong", "tail_en",
                  "t0p", "t0n", "t1p", "t1n", "t2p", "t2n", "t3p", "t3n"]
     devs = flatten_mos(subs, "lecor_osc", "xosc", dict(zip(subs["lecor_osc"][0], top_nodes)))
     if len(devs) < 8:

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
+from osc import RAILS  # noqa: E402
 
 F_TARGET = 3.2e9
 TSTEP = 6.25e-12          # 50 steps a cycle
@@ -61,7 +62,9 @@ def band_bits(band):
 def ring_lines(corner, band, vctrl):
     """Supply, controls, band, vctrl and the oscillator with its start kick."""
     v = corner.vdd
-    lines = ["Xosc vdd 0 vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc",
+    lines = [RAILS,
+             "Xosc vdd 0 vddo vref_f vctrl b0 b1 b2 b3 ib_reg ib_cpl cpl_strong tail_en t0p t0n t1p t1n t2p t2n t3p t3n "
+             "lecor_osc",
              "vdd vdd 0 {vdd}",
              f"vctrl vctrl 0 {vctrl:.4f}",
              "vcs cpl_strong 0 0",

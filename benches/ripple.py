@@ -1,7 +1,30 @@
-"""The periodic jitter parts are added peak to peak as if in phase, so pj_pp_ps is a bound."""
+"""Supply ripple: the periodic jitter that 20 mV peak to peak at 1 MHz on vdd leaves at the outputs.
+
+The oscillator runs on lecor_vreg's rails vddo (coils' centre taps, vb, vbb) and vref_f (varactor taps), so its
+pushing from vdd at 1 MHz is taken in parts (Lecor design review of the plan, SR-10), at the corner's lock point:
+- the rails' operating point: the oscillator with its regulator, an `op` (the tails are current sources and the
+  ladders resistors, so the current each rail gives does not depend on the swing to first order; an op costs a
+  second against a transient's tens);
+- S_vddo, S_vref: df/dV of each rail, two static copies with that rail held at its value +- DV and the other held
+  at its value, vdd fixed, the regulator out of the copies;
+- S_direct: df/dvdd with both rails held: every path around the regulator (lecor_bias's mirrors on the copy's own
+  supply, the eight lecor_obin on vdd and biased from lecor_bias as lecor_pll holds them, the tanks' enable
+  inverters, tail_en at the copy's supply);
+- H_vddo, H_vref: lecor_vreg's transfer from vdd to vout and to vref_f at 1 MHz, an AC run with the oscillator's
+  load at the corner (vout sinking the measured current with the tanks' decoupling beside it, vref_f into the
+  resistor that draws its measured current);
+- osc_push_mhz_v = |S_vddo| |H_vddo| + |S_vref| |H_vref| + |S_direct|: the parts added as if in phase, a bound.
+The pump's V_mid is vdd / 2, so its UP and DN mismatch at the lock point moves with vdd: with both on (the
+detector's reset overlap, every reference cycle) the net current's change per volt, times the overlap, over Icp,
+is the lag of the divider's edge behind the reference's per volt (cp_push_ps_v), a delay at the detector's input.
+The buffers' and the divider's delay per volt are taken on vdd. The periodic jitter parts are added peak to peak
+as if in phase, so pj_pp_ps is a bound.
+"""
 import importlib.util
 import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,13 +32,15 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
+from cpbias import read_print  # noqa: E402
 from lecor_meas import MeasureError, crossings, differential_frequency, read_wrdata  # noqa: E402
-from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run_many  # noqa: E402
+from lecor_sim import ROOT, Corner, SimError, deck_text, emit, emit_cost, main_guard, run, run_many  # noqa: E402
 from model.linear import closed_loop, error_tf  # noqa: E402
+from vreg import psrr_at  # noqa: E402
 
 F_RIPPLE = 1e6
 V_RIPPLE_PP = 20e-3
-DV = 10e-3                  # each copy's supply offset
+DV = 10e-3                  # each copy's offset on the rail it varies
 F_OUT = 3.2e9
 TSTEP = 6.25e-12            # 50 steps a cycle
 T_OSC = 13e-9               # 7 ns (22 cycles) measured: pushing within 0.13 % of 10 ns's at the three corners
@@ -23,19 +48,33 @@ T_OSC_FROM = 6e-9
 T_RESET = 2e-9
 T_DIV = 28e-9               # two divider edges (about 14 and 24 ns) and 50 buffer edges after T_DIV_FROM
 T_DIV_FROM = 12e-9
+AC_GRID = (50, 1e5, 1e7)    # points a decade, from, to: around F_RIPPLE
+V_LOW = 0.3                 # vout's current sink falls linearly to 0 below this (benches/vreg.py's loads)
+COPIES = {                  # copy: (rail varied, sign); the others held at their values
+    "ohi": ("vo", 1), "olo": ("vo", -1),
+    "fhi": ("vf", 1), "flo": ("vf", -1),
+    "dhi": ("vsup", 1), "dlo": ("vsup", -1),
+}
+PAIRS = (("vddo", "ohi", "olo"), ("vref", "fhi", "flo"), ("direct", "dhi", "dlo"))
 
 
-def fit_function():
-    """benches/model.py's fit_corner (loaded by path: its name would hide the model package)."""
+def model_bench():
+    """benches/model.py (loaded by path: its name would hide the model package)."""
     path = HERE / "model.py"
     if not path.is_file():
         raise SimError("benches/model.py is not there: no fitted loop, so no ripple figure")
     spec = importlib.util.spec_from_file_location("lecor_model_bench", path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
-    if not hasattr(mod, "fit_corner"):
-        raise SimError("benches/model.py has no fit_corner: no fitted loop, so no ripple figure")
-    return mod.fit_corner
+    for name in ("fit_corner", "pfd_deck", "read_pfd"):
+        if not hasattr(mod, name):
+            raise SimError(f"benches/model.py has no {name}: no fitted loop, so no ripple figure")
+    return mod
+
+
+def fit_function():
+    """benches/model.py's fit_corner."""
+    return model_bench().fit_corner
 
 
 # measurements
@@ -59,57 +98,204 @@ def delay_shift(t_hi, t_lo, period):
     return float(np.mean(d))
 
 
-def pj_parts(k_osc, d_buf, d_div, loop, f_ripple=F_RIPPLE, v_pp=V_RIPPLE_PP, f0=F_OUT):
+def rail_loads(op, vdd):
+    """The rails' operating point from the op's print: {vddo, vref_f (V), i_vddo, i_vref (A) given by the
+    regulator, r_vref (ohm): vref_f's load as a resistor}. Fails on a rail outside (0, vdd) or a current not
+    flowing out of the regulator."""
+    keys = ("v(vddo)", "v(vref_f)", "i(vmo)", "i(vmf)")
+    if any(k not in op for k in keys):
+        raise MeasureError(f"rail_loads: the op gives {sorted(op)}, not {list(keys)}")
+    vo, vf, io, i_f = (float(op[k]) for k in keys)
+    if not all(math.isfinite(x) for x in (vo, vf, io, i_f)):
+        raise MeasureError("rail_loads: a value is not finite")
+    if not (0 < vf < vo < vdd):
+        raise MeasureError(f"rail_loads: vref_f {vf:.4f} V and vddo {vo:.4f} V are not 0 < vref_f < vddo < vdd")
+    if not (io > 0 and i_f > 0):
+        raise MeasureError(f"rail_loads: the regulator gives {io * 1e3:.3f} mA (vddo) and {i_f * 1e6:.2f} uA "
+                           "(vref_f): a rail draws nothing or feeds back")
+    return {"vddo": vo, "vref_f": vf, "i_vddo": io, "i_vref": i_f, "r_vref": vf / i_f}
+
+
+def gain_from_db(db):
+    """|H| from a rejection in dB (-20 log10 |H|)."""
+    if db is None or not math.isfinite(db):
+        raise MeasureError("gain_from_db: no rejection")
+    return 10 ** (-db / 20)
+
+
+def push_bound(s_vddo, s_vref, s_direct, h_vddo, h_vref):
+    """Pushing from vdd at the ripple's frequency, the parts added as if in phase (Hz/V): |S_vddo| |H_vddo| +
+    |S_vref| |H_vref| + |S_direct|; s in Hz/V of each rail (signed), h the regulator's |transfer| to that rail."""
+    vals = (s_vddo, s_vref, s_direct, h_vddo, h_vref)
+    if not all(x is not None and math.isfinite(x) for x in vals):
+        raise MeasureError("push_bound: a part is not finite")
+    if h_vddo < 0 or h_vref < 0:
+        raise MeasureError("push_bound: a transfer's magnitude is negative")
+    return abs(s_vddo) * h_vddo + abs(s_vref) * h_vref + abs(s_direct)
+
+
+def cp_delay(i_hi, i_lo, t_ov, icp, dv=DV):
+    """The lag of the divider's edge behind the reference's per volt of vdd (s/V), from the pump's net current
+    into vctrl with UP and DN both on (A) on vdd + dv and vdd - dv: in lock Icp (t_div - t_ref) + i_net t_ov = 0
+    each reference cycle, so d(t_div - t_ref)/dV = -(di_net/dV) t_ov / Icp."""
+    vals = (i_hi, i_lo, t_ov, icp)
+    if not all(x is not None and math.isfinite(x) for x in vals) or dv <= 0:
+        raise MeasureError("cp_delay: values must be finite and dv positive")
+    if not (t_ov > 0 and icp > 0):
+        raise MeasureError(f"cp_delay: overlap {t_ov} s and Icp {icp} A must be positive")
+    return -pushing(i_hi, i_lo, dv) * t_ov / icp
+
+
+def pj_parts(k_osc, d_buf, d_div, d_cp, loop, f_ripple=F_RIPPLE, v_pp=V_RIPPLE_PP, f0=F_OUT):
     """Peak-to-peak periodic jitter (s) at the outputs of each part, and their sum.
 
-    k_osc: oscillator pushing (Hz/V); d_buf, d_div: delay per V of the buffers and the divider (s/V).
+    k_osc: oscillator pushing (Hz/V); d_buf, d_div: delay per V of the buffers and the divider (s/V); d_cp: the
+    pump's lag of the divider's edge per V at the detector's input (s/V), through the same closed loop.
     """
     amp = v_pp / 2
     phase = abs(k_osc) * amp / f_ripple * abs(complex(error_tf(f_ripple, loop)))
+    follow = abs(complex(closed_loop(f_ripple, loop))) / loop.n
     parts = {"osc": 2 * phase / (2 * math.pi * f0),
-             "div": 2 * abs(d_div) * amp * abs(complex(closed_loop(f_ripple, loop))) / loop.n,
+             "div": 2 * abs(d_div) * amp * follow,
+             "cp": 2 * abs(d_cp) * amp * follow,
              "buf": 2 * abs(d_buf) * amp}
     for k, v in parts.items():
         if not math.isfinite(v):
             raise MeasureError(f"pj_parts: {k} not finite")
-    parts["total"] = parts["osc"] + parts["div"] + parts["buf"]
+    parts["total"] = parts["osc"] + parts["div"] + parts["cp"] + parts["buf"]
     return parts
 
 
 # decks
 
-def supply_copy(body, name, ports):
-    """A block's bench body as a subckt whose supply source takes the parameter vsup."""
-    if "vdd vdd 0 {vdd}" not in body:
-        raise SimError(f"{name}: no supply source to parameterise")
-    return "\n".join([f".subckt {name} {' '.join(ports)} vsup=1.8", body.replace("vdd vdd 0 {vdd}", "vdd vdd 0 {vsup}"),
-                      f".ends {name}"])
+def vddo_decoupling(tank_text, osc_text, out="o"):
+    """The tanks' capacitors from vddo to vss (lecor_tank's, once for each tank in lecor_osc), as lines on `out`."""
+    import osc
+    tanks = osc.subckt_defs(tank_text)
+    if "lecor_tank" not in tanks:
+        raise SimError("lecor_tank is not in the netlist")
+    ports = tanks["lecor_tank"][0]
+    if "vddo" not in ports or "vss" not in ports:
+        raise SimError(f"lecor_tank's ports {ports} hold no vddo and vss")
+    caps = []
+    for line in tanks["lecor_tank"][2]:
+        tok = line.split()
+        pos = [t for t in tok[1:] if "=" not in t]
+        if tok[0].lower().startswith("x") and len(pos) == 3 and "cap_mim" in pos[2].lower() \
+                and {pos[0].lower(), pos[1].lower()} == {"vddo", "vss"}:
+            caps.append((pos[2], [t for t in tok[1:] if "=" in t]))
+    if not caps:
+        raise SimError("lecor_tank has no capacitor from vddo to vss")
+    cells = osc.subckt_defs(osc_text)
+    if "lecor_osc" not in cells:
+        raise SimError("lecor_osc is not in its file")
+    n = sum(1 for line in cells["lecor_osc"][2]
+            if [t for t in line.split()[1:] if "=" not in t][-1:] == ["lecor_tank"])
+    if n < 1:
+        raise SimError("lecor_osc holds no lecor_tank")
+    return [f"XCdo{k}_{j} {out} 0 {model} {' '.join(par)}" for k in range(n) for j, (model, par) in enumerate(caps)]
 
 
-def osc_deck(corner, band, vlock):
-    """Two oscillator copies at the lock point, each with lecor_bias, on vdd + DV and vdd - DV."""
+def held_copy(body, name, ports):
+    """The oscillator's bench body (osc.osc_body with lecor_bias) as a subckt with its rails held by sources: vdd
+    (and tail_en, a logic output on vdd) at vsup, vddo at vo, vref_f at vf; the regulator taken out."""
+    import osc
+    need = ("vdd vdd 0 {vdd}", "ven tail_en 0 {vdd}", osc.RAILS)
+    missing = [x for x in need if x not in body.splitlines()]
+    if missing:
+        raise SimError(f"{name}: the oscillator body has no line {missing[0]!r}")
+    body = "\n".join({"vdd vdd 0 {vdd}": "vdd vdd 0 {vsup}", "ven tail_en 0 {vdd}": "ven tail_en 0 {vsup}",
+                      osc.RAILS: "vddo vddo 0 {vo}\nvreff vref_f 0 {vf}"}.get(l, l) for l in body.splitlines())
+    return "\n".join([f".subckt {name} {' '.join(ports)} vsup=1.8 vo=1.45 vf=1.3", body, f".ends {name}"])
+
+
+def metered_rails():
+    """osc.RAILS with ammeters on the regulator's two outputs: Vmo gives vddo's current, Vmf vref_f's."""
+    import osc
+    tok = osc.RAILS.split()
+    if len(tok) < 7 or tok[4:6] != ["vddo", "vref_f"] or tok[6] != "lecor_vreg":
+        raise SimError(f"osc.RAILS {osc.RAILS!r} is not lecor_vreg with outputs vddo and vref_f")
+    return "\n".join([" ".join(tok[:4] + ["vddo_r", "vref_r"] + tok[6:]), "Vmo vddo_r vddo 0", "Vmf vref_r vref_f 0"])
+
+
+def osc_copy_body(corner, band, vlock):
+    """osc.osc_body at the lock point with lecor_bias on the body's own supply for the tails' references and the
+    eight lecor_obin's bias (their ib shared, as lecor_pll holds the buffers), the sampler's output into a diode."""
     import osc
     body = osc.osc_body(corner, band, f"{vlock:.4f}")
-    refs = [l for l in body.splitlines() if l.startswith(("ireg ", "icpl "))]
-    if len(refs) != 2:
-        raise SimError("oscillator body: tail reference sources not found")
-    for r in refs:
-        body = body.replace(r, "")
-    body += ("\n* tail references from lecor_bias on the copy's own supply; the others into kit diodes\n"
+    lines = body.splitlines()
+    refs = [l for l in lines if l.startswith(("ireg ", "icpl ", "ibuf"))]
+    if len(refs) != 10:
+        raise SimError(f"oscillator body: {len(refs)} of the ten reference sources (ireg, icpl, ibuf0..7) found")
+    lines = [l for l in lines if l not in refs]
+    text = re.sub(r"\bibb[0-7]\b", "ib_buf", "\n".join(lines))
+    text += ("\n* tail and buffer references from lecor_bias on the copy's own supply; the sampler's into a diode\n"
              "Xbias vdd 0 vdd ib_reg ib_cpl ib_buf ib_smp lecor_bias\n"
-             "XDbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58\n"
              "XDsmp ib_smp ib_smp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    ports = [f"t{k}{s}" for k in range(4) for s in "pn"]
-    lines = [supply_copy(body, "ripple_osc", ports)]
-    for tag, sign in (("hi", 1), ("lo", -1)):
-        lines.append(f"X{tag} " + " ".join(f"{tag}{p}" for p in ports) + f" ripple_osc vsup={{vdd{sign * DV:+.4f}}}")
-    names = [f"{tag}{p}" for tag in ("hi", "lo") for p in ports]
+    return text
+
+
+OSC_PORTS = [f"t{k}{s}" for k in range(4) for s in "pn"]
+
+
+def rails_deck(corner, band, vlock):
+    """The oscillator with its regulator at the lock point, an op: the rails and the currents they give."""
+    import osc
+    body = osc_copy_body(corner, band, vlock).replace(osc.RAILS, metered_rails())
+    ctl = "op\nprint v(vddo) v(vref_f) i(vmo) i(vmf) > op.txt"
+    return deck_text(corner, f"ripple: the oscillator's rails, band {band}, vctrl {vlock:.3f} V", body,
+                     includes=("analog/lecor_osc.spice",), control=ctl)
+
+
+def copies_deck(corner, band, vlock, rails, tags):
+    """Oscillator copies `tags` (keys of COPIES) with the rails held at the op's values, one offset by +- DV."""
+    body = osc_copy_body(corner, band, vlock)
+    lines = [held_copy(body, "ripple_osc", OSC_PORTS)]
+    for tag in tags:
+        rail, sign = COPIES[tag]
+        val = {"vsup": corner.vdd, "vo": rails["vddo"], "vf": rails["vref_f"]}
+        val[rail] += sign * DV
+        lines.append(f"X{tag} " + " ".join(f"{tag}{p}" for p in OSC_PORTS)
+                     + f" ripple_osc vsup={val['vsup']:.6f} vo={val['vo']:.6f} vf={val['vf']:.6f}")
+    names = [f"{tag}{p}" for tag in tags for p in OSC_PORTS]
     ctl = (f"tran {TSTEP:.4g} {T_OSC:.4g} {T_OSC_FROM - 1e-9:.4g} {TSTEP:.4g}\nset wr_singlescale\n"
            "wrdata osc.dat " + " ".join(f"v({n})" for n in names))
     # klu: the default solver's waves (within 10 nV), about 7 % less CPU
-    deck = deck_text(corner, f"ripple: oscillator pushing, band {band}, vctrl {vlock:.3f} V", "\n".join(lines),
-                     includes=("analog/lecor_osc.spice",), control=ctl, options="method=trap reltol=1e-3 klu")
+    deck = deck_text(corner, f"ripple: oscillator copies {', '.join(tags)}, band {band}, vctrl {vlock:.3f} V",
+                     "\n".join(lines), includes=("analog/lecor_osc.spice",), control=ctl,
+                     options="method=trap reltol=1e-3 klu")
     return deck, names
+
+
+def vreg_ac_deck(corner, rails, netlist_text):
+    """lecor_vreg as the oscillator holds it, loaded as at the corner's lock point, 1 V ac on its supply."""
+    import osc
+    par = [t for t in osc.RAILS.split() if "=" in t]
+    caps = vddo_decoupling(netlist_text, (ROOT / "analog/lecor_osc.spice").read_text())
+    lines = ["Vs vs 0 dc {vdd} ac 1", "Vh hi 0 {vdd}", "Xr vs 0 hi o f lecor_vreg " + " ".join(par),
+             "* vout: the tails' and ladders' current, a sink (the tails are current sources), and the tanks' "
+             "decoupling",
+             f"Bl o 0 I = {rails['i_vddo']:.6g} * min(1, max(v(o), 0) / {V_LOW})", *caps,
+             "* vref_f: the taps' ladders, a resistor drawing the measured current",
+             f"Rl f 0 {rails['r_vref']:.6g}"]
+    n, f0, f1 = AC_GRID
+    ctl = "\n".join([f"ac dec {n} {f0:.4g} {f1:.4g}", "let re_o = real(v(o))", "let im_o = imag(v(o))",
+                     "let re_f = real(v(f))", "let im_f = imag(v(f))", "set wr_singlescale",
+                     "wrdata ac.txt re_o im_o re_f im_f"])
+    return deck_text(corner, "ripple: lecor_vreg's transfer from vdd to vout and vref_f, the oscillator's load",
+                     "\n".join(lines), control=ctl)
+
+
+def cp_deck(corner, vlock):
+    """lecor_cp with UP and DN both on (cp_en = 1, pre = 0, cp_code = 01), vctrl held at the lock point, on
+    vdd + DV, vdd and vdd - DV (each copy's logic inputs on its own supply)."""
+    lines = [f"Vv v 0 {vlock:.4f}"]
+    for tag, dv in (("hi", DV), ("0", 0.0), ("lo", -DV)):
+        lines += [f"Vs{tag} s{tag} 0 {{vdd{dv:+.4f}}}", f"Vm{tag} v c{tag} 0",
+                  f"Xc{tag} s{tag} 0 s{tag} 0 s{tag} 0 s{tag} 0 s{tag} 0 c{tag} lecor_cp"]
+    ctl = "op\nprint i(vmhi) i(vm0) i(vmlo) > op.txt"
+    return deck_text(corner, f"ripple: the pump's net current with UP and DN on, vctrl {vlock:.3f} V",
+                     "\n".join(lines), control=ctl)
 
 
 def bufdiv_deck(corner):
@@ -155,41 +341,89 @@ Cdivl divl 0 10f
 
 # main
 
-def measure(corner, band, vlock):
-    """(oscillator Hz/V, buffer s/V, divider s/V, the copies' frequencies) at the corner."""
-    (od, onames), (bd, bnames) = osc_deck(corner, band, vlock), bufdiv_deck(corner)
-    fo, fb = run_many(corner, [("ripple_osc", od), ("ripple_bufdiv", bd)], workers=2)
-
-    t, w = read_wrdata(fo / "osc.dat", onames)
-    f = {tag: np.mean([differential_frequency(t, w[f"{tag}t{k}p"], w[f"{tag}t{k}n"], t_from=T_OSC_FROM,
-                                              t_to=T_OSC, min_cycles=20) for k in range(4)])
-         for tag in ("hi", "lo")}
-    k_osc = pushing(f["hi"], f["lo"])
-
-    t, w = read_wrdata(fb / "bufdiv.dat", bnames)
-    vdd = corner.vdd
+def read_bufdiv(folder, names, vdd):
+    """(buffer s/V, divider s/V) from the buffer and divider copies."""
+    t, w = read_wrdata(folder / "bufdiv.dat", names)
     m = t > T_DIV_FROM
     edge = lambda name, v: crossings(t[m], w[name][m], v / 2, "rise")  # noqa: E731
     d_buf = delay_shift(edge("outh", vdd + DV), edge("outl", vdd - DV), 1 / F_OUT) / (2 * DV)
     d_div = delay_shift(edge("divh", vdd + DV), edge("divl", vdd - DV), 32 / F_OUT) / (2 * DV)
-    return k_osc, d_buf, d_div, f
+    return d_buf, d_div
+
+
+def copy_frequencies(folder, names, tags):
+    """{copy: mean frequency of its four stages (Hz)}."""
+    t, w = read_wrdata(folder / "osc.dat", names)
+    return {tag: float(np.mean([differential_frequency(t, w[f"{tag}t{k}p"], w[f"{tag}t{k}n"], t_from=T_OSC_FROM,
+                                                       t_to=T_OSC, min_cycles=20) for k in range(4)]))
+            for tag in tags}
 
 
 def main():
     corner = Corner()
-    fit_corner = fit_function()
-    # the linear loop alone: the lock band from every band's run (the model and loop benches' own two runs, taken
-    # made under the run cache), its curve from six points over the window, no detector or divider run
-    fit = fit_corner(corner, workers=2, log=print, full=False, all_bands=True)
-    k_osc, d_buf, d_div, f = measure(corner, fit.band, fit.vlock)
-    print(f"# oscillator at band {fit.band}, vctrl {fit.vlock:.3f} V: {f['lo'] / 1e9:.6f} GHz on vdd - 10 mV, "
-          f"{f['hi'] / 1e9:.6f} GHz on vdd + 10 mV", flush=True)
-    parts = pj_parts(k_osc, d_buf, d_div, fit.loop)
+    mod = model_bench()
+    (bd, bnames), pd = bufdiv_deck(corner), mod.pfd_deck(corner)
+    side = ThreadPoolExecutor(max_workers=1)    # beside the fit's two
+    try:
+        f_bd = side.submit(run, corner, "ripple_bufdiv", bd)
+        f_pfd = side.submit(run, corner, "pfd", pd)
+        # the linear loop alone: the lock band from every band's run (the model and loop benches' own runs, taken
+        # under the run cache), its curve from six points over the window, no detector or divider run
+        fit = mod.fit_corner(corner, workers=2, log=print, full=False, all_bands=True)
+        fb, fpfd = f_bd.result(), f_pfd.result()
+    finally:
+        side.shutdown(wait=True, cancel_futures=True)
+    band, vlock = fit.band, fit.vlock
+    fr, fc = run_many(corner, [("ripple_rails", rails_deck(corner, band, vlock)),
+                               ("ripple_cp", cp_deck(corner, vlock))], workers=2)
+    rails = rail_loads(read_print(fr / "op.txt", ["v(vddo)", "v(vref_f)", "i(vmo)", "i(vmf)"]), corner.vdd)
+    print(f"# rails at band {band}, vctrl {vlock:.3f} V (op, regulator in): vddo {rails['vddo']:.4f} V giving "
+          f"{rails['i_vddo'] * 1e3:.3f} mA, vref_f {rails['vref_f']:.4f} V giving {rails['i_vref'] * 1e6:.1f} uA "
+          f"({rails['r_vref'] / 1e3:.2f} k)", flush=True)
+
+    jobs, decks = [], {}
+    for part, hi, lo in PAIRS:
+        deck, names = copies_deck(corner, band, vlock, rails, (hi, lo))
+        decks[part] = names
+        jobs.append((f"ripple_osc_{part}", deck))
+    jobs.append(("ripple_vreg_ac", vreg_ac_deck(corner, rails, corner.netlist.read_text())))
+    folders = run_many(corner, jobs, workers=3)
+
+    s, freq = {}, {}
+    for (part, hi, lo), folder in zip(PAIRS, folders):
+        f = copy_frequencies(folder, decks[part], (hi, lo))
+        freq.update(f)
+        s[part] = pushing(f[hi], f[lo])
+    f_ac, d = read_wrdata(folders[-1] / "ac.txt", ["re_o", "im_o", "re_f", "im_f"])
+    db_o = psrr_at(f_ac, d["re_o"] + 1j * d["im_o"], F_RIPPLE)
+    db_f = psrr_at(f_ac, d["re_f"] + 1j * d["im_f"], F_RIPPLE)
+    k_osc = push_bound(s["vddo"], s["vref"], s["direct"], gain_from_db(db_o), gain_from_db(db_f))
+    print("# copies (GHz): " + ", ".join(f"{tag} {freq[tag] / 1e9:.6f}" for _, hi, lo in PAIRS for tag in (hi, lo)),
+          flush=True)
+
+    d_buf, d_div = read_bufdiv(fb, bnames, corner.vdd)
+    t_ov, _ = mod.read_pfd(fpfd, corner.vdd)
+    cp = read_print(fc / "op.txt", ["i(vmhi)", "i(vm0)", "i(vmlo)"])
+    icp = fit.pump.icp(vlock)
+    # i(vm) flows from the held node into the pump; the net current into vctrl is its negative
+    d_cp = cp_delay(-cp["i(vmhi)"], -cp["i(vmlo)"], t_ov, icp)
+    print(f"# pump at vctrl {vlock:.3f} V, UP and DN on: net {-cp['i(vm0)'] * 1e6:+.3f} uA into vctrl on vdd, "
+          f"{-pushing(cp['i(vmhi)'], cp['i(vmlo)']) * 1e6:+.3f} uA/V; overlap {t_ov * 1e12:.1f} ps (the detector's "
+          f"reset pulse, model bench's pfd run); Icp {icp * 1e6:.1f} uA", flush=True)
+    parts = pj_parts(k_osc, d_buf, d_div, d_cp, fit.loop)
+
     emit("osc_push_mhz_v", k_osc / 1e6, "{:.3f}")
+    emit("s_vddo_mhz_v", s["vddo"] / 1e6, "{:.3f}")
+    emit("s_vref_mhz_v", s["vref"] / 1e6, "{:.3f}")
+    emit("s_direct_mhz_v", s["direct"] / 1e6, "{:.3f}")
+    emit("vreg_psrr_vddo_db", db_o, "{:.2f}")
+    emit("vreg_psrr_vref_db", db_f, "{:.2f}")
     emit("buf_push_ps_v", d_buf * 1e12, "{:.3f}")
     emit("div_push_ps_v", d_div * 1e12, "{:.3f}")
+    emit("cp_push_ps_v", d_cp * 1e12, "{:.3f}")
     emit("pj_osc_ps", parts["osc"] * 1e12, "{:.4f}")
     emit("pj_div_ps", parts["div"] * 1e12, "{:.4f}")
+    emit("pj_cp_ps", parts["cp"] * 1e12, "{:.4f}")
     emit("pj_buf_ps", parts["buf"] * 1e12, "{:.4f}")
     emit("pj_pp_ps", parts["total"] * 1e12, "{:.4f}")
     emit_cost()

@@ -10,12 +10,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
-from osc import cell_is_real as is_real  # noqa: E402
+from osc import RAILS, cell_is_real as is_real  # noqa: E402
 
 TSTEP = 6.25e-12
 T_RAMP = 10e-9            # supply rise
-T_STOP = 130e-9           # rise, bias start-up (~30 ns at ss_hot), ring growth from the mismatch seed (~20 ns
-                          # a decade at ss_hot with strong coupling; full at ~87 ns there), the sampler's reads
+T_STOP = 250e-9           # rise, the oscillator's regulator from the ramp (vddo at 90 % ~170 ns after it at ss_hot,
+                          # full load: the ring grows once vddo passes ~1.35 V), ring growth from the mismatch seed
+                          # (~15 ns to full at ss_hot with strong coupling; 184 ns from the supply's 90 % there),
+                          # the sampler's reads; inside BIAS (0.32 us)
 T_FINAL = 8e-9            # the last 8 ns give the final amplitude, the phases and the code
 R_SRC = 2.0               # supply source resistance (bench)
 BAND = 8
@@ -53,7 +55,8 @@ def startup_body(corner, netlist_text, n_full=N_FULL, sampler=True):
         lines.append("* lecor_bias is still a placeholder: bench current sources that rise with the supply")
         for n in ("ib_reg", "ib_cpl", "ib_buf", "ib_smp"):
             lines.append(f"i{n} vdd {n} pwl(0 0 {T_RAMP:.4g} {IB[n]})")
-    lines.append("Xosc vdd 0 vctrl b0 b1 b2 b3 ib_reg ib_cpl vdd vdd t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc")
+    lines.append(RAILS)
+    lines.append("Xosc vdd 0 vddo vref_f vctrl b0 b1 b2 b3 ib_reg ib_cpl vdd vdd t0p t0n t1p t1n t2p t2n t3p t3n lecor_osc")
     # four buffers and four input stages share ib_buf (200 uA: 25 uA each through their parallel input diodes);
     # buffers enabled, out on 20 fF
     for k in range(n_full):

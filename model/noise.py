@@ -529,8 +529,9 @@ def passive_noise(corner, band, vctrl, f0, v_cg, f):
     """Noise of the oscillator's passive parts with the tails off: ({node: white current A^2/Hz near the
     carrier at tank 0's nodes and coupling gates}, [voltage noise V^2/Hz on f at each of tank 0's varactor gates]).
 
-    Every tank node and coupling gate is held (tank nodes at vdd, gates at v_cg); the current into tank 0's
-    holders near the carrier is each node's own noise: coils, substrate, bank, varactor and bias resistors.
+    Every tank node and coupling gate is held (tank nodes at the coils' rail vddo, gates at v_cg); the current into
+    tank 0's holders near the carrier is each node's own noise: coils, substrate, bank, varactor and bias resistors.
+    The varactor gates' noise includes the regulator's (vref_f feeds their taps).
     """
     import osc
     body = osc.osc_body(corner, band, f"{vctrl:.4f}")
@@ -542,11 +543,11 @@ def passive_noise(corner, band, vctrl, f0, v_cg, f):
     for k in range(4):
         for side in "pn":
             if k:
-                lines.append(f"Vh_t{k}{side} t{k}{side} 0 {corner.vdd:.4f}")
+                lines.append(f"Vh_t{k}{side} t{k}{side} vddo 0")
                 lines.append(f"Vh_cg{side}{k} xosc.cg{side}{k} 0 {v_cg:.4f}")
     for key, node in keys.items():
-        v = corner.vdd if key in ("tp", "tn") else v_cg
-        lines.append(f"Vd_{key} {node} 0 {v:.4f}")
+        ref, v = ("vddo", 0.0) if key in ("tp", "tn") else ("0", v_cg)
+        lines.append(f"Vd_{key} {node} {ref} {v:.4f}")
         lines.append(f"H{key} o_{key} 0 Vd_{key} 1")
     ctl = []
     for i, key in enumerate(keys):

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import osc  # noqa: E402
 import ripple  # noqa: E402
 from lecor_meas import MeasureError  # noqa: E402
 from lecor_sim import SimError  # noqa: E402
@@ -36,26 +37,87 @@ def test_delay_shift_pairs_edges():
         ripple.delay_shift(t + 100e-12, t, 312.5e-12)
 
 
+OP = {"v(vddo)": 1.46, "v(vref_f)": 1.30, "i(vmo)": 10e-3, "i(vmf)": 0.1e-3}
+
+
+def test_rail_loads_known():
+    r = ripple.rail_loads(OP, 1.8)
+    assert r["vddo"] == 1.46 and r["vref_f"] == 1.30
+    assert r["i_vddo"] == pytest.approx(10e-3) and r["i_vref"] == pytest.approx(0.1e-3)
+    assert r["r_vref"] == pytest.approx(13e3)
+
+
+@pytest.mark.parametrize("change", [{"i(vmo)": -10e-3}, {"i(vmf)": -0.1e-3}, {"i(vmf)": 0.0},
+                                    {"v(vddo)": 1.9}, {"v(vref_f)": 1.5}, {"v(vddo)": float("nan")}])
+def test_rail_loads_garbled_fails(change):
+    with pytest.raises(MeasureError):
+        ripple.rail_loads({**OP, **change}, 1.8)
+
+
+def test_rail_loads_missing_fails():
+    with pytest.raises(MeasureError):
+        ripple.rail_loads({k: v for k, v in OP.items() if k != "i(vmf)"}, 1.8)
+
+
+def test_gain_from_db():
+    assert ripple.gain_from_db(40.0) == pytest.approx(0.01)
+    assert ripple.gain_from_db(-6.0206) == pytest.approx(2.0, rel=1e-4)
+    with pytest.raises(MeasureError):
+        ripple.gain_from_db(float("nan"))
+
+
+def test_push_bound_known_signs_and_order():
+    # 14 MHz/V at 35 dB (0.0178), -57 MHz/V at 51 dB (0.00282), 2 MHz/V direct
+    h_o, h_f = 10 ** (-35 / 20), 10 ** (-51 / 20)
+    want = 14e6 * h_o + 57e6 * h_f + 2e6
+    assert ripple.push_bound(14e6, -57e6, 2e6, h_o, h_f) == pytest.approx(want)
+    assert ripple.push_bound(-14e6, 57e6, -2e6, h_o, h_f) == pytest.approx(want)
+    # each rail's transfer weighs its own sensitivity: swapping them changes the answer
+    assert ripple.push_bound(14e6, -57e6, 0.0, h_f, h_o) == pytest.approx(14e6 * h_f + 57e6 * h_o)
+    assert ripple.push_bound(0.0, 0.0, -3e6, 1.0, 1.0) == pytest.approx(3e6)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 0, 0, 0.1, 0.1), (1e6, 1e6, None, 0.1, 0.1),
+                                  (1e6, 1e6, 1e6, -0.1, 0.1), (1e6, 1e6, 1e6, 0.1, float("inf"))])
+def test_push_bound_garbled_fails(args):
+    with pytest.raises(MeasureError):
+        ripple.push_bound(*args)
+
+
+def test_cp_delay_known_and_signed():
+    # net current into vctrl rises 7.5 uA/V; 150 ps of overlap; 300 uA: the divider's edge leads 3.75 ps/V more
+    assert ripple.cp_delay(2.425e-6, 2.275e-6, 150e-12, 300e-6, 10e-3) == pytest.approx(-3.75e-12)
+    assert ripple.cp_delay(2.275e-6, 2.425e-6, 150e-12, 300e-6, 10e-3) == pytest.approx(3.75e-12)
+    for bad in ((1e-6, 0.0, 0.0, 300e-6), (1e-6, 0.0, 150e-12, 0.0), (1e-6, 0.0, -1e-12, 300e-6),
+                (float("nan"), 0.0, 150e-12, 300e-6)):
+        with pytest.raises(MeasureError):
+            ripple.cp_delay(*bad)
+
+
 def test_oscillator_part_free_running():
     # 10 MHz/V, 10 mV amplitude at 1 MHz: 0.1 rad peak, 4.97 ps peak, 9.95 ps peak to peak
-    parts = ripple.pj_parts(10e6, 0.0, 0.0, WEAK)
+    parts = ripple.pj_parts(10e6, 0.0, 0.0, 0.0, WEAK)
     want = 2 * 0.1 / (2 * math.pi * 3.2e9)
     assert parts["osc"] == pytest.approx(want, rel=1e-3)
-    assert parts["div"] < 1e-6 * want and parts["buf"] == 0
-    assert ripple.pj_parts(-10e6, 0.0, 0.0, WEAK)["osc"] == pytest.approx(want, rel=1e-3)
+    assert parts["div"] < 1e-6 * want and parts["cp"] == 0 and parts["buf"] == 0
+    assert ripple.pj_parts(-10e6, 0.0, 0.0, 0.0, WEAK)["osc"] == pytest.approx(want, rel=1e-3)
 
 
-def test_oscillator_part_suppressed_and_divider_followed_by_a_strong_loop():
-    parts = ripple.pj_parts(10e6, 0.0, 5e-12 / 10e-3, STRONG)
+def test_oscillator_part_suppressed_and_divider_and_pump_followed_by_a_strong_loop():
+    parts = ripple.pj_parts(10e6, 0.0, 5e-12 / 10e-3, 0.0, STRONG)
     assert parts["osc"] < 1e-3 * 2 * 0.1 / (2 * math.pi * 3.2e9)
     assert parts["div"] == pytest.approx(2 * 5e-12, rel=1e-3)
+    parts = ripple.pj_parts(0.0, 0.0, 0.0, -3e-12 / 10e-3, STRONG)
+    assert parts["cp"] == pytest.approx(2 * 3e-12, rel=1e-3) and parts["div"] == 0
+    # a free-running oscillator does not follow the detector's input
+    assert ripple.pj_parts(0.0, 0.0, 0.0, 1e-9, WEAK)["cp"] < 1e-9 * 2 * 10e-3
 
 
 def test_buffers_straight_through_and_the_sum():
-    parts = ripple.pj_parts(0.0, -20e-12 / 1.0, 0.0, WEAK)
+    parts = ripple.pj_parts(0.0, -20e-12 / 1.0, 0.0, 0.0, WEAK)
     assert parts["buf"] == pytest.approx(2 * 20e-12 * 10e-3)
-    parts = ripple.pj_parts(10e6, 1e-9, 1e-9, WEAK)
-    assert parts["total"] == pytest.approx(parts["osc"] + parts["div"] + parts["buf"])
+    parts = ripple.pj_parts(10e6, 1e-9, 1e-9, 1e-9, STRONG)
+    assert parts["total"] == pytest.approx(parts["osc"] + parts["div"] + parts["cp"] + parts["buf"])
 
 
 def test_without_the_fitted_loop_the_bench_fails(tmp_path, monkeypatch):
@@ -65,10 +127,61 @@ def test_without_the_fitted_loop_the_bench_fails(tmp_path, monkeypatch):
     (tmp_path / "model.py").write_text("x = 1\n")
     with pytest.raises(SimError):
         ripple.fit_function()
-
-
-def test_supply_copy_needs_its_supply():
+    (tmp_path / "model.py").write_text("def fit_corner():\n    pass\n")
     with pytest.raises(SimError):
-        ripple.supply_copy("vcc vcc 0 1.8", "c", ["a"])
-    text = ripple.supply_copy("vdd vdd 0 {vdd}\nR1 vdd a 1k", "c", ["a"])
-    assert "vdd vdd 0 {vsup}" in text and text.startswith(".subckt c a vsup=1.8")
+        ripple.model_bench()
+
+
+BODY = "\n".join(["vdd vdd 0 {vdd}", "ven tail_en 0 {vdd}", osc.RAILS, "R1 vddo a 1k"])
+
+
+def test_held_copy_holds_the_rails():
+    text = ripple.held_copy(BODY, "c", ["a"])
+    lines = text.splitlines()
+    assert lines[0] == ".subckt c a vsup=1.8 vo=1.45 vf=1.3" and lines[-1] == ".ends c"
+    assert "vdd vdd 0 {vsup}" in lines and "ven tail_en 0 {vsup}" in lines
+    assert "vddo vddo 0 {vo}" in lines and "vreff vref_f 0 {vf}" in lines
+    assert osc.RAILS not in text and "lecor_vreg" not in text
+
+
+@pytest.mark.parametrize("drop", ["vdd vdd 0 {vdd}", "ven tail_en 0 {vdd}", osc.RAILS])
+def test_held_copy_needs_each_line(drop):
+    with pytest.raises(SimError):
+        ripple.held_copy("\n".join(l for l in BODY.splitlines() if l != drop), "c", ["a"])
+
+
+def test_metered_rails():
+    text = ripple.metered_rails()
+    assert "Vmo vddo_r vddo 0" in text and "Vmf vref_r vref_f 0" in text
+    assert text.splitlines()[0].split()[4:7] == ["vddo_r", "vref_r", "lecor_vreg"]
+
+
+TANK = """.subckt lecor_tank vdd vss vddo vref tp tn
+XCd4 vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCd5 vddo vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ ~0.4 pF
+XCd6 vss vddo sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2 mult=2
+XRl1 vddo vb vss sky130_fd_pr__res_high_po_0p35 l=21.86
+.ends lecor_tank
+"""
+OSC = """.subckt lecor_osc vdd vss vddo vref_f
+Xtank0 vdd vss vddo vref_f a b lecor_tank
+Xcoil0 a b vddo vss lecor_coil
+Xtank1 vdd vss vddo vref_f c d lecor_tank
+.ends lecor_osc
+"""
+
+
+def test_vddo_decoupling_counts_each_tank():
+    lines = ripple.vddo_decoupling(TANK, OSC, out="o")
+    assert len(lines) == 4
+    assert "XCdo0_0 o 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14" in lines
+    assert "XCdo1_1 o 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2 mult=2" in lines
+
+
+def test_vddo_decoupling_fails_without_caps_or_tanks():
+    with pytest.raises(SimError):
+        ripple.vddo_decoupling(TANK.replace("vddo vss sky130", "vb vss sky130").replace("vss vddo sky130", "vss vb sky130"), OSC)
+    with pytest.raises(SimError):
+        ripple.vddo_decoupling(TANK, OSC.replace("lecor_tank", "lecor_x"))
+    with pytest.raises(SimError):
+        ripple.vddo_decoupling("", OSC)

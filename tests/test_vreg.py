@@ -330,8 +330,218 @@ def test_probed_cell_no_cell_fails():
         vreg.probed_cell(CELL_TEXT.replace("lecor_vreg ", "lecor_other "))
 
 
+def test_loads_decoupling_at_every_load():
+    # the four tanks' ~0.4 pF MIM (lecor_tank's XCd5) on vout at no, light and full load; never on vref_f
+    for load in vreg.LOADS:
+        caps = [x for x in vreg.loads("k", load) if x.startswith("XCl_k ")]
+        assert caps == ["XCl_k o_k 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=4 mult=4"]
+    assert len(vreg.loads("k", "no")) == 1
+
+
+def test_loads_currents():
+    full, light = vreg.loads("k", "full"), vreg.loads("k", "light")
+    assert len(full) == 3 and len(light) == 3
+    assert "I = 0.014 *" in full[1] and "I = 0.0005 *" in light[1]
+    assert full[2] == "Rl_k f_k 0 13000" and light[2] == "Rl_k f_k 0 13000"
+
+
 def test_loads_unknown_fails():
-    assert vreg.loads("k", "no") == []
-    assert len(vreg.loads("k", "full")) == 2
     with pytest.raises(SimError):
         vreg.loads("k", "half")
+
+
+# a figure the circuit does not have (NoValue) against a garbled input (MeasureError alone)
+
+def no_value(fn, *args):
+    with pytest.raises(vreg.NoValue):
+        fn(*args)
+
+
+def garbled(fn, *args):
+    with pytest.raises(MeasureError) as e:
+        fn(*args)
+    assert not isinstance(e.value, vreg.NoValue)
+
+
+def test_dropout_no_value_or_garbled():
+    vdd = np.arange(1.2, 1.95, 0.005)
+    no_value(vreg.dropout, vdd, ideal_ldo(vdd, 1.45, 0.1) - 0.1, 1.45)         # out of the band at the top
+    no_value(vreg.dropout, vdd[vdd > 1.7], ideal_ldo(vdd[vdd > 1.7], 1.45, 0.1), 1.45)   # in band at the bottom
+    no_value(vreg.dropout, vdd, ideal_ldo(vdd, 1.45, 0.1), -0.2)              # the rail not positive
+    garbled(vreg.dropout, vdd, ideal_ldo(vdd, 1.45, 0.1)[:-1], 1.45)
+    garbled(vreg.dropout, vdd, ideal_ldo(vdd, 1.45, 0.1), float("nan"))
+
+
+def test_settle_and_overshoot_no_value_or_garbled():
+    t, y = first_order(100e-9)
+    for fn in (vreg.settle_time, vreg.overshoot_pct):
+        no_value(fn, t, t * 1e6, 20e-9)                   # still rising at the end of the run
+        garbled(fn, t, y, 5e-6)                           # t0 after the run
+        garbled(fn, t[:5], y[:5], 20e-9)
+        bad = y.copy()
+        bad[100] = np.nan
+        garbled(fn, t, bad, 20e-9)
+    no_value(vreg.settle_time, t, np.full(t.size, 1.45), 20e-9)    # already settled at t0
+    no_value(vreg.overshoot_pct, t, -y, 20e-9)                     # the final value not positive
+
+
+# loop margins with no crossing
+
+def two_pole(f, a0, p1, p2):
+    s = 1j * np.asarray(f, float)
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+@pytest.mark.parametrize("a0", [1e3, 2e3])
+def test_loop_margin_known_answer(a0):
+    p1, p2 = 1e4, 1e7
+    # |t| = 1 where a0^2 = (1 + (fu/p1)^2)(1 + (fu/p2)^2); margin 180 - atan(fu/p1) - atan(fu/p2)
+    x = np.logspace(5, 9, 400001)
+    fu = x[np.argmin(np.abs(a0 ** 2 - (1 + (x / p1) ** 2) * (1 + (x / p2) ** 2)))]
+    pm_true = 180 - math.degrees(math.atan(fu / p1) + math.atan(fu / p2))
+    pm, u = vreg.loop_margin(F, two_pole(F, a0, p1, p2))
+    assert pm == pytest.approx(pm_true, abs=0.3)
+    assert u == pytest.approx(fu, rel=0.01)
+
+
+def test_loop_margin_sees_a_factor_of_two_and_the_sign():
+    pm1, u1 = vreg.loop_margin(F, two_pole(F, 1e3, 1e4, 1e7))
+    pm2, u2 = vreg.loop_margin(F, two_pole(F, 2e3, 1e4, 1e7))
+    assert pm1 - pm2 > 8 and u2 / u1 > 1.5       # 51.9 -> 38.7 deg, 7.86 -> 12.5 MHz
+    no_value(vreg.loop_margin, F, -two_pole(F, 1e3, 1e4, 1e7))   # the same loop with its sign swapped
+
+
+def test_loop_margin_no_crossing_says_why():
+    with pytest.raises(vreg.NoValue, match="-20.0 dB at 1e\\+03 Hz"):
+        vreg.loop_margin(F, two_pole(F, 0.1, 1e4, 1e7))          # below 1 from the grid's start
+    with pytest.raises(vreg.NoValue, match="never falls to 1"):
+        vreg.loop_margin(F, np.full(F.size, 100 + 0j))
+    with pytest.raises(vreg.NoValue, match="not a negative-feedback loop"):
+        vreg.loop_margin(F, -two_pole(F, 1e3, 1e4, 1e7))
+
+
+@pytest.mark.parametrize("bad", ["nan", "unequal", "falling", "zero", "short"])
+def test_loop_margin_garbled_fails(bad):
+    f, t = F.copy(), two_pole(F, 1e3, 1e4, 1e7)
+    if bad == "nan":
+        t[30] = np.nan
+    elif bad == "unequal":
+        t = t[:-1]
+    elif bad == "falling":
+        f = f[::-1]
+    elif bad == "zero":
+        t[30] = 0
+    else:
+        f, t = f[:2], t[:2]
+    garbled(vreg.loop_margin, f, t)
+
+
+def test_loop_margins_keeps_the_loops_with_a_margin():
+    good, none = two_pole(F, 1e3, 1e4, 1e7), two_pole(F, 0.1, 1e4, 1e7)
+    other = two_pole(F, 2e3, 1e4, 1e7)
+    pm, ugf, lacking, disagree = vreg.loop_margins(F, {("1", "no"): (good, good), ("2", "no"): (none, none),
+                                                        ("1", "full"): (other, other * (1 + 1e-4))})
+    assert set(pm) == set(ugf) == {("1", "no"), ("1", "full")}
+    assert pm[("1", "no")] - pm[("1", "full")] > 8
+    assert list(lacking) == [("2", "no")] and "not above 1" in lacking[("2", "no")]
+    assert disagree < 0.01
+
+
+def test_loop_margins_ways_disagreeing_fail():
+    good, none = two_pole(F, 1e3, 1e4, 1e7), two_pole(F, 0.1, 1e4, 1e7)
+    for a, b in ((good, none), (none, good), (good, two_pole(F, 1.2e3, 1e4, 1e7))):
+        garbled(vreg.loop_margins, F, {("1", "no"): (a, b)})
+
+
+# the figures printed, and those without a value
+
+def test_figures_take_lack_and_worst(capsys):
+    fig = vreg.Figures()
+    assert fig.take("x_v", lambda: 1.5) == 1.5
+    assert fig.take(["a_deg", "b_mhz"], vreg.loop_margin, F, two_pole(F, 0.1, 1e4, 1e7)) is None
+    with pytest.raises(MeasureError):
+        fig.take("c_v", vreg.loop_margin, F[:-1], two_pole(F, 1e3, 1e4, 1e7))
+    for order in (0, 1):
+        vals = [("no", 3.0), ("full", None), ("light", 1.0)]
+        assert fig.worst("w_db", dict(vals[::-1] if order else vals), "min") == (None, None)
+        vals = [("no", 3.0), ("full", 2.0), ("light", 4.0)]
+        assert fig.worst("m_db", dict(vals[::-1] if order else vals), "min") == ("full", 2.0)
+    fig.summary()
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("# no value: a_deg, b_mhz: loop gain -20.0 dB")
+    assert out[1] == "# no value: w_db: no value at full" and out[2] == "m_db = 2"
+    assert out[-1] == "# figures without a value (4; their rows fail): a_deg, b_mhz, w_db, w_db"
+    assert not any(l.startswith(("a_deg", "b_mhz", "w_db", "c_v")) for l in out)
+
+
+# the report: the regulator's state is printed whatever its loop gains do
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.vdd, self.dir = 1.8, folder
+
+
+def fake_runs(monkeypatch, a0):
+    """The four runs' results, read as the bench reads them: an ideal regulator (1.45 V, 0.1 V dropout, first-order
+    start-ups) whose loops all have the loop gain a0 / (1 + j f / 100 kHz), seen through the probe both ways."""
+    vs = np.arange(1.2, 1.95 + 1e-9, 0.005)
+    t, y = first_order(50e-9, t_end=6e-6, n=6001)
+    tran = {f"{x}_{k}": y * (1 if x == "o" else 1.3 / 1.45) for k in vreg.start_keys() for x in ("o", "f")}
+    a = a0 / (1 + 1j * F / 1e5)
+    ac = {}
+    for load in vreg.LOADS:
+        for loop, _ in vreg.LOOPS:
+            for way in ("f", "r"):
+                vd, vl, ip = tian_copies(a, 2e3, 8e3, way)
+                ac[f"v(d_{load}{loop}{way}v)"], ac[f"v(l_{load}{loop}{way}v)"] = vd, vl
+                ac[f"i(vp_{load}{loop}{way}i)"] = ip
+        ac[f"v(o_s{load})"] = np.full(F.size, 0.02 + 0j)      # 34 dB
+        ac[f"v(f_s{load})"] = np.full(F.size, 0.004 + 0j)     # 48 dB
+    dc = {"v(o_full)": 1.4577, "v(f_full)": 1.3009, "v(o_no)": 1.4812, "v(f_no)": 1.3114,
+          "i(vdd_no)": -160e-6, "i(vdd_off)": -0.2e-6, "i(vdd_full)": -14.26e-3}
+
+    def wrdata(path, names):
+        if path.name == "sweep.txt":
+            return vs, {"o": ideal_ldo(vs, 1.45, 0.1), "f": np.full(vs.size, 1.3)}
+        return t, {n: tran[n] for n in names}
+
+    monkeypatch.setattr(vreg, "read_print", lambda path, names: dc)
+    monkeypatch.setattr(vreg, "read_wrdata", wrdata)
+    monkeypatch.setattr(vreg, "read_ac", lambda path, vecs: (F, ac))
+
+
+def figures_of(text):
+    return {l.split(" = ")[0]: float(l.split(" = ")[1]) for l in text.splitlines() if " = " in l and l[0] != "#"}
+
+
+def test_report_with_loops_that_cross(monkeypatch, capsys, tmp_path):
+    fake_runs(monkeypatch, 300.0)
+    fig = vreg.report(FakeCorner(tmp_path), {"1": "g1", "2": "g2"}, [], tmp_path, tmp_path, tmp_path, tmp_path)
+    got = figures_of(capsys.readouterr().out)
+    assert fig.lacking == []
+    assert got["vout_v"] == 1.4577 and got["iq_ua"] == pytest.approx(160.0)
+    assert got["dropout_v"] == pytest.approx(0.1, abs=1e-6)
+    assert got["psrr_db"] == pytest.approx(20 * math.log10(50), abs=1e-3)
+    assert got["psrr_ref_db"] == pytest.approx(20 * math.log10(250), abs=1e-3)
+    assert got["settle_us"] == pytest.approx(0.05 * math.log(100), rel=0.01)
+    # T = 240 / (1 + j f / 100 kHz): crossing at 24 MHz, margin 90.2 deg
+    assert got["pm_deg"] == pytest.approx(90.24, abs=0.1) and got["ugf1_full_mhz"] == pytest.approx(24.0, rel=0.01)
+    assert got["probe_ways_deg"] < 0.01
+
+
+def test_report_with_loops_that_never_cross(monkeypatch, capsys, tmp_path):
+    fake_runs(monkeypatch, 0.5)
+    fig = vreg.report(FakeCorner(tmp_path), {"1": "g1", "2": "g2"}, [], tmp_path, tmp_path, tmp_path, tmp_path)
+    out = capsys.readouterr().out
+    got = figures_of(out)
+    # the regulator's state is measured and printed all the same
+    for name in ("vout_v", "vref_f_v", "iq_ua", "ioff_ua", "dropout_v", "vout_171_v", "psrr_db", "psrr_ref_db",
+                 "overshoot_pct", "settle_us", "settle_ref_us"):
+        assert name in got
+    assert got["vout_v"] == 1.4577 and got["dropout_v"] == pytest.approx(0.1, abs=1e-6)
+    # no margin, no ugf, no worst: said on '#' lines
+    assert not any(k.startswith(("pm", "ugf", "probe_ways")) for k in got)
+    assert "# no value: pm1_no_deg, ugf1_no_mhz: loop 1 at no load: loop gain -8.0 dB at 1e+03 Hz" in out
+    assert "# no value: pm_deg: no value at loop 1 at no load" in out
+    assert set(fig.lacking) >= {"pm_deg", "probe_ways_deg", "pm2_full_deg", "ugf2_full_mhz"}
+    assert len(fig.lacking) == 2 * 6 + 2

@@ -2226,6 +2226,9 @@ ramp's resolution. The bench keeps 50 ps.
 
 ## lecor_vreg: the regulator leaf
 
+The figures in this section are of the leaf alone, before it carried the oscillator; the section "The oscillator
+on regulated rails" has the cell as it is now and its figures.
+
 The regulator of the architecture's "Supply rejection" plan, designed and measured alone for the vddo use (the
 coils' centre taps, vb, vbb: 10-14 mA) with its filtered reference output vref_f for the varactor taps ("Lecor
 design review", SR-6, SR-9). Files: analog/lecor_vreg.spice, benches/vreg.py, tests/test_vreg.py.
@@ -2421,3 +2424,133 @@ Open:
 - ff_cold's overshoot is 4.2 % against 5 %: little margin, and no mismatch or supply-slope cases (only 10 ns).
 - vref_f's noise with the 0.4 pF filter (kT/C higher than with 0.8 pF) is not rerun; the oxide check has not
   seen the new start-up.
+
+## The oscillator on regulated rails
+
+The architecture's "Supply rejection" plan for the oscillator ("Lecor design review", SR-6, SR-10): the four coils'
+centre taps, vb and vbb on vddo, the varactor taps from vref_f, both from one lecor_vreg instance in lecor_pll
+(`xrego vdd vss bias_en vddo vref_f lecor_vreg mp=200 mcs=30`), enabled with the bias. The divider, the buffers and
+the bypass mode are not part of this step.
+
+### Wiring
+
+- lecor_tank has two more ports, vddo and vref. Its old ladder from vdd (vk3 0.725 vdd, vb 0.69, vk2 0.55, vk1 0.36,
+  vbb 0.33) is split in two: vddo -> vb -> vbb -> vss (24 uA), and vref -> vk2 -> vk1 -> vss with vk3 = vref
+  itself (25 uA; the four tanks take about 0.1 mA of vref_f). The taps never follow a rail: their -40 MHz/V would
+  turn the rail's ripple into pushing (SR-6). Each tank holds 0.4 pF of MIM from vddo to vss at its coil's centre
+  tap (XCd5), so the tail's 2f current closes there and not through the rail's wire. vdd remains only for the
+  tanks' enable inverters.
+- lecor_osc has ports vddo and vref_f; the coils' centre taps are on vddo.
+- The oscillator benches put the regulator in their decks as lecor_pll holds it (osc.RAILS); lecor_vreg is in the
+  configuration's cells and in the cell list of every bench that holds the oscillator (and in the crossing
+  corners' configuration). The model's passive-noise run holds the tank nodes at vddo (0 V sources from vddo),
+  not at vdd, and the varactor gates' noise it reads now includes the regulator's vref_f.
+
+### The regulator under the oscillator's load
+
+Bench vreg (benches/vreg.py) is now in the configuration with project rows on lecor_vreg at tt, ss_hot and ff_cold,
+each at -40 and 125 C: vreg_pm (least phase margin of both loops at no, light and full load, at least 45 deg),
+vreg_vout (1.40-1.55 V at full load), vreg_dropout (at most 0.2 V), vreg_settle and vreg_settle_ref (vout and
+vref_f within 1 % of their final value at most 0.32 us after en: inside BIAS), vreg_iq (at most 330 uA an
+instance: the plan's three instances within 1 mA). The bench's loads now carry the tanks' decoupling (the kit MIM
+as XCd5, four of them, about 1.6 pF on vout) at every load. The bench measures the operating points, the supply
+sweep, the rejection and the start-up before the loop gains, each on its own: a figure the circuit does not have
+(a loop gain that never rises above 1, an output that does not settle) is not printed, a '#' line says why, and
+signoff fails its row as not measured; a failed run or a garbled file still exits 1.
+
+Failures met (cause, fix), scratch decks and `signoff sim signoff/lecor.toml vreg --corner C`, schematic,
+2026-12-21 23:22 to 2026-12-22 01:11 UTC:
+- The load's 1.6 pF cost 4-5 deg at light load (least margin 47.8 / 48.2 / 52.4 deg at tt / ss_hot / ff_cold,
+  at each corner's own temperature). No change was needed for it alone.
+- vref_f within 1 % only after 0.321 us (tt) and 0.354 us (ss_hot) at full load. Causes: the boosted xa2 settled
+  28 mV off its aim with its 4 um loads; the boost faded after the filter's bypass had opened and kicked vrf
+  5-8 mV high for the filter's 0.4 us; vout itself waited for the resistor-limited kick. Fixes: xa2's loads 16 um
+  (ml=4), the boost ended sharply before the bypass opens (XMBO 4/0.15), a longer window (Cx 0.16 pF), the kick
+  through 20 k (80 k before), and Cr 0.4 pF so that the reference rises no faster than vout can follow (with the
+  stronger kick vr had peaked 3.3 % high and vout overshot 6.5 % at ff_cold). A doubled boost tail alone made it
+  worse (0.494 us at tt).
+- With the rows at both temperature ends (2026-12-21 23:58-00:05 UTC), ss_hot at -40 C missed: margin 44.86 deg
+  (main loop, light load) and vref_f 0.395 us; and at 125 C the rejection at light and no load fell (ff_cold
+  125 C light load: vout 23.8 dB, vref_f 42.3 dB). Causes: the pole at fb (Rt || Rb, 34 k, with xa1's input);
+  at ss -40 C the pass turns on only with its gate under about 0.67 V, while the fast kick (a standard-Vt
+  device) stopped pulling near 1 V, and xa2's boost tail sat in triode at its 60-75 mV node (45 of its 100 uA);
+  at 125 C the short pass needs only 0.22-0.36 V of Vsg at light load, so its gate sits near vdd where xa1's
+  4/0.5 loads neared triode (the loop's dc gain 18-28 dB). Fixes: XCt, about 35 fF across Rt (ss_hot -40 C
+  light load 44.8 -> 57.8 deg); the fast kick a narrow low-Vt device (0.7 um; 2 um gave 10.5-11.3 % overshoot at
+  125 C, 0.42 um 0.323 us at ss_hot); the boost tail in weak inversion (32 fingers of 2.5 uA on a four-finger
+  diode) with 32 um inputs; Cg2 2.4 pF (3.2 before); xa1's loads 32 / 1 um (ml=8 ll=1). Tried and not kept: Cg1
+  0.8 pF, xa1 at 120 uA, the pass at l=0.18 or 0.25 (8.8-22 % overshoot cold), kicks of 14 k and 17 k, kicks
+  gated by a replica of the pass or by an inverter on vout, a wider filter bypass, xa2 with 64 um inputs.
+
+Figures after (schematic; `signoff sim signoff/lecor.toml vreg --corner C`, 2026-12-22 01:05:48-01:11:01 UTC,
+every vreg row met):
+
+| figure | tt -40 C | tt 125 C | ss_hot -40 C | ss_hot 125 C | ff_cold -40 C | ff_cold 125 C |
+|---|---|---|---|---|---|---|
+| least margin, both loops, three loads (deg) | 59.4 | 52.9 | 57.8 | 54.4 | 61.4 | 51.1 |
+| vout at full load (V) | 1.460 | 1.451 | 1.467 | 1.440 | 1.461 | 1.483 |
+| vref_f at full load (V) | 1.292 | 1.321 | 1.287 | 1.300 | 1.302 | 1.360 |
+| dropout (V) | 0.059 | 0.073 | 0.061 | 0.072 | 0.059 | 0.078 |
+| vout within 1 % (us) | 0.178 | 0.139 | 0.273 | 0.196 | 0.119 | 0.145 |
+| vref_f within 1 % (us) | 0.195 | 0.236 | 0.307 | 0.313 | 0.181 | 0.171 |
+| overshoot (%) | 1.56 | 1.19 | 4.41 | 4.70 | 1.94 | 0.07 |
+| quiescent current (uA) | 134.5 | 189.7 | 115.0 | 159.2 | 163.2 | 241.4 |
+| vout PSRR at 1 MHz, light / full load (dB) | 36.4 / 34.6 | 35.6 / 34.4 | 36.7 / 32.7 | 36.4 / 31.5 | 35.3 / 34.6 | 30.6 / 34.5 |
+| vref_f PSRR at 1 MHz, light / full load (dB) | 51.4 / 49.4 | 52.9 / 51.5 | 51.0 / 46.7 | 53.7 / 48.5 | 50.7 / 49.8 | 47.8 / 51.4 |
+
+Margins that are thin: vref_f's settling at ss_hot (0.307 and 0.313 us against the 0.32 us row); the overshoot
+there (4.41 and 4.70 %; the fast kick's width trades it against the settling); vref_f's rejection at ss_hot
+-40 C, full load (46.7 dB). At no load the rejection at ff_cold 125 C is 21.3 dB (vout) and 39.0 dB (vref_f):
+the short pass device's own gain there is about 5 (a pass at l=0.18 gave 38 dB but overshot 9-11 % cold). No
+load happens only in RESTART, with the tails off. vref_f drifts from 1.29 to 1.32 V over temperature at tt (1.30
+to 1.36 V at ff_cold). Cause: not the 0.73 V reference (-6.4 mV over 165 K at tt), but xa2's systematic offset
+(-18.7 mV at -40 C, +4.1 mV at 125 C): its output, the native follower's gate, and its diode side swap order
+under vout over the range. Not mended: it moves the oscillator's tuning at the temperature ends, which the range
+rows below absorb; a cascoded xa2 would also slow the start at ss -40 C, its critical path.
+
+Faults (patches applied to a copy; `signoff sim signoff/lecor.toml vreg --corner tt`, 2026-12-22 01:16 UTC):
+- vreg_snubber_r_missing (Rs left out, Cs straight to vss): vreg_pm 9.8 / 15.3 deg at -40 / 125 C, vreg_settle
+  and vreg_settle_ref missed too; vout, dropout and iq met. The configuration's fault on vreg_pm.
+- vreg_inputs_swapped (xa1's inputs exchanged, positive feedback): vreg_vout 0.730 / 0.617 V, missed by value;
+  no loop gain rises above 1, so the bench prints no margin (and no dropout). The configuration's fault on
+  vreg_vout. Before the bench's change it stopped at that first margin and exited 1, which signoff counts as no
+  catch.
+
+### The loop bench's start
+
+**Failure: the loop bench's transistor run lost its oscillator** (`signoff sim signoff/lecor.toml loop --corner tt`,
+2026-12-21 23:22-23:37 UTC: "count_and_sign: 4 paired divider edges, need 11"). Cause: the deck's `.ic` put the
+tank nodes at vdd +- 50 mV, a forward-phased start; with the coils' centre taps on vddo (about 1.46 V) the
+operating point held about 0.35 V across each 3 ohm coil half, some 100 mA, and the ring stopped after 8.5 ns
+(ck0's last edge; the supply current 14 mA against about 31). Fix: the forward-phased charge kicks the osc and
+phases benches use (15 mA for 50 ps a stage, stage k k/8 of a period later) in place of the tank nodes' `.ic`;
+the `.ic` keeps vctrl and C1. A hand rerun of the failed run's deck with the kicks (23:37-23:50 UTC, the first
+tank on the rails) gave 11 divider edges, 32 counts each, and 55.43 mW.
+
+### The start-up bench and the regulator's start
+
+**Failure: startup_forward = 0 at tt and ss_hot** (`signoff sim signoff/lecor.toml startup --corner C`, the tank
+recentred below, 2026-12-21 23:45-23:52 UTC). Cause: the bench ramps the supply with everything enabled, and
+the ring grows only once vddo passes about 1.35 V; from the ramp, vddo is at 90 % about 170 ns later at ss_hot
+(it stalls near 0.95 V while the tanks' pairs turn on and draw their current), past the bench's 130 ns. With the
+deck run to 300 ns by hand (ss_hot) the ring chose the forward mode, full about 15 ns after vddo's 90 %. Fix: the
+bench runs 250 ns (inside BIAS, 0.32 us). `signoff sim signoff/lecor.toml startup --corner ss_hot` at 300 ns,
+2026-12-22 00:18-00:33 UTC: forward 1, code 000, lag 45.1 deg, ring start 184.2 ns after the supply's 90 %, 841
+CPU-s (about 2.3 times the 130 ns deck's).
+
+### Oxide stress with lecor_bias's own tail currents
+
+The scratch check of "Oxide stress at the crossings" repeated on the rails: the osc bench's oxide deck (band 0,
+window top, eight whole buffers) with lecor_bias's own outputs in place of the ideal 200 and 100 uA references
+(scratch, /work/runs/s4/lead/voxbias/run.py; schematic with the array extracted; tank and regulator of 01:12 UTC;
+2026-12-22 01:21-01:31 UTC):
+
+| case | before (vdd rail) | on vddo, strong coupling | on vddo, normal coupling |
+|---|---|---|---|
+| ss_rc_low, 1.89 V, -40 C | 2.026 V | 1.918 V (top varactor slice, Vgs) | not run |
+| ss_rc_low, 1.89 V, 27 C | 2.295 / 2.071 V | 2.145 V (cross pair, Vgd) | 1.991 V (top varactor slice, Vgs) |
+| ff_cold, 1.89 V, 125 C | 2.166 / 2.003 V | 2.038 V (top varactor slice, Vgs) | 1.992 V (top varactor slice, Vgs) |
+
+The lower tank dc took 0.08-0.15 V off, not enough: lecor_bias's +43 to +53 % there still drives the swing past
+the limit, and the top slice's tap rises with vref_f's drift (1.36 V at ff_cold 125 C). Stays listed
+(osc-vox-bias): it needs tail references with less spread or an amplitude loop.
