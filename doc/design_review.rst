@@ -215,9 +215,11 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - The taps from a heavily filtered reference (at least 46 dB at 1 MHz, never bypassed); the coils' rail at
        least 28 dB.
      - Project row osc_push_mhz_v (at most 0.55, from vdd, regulators in the deck, every corner).
-     - not built: the regulator leaf lecor_vreg is measured alone (vref_f 47.9 to 50.7 dB at 1 MHz, the vddo
-       use 30.5 to 34.4 dB; benches/vreg.py by hand, design notes), not yet under the oscillator
-       (signoff/pending, supply-rails)
+     - fix built, row missed (whole run of be682ae): the taps on vref_f, the coils' centre taps, vb and vbb on
+       vddo (one lecor_vreg); rejection at 1 MHz with the oscillator's load 35.2 / 32.5 / 34.8 dB (vddo) and 51.5 / 49.6 / 49.9 dB (vref_f) at tt / ss_hot / ff_cold (rows vreg_psrr_vddo and
+       vreg_psrr_vref, met); osc_push 2.80 / 0.96 / 4.54 MHz/V, missed: the rails give 0.3 to 0.6 MHz/V of it, the rest
+       is the direct path around the regulator (lecor_obin's loads and lecor_bias's references on vdd; design
+       notes, signoff/pending)
    * - SR-7
      - The output moves by d_out - H d_fb, and at 1 MHz the loop's H has turned in phase, so equal buffers on vdd
        (-115 ps/V) still leave 1.6 to 2.0 ps against a 0.2 ps share.
@@ -240,7 +242,9 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - high
      - The taps and vb come from references that bypass never touches.
      - osc_vox judged in bypass at ff_cold, strong coupling, band 0.
-     - not built: the bypass mode comes with the regulated rails (signoff/pending, supply-rails)
+     - half built: the varactor taps come from vref_f, a reference that a bypass of the pass device would not
+       touch; vb follows vddo (0.76 of it), so in a bypass it would rise with the rail; the bypass mode itself is
+       not built (signoff/pending, supply-rails)
    * - SR-10
      - Sensitivities taken on each block's own rail miss the paths around the regulators (bias mirrors,
        lecor_obin, the pump's V_mid), and a transient with the ripple through the loop costs about 100
@@ -249,4 +253,9 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - Per rail, S_rail x PSRR(1 MHz) from an AC run, plus S_direct from two copies on vdd +-10 mV with the rails
        held; the method checked once against open-loop transients at 10 MHz.
      - The ripple bench in that form; the transient check recorded in the design notes.
-     - not built: the ripple bench takes that form with the regulators (signoff/pending, supply-rails)
+     - built for the oscillator (whole run of be682ae): S_vddo, S_vref and S_direct from static copies, the
+       regulator's rejection from an AC run with the oscillator's load, and the pump's path, each on its own
+       line; checked by hand at tt against open-loop transients at 1 and 10 MHz (design notes: the bound holds
+       at 1 MHz, 1.73 against 2.87 MHz/V, and fails at 10 MHz, where the varactor gates see vddo through their
+       coupling); the divider's half of that check and the divider's and buffers' rails not yet
+       (signoff/pending, supply-rails)

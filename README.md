@@ -35,56 +35,61 @@ configure and integrate the IP.
 
 ## Results
 
-Figures of one whole `make test` through `.ci/run` in a clean clone with an empty HOME (2026-12-21 12:53-14:09
-UTC, commit e54821a, 75.9 minutes and 471.9 CPU-minutes on 8 cores of an Intel Xeon at 2.00 GHz;
-doc/results.md lists every row at every corner). Transistor figures are from the schematic with the drawn
-array's extraction in every bench that holds lecor_array (osc, startup, pfdcp, loop, model, ripple, phases,
-outen); model figures are from the loop model fitted to those block runs at the same corner; the logic's from
-the RTL in Icarus and from its routed netlist. Both configurations ended SIGNOFF PASS. The drawn array's own
-(signoff/array.toml): DRC zero in the kit's KLayout deck and Magic's rules, LVS match, the coupling-lead row met,
-its fault caught; 26,830 um2 (163.8 x 163.8 um). The lock rests on two runs a corner (bench loop): a settling run
-of the transistor detector, pump and filter around an oscillator and divider fitted at the corner (locked within
-25, 30 and 18 ps after 0.72, 0.98 and 0.65 us at tt, ss_hot and ff_cold), and ten reference cycles of the whole
-loop in transistors from lock with a 0.5 ns step (32 cycles in each; the error fell from 688 to 180 ps at tt,
-938 to 509 ps at ss_hot, 506 to 120 ps at ff_cold). Items not met stand in `signoff/pending`.
+Figures of one whole `make test` through `.ci/run` in a clean clone with an empty HOME (2026-12-22 01:38-03:02
+UTC, commit be682ae, 83.9 minutes and 397.1 CPU-minutes on 8 cores of an Intel Xeon at 2.00 GHz, with the crossing
+corners' runs beside it; doc/results.md lists every row at every corner). Transistor figures are from the
+schematic with the drawn array's extraction in every bench that holds lecor_array (osc, startup, pfdcp, looplin,
+loop, model, ripple, phases, outen); model figures are from the loop model fitted to those block runs at the same
+corner; the logic's from the RTL in Icarus and from its routed netlist. The oscillator's tanks run on vddo and
+vref_f from lecor_vreg inside lecor_pll. The drawn array's configuration ended SIGNOFF PASS (DRC zero in the kit's
+KLayout deck and Magic's rules, LVS match, the coupling-lead row met, its fault caught; 26,830 um2). lecor's ended
+SIGNOFF OPEN, not signed off: 45 of 46 rows met and every fault caught (5 of 5); the project row osc_push (the
+oscillator's pushing from vdd at 1 MHz) is missed and listed in `signoff/pending` with the other open items. The
+lock rests on two runs a corner (bench loop): a settling run of the transistor detector, pump and filter around an
+oscillator and divider fitted at the corner (within 22, 30 and 33 ps at tt, ss_hot and ff_cold), and ten reference
+cycles of the whole loop in transistors from lock with a 0.5 ns step (32 cycles in each).
 
 | row | limit | tt | ss_hot | ff_cold | kind, bench |
 |---|---|---|---|---|---|
-| osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.834 | 2.687 | 2.999 | schematic, array extracted, osc (worst of -40 and 125 °C) |
-| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.500 | 3.3282 | 3.690 | schematic, array extracted, osc (worst of -40 and 125 °C) |
-| osc_overlap: adjacent bands | ≥ 20 % | 31.2 | 27.2 | 35.0 | schematic, array extracted, osc (worst of -40 and 125 °C) |
-| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 2.42, 2.59 | 2.32, 1.63 | 2.33, 2.61 | model, at both extreme lock points |
-| pm: phase margin | ≥ 50° | 57.6, 60.1 | 59.0, 62.0 | 54.8, 57.5 | model, at both extreme lock points |
-| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.338 | 0.407 | 0.329 | model, estimate from .noise and the ISF |
+| osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.832 | 2.683 | 2.998 | schematic, array extracted, osc (worst of -40 and 125 °C) |
+| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.500 | 3.3294 | 3.686 | schematic, array extracted, osc (worst of -40 and 125 °C) |
+| osc_overlap: adjacent bands | ≥ 20 % | 30.1 | 26.7 | 33.4 | schematic, array extracted, osc (worst of -40 and 125 °C) |
+| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 2.37, 2.53 | 2.13, 1.78 | 2.45, 2.67 | model, at both extreme lock points |
+| pm: phase margin | ≥ 50° | 57.3, 60.0 | 60.2, 62.0 | 54.9, 57.8 | model, at both extreme lock points |
+| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.428 | 0.526 | 0.377 | model, estimate from .noise and the ISF |
 | coldstart: reset to lock flag | ≤ 30 us | 14.975 | 14.975 | 14.975 | model with the RTL in Icarus (start-up deck at the corner) |
-| spur: reference spur | ≤ -40 dBc | -92.2 | -88.9 | -82.9 | schematic, array extracted, pfdcp (worst of -40 and 125 °C) |
-| spacing: adjacent-phase error | ≤ 5° | 3.67 | | | schematic, array extracted, phases (worst of 20 mismatch samples, tt) |
-| min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.6 | 46.9 | 48.6 | schematic, array extracted, outen (40 toggles over a vernier) |
-| power: whole loop, loaded buffers | ≤ 60 mW | 57.0 | | | schematic, array extracted, loop transistor run (tt only; 54.0 at ss_hot, 60.7 at ff_cold) |
+| spur: reference spur | ≤ -40 dBc | -92.4 | -90.7 | -84.9 | schematic, array extracted, pfdcp (worst of -40 and 125 °C) |
+| spacing: adjacent-phase error | ≤ 5° | 2.72 | | | schematic, array extracted, phases (worst of 20 mismatch samples, tt) |
+| min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.5 | 46.6 | 48.5 | schematic, array extracted, outen (40 toggles over a vernier) |
+| power: whole loop, loaded buffers | ≤ 60 mW | 57.6 | | | schematic, array extracted, loop transistor run (tt only; 55.1 at ss_hot, 61.1 at ff_cold) |
 | lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, array extracted, loop: settling run and transistor run |
-| model_agree: model against transistors | ≤ 20 % | 4.04 | 3.26 | 4.51 | model against schematic, loop transistor run |
+| model_agree: model against transistors | ≤ 20 % | 4.16 | 3.96 | 5.22 | model against schematic, loop transistor run |
 | logic_cases, logic_failures, logic_reset_x | ≥ 6, = 0, = 0 | 39, 0, 0 | | | RTL in Icarus: cocotb cases around the model at tt; reset test |
 | route_violations, setup_slack, hold_slack | = 0, ≥ 0, ≥ 0 ns | 0, 0.030, 0.055 | | | routed logic, flow (the kit's OpenROAD flow on sky130hd; worse of its slow and fast corners) |
-| jitter_stretch (stretch) | ≤ 1.2 ps | 0.338 | 0.407 | 0.329 | model, estimate |
-| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 40.3 | 50.8 | 33.8 | model from measured pushing (missed; gates nothing) |
-| settle_agree (project, SR-3) | ≤ 20 % | 6.38 | 9.04 | 4.42 | model against schematic, loop settling run |
+| jitter_stretch (stretch) | ≤ 1.2 ps | 0.428 | 0.526 | 0.377 | model, estimate |
+| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 20.6 | 23.9 | 17.3 | model from measured pushing and delays (missed; gates nothing) |
+| settle_agree (project, SR-3) | ≤ 20 % | 6.52 | 8.83 | 4.31 | model against schematic, loop settling run |
 | osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, array extracted, osc, strong coupling, -40 and 125 °C |
 | startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, array extracted, startup: supply ramp, real bias, no .ic, mismatch |
-| c2_total (project, DR-3) | 1.2-2.2 pF | 1.74-1.83 | 1.50-1.60 | 1.41-1.50 | schematic, array extracted, pfdcp (-40 and 125 °C) |
+| c2_total (project, DR-3) | 1.2-2.2 pF | 1.80-1.92 | 1.54-1.71 | 1.43-1.56 | schematic, array extracted, pfdcp (-40 and 125 °C) |
 | div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | schematic, div (4.6 GHz is the highest tested) |
 | sampler_modes, sampler_clock_loss (project) | = 1, = 7 | 1, 7 | 1, 7 | 1, 7 | schematic, div |
 | arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | 0 | schematic, arm (+3 ns, -3 ns steps and a ten-cycle pause) |
+| osc_push (project, SR-6, SR-10): oscillator's pushing from vdd at 1 MHz | ≤ 0.55 MHz/V | 2.80 | 0.96 | 4.54 | schematic, ripple: static copies and the regulator's AC run (missed, pending) |
+| vreg_psrr_vddo, vreg_psrr_vref (project): rejection at 1 MHz, oscillator's load | ≥ 28, ≥ 46 dB | 35.2, 51.5 | 32.5, 49.6 | 34.8, 49.9 | schematic, ripple: AC run of lecor_vreg |
+| vreg_pm, vreg_vout, vreg_dropout (project) | ≥ 45°, 1.40-1.55 V, ≤ 0.2 V | 52.9, 1.451-1.460, 0.073 | 54.4, 1.440-1.467, 0.072 | 51.1, 1.461-1.483, 0.078 | schematic, vreg (-40 and 125 °C) |
+| vreg_settle, vreg_settle_ref, vreg_iq (project) | ≤ 0.32 us, ≤ 0.32 us, ≤ 330 uA | 0.178, 0.236, 190 | 0.273, 0.313, 159 | 0.145, 0.181, 241 | schematic, vreg (-40 and 125 °C) |
 | view_coldstart (project): view against model | ≤ 10 % | 0.0 | 0.0 | 0.0 | simulation view in Icarus against the model's cold start |
 | view_states, view_state_gap, view_order, view_lor (project) | = 1, ≤ 0.01 us, = 1, = 1 | 1, 0, 1, 1 | 1, 0, 1, 1 | 1, 0, 1, 1 | simulation view in Icarus |
 | lead (array, SR-4): coupling lead at 3.2 GHz, eight paths | 30-60° | 45.2 | 37.2 | 53.1 | extracted array alone, coupling devices at their bias (benches/lead.sp) |
 
 Own figures, not rows (the same run): search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd); lock band 5 / 2 / 9
-at 0.751 / 0.930 / 0.668 V, Kvco there 86 / 82 / 86 MHz/V; Icp 296 / 237 / 369 uA with the filter's R 16.8 /
-19.0 / 14.5 k at 125 °C; C2 in total 1.74-1.83 / 1.50-1.60 / 1.41-1.50 pF; reset pulse 196-202 / 242-251 /
-161-170 ps; detector cut 1.10 / 1.58 / 0.79 ns and wide threshold 0.98 / 1.39 / 0.69 ns (arm bench); start-up
-deck: ring 33 / 90 / 20 ns after the supply, forward mode; the routed logic 1,847 cells, 30,340 um2. Range
-margins on the extracted array: 1.5 % beyond 3.28 GHz at the top (ss_hot, -40 °C), 3.9 % below 3.12 GHz at the
-bottom (ff_cold, 125 °C). The cold start is the same at the three corners because lock comes only at the end of
+at 0.714 / 0.962 / 0.599 V, Kvco there 87 / 83 / 87 MHz/V; Icp 296 / 237 / 369 uA; C2 in total 1.80-1.92 /
+1.54-1.71 / 1.43-1.56 pF; start-up deck: ring 110 / 175 / 67 ns after the supply (the regulator's start, from the
+supply's ramp, sets it), forward mode; the routed logic 1,847 cells, 30,340 um2. Range margins on the extracted
+array: 1.5 % beyond 3.28 GHz at the top (ss_hot, 125 °C), 3.9 % below 3.12 GHz at the bottom (ff_cold, 125 °C).
+The ripple's parts at 1 MHz: the divider 12.3-20.5 ps, the buffers 1.4-2.7, the oscillator 0.7-3.4, the pump
+0.002-0.17 ps. The cold start is the same at the three corners because lock comes only at the end of
 a count window: BIAS at 0.025 us, ORDER 1.725, SEARCH 2.295, LOCKWAIT 10.835, LOCKED 14.975 us (doc/logic.md);
 the simulation view gives the same instants and returns lock 4.82 us after the reference comes back. Random
 jitter and phase noise are estimates from simulated sensitivities and device noise, never figures from a
@@ -92,9 +97,10 @@ noiseless transient (doc/plots/phase_noise_tt.png).
 
 The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
 the skewed corners at both temperature ends) were run outside CI on each block's shortest bench
-(doc/corners.md, `make crossings`): every specification row held there, and the cross pair's oxide stress holds
-1.95 V there with ideal tail references. The oxide stress with lecor_bias's own spread and the sampler's timing
-offset at two crossings are listed in `signoff/pending`.
+(doc/corners.md, `make crossings`). On the regulated rails (2026-12-22, design notes, "The crossing corners on the
+rails") every range row, the spur, c2_total and startup_forward held at all eight; the oscillator's oxide stress
+reads 1.960 V at fs_hot (1.89 V, 125 °C) against 1.95, listed in `signoff/pending` with the oxide stress under
+lecor_bias's own spread and the sampler's timing offset at two crossings.
 
 After that run the pump's replica-bias loops were compensated and the benches made cheaper: the whole CI of
 a9229e2 (2026-12-21 16:14-17:22 UTC, same host, a release run beside it for 44 minutes) ended SIGNOFF PASS for
@@ -109,6 +115,15 @@ configurations in 48.1 minutes and 297.8 CPU-minutes, against 75.9 and 471.9 for
 cost after the second cuts"). Its figures (schematic with the drawn array extracted; the model's rows from the loop model fitted to those runs) are those of a9229e2's run but the spur (worst -85.29 dBc, the pump's
 tone now summed as the Fourier integral of the waveform) and power (57.04 mW at tt); doc/results.md holds that
 run's figures.
+
+Then the oscillator went onto its regulated rails (design notes, "The oscillator on regulated rails"): lecor_vreg
+makes vddo (the coils' centre taps, vb, vbb; 35.2 / 32.5 / 34.8 dB of rejection at 1 MHz) and vref_f (the
+varactor taps; 51.5 / 49.6 / 49.9 dB), the tank was recentred on them, and the ripple bench takes the form
+S_rail x PSRR + S_direct. The whole `.ci/run` of be682ae (table above) ended with the oscillator's own pushing
+from vdd at 2.80 / 0.96 / 4.54 MHz/V against 0.55, most of it from paths around the regulator (the buffers' input
+stages' loads and the bias cell's references on vdd), and supply_pj at 20.6 / 23.9 / 17.3 ps against 40.3 / 50.8 /
+33.8 before, the divider's delay on vdd most of what is left. The run took 397.1 CPU-minutes with the crossing
+corners' runs beside it (297.8 for e68ac8b alone): the start-up bench now waits for the regulator's start.
 
 ## Commands
 
@@ -132,10 +147,11 @@ under `PDK_ROOT` must be installed.
 The project needs the sign-off command `signoff` (on PATH). It judges what the project builds; the project
 writes no check of its own for what it checks. **Only a last line of `SIGNOFF PASS` is signed off.** A last
 line of `SIGNOFF OPEN` means that everything that failed is on the pending list; `SIGNOFF FAIL` fails `make
-test`. The whole run above ended SIGNOFF PASS for both configurations, and `signoff run signoff/lecor.toml
---release` on the same commit ended SIGNOFF PASS with the release bars (design notes, "Release run"). The open items in `signoff/pending`
-stand under the project's own keys (no colon): the sign-off command does not judge them, and each is printed at
-the end of `make test`.
+test`. The whole run above ended SIGNOFF PASS for the array and SIGNOFF OPEN for lecor: not signed off, because
+the project row osc_push is missed and stands in `signoff/pending` under its sign-off key (lecor:spec:osc_push).
+The other open items stand under the project's own keys (no colon): the sign-off command does not judge them, and
+each is printed at the end of `make test`. An earlier commit, e54821a, ended SIGNOFF PASS with the release bars
+(`signoff run signoff/lecor.toml --release`; design notes, "Release run").
 
 ## Layout of the repository
 
@@ -159,6 +175,6 @@ the end of `make test`.
   area and integration.
 - doc/design-notes.md: each design failure met (cause, fix), the benches' speed and CI's time, the model.
 - doc/corners.md: the crossing corners, run once outside CI.
-- doc/design_review.rst: the review table (DR-1 to DR-10, the second reading's cases 1 to 6, SR-1 to SR-5).
+- doc/design_review.rst: the review table (DR-1 to DR-10, the second reading's cases 1 to 6, SR-1 to SR-10, RV-1).
 - doc/logic.md: the logic's reference: ports, states and their controls, timing, the register map, the modes.
 - doc/results.md: the figures of the last sign-off run.

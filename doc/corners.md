@@ -222,3 +222,32 @@ The 1.891 V is the tanks' enable logic, whose gates sit at the supply. These run
 bench's ideal references. With lecor_bias's own currents (+11 to +53 % of plan at ss_rc_low and ff_cold) the
 stress reaches 2.00 to 2.30 V in scratch decks, which stays open in signoff/pending (osc-vox-bias). The start-up
 bench read forward at ss_cold and sf_cold after the change (67.2 and 30.2 ns).
+
+The tables above are of the vdd rail. The oscillator has since moved onto its regulator; the crossings were run
+again on it:
+
+## On the regulated rails (2026-12-22)
+
+`make crossings` was started once on the committed cells (2026-12-22 01:20 UTC) and ran osc and pfdcp at the
+eight crossings (one bench at a time, two ngspice a bench). Its remaining benches, one at a time, would have taken
+about two hours more, so it was stopped after pfdcp, and arm, startup and div ran through the same command
+with three benches at once (`signoff sim signoff/crossings/lecor-crossings.toml arm startup div -j 3 --out
+build/crossings2 --corner <the eight>`, 02:33 UTC on). Schematic with the array extracted.
+
+| figure | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| fmin (GHz, at most 3.12) | 2.6753 | 2.9982 | 2.9907 | 2.6785 | 2.8235 | 2.8325 | 2.8262 | 2.8313 |
+| fmax (GHz, at least 3.28) | 3.3314 | 3.6769 | 3.6743 | 3.3442 | 3.5056 | 3.5046 | 3.5035 | 3.4955 |
+| overlap (%, at least 20) | 33.3 | 28.9 | 37.6 | 35.1 | 37.0 | 28.4 | 40.6 | 31.8 |
+| Kvco at the lock point (MHz/V) | 87.7 | 76.2 | 79.0 | 85.8 | 89.9 | 80.8 | 81.1 | 71.2 |
+| oxide stress (V, at most 1.95; 1.89 V supplies only) | | | | | | | 1.891 | **1.960** |
+| spur (dBc, at most -40) | -90.7 | -89.0 | -92.8 | -99.2 | -94.3 | -98.4 | -95.2 | -87.0 |
+| c2_total (pF, 1.2-2.2) | 1.708 | 1.427 | 1.547 | 1.617 | 1.971 | 1.869 | 1.858 | 1.724 |
+| startup_forward (ring start, ns) | 1 (176) | 1 (101) | 1 (115) | 1 (113) | 1 (132) | 1 (144) | 1 (92) | 1 (99) |
+
+Every range row holds at every crossing, and the ring now starts forward at all eight (ss_cold, ss_rc_low and
+sf_cold had read 0 on the vdd rail in the crossings' first run). **Miss: oxide stress 1.960 V at fs_hot** (1.890 V
+there on the vdd rail): the top varactor slice's Vgs, band 0, strong coupling, the window's top. Cause: its tap is
+vref_f itself, which rises with temperature through the offset of lecor_vreg's second amplifier (design notes, "The oscillator on regulated rails"), and the recentred tank swings more.
+Listed in signoff/pending (crossing-vox-fs-hot); the fix is vref_f's drift taken out of xa2, or that slice's tap
+set under vref_f with the range and Kvco re-run. 

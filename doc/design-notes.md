@@ -2206,7 +2206,7 @@ steps and the transistor run's 9 ns. No row's check was changed: the same rows, 
 every figure the same as before its cut or moved by no more than recorded above.
 
 `make loop` on the same clone after that run (no run cache, so the bench made every run; 2026-12-21
-21:09:43-21:24:21 UTC, a regulator helper's ngspice runs on two to three of the eight cores beside it): the
+21:09:43-21:24:21 UTC, the regulator's design runs on two to three of the eight cores beside it): the
 layout, its message, then the loop bench at tt with every figure as in the whole run (settle_agree 6.56 %,
 agree_pct 3.97 %, power 57.0433 mW, counts 32, rows met) and doc/plots/lock_tt.png drawn; 14.6 minutes and 23.0
 CPU-minutes (1371.3 user + 9.6 system). Its message now says about 23 CPU-minutes, 15 minutes on 8 cores and 21
@@ -2536,7 +2536,12 @@ the ring grows only once vddo passes about 1.35 V; from the ramp, vddo is at 90 
 deck run to 300 ns by hand (ss_hot) the ring chose the forward mode, full about 15 ns after vddo's 90 %. Fix: the
 bench runs 250 ns (inside BIAS, 0.32 us). `signoff sim signoff/lecor.toml startup --corner ss_hot` at 300 ns,
 2026-12-22 00:18-00:33 UTC: forward 1, code 000, lag 45.1 deg, ring start 184.2 ns after the supply's 90 %, 841
-CPU-s (about 2.3 times the 130 ns deck's).
+CPU-s (about 2.3 times the 130 ns deck's). At 250 ns with the cells as committed (01:33-01:58 UTC): forward at
+tt, ss_hot and ff_cold, ring start 109.7, 175.2 and 66.7 ns, lag 45.0-45.1 deg, 651-820 CPU-s a corner. The final
+swing in that deck (band 8, strong coupling) is under the old design's at tt and ff_cold (0.771 and 0.805 V
+against 0.861 and 0.935 V; ss_hot 0.636 against 0.627), while the osc bench's deck at strong coupling, band 8,
+gives the new tank more (0.894 against 0.846 V at tt); in the start-up deck the tails carry 1.93 of their
+2.2 mA, so lecor_bias's reference there may be part of it (not isolated).
 
 ### Oxide stress with lecor_bias's own tail currents
 
@@ -2554,3 +2559,189 @@ window top, eight whole buffers) with lecor_bias's own outputs in place of the i
 The lower tank dc took 0.08-0.15 V off, not enough: lecor_bias's +43 to +53 % there still drives the swing past
 the limit, and the top slice's tap rises with vref_f's drift (1.36 V at ff_cold 125 C). Stays listed
 (osc-vox-bias): it needs tail references with less spread or an amplitude loop.
+
+### The tank recentred on vddo and vref_f
+
+First guess (vb 0.65 vddo, vbb 0.41 vddo, vk2 0.76 and vk1 0.50 of vref, vk3 = vref, every other size as before):
+`signoff sim signoff/lecor.toml osc --corner tt`, 2026-12-21 23:18-23:21 UTC: the band ends within 0.1 % of before
+(tt -40 C 2.8203-3.4992 GHz against 2.8221-3.5001).
+
+**Failure: the swing 10-28 % under the old design's** (ss_hot: band 15 at the window bottom 0.490 V at -40 C and
+0.274 V at 125 C against 0.572 and 0.380; Kvco 92.9 MHz/V at -40 C). Cause: not the cross pair's triode, as first
+thought. The lvt pair's Vgs at 1 mA, with the tail's body effect, is 0.67-0.77 V, so vb at 0.65 vddo (0.95 V) left
+the tail node at 0.18-0.28 V and the tail device out of saturation: 1.64 mA of its 2 mA at ss_hot 125 C. Hand
+variants of the band-end decks (ss_hot 125 C, tt -40 C) showed the hot corners gm-limited (the gate's share a of
+the swing helps, the tail current little) and the cold ones current-limited. Fix: vb 0.76 vddo (the tail keeps
+about 0.3 V hot), the tail 2.2 mA (M5 176 um against a 4 um diode, x44; Vdsat 0.19 V hot), Cx 225 fF (a about
+0.82). The four tanks then draw about 10.9 mA from vddo (12.9 mA with strong coupling).
+
+**Failure: Kvco 89.3 MHz/V at ss_hot -40 C (limit 90) and the top varactor slice's Vgs 1.892 V at ff_cold 125 C**.
+Cause: the cold tuning curve is flat at 88-92 MHz/V from about 0.75 V to the window's top, so wherever 3.2 GHz
+falls Kvco is near 89; and the top slice, whose tap is vref_f itself (1.35 V at ff_cold 125 C), took 1.5 Cmax of
+coupling and so most of the swing. Fix: that slice's coupling Ca3 150 -> 135 fF (120 fF cut the hot overlap to
+24.9 %; other screens, a narrower top slice, a lower vk2 or vk1, moved Kvco the wrong way or cost overlap).
+
+Result (schematic, `signoff sim signoff/lecor.toml osc --corner C`, 2026-12-22 01:17-01:31 UTC, the regulator as
+committed):
+
+| corner, temperature | fmin (GHz) | fmax (GHz) | overlap (%) | Kvco at the lock point (MHz/V) | swing (V) | oxide (V) |
+|---|---|---|---|---|---|---|
+| tt -40 C | 2.8249 | 3.5048 | 39.0 | 85.3 | 0.907 | |
+| tt 125 C | 2.8321 | 3.5002 | 30.1 | 76.8 | 0.832 | |
+| ss_hot -40 C | 2.6753 | 3.3314 | 33.3 | 87.7 | 0.996 | |
+| ss_hot 125 C | 2.6829 | 3.3294 | 26.7 | 77.9 | 0.883 | |
+| ff_cold -40 C | 2.9907 | 3.6944 | 42.2 | 82.3 | 0.846 | 1.890 |
+| ff_cold 125 C | 2.9980 | 3.6860 | 33.4 | 73.7 | 0.730 | 1.890 |
+
+Margins beyond the rows: fmin 3.9 % under 3.12 GHz, fmax 1.5 % over 3.28 GHz, overlap 26.7 % (row 20, aim 25),
+Kvco 73.7-87.7 MHz/V (aim 60-90). Every band at both window ends swings at least as much as before (worst ratio
+1.024). The oxide figure is the tanks' enable inverters at the 1.89 V supply; the largest analog stress, the top
+varactor slice's gate, is 1.873 V (hand run). The varactor load on vctrl at the lock point is 2-9 % higher than
+before (1.05-1.48 pF). vref_f's drift with temperature (above) moves the taps and so the curve; the range rows
+above hold it.
+
+### The ripple bench in the form S_rail x PSRR + S_direct
+
+benches/ripple.py now takes the oscillator's pushing from vdd at 1 MHz, at the corner's lock point, as the
+architecture's "Supply rejection" measurement (SR-10) asks:
+- the rails' operating point: the oscillator with lecor_bias and its regulator, an op, with 0 V sources on vddo
+  and vref_f (an op, not a transient's mean: the tails are current sources and the ladders resistors; by hand at
+  tt the op's current was 6 % under a 13 ns transient's mean, which moved the rejection by 0.07 dB);
+- S_vddo and S_vref: two copies each, that rail held at its value +- 10 mV and the other at its value, vdd fixed,
+  the regulator taken out;
+- S_direct: two copies on vdd +- 10 mV with both rails held; lecor_bias feeds the tails and the eight lecor_obin
+  (as lecor_pll does; the old copies fed each lecor_obin from an ideal 25 uA source, which read 3.85 against
+  2.24 MHz/V at tt), lecor_obin's loads and the tanks' enable inverters are on the copy's supply;
+- H_vddo and H_vref: an AC run of lecor_vreg as lecor_pll holds it, vout sinking the measured current with the
+  tanks' decoupling (read from lecor_tank and lecor_osc), vref_f into a resistor that draws its measured current;
+- osc_push_mhz_v = |S_vddo| |H_vddo| + |S_vref| |H_vref| + |S_direct|, the parts as if in phase, and pj_osc_ps
+  from it;
+- the pump's path around the regulator (lecor_cp's V_mid is vdd/2): three pump copies with UP and DN both on at
+  the lock point on vdd + 10 mV, vdd, vdd - 10 mV; in lock Icp (t_div - t_ref) + i_net t_ov = 0, so the detector
+  sees -(di_net/dV) t_ov / Icp a volt (t_ov from the model bench's detector run); pj_cp_ps through the closed
+  loop as the divider's part. Left out: the static mismatch times the overlap's change with vdd, and Icp's change.
+pj_pp_ps is the sum of the oscillator's, divider's, pump's and buffers' parts, each printed on its own line.
+
+The copies' pairs are precise: 20 mV offsets or reltol 1e-4 change each S by 0.4 % or less (by hand, tt).
+
+Figures (schematic; `signoff sim signoff/lecor.toml ripple --corner C`, 2026-12-22 01:07-01:19 UTC):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| S_vddo / S_vref / S_direct (MHz/V) | 9.20 / -56.57 / 2.49 | 14.19 / -69.51 / 0.39 | 8.15 / -50.55 / 4.23 |
+| regulator's rejection at 1 MHz, vddo / vref_f (dB) | 35.2 / 51.5 | 32.5 / 49.6 | 34.8 / 49.9 |
+| osc_push (MHz/V, row at most 0.55) | 2.80 | 0.96 | 4.54 |
+| the pump, cp_push (ps/V) | -5.43 | 0.10 | -6.36 |
+| pj parts, oscillator / divider / pump / buffers (ps) | 1.91 / 16.61 / 0.13 / 1.95 | 0.72 / 20.55 / 0.002 / 2.68 | 3.36 / 12.34 / 0.17 / 1.40 |
+| pj_pp_ps (stretch row at most 1) | 20.6 | 23.9 | 17.3 |
+
+Before (the old form, tt, 2026-12-21 23:23 UTC, the oscillator's copies with the regulator in them): 2.55 MHz/V,
+20.3 ps, 441 CPU-s against 492-601 now (without the run cache).
+
+**Miss: osc_push, 0.96 to 4.54 MHz/V against 0.55 (first attempt, the rails).** The rails give 0.31 (tt), 0.57
+(ss_hot) and 0.31 (ff_cold) MHz/V; the rest is the direct path around the regulator. Copies on vdd +- 10 mV with
+the rails held, one path changed at a time (by hand, tt, 2026-12-21 23:27-23:30 UTC): 2.24 MHz/V as the bench has
+it; 0.86 with the tails' references ideal; 2.47 with every reference ideal (lecor_obin's loads and the enable
+inverters alone on vdd); 0.63 with lecor_obin's loads on a fixed 1.8 V. So lecor_obin's load resistors on vdd push
+about 2.5 MHz/V alone (the input pair's drains follow vdd, and their capacitance reaches the tank through the
+50 fF input coupling), partly cancelled by its bias current rising with vdd, and lecor_bias's tail references
+add 0.6-1.4 MHz/V. Either alone is over the row. The fix lies in those cells (lecor_obin's loads off vdd, the
+tails' reference independent of the supply) and, at ss_hot, in more rejection of vddo or less of the tank's
+pushing from it. Listed in signoff/pending.
+
+The method checked against open-loop transients (by hand at tt, 2026-12-21 23:57 to 2026-12-22 01:07 UTC; the
+oscillator with its regulator and lecor_bias, vctrl held, 10 mV of sine on one source; the phase modulation fitted
+over every rising zero crossing of the four stages; an estimate of the bound's error, not a bench figure):
+
+| source of the sine | measured, in phase / quadrature (MHz/V) | the bench's static part |
+|---|---|---|
+| vdd, 1 MHz, whole oscillator | 1.728 / -0.044 | bound 2.865 |
+| vddo alone, 1 MHz | 9.77 / -11.62 | S_vddo 9.20 |
+| vref_f alone, 1 MHz | -56.87 / 8.72 | S_vref -58.30 |
+| vdd, rails held, 1 MHz | 1.583 / 0.035 | S_direct 2.54 |
+| vdd, 10 MHz, whole oscillator | 4.05 / -6.01 (7.25) | bound 6.05 |
+| vddo alone, 10 MHz | -37.0 / -30.1 (47.7) | S_vddo 9.20 |
+
+At 1 MHz the bound holds (1.73 against 2.87 MHz/V) because the direct path dominates it; the direct path at
+1 MHz is under its settled static value (part of it is slower than 1 us; not found) and the static pair read in
+the bench's 13 ns window is 7 % under its value settled over 300 ns. vddo's part has a quadrature term the static
+form cannot see: the varactor gates sit on their taps through 30 k and are coupled to the tank through Ca (a
+corner of 10-20 MHz), so the tank's common mode reaches them; at 1 MHz |S_vddo| is 1.6 times the static value
+(0.28 against 0.17 MHz/V after the regulator at tt), and at 10 MHz the static form fails (7.25 against a 6.05
+bound). Before the design comes near the row, the vddo term must carry that high-pass. The divider's half of the
+check is not run.
+
+### Jitter with the regulator's noise
+
+The model bench's jitter estimate (from `.noise` and the impulse sensitivity function, not a simulated figure)
+now sees the regulator: its passive-noise run holds the regulator in the deck, so the varactor gates' noise holds
+vref_f's. Whole run of be682ae (2026-12-22), against that of e54821a:
+
+| share (fs) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| oscillator, varactor gate bias (now with vref_f's noise) | 243 (43) | 320 (54) | 190 (35) |
+| oscillator, tail mirror diodes | 130 (59) | 125 (43) | 110 (108) |
+| total, rms 10 kHz to 40 MHz | 428 (338) | 526 (407) | 377 (329) |
+
+vref_f's noise (an estimate from the devices' models, tt, full load: about 540 nV/rtHz at 100 kHz and 110 at
+1 MHz) reaches the taps whole, and the taps carry about -58 MHz/V. The total stays under the stretch row's 1.2 ps
+and the specification's 1.5 ps. The tail mirror's share doubled at tt and ss_hot; the mirror is now a W 4
+diode into M5's 176 (x44, 2.2 mA) against W 2 into 80 (x40) before; the cause was not isolated. vddo's own noise on the coils' centre
+taps (S_vddo about 9-14 MHz/V) is not in the estimate. A larger filter capacitor in lecor_vreg (0.4 pF now) would
+cut vref_f's share; not tried.
+
+### The crossing corners on the rails
+
+`make crossings` was started once on the committed cells (2026-12-22 01:20 UTC) and ran osc and pfdcp at the
+eight crossings (one bench at a time, two ngspice a bench). Its remaining benches, one at a time, would have taken
+about two hours more, so it was stopped after pfdcp, and arm, startup and div ran through the same command
+with three benches at once (`signoff sim signoff/crossings/lecor-crossings.toml arm startup div -j 3 --out
+build/crossings2 --corner <the eight>`, 02:33 UTC on). Schematic with the array extracted.
+
+| figure | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| fmin (GHz, at most 3.12) | 2.6753 | 2.9982 | 2.9907 | 2.6785 | 2.8235 | 2.8325 | 2.8262 | 2.8313 |
+| fmax (GHz, at least 3.28) | 3.3314 | 3.6769 | 3.6743 | 3.3442 | 3.5056 | 3.5046 | 3.5035 | 3.4955 |
+| overlap (%, at least 20) | 33.3 | 28.9 | 37.6 | 35.1 | 37.0 | 28.4 | 40.6 | 31.8 |
+| Kvco at the lock point (MHz/V) | 87.7 | 76.2 | 79.0 | 85.8 | 89.9 | 80.8 | 81.1 | 71.2 |
+| oxide stress (V, at most 1.95; 1.89 V supplies only) | | | | | | | 1.891 | **1.960** |
+| spur (dBc, at most -40) | -90.7 | -89.0 | -92.8 | -99.2 | -94.3 | -98.4 | -95.2 | -87.0 |
+| c2_total (pF, 1.2-2.2) | 1.708 | 1.427 | 1.547 | 1.617 | 1.971 | 1.869 | 1.858 | 1.724 |
+| startup_forward (ring start, ns) | 1 (176) | 1 (101) | 1 (115) | 1 (113) | 1 (132) | 1 (144) | 1 (92) | 1 (99) |
+
+Every range row holds at every crossing, and the ring now starts forward at all eight (ss_cold, ss_rc_low and
+sf_cold had read 0 on the vdd rail in the crossings' first run). **Miss: oxide stress 1.960 V at fs_hot** (1.890 V
+there on the vdd rail): the top varactor slice's Vgs, band 0, strong coupling, the window's top. Cause: its tap is
+vref_f itself, which rises with temperature through xa2's offset (above), and the recentred tank swings more.
+Listed in signoff/pending (crossing-vox-fs-hot); the fix is vref_f's drift taken out of xa2, or that slice's tap
+set under vref_f with the range and Kvco re-run. The div and arm rows at the crossings: below, as far as that run
+reached.
+
+### CI's cost with the regulator
+
+The whole `.ci/run` of be682ae in a clean clone with an empty HOME (2026-12-22 01:38-03:02 UTC; `lscpu`: Intel(R)
+Xeon(R) Processor @ 2.00GHz, 8 cores) ended rc 0: array SIGNOFF PASS, lecor SIGNOFF OPEN (45 of 46 rows, osc_push
+pending; 5 of 5 faults caught), in 83.9 minutes and 397.1 CPU-minutes (23524.9 s user + 303.3 s system). It was
+not alone: the crossing corners' runs (two to six ngspice) and, until about 02:00 UTC, other start-up runs
+went beside it, so its wall time is long and its CPU time somewhat high (the host's 8 cores were shared by up to
+21 processes). The run of e68ac8b, alone on the same host, took 48.1 minutes and 297.8 CPU-minutes. The benches'
+own CPU (their cpu_s lines, minutes), e68ac8b -> be682ae:
+
+| bench | before | now | why |
+|---|---|---|---|
+| model | 43.6 | 68.2 | the light start-up deck at 250 ns, the regulator in every oscillator deck, shared-host time |
+| loop | 55.2 | 58.3 | the regulator in the deck |
+| phases | 30.1 | 41.0 | the regulator in each of 20 decks |
+| osc | 28.6 | 38.0 | the regulator in each deck |
+| startup | 14.8 | 36.3 | 250 ns against 130 (the regulator's start) |
+| pfdcp | 25.7 | 33.8 | the oscillator's runs with the regulator |
+| ripple | 7.2 | 13.2 | three pairs of copies, the pump and the detector run |
+| vreg | - | 2.7 | new |
+| fault cc_rb_swapped | 16.4 | 32.1 | its start-up runs at 250 ns |
+| faults vreg_inputs_swapped, vreg_snubber_r_missing | - | 5.5 | new |
+
+Not split: how much of the rise is the shared host's. By the ratio of the two hosts seen (224.9 against 464
+CPU-minutes for one commit), the run is about 193 CPU-minutes on the faster host: within the 240 allowed, over the
+150 aimed at. The start-up deck (36.3 minutes, and 32.1 in its fault) is the largest new cost: a start from the
+supply's ramp now waits for the regulator. The power row, met in the same run (57.62 mW at tt against 60),
+carries the regulator: 0.58 mW more than e68ac8b's 57.04 with the tails at 2.2 mA.
