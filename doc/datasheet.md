@@ -210,32 +210,34 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 transient. The model bench refers the noise of each source, from `.noise` runs of its devices at their bias points
 in a cycle and from the oscillator's impulse sensitivity, to where it enters the loop, shapes it by the loop
 fitted at the corner and integrates it from 10 kHz to 40 MHz at 3.2 GHz. The shares add in power. The table is
-from the model bench at each corner in the whole sign-off run of commit e54821a (2026-12-21, 12:53-14:09 UTC,
-model fitted to the schematic with the array extracted).
+from the model bench at each corner in the whole sign-off run of commit be682ae (2026-12-22, 01:38-03:02 UTC,
+model fitted to the schematic with the array extracted). The oscillator's varactor gates sit on taps from the
+regulator's filtered reference vref_f, and its noise is in their share.
 
 | source | tt (fs) | ss_hot (fs) | ff_cold (fs) |
 |---|---|---|---|
+| oscillator, varactor gate bias (with vref_f's noise) | 243 | 320 | 190 |
 | reference | 223 | 213 | 229 |
-| charge pump | 169 | 231 | 130 |
-| divider | 109 | 160 | 110 |
+| charge pump | 163 | 226 | 125 |
+| oscillator, tail mirror diodes | 130 | 125 | 110 |
+| divider | 110 | 160 | 110 |
 | phase detector | 95 | 150 | 78 |
-| loop filter resistor | 66 | 85 | 53 |
-| oscillator, tail mirror diodes | 59 | 43 | 108 |
-| oscillator, varactor gate bias | 43 | 54 | 35 |
-| oscillator, cross pairs | 42 | 53 | 37 |
-| oscillator, coils, banks and other passives | 33 | 41 | 31 |
-| oscillator, tails | 34 | 31 | 39 |
-| oscillator, coupling pairs | 28 | 32 | 27 |
+| loop filter resistor | 67 | 86 | 53 |
+| oscillator, tails | 43 | 39 | 41 |
+| oscillator, cross pairs | 38 | 46 | 34 |
+| oscillator, coils, banks and other passives | 31 | 35 | 29 |
+| oscillator, coupling pairs | 25 | 28 | 25 |
 | output buffers | 20 | 23 | 18 |
-| total, rms 10 kHz to 40 MHz | 338 | 407 | 329 |
+| total, rms 10 kHz to 40 MHz | 428 | 526 | 377 |
 
 The specification's limit is 1.5 ps (1.2 ps as a stretch row).
 
 The reference is taken at -130 dBc/Hz at 10 kHz from a 100 MHz carrier, falling 10 dB a decade towards a floor of
 -150 dBc/Hz. Inside the loop's bandwidth it reaches the outputs 30 dB higher (N = 32). Its share scales with the
-reference's rms phase noise, so a reference 6 dB worse at every offset gives 446 fs for that share and about 514 fs
-in total at tt. The estimate covers the IP up to its phase outputs. It holds no noise of the supply, of lecor_bias
-or of the receiver's clock wiring and samplers. Periodic jitter from supply ripple is given under Integration.
+reference's rms phase noise, so a reference 6 dB worse at every offset gives 446 fs for that share and about 577 fs
+in total at tt. The estimate covers the IP up to its phase outputs. It holds the regulator's noise on the varactor
+taps (vref_f), but no noise of the supply, of vddo on the coils' centre taps, of lecor_bias or of the receiver's
+clock wiring and samplers. Periodic jitter from supply ripple is given under Integration.
 
 ![Phase noise by source at tt, estimate, whole sign-off run of commit e54821a](plots/phase_noise_tt.png)
 
@@ -364,8 +366,8 @@ never gives a pulse narrower than 40 % of a period.
 
 | plot | content | run, kind |
 |---|---|---|
-| plots/tuning_tt.png | every band's frequency over the control voltage at tt | oscillator bench at tt, schematic with the array extracted |
-| plots/lock_tt.png | control voltage and divider phase error in the settling run at tt | loop bench at tt, settling run, schematic with the array extracted and a fitted oscillator |
+| plots/tuning_tt.png | every band's frequency over the control voltage at tt | oscillator bench at tt in the whole sign-off run of be682ae (drawn by benches/plot.py), schematic with the array extracted |
+| plots/lock_tt.png | control voltage and divider phase error in the settling run at tt | loop bench at tt in the whole sign-off run of be682ae (drawn by benches/plot.py), settling run, schematic with the array extracted and a fitted oscillator |
 | plots/phase_noise_tt.png | phase noise by source at tt | model bench of the whole sign-off run of commit e54821a, estimate |
 | plots/startup_timing.png | states and controls from reset to lock at the three corners | simulation view, model with the RTL |
 | plots/layout_array.png | the drawn capacitor array | layout/array.py |
