@@ -98,7 +98,7 @@ noiseless transient (doc/plots/phase_noise_tt.png).
 The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
 the skewed corners at both temperature ends) were run outside CI on each block's shortest bench
 (doc/corners.md, `make crossings`). On the regulated rails (2026-12-22, design notes, "The crossing corners on the
-rails") every range row, the spur, c2_total and startup_forward held at all eight; the oscillator's oxide stress
+rails") every range row, the spur, c2_total, startup_forward and the div and arm benches' rows held at all eight; the oscillator's oxide stress
 reads 1.960 V at fs_hot (1.89 V, 125 °C) against 1.95, listed in `signoff/pending` with the oxide stress under
 lecor_bias's own spread and the sampler's timing offset at two crossings.
 

@@ -244,10 +244,16 @@ build/crossings2 --corner <the eight>`, 02:33 UTC on). Schematic with the array 
 | spur (dBc, at most -40) | -90.7 | -89.0 | -92.8 | -99.2 | -94.3 | -98.4 | -95.2 | -87.0 |
 | c2_total (pF, 1.2-2.2) | 1.708 | 1.427 | 1.547 | 1.617 | 1.971 | 1.869 | 1.858 | 1.724 |
 | startup_forward (ring start, ns) | 1 (176) | 1 (101) | 1 (115) | 1 (113) | 1 (132) | 1 (144) | 1 (92) | 1 (99) |
+| div_toggle (GHz, at least 3.85) | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 |
+| sampler_modes, sampler_clock_loss | 1, 7 | 1, 7 | 1, 7 | 1, 7 | 1, 7 | 1, 7 | 1, 7 | 1, 7 |
+| sampler's offset (ps, planned 10) | 17.5 | 2.5 | 12.5 | 2.5 | 7.5 | 7.5 | 2.5 | 7.5 |
+| arm_wrong_way (at most 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Every range row holds at every crossing, and the ring now starts forward at all eight (ss_cold, ss_rc_low and
 sf_cold had read 0 on the vdd rail in the crossings' first run). **Miss: oxide stress 1.960 V at fs_hot** (1.890 V
 there on the vdd rail): the top varactor slice's Vgs, band 0, strong coupling, the window's top. Cause: its tap is
 vref_f itself, which rises with temperature through the offset of lecor_vreg's second amplifier (design notes, "The oscillator on regulated rails"), and the recentred tank swings more.
 Listed in signoff/pending (crossing-vox-fs-hot); the fix is vref_f's drift taken out of xa2, or that slice's tap
-set under vref_f with the range and Kvco re-run. 
+set under vref_f with the range and Kvco re-run. The div and arm benches (no regulator in them) read as before;
+the sampler's offset is still over its plan at ss_cold and ss_rc_low (signoff/pending, sampler-offset-10ps). The
+second call ran 02:33-03:18 UTC.
