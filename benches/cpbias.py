@@ -54,9 +54,15 @@ def tian_loop_gain(v_drv, v_load, i_drv, i_load):
     return (tv * ti - 1) / den
 
 
+class NoMargin(MeasureError):
+    """The loop gain has no margin to take (not above 1 at the grid's lowest frequency, not a negative-feedback
+    loop there, or never falling to 1): a figure the circuit does not have, not a garbled input."""
+
+
 def phase_margin(f, t):
     """(phase margin deg, unity-gain frequency Hz) of a loop gain t(f): the least margin over every crossing
-    of |t| = 1, with the phase unwrapped from the lowest frequency, where t must be above 1 and near 0 deg."""
+    of |t| = 1, with the phase unwrapped from the lowest frequency, where t must be above 1 and near 0 deg
+    (NoMargin otherwise; a garbled input raises a plain MeasureError)."""
     f = np.asarray(f, float)
     t = np.asarray(t, complex)
     if f.ndim != 1 or f.shape != t.shape or f.size < 3:
@@ -69,12 +75,13 @@ def phase_margin(f, t):
     db = 20 * np.log10(mag)
     ph = np.degrees(np.unwrap(np.angle(t)))
     if db[0] <= 0:
-        raise MeasureError(f"phase_margin: loop gain {db[0]:.1f} dB at {f[0]:.3g} Hz, not above 1")
+        raise NoMargin(f"loop gain {db[0]:.1f} dB at {f[0]:.3g} Hz, the grid's lowest: not above 1, so no crossing "
+                       f"from above and no margin (|t| at most {db.max():.1f} dB, at {f[int(np.argmax(db))]:.3g} Hz)")
     if abs(ph[0]) > 60:
-        raise MeasureError(f"phase_margin: phase {ph[0]:.0f} deg at {f[0]:.3g} Hz: not a negative-feedback loop")
+        raise NoMargin(f"loop gain {db[0]:.1f} dB at {ph[0]:.0f} deg at {f[0]:.3g} Hz: not a negative-feedback loop")
     idx = np.nonzero(np.signbit(db[:-1]) != np.signbit(db[1:]))[0]
     if idx.size == 0:
-        raise MeasureError("phase_margin: |t| never falls to 1 on the grid")
+        raise NoMargin(f"loop gain never falls to 1 on the grid ({db[-1]:.1f} dB at {f[-1]:.3g} Hz)")
     best = None
     lf = np.log10(f)
     for k in idx:

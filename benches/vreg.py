@@ -37,7 +37,7 @@ import re
 
 import numpy as np
 
-from cpbias import phase_margin, probe_vectors, probed_copy, read_ac, read_print, subckt_block, worst
+from cpbias import NoMargin, phase_margin, probe_vectors, probed_copy, read_ac, read_print, subckt_block, worst
 from cpbias import probe_gain as loop_gain
 from lecor_meas import MeasureError, read_wrdata
 from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run_many
@@ -198,28 +198,14 @@ def wrapped_margin(pm):
 
 
 def loop_margin(f, t):
-    """(phase margin deg in (-180, 180], unity-gain frequency Hz) of a loop gain t(f), as cpbias.phase_margin.
-    No value (NoValue) when the loop has no margin to take: |t| not above 1 at the grid's lowest frequency,
-    its phase there more than 60 deg from 0 (not a negative-feedback loop), or |t| never falling to 1 on the grid.
-    A garbled input fails (MeasureError)."""
-    f = np.asarray(f, float)
-    t = np.asarray(t, complex)
-    if f.ndim != 1 or f.shape != t.shape or f.size < 3:
-        raise MeasureError("loop_margin: f and t must be equal arrays of three or more points")
-    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(t)) or np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise MeasureError("loop_margin: f must be positive and rising, t finite")
-    if np.any(t == 0):
-        raise MeasureError("loop_margin: loop gain is zero somewhere")
-    db = 20 * np.log10(np.abs(t))
-    ph0 = math.degrees(float(np.angle(t[0])))
-    if db[0] <= 0:
-        raise NoValue(f"loop gain {db[0]:.1f} dB at {f[0]:.3g} Hz, the grid's lowest: not above 1, so no crossing "
-                      f"from above and no margin (|t| at most {db.max():.1f} dB, at {f[int(np.argmax(db))]:.3g} Hz)")
-    if abs(ph0) > 60:
-        raise NoValue(f"loop gain {db[0]:.1f} dB at {ph0:.0f} deg at {f[0]:.3g} Hz: not a negative-feedback loop")
-    if not np.any(db <= 0):
-        raise NoValue(f"loop gain never falls to 1 on the grid ({db[-1]:.1f} dB at {f[-1]:.3g} Hz)")
-    pm, fu = phase_margin(f, t)
+    """(phase margin deg in (-180, 180], unity-gain frequency Hz) of a loop gain t(f), by cpbias.phase_margin.
+    No value (NoValue) when the loop has no margin to take (cpbias.NoMargin: |t| not above 1 at the grid's lowest
+    frequency, its phase there more than 60 deg from 0, or |t| never falling to 1 on the grid). A garbled input
+    fails (MeasureError)."""
+    try:
+        pm, fu = phase_margin(f, t)
+    except NoMargin as e:
+        raise NoValue(str(e)) from e
     return wrapped_margin(pm), fu
 
 
