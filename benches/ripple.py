@@ -36,7 +36,7 @@ from cpbias import read_print  # noqa: E402
 from lecor_meas import MeasureError, crossings, differential_frequency, read_wrdata  # noqa: E402
 from lecor_sim import ROOT, Corner, SimError, deck_text, emit, emit_cost, main_guard, run, run_many  # noqa: E402
 from model.linear import closed_loop, error_tf  # noqa: E402
-from vreg import psrr_at  # noqa: E402
+from vreg import V_LOW, psrr_at  # noqa: E402  (V_LOW: below it vout's current sink falls to 0, as in vreg's loads)
 
 F_RIPPLE = 1e6
 V_RIPPLE_PP = 20e-3
@@ -49,7 +49,6 @@ T_RESET = 2e-9
 T_DIV = 28e-9               # two divider edges (about 14 and 24 ns) and 50 buffer edges after T_DIV_FROM
 T_DIV_FROM = 12e-9
 AC_GRID = (50, 1e5, 1e7)    # points a decade, from, to: around F_RIPPLE
-V_LOW = 0.3                 # vout's current sink falls linearly to 0 below this (benches/vreg.py's loads)
 COPIES = {                  # copy: (rail varied, sign); the others held at their values
     "ohi": ("vo", 1), "olo": ("vo", -1),
     "fhi": ("vf", 1), "flo": ("vf", -1),
@@ -70,11 +69,6 @@ def model_bench():
         if not hasattr(mod, name):
             raise SimError(f"benches/model.py has no {name}: no fitted loop, so no ripple figure")
     return mod
-
-
-def fit_function():
-    """benches/model.py's fit_corner."""
-    return model_bench().fit_corner
 
 
 # measurements

@@ -123,10 +123,10 @@ def test_buffers_straight_through_and_the_sum():
 def test_without_the_fitted_loop_the_bench_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ripple, "HERE", tmp_path)
     with pytest.raises(SimError):
-        ripple.fit_function()
+        ripple.model_bench()
     (tmp_path / "model.py").write_text("x = 1\n")
     with pytest.raises(SimError):
-        ripple.fit_function()
+        ripple.model_bench()
     (tmp_path / "model.py").write_text("def fit_corner():\n    pass\n")
     with pytest.raises(SimError):
         ripple.model_bench()
