@@ -15,7 +15,7 @@ from benches import model as model_bench  # noqa: E402
 from lecor_sim import Corner, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
 import lock_meas  # noqa: E402
-from osc import KICK_I  # noqa: E402
+from osc import start_kicks  # noqa: E402
 
 F_REF = 100e6
 N_DIV = 32
@@ -127,8 +127,7 @@ def xtor_deck(c, band, vlock):
     # a forward-phased charge kick on the four stages (as the osc bench's), so that the ring is running in its
     # mode from the start; an .ic on the tank nodes would have to know the regulated rail's dc at the corner, and
     # one off by 0.35 V drove ~100 mA into the coils and stopped the ring
-    kicks = "\n".join(f"ikick{k} xpll.t{k}n xpll.t{k}p pulse(0 {KICK_I} {10e-12 + k / F_TARGET / 8:.4g} 10p 10p 40p 1)"
-                      for k in range(4))
+    kicks = "\n".join(start_kicks(F_TARGET, prefix="xpll."))
     loads = "\n".join(f"cl{k} ph{k} 0 {LOAD_F:.3g}" for k in range(8))
     body = BENCH_INV + ref_source(c.vdd, t_ref1) + f"""
 vdd vdd 0 {c.vdd}

@@ -199,11 +199,15 @@ def osc_body(corner, band, vctrl_src, strong=False, netlist_text=None, buffers=(
     # start: forward-phased kick, 0.75 pC a stage, stage k k/8 of a period late
     # The kick starts the ring at full swing in its mode. An .ic on the tank nodes would force about 60 mA into
     # the coils at the operating point and take 4 ns to settle.
-    f_guess = 3.5e9 - 37e6 * int(band)     # the band's rough frequency, for the kick spacing
-    for k in range(4):
-        td = 10e-12 + k / f_guess / 8
-        lines.append(f"ikick{k} t{k}n t{k}p pulse(0 {KICK_I} {td:.4g} 10p 10p 40p 1)")
+    lines += start_kicks(3.5e9 - 37e6 * int(band))      # the band's rough frequency, for the kick spacing
     return "\n".join(lines)
+
+
+def start_kicks(f_guess, prefix=""):
+    """Forward-phased charge kicks, KICK_I for 50 ps into each stage's nodes {prefix}t{k}n -> {prefix}t{k}p, stage k
+    k/8 of a period (at f_guess) after stage 0: the ring starts at full swing in its mode, whatever the tanks' dc."""
+    return [f"ikick{k} {prefix}t{k}n {prefix}t{k}p pulse(0 {KICK_I} {10e-12 + k / f_guess / 8:.4g} 10p 10p 40p 1)"
+            for k in range(4)]
 
 
 def _deck(corner, title, body, control):

@@ -9,12 +9,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, run  # noqa: E402
 import lecor_meas as lm  # noqa: E402
-from osc import RAILS  # noqa: E402
+from osc import RAILS, start_kicks  # noqa: E402
 
 F_TARGET = 3.2e9
 TSTEP = 6.25e-12          # 50 steps a cycle
 V_MARGIN = 0.35           # vctrl window 0.35 V .. vdd - 0.35 V
-KICK_I = 15e-3            # forward-phased start kick, 15 mA for 50 ps a stage (as the osc bench)
 PHASES = ["t0p", "t1p", "t2p", "t3p", "t0n", "t1n", "t2n", "t3n"]
 
 # lock search: oscillator with the buffers' input stages only
@@ -70,12 +69,8 @@ def ring_lines(corner, band, vctrl):
              "vcs cpl_strong 0 0",
              "ven tail_en 0 {vdd}"]
     lines += [f"vb{k} b{k} 0 {v if bit else 0}" for k, bit in enumerate(band_bits(band))]
-    f_guess = 3.5e9 - 37e6 * int(band)
     lines.append("* start: forward-phased charge kick, stage k k/8 of a period after stage 0")
-    for k in range(4):
-        td = 10e-12 + k / f_guess / 8
-        lines.append(f"ikick{k} t{k}n t{k}p pulse(0 {KICK_I} {td:.4g} 10p 10p 40p 1)")
-    return lines
+    return lines + start_kicks(3.5e9 - 37e6 * int(band))
 
 
 def search_body(corner, band, vctrl):
