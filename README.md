@@ -97,7 +97,7 @@ noiseless transient (doc/plots/phase_noise_tt.png).
 
 The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
 the skewed corners at both temperature ends) were run outside CI on each block's shortest bench
-(doc/corners.md, `make crossings`). On the regulated rails (2026-12-22, design notes, "The crossing corners on the
+(doc/corners.md, `make crossings`). On the regulated rails (2026-12-22, schematic with the array extracted; design notes, "The crossing corners on the
 rails") every range row, the spur, c2_total, startup_forward and the div and arm benches' rows held at all eight; the oscillator's oxide stress
 reads 1.960 V at fs_hot (1.89 V, 125 °C) against 1.95, listed in `signoff/pending` with the oxide stress under
 lecor_bias's own spread and the sampler's timing offset at two crossings.
@@ -119,7 +119,7 @@ run's figures.
 Then the oscillator went onto its regulated rails (design notes, "The oscillator on regulated rails"): lecor_vreg
 makes vddo (the coils' centre taps, vb, vbb; 35.2 / 32.5 / 34.8 dB of rejection at 1 MHz) and vref_f (the
 varactor taps; 51.5 / 49.6 / 49.9 dB), the tank was recentred on them, and the ripple bench takes the form
-S_rail x PSRR + S_direct. The whole `.ci/run` of be682ae (table above) ended with the oscillator's own pushing
+S_rail x PSRR + S_direct. The whole `.ci/run` of be682ae (table above; schematic with the array extracted) ended with the oscillator's own pushing
 from vdd at 2.80 / 0.96 / 4.54 MHz/V against 0.55, most of it from paths around the regulator (the buffers' input
 stages' loads and the bias cell's references on vdd), and supply_pj at 20.6 / 23.9 / 17.3 ps against 40.3 / 50.8 /
 33.8 before, the divider's delay on vdd most of what is left. The run took 397.1 CPU-minutes with the crossing

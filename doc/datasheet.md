@@ -278,8 +278,8 @@ be682ae (2026-12-22, the loop bench's transistor run, same window) gives 57.62 m
 run. The table's split was not re-run. What changed in it, from the benches of that run and not from a split of
 the loop's run: the oscillator's current now flows through the regulator's pass device (its drop, vdd - vddo,
 about 0.35 V, is spent there instead of in the tanks); the four tanks draw 10.6-11.1 mA from vddo at normal
-coupling (osc bench's deck at dc, 2026-12-22 01:06 UTC) against the table's 11.4 mA; the regulator itself
-takes 115-241 µA (0.2-0.46 mW) with no load (vreg bench), and the varactor taps' four ladders about 0.1 mA from
+coupling (osc bench's deck at dc, 2026-12-22 01:06 UTC, schematic) against the table's 11.4 mA; the regulator
+itself takes 115-241 µA (0.2-0.46 mW) with no load (vreg bench of that whole run, schematic), and the varactor taps' four ladders about 0.1 mA from
 vref_f.
 
 ## Area
@@ -357,7 +357,7 @@ never gives a pulse narrower than 40 % of a period.
 | item | state |
 |---|---|
 | periodic jitter from supply ripple (stretch row) | missed, 17 to 24 ps peak to peak against 1 ps. The oscillator is regulated; the divider and the buffers are not in this release, and the oscillator's own pushing from vdd (0.96 to 4.54 MHz/V) is over its plan of 0.55 |
-| oxide stress with the bias cell's spread | with the oscillator's tails fed by ideal references the largest stress is 1.890 V at ff_cold and 1.960 V at the crossing fs_hot (1.89 V, 125 °C; against 1.95 V), the top varactor slice, whose tap follows vref_f's rise with temperature. With lecor_bias's own currents, which run 11 to 53 % above plan, scratch runs reach 1.92 to 2.15 V in band 0 at the window's top |
+| oxide stress with the bias cell's spread | with the oscillator's tails fed by ideal references the largest stress is 1.890 V at ff_cold (whole run of be682ae) and 1.960 V at the crossing fs_hot (1.89 V, 125 °C; `make crossings`, 2026-12-22; schematic with the array extracted; against 1.95 V), the top varactor slice, whose tap follows vref_f's rise with temperature. With lecor_bias's own currents, which run 11 to 53 % above plan, scratch runs (2026-12-22 01:21-01:31 UTC, schematic) reach 1.92 to 2.15 V in band 0 at the window's top |
 | sampler's timing offset at two crossing corners | +17.5 ps (ss_cold) and +12.5 ps (ss_rc_low) against the 10 ps planned. The sampler still reads all four ring modes right there, and a mode's margin is 39 ps |
 | routed logic | routed with no violation and positive slack at both corners (setup 0.030 ns, hold 0.055 ns). The flow's own LVS (`make lvs`) fails as installed and is not used, and the routed logic has no sign-off DRC or LVS of its own |
 | coils | the coils are pi models with Q = 10 and are not drawn. The frequency range reaches 1.5 % beyond the specification's 3.28 GHz at the top (ss_hot) and 3.9 % below its 3.12 GHz at the bottom (ff_cold) with the array extracted, and a drawn coil's inductance and capacitance must keep within that |
