@@ -2750,3 +2750,12 @@ CPU-minutes for one commit), the run is about 193 CPU-minutes on the faster host
 150 aimed at. The start-up deck (36.3 minutes, and 32.1 in its fault) is the largest new cost: a start from the
 supply's ramp now waits for the regulator. The power row, met in the same run (57.62 mW at tt against 60),
 carries the regulator: 0.58 mW more than e68ac8b's 57.04 with the tails at 2.2 mA.
+
+After that run, three commits made code written twice into one piece, with the decks' text unchanged: cpbias's
+phase_margin raises NoMargin where a loop gain has no margin, and the vreg bench maps it to its own no-value case
+instead of repeating the checks; the start kicks are one function of the osc bench for the osc, phases and loop
+benches; the ripple bench takes the vreg bench's load constant. No whole CI ran on them. `make loop` on a fresh
+clone of 787b670 (2026-12-22 03:24-03:38 UTC, empty HOME, same host, nothing else running) ran to its end in 14.4
+minutes and 22.3 CPU-minutes (1325.0 s user + 10.8 s system), gave the CI run's figures at tt to the printed digit
+(power 57.6159 mW, model_agree 4.16 %, settle_agree 6.52 %) and drew doc/plots/lock_tt.png identical to the
+committed one; the vreg bench at tt (after the margin change, 03:2x UTC) gave the CI run's figures too.
