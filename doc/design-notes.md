@@ -2758,4 +2758,4 @@ benches; the ripple bench takes the vreg bench's load constant. No whole CI ran 
 clone of 787b670 (2026-12-22 03:24-03:38 UTC, empty HOME, same host, nothing else running) ran to its end in 14.4
 minutes and 22.3 CPU-minutes (1325.0 s user + 10.8 s system), gave the CI run's figures at tt to the printed digit
 (power 57.6159 mW, model_agree 4.16 %, settle_agree 6.52 %) and drew doc/plots/lock_tt.png identical to the
-committed one; the vreg bench at tt (after the margin change, 03:2x UTC) gave the CI run's figures too.
+committed one; the vreg bench at tt (after the margin change, ended 03:20 UTC) gave the CI run's figures too.
