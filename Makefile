@@ -74,7 +74,7 @@ signoff: $(PY) layout
 	done; exit $$status
 
 results: $(PY)
-	$(PY) benches/results.py build/signoff/lecor/spec doc/results.md doc/datasheet.md
+	$(PY) benches/results.py build/signoff/lecor/spec doc/results.md doc/datasheet.md README.md
 
 pending:
 	@echo "== signoff/pending (open items, each still run and printed)"; cat signoff/pending

@@ -133,3 +133,68 @@ def test_replace_section_keeps_the_rest():
 def test_replace_section_needs_its_markers(text):
     with pytest.raises(ResultsError):
         results.replace_section(text, [results.BEGIN, results.END])
+
+
+def test_readme_results_known_answer(tmp_path):
+    lines = results.readme_results(spec_copy(tmp_path), configs=CONFIGS)
+    assert lines[0] == results.README_BEGIN and lines[-1] == results.README_END
+    assert "| row | limit | tt | ss_hot | unit | status | kind, bench |" in lines
+    # the same worst figure at each corner as the datasheet's table, each row with its own limit
+    assert line_of(lines, "bw_min")[1:5] == ["at least 1.5", "2.42", "1.627", "MHz"]
+    assert line_of(lines, "bw_max")[1:5] == ["at most 4", "2.59", "2.32", "MHz"]
+    fmin = line_of(lines, "osc_fmin")
+    assert fmin[2:6] == ["2.8339", "2.6867", "GHz", "met"] and fmin[6].endswith(", osc")
+    assert line_of(lines, "c2_total (project)")[2:4] == ["1.8398", "1.4965"]
+    assert line_of(lines, "jitter_stretch (stretch)")[2:4] == ["0.3386", "0.407"]
+    sheet = section(spec_copy(tmp_path / "again"))
+    for name in ("bw_min", "bw_max", "osc_fmin", "c2_total (project)", "jitter_stretch (stretch)"):
+        assert line_of(lines, name)[2:4] == line_of(sheet, name)[3:5]
+
+
+def test_a_row_without_a_figure_fails(tmp_path):
+    folder = spec_copy(tmp_path)
+    kept = [line for line in (folder / "values.csv").read_text().splitlines() if not line.startswith("bw_max,")]
+    (folder / "values.csv").write_text("\n".join(kept) + "\n")
+    with pytest.raises(ResultsError, match="bw_max"):
+        results.readme_results(folder, configs=CONFIGS)
+    with pytest.raises(ResultsError, match="bw_max"):
+        section(folder)
+
+
+@pytest.mark.parametrize("text", [
+    "# Lecor\n\nno markers\n",
+    f"# Lecor\n{results.README_BEGIN}\nold\n",
+    f"# Lecor\n{results.README_END}\nold\n{results.README_BEGIN}\n",
+    f"# Lecor\n{results.BEGIN}\nold\n{results.END}\n",
+], ids=["none", "no end", "reversed", "the datasheet's markers"])
+def test_readme_needs_its_markers(text):
+    with pytest.raises(ResultsError):
+        results.replace_section(text, [results.README_BEGIN, results.README_END],
+                                results.README_BEGIN, results.README_END)
+
+
+def test_readme_section_replaced_and_the_rest_kept():
+    text = f"# Lecor\n\nbefore\n{results.README_BEGIN}\nold table\n{results.README_END}\nafter\n"
+    new = results.replace_section(text, [results.README_BEGIN, "new table", results.README_END],
+                                  results.README_BEGIN, results.README_END)
+    assert new == f"# Lecor\n\nbefore\n{results.README_BEGIN}\nnew table\n{results.README_END}\nafter\n"
+
+
+def test_main_writes_nothing_when_the_readme_has_no_markers(tmp_path, monkeypatch):
+    folder = spec_copy(tmp_path)
+    sheet_of, readme_of = results.characteristics, results.readme_results
+    monkeypatch.setattr(results, "characteristics", lambda spec, array: sheet_of(spec, configs=CONFIGS))
+    monkeypatch.setattr(results, "readme_results", lambda spec, array: readme_of(spec, configs=CONFIGS))
+    out, sheet, readme = tmp_path / "results.md", tmp_path / "datasheet.md", tmp_path / "README.md"
+    out.write_text("old results\n")
+    sheet.write_text(f"# Datasheet\n{results.BEGIN}\nold\n{results.END}\n")
+    readme.write_text("# Lecor\n\nno markers\n")
+    with pytest.raises(ResultsError):
+        results.main(folder, out, sheet, readme)
+    assert out.read_text() == "old results\n"
+    assert sheet.read_text() == f"# Datasheet\n{results.BEGIN}\nold\n{results.END}\n"
+    readme.write_text(f"# Lecor\n{results.README_BEGIN}\nold\n{results.README_END}\nafter\n")
+    results.main(folder, out, sheet, readme)
+    assert line_of(readme.read_text().splitlines(), "bw_min")[2:4] == ["2.42", "1.627"]
+    assert readme.read_text().endswith(f"{results.README_END}\nafter\n")
+    assert line_of(sheet.read_text().splitlines(), "bw_min")[3:5] == ["2.42", "1.627"]
