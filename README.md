@@ -1,180 +1,199 @@
 # Lecor
 
-Lecor is an eight-phase 3.2 GHz clock generator IP for a 12.8 Gb/s wireline receiver, on SKY130 at 1.8 V ±5 %
-from -40 to 125 °C. An integer-N charge-pump loop multiplies a 100 MHz reference by 32. The oscillator is four
-differential LC stages in a ring with phase-shifted capacitive coupling: each stage's coupling pair is driven
-from the next stage through a series capacitor and a gate-bias resistor whose high-pass corner at 3.2 GHz leads
-by 45°, cancelling the stage's 45° lag, so every stage runs at its own resonance and the ring prefers the
-forward mode. Eight CML-to-CMOS buffers give the phases ph0..ph7, 45° (39 ps) apart.
+Lecor is an eight-phase 3.2 GHz clock generator IP for the quarter-rate samplers of a 12.8 Gb/s wireline
+receiver, on SKY130 at 1.8 V ±5 % from -40 to 125 °C. An integer-N charge-pump loop multiplies a 100 MHz
+reference by 32. The oscillator is four differential LC stages in a ring with phase-shifted capacitive coupling.
+Each stage's coupling pair is driven from the next stage through a series capacitor and a gate-bias resistor whose
+high-pass corner at 3.2 GHz leads by 45°, which cancels the stage's 45° lag, so every stage runs at its own
+resonance and the ring prefers the forward mode. Eight CML-to-CMOS buffers give the phases ph0 to ph7, 45°
+(39.06 ps) apart, each with a glitch-free enable.
 
-Every analog block is in transistors (schematic), and the loop locks at every corner. An edge-by-edge loop
-model, fitted at each corner to block runs made in the same bench run, gives the bandwidth, the phase margin and
-the jitter estimate and agrees with the transistors. The logic (rtl/, SystemVerilog) starts the bias and the
-ring under strong coupling, checks the ring's direction through the sampler, searches the band by frequency
-count, closes the loop, flags lock and enables the outputs; it detects loss of lock and loss of the reference
-and carries a register block (doc/logic.md). The capacitor array (lecor_array: the coupling capacitors and
-resistors and the four switched banks) is drawn by one gdstk script (layout/array.py), signed off as a drawn
-block (signoff/array.toml: DRC, LVS, the coupling lead on the extraction), and every bench that holds it
-simulates its extraction. The logic is routed and timed on the kit's sky130hd cells by the stock OpenROAD flow
-(flow/), and view/lecor_view.sv is the whole IP for a chip team's top-level runs (the real logic with a
-behavioural analog part timed by the model at each corner). The datasheet (doc/datasheet.md) tells how to start,
-configure and integrate the IP.
+The analog part (`lecor_pll`, analog/) is hand-written SPICE on the kit's devices, one leaf cell a file. The
+capacitor array `lecor_array` (coupling capacitors and resistors, four switched banks) is drawn by one gdstk script
+and simulated from its extraction. A regulator inside the IP, `lecor_vreg`, makes the oscillator's two rails from
+vdd: vddo for the coils' centre taps and the tanks' bias taps vb and vbb, and vref_f, a filtered reference for the
+varactor taps. It is enabled with the bias by bias_en. The logic `lecor_ctrl` (rtl/, synthesisable SystemVerilog)
+starts the bias and the ring under strong coupling, checks the ring's direction through the sampler, searches the
+band by frequency count, closes the loop, flags lock and enables the outputs. It also detects loss of lock and
+loss of the reference and carries a register block. An edge-by-edge loop model (model/), fitted at each corner to
+block runs made in the same bench run, gives the bandwidth, the phase margin and the jitter estimate, and is held
+against the transistors. The simulation view `lecor_view` (view/) is the whole IP for a chip team's top-level runs.
 
 ```
  ref 100M ─► PFD ─up/dn─► CP ─► LF ─vctrl─► OSC: T0 → T1 → T2 → T3 ─┐  (T3 takes T0 crossed)
              ▲ arm  wide  ▲ cp_en pre cp_code │  ▲ band[3:0] cpl_strong tail_en │
              │            (Icp = V/R_rep)     │  └───────────────────────────────┘
+             │                                │  ▲ coils' centre taps, vb, vbb: vddo
+             │                                │  ▲ varactor taps: vref_f
              │                                ▼ 8 tank phases
          div 100M ◄─ DIV ÷2 ÷2 (TSPC) ÷2 ÷2 ÷2 (static) ◄─ ck0     OBUF ×8: CML→CMOS, retimed enable
              │         └─ cnt 400M (÷8 node)                DLOAD ×7 ◄─ ck1..7  └─► ph0..ph7, 20 fF each
              ▼                                  SAMPLER ◄─ ck0..ck3 ─► ord[2:0]
+  VREG (lecor_vreg, on vdd, enabled by bias_en) ─► vddo ≈ 1.45 V, vref_f ≈ 1.30 V to the four tanks
   BIAS: self-biased reference with start-up ─► tails (regeneration, coupling), OBUF, SAMPLER
   LOGIC (lecor_ctrl): clk_ref div cnt ord wide, register bus ─► sequencer, band search, lock, lor ─► bias_en
         tail_en cpl_strong band cp_en pre cp_code arm out_en; lock cal_fail order_fail lor
 ```
 
+## Blocks
+
+| cell | function |
+|---|---|
+| lecor_tank, lecor_coil | one LC stage: lvt cross pair, coupling pair on its own tail, three varactor slices on taps of vref_f, fixed MIM; the coil is a pi model (Q 10), never drawn |
+| lecor_array | the drawn block: eight coupling capacitors and resistors, four 4-bit switched banks |
+| lecor_osc | the four stages, their coils and the array (level above) |
+| lecor_vreg | PMOS pass regulator with its own delta-Vgs reference on the rail (vddo) and a native-follower reference output (vref_f) |
+| lecor_bias | self-biased current reference with start-up: the tails', buffers' and sampler's currents |
+| lecor_pfd | tri-state detector with its reset path, the armed pulse cut and the wide flag |
+| lecor_cp, lecor_lf | current-steering pump with replica-biased dummy branch (Icp = V_mid / R_rep) and the second-order filter |
+| lecor_obuf, lecor_obin | CML-to-CMOS buffer with the retimed enable; lecor_obin is its input stage, all that a tank node sees |
+| lecor_div, lecor_dload | TSPC ÷2 ÷2 and three static ÷2 stages; the dummy load on the other seven phases |
+| lecor_sampler | sense latches that read the ring's mode on ck0's rising edge, with a clock-loss detector |
+| lecor_pll | the whole analog part (level above) |
+| lecor_ctrl | the logic, with lecor_lor, the registers, the counter and the synchronisers |
+
 ## Results
 
-Figures of one whole `make test` through `.ci/run` in a clean clone with an empty HOME (2026-12-22 01:38-03:02
-UTC, commit be682ae, 83.9 minutes and 397.1 CPU-minutes on 8 cores of an Intel Xeon at 2.00 GHz, with the crossing
-corners' runs beside it; doc/results.md lists every row at every corner). Transistor figures are from the
-schematic with the drawn array's extraction in every bench that holds lecor_array (osc, startup, pfdcp, looplin,
-loop, model, ripple, phases, outen); model figures are from the loop model fitted to those block runs at the same
-corner; the logic's from the RTL in Icarus and from its routed netlist. The oscillator's tanks run on vddo and
-vref_f from lecor_vreg inside lecor_pll. The drawn array's configuration ended SIGNOFF PASS (DRC zero in the kit's
-KLayout deck and Magic's rules, LVS match, the coupling-lead row met, its fault caught; 26,830 um2). lecor's ended
-SIGNOFF OPEN, not signed off: 45 of 46 rows met and every fault caught (5 of 5); the project row osc_push (the
-oscillator's pushing from vdd at 1 MHz) is missed and listed in `signoff/pending` with the other open items. The
-lock rests on two runs a corner (bench loop): a settling run of the transistor detector, pump and filter around an
-oscillator and divider fitted at the corner (within 22, 30 and 33 ps at tt, ss_hot and ff_cold), and ten reference
-cycles of the whole loop in transistors from lock with a 0.5 ns step (32 cycles in each).
+The last whole run is `make test` through `.ci/run` at commit be682ae, in a clean clone with an empty HOME,
+2026-12-22 01:38-03:02 UTC: 83.9 minutes and 397.1 CPU-minutes on an 8-core `Intel(R) Xeon(R) Processor @
+2.00GHz`, shared with the crossing corners' runs. The drawn array's configuration ended SIGNOFF PASS (DRC zero in
+the kit's KLayout deck and Magic's rules, LVS match, its lead row met, its fault caught; 26,830 µm²). Lecor's ended
+SIGNOFF OPEN, which is not signed off: 45 of 46 rows met and 5 of 5 faults caught, with the project row osc_push
+missed and listed in signoff/pending. The column kind gives what each figure comes from: the schematic with the
+drawn array's extraction wherever a bench holds lecor_array, the loop model fitted to those block runs at the same
+corner, the RTL in Icarus, or the routed logic. The lock rests on two runs a corner: a settling run of the
+transistor detector, pump and filter around an oscillator and divider fitted at the corner, and ten reference
+cycles of the whole loop in transistors from lock with a 0.5 ns step. doc/results.md lists every row at every
+corner and temperature.
 
-| row | limit | tt | ss_hot | ff_cold | kind, bench |
-|---|---|---|---|---|---|
-| osc_fmin: lowest band's bottom | ≤ 3.12 GHz | 2.832 | 2.683 | 2.998 | schematic, array extracted, osc (worst of -40 and 125 °C) |
-| osc_fmax: highest band's top | ≥ 3.28 GHz | 3.500 | 3.3294 | 3.686 | schematic, array extracted, osc (worst of -40 and 125 °C) |
-| osc_overlap: adjacent bands | ≥ 20 % | 30.1 | 26.7 | 33.4 | schematic, array extracted, osc (worst of -40 and 125 °C) |
-| bw_min, bw_max: closed-loop -3 dB | 1.5-4 MHz | 2.37, 2.53 | 2.13, 1.78 | 2.45, 2.67 | model, at both extreme lock points |
-| pm: phase margin | ≥ 50° | 57.3, 60.0 | 60.2, 62.0 | 54.9, 57.8 | model, at both extreme lock points |
-| jitter: 10 kHz-40 MHz, rms | ≤ 1.5 ps | 0.428 | 0.526 | 0.377 | model, estimate from .noise and the ISF |
-| coldstart: reset to lock flag | ≤ 30 us | 14.975 | 14.975 | 14.975 | model with the RTL in Icarus (start-up deck at the corner) |
-| spur: reference spur | ≤ -40 dBc | -92.4 | -90.7 | -84.9 | schematic, array extracted, pfdcp (worst of -40 and 125 °C) |
-| spacing: adjacent-phase error | ≤ 5° | 2.72 | | | schematic, array extracted, phases (worst of 20 mismatch samples, tt) |
-| min_pulse: narrowest pulse, outputs toggled | ≥ 40 % | 47.5 | 46.6 | 48.5 | schematic, array extracted, outen (40 toggles over a vernier) |
-| power: whole loop, loaded buffers | ≤ 60 mW | 57.6 | | | schematic, array extracted, loop transistor run (tt only; 55.1 at ss_hot, 61.1 at ff_cold) |
-| lock_tt, lock: loop locks | = 1 | 1 | 1 | 1 | schematic, array extracted, loop: settling run and transistor run |
-| model_agree: model against transistors | ≤ 20 % | 4.16 | 3.96 | 5.22 | model against schematic, loop transistor run |
-| logic_cases, logic_failures, logic_reset_x | ≥ 6, = 0, = 0 | 39, 0, 0 | | | RTL in Icarus: cocotb cases around the model at tt; reset test |
-| route_violations, setup_slack, hold_slack | = 0, ≥ 0, ≥ 0 ns | 0, 0.030, 0.055 | | | routed logic, flow (the kit's OpenROAD flow on sky130hd; worse of its slow and fast corners) |
-| jitter_stretch (stretch) | ≤ 1.2 ps | 0.428 | 0.526 | 0.377 | model, estimate |
-| supply_pj (stretch): 20 mV at 1 MHz | ≤ 1 ps pk-pk | 20.6 | 23.9 | 17.3 | model from measured pushing and delays (missed; gates nothing) |
-| settle_agree (project, SR-3) | ≤ 20 % | 6.52 | 8.83 | 4.31 | model against schematic, loop settling run |
-| osc_vox (project, DR-7): oxide stress | ≤ 1.95 V at ff_cold | | | 1.890 | schematic, array extracted, osc, strong coupling, -40 and 125 °C |
-| startup_forward (project, DR-8) | = 1 | 1 | 1 | 1 | schematic, array extracted, startup: supply ramp, real bias, no .ic, mismatch |
-| c2_total (project, DR-3) | 1.2-2.2 pF | 1.80-1.92 | 1.54-1.71 | 1.43-1.56 | schematic, array extracted, pfdcp (-40 and 125 °C) |
-| div_toggle (project, DR-10) | ≥ 3.85 GHz | 4.6 | 4.6 | 4.6 | schematic, div (4.6 GHz is the highest tested) |
-| sampler_modes, sampler_clock_loss (project) | = 1, = 7 | 1, 7 | 1, 7 | 1, 7 | schematic, div |
-| arm_wrong_way (project, DR-6) | = 0 | 0 | 0 | 0 | schematic, arm (+3 ns, -3 ns steps and a ten-cycle pause) |
-| osc_push (project, SR-6, SR-10): oscillator's pushing from vdd at 1 MHz | ≤ 0.55 MHz/V | 2.80 | 0.96 | 4.54 | schematic, ripple: static copies and the regulator's AC run (missed, pending) |
-| vreg_psrr_vddo, vreg_psrr_vref (project): rejection at 1 MHz, oscillator's load | ≥ 28, ≥ 46 dB | 35.2, 51.5 | 32.5, 49.6 | 34.8, 49.9 | schematic, ripple: AC run of lecor_vreg |
-| vreg_pm, vreg_vout, vreg_dropout (project) | ≥ 45°, 1.40-1.55 V, ≤ 0.2 V | 52.9, 1.451-1.460, 0.073 | 54.4, 1.440-1.467, 0.072 | 51.1, 1.461-1.483, 0.078 | schematic, vreg (-40 and 125 °C) |
-| vreg_settle, vreg_settle_ref, vreg_iq (project) | ≤ 0.32 us, ≤ 0.32 us, ≤ 330 uA | 0.178, 0.236, 190 | 0.273, 0.313, 159 | 0.145, 0.181, 241 | schematic, vreg (-40 and 125 °C) |
-| view_coldstart (project): view against model | ≤ 10 % | 0.0 | 0.0 | 0.0 | simulation view in Icarus against the model's cold start |
-| view_states, view_state_gap, view_order, view_lor (project) | = 1, ≤ 0.01 us, = 1, = 1 | 1, 0, 1, 1 | 1, 0, 1, 1 | 1, 0, 1, 1 | simulation view in Icarus |
-| lead (array, SR-4): coupling lead at 3.2 GHz, eight paths | 30-60° | 45.2 | 37.2 | 53.1 | extracted array alone, coupling devices at their bias (benches/lead.sp) |
+<!-- results: generated by `make results` (benches/results.py); edits between the markers are lost -->
 
-Own figures, not rows (the same run): search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd); lock band 5 / 2 / 9
-at 0.714 / 0.962 / 0.599 V, Kvco there 87 / 83 / 87 MHz/V; Icp 296 / 237 / 369 uA; C2 in total 1.80-1.92 /
-1.54-1.71 / 1.43-1.56 pF; start-up deck: ring 110 / 175 / 67 ns after the supply (the regulator's start, from the
-supply's ramp, sets it), forward mode; the routed logic 1,847 cells, 30,340 um2. Range margins on the extracted
-array: 1.5 % beyond 3.28 GHz at the top (ss_hot, 125 °C), 3.9 % below 3.12 GHz at the bottom (ff_cold, 125 °C).
-The ripple's parts at 1 MHz: the divider 12.3-20.5 ps, the buffers 1.4-2.7, the oscillator 0.7-3.4, the pump
-0.002-0.17 ps. The cold start is the same at the three corners because lock comes only at the end of
-a count window: BIAS at 0.025 us, ORDER 1.725, SEARCH 2.295, LOCKWAIT 10.835, LOCKED 14.975 us (doc/logic.md);
-the simulation view gives the same instants and returns lock 4.82 us after the reference comes back. Random
-jitter and phase noise are estimates from simulated sensitivities and device noise, never figures from a
-noiseless transient (doc/plots/phase_noise_tt.png).
+Sign-off run `signoff run signoff/lecor.toml` at commit be682ae, tables written 2026-12-22 02:29 UTC, with the drawn array's own run (signoff/array.toml) for its row. A corner's column holds its worst figure over both temperature ends and the mismatch samples. Jitter figures are estimates.
 
-The crossing corners the specification allows (slow cold, fast hot at low supply, passives against transistors,
-the skewed corners at both temperature ends) were run outside CI on each block's shortest bench
-(doc/corners.md, `make crossings`). On the regulated rails (2026-12-22, schematic with the array extracted; design notes, "The crossing corners on the
-rails") every range row, the spur, c2_total, startup_forward and the div and arm benches' rows held at all eight; the oscillator's oxide stress
-reads 1.960 V at fs_hot (1.89 V, 125 °C) against 1.95, listed in `signoff/pending` with the oxide stress under
-lecor_bias's own spread and the sampler's timing offset at two crossings.
+| row | limit | tt | ss_hot | ff_cold | unit | status | kind, bench |
+|---|---|---|---|---|---|---|---|
+| osc_fmin | at most 3.12 | 2.8321 | 2.6829 | 2.998 | GHz | met | schematic, lecor_array extracted, osc |
+| osc_fmax | at least 3.28 | 3.5002 | 3.3294 | 3.686 | GHz | met | schematic, lecor_array extracted, osc |
+| osc_overlap | at least 20 | 30.1 | 26.7 | 33.4 | % | met | schematic, lecor_array extracted, osc |
+| bw_min | at least 1.5 | 2.365 | 1.78 | 2.452 | MHz | met | model, lecor_array extracted, model |
+| bw_max | at most 4 | 2.526 | 2.133 | 2.672 | MHz | met | model, lecor_array extracted, model |
+| pm | at least 50 | 57.27 | 60.24 | 54.85 | deg | met | model, lecor_array extracted, model |
+| jitter | at most 1.5 | 0.428 | 0.5256 | 0.3768 | ps | met | model (estimate), lecor_array extracted, model |
+| coldstart | at most 30 | 14.975 | 14.975 | 14.975 | us | met | model with the RTL, lecor_array extracted, model |
+| spur | at most -40 | -92.429 | -90.744 | -84.876 | dBc | met | schematic, lecor_array extracted, pfdcp |
+| spacing | at most 5 | 2.723 |  |  | deg | met | schematic, lecor_array extracted, phases |
+| min_pulse | at least 40 | 47.51 | 46.64 | 48.51 | % | met | schematic, lecor_array extracted, outen |
+| power | at most 60 | 57.616 |  |  | mW | met | schematic, lecor_array extracted, loop |
+| lock_tt | at least 1 | 1 |  |  |  | met | schematic (settling run with a fitted oscillator, and transistor run), lecor_array extracted, loop |
+| lock | at least 1 | 1 | 1 | 1 |  | met | schematic (settling run with a fitted oscillator, and transistor run), lecor_array extracted, loop |
+| model_agree | at most 20 | 4.16 | 3.96 | 5.22 | % | met | model against schematic, lecor_array extracted, loop |
+| logic_cases | at least 6 | 39 |  |  |  | met | RTL, logic |
+| logic_failures | at most 0 | 0 |  |  |  | met | RTL, logic |
+| logic_reset_x | at most 0 | 0 |  |  |  | met | RTL, logic |
+| route_violations | at most 0 | 0 |  |  |  | met | routed logic, flow |
+| setup_slack | at least 0 | 0.03 |  |  | ns | met | routed logic, flow |
+| hold_slack | at least 0 | 0.055 |  |  | ns | met | routed logic, flow |
+| jitter_stretch (stretch) | at most 1.2 | 0.428 | 0.5256 | 0.3768 | ps | met | model (estimate), lecor_array extracted, model |
+| supply_pj (stretch) | at most 1 | 20.613 | 23.949 | 17.272 | ps | missed | model, lecor_array extracted, ripple |
+| osc_vox (project) | at most 1.95 |  |  | 1.89 | V | met | schematic, lecor_array extracted, osc |
+| c2_total (project) | at least 1.2, at most 2.2 | 1.9167 | 1.5438 | 1.429 | pF | met | schematic, lecor_array extracted, pfdcp |
+| pfdcp_pm (project) | at least 50 | 58.26 | 60.9 | 59.3 | deg | met | schematic, lecor_array extracted, looplin |
+| startup_forward (project) | at least 1 | 1 | 1 | 1 |  | met | schematic, lecor_array extracted, startup |
+| div_toggle (project) | at least 3.85 | 4.6 | 4.6 | 4.6 | GHz | met | schematic, div |
+| sampler_modes (project) | at least 1 | 1 | 1 | 1 |  | met | schematic, div |
+| sampler_clock_loss (project) | at least 7 | 7 | 7 | 7 |  | met | schematic, div |
+| arm_wrong_way (project) | at most 0 | 0 | 0 | 0 |  | met | schematic, arm |
+| settle_agree (project) | at most 20 | 6.52 | 8.83 | 4.31 | % | met | model against schematic, lecor_array extracted, loop |
+| cp_bias_pm (project) | at least 45 | 62.908 | 64.361 | 60.489 | deg | met | schematic, cpbias |
+| cp_noise_peak (project) | at most 6 | 0.3434 | 0.59917 | 0.32817 | dB | met | schematic, cpbias |
+| view_coldstart (project) | at most 10 | 0 | 0 | 0 | % | met | simulation view (the RTL and a behavioural analog part in Icarus) against the model, view |
+| view_states (project) | at least 1 | 1 | 1 | 1 |  | met | simulation view (the RTL and a behavioural analog part in Icarus) against the model, view |
+| view_state_gap (project) | at most 0.01 | 0 | 0 | 0 | us | met | simulation view (the RTL and a behavioural analog part in Icarus) against the model, view |
+| view_order (project) | at least 1 | 1 | 1 | 1 |  | met | simulation view (the RTL and a behavioural analog part in Icarus) against the model, view |
+| view_lor (project) | at least 1 | 1 | 1 | 1 |  | met | simulation view (the RTL and a behavioural analog part in Icarus) against the model, view |
+| osc_push (project) | at most 0.55 | 2.803 | 0.956 | 4.536 | MHz/V | missed | schematic (static copies and the regulator's AC run), lecor_array extracted, ripple |
+| vreg_psrr_vddo (project) | at least 28 | 35.24 | 32.45 | 34.79 | dB | met | schematic (AC run), lecor_array extracted, ripple |
+| vreg_psrr_vref (project) | at least 46 | 51.47 | 49.61 | 49.94 | dB | met | schematic (AC run), lecor_array extracted, ripple |
+| vreg_pm (project) | at least 45 | 52.928 | 54.356 | 51.094 | deg | met | schematic, vreg |
+| vreg_vout (project) | at least 1.4, at most 1.55 | 1.4515 | 1.4401 | 1.4613 | V | met | schematic, vreg |
+| vreg_dropout (project) | at most 0.2 | 0.073023 | 0.071952 | 0.078001 | V | met | schematic, vreg |
+| vreg_settle (project) | at most 0.32 | 0.17829 | 0.27292 | 0.14533 | us | met | schematic, vreg |
+| vreg_settle_ref (project) | at most 0.32 | 0.23554 | 0.31303 | 0.1805 | us | met | schematic, vreg |
+| vreg_iq (project) | at most 330 | 189.72 | 159.16 | 241.42 | uA | met | schematic, vreg |
+| lead | at least 30, at most 60 | 45.177 | 37.231 | 53.053 | deg | met | extracted array alone, lead |
 
-After that run the pump's replica-bias loops were compensated and the benches made cheaper: the whole CI of
-a9229e2 (2026-12-21 16:14-17:22 UTC, same host, a release run beside it for 44 minutes) ended SIGNOFF PASS for
-both configurations in 67.6 minutes and 409.0 CPU-minutes, with the new project rows cp_bias_pm (least phase
-margin of the pump's bias loops, ≥ 45°: 62.9 / 64.4 / 60.5), cp_noise_peak (the pump's output-noise peak over its
-floor, ≤ 6 dB: 0.34 / 0.60 / 0.33) and pfdcp_pm (the loop's phase margin from the pfdcp bench's fits, ≥ 50° at
--40 °C: 59.0 / 61.9 / 59.4), jitter 0.334 / 0.402 / 0.326 ps (estimate) and power 57.03 mW at tt.
+<!-- end of results -->
 
-Then CI was cut by a third: the whole `.ci/run` of e68ac8b in a clean clone with an empty HOME, alone on the
-same host (2026-12-21 20:18-21:06 UTC, Intel Xeon Processor @ 2.00GHz, 8 cores), ended SIGNOFF PASS for both
-configurations in 48.1 minutes and 297.8 CPU-minutes, against 75.9 and 471.9 for e54821a (design notes, "CI's
-cost after the second cuts"). Its figures (schematic with the drawn array extracted; the model's rows from the loop model fitted to those runs) are those of a9229e2's run but the spur (worst -85.29 dBc, the pump's
-tone now summed as the Fourier integral of the waveform) and power (57.04 mW at tt); doc/results.md holds that
-run's figures.
+Own figures of the same run: search preset 0.763 / 0.729 / 0.798 V (6/14 of vdd) at tt / ss_hot / ff_cold; lock
+band 5 / 2 / 9 at 0.714 / 0.962 / 0.599 V, Kvco there 87 / 83 / 87 MHz/V; Icp 296 / 237 / 369 µA; C2 in total
+1.80-1.92 / 1.54-1.71 / 1.43-1.56 pF; settling run locked within 22 / 30 / 33 ps; ring start 110 / 175 / 67 ns
+after the supply in the start-up deck (set by the regulator's start from the supply's ramp), forward mode; range
+margins on the extracted array 1.5 % beyond 3.28 GHz at the top (ss_hot, 125 °C) and 3.9 % below 3.12 GHz at the
+bottom (ff_cold, 125 °C); power 55.05 mW at ss_hot and 61.06 mW at ff_cold (the row is judged at tt); the routed
+logic 1,847 cells, 30,340 µm². The cold start is the same at the three corners because lock comes only at the end
+of a count window: BIAS at 0.025 µs, ORDER at 1.725, SEARCH at 2.295, LOCKWAIT at 10.835 and LOCKED at 14.975 µs.
+The supply ripple's parts at 1 MHz (20 mV peak to peak): the divider 12.3-20.5 ps, the buffers 1.4-2.7, the
+oscillator 0.7-3.4 and the pump 0.002-0.17 ps. Random jitter and phase noise are estimates from simulated
+sensitivities and device noise, never figures of a noiseless transient.
 
-Then the oscillator went onto its regulated rails (design notes, "The oscillator on regulated rails"): lecor_vreg
-makes vddo (the coils' centre taps, vb, vbb; 35.2 / 32.5 / 34.8 dB of rejection at 1 MHz) and vref_f (the
-varactor taps; 51.5 / 49.6 / 49.9 dB), the tank was recentred on them, and the ripple bench takes the form
-S_rail x PSRR + S_direct. The whole `.ci/run` of be682ae (table above; schematic with the array extracted) ended with the oscillator's own pushing
-from vdd at 2.80 / 0.96 / 4.54 MHz/V against 0.55, most of it from paths around the regulator (the buffers' input
-stages' loads and the bias cell's references on vdd), and supply_pj at 20.6 / 23.9 / 17.3 ps against 40.3 / 50.8 /
-33.8 before, the divider's delay on vdd most of what is left. The run took 397.1 CPU-minutes with the crossing
-corners' runs beside it (297.8 for e68ac8b alone): the start-up bench now waits for the regulator's start.
+The crossing corners that the specification allows (slow cold, fast hot at low supply, passives against
+transistors, the skewed corners at both temperature ends) are run outside CI on each block's shortest bench
+(`make crossings`, doc/corners.md). On the cells of be682ae every range row, the spur, c2_total, startup_forward
+and the divider, sampler and armed-detector rows held at all eight. The oxide stress reads 1.960 V at fs_hot
+against 1.95 V, and the sampler's timing offset is over its planned 10 ps at ss_cold and ss_rc_low; both stand in
+signoff/pending.
 
 ## Commands
 
-    make loop    # the loop bench at tt through `signoff sim`: its figures, and doc/plots/lock_tt.png
-    make test    # unit tests, the layout, then `signoff run` whole on every configuration in signoff/, then signoff/pending
+| command | what it does |
+|---|---|
+| `make test` | the unit tests, the layout, then `signoff run`, whole, on every configuration in signoff/, then the open items of signoff/pending. It fails on SIGNOFF FAIL |
+| `make loop` | the loop bench at tt through `signoff sim`, then doc/plots/lock_tt.png. It lists the rows not met and fails only when the bench's own run failed |
+| `make osc` | the oscillator bench at tt, then doc/plots/tuning_tt.png |
+| `make logic` | the logic's bench: the reset test in Icarus and the cocotb cases around the model |
+| `make flow` | the logic through the kit's stock OpenROAD flow, then doc/plots/layout_logic.png |
+| `make view` | the simulation view against the model at the three corners, then doc/plots/startup_timing.png |
+| `make layout` | the array's GDS (in the build folder, never committed) and doc/plots/layout_array.png |
+| `make results` | doc/results.md, the datasheet's characteristics table and this README's results table, from the last sign-off run |
+| `make crossings` | the crossing corners, outside CI |
+| `make unit` | the unit tests alone |
 
-`make loop` runs to its plot whenever the bench itself ran, lists the rows not met, and fails only when a run
-failed. Within `make test` each configuration's `signoff run` has an empty run cache (LECOR_RUN_CACHE,
-benches/run_cache.py): a deck that another bench already ran in that run, with the same lines and the same cells
-that it reaches, takes that run's outputs, and each bench lists the runs it took; by hand (`signoff sim`,
-`signoff run`) every run is made. `make osc` runs the oscillator bench at tt and draws doc/plots/tuning_tt.png. `make logic` runs the
-logic's bench (reset test and cocotb cases), `make flow` the logic's OpenROAD flow (and draws
-doc/plots/layout_logic.png), `make view` the simulation view against the model at the three corners (and draws
-doc/plots/startup_timing.png). `make layout` draws the array (build/gds/lecor_array.gds, never committed, and
-doc/plots/layout_array.png), `make results` writes doc/results.md and the datasheet's characteristics table from
-the last sign-off run, and `make crossings` runs the crossing corners. Each target makes its own
-Python environment (.venv: numpy, scipy, matplotlib, pytest, gdstk, cocotb) on a fresh machine; ngspice 45,
-Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under `FLOW_HOME` and the SKY130 kit
-under `PDK_ROOT` must be installed.
+One bench at one corner is run with `signoff sim signoff/lecor.toml BENCH --corner CORNER`.
 
-The project needs the sign-off command `signoff` (on PATH). It judges what the project builds; the project
-writes no check of its own for what it checks. **Only a last line of `SIGNOFF PASS` is signed off.** A last
-line of `SIGNOFF OPEN` means that everything that failed is on the pending list; `SIGNOFF FAIL` fails `make
-test`. The whole run above ended SIGNOFF PASS for the array and SIGNOFF OPEN for lecor: not signed off, because
-the project row osc_push is missed and stands in `signoff/pending` under its sign-off key (lecor:spec:osc_push).
-The other open items stand under the project's own keys (no colon): the sign-off command does not judge them, and
-each is printed at the end of `make test`. An earlier commit, e54821a, ended SIGNOFF PASS with the release bars
-(`signoff run signoff/lecor.toml --release`; design notes, "Release run").
+The project needs the sign-off command `signoff` on PATH. It judges what the project builds, and the project
+writes no check of its own for what it checks. **Only a last line `SIGNOFF PASS` is signed off.** A last line
+`SIGNOFF OPEN` is not signed off: it means that everything that failed stands in signoff/pending. `SIGNOFF FAIL`
+fails `make test`. A row of the sign-off configurations stands in signoff/pending under its sign-off key (for
+example lecor:spec:osc_push). The project's other open items stand under keys of its own (no colon), which the
+sign-off command does not judge, and `make test` prints them at its end.
+
+Each target makes its own Python environment (.venv: numpy, scipy, matplotlib, pytest, gdstk, cocotb) on a fresh
+machine. ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under
+`FLOW_HOME` and the SKY130 PDK under `PDK_ROOT` must be installed.
 
 ## Layout of the repository
 
-| folder | what |
+| folder | contents |
 |---|---|
-| analog/ | one leaf cell a file (hand-written SPICE, sizes explained beside the devices); `lecor_osc.spice` and `lecor_pll.spice` are the levels above |
+| analog/ | one leaf cell a file (hand-written SPICE, the reason for each device's size beside it); `lecor_osc.spice` and `lecor_pll.spice` are the levels above |
 | benches/ | the bench scripts (plain ngspice decks written around the corner's models and cells), their measurement code, and behavioural stand-ins used only by benches |
-| signoff/ | `lecor.limits.toml` (the specification's rows, locked), `lecor.toml` (cells, benches, project rows, faults), `array.toml` (the drawn array: DRC, LVS, its lead row and fault), `pending` |
+| signoff/ | `lecor.limits.toml` (the specification's rows, locked), `lecor.toml` (cells, benches, project rows, faults), `array.toml` (the drawn array: DRC, LVS, its lead row and fault), `crossings/`, `pending` |
 | layout/ | `array.py`: lecor_array drawn with gdstk |
 | model/ | the loop model: edge by edge (`edge.py`), linear (`linear.py`), the noise estimate (`noise.py`), and the analog part as the logic sees it (`plant.py`) |
-| rtl/ | the logic: `lecor_ctrl` (sequencer, count windows, search, lock) with `lecor_lor`, the registers and the synchronisers, one module a file |
+| rtl/ | the logic, one module a file |
 | flow/ | the logic through the kit's stock OpenROAD flow (`run.sh`, its configuration and constraints) |
-| view/ | the simulation view `lecor_view`, its timing per corner (generated by `gen_timing.py` from the model bench's runs) and the start-up plot |
-| tb/ | the logic's benches: the reset test (Icarus) and the cocotb cases around the model; the cold-start runner |
-| tests/ | unit tests of the measurement code and the model; `cases/` the logic bench's parameter sets (generated); `faults/` planted design slips (patches) |
-| doc/ | design notes, the review table, the logic's rules, results, plots |
+| view/ | the simulation view `lecor_view`, its timing per corner (generated by `gen_timing.py`) and the start-up plot |
+| tb/ | the logic's benches: the reset test (Icarus), the cocotb cases around the model, the cold-start runner |
+| tests/ | unit tests of the measurement code and the model; `cases/` the logic bench's parameter sets (generated); `faults/` the planted design slips (patches) |
+| doc/ | the documents below and the plots |
 
 ## Documents
 
-- doc/datasheet.md: the IP's reference manual: pins, modes, registers, start-up timing, characteristics, power,
-  area and integration.
-- doc/design-notes.md: each design failure met (cause, fix), the benches' speed and CI's time, the model.
-- doc/corners.md: the crossing corners, run once outside CI.
-- doc/design_review.rst: the review table (DR-1 to DR-10, the second reading's cases 1 to 6, SR-1 to SR-10, RV-1).
-- doc/logic.md: the logic's reference: ports, states and their controls, timing, the register map, the modes.
-- doc/results.md: the figures of the last sign-off run.
+| document | file | contents |
+|---|---|---|
+| Lecor datasheet | doc/datasheet.md | pins, operation, modes, registers, start-up timing, characteristics, jitter, power, area and integration |
+| Lecor logic: reference | doc/logic.md | the logic's ports, states and their controls, timing, search, lock, loss of reference, registers and crossings |
+| Lecor design notes | doc/design-notes.md | each design failure met with its cause and fix, by block; the open misses with their attempts; CI's cost |
+| Lecor at the crossing corners | doc/corners.md | the crossing corners, run outside CI |
+| Lecor design review | doc/design_review.rst | each finding of the design reviews with its fix and the test or run that covers it |
+| Lecor: figures of the last sign-off run | doc/results.md | every row at every corner, temperature and mismatch sample (generated) |
