@@ -8,7 +8,9 @@ every stage runs at its own resonance and the ring prefers the forward mode. Eig
 phases ph[0] to ph[7], 45° (39.06 ps) apart, each with a glitch-free enable. A logic block on the reference clock
 starts the bias and the ring under strong coupling, checks the ring's direction, searches the capacitor band by
 frequency count, closes the loop, flags lock and enables the outputs. It also detects loss of lock and loss of
-the reference, and carries eight registers.
+the reference, and carries eight registers. A regulator inside the IP (lecor_vreg, enabled with the bias) makes
+the oscillator's rails from vdd: vddo for the coils' centre taps and the tanks' bias taps, and vref_f, a filtered
+reference for the varactor taps.
 
 The IP is delivered as two views that are connected at the chip's top level. The analog part is the transistor
 netlist `lecor_pll` (analog/), with the capacitor array `lecor_array` drawn. The logic is `lecor_ctrl` (rtl/,
@@ -19,10 +21,13 @@ synthesisable SystemVerilog) for the chip's standard-cell flow. A simulation vie
  ref 100M ─► PFD ─up/dn─► CP ─► LF ─vctrl─► OSC: T0 → T1 → T2 → T3 ─┐  (T3 takes T0 crossed)
              ▲ arm  wide  ▲ cp_en pre cp_code │  ▲ band[3:0] cpl_strong tail_en │
              │                                │  └───────────────────────────────┘
+             │                                │  ▲ coils' centre taps, vb, vbb: vddo
+             │                                │  ▲ varactor taps: vref_f
              │                                ▼ 8 tank phases
          div 100M ◄─ DIV ÷2 ÷2 (TSPC) ÷2 ÷2 ÷2 (static) ◄─ ck0     OBUF ×8: CML→CMOS, retimed enable
              │         └─ cnt 400M (÷8 node)                DLOAD ×7 ◄─ ck1..7  └─► ph0..ph7, 20 fF each
              ▼                                  SAMPLER ◄─ ck0..ck3 ─► ord[2:0]
+  VREG (lecor_vreg, on vdd, enabled by bias_en) ─► vddo ≈ 1.45 V, vref_f ≈ 1.30 V to the four tanks
   BIAS: self-biased reference with start-up ─► tails (regeneration, coupling), OBUF, SAMPLER
   LOGIC (lecor_ctrl on ref_clk): sequencer, band search, lock, loss of reference, registers
 ```
@@ -33,7 +38,7 @@ The IP's pins are those of the simulation view plus the supplies.
 
 | pin | direction | domain, type | description |
 |---|---|---|---|
-| vdd | supply | 1.8 V ±5 % | the only supply of the analog part (oscillator, pump, buffers, divider, bias). The oscillator's tanks run on vddo and vref_f, regulated inside the IP from vdd (no pins) |
+| vdd | supply | 1.8 V ±5 % | the only supply of the analog part (regulator, pump, buffers, divider, sampler, bias). The oscillator's tanks run on vddo and vref_f, which lecor_vreg makes from vdd inside the IP (no pins) |
 | vss | supply | ground | ground and substrate |
 | ref_clk | in | CMOS, 100 MHz | reference clock. It drives the phase detector (lecor_pll pin ref) and clocks the logic and its register bus |
 | rst_n | in | asynchronous, low active | reset. It is asserted asynchronously and released synchronously in each clock domain of the logic |
@@ -42,8 +47,8 @@ The IP's pins are those of the simulation view plus the supplies.
 | reg_we | in | ref_clk | write enable |
 | reg_re | in | ref_clk | read enable |
 | reg_rdata[7:0] | out | ref_clk | read data, valid one cycle after reg_re and held until the next read |
-| ph[7:0] | out | CMOS, 3.2 GHz | the eight phases, ph[k] at k × 45° (ph[k] is lecor_pll's phk), each rated for 20 fF. They are low while the outputs are disabled |
-| lock | out | ref_clk | loop locked. It falls with the outputs on loss of lock or of the reference |
+| ph[7:0] | out | CMOS, 3.2 GHz | the eight phases, ph[k] at k × 45° (ph[k] is lecor_pll's phk), each rated for 20 fF. They are low while the outputs are disabled and the ring runs (see Known limits for a stopped ring) |
+| lock | out | ref_clk, and lor | loop locked, a ref_clk flop gated by lor. It falls with the outputs on loss of lock, and asynchronously (from lor's div_clk flop) on loss of the reference |
 | cal_fail | out | ref_clk | band search failed (the target lies beyond an end band, or no lock in two LOCKWAIT periods). Sticky |
 | order_fail | out | ref_clk | the ring did not start in the forward mode after three restarts. Sticky |
 | lor | out | asynchronous (divider clock) | reference lost. It forces the pump off, lock low and the outputs off at once, also while ref_clk is stopped |
@@ -58,7 +63,7 @@ team's own netlist of the two views.
 | cnt_clk | cnt | divider ÷8 node, 400 MHz at 3.2 GHz |
 | ord[2:0] | ord2, ord1, ord0 | sampler code, 000 in the forward mode and 111 when the ring has stopped |
 | wide | wide | detector pulse over about 1 ns in the last reference cycle |
-| bias_en, tail_en, cpl_strong | bias_en, tail_en, cpl_strong | bias enable, ring tails, strong coupling |
+| bias_en, tail_en, cpl_strong | bias_en, tail_en, cpl_strong | bias and regulator enable, ring tails, strong coupling |
 | band[3:0] | b3, b2, b1, b0 | capacitor band. The frequency falls as the code rises |
 | cp_en, pre, cp_code[1:0] | cp_en, pre, cp_code1, cp_code0 | pump enable, control-voltage preset, pump current code |
 | arm, out_en | arm, out_en | detector arm, output enable |
@@ -68,7 +73,7 @@ team's own netlist of the two views.
 ## Operation
 
 After rst_n is released the logic runs its sequence without any register access, because CTRL.en resets to 1.
-It enables the bias and the ring's tails with strong coupling (BIAS), counts the ring's frequency once to
+It enables the bias, the regulator and the ring's tails with strong coupling (BIAS), counts the ring's frequency once to
 see that it runs (LIVE), and checks through the sampler that the ring runs in the forward 45° mode (ORDER). A
 dead ring or a wrong mode turns the tails off and starts again (RESTART), three times at most before FAIL with
 order_fail. The coupling then drops to its normal current (NORMAL). The band search holds the control voltage
@@ -91,13 +96,15 @@ The modes are set in CTRL.
 | manual band | CTRL.manual = 1 | no search. The band is BAND, and a LOCKWAIT time-out closes the loop again instead of searching |
 | hold | CTRL.hold = 1 | in LOCKWAIT and LOCKED the loop stays closed. Loss of lock returns to LOCKWAIT (lock and the outputs fall), and a time-out or a missing count does nothing. Band and pump code stay frozen |
 | outputs off | CTRL.out_off = 1 | out_en = 0 in every state, so every phase is low |
-| restart | write CTRL.restart = 1 | back to RESET and a new run. The sticky flags and RESTARTS clear |
+| restart | write CTRL with restart = 1 and en = 1 (0x03 in the default mode) | back to RESET and a new run. The sticky flags and RESTARTS clear |
 | coupling override | CTRL.cpl_ovr = 1 | cpl_strong = CTRL.cpl_val in every state |
 | disabled | CTRL.en = 0 | held in RESET with the bias and tails off |
 
-A manual band is configured by writing BAND first and then CTRL = 0x07 (en, restart and manual). The pump
+Every write to CTRL sets all of its fields, so a write is made with the whole value wanted: 0x02 alone (restart
+without en) holds the IP in RESET. A manual band is configured by writing BAND first and then CTRL = 0x07 (en,
+restart and manual). The pump
 current is changed by writing CP, which takes effect at once except while lor is high, when band and pump code
-are frozen. The band in use is read from FOUND and the last
+are frozen. The band of the last loop closing is read from FOUND and the last
 count from COUNT_LO and COUNT_HI. Register writes are accepted from the third ref_clk edge after rst_n rises.
 
 ## Registers
@@ -107,11 +114,11 @@ addresses are ignored, addresses 0x8 to 0xF read 0, and unused bits read 0.
 
 | address | name | bits | reset | access | meaning |
 |---|---|---|---|---|---|
-| 0x0 | CTRL | [0] en, [1] restart, [2] manual, [3] hold, [4] out_off, [5] cpl_ovr, [6] cpl_val | 0x01 | rw | modes, as above. restart acts when written with 1 and reads 0 |
+| 0x0 | CTRL | [0] en, [1] restart, [2] manual, [3] hold, [4] out_off, [5] cpl_ovr, [6] cpl_val | 0x01 | rw | modes, as above. A write sets every field. restart acts when written with 1 and reads 0 |
 | 0x1 | BAND | [3:0] | 0x08 | rw | manual band code |
 | 0x2 | CP | [1:0] | 0x01 | rw | pump current (00 240 µA, 01 300 µA, 10 375 µA, 11 465 µA) |
 | 0x3 | STATUS | [0] lock, [1] cal_fail, [2] order_fail, [3] lor, [7:4] state | 0x00 | ro | flags and the sequencer's state code |
-| 0x4 | FOUND | [3:0] | 0x00 | ro | band in use (the search's pick or BAND) |
+| 0x4 | FOUND | [3:0] | 0x00 | ro | band at the last entry into CLOSE (the search's pick, or BAND in manual mode). It reads 0 until the loop first closes and does not follow a later BAND write until the next CLOSE |
 | 0x5 | COUNT_LO | [7:0] | 0x00 | ro | last decided window's count, bits 7 to 0 (512 at lock) |
 | 0x6 | COUNT_HI | [2:0] | 0x00 | ro | last decided window's count, bits 10 to 8 |
 | 0x7 | RESTARTS | [1:0] | 0x00 | ro | ring restarts since the run started |
@@ -123,24 +130,31 @@ LOCKWAIT 8, LOCKED 9, LOR 10 and FAIL 11.
 
 The sequence runs RESET, BIAS, LIVE, ORDER, NORMAL, SEARCH, CLOSE, LOCKWAIT and LOCKED. Its durations are set
 by the logic's parameters in reference cycles of 10 ns, so the state times are the same at every corner, and the
-corners differ in the band picked. The bias and the ring start within BIAS, tens of nanoseconds after the supply,
-and lock comes at the end of LOCKWAIT's third window (the first while the loop settles, then two good ones). The
-times below are from the model with the RTL, the cold start of the model bench at each corner (the RTL in Icarus
-around the loop model fitted at the corner, with the bias and ring start times of the corner's start-up deck on
-the schematic). The runs were `signoff sim signoff/lecor.toml model --corner C` of 2026-12-21 on the circuits of
-commit fd71ecb, and the whole sign-off runs of commits f3228c5, 653c850 and e54821a gave the same state times. Times are
-counted from rst_n's release, in µs.
+corners differ in the band picked. The regulator, the bias and the ring start within BIAS (0.32 µs), and lock
+comes at the end of LOCKWAIT's third window (the first while the loop settles, then two good ones). The times
+below are from the model with the RTL: the cold start of the model bench at each corner, with the RTL in Icarus
+around the loop model fitted at that corner, in the whole sign-off run of commit be682ae (model fitted to the
+schematic with the array extracted). The ring start is the start-up bench's (schematic, the supply ramped with
+everything enabled, real bias, mismatch on) in the same run. Times are counted from rst_n's release, in µs.
 
-| corner | bias, ring start (ns) | lock band | BIAS | LIVE | ORDER | NORMAL | SEARCH | CLOSE | LOCKWAIT | LOCKED |
+| corner | ring start after the supply (ns) | lock band | BIAS | LIVE | ORDER | NORMAL | SEARCH | CLOSE | LOCKWAIT | LOCKED |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26, 33 | 5 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
-| ss_hot | 24, 92 | 2 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
-| ff_cold | 33, 20 | 9 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| tt | 110 | 5 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ss_hot | 175 | 2 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ff_cold | 67 | 9 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
 
 The outputs are enabled with lock, and each buffer's retimed enable passes two to three oscillator periods
-later (under 1 ns). Each ring restart adds 2.2 µs (3.0 µs after an ORDER time-out), so the cold start with three
-restarts is 23.175 µs (logic bench, tt). The specification's limit is 30 µs. A search that ends beyond an end
-band, or a second LOCKWAIT time-out, ends in FAIL with cal_fail and leaves the outputs off.
+later (under 1 ns). The specification's limit is 30 µs. The following cases take longer, counted from the logic's
+parameters (not simulated):
+
+| case | added to the cold start | cold start |
+|---|---|---|
+| a ring restart after a dead LIVE count | 2.2 µs each | |
+| a ring restart after an ORDER time-out | 3.0 µs each | 23.975 µs with three |
+| the first search's band does not lock within 10 µs (LOCKWAIT time-out, a second search, then lock) | 10.0 µs of LOCKWAIT and 8.53 µs of search | about 33.5 µs |
+
+A search that ends beyond an end band, or a second LOCKWAIT time-out, ends in FAIL with cal_fail and leaves the
+outputs off. The fourth ring failure ends in FAIL with order_fail.
 
 ![Start-up timing at the three corners](plots/startup_timing.png)
 
@@ -241,15 +255,17 @@ clock wiring and samplers. Periodic jitter from supply ripple is given under Int
 
 ![Phase noise by source at tt, estimate, whole sign-off run of commit e54821a](plots/phase_noise_tt.png)
 
-## Power by block
+## Power
 
-The supply current of each block was read once at tt, in a copy of the loop bench's transistor run with a 0 V
-source in each block's supply and in each tank's two tail sources (whole lecor_pll in transistors with the array
-extracted, started in lock with a 0.5 ns phase step, outputs enabled, 20 fF on each phase, normal coupling). The
-loop bench ran with `signoff sim signoff/lecor.toml loop --corner tt` on the circuits of commit fd71ecb
-(2026-12-21, 08:59 to 09:25 UTC), and its copy ran from 09:25 to 09:43 UTC. Each figure is the mean over the run's
-second half (62.5 to 125 ns), the window of loop.power_mw. The blocks add up to the supply's current, and the total
-agrees with that run's loop.power_mw of 56.978 mW.
+The whole loop with loaded buffers draws 57.62 mW at tt (the specification's limit is 60 mW at tt), 55.05 mW at
+ss_hot and 61.06 mW at ff_cold (1.89 V, -40 °C), the most the IP draws at any corner run. These are the loop
+bench's transistor run in the whole sign-off run of commit be682ae (whole lecor_pll in transistors with the array
+extracted, started in lock with a 0.5 ns phase step, outputs enabled, 20 fF on each phase, normal coupling), the
+mean over the run's second half.
+
+The split by block below is older: a copy of the same transistor run at tt with a 0 V source in each block's
+supply and in each tank's two tail sources, on the circuits of commit fd71ecb, before the regulator (2026-12-21,
+schematic with the array extracted). The blocks add up to that run's supply current, 56.98 mW.
 
 | block | cells | current (mA) | power (mW) |
 |---|---|---|---|
@@ -265,45 +281,39 @@ agrees with that run's loop.power_mw of 56.978 mW.
 | the bench's reference driver (two inverters) | not part of the IP | 0.004 | 0.01 |
 
 The divider takes 0.41 mW of its row and the seven dummy loads 2.02 mW. The detector takes 0.15 mW and the pump
-0.88 mW. The same bench gave 54.0 mW at ss_hot and 60.7 mW at ff_cold in the whole sign-off run of commit
-e54821a, and the specification's limit is 60 mW at tt. Strong coupling, which is on from BIAS to ORDER during
-start-up, triples the coupling tails' current by its mirror ratio, about 8.5 mW more than the table (an
-estimate, not simulated). The pump's replica-bias compensation (after that table) added 30 µA to lecor_cp: +0.054 mW at tt, +0.041 at
-ss_hot and +0.071 at ff_cold (the cpbias bench's idle supply current, schematic, `signoff sim signoff/lecor.toml cpbias --corner C` before and after the change, 2026-12-21 14:34-14:37 and 15:26-15:29 UTC), so the pump
-now takes about 0.93 mW at tt.
-
-Since that table the oscillator moved onto its regulator and its tails to 2.2 mA. The whole sign-off run of
-be682ae (2026-12-22, the loop bench's transistor run, same window) gives 57.62 mW at tt (the row, limit 60),
-55.05 mW at ss_hot and 61.06 mW at ff_cold (1.89 V, -40 °C), the most the IP draws at any corner the project has
-run. The table's split was not re-run. What changed in it, from the benches of that run and not from a split of
-the loop's run: the oscillator's current now flows through the regulator's pass device (its drop, vdd - vddo,
-about 0.35 V, is spent there instead of in the tanks); the four tanks draw 10.6-11.1 mA from vddo at normal
-coupling (osc bench's deck at dc, 2026-12-22 01:06 UTC, schematic) against the table's 11.4 mA; the regulator
-itself takes 115-241 µA (0.2-0.46 mW) with no load (vreg bench of that whole run, schematic), and the varactor taps' four ladders about 0.1 mA from
-vref_f.
+0.88 mW, to which the pump's replica-bias compensation added 0.054 mW at tt (the cpbias bench's idle supply
+current, schematic). Since the split the oscillator's current flows through the regulator's pass device, whose
+drop (vdd - vddo, about 0.35 V) is spent there instead of in the tanks, and the tails carry 2.2 mA. The four tanks
+draw 10.6-11.1 mA from vddo at normal coupling (osc bench's deck at dc, schematic). The regulator itself takes
+115-241 µA with no load (vreg bench, whole run of be682ae), and the varactor taps' four ladders about 0.1 mA from
+vref_f. Strong coupling, which is on from BIAS to ORDER during start-up, triples the coupling tails' current by
+its mirror ratio, about 8.5 mW more than the table (an estimate, not simulated).
 
 ## Area
 
-The capacitor array is drawn and the logic is routed. Every other figure below is an estimate, and its basis is given.
+The capacitor array is drawn and the logic is routed. Every other figure below is an estimate, and its basis is
+given.
 
 | part | area (µm²) | basis |
 |---|---|---|
-| capacitor array, lecor_array | 26,830 (163.8 × 163.8 µm) | drawn (layout/array.py), the array's own sign-off run of commit e54821a |
+| capacitor array, lecor_array | 26,830 (163.8 × 163.8 µm) | drawn (layout/array.py), the array's own sign-off run in the whole run of commit be682ae |
 | four coils | 490,000 (810,000 with spacing) | estimate. Each is a centre-tapped octagonal spiral of two turns, 10 µm wide at 2 µm spacing, on the kit's thick top metal (met5, 29 mΩ/sq), 350 µm across. The current-sheet expression for planar spirals gives 3.1 nH across the coil, the model's 2 × 1.5 nH, and the winding's 6.3 Ω gives Q ≈ 10 at 3.2 GHz. A 50 µm clearance on each side to the next coil or block gives 450 µm squares |
-| four tanks, lecor_tank | 20,400 | estimate from the netlist (rule below) |
+| regulator, lecor_vreg | 65,300 | estimate from the netlist's drawn device sizes (rule below). Its MIM plates alone are 40,300 µm², most of it the output's 54 pF snubber capacitor (27,000 µm²) and vref_f's 20 pF (9,900 µm²) |
+| four tanks, lecor_tank | 22,900 | estimate from the netlist |
 | charge pump, lecor_cp | 41,700 | estimate from the netlist. The pump's current sources are 66 units of 30 × 2 µm and 9 × 3 µm; the replica-bias compensation adds a 4 pF MIM (1,980 µm² of plate), a 15 k resistor and eight fingers |
-| loop filter, lecor_lf | 14,700 | estimate. C1 is 22 pF of MIM at the kit's 2.0 fF/µm² (10,940 µm² of plates), with C2's 0.4 pF and the 16 kΩ resistor |
+| loop filter, lecor_lf | 14,700 | estimate from the netlist. C1 is 22 pF of MIM at the kit's 2.0 fF/µm², with C2's 0.4 pF and the 16 kΩ resistor |
 | eight output buffers, lecor_obuf | 15,300 | estimate from the netlist |
 | bias, detector, divider, seven dummy loads, sampler | 5,900 | estimate from the netlist |
-| analog part without the coils | 124,900 | the drawn array and the estimates above |
-| logic, lecor_ctrl routed | 30,340 (core 28,935) | routed on sky130hd by the logic's flow, 1,847 cells at 40 % utilisation (whole sign-off run of commit e54821a, 2026-12-21) |
+| analog part without the coils | 192,600 | the drawn array and the estimates above |
+| logic, lecor_ctrl routed | 30,340 (core 28,935) | routed on sky130hd by the logic's flow, 1,847 cells at 40 % utilisation (whole run of commit be682ae) |
 
-The estimates from the netlists take each device's area and multiply it by a layout factor. A transistor counts
-W × (L + 0.58 µm) for its diffusions, times 4 for wells, taps and routing. A MIM capacitor counts its plate times
-1.3. A resistor counts its body times 3 for its heads and spacing. The same rule gives 6,900 µm² for the array,
-which was drawn at 3.9 times that because its routes are drawn at equal lengths around a common centre. The
-blocks without that constraint should come nearer the rule, but the estimates are uncertain by a factor of about
-two. The coils set the IP's size, about 0.95 mm² with their spacing and the logic.
+The estimates from the netlists take each device's drawn size from the netlist and multiply its area by a layout
+factor. A transistor counts W × (L + 0.58 µm) for its diffusions, times 4 for wells, taps and routing. A MIM
+capacitor counts its plate times 1.3. A resistor counts its body times 3 for its heads and spacing. The same rule
+gives 6,866 µm² for the array, which was drawn at 3.9 times that because its routes are drawn at equal lengths
+around a common centre. The blocks without that constraint should come nearer the rule, but the estimates are
+uncertain by a factor of about two. The coils set the IP's size, about 1.03 mm² with their spacing, the regulator
+and the logic.
 
 ![The drawn capacitor array](plots/layout_array.png)
 
@@ -344,21 +354,27 @@ reference stops the sequencer, and lor then turns the pump and the outputs off f
 
 **Reset and registers.** rst_n may be asserted at any time. The logic is known from the first ref_clk edge of a
 reset, with the divider's clocks stopped, and needs no register access to lock. Register access is synchronous to
-ref_clk, and writes are taken from the third ref_clk edge after rst_n rises.
+ref_clk, and writes are taken from the third ref_clk edge after rst_n rises. Every CTRL write sets all of its
+fields (Registers).
 
 **Outputs.** Each phase is rated for 20 fF, the receiver's sampler input with its wire. The eight phases must be
-routed with matched length and load to the samplers, because the spacing row (3.7° worst of 20 mismatch samples
-at tt, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°. No fixed phase relation
-between ph[0] and ref_clk is specified. While the outputs are disabled every phase is low, and an enable or disable
-never gives a pulse narrower than 40 % of a period.
+routed with matched length and load to the samplers, because the spacing row (2.723° worst of 20 mismatch samples
+at tt in the whole run of be682ae, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°. No fixed phase relation
+between ph[0] and ref_clk is specified. While the outputs are disabled and the ring runs every phase is low, and an
+enable or disable never gives a pulse narrower than 40 % of a period.
 
 **Known limits.** The following items are open.
 
 | item | state |
 |---|---|
-| periodic jitter from supply ripple (stretch row) | missed, 17 to 24 ps peak to peak against 1 ps. The oscillator is regulated; the divider and the buffers are not in this release, and the oscillator's own pushing from vdd (0.96 to 4.54 MHz/V) is over its plan of 0.55 |
-| oxide stress with the bias cell's spread | with the oscillator's tails fed by ideal references the largest stress is 1.890 V at ff_cold (whole run of be682ae) and 1.960 V at the crossing fs_hot (1.89 V, 125 °C; `make crossings`, 2026-12-22; schematic with the array extracted; against 1.95 V), the top varactor slice, whose tap follows vref_f's rise with temperature. With lecor_bias's own currents, which run 11 to 53 % above plan, scratch runs (2026-12-22 01:21-01:31 UTC, schematic) reach 1.92 to 2.15 V in band 0 at the window's top |
+| the oscillator's pushing from vdd (osc_push) | 2.80 MHz/V at tt, 0.96 at ss_hot and 4.54 at ff_cold against the 0.55 MHz/V of the plan, a bound (ripple bench, whole run of be682ae, schematic). The rails give 0.31-0.57 MHz/V of it; the rest comes round the regulator, from lecor_obin's load resistors and lecor_bias's tail references on vdd |
+| periodic jitter from supply ripple (stretch row supply_pj) | missed, 17.3 to 23.9 ps peak to peak against 1 ps (same run). The divider and the buffers are on vdd, not regulated, and the divider's delay gives most of it |
+| oxide stress with the bias cell's spread | with the oscillator's tails fed by ideal references the largest stress is 1.890 V at ff_cold (whole run of be682ae) and 1.960 V at the crossing fs_hot (1.89 V, 125 °C; the cells of be682ae, schematic with the array extracted) against 1.95 V: the top varactor slice, whose tap is vref_f, which rises with temperature. With lecor_bias's own currents, which run 11 to 53 % above plan, hand-written decks of the oscillator's oxide bench (schematic) reach 1.92 to 2.15 V in band 0 at the window's top |
 | sampler's timing offset at two crossing corners | +17.5 ps (ss_cold) and +12.5 ps (ss_rc_low) against the 10 ps planned. The sampler still reads all four ring modes right there, and a mode's margin is 39 ps |
+| unequal clock loads | ck1..ck3 carry one sampler input more than the other clocks: lecor_pll loads them with the sampler's input and a lecor_dload, which copies a sampler input too. The spacing row includes it |
+| a stopped ring's outputs | with the tanks still (RESET, RESTART, FAIL, or the bias off) the buffers' self-biased stages sit at their trip point, so ck and ph[k] rest near mid-rail rather than low, and the IP draws about 7.3 mA at tt (operating-point runs, "Lecor design review of the plan", RV-5) |
+| cold start after a LOCKWAIT time-out | about 33.5 µs (Start-up timing), over the specification's 30 µs. It needs a first search whose band does not lock within 10 µs |
+| simulation view's timing | view/lecor_view_timing.svh comes from model bench runs on circuits before the regulator (commit bc7bcba, as its first line states): its ring starts (33 / 95 / 20 ns) are shorter than the regulated oscillator's (110 / 175 / 67 ns). The state times do not change, because the ring starts within BIAS at every corner |
 | routed logic | routed with no violation and positive slack at both corners (setup 0.030 ns, hold 0.055 ns). The flow's own LVS (`make lvs`) fails as installed and is not used, and the routed logic has no sign-off DRC or LVS of its own |
 | coils | the coils are pi models with Q = 10 and are not drawn. The frequency range reaches 1.5 % beyond the specification's 3.28 GHz at the top (ss_hot) and 3.9 % below its 3.12 GHz at the bottom (ff_cold) with the array extracted, and a drawn coil's inductance and capacitance must keep within that |
 
@@ -368,7 +384,7 @@ never gives a pulse narrower than 40 % of a period.
 |---|---|---|
 | plots/tuning_tt.png | every band's frequency over the control voltage at tt | oscillator bench at tt in the whole sign-off run of be682ae (drawn by benches/plot.py), schematic with the array extracted |
 | plots/lock_tt.png | control voltage and divider phase error in the settling run at tt | loop bench at tt in the whole sign-off run of be682ae (drawn by benches/plot.py), settling run, schematic with the array extracted and a fitted oscillator |
-| plots/phase_noise_tt.png | phase noise by source at tt | model bench of the whole sign-off run of commit e54821a, estimate |
-| plots/startup_timing.png | states and controls from reset to lock at the three corners | simulation view, model with the RTL |
+| plots/phase_noise_tt.png | phase noise by source at tt | model bench of the whole sign-off run of commit e54821a (before the regulator), estimate |
+| plots/startup_timing.png | states and controls from reset to lock at the three corners | simulation view (timing of commit bc7bcba), model with the RTL |
 | plots/layout_array.png | the drawn capacitor array | layout/array.py |
 | plots/layout_logic.png | the routed logic | the logic's flow |
