@@ -1,8 +1,9 @@
 # Lecor logic: reference
 
-`lecor_ctrl` (rtl/, synthesisable SystemVerilog) starts the ring, picks the band, closes the loop, judges lock
-and watches the reference. It runs on three asynchronous clocks and has a register bus on the reference clock.
-Where this reference is silent, the architecture document, section "Logic", applies.
+`lecor_ctrl` (rtl/, synthesisable SystemVerilog) starts the bias, the regulator and the ring, picks the band,
+closes the loop, judges lock and watches the reference. It runs on three asynchronous clocks (clk_ref, div_clk
+and cnt_clk) and has a register bus on the reference clock. Every control it drives has a defined value in every
+state and on every retry path, and no output is unknown after reset.
 
 ## Ports of `lecor_ctrl`
 
@@ -16,10 +17,10 @@ Where this reference is silent, the architecture document, section "Logic", appl
 | wide | in | 1 | lecor_pfd: high for the reference cycle after one with an UP or DN pulse over about 1 ns |
 | reg_addr, reg_wdata, reg_we, reg_re | in | 4, 8, 1, 1 | register bus on clk_ref |
 | reg_rdata | out | 8 | registered, valid one cycle after reg_re and held until the next read |
-| bias_en, tail_en, cpl_strong | out | 1 each | bias, ring tails, strong coupling |
+| bias_en, tail_en, cpl_strong | out | 1 each | bias and regulator enable, ring tails, strong coupling |
 | band | out | 4 | capacitor band (the search's trial or pick, or BAND in manual mode) |
 | cp_en, pre, cp_code | out | 1, 1, 2 | pump enable, vctrl preset, pump current code (= CP) |
-| arm, out_en, lock | out | 1 each | detector arm, output enable, lock |
+| arm, out_en, lock | out | 1 each | detector arm, output enable, lock (clk_ref flops, each gated by lor) |
 | cal_fail, order_fail | out | 1 each | sticky failures |
 | lor | out | 1 | reference lost (lecor_lor's flop, div_clk domain) |
 
@@ -112,22 +113,24 @@ A search step takes T_STEP + 137 = 145 cycles.
 | CLOSE, then two good windows | 1 + 2 x 138 | 2.77 |
 | cold start, no restart, the loop settled by the first window | 1358 | 13.6 |
 | each restart after LIVE / after an ORDER time-out (RESTART, BIAS, LIVE again) | 50 + 32 + 138 / + 80 | 2.2 / 3.0 |
+| from LOCKWAIT's entry: a time-out, a second search, CLOSE, a settling window and two good ones | 1000 + 853 + 1 + 3 x 138 | 22.7 (33.5 from rst_n) |
 
 ### Timing per corner (model with the RTL)
 The model bench runs the cold start at each corner, with the RTL in Icarus around model/plant.py built from
-that corner's fit and its start-up deck (whole sign-off run of commit f3228c5, schematic block runs). Times are
-from rst_n's release, in us.
+that corner's fit (whole sign-off run of commit be682ae, block runs on the schematic with the array extracted).
+The ring start is the start-up bench's in the same run (the supply ramped with everything enabled), which the
+regulator's own start sets. Times are from rst_n's release, in us.
 
-| corner | bias, ring start (start-up deck, ns) | band picked | BIAS | LIVE | ORDER | NORMAL | SEARCH | CLOSE | LOCKWAIT | LOCKED (coldstart_us) |
+| corner | ring start after the supply (start-up bench, ns) | band picked | BIAS | LIVE | ORDER | NORMAL | SEARCH | CLOSE | LOCKWAIT | LOCKED (coldstart_us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 28, 34 | 6 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
-| ss_hot | 24, 108 | 2 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
-| ff_cold | 35, 21 | 12 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| tt | 110 | 5 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ss_hot | 175 | 2 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
+| ff_cold | 67 | 9 | 0.025 | 0.345 | 1.725 | 1.975 | 2.295 | 10.825 | 10.835 | 14.975 |
 
-The corners differ in the band picked but not in time, because the ring runs well inside BIAS (tens of ns)
-and lock comes at the end of LOCKWAIT's third window at each (the first while the loop settles, then two good
-ones). With three order restarts the cold start is 23.175 us (logic bench, case three_restarts_then_good, tt).
-The specification's limit is 30 us.
+The corners differ in the band picked but not in time, because the ring runs well inside BIAS and lock comes at
+the end of LOCKWAIT's third window at each (the first while the loop settles, then two good ones). With three
+restarts after ORDER time-outs the cold start is 23.975 us (counted above). The specification's limit is 30 us,
+which a LOCKWAIT time-out passes.
 
 ## Frequency count
 cnt_clk is the divider's /8 node, 400 MHz at 3.2 GHz. A window of 128 reference cycles (1.28 us) gives **512**
@@ -212,7 +215,7 @@ clears, the sequencer returns to LOCKWAIT with the frozen codes and fresh window
 | manual band | CTRL.manual = 1 | no search: band = BAND (follows BAND except while frozen) |
 | hold | CTRL.hold = 1 | the loop stays closed in LOCKWAIT and LOCKED. Loss of lock goes to LOCKWAIT (lock and out_en fall), the LOCKWAIT time-out and a missing count do nothing, and band and cp_code stay frozen |
 | outputs off | CTRL.out_off = 1 | out_en = 0 in every state |
-| restart | write CTRL.restart = 1 | back to RESET and run again, with the flags and RESTARTS cleared |
+| restart | write CTRL with restart = 1 and en = 1 | back to RESET and run again, with the flags and RESTARTS cleared |
 | coupling override | CTRL.cpl_ovr = 1 | cpl_strong = CTRL.cpl_val in every state |
 | disabled | CTRL.en = 0 | held in RESET |
 
@@ -227,12 +230,15 @@ cycle after reg_re and held.
 | 0x1 | BAND | [3:0] manual band code | 0x08 | rw |
 | 0x2 | CP | [1:0] cp_code (00 240 uA, 01 300, 10 375, 11 465) | 0x01 | rw |
 | 0x3 | STATUS | [0] lock, [1] cal_fail, [2] order_fail, [3] lor, [7:4] state | 0x00 | ro |
-| 0x4 | FOUND | [3:0] band in use (search pick or manual) | 0x00 | ro |
+| 0x4 | FOUND | [3:0] band at the last entry into CLOSE (search pick or BAND) | 0x00 | ro |
 | 0x5 | COUNT_LO | last decided window's count [7:0] | 0x00 | ro |
 | 0x6 | COUNT_HI | [2:0] last decided window's count [10:8] | 0x00 | ro |
 | 0x7 | RESTARTS | [1:0] ring restarts | 0x00 | ro |
 
-Writes to ro addresses are ignored. Unused addresses (0x8 to 0xF) and unused bits read 0.
+A write to CTRL sets all of its fields, so writing restart alone (0x02) clears en and holds the logic in RESET.
+FOUND is loaded on entering CLOSE only: it reads 0 until the loop first closes and keeps its value when BAND is
+written later in manual mode. Writes to ro addresses are ignored. Unused addresses (0x8 to 0xF) and unused bits
+read 0.
 
 ## Crossings
 
@@ -255,11 +261,28 @@ The register bus takes writes from the third clk_ref edge after rst_n rises. The
 least one clk_ref cycle before it is taken (ack through two flops), so a timing constraint of one clk_ref
 period covers it.
 
+## Clocks and constraints
+The logic's timing constraints (flow/lecor_ctrl.sdc) are those a chip team's flow needs for this block.
+
+| clock | period | why |
+|---|---|---|
+| clk_ref | 10 ns | the 100 MHz reference; the register bus is timed on it |
+| div_clk | 8 ns | f_osc / 32 reaches 120 MHz at the divider's tested 3.85 GHz during the search |
+| cnt_clk | 2.05 ns | f_osc / 8 reaches 481 MHz at 3.85 GHz |
+
+The three clocks are asynchronous to each other, and every crossing goes through a synchroniser or the held-data
+handshake (Crossings). The clocks are propagated and derated by 5 % (early 0.95, late 1.05), and their uncertainty
+is 0.05 ns, which stands for their jitter alone. The register bus has 4 ns of input and output delay on clk_ref.
+ord, wide and rst_n have 5 ns, which only bounds the wire before their synchronisers. The controls to the analog
+part have half a reference cycle (5 ns) for their wires, and lor, cp_en, out_en and lock also 4 ns from div_clk's
+falling edge, where lecor_lor launches lor. lecor_sync, lecor_rstsync and lecor_slice must keep their hierarchy, so
+that synthesis merges nothing across a synchroniser.
+
 ## Checks
 
 | check | command (from the project's root) | result |
 |---|---|---|
-| reset | `iverilog -g2012 -o build/reset_tb.vvp tb/reset_tb.sv rtl/*.sv && vvp -n build/reset_tb.vvp` | `reset_x = 0` |
+| reset | `iverilog -g2012 -o reset_tb.vvp tb/reset_tb.sv rtl/*.sv && vvp -n reset_tb.vvp` | `reset_x = 0` |
 | lint | `verilator --lint-only -Wall --top-module lecor_ctrl rtl/*.sv` | no warnings |
 | synthesis | `yosys -p "read_slang rtl/*.sv --top lecor_ctrl; synth -top lecor_ctrl"` | no latches, 1221 generic cells, 217 of them flops |
 | flow | `make flow` (the kit's stock OpenROAD flow on sky130hd, flow/) | 1847 cells routed with no violation, worst setup slack 0.030 ns and hold slack 0.055 ns over the slow and fast corners |
