@@ -158,7 +158,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - Oscillator-only runs load the tanks with the buffer's input stage alone (lecor_obin, used inside
        lecor_obuf). Full buffers stay in phases, outen and the loop's transistor run.
      - Every bench prints cpu_s and time_points, and the whole CI's CPU-minutes are in the design notes.
-     - met: the whole CI run's CPU-minutes are in the design notes, "CI time"
+     - met: the whole CI run's CPU-minutes are in the design notes, "Cost of the benches and of CI"
    * - SR-2
      - The fifth count can pick the wrong neighbour, so the lock lands where Kvco is about 35 MHz/V, with a
        bandwidth of 1.24 to 1.35 MHz, or out of the band's reach.
