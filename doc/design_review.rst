@@ -86,7 +86,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - Project row osc_vox, the largest device stress at ff_cold with strong coupling (osc bench), and the
        crossing corners' vox rows (``make crossings``).
      - met: 1.890 V at ff_cold (whole run of e68ac8b) and 1.891 V at fs_cold and ss_rc_low (crossing corners, ideal tail
-       references); open: with lecor_bias's own tail currents scratch decks reach 2.00 to 2.30 V
+       references); open: with lecor_bias's own tail currents hand-written decks reach 2.00 to 2.30 V
        (signoff/pending, osc-vox-bias)
    * - DR-8
      - Strong coupling came after the ring had chosen its mode, and a stopped ring read as forward.

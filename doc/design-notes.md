@@ -1,7 +1,7 @@
 # Lecor design notes
 
-Each note is a design failure met: what failed, its cause and its fix. The notes are grouped by block, and each
-block's section ends with the place for the current round's notes. The open misses, with every attempt at them, and
+Each note is a design failure met: what failed, its cause and its fix. The notes are grouped by block, and a block
+with work in the current round ends with a section for that round's notes. The open misses, with every attempt at them, and
 the cost of the benches and of CI follow the blocks. Figures are from the schematic unless they name the drawn
 array's extraction or the model, and each names the run that made it. A bench run is the project's bench script
 through `signoff sim` (or by hand with a corner's header and the cells); a hand run is a deck written outside the
@@ -42,8 +42,6 @@ diode).
 | oxide stress 1.998 V at fs_cold and 2.050 V at ss_rc_low at 1.89 V, -40 °C (crossings, array extracted) | the strong coupling leg's +1.0 mA on top of 2.5 mA drove 0.8 V a side in band 0; the cross pair's worst Vgd is vdd - vb + A(1 + a) | the strong leg halved (+0.5 mA, XM7 W 80 → 40): 1.891 V at both, the enable logic at the supply, the top slice 1.886 V; hand runs gave 1.915 V at +0.7 mA and 1.901-1.917 V at +0.6 mA |
 | on vddo with the first guess (vb 0.65 vddo), the swing 10-28 % under the old design's (ss_hot band 15: 0.490 V at -40 °C, 0.274 V at 125 °C against 0.572 and 0.380) | not the cross pair's triode: the lvt pair's Vgs with body effect is 0.67-0.77 V at 1 mA, so vb at 0.95 V left the tail node at 0.18-0.28 V and the tail out of saturation (1.64 of 2 mA at ss_hot 125 °C); hot corners are gm-limited, cold ones current-limited | vb 0.76 vddo (the tail keeps about 0.3 V hot), tail 2.2 mA (x44 on a 4 µm diode, Vdsat 0.19 V hot), Cx 225 fF; the tanks draw about 10.9 mA from vddo (12.9 with strong coupling) |
 | Kvco 89.3 MHz/V at ss_hot -40 °C (aim 90) and the top slice at 1.892 V at ff_cold 125 °C | the cold curve is flat at 88-92 MHz/V from 0.75 V to the window's top; the top slice, tapped on vref_f itself (1.35 V there), took 1.5 Cmax of coupling and most of the swing | that slice's coupling Ca3 150 → 135 fF (120 fF cut the hot overlap to 24.9 %; narrower slices or lower taps moved Kvco the wrong way) |
-
-This round: no oscillator change is planned; the tank's figures follow from lecor_bias's and lecor_obin's.
 
 ## Capacitor array (lecor_array, layout/array.py)
 
@@ -87,8 +85,6 @@ drawn array before its last finger change, cells of 653c850):
 | buffers | sigma of (buffered - tank) spacing | 0.86° | 0.86° |
 
 The tanks and the array keep within their 1° share; the buffers hold the budget's open part.
-
-This round: no array change is planned.
 
 ## Regulator (lecor_vreg)
 
@@ -140,7 +136,9 @@ temperature at tt and from 1.30 to 1.36 V at ff_cold. Cause: not the 0.73 V refe
 the second amplifier's systematic offset (-18.7 mV at -40 °C, +4.1 mV at 125 °C). It sets the crossing fs_hot's
 oxide miss (Open misses). Not designed: the vddb and vddd instances, the bypass mode, mismatch samples, layout.
 
-This round: lecor_vreg's bandgap and its rejection.
+### This round
+
+lecor_vreg's bandgap reference and its rejection.
 
 ## Bias (lecor_bias)
 
@@ -155,7 +153,9 @@ references; the startup, div, phases, outen and loop benches use lecor_bias. Its
 |---|---|---|
 | mirror devices drew one finger's mismatch for the whole device (XM2, XO1-XO3; found with the buffers' spacing) | they were written `m=N` without `mult=N`, and the kit scales a device's mismatch by mult alone | `m=N mult=N` on every multi-finger device |
 
-This round: lecor_bias's supply independence.
+### This round
+
+lecor_bias's independence of the supply.
 
 ## Output buffers (lecor_obuf, lecor_obin)
 
@@ -179,7 +179,9 @@ phases; its supply sensitivity is in the ripple figures.
 | no operating point at ff_cold with attempt (e) | with stage 1 at its trip point every latch is half open, and strong keepers make each a bistable | minimum keepers (f): 46.88 % at ss_hot, and an operating point in an op-only copy of the ff_cold deck, though not yet in the bench's own run. The outen bench has since run at every corner (47.51 / 46.64 / 48.51 % in the whole run of be682ae); the change that mended ff_cold's operating point was not recorded |
 | enable retiming with minimum C2MOS latches took over 100 ps, 16 % runts at ss_hot | the slave's node, loaded by a 10 µm NOR PMOS, did not flip in the low half period | NAND(x1p, en_r) with an inverter, the slave driving en_r directly |
 
-This round: lecor_obin's input stage (its loads' path from vdd to the tank).
+### This round
+
+lecor_obin's input stage (its loads' path from vdd to the tank).
 
 ## Divider and dummy loads (lecor_div, lecor_dload)
 
@@ -237,7 +239,7 @@ varactors' load on vctrl making up the rest of C2 (1.43-1.92 pF in total in the 
 | wide stayed high once set | three unit inverters gave a runt clear (1.38 V low) | long-L single inverters into NANDs for clear and set; the flag a NAND latch |
 | wide counted a held state twice (sf_hot) | a level-set latch set again when the clear ended | the latch set by a short pulse at each rise of lu or ld |
 | reset pulse 148.9 ps at ff_cold with the split clears at 6x | the NAND3 clears too strong | 5x (2.1 µm): 156.5 ps at ff_cold, 244.6 ps at ss_cold |
-| the pump's loop 2 had no phase margin (-4 to +9°), code 00 oscillating at every corner; output-noise peak +30 to +35 dB at 21-46 MHz (design review RV-1) | two slow poles in loop 2: ng (the amplifier into the sinks' gates, about 17 kHz) and y (the pair's ro, about 4 MHz); the gain crossed at 20-47 MHz past -180° | Rz-Cz from y to vss (15 kΩ, 4 pF, a zero at 2.6 MHz), so loop 2 crosses on the ng pole alone: 60-75° |
+| the pump's loop 2 had no phase margin (-4 to +9°), code 00 oscillating at every corner; output-noise peak +30.8 / +30.1 / +35.2 dB at 21-46 MHz, tt / ss_hot / ff_cold (design review RV-1) | two slow poles in loop 2: ng (the amplifier into the sinks' gates, about 17 kHz) and y (the pair's ro, about 4 MHz); the gain crossed at 20-47 MHz past -180° | Rz-Cz from y to vss (15 kΩ, 4 pF, a zero at 2.6 MHz), so loop 2 crosses on the ng pole alone: 60-75° |
 | Rz-Cz alone raised the 1-10 MHz noise floor by 10-23 % | gain peaking near the new crossing, and the amplifier's input noise driven into Rz | the replica pair Mp2, Mnref doubled (8 fingers): floor 7-18 % under the old one, +30 µA of supply |
 
 The cut time follows the rise delay's RC: 0.79 ns at ff_cold to 1.58 ns at ss_hot (arm bench). The stale rule's
@@ -376,8 +378,9 @@ against 2.54; at 10 MHz from vdd 7.25 against a 6.05 bound. So vddo's path is no
 their taps through 30 kΩ and see the tank's common mode through Ca above 10-20 MHz, and at 1 MHz |S_vddo| is 1.6
 times its static value. The divider's half of that check was not run.
 
-This round: the ripple bench's 1 MHz form (the vddo term at 1 MHz, not its static value) and the run cache's
-removal.
+### This round
+
+The ripple bench's 1 MHz form (the vddo term taken at 1 MHz, not at its static value).
 
 ## Open misses
 
@@ -475,7 +478,7 @@ one 8-core host and 464 on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz`, so 
 | e54821a | 2026-12-21 | Intel Xeon @ 2.00GHz | 75.9 | 471.9 | PASS, PASS | the logic's flow and the view |
 | e54821a, `--release` | 2026-12-21 | Intel Xeon @ 2.00GHz, shared | 163 | 536.7 | PASS | release bars |
 | a9229e2 | 2026-12-21 | Intel Xeon @ 2.00GHz, a release run beside it | 67.6 | 409.0 | PASS, PASS | KLU in the large decks, shorter divider and ISF decks, runs side by side, lf_r_half on a pfdcp row; cpbias |
-| e68ac8b | 2026-12-21 | Intel Xeon @ 2.00GHz, alone | 48.1 | 297.8 | PASS, PASS | the run cache, looplin for lf_r_half, logic cases ending at their first failure, the plant's cheaper steps, the transistor run's 9 ns |
+| e68ac8b | 2026-12-21 | Intel Xeon @ 2.00GHz, alone | 48.1 | 297.8 | PASS, PASS | the run cache, looplin for lf_r_half, logic cases ending at their first failure, the plant's cheaper steps, a 9 ns shorter transistor run |
 | be682ae | 2026-12-22 | Intel Xeon @ 2.00GHz, shared with the crossings | 83.9 | 397.1 | array PASS, lecor OPEN | the regulator in every oscillator deck, the start-up deck at 250 ns, the ripple bench's new form, bench vreg |
 | 5da4526 | 2026-12-22 | AMD EPYC | 16.1 | 75.6 | not recorded | code written once (the start kicks, the margin check, the load constant) with the decks' text unchanged; documents |
 
@@ -512,14 +515,14 @@ Cuts, each checked against the figures before it on the same decks (pairs run si
 
 | cut | saved | check |
 |---|---|---|
-| ngspice's KLU solver in the large decks (phases, startup, osc's oxide runs, div's sampler decks, ripple, ISF) | 25-35 % of each deck | the same waves within 2 µV, every figure the same |
+| ngspice's KLU solver in the large decks (phases, startup, osc's oxide runs, div's sampler decks, ripple, ISF) | 17-35 % of each deck | the same waves within 2 µV, every figure the same |
 | the loop bench's transistor run beside the fits, the settling run after them; three ngspice at most | wall time 1549 → 1215 s at tt | every figure the same |
 | divider fit run 16 ns, not 28 | 41 % of the run | delay within 0.01 ps |
 | ISF run at 3.125 ps steps, not 1.5625 | 43 % of the run | jitter 0.3379 ps both, shares within 2.6 % |
 | the fault lf_r_half on row pfdcp_pm (bench looplin), not on the model bench's pm | 53.6 → 0.2 CPU-minutes | pm 45.34 / 50.72 / 40.96° under the fault: caught at tt and ff_cold |
 | logic cases end at their first failed check, waits end in FAIL | the fault's bench 16 % | the design's 39 records the same to the byte |
 | the plant model's steps in plain floats, np.interp's core | the logic bench 11-20 % | 20,631 replayed runs the same to the bit |
-| the transistor run ends at 0.116 µs, 9 ns after its last divider edge read | about 65 CPU-s a corner | the same counts and errors; power 57.0296 → 57.0433 mW |
+| the transistor run ends at 0.116 µs, not 0.125 (its last divider edge read at about 111.5 ns) | about 65 CPU-s a corner | the same counts and errors; power 57.0296 → 57.0433 mW |
 | the osc bench's band-end points and the model's tuning points batched with `alter` | about 5 minutes | every point's waves byte-identical |
 | start-up deck 130 ns (later 250 ns for the regulator) | about 4 minutes | ss_hot forward, start 88.2 ns |
 | pfdcp lock run and arm run at 50 ps longest step | about 17 minutes | spur about 0.9 dB higher, wrong_way_count 0 (the arm deck at 25 ps gives the same judgements) |
@@ -531,4 +534,6 @@ under 8 ns; the pfdcp lock run at 100 ps (vctrl 8 mV off) or 0.8 µs (tone not s
 the arm deck at 100 ps (wide missed 7); startup stopped once the mode is steady (the amplitude still falls at 130 ns);
 math.exp in the plant (not numpy's bit-exact SIMD routine).
 
-This round: the run cache's removal, and CI's cost without it.
+### This round
+
+The run cache's removal, and CI's cost without it.

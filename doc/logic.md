@@ -20,7 +20,7 @@ state and on every retry path, and no output is unknown after reset.
 | bias_en, tail_en, cpl_strong | out | 1 each | bias and regulator enable, ring tails, strong coupling |
 | band | out | 4 | capacitor band (the search's trial or pick, or BAND in manual mode) |
 | cp_en, pre, cp_code | out | 1, 1, 2 | pump enable, vctrl preset, pump current code (= CP) |
-| arm, out_en, lock | out | 1 each | detector arm, output enable, lock (clk_ref flops, each gated by lor) |
+| arm, out_en, lock | out | 1 each | detector arm, output enable, lock (out_en and lock are clk_ref flops gated by lor) |
 | cal_fail, order_fail | out | 1 each | sticky failures |
 | lor | out | 1 | reference lost (lecor_lor's flop, div_clk domain) |
 
