@@ -1,11 +1,11 @@
 # Lecor design notes
 
 Each note is a design failure met: what failed, its cause and its fix. The notes are grouped by block, and a block
-with work in the current round ends with a section for that round's notes. The open misses, with every attempt at them, and
-the cost of the benches and of CI follow the blocks. Figures are from the schematic unless they name the drawn
-array's extraction or the model, and each names the run that made it. A bench run is the project's bench script
-through `signoff sim` (or by hand with a corner's header and the cells); a hand run is a deck written outside the
-benches while a block was designed. A whole run is `make test` through `.ci/run` in a clean clone.
+with work in the current round ends with a section for that round's notes. The open misses, with every attempt at
+them, and the cost of the benches and of CI follow the blocks. Figures are from the schematic unless they name the
+drawn array's extraction or the model, and each names the run that made it. A bench run is the project's bench
+script through `signoff sim` (or by hand with a corner's header and the cells); a hand run is a deck written
+outside the benches while a block was designed. A whole run is `make test` through `.ci/run` in a clean clone.
 
 ## Oscillator and tank (lecor_tank, lecor_coil, lecor_osc)
 
@@ -41,7 +41,7 @@ diode).
 | ring stopped at 60 ns at ss_hot (startup bench) | the bias reaches the tails about 30 ns after the supply there, and the ring grows slowly from the mismatch seed (about 20 ns a decade) | the bench runs longer (now 250 ns, Benches); the cross pair was widened later (Capacitor array) |
 | oxide stress 1.998 V at fs_cold and 2.050 V at ss_rc_low at 1.89 V, -40 °C (crossings, array extracted) | the strong coupling leg's +1.0 mA on top of 2.5 mA drove 0.8 V a side in band 0; the cross pair's worst Vgd is vdd - vb + A(1 + a) | the strong leg halved (+0.5 mA, XM7 W 80 → 40): 1.891 V at both, the enable logic at the supply, the top slice 1.886 V; hand runs gave 1.915 V at +0.7 mA and 1.901-1.917 V at +0.6 mA |
 | on vddo with the first guess (vb 0.65 vddo), the swing 10-28 % under the old design's (ss_hot band 15: 0.490 V at -40 °C, 0.274 V at 125 °C against 0.572 and 0.380) | not the cross pair's triode: the lvt pair's Vgs with body effect is 0.67-0.77 V at 1 mA, so vb at 0.95 V left the tail node at 0.18-0.28 V and the tail out of saturation (1.64 of 2 mA at ss_hot 125 °C); hot corners are gm-limited, cold ones current-limited | vb 0.76 vddo (the tail keeps about 0.3 V hot), tail 2.2 mA (x44 on a 4 µm diode, Vdsat 0.19 V hot), Cx 225 fF; the tanks draw about 10.9 mA from vddo (12.9 with strong coupling) |
-| Kvco 89.3 MHz/V at ss_hot -40 °C (aim 90) and the top slice at 1.892 V at ff_cold 125 °C | the cold curve is flat at 88-92 MHz/V from 0.75 V to the window's top; the top slice, tapped on vref_f itself (1.35 V there), took 1.5 Cmax of coupling and most of the swing | that slice's coupling Ca3 150 → 135 fF (120 fF cut the hot overlap to 24.9 %; narrower slices or lower taps moved Kvco the wrong way) |
+| Kvco 89.3 MHz/V at ss_hot -40 °C (aim at most 90) and the top slice at 1.892 V at ff_cold 125 °C | the cold curve is flat at 88-92 MHz/V from 0.75 V to the window's top; the top slice, tapped on vref_f itself (1.35 V there), took 1.5 Cmax of coupling and most of the swing | that slice's coupling Ca3 150 → 135 fF (120 fF cut the hot overlap to 24.9 %; narrower slices or lower taps moved Kvco the wrong way) |
 
 ## Capacitor array (lecor_array, layout/array.py)
 
@@ -74,8 +74,8 @@ Left as it is: each tank wire's capacitance to vss differs by 0.7-0.8 fF between
 sum a tank within 0.13 fF). The extraction counts met4 over each MIM's top plate as extra plate capacitance (about
 4.5 % on every Cb and Cc, as on the kit's own generated MIM).
 
-Phase spacing on the extraction against the schematic (phases bench at tt, 20 mismatch samples and nominal runs, the
-drawn array before its last finger change, cells of 653c850):
+Phase spacing on the extraction against the schematic (phases bench at tt, 20 mismatch samples and nominal runs,
+the drawn array before its last finger change, cells of 653c850):
 
 | part | how measured | schematic | extracted |
 |---|---|---|---|
@@ -130,11 +130,12 @@ Faults: vreg_snubber_r_missing reads vreg_pm 9.8 / 15.3° at tt -40 / 125 °C; v
 0.730 / 0.617 V (vreg bench at tt in a patched copy).
 
 Thin margins at be682ae: vref_f's settling at ss_hot (0.307 and 0.313 µs against 0.32), the overshoot there (4.41
-and 4.70 % against the 5 % aimed at), vref_f's rejection at ss_hot -40 °C, full load (46.7 dB). At no load (RESTART alone, tails
-off) the rejection at ff_cold 125 °C is 21.3 dB (vout) and 39.0 dB (vref_f). vref_f drifts from 1.29 to 1.32 V over
-temperature at tt and from 1.30 to 1.36 V at ff_cold. Cause: not the 0.73 V reference (-6.4 mV over 165 K at tt) but
-the second amplifier's systematic offset (-18.7 mV at -40 °C, +4.1 mV at 125 °C). It sets the crossing fs_hot's
-oxide miss (Open misses). Not designed: the vddb and vddd instances, the bypass mode, mismatch samples, layout.
+and 4.70 % against the 5 % aimed at), vref_f's rejection at ss_hot -40 °C, full load (46.7 dB). At no load (RESTART
+alone, tails off) the rejection at ff_cold 125 °C is 21.3 dB (vout) and 39.0 dB (vref_f). vref_f drifts from 1.29
+to 1.32 V over temperature at tt and from 1.30 to 1.36 V at ff_cold. Cause: not the 0.73 V reference (-6.4 mV over
+165 K at tt) but the second amplifier's systematic offset (-18.7 mV at -40 °C, +4.1 mV at 125 °C). It sets the
+crossing fs_hot's oxide miss (Open misses). Not designed: the vddb and vddd instances, the bypass mode, mismatch
+samples, layout.
 
 ### This round
 
@@ -159,13 +160,13 @@ lecor_bias's independence of the supply.
 
 ## Output buffers (lecor_obuf, lecor_obin)
 
-lecor_obin is the input stage (the bias from ib, the input MIMs of 50 fF, the gate-bias resistors, the CML pair with
-its 600 µA tail and 1.7 kΩ loads): all that a tank node sees, so the oscillator-only benches load the tanks with it
-alone. lecor_obuf adds stage 1 (self-biased), the output NAND and inverter, and the enable retimed by three latches
-on its own phase (transparent while it is low, high, low), so en_r changes only while the phase is low. Delay from
-the tank's zero crossing to out is 97-170 ps against the 40 ps first budget: a CML stage and two or three CMOS
-stages cannot reach it in this kit (an inverter is about 25 ps at fan-out 1). The delay is common to the eight
-phases; its supply sensitivity is in the ripple figures.
+lecor_obin is the input stage (the bias from ib, the input MIMs of 50 fF, the gate-bias resistors, the CML pair
+with its 600 µA tail and 1.7 kΩ loads): all that a tank node sees, so the oscillator-only benches load the tanks
+with it alone. lecor_obuf adds stage 1 (self-biased), the output NAND and inverter, and the enable retimed by three
+latches on its own phase (transparent while it is low, high, low), so en_r changes only while the phase is low.
+Delay from the tank's zero crossing to out is 97-170 ps against the 40 ps first budget: a CML stage and two or
+three CMOS stages cannot reach it in this kit (an inverter is about 25 ps at fan-out 1). The delay is common to the
+eight phases; its supply sensitivity is in the ripple figures.
 
 | failure | cause | fix |
 |---|---|---|
@@ -228,7 +229,7 @@ varactors' load on vctrl making up the rest of C2 (1.43-1.92 pF in total in the 
 
 | failure | cause | fix |
 |---|---|---|
-| reset pulse 430 ps with a four-inverter reset delay | clock to q 140 ps and clear to q 210 ps with unit gates | the NAND's output is the clear itself, the clear path 2-3x wider; then the output NAND's PMOS 1.5x, q's 4x: 198 ps at tt, 250 ps at ss -40 °C |
+| reset pulse 430 ps with a four-inverter reset delay (aim 150-300 ps) | clock to q 140 ps and clear to q 210 ps with unit gates | the NAND's output is the clear itself, the clear path 2-3x wider; then the output NAND's PMOS 1.5x, q's 4x: 198 ps at tt, 250 ps at ss -40 °C |
 | pulse cut at 1.6 ns | a 26 kΩ / 53 fF rise delay and a slow ramp into the detecting inverter | Rd 12 kΩ: about 1.0 ns at tt |
 | pump current 60 µA instead of 300 µA | `mult=` on a kit MOS scales only its mismatch | `m=N mult=N` on every multi-finger device |
 | UP/DN mismatch 6.9 % at vctrl 0.35 V | the DN sink at L = 1 with 0.3 V across it | DN fingers 9/3, UP fingers 30/2 (same overdrive, longer L): 3.5 % at tt |
@@ -238,25 +239,43 @@ varactors' load on vctrl making up the rest of C2 (1.43-1.92 pF in total in the 
 | wide missed DN pulses of 1.0-1.4 ns | the flag was sampled at the reference edge and cleared three gate delays later | sampled at a rise delay of the edge (the cut's R and C), so such a pulse has set the flag or ended |
 | wide stayed high once set | three unit inverters gave a runt clear (1.38 V low) | long-L single inverters into NANDs for clear and set; the flag a NAND latch |
 | wide counted a held state twice (sf_hot) | a level-set latch set again when the clear ended | the latch set by a short pulse at each rise of lu or ld |
-| reset pulse 148.9 ps at ff_cold with the split clears at 6x | the NAND3 clears too strong | 5x (2.1 µm): 156.5 ps at ff_cold, 244.6 ps at ss_cold |
+| reset pulse 148.9 ps at ff_cold with the split clears at 6x | the clears' NAND3 too fast at ff_cold | 5x (2.1 µm): 156.5 ps at ff_cold, 244.6 ps at ss_cold |
 | the pump's loop 2 had no phase margin (-4 to +9°), code 00 oscillating at every corner; output-noise peak +30.8 / +30.1 / +35.2 dB at 21-46 MHz, tt / ss_hot / ff_cold (design review RV-1) | two slow poles in loop 2: ng (the amplifier into the sinks' gates, about 17 kHz) and y (the pair's ro, about 4 MHz); the gain crossed at 20-47 MHz past -180° | Rz-Cz from y to vss (15 kΩ, 4 pF, a zero at 2.6 MHz), so loop 2 crosses on the ng pole alone: 60-75° |
 | Rz-Cz alone raised the 1-10 MHz noise floor by 10-23 % | gain peaking near the new crossing, and the amplifier's input noise driven into Rz | the replica pair Mp2, Mnref doubled (8 fingers): floor 7-18 % under the old one, +30 µA of supply |
 
 The cut time follows the rise delay's RC: 0.79 ns at ff_cold to 1.58 ns at ss_hot (arm bench). The stale rule's
 UP-side threshold rests on the reference's duty (the benches use 49 %). In the whole run of be682ae: cp_bias_pm
 62.9 / 64.4 / 60.5°, cp_noise_peak 0.34 / 0.60 / 0.33 dB, Icp 296 / 237 / 369 µA. The pump's loops move by under
-1° between vctrl 0.35 V and vdd - 0.35 V.
+1° between vctrl 0.35 V and vdd - 0.35 V. The pump's bias loops by code (cpbias bench on the lecor_cp of a9229e2,
+schematic; its worst figures are those of the whole run of be682ae):
+
+| corner | code | loop 1 pm (°) / ugf (MHz) | loop 2 pm (°) / ugf (MHz) | noise peak (dB) at (MHz) | floor (pA/√Hz) |
+|---|---|---|---|---|---|
+| tt | 00 | 78.3 / 8.73 | 62.9 / 14.91 | 0.28 at 6.3 | 34.4 |
+| tt | 01 | 83.3 / 7.92 | 67.1 / 13.63 | 0.32 at 4.5 | 42.9 |
+| tt | 10 | 87.6 / 7.91 | 71.5 / 13.56 | 0.22 at 2.9 | 54.7 |
+| tt | 11 | 92.5 / 6.56 | 74.9 / 11.50 | 0.34 at 3.0 | 66.4 |
+| ss_hot | 00 | 81.1 / 5.09 | 64.4 / 8.45 | 0.51 at 3.9 | 34.5 |
+| ss_hot | 01 | 85.3 / 4.87 | 67.9 / 7.78 | 0.52 at 3.0 | 43.4 |
+| ss_hot | 10 | 86.4 / 4.95 | 71.8 / 7.79 | 0.52 at 1.8 | 53.9 |
+| ss_hot | 11 | 92.6 / 4.43 | 74.5 / 6.69 | 0.60 at 2.0 | 66.2 |
+| ff_cold | 00 | 75.7 / 13.75 | 60.5 / 23.80 | 0.33 at 10.9 | 33.8 |
+| ff_cold | 01 | 80.8 / 12.30 | 65.1 / 21.59 | 0.23 at 6.6 | 42.8 |
+| ff_cold | 10 | 86.3 / 12.04 | 70.2 / 21.23 | 0.13 at 4.1 | 54.7 |
+| ff_cold | 11 | 90.6 / 9.89 | 73.9 / 17.88 | 0.24 at 4.3 | 66.6 |
+
+UP currents at vdd/2 at tt: 238.0 / 297.4 / 371.5 / 460.3 µA by code (DN 237.5 / 296.5 / 370.2 / 458.4).
 
 ## Loop model and noise estimate (model/)
 
-The edge-by-edge model moves from event to event (reference and divider edges, the end of the reset pulse, the armed
-cut); between events the filter advances by its exact solution and the oscillator's phase is the integral of the
-lock band's measured curve. Every parameter comes from a block run at the same corner in the same bench run: the
-preset, every band at the preset, the lock band's curve, the varactors' load, the pump's currents and steered nodes,
-the filter's R, C1, C2, the reset pulse and cut, the divider's delay. bw and pm are judged at both extreme lock
-points the search allows (half a band step plus one count of the fifth window either side of 3.2 GHz). The noise
-estimate refers each source to where it enters the loop, shapes it by the fitted loop and integrates 10 kHz-40 MHz;
-ngspice has no periodic noise analysis and its devices are silent in transient, so it is an estimate.
+The edge-by-edge model moves from event to event (reference and divider edges, the end of the reset pulse, the
+armed cut); between events the filter advances by its exact solution and the oscillator's phase is the integral of
+the lock band's measured curve. Every parameter comes from a block run at the same corner in the same bench run:
+the preset, every band at the preset, the lock band's curve, the varactors' load, the pump's currents and steered
+nodes, the filter's R, C1, C2, the reset pulse and cut, the divider's delay. bw and pm are judged at both extreme
+lock points the search allows (half a band step plus one count of the fifth window either side of 3.2 GHz). The
+noise estimate refers each source to where it enters the loop, shapes it by the fitted loop and integrates 10
+kHz-40 MHz; ngspice has no periodic noise analysis and its devices are silent in transient, so it is an estimate.
 
 | failure | cause | fix |
 |---|---|---|
@@ -274,26 +293,26 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 Checks of the estimate: half the kick charges moved the sensitivities' rms by 1-4 %, so the kicks stay linear,
 and two runs of the same point give the same total to six digits.
 
-Not modelled: an oscillator-only run driven by the transistor run's own vctrl ran 2.5 MHz above the static curve (the
-varactor gates' 30 kΩ let them follow a fast vctrl step for some 10 ns); its share of model_agree is not known.
-Not counted in the jitter: lecor_bias's noise, vddo's noise on the coils' centre taps (S_vddo about 9-14 MHz/V), the
-bias resistors' slow noise, the ladder taps' correlation, the pump while steered to its dummy.
+Not modelled: an oscillator-only run driven by the transistor run's own vctrl ran 2.5 MHz above the static curve
+(the varactor gates' 30 kΩ let them follow a fast vctrl step for some 10 ns); its share of model_agree is not
+known. Not counted in the jitter: lecor_bias's noise, vddo's noise on the coils' centre taps (S_vddo about 9-14
+MHz/V), the bias resistors' slow noise, the ladder taps' correlation, the pump while steered to its dummy.
 
-Jitter shares in the whole run of be682ae (estimate, fs rms 10 kHz-40 MHz, tt / ss_hot / ff_cold): the varactor gate
-bias with vref_f's noise 243 / 320 / 190, reference 223 / 213 / 229, pump 163 / 226 / 125, tail mirror diodes
+Jitter shares in the whole run of be682ae (estimate, fs rms 10 kHz-40 MHz, tt / ss_hot / ff_cold): the varactor
+gate bias with vref_f's noise 243 / 320 / 190, reference 223 / 213 / 229, pump 163 / 226 / 125, tail mirror diodes
 130 / 125 / 110, divider 110 / 160 / 110, detector 95 / 150 / 78, filter R 67 / 86 / 53, total 428 / 526 / 377.
 vref_f's noise (about 540 nV/√Hz at 100 kHz, 110 at 1 MHz, tt) reaches the taps whole, and the taps carry about
 -58 MHz/V, so the varactor bias share rose from 43 / 54 / 35 fs before the regulator (whole run of e54821a). The tail
-mirror's share doubled at tt and ss_hot with the 2.2 mA tails; its cause was not isolated. A larger filter capacitor
-in lecor_vreg would cut vref_f's share; not tried.
+mirror's share doubled at tt and ss_hot with the 2.2 mA tails; its cause was not isolated. A larger filter
+capacitor in lecor_vreg would cut vref_f's share; not tried.
 
 ## Logic (rtl/, tb/, model/plant.py)
 
 The logic's bench runs the reset test in Icarus and 39 cocotb cases around model/plant.py, the analog part as the
 logic sees it, built from the model bench's fit of each corner (tests/cases/plant_*.json, generated from the whole
 run of 7956c43). Seven planted slips (the LOCKED row with arm 0, the fifth count taking the farther band, lor not
-freezing the codes, wide ignored for lock, tails on in RESTART, void windows counted in LOCKED, the search inverted)
-each made at least one case fail.
+freezing the codes, wide ignored for lock, tails on in RESTART, void windows counted in LOCKED, the search
+inverted) each made at least one case fail.
 
 | failure | cause | fix |
 |---|---|---|
@@ -308,19 +327,19 @@ each made at least one case fail.
 | the cold-start runner raised nothing on a failed case | cocotb's runner exits the interpreter on a failed case | the exit is caught and the result files decide |
 | the fault search_inverted cost 2.6 times the design's bench | the failing cases ran on in FAIL to their time-outs | a wait for what FAIL never shows ends once the logic is in FAIL with nothing queued, and a case ends at its first failed check: failures 86 → 35, the same cases failing |
 
-Cold start, model with the RTL: 14.975 µs at every corner in the whole run of be682ae, because lock comes at the end
-of a count window. With three restarts after ORDER time-outs 23.975 µs (tb/coldstart.py on the tests/cases
+Cold start, model with the RTL: 14.975 µs at every corner in the whole run of be682ae, because lock comes at the
+end of a count window. With three restarts after ORDER time-outs 23.975 µs (tb/coldstart.py on the tests/cases
 parameter sets).
 
 ## Logic flow (flow/)
 
 flow/run.sh takes rtl/ through the kit's stock OpenROAD flow on sky130hd, with yosys's own adders (SYNTH_ARGS =
 -noabc), a fixed router seed, and the slang front end. The slow corner is ss_n40C_1v60 (1.60 V is the kit's
-highest ss supply below 1.71 V with a library at both temperatures, and there the cells are slower at -40 °C than at
-100 °C); the fast corner ff_n40C_1v95. The constraints are in "Lecor logic: reference", "Clocks and constraints".
-The flow's `make lvs` fails as installed and is not used; nothing stands in for a sign-off DRC or LVS of the routed
-logic. In the whole run of be682ae: 0 route violations, setup slack 0.030 ns, hold slack 0.055 ns, 1,847 cells,
-30,340 µm².
+highest ss supply below 1.71 V with a library at both temperatures, and there the cells are slower at -40 °C than
+at 100 °C); the fast corner ff_n40C_1v95. The constraints are in "Lecor logic: reference", "Clocks and
+constraints". The flow's `make lvs` fails as installed and is not used; nothing stands in for a sign-off DRC or LVS
+of the routed logic. In the whole run of be682ae: 0 route violations, setup slack 0.030 ns, hold slack 0.055 ns,
+1,847 cells, 30,340 µm².
 
 | failure | cause | fix |
 |---|---|---|
@@ -334,10 +353,10 @@ logic. In the whole run of be682ae: 0 route violations, setup slack 0.030 ns, ho
 ## Simulation view (view/)
 
 lecor_view holds the real lecor_ctrl and a behavioural analog part reduced from model/plant.py, timed per corner
-from the model bench's fit (view/lecor_view_timing.svh, generated by view/gen_timing.py). The committed timing comes
-from model bench runs on the circuits of commit bc7bcba, before the regulator: its ring starts are 33 / 95 / 20 ns
-against 110 / 175 / 67 ns in the whole run of be682ae. The view bench met every row there (cold start 14.975 µs at
-each corner as the model's, relock 4.82 µs after the reference returns).
+from the model bench's fit (view/lecor_view_timing.svh, generated by view/gen_timing.py). The committed timing
+comes from model bench runs on the circuits of commit bc7bcba, before the regulator: its ring starts are 33 / 95 /
+20 ns against 110 / 175 / 67 ns in the whole run of be682ae. The view bench met every row there (cold start 14.975
+µs at each corner as the model's, relock 4.82 µs after the reference returns).
 
 | failure | cause | fix |
 |---|---|---|
@@ -387,8 +406,8 @@ The ripple bench's 1 MHz form (the vddo term taken at 1 MHz, not at its static v
 Each is listed in signoff/pending, with every attempt and its figures.
 
 **osc_push (project row, design review SR-6, SR-10).** Missed: 2.80 / 0.96 / 4.54 MHz/V at tt / ss_hot / ff_cold
-against 0.55 (ripple bench, whole run of be682ae). Parts: S_vddo 9.20 / 14.19 / 8.15 MHz/V, S_vref -56.57 / -69.51 /
--50.55, S_direct 2.49 / 0.39 / 4.23; the rails give 0.31 / 0.57 / 0.31 after their rejection.
+against 0.55 (ripple bench, whole run of be682ae). Parts: S_vddo 9.20 / 14.19 / 8.15 MHz/V, S_vref -56.57 /
+-69.51 / -50.55, S_direct 2.49 / 0.39 / 4.23; the rails give 0.31 / 0.57 / 0.31 after their rejection.
 - First attempt, the regulated rails (be682ae): the tank's own pushing reduced to the rails' 0.31-0.57 MHz/V, but
   the direct path round the regulator remains. Copies on vdd ± 10 mV with the rails held, one path changed at a time
   (hand runs, tt): 2.24 MHz/V as the bench has it, 0.86 with the tails' references ideal, 2.47 with every reference
@@ -399,8 +418,8 @@ against 0.55 (ripple bench, whole run of be682ae). Parts: S_vddo 9.20 / 14.19 / 
 
 **supply_pj (stretch row, gates nothing).** Missed: 20.6 / 23.9 / 17.3 ps peak to peak for 20 mV at 1 MHz (ripple
 bench, whole run of be682ae) against 1 ps. Parts: the divider 16.61 / 20.55 / 12.34 ps (its delay on vdd), the
-buffers 1.95 / 2.68 / 1.40, the oscillator 1.91 / 0.72 / 3.36, the pump 0.13 / 0.002 / 0.17. At 1 MHz the loop barely
-helps (the error transfer is 0.70-0.89).
+buffers 1.95 / 2.68 / 1.40, the oscillator 1.91 / 0.72 / 3.36, the pump 0.13 / 0.002 / 0.17. At 1 MHz the loop
+barely helps (the error transfer is 0.70-0.89).
 - First form, all on vdd (ripple bench at tt, before the regulator): 40.3 ps; the oscillator -31.9 MHz/V, of which
   the ladder taps carried about -40 MHz/V (a hand run with the ladder's top on a fixed 1.8 V gave +7.2 MHz/V).
 - Attempt: varactor taps referred to ground from ib_cpl (a pfet mirror into vk3; hand copy at tt): the oscillator
@@ -421,7 +440,7 @@ runs, schematic with the array extracted, the cells of be682ae):
 - Attempt: the strong leg halved (kept, Oscillator): normal coupling already fails at those corners, so no smaller
   leg mends it.
 - Attempt: the tanks on vddo (kept): 0.08-0.15 V off, not enough. Needs tail references with less spread or an
-  amplitude loop (amplitude calibration).
+  amplitude loop that sets the tail against the swing.
 
 **Oxide stress at the crossing fs_hot (crossing-vox-fs-hot).** 1.960 V against 1.95 V (osc bench at fs_hot, 1.89 V,
 125 °C, the cells of be682ae, array extracted): the top varactor slice's Vgs, strong coupling, band 0, window top.
@@ -430,11 +449,12 @@ amplifier's offset, and the recentred tank swings more. fs_cold reads 1.891 V, f
 drift taken out, or that slice's tap set under vref_f with the range and Kvco re-run.
 
 **Sampler's sampling instant (sampler-offset-10ps).** +17.5 ps at ss_cold and +12.5 ps at ss_rc_low (rising inputs,
-div bench, 5 ps cells) against the 10 ps planned; -7.5 to +7.5 ps at tt, ss_hot and ff_cold. The four mode codes read
-right at every corner and crossing (a mode's margin is 39 ps). Cause: for a rising input, f falls through the delay
-pair's weak n about 40 ps before d rises, so d and f cross near ground (0.17 V at ss_cold, 0.31 V at tt), where the
-lvt input pair barely conducts: the latch waits 37 / 22 / 22 ps at ss_cold / tt / ss_hot, and the delay pair adds 18 /
-20 / 37 ps to the rising path, which cancels only at tt. The rise-fall split changes sign from cold to hot.
+div bench, 5 ps cells) against the 10 ps planned; -7.5 to +7.5 ps at tt, ss_hot and ff_cold. The four mode codes
+read right at every corner and crossing (a mode's margin is 39 ps). Cause: for a rising input, f falls through the
+delay pair's weak n about 40 ps before d rises, so d and f cross near ground (0.17 V at ss_cold, 0.31 V at tt),
+where the lvt input pair barely conducts: the latch waits 37 / 22 / 22 ps at ss_cold / tt / ss_hot, and the delay
+pair adds 18 / 20 / 37 ps to the rising path, which cancels only at tt. The rise-fall split changes sign from cold
+to hot.
 - First attempt: the delay pair's P/N split: equal offsets at tt, but the data pulses lost their width at ss_hot.
 - Second attempt (kept): the data-path dummy retrimmed after the four-stage chains: met at tt, ss_hot and ff_cold.
 - Third attempt, hand copies with the flip found to 1.25 ps (present cell: tt +4.0 / +1.2, ss_hot -7.2 / +6.9,
@@ -446,20 +466,20 @@ lvt input pair barely conducts: the latch waits 37 / 22 / 22 ps at ss_cold / tt 
 
 **Unequal clock loads (dload-extra-sampler-input).** ck1..ck3 carry two sampler inputs (the sampler's and
 lecor_dload's copy) against one on ck0 and ck4..ck7. One such input costs about 5 ps of buffer delay at tt
-(dload_skew_ps). Nominal phases runs show ph_k and ph_k+4 spacings equal within 0.001°, and the spacing row includes
-it. Needs a dummy load without the sampler copy on ck1..ck3.
+(dload_skew_ps). Nominal phases runs show ph_k and ph_k+4 spacings equal within 0.001°, and the spacing row
+includes it. Needs a dummy load without the sampler copy on ck1..ck3.
 
 **The pump's lock run is not settled where its tone is read (pfdcp-lock-unsettled).** The pfdcp bench's 1.2 µs lock
-run reads its tone over the last 0.4 µs. C1's charge from the first edges' 67-80 ps offset drains with R C1 (280-430
-ns), and vctrl sits 2.9-3.4 mV above its `.ic` (the behavioural oscillator's trapezoidal step error, (ωh)²/12). At
-ff_cold, -40 °C vctrl's cycle means wander 7.3 mV over 3 µs and the tone takes 6.6-107 µV by window; the cause was not
-found. A start nearer the steady state (vctrl, C1 and the dummy at the lock point plus that offset, the reference
-delayed by the first edges' offset) did not settle it either. The spur row holds by about 45 dB (worst -84.9 dBc in
-the whole run of be682ae).
+run reads its tone over the last 0.4 µs. C1's charge from the first edges' 67-80 ps offset drains with R C1
+(280-430 ns), and vctrl sits 2.9-3.4 mV above its `.ic` (the behavioural oscillator's trapezoidal step error,
+(ωh)²/12). At ff_cold, -40 °C vctrl's cycle means wander 7.3 mV over 3 µs and the tone takes 6.6-107 µV by window;
+the cause was not found. A start nearer the steady state (vctrl, C1 and the dummy at the lock point plus that
+offset, the reference delayed by the first edges' offset) did not settle it either. The spur row holds by about 45
+dB (worst -84.9 dBc in the whole run of be682ae).
 
 **Buffers' share of the spacing budget.** The row is met (2.723° worst of 20 samples at tt, whole run of be682ae), but
-the buffers' delay sigma is about 0.6 ps against the 0.2 ps (1°) share: the rest is stage 1's trip-point offset over
-its input slope and the NAND and output inverter.
+the buffers' delay sigma is about 0.6 ps against the 0.2 ps (1°) share: the rest is stage 1's trip-point offset
+over its input slope and the NAND and output inverter.
 
 ## Cost of the benches and of CI
 
@@ -476,7 +496,7 @@ one 8-core host and 464 on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz`, so 
 | f3228c5 | 2026-12-20 | not recorded | 37.7 | 224.2 | OPEN | detector runs at 50 ps steps, oxide at the top supply, ISF from 32 kicks |
 | 653c850 | 2026-12-21 | not recorded (the faster host) | 40.5 | 224.9 | array PASS, lecor OPEN | the drawn array; switch fingers, batched points |
 | e54821a | 2026-12-21 | Intel Xeon @ 2.00GHz | 75.9 | 471.9 | PASS, PASS | the logic's flow and the view |
-| e54821a, `--release` | 2026-12-21 | Intel Xeon @ 2.00GHz, shared | 163 | 536.7 | PASS | release bars |
+| e54821a, `--release` | 2026-12-21 | Intel Xeon @ 2.00GHz, shared | 163 | 536.7 | lecor PASS (the array not run with --release) | release bars |
 | a9229e2 | 2026-12-21 | Intel Xeon @ 2.00GHz, a release run beside it | 67.6 | 409.0 | PASS, PASS | KLU in the large decks, shorter divider and ISF decks, runs side by side, lf_r_half on a pfdcp row; cpbias |
 | e68ac8b | 2026-12-21 | Intel Xeon @ 2.00GHz, alone | 48.1 | 297.8 | PASS, PASS | the run cache, looplin for lf_r_half, logic cases ending at their first failure, the plant's cheaper steps, a 9 ns shorter transistor run |
 | be682ae | 2026-12-22 | Intel Xeon @ 2.00GHz, shared with the crossings | 83.9 | 397.1 | array PASS, lecor OPEN | the regulator in every oscillator deck, the start-up deck at 250 ns, the ripple bench's new form, bench vreg |
@@ -528,11 +548,11 @@ Cuts, each checked against the figures before it on the same decks (pairs run si
 | pfdcp lock run and arm run at 50 ps longest step | about 17 minutes | spur about 0.9 dB higher, wrong_way_count 0 (the arm deck at 25 ps gives the same judgements) |
 
 Tried and not taken, because a figure moved: phases without the divider and sampler (the worst spacing 0.04-0.08°
-lower, and a row with a maximum must not read low); phases at a 12.5 ps step (the ring 9 MHz slow); phases' settling
-under 8 ns; the pfdcp lock run at 100 ps (vctrl 8 mV off) or 0.8 µs (tone not settled); the settling run at 100 ps
-(edges 36 ps off); the ISF at 6.25 ps (tail share +4 %); osc's oxide runs shorter (the varactor stress still rises);
-the arm deck at 100 ps (wide missed 7); startup stopped once the mode is steady (the amplitude still falls at 130 ns);
-math.exp in the plant (not numpy's bit-exact SIMD routine).
+lower, and a row with a maximum must not read low); phases at a 12.5 ps step (the ring 9 MHz slow); phases'
+settling under 8 ns; the pfdcp lock run at 100 ps (vctrl 8 mV off) or 0.8 µs (tone not settled); the settling run
+at 100 ps (edges 36 ps off); the ISF at 6.25 ps (tail share +4 %); osc's oxide runs shorter (the varactor stress
+still rises); the arm deck at 100 ps (wide missed 7); startup stopped once the mode is steady (the amplitude still
+falls at 130 ns); math.exp in the plant (not numpy's bit-exact SIMD routine).
 
 ### This round
 
