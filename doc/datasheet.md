@@ -304,12 +304,12 @@ given.
 | loop filter, lecor_lf | 14,700 | estimate from the netlist. C1 is 22 pF of MIM at the kit's 2.0 fF/µm², with C2's 0.4 pF and the 16 kΩ resistor |
 | eight output buffers, lecor_obuf | 15,300 | estimate from the netlist |
 | bias, detector, divider, seven dummy loads, sampler | 5,900 | estimate from the netlist |
-| analog part without the coils | 192,600 | the drawn array and the estimates above |
+| analog part without the coils | 192,700 | the drawn array and the estimates above |
 | logic, lecor_ctrl routed | 30,340 (core 28,935) | routed on sky130hd by the logic's flow, 1,847 cells at 40 % utilisation (whole run of commit be682ae) |
 
 The estimates from the netlists take each device's drawn size from the netlist and multiply its area by a layout
-factor. A transistor counts W × (L + 0.58 µm) for its diffusions, times 4 for wells, taps and routing. A MIM
-capacitor counts its plate times 1.3. A resistor counts its body times 3 for its heads and spacing. The same rule
+factor (`benches/area.py` prints them for every leaf cell under lecor_pll). A transistor counts W × (L + 0.58 µm)
+for its diffusions, times 4 for wells, taps and routing. A MIM capacitor counts its plate times 1.3. A resistor counts its body times 3 for its heads and spacing. The same rule
 gives 6,866 µm² for the array, which was drawn at 3.9 times that because its routes are drawn at equal lengths
 around a common centre. The blocks without that constraint should come nearer the rule, but the estimates are
 uncertain by a factor of about two. The coils set the IP's size, about 1.03 mm² with their spacing, the regulator
