@@ -158,7 +158,8 @@ signoff/pending.
 | `make crossings` | the crossing corners, outside CI |
 | `make unit` | the unit tests alone |
 
-One bench at one corner is run with `signoff sim signoff/lecor.toml BENCH --corner CORNER`.
+One bench at one corner is run with `signoff sim signoff/lecor.toml BENCH --corner CORNER`. `.venv/bin/python
+benches/area.py` prints the datasheet's area estimates of the leaf cells from the netlists.
 
 The project needs the sign-off command `signoff` on PATH. It judges what the project builds, and the project
 writes no check of its own for what it checks. **Only a last line `SIGNOFF PASS` is signed off.** A last line
