@@ -58,8 +58,9 @@ The last whole run is `make test` through `.ci/run` at commit be682ae, in a clea
 2026-12-22 01:38-03:02 UTC: 83.9 minutes and 397.1 CPU-minutes on an 8-core `Intel(R) Xeon(R) Processor @
 2.00GHz`, shared with the crossing corners' runs. The drawn array's configuration ended SIGNOFF PASS (DRC zero in
 the kit's KLayout deck and Magic's rules, LVS match, its lead row met, its fault caught; 26,830 µm²). Lecor's ended
-SIGNOFF OPEN, which is not signed off: 45 of 46 rows met and 5 of 5 faults caught, with the project row osc_push
-missed and listed in signoff/pending. The column kind gives what each figure comes from: the schematic with the
+SIGNOFF OPEN, which is not signed off: 45 of its 46 specification and project rows met and 5 of 5 faults caught,
+with the project row osc_push missed and listed in signoff/pending; the stretch row supply_pj is missed too and
+gates nothing. The column kind gives what each figure comes from: the schematic with the
 drawn array's extraction wherever a bench holds lecor_array, the loop model fitted to those block runs at the same
 corner, the RTL in Icarus, or the routed logic. The lock rests on two runs a corner: a settling run of the
 transistor detector, pump and filter around an oscillator and divider fitted at the corner, and ten reference
