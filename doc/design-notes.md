@@ -126,6 +126,13 @@ the overshoot after en (0.07-4.70 %) and vref_f 1.287-1.360 V at full load.
 | at ss_hot -40 °C margin 44.86° and vref_f 0.395 µs; at 125 °C the no-load rejection fell (ff_cold: vout 23.8 dB) | a pole at fb (34 kΩ with the amplifier's input); cold, the pass needs its gate under 0.67 V where a standard-Vt kick stops near 1 V, and the boost tail sat in triode; hot, the gate sits near vdd where the amplifier's short loads near triode | about 35 fF across Rt (44.8 → 57.8°), a narrow low-Vt fast kick, the boost tail in weak inversion, Cg2 2.4 pF, the main amplifier's loads 32 / 1 µm |
 | the bench stopped at a missing margin and exited 1 under the fault vreg_inputs_swapped, which signoff counts as no catch | the bench measured everything in one pass | operating points, supply sweep, rejection, start-up and loop gains measured each on its own; a figure the circuit does not have is not printed, and signoff fails that row |
 
+Tried at start-up and not kept, each against ff_cold's overshoot or the settling at ss_hot: a weaker kick alone
+(vout within 1 % only after 0.28-0.48 µs at ss_hot), faster kicks (overshoot 5.0-11.3 % at ff_cold), the start-up
+tail in the main amplifier too (5.3 %), a capacitor from the pass gate to an inverted start-up node (vout stuck at
+0.68-0.78 V at full load, cause not probed), the bypass as a pmos alone (vrf 5-50 mV off vrb), a shorter window (the
+bypass opened before vrb settled). Cg1 0.8 pF, the main amplifier at 120 µA, a pass at l = 0.18 or 0.25 (8.8-22 %
+overshoot cold) and a second amplifier with 64 µm inputs were not kept either.
+
 Faults: vreg_snubber_r_missing reads vreg_pm 9.8 / 15.3° at tt -40 / 125 °C; vreg_inputs_swapped reads vreg_vout
 0.730 / 0.617 V (vreg bench at tt in a patched copy).
 
@@ -286,6 +293,8 @@ kHz-40 MHz; ngspice has no periodic noise analysis and its devices are silent in
 | the noise estimate failed under a fault and voided the loop's figures | one exception ended the bench | the bench prints no jitter when the estimate fails and keeps bw and pm |
 | the kick response read on the kicked tank alone (360 fs, relaxing to 80 fs over 7 ns) | the other tanks take their share | the ring's phase is the mean of the four tanks |
 | scatter of ±1e11 rad/C on the tail node's sensitivity | pooled crossings counted a tank twice | each tank's last crossing before the read, then their mean |
+| the bias steps read their baseline within 1.2 ns of the last kick | too few crossings, the kicks still relaxing | 3 ns without kicks before the first step |
+| a device on two nets that crossed in one window got one key twice ("device already exists") | keys by device alone | keys by net and device |
 | the tail's slow sensitivity from the kicks five times the measured pushing | kicks read 0.7 ns apart, before the amplitude settles | the tails' slow noise through the measured pushing (1 % reference steps) |
 | kicks scheduled for 3.2 GHz at a 3.186 GHz point covered a third of the cycle and gave 3 ps | an assumed frequency | a short run measures the frequency first; the estimate fails when a node's kicks leave more than 60° of the cycle unsampled |
 | `benches/model.py` hid the model package | the bench folder first on the path | the project root first |
@@ -348,6 +357,7 @@ of the routed logic. In the whole run of be682ae: 0 route violations, setup slac
 | the window synchroniser mapped to a set flop (1.23 ns clock to Q) | it reset high | synchronised inverted, resetting low |
 | one flop drove nine bits through a buffer | yosys merged three equal flag flops | the copies live in lecor_slice, kept whole |
 | or3 and or4 cells (1.4 ns) on the decision paths | the mapping chose them | those cells not used; synthesis maps against the slow library |
+| a reset-removal check on the count domain 0.04 ns short | the flow's hold repair inserts no buffer while a setup violation remains | closed once setup closed |
 | setup -0.035 ns at 0.10 ns of clock uncertainty | | 0.05 ns, the clocks' jitter alone, since they are propagated and derated: +0.030 ns |
 
 ## Simulation view (view/)
@@ -363,6 +373,7 @@ comes from model bench runs on the circuits of commit bc7bcba, before the regula
 | the corner could not be set with iverilog's -P | Icarus 13 does not bind a string parameter passed down from an enclosing module's string parameter | the corner passed as a literal through a macro |
 | the analog part did not compile | Icarus 13 lets no function call a task, assigns no slice of a two-dimensional array and allows no automatic variable in fork ... join_none | void functions, one-dimensional tables, timers as delayed nonblocking assignments of a generation number |
 | 17 CPU-s for 15 µs of simulation | vctrl and the frequency taken every eighth of a cycle | once a cycle: 7 s, the same state times |
+| `import model` found benches/model.py | benches/ first on the path | the project root first |
 
 ## Benches
 
@@ -379,6 +390,8 @@ corner (2 µs), and the whole loop in transistors runs ten reference cycles from
 | loop bench, transistor run: started with a 2.45 ns error instead of 0.5 ns | the divider's first edge comes about 6 cycles after release, not 16 | the reference placed 0.5 ns before the 6-cycle edge |
 | loop bench on the rails: "4 paired divider edges, need 11" | the tank nodes' `.ic` at vdd ± 50 mV put 0.35 V across each 3 Ω coil half once the centre taps were on vddo, and the ring stopped | the osc bench's forward-phased charge kicks (15 mA for 50 ps a stage) in place of the `.ic` |
 | start-up bench on the rails: startup_forward 0 at tt and ss_hot | the ring grows only once vddo passes about 1.35 V, about 170 ns after the supply at ss_hot (it stalls near 0.95 V while the tanks turn on) | the bench runs 250 ns, inside BIAS |
+| the osc bench's 16 band ramps would take about 45 minutes a corner | the whole buffers cut the ring's simulation speed tenfold | 32 short runs (6 ns) at the window's two ends for the range and overlap, one 40 ns ramp for the lock band's Kvco and its load on vctrl |
+| one pool for all of the loop bench's runs would queue the lock point's band runs behind the blocks' fits | a single queue | the band and lock-band runs have two workers of their own, the blocks' runs a third |
 | a node `.ic` started the ring at 3.2 V differential (66 mA in each coil) | the operating point honours it through the coils' 3 Ω | a forward-phased charge kick (0.75 pC a stage in 50 ps) |
 | batched band-end points at vctrl 1.45 V not bit-identical to their single decks | ngspice reads `1.4500` as 1.4500000000000002 in a netlist and as 1.45 after `alter` | `alter` values written as the netlist computes them |
 | the pfdcp bench's tone depended on where its 64-point grid fell (24 µV low to 101 µV high) | the pump's pulse on vctrl is a 0.3 ns spike | the tone is the Fourier integral of the waveform between ngspice's points, in closed form: worst spur -85.48 → -85.29 dBc on the lock runs of a9229e2 |
