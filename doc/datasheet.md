@@ -324,7 +324,7 @@ and the logic.
 rails from vdd for the oscillator: vddo, about 1.45 V, for the coils' centre taps and the cross pairs' and bank
 switches' bias (10.6-13.1 mA), and vref_f, 1.30 V, a filtered reference for the varactors' taps (about 0.1 mA).
 Its reference is its own (a delta-Vgs cell on the rail), never a divider of vdd. The pump, the divider, the
-buffers and the bias are on vdd. Figures of the regulator (vreg and ripple benches, whole run of be682ae,
+buffers, the sampler and the bias are on vdd. Figures of the regulator (vreg and ripple benches, whole run of be682ae,
 schematic; every corner at -40 and 125 °C for the vreg rows):
 
 | figure | limit | tt | ss_hot | ff_cold |
@@ -359,8 +359,8 @@ fields (Registers).
 
 **Outputs.** Each phase is rated for 20 fF, the receiver's sampler input with its wire. The eight phases must be
 routed with matched length and load to the samplers, because the spacing row (2.723° worst of 20 mismatch samples
-at tt in the whole run of be682ae, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°. No fixed phase relation
-between ph[0] and ref_clk is specified. While the outputs are disabled and the ring runs every phase is low, and an
+at tt in the whole run of be682ae, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°.
+No fixed phase relation between ph[0] and ref_clk is specified. While the outputs are disabled and the ring runs every phase is low, and an
 enable or disable never gives a pulse narrower than 40 % of a period.
 
 **Known limits.** The following items are open.
