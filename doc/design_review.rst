@@ -86,7 +86,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - Project row osc_vox, the largest device stress at ff_cold with strong coupling (osc bench), and the
        crossing corners' vox rows (``make crossings``).
      - met: 1.890 V at ff_cold (whole run of e68ac8b) and 1.891 V at fs_cold and ss_rc_low (crossing corners, ideal tail
-       references); open: with lecor_bias's own tail currents scratch decks reach 2.00 to 2.30 V
+       references); open: with lecor_bias's own tail currents hand-written decks reach 2.00 to 2.30 V
        (signoff/pending, osc-vox-bias)
    * - DR-8
      - Strong coupling came after the ring had chosen its mode, and a stopped ring read as forward.
@@ -158,7 +158,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - Oscillator-only runs load the tanks with the buffer's input stage alone (lecor_obin, used inside
        lecor_obuf). Full buffers stay in phases, outen and the loop's transistor run.
      - Every bench prints cpu_s and time_points, and the whole CI's CPU-minutes are in the design notes.
-     - met: the whole CI run's CPU-minutes are in the design notes, "CI time"
+     - met: the whole CI run's CPU-minutes are in the design notes, "Cost of the benches and of CI"
    * - SR-2
      - The fifth count can pick the wrong neighbour, so the lock lands where Kvco is about 35 MHz/V, with a
        bandwidth of 1.24 to 1.35 MHz, or out of the band's reach.
