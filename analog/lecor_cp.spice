@@ -28,24 +28,30 @@ XMP a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 
 * five-transistor ota, out rises with inp
 .subckt lecor_cp_ota inp inn out nb vdd vss
-* input pair W/L = 4/0.5: weak inversion at 5 uA, gm about 0.15 mS, offset a few mV
-XM1 a inp t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 out inn t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair W/L = 8/0.5: weak inversion at 3 uA a side, gm 63 uS at tt; the tail's drain is vdd/2 - Vgs, and
+* Vgs (0.645 V at tt) sits 42 mV under a 4/0.5 pair's at 3.6 uA; wider still loads x and y and costs loop 2 margin
+* (16/0.5 with the whole diode current: 57 deg at tt)
+XM1 a inp t vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 out inn t vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS mirror load, L = 1 for output resistance (gain about 40 dB); low-Vt (|Vgs| about 0.65 V, against 1.15 V
 * for pfet_01v8) keeps the input pair saturated
 XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail: 1x copy of the bias diode
-XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 3/4 of the bias diode (24/2 against 32/2), 5.9 uA at tt. W/L = 12 for Vdsat 0.05 to 0.1 V under a drain of
+* only 0.16 V at ss, -40 C, 1.71 V: Vds - Vdsat about 0.1 V or more at every corner (a 2/2 tail sat in triode at
+* nearly all of them). 3/4 holds the pair's gm, and so both loops' crossings and margins, near the 2/2 tail's:
+* the whole diode current gave loop 2 57 deg at ff_cold against 60
+XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends lecor_cp_ota
 
 .subckt lecor_cp vdd vss up upb dn dnb cp_en pre cp_code0 cp_code1 vctrl
 
-* amplifier bias: 110 k into a diode, 8 uA at tt
-XRb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=120
-XMb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* amplifier bias: 134 k into a diode, 8.2 uA at tt; the diode is 32/2 for the OTA tails cut from it (3/4 of it),
+* its Vgs 0.59 V at tt, 0.23 V under a 2/2 diode's, so the resistor is longer by that drop to hold the current
+XRb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=146
+XMb nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * PMOS bias for the buffer's PMOS pair: a 1x NMOS copy into a PMOS diode
-XMb2 pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2 pb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMb3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * v_mid = vdd/2, filtered by 1 pF
@@ -151,7 +157,8 @@ XMbn1 an vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=
 XMbn2 dum dum tn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMbn3 an an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMbn4 dum an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbn5 tn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS tail: 5x the bias diode
+XMbn5 tn nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 m=5 mult=5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * PMOS pair, low-Vt (pfet_01v8 needs |Vgs| 1.15 V): works for vctrl from the bottom of the window to about 0.95 V
 XMbp1 ap vctrl tp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMbp2 dum dum tp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
