@@ -6,7 +6,6 @@ PKGS    := numpy scipy matplotlib pytest gdstk==1.0.2 cocotb==2.1.0   # tb/run.p
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
-RUNCACHE := build/runcache
 comma   := ,
 
 .PHONY: all venv loop osc logic view flow test unit signoff pending results crossings layout clean
@@ -62,15 +61,13 @@ flow: $(PY)
 unit: $(PY)
 	$(PY) -m pytest -q tests
 
-# Each configuration's run with an empty run cache (benches/run_cache.py): a deck run twice in it is made once
+# Each configuration's run; every bench runs what it needs at its own corner
 signoff: $(PY) layout
 	@mkdir -p build; set -o pipefail; status=0; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  rm -rf $(RUNCACHE); mkdir -p $(RUNCACHE); \
-	  LECOR_RUN_CACHE=$(abspath $(RUNCACHE)) signoff run $$c | tee build/$$(basename $$c .toml).signoff.log || status=1; \
+	  signoff run $$c | tee build/$$(basename $$c .toml).signoff.log || status=1; \
 	  tail -n 1 build/$$(basename $$c .toml).signoff.log | grep -q '^SIGNOFF FAIL' && status=1; \
-	  rm -rf $(RUNCACHE); \
 	done; exit $$status
 
 results: $(PY)

@@ -9,8 +9,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import run_cache
-
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -31,8 +29,24 @@ class SimError(RuntimeError):
 
 
 # ngspice time points of every run this bench made, for emit_cost()
-_COST = {"points": 0, "runs": 0, "by_run": {}, "reused": [], "unkeyed": {}}
+_COST = {"points": 0, "runs": 0, "by_run": {}}
 _COST_LOCK = threading.Lock()
+
+
+def _ngspice_slots(env=None):
+    """How many ngspice one bench runs at once: LECOR_NGSPICE_JOBS (a positive whole number) caps the bench's own
+    worker counts on a shared host; unset, the benches' own counts stand. The cap changes no deck, only the wait."""
+    env = os.environ if env is None else env
+    text = env.get("LECOR_NGSPICE_JOBS", "").strip()
+    if not text:
+        return None
+    if not text.isdigit() or int(text) < 1:
+        raise SimError(f"LECOR_NGSPICE_JOBS={text!r} is not a positive whole number")
+    return threading.BoundedSemaphore(int(text))
+
+
+_SLOTS = None
+_SLOTS_READ = False
 _ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 
 
@@ -104,41 +118,23 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def run(corner, name, deck, timeout=3000):
-    """Run one deck in its own folder under $SIGNOFF_DIR; return that folder. Fails loudly on any error.
-
-    With the run cache on (run_cache.py), a deck whose key matches a run made earlier in the same sign-off run
-    takes that run's files instead; its log is judged as a new run's would be."""
+    """Run one deck in its own folder under $SIGNOFF_DIR; return that folder. Fails loudly on any error."""
+    global _SLOTS, _SLOTS_READ
     folder = corner.dir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    try:
-        cache = run_cache.folder()
-    except FileNotFoundError as e:
-        raise SimError(str(e)) from e
-    key = None
-    if cache is not None:
-        try:
-            key = run_cache.deck_key(deck, corner.netlist, (ROOT, corner.dir, corner.header.parent,
-                                                            corner.netlist.parent), SPICEINIT)
-        except run_cache.Unkeyable as e:
-            with _COST_LOCK:
-                _COST["unkeyed"][name] = str(e)
-    if key is None:
+    with _COST_LOCK:
+        if not _SLOTS_READ:
+            _SLOTS, _SLOTS_READ = _ngspice_slots(), True
+    if _SLOTS is None:
         return _judge(name, folder, *_ngspice(folder, timeout), timeout)
-    with run_cache.locked(cache / f"{key}.lock"):
-        if run_cache.fetch(cache, key, folder):
-            with _COST_LOCK:
-                _COST["reused"].append(name)
-            return _judge(name, folder, 0, None, timeout)
-        _judge(name, folder, *_ngspice(folder, timeout), timeout)
-        run_cache.store(cache, key, folder)
-    return folder
+    with _SLOTS:
+        return _judge(name, folder, *_ngspice(folder, timeout), timeout)
 
 
 def _judge(name, folder, code, cpu, timeout):
-    """A run's exit and log: raise SimError on any failure, else count its cost and return its folder (cpu None:
-    a reused run, which cost this bench no ngspice time)."""
+    """A run's exit and log: raise SimError on any failure, else count its cost and return its folder."""
     if code is None:
         raise SimError(f"{name}: ngspice timed out after {timeout} s")
     log = (folder / "run.log").read_text(errors="replace")
@@ -150,8 +146,7 @@ def _judge(name, folder, code, cpu, timeout):
     with _COST_LOCK:
         _COST["points"] += data_rows(log)
         _COST["runs"] += 1
-        if cpu is not None:
-            _COST["by_run"][name] = cpu
+        _COST["by_run"][name] = cpu
     return folder
 
 
@@ -181,12 +176,6 @@ def emit_cost():
     top = sorted(_COST["by_run"].items(), key=lambda kv: -kv[1])[:8]
     if top:
         print("# ngspice CPU s by run (largest): " + ", ".join(f"{n} {c:.0f}" for n, c in top), flush=True)
-    if _COST["reused"]:
-        print(f"# runs taken from an identical run made earlier in this sign-off run ({run_cache.ENV}): "
-              + ", ".join(sorted(_COST["reused"])), flush=True)
-    if _COST["unkeyed"]:
-        print("# runs made without the run cache (no key): "
-              + "; ".join(f"{n}: {r}" for n, r in sorted(_COST["unkeyed"].items())), flush=True)
 
 
 def main_guard(fn):

@@ -209,9 +209,8 @@ def main():
     c = Corner()
     t0 = time.time()
     # ngspice at once: two for the bands and the lock band's points, one for the blocks' runs and then the
-    # settling run; the transistor run takes the first two's place as soon as the lock point is known. The fit's
-    # runs are the model bench's own (every band, two runs): in a sign-off run with the run cache, whichever of the
-    # two benches comes second at a corner takes them made
+    # settling run; the transistor run takes the first two's place as soon as the lock point is known. The lock
+    # band by bisection (six band runs): the loop needs no band's step
     with ThreadPoolExecutor(max_workers=1) as blocks, ThreadPoolExecutor(max_workers=1) as whole:
         started = {}
 
@@ -220,7 +219,7 @@ def main():
                   "started", flush=True)
             started["xtor"] = whole.submit(run, c, "xtor", xtor_deck(c, band, vlock))
 
-        fit = model_bench.fit_corner(c, workers=2, all_bands=True, on_lock=at_lock, fit_pool=blocks)
+        fit = model_bench.fit_corner(c, workers=2, all_bands=False, on_lock=at_lock, fit_pool=blocks)
         print(f"# block runs and fit: {time.time() - t0:.0f} s", flush=True)
         model_bench.print_fit(fit)
         t1 = time.time()

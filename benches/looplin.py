@@ -2,8 +2,7 @@
 
 The oscillator's gain and varactor load at the lock point (osc.find_lock), the pump's UP and DN mean there (its dc
 sweep) and the filter's R, C1 and C2 (its admittance): the same decks as the pfdcp bench's, without its lock run,
-into model/linear.py's loop. Under the run cache it costs no run beside the pfdcp bench at the same corner and
-temperature.
+into model/linear.py's loop.
 """
 import sys
 from pathlib import Path

@@ -361,9 +361,9 @@ def main():
     try:
         f_bd = side.submit(run, corner, "ripple_bufdiv", bd)
         f_pfd = side.submit(run, corner, "pfd", pd)
-        # the linear loop alone: the lock band from every band's run (the model and loop benches' own runs, taken
-        # under the run cache), its curve from six points over the window, no detector or divider run
-        fit = mod.fit_corner(corner, workers=2, log=print, full=False, all_bands=True)
+        # the linear loop alone: the lock band by bisection (six band runs), its curve from six points over the
+        # window, no detector or divider run
+        fit = mod.fit_corner(corner, workers=2, log=print, full=False, all_bands=False)
         fb, fpfd = f_bd.result(), f_pfd.result()
     finally:
         side.shutdown(wait=True, cancel_futures=True)
