@@ -1,19 +1,22 @@
 """Supply ripple: the periodic jitter that 20 mV peak to peak at 1 MHz on vdd leaves at the outputs.
 
 The oscillator runs on lecor_vreg's rails vddo (coils' centre taps, vb, vbb) and vref_f (varactor taps), so its
-pushing from vdd at 1 MHz is taken in parts (Lecor design review of the plan, SR-10), at the corner's lock point:
+pushing from vdd at 1 MHz is taken in parts (Lecor design review of the plan, SR-10, RV-2, SR-13), at the corner's
+lock point, each from held copies of the oscillator (lecor_osc, lecor_bias and the eight lecor_obin, the regulator
+taken out, every supply a source):
 - the rails' operating point: the oscillator with its regulator, an `op` (the tails are current sources and the
   ladders resistors, so the current each rail gives does not depend on the swing to first order; an op costs a
   second against a transient's tens);
-- S_vddo, S_vref: df/dV of each rail, two static copies with that rail held at its value +- DV and the other held
-  at its value, vdd fixed, the regulator out of the copies;
-- S_direct: df/dvdd with both rails held: every path around the regulator (lecor_bias's mirrors on the copy's own
-  supply, the eight lecor_obin on vdd and biased from lecor_bias as lecor_pll holds them, the tanks' enable
-  inverters, tail_en at the copy's supply);
+- S_vddo, S_vref: df/dV of each rail, two static copies with that rail held at its value +- DV, the other
+  supplies held at theirs;
+- S_direct, in three parts, each from two copies with one supply at vdd +- DV and the rails held: the eight
+  lecor_obin's supply (their load resistors), lecor_bias's (the tails' and buffers' references), and every other
+  pin on vdd (the tanks' enable inverters, tail_en and the band bits that are set); S_direct is their sum;
 - H_vddo, H_vref: lecor_vreg's transfer from vdd to vout and to vref_f at 1 MHz, an AC run with the oscillator's
   load at the corner (vout sinking the measured current with the tanks' decoupling beside it, vref_f into the
   resistor that draws its measured current);
-- osc_push_mhz_v = |S_vddo| |H_vddo| + |S_vref| |H_vref| + |S_direct|: the parts added as if in phase, a bound.
+- osc_push_mhz_v = |S_vddo| |H_vddo| + |S_vref| |H_vref| + |S_direct|: the parts added as if in phase, a
+  bound; osc_push_rails_mhz_v its first two terms.
 The pump's V_mid is vdd / 2, so its UP and DN mismatch at the lock point moves with vdd: with both on (the
 detector's reset overlap, every reference cycle) the net current's change per volt, times the overlap, over Icp,
 is the lag of the divider's edge behind the reference's per volt (cp_push_ps_v), a delay at the detector's input.
@@ -49,12 +52,20 @@ T_RESET = 2e-9
 T_DIV = 28e-9               # two divider edges (about 14 and 24 ns) and 50 buffer edges after T_DIV_FROM
 T_DIV_FROM = 12e-9
 AC_GRID = (50, 1e5, 1e7)    # points a decade, from, to: around F_RIPPLE
-COPIES = {                  # copy: (rail varied, sign); the others held at their values
-    "ohi": ("vo", 1), "olo": ("vo", -1),
-    "fhi": ("vf", 1), "flo": ("vf", -1),
-    "dhi": ("vsup", 1), "dlo": ("vsup", -1),
+# A held copy's supplies, its ports after the tank nodes: every pin on vdd that is not one of the next two (the
+# tanks' enable inverters, tail_en, the band bits that are set), the eight lecor_obin's, lecor_bias's (with its
+# enable), and the two rails
+SUPPLIES = ("vdd", "vdd_obin", "vdd_bias", "vddo", "vref_f")
+COPIES = {                  # static copy: (supply varied, sign); the others held at their values
+    "fhi": ("vref_f", 1), "flo": ("vref_f", -1),
+    "ohi": ("vddo", 1), "olo": ("vddo", -1),
+    "ihi": ("vdd_obin", 1), "ilo": ("vdd_obin", -1),
+    "thi": ("vdd_bias", 1), "tlo": ("vdd_bias", -1),
+    "xhi": ("vdd", 1), "xlo": ("vdd", -1),
 }
-PAIRS = (("vddo", "ohi", "olo"), ("vref", "fhi", "flo"), ("direct", "dhi", "dlo"))
+PAIRS = (("vref", "fhi", "flo"), ("vddo", "ohi", "olo"), ("obin", "ihi", "ilo"), ("tails", "thi", "tlo"),
+         ("other", "xhi", "xlo"))
+DIRECT = ("obin", "tails", "other")
 
 
 def model_bench():
@@ -119,13 +130,34 @@ def gain_from_db(db):
 
 def push_bound(s_vddo, s_vref, s_direct, h_vddo, h_vref):
     """Pushing from vdd at the ripple's frequency, the parts added as if in phase (Hz/V): |S_vddo| |H_vddo| +
-    |S_vref| |H_vref| + |S_direct|; s in Hz/V of each rail (signed), h the regulator's |transfer| to that rail."""
-    vals = (s_vddo, s_vref, s_direct, h_vddo, h_vref)
-    if not all(x is not None and math.isfinite(x) for x in vals):
+    |S_vref| |H_vref| + |S_direct|; each S in Hz/V (S_vddo may be complex, at that frequency), each H the
+    regulator's |transfer| to that rail."""
+    if s_direct is None or not np.isfinite(s_direct):
         raise MeasureError("push_bound: a part is not finite")
+    try:
+        return rails_bound(s_vddo, s_vref, h_vddo, h_vref) + float(abs(s_direct))
+    except MeasureError as e:
+        raise MeasureError(f"push_bound: {e}") from None
+
+
+def rails_bound(s_vddo, s_vref, h_vddo, h_vref):
+    """The rails' part of the pushing from vdd (Hz/V): |S_vddo| |H_vddo| + |S_vref| |H_vref|; each S in Hz/V of its
+    rail (real or complex, at the ripple's frequency), each H the regulator's |transfer| to that rail."""
+    vals = (s_vddo, s_vref, h_vddo, h_vref)
+    if not all(x is not None and np.isfinite(x) for x in vals):
+        raise MeasureError("rails_bound: a part is not finite")
     if h_vddo < 0 or h_vref < 0:
-        raise MeasureError("push_bound: a transfer's magnitude is negative")
-    return abs(s_vddo) * h_vddo + abs(s_vref) * h_vref + abs(s_direct)
+        raise MeasureError("rails_bound: a transfer's magnitude is negative")
+    return float(abs(s_vddo) * h_vddo + abs(s_vref) * h_vref)
+
+
+def direct_sum(parts):
+    """S_direct (Hz/V): the sum of its parts {obin, tails, other} (signed: the three supplies are one vdd)."""
+    if sorted(parts) != sorted(DIRECT):
+        raise MeasureError(f"direct_sum: parts {sorted(parts)}, not {sorted(DIRECT)}")
+    if not all(x is not None and math.isfinite(x) for x in parts.values()):
+        raise MeasureError("direct_sum: a part is not finite")
+    return float(sum(parts[k] for k in DIRECT))
 
 
 def cp_delay(i_hi, i_lo, t_ov, icp, dv=DV):
@@ -190,17 +222,64 @@ def vddo_decoupling(tank_text, osc_text, out="o"):
     return [f"XCdo{k}_{j} {out} 0 {model} {' '.join(par)}" for k in range(n) for j, (model, par) in enumerate(caps)]
 
 
-def held_copy(body, name, ports):
-    """The oscillator's bench body (osc.osc_body with lecor_bias) as a subckt with its rails held by sources: vdd
-    (and tail_en, a logic output on vdd) at vsup, vddo at vo, vref_f at vf; the regulator taken out."""
+def held_copy(body, name):
+    """The oscillator's bench body (osc_copy_body) as a subckt whose supplies are ports: after the tank nodes
+    (OSC_PORTS), SUPPLIES: vdd (the tanks' enable inverters, tail_en and the band bits that are set, all logic on
+    vdd), vdd_obin (the eight lecor_obin), vdd_bias (lecor_bias and its enable), vddo and vref_f; the regulator
+    taken out. A line left on the bench's own {vdd} fails: it would hold a pin that moves with vdd."""
     import osc
     need = ("vdd vdd 0 {vdd}", "ven tail_en 0 {vdd}", osc.RAILS)
-    missing = [x for x in need if x not in body.splitlines()]
+    lines = body.splitlines()
+    missing = [x for x in need if x not in lines]
     if missing:
         raise SimError(f"{name}: the oscillator body has no line {missing[0]!r}")
-    body = "\n".join({"vdd vdd 0 {vdd}": "vdd vdd 0 {vsup}", "ven tail_en 0 {vdd}": "ven tail_en 0 {vsup}",
-                      osc.RAILS: "vddo vddo 0 {vo}\nvreff vref_f 0 {vf}"}.get(l, l) for l in body.splitlines())
-    return "\n".join([f".subckt {name} {' '.join(ports)} vsup=1.8 vo=1.45 vf=1.3", body, f".ends {name}"])
+    # tail_en and the set band bits become the copy's vdd node itself (a 0 V source from each to vdd stopped
+    # KLU's first time point in the vref_f copies, tt)
+    tied = {"tail_en"}
+    for line in lines:
+        if re.fullmatch(r"vb[0-3] b[0-3] 0 \S+", line):
+            try:
+                if float(line.split()[3]) > 0:
+                    tied.add(line.split()[1])
+            except ValueError:
+                raise SimError(f"{name}: band bit {line!r} is not a number") from None
+    out = []
+    for line in lines:
+        tok = line.split()
+        if line in ("vdd vdd 0 {vdd}", osc.RAILS, "ven tail_en 0 {vdd}"):
+            continue
+        if re.fullmatch(r"vb[0-3] b[0-3] 0 \S+", line) and tok[1] in tied:
+            continue
+        if tok and tok[0].lower().startswith("xin"):
+            if tok[1] != "vdd":
+                raise SimError(f"{name}: {tok[0]} is not on vdd")
+            tok = [tok[0], "vdd_obin"] + tok[2:]
+        elif tok and tok[0].lower() == "xbias":
+            if tok[1] != "vdd" or tok[3] != "vdd":
+                raise SimError(f"{name}: lecor_bias's supply and enable are not vdd")
+            tok = [tok[0], "vdd_bias", tok[2], "vdd_bias"] + tok[4:]
+        if tok and not tok[0].startswith("*"):
+            line = " ".join("vdd" if x in tied else x for x in tok)
+        if "{vdd" in line:
+            raise SimError(f"{name}: {line!r} stays on the bench's own vdd")
+        out.append(line)
+    if not any(l.lower().startswith("xin") for l in out) or not any(l.lower().startswith("xbias") for l in out):
+        raise SimError(f"{name}: the body holds no lecor_obin or no lecor_bias")
+    return "\n".join([f".subckt {name} {' '.join(OSC_PORTS + list(SUPPLIES))}", *out, f".ends {name}"])
+
+
+def copy_lines(tag, values, vddo_source=None):
+    """One held copy of ripple_osc: a source for each supply at its value (vddo's from vddo_source if given) and the
+    instance, its tank nodes {tag}t0p ..."""
+    lines = []
+    for s in SUPPLIES:
+        if s not in values or not math.isfinite(values[s]):
+            raise SimError(f"copy {tag}: no value for {s}")
+        src = vddo_source if (s == "vddo" and vddo_source) else f"{values[s]:.6f}"
+        lines.append(f"V{tag}_{s} {tag}_{s} 0 {src}")
+    lines.append(f"X{tag} " + " ".join(f"{tag}{p}" for p in OSC_PORTS) + " "
+                 + " ".join(f"{tag}_{s}" for s in SUPPLIES) + " ripple_osc")
+    return lines
 
 
 def metered_rails():
@@ -241,16 +320,21 @@ def rails_deck(corner, band, vlock):
                      includes=("analog/lecor_osc.spice",), control=ctl)
 
 
+def held_values(corner, rails):
+    """Each supply's value at the lock point: vdd for the three on vdd, the op's for the rails."""
+    return {"vdd": corner.vdd, "vdd_obin": corner.vdd, "vdd_bias": corner.vdd, "vddo": rails["vddo"],
+            "vref_f": rails["vref_f"]}
+
+
 def copies_deck(corner, band, vlock, rails, tags):
-    """Oscillator copies `tags` (keys of COPIES) with the rails held at the op's values, one offset by +- DV."""
+    """Static copies `tags` (keys of COPIES), every supply held at its value and one offset by +- DV, one run."""
     body = osc_copy_body(corner, band, vlock)
-    lines = [held_copy(body, "ripple_osc", OSC_PORTS)]
+    lines = [held_copy(body, "ripple_osc")]
     for tag in tags:
-        rail, sign = COPIES[tag]
-        val = {"vsup": corner.vdd, "vo": rails["vddo"], "vf": rails["vref_f"]}
-        val[rail] += sign * DV
-        lines.append(f"X{tag} " + " ".join(f"{tag}{p}" for p in OSC_PORTS)
-                     + f" ripple_osc vsup={val['vsup']:.6f} vo={val['vo']:.6f} vf={val['vf']:.6f}")
+        supply, sign = COPIES[tag]
+        val = held_values(corner, rails)
+        val[supply] += sign * DV
+        lines += copy_lines(tag, val)
     names = [f"{tag}{p}" for tag in tags for p in OSC_PORTS]
     ctl = (f"tran {TSTEP:.4g} {T_OSC:.4g} {T_OSC_FROM - 1e-9:.4g} {TSTEP:.4g}\nset wr_singlescale\n"
            "wrdata osc.dat " + " ".join(f"v({n})" for n in names))
@@ -371,29 +455,29 @@ def main():
     fr, fc = run_many(corner, [("ripple_rails", rails_deck(corner, band, vlock)),
                                ("ripple_cp", cp_deck(corner, vlock))], workers=2)
     rails = rail_loads(read_print(fr / "op.txt", ["v(vddo)", "v(vref_f)", "i(vmo)", "i(vmf)"]), corner.vdd)
-    print(f"# rails at band {band}, vctrl {vlock:.3f} V (op, regulator in): vddo {rails['vddo']:.4f} V giving "
+    print(f"# rails at band {band}, vctrl {vlock:.4f} V (op, regulator in): vddo {rails['vddo']:.4f} V giving "
           f"{rails['i_vddo'] * 1e3:.3f} mA, vref_f {rails['vref_f']:.4f} V giving {rails['i_vref'] * 1e6:.1f} uA "
           f"({rails['r_vref'] / 1e3:.2f} k)", flush=True)
 
-    jobs, decks = [], {}
-    for part, hi, lo in PAIRS:
-        deck, names = copies_deck(corner, band, vlock, rails, (hi, lo))
-        decks[part] = names
-        jobs.append((f"ripple_osc_{part}", deck))
-    jobs.append(("ripple_vreg_ac", vreg_ac_deck(corner, rails, corner.netlist.read_text())))
-    folders = run_many(corner, jobs, workers=3)
-
-    s, freq = {}, {}
-    for (part, hi, lo), folder in zip(PAIRS, folders):
-        f = copy_frequencies(folder, decks[part], (hi, lo))
-        freq.update(f)
-        s[part] = pushing(f[hi], f[lo])
-    f_ac, d = read_wrdata(folders[-1] / "ac.txt", ["re_o", "im_o", "re_f", "im_f"])
-    db_o = psrr_at(f_ac, d["re_o"] + 1j * d["im_o"], F_RIPPLE)
-    db_f = psrr_at(f_ac, d["re_f"] + 1j * d["im_f"], F_RIPPLE)
-    k_osc = push_bound(s["vddo"], s["vref"], s["direct"], gain_from_db(db_o), gain_from_db(db_f))
-    print("# copies (GHz): " + ", ".join(f"{tag} {freq[tag] / 1e9:.6f}" for _, hi, lo in PAIRS for tag in (hi, lo)),
-          flush=True)
+    # the static copies two to a run: ten in one run cost 115 CPU-s at tt against 40 in five (ngspice's steps
+    # follow every copy's edges)
+    tags = [tag for _, hi, lo in PAIRS for tag in (hi, lo)]
+    pair_decks = {part: copies_deck(corner, band, vlock, rails, (hi, lo)) for part, hi, lo in PAIRS}
+    folders = run_many(corner, [(f"ripple_osc_{part}", pair_decks[part][0]) for part, _, _ in PAIRS]
+                       + [("ripple_vreg_ac", vreg_ac_deck(corner, rails, corner.netlist.read_text()))], workers=3)
+    f_ac = folders[-1]
+    freq = {}
+    for (part, hi, lo), folder in zip(PAIRS, folders[:-1]):
+        freq.update(copy_frequencies(folder, pair_decks[part][1], (hi, lo)))
+    s = {part: pushing(freq[hi], freq[lo]) for part, hi, lo in PAIRS}
+    print("# static copies (GHz): " + ", ".join(f"{tag} {freq[tag] / 1e9:.6f}" for tag in tags), flush=True)
+    f_ac_hz, d = read_wrdata(f_ac / "ac.txt", ["re_o", "im_o", "re_f", "im_f"])
+    h_o, h_f = d["re_o"] + 1j * d["im_o"], d["re_f"] + 1j * d["im_f"]
+    db_o, db_f = psrr_at(f_ac_hz, h_o, F_RIPPLE), psrr_at(f_ac_hz, h_f, F_RIPPLE)
+    direct = direct_sum({k: s[k] for k in DIRECT})
+    h1 = (gain_from_db(db_o), gain_from_db(db_f))
+    rails_1 = rails_bound(s["vddo"], s["vref"], *h1)
+    k_osc = push_bound(s["vddo"], s["vref"], direct, *h1)
 
     d_buf, d_div = read_bufdiv(fb, bnames, corner.vdd)
     t_ov, _ = mod.read_pfd(fpfd, corner.vdd)
@@ -406,10 +490,17 @@ def main():
           f"reset pulse, model bench's pfd run); Icp {icp * 1e6:.1f} uA", flush=True)
     parts = pj_parts(k_osc, d_buf, d_div, d_cp, fit.loop)
 
+    emit("lock_band", band, "{:.0f}")
+    emit("vlock_v", vlock, "{:.4f}")
     emit("osc_push_mhz_v", k_osc / 1e6, "{:.3f}")
+    emit("osc_push_rails_mhz_v", rails_1 / 1e6, "{:.3f}")
+    for k in DIRECT:
+        emit(f"osc_push_{k}_mhz_v", abs(s[k]) / 1e6, "{:.3f}")
     emit("s_vddo_mhz_v", s["vddo"] / 1e6, "{:.3f}")
     emit("s_vref_mhz_v", s["vref"] / 1e6, "{:.3f}")
-    emit("s_direct_mhz_v", s["direct"] / 1e6, "{:.3f}")
+    for k in DIRECT:
+        emit(f"s_direct_{k}_mhz_v", s[k] / 1e6, "{:.3f}")
+    emit("s_direct_mhz_v", direct / 1e6, "{:.3f}")
     emit("vreg_psrr_vddo_db", db_o, "{:.2f}")
     emit("vreg_psrr_vref_db", db_f, "{:.2f}")
     emit("buf_push_ps_v", d_buf * 1e12, "{:.3f}")

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import osc  # noqa: E402
 import ripple  # noqa: E402
-from lecor_meas import MeasureError  # noqa: E402
+from lecor_meas import MeasureError, crossings  # noqa: E402
 from lecor_sim import SimError  # noqa: E402
 from model.linear import LoopParams  # noqa: E402
 
@@ -132,22 +132,63 @@ def test_without_the_fitted_loop_the_bench_fails(tmp_path, monkeypatch):
         ripple.model_bench()
 
 
-BODY = "\n".join(["vdd vdd 0 {vdd}", "ven tail_en 0 {vdd}", osc.RAILS, "R1 vddo a 1k"])
+BODY = "\n".join(["vdd vdd 0 {vdd}", "vb0 b0 0 1.8", "vb1 b1 0 0", "ven tail_en 0 {vdd}", osc.RAILS,
+                  "Xosc vdd 0 vddo vref_f vctrl b0 b1 tail_en t0p t0n lecor_osc",
+                  "Xin0 vdd 0 t0p t0n ib_buf cp0 cn0 lecor_obin",
+                  "Xbias vdd 0 vdd ib_reg ib_cpl ib_buf ib_smp lecor_bias", "R1 vddo a 1k"])
 
 
-def test_held_copy_holds_the_rails():
-    text = ripple.held_copy(BODY, "c", ["a"])
-    lines = text.splitlines()
-    assert lines[0] == ".subckt c a vsup=1.8 vo=1.45 vf=1.3" and lines[-1] == ".ends c"
-    assert "vdd vdd 0 {vsup}" in lines and "ven tail_en 0 {vsup}" in lines
-    assert "vddo vddo 0 {vo}" in lines and "vreff vref_f 0 {vf}" in lines
-    assert osc.RAILS not in text and "lecor_vreg" not in text
+def test_held_copy_gives_each_supply_its_port():
+    lines = ripple.held_copy(BODY, "c").splitlines()
+    assert lines[0] == ".subckt c " + " ".join(ripple.OSC_PORTS) + " vdd vdd_obin vdd_bias vddo vref_f"
+    assert lines[-1] == ".ends c"
+    # the set band bit and tail_en are the copy's vdd; the clear bit stays at 0
+    assert "vb1 b1 0 0" in lines and not any(l.startswith(("vb0", "ven")) for l in lines)
+    assert "Xin0 vdd_obin 0 t0p t0n ib_buf cp0 cn0 lecor_obin" in lines
+    assert "Xbias vdd_bias 0 vdd_bias ib_reg ib_cpl ib_buf ib_smp lecor_bias" in lines
+    assert "Xosc vdd 0 vddo vref_f vctrl vdd b1 vdd t0p t0n lecor_osc" in lines
+    text = "\n".join(lines)
+    assert "lecor_vreg" not in text and "{vdd}" not in text and "vdd vdd 0" not in text
 
 
-@pytest.mark.parametrize("drop", ["vdd vdd 0 {vdd}", "ven tail_en 0 {vdd}", osc.RAILS])
+@pytest.mark.parametrize("drop", ["vdd vdd 0 {vdd}", "ven tail_en 0 {vdd}", osc.RAILS,
+                                  "Xin0 vdd 0 t0p t0n ib_buf cp0 cn0 lecor_obin",
+                                  "Xbias vdd 0 vdd ib_reg ib_cpl ib_buf ib_smp lecor_bias"])
 def test_held_copy_needs_each_line(drop):
     with pytest.raises(SimError):
-        ripple.held_copy("\n".join(l for l in BODY.splitlines() if l != drop), "c", ["a"])
+        ripple.held_copy("\n".join(l for l in BODY.splitlines() if l != drop), "c")
+
+
+@pytest.mark.parametrize("extra", ["ibuf0 vdd ibb0 25u", "Xin1 vdd_x 0 t1p t1n ib_buf cp1 cn1 lecor_obin",
+                                   "Xbias vdd 0 en ib_reg ib_cpl ib_buf ib_smp lecor_bias", "vb2 b2 0 high"])
+def test_held_copy_fails_on_a_pin_it_would_not_move(extra):
+    body = BODY.replace("Xbias vdd 0 vdd ib_reg ib_cpl ib_buf ib_smp lecor_bias\n", "") if extra.startswith(
+        "Xbias") else BODY
+    with pytest.raises(SimError):
+        ripple.held_copy(body + "\n" + extra.replace("ibuf0 vdd ibb0 25u", "ibuf0 x ibb0 {vdd}"), "c")
+
+
+def test_copy_lines_sources_each_supply():
+    val = {"vdd": 1.8, "vdd_obin": 1.81, "vdd_bias": 1.8, "vddo": 1.45, "vref_f": 1.3}
+    lines = ripple.copy_lines("ihi", val)
+    assert "Vihi_vdd_obin ihi_vdd_obin 0 1.810000" in lines and "Vihi_vddo ihi_vddo 0 1.450000" in lines
+    assert lines[-1] == ("Xihi " + " ".join(f"ihi{p}" for p in ripple.OSC_PORTS)
+                         + " ihi_vdd ihi_vdd_obin ihi_vdd_bias ihi_vddo ihi_vref_f ripple_osc")
+    step = ripple.copy_lines("su", val, vddo_source="pwl(0 1.45 5n 1.45 5.02n 1.46)")
+    assert "Vsu_vddo su_vddo 0 pwl(0 1.45 5n 1.45 5.02n 1.46)" in step
+    with pytest.raises(SimError):
+        ripple.copy_lines("x", {k: v for k, v in val.items() if k != "vdd_bias"})
+    with pytest.raises(SimError):
+        ripple.copy_lines("x", {**val, "vref_f": float("nan")})
+
+
+def test_static_copies_vary_one_supply_each():
+    # every supply of the held copy has its pair, and the pairs name the parts the bench prints
+    varied = {COPY[0] for COPY in ripple.COPIES.values()}
+    assert varied == set(ripple.SUPPLIES)
+    for part, hi, lo in ripple.PAIRS:
+        assert ripple.COPIES[hi][0] == ripple.COPIES[lo][0] and ripple.COPIES[hi][1] == 1 == -ripple.COPIES[lo][1]
+    assert {p for p, _, _ in ripple.PAIRS} >= set(ripple.DIRECT)
 
 
 def test_metered_rails():
@@ -185,3 +226,24 @@ def test_vddo_decoupling_fails_without_caps_or_tanks():
         ripple.vddo_decoupling(TANK, OSC.replace("lecor_tank", "lecor_x"))
     with pytest.raises(SimError):
         ripple.vddo_decoupling("", OSC)
+
+
+
+def test_rails_bound_and_push_bound():
+    h_o, h_f = 10 ** (-35 / 20), 10 ** (-51 / 20)
+    assert ripple.rails_bound(15e6, -57e6, h_o, h_f) == pytest.approx(15e6 * h_o + 57e6 * h_f)
+    assert ripple.rails_bound(15e6, -57e6, h_f, h_o) == pytest.approx(15e6 * h_f + 57e6 * h_o)
+    assert ripple.push_bound(-15e6, -57e6, -2e6, h_o, h_f) == pytest.approx(15e6 * h_o + 57e6 * h_f + 2e6)
+    with pytest.raises(MeasureError):
+        ripple.rails_bound(float("nan"), -57e6, h_o, h_f)
+    with pytest.raises(MeasureError):
+        ripple.push_bound(15e6, -57e6, float("nan"), h_o, h_f)
+
+
+def test_direct_sum_signed_and_complete():
+    assert ripple.direct_sum({"obin": 2.5e6, "tails": -0.8e6, "other": 0.1e6}) == pytest.approx(1.8e6)
+    assert ripple.direct_sum({"obin": -2.5e6, "tails": 0.8e6, "other": -0.1e6}) == pytest.approx(-1.8e6)
+    with pytest.raises(MeasureError):
+        ripple.direct_sum({"obin": 2.5e6, "tails": -0.8e6})
+    with pytest.raises(MeasureError):
+        ripple.direct_sum({"obin": 2.5e6, "tails": -0.8e6, "other": float("nan")})
