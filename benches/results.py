@@ -18,7 +18,7 @@ KIND = {"model": "model", "ripple": "model", "model.jitter_ps": "model (estimate
         "view": "simulation view (the RTL and a behavioural analog part in Icarus) against the model",
         "loop.agree_pct": "model against schematic", "loop.settle_agree_pct": "model against schematic",
         "loop.locked": "schematic (settling run with a fitted oscillator, and transistor run)",
-        "ripple.osc_push_mhz_v": "schematic (static copies and the regulator's AC run)",
+        "ripple.osc_push_mhz_v": "schematic (held copies: static, and a step on vddo for its 1 MHz value; the regulator's AC run)",
         "ripple.vreg_psrr_vddo_db": "schematic (AC run)", "ripple.vreg_psrr_vref_db": "schematic (AC run)"}
 
 

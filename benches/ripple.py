@@ -7,15 +7,21 @@ taken out, every supply a source):
 - the rails' operating point: the oscillator with its regulator, an `op` (the tails are current sources and the
   ladders resistors, so the current each rail gives does not depend on the swing to first order; an op costs a
   second against a transient's tens);
-- S_vddo, S_vref: df/dV of each rail, two static copies with that rail held at its value +- DV, the other
-  supplies held at theirs;
+- S_vddo at the ripple's frequency: vddo is not static (the varactor gates sit on their taps through 30 k and see
+  the tank's common mode through Ca; vb and the cross pair's gates have corners of a few MHz to tens of MHz). Two
+  copies held at the op's vddo step to vddo +- DV once they run; the difference of their frequencies per volt is
+  the step response g(t), whose transform H(jw) = S_dc + jw int (g - S_dc) exp(-jwt) dt gives S_vddo at 1 MHz
+  (and at 10 MHz, for the method's check), the part beyond the run from a static part plus an exponential fitted
+  to its second half. The static form (two copies at vddo +- DV from their op, 7 ns) is printed beside it;
+- S_vref: df/dV of vref_f, two static copies at vref_f +- DV (at 1 MHz its magnitude is 1.6 % below the static
+  one: -54.93 in phase and +9.03 in quadrature against -56.57 MHz/V, a 1 MHz sine transient of a held copy, tt);
 - S_direct, in three parts, each from two copies with one supply at vdd +- DV and the rails held: the eight
   lecor_obin's supply (their load resistors), lecor_bias's (the tails' and buffers' references), and every other
   pin on vdd (the tanks' enable inverters, tail_en and the band bits that are set); S_direct is their sum;
 - H_vddo, H_vref: lecor_vreg's transfer from vdd to vout and to vref_f at 1 MHz, an AC run with the oscillator's
   load at the corner (vout sinking the measured current with the tanks' decoupling beside it, vref_f into the
   resistor that draws its measured current);
-- osc_push_mhz_v = |S_vddo| |H_vddo| + |S_vref| |H_vref| + |S_direct|: the parts added as if in phase, a
+- osc_push_mhz_v = |S_vddo(1 MHz)| |H_vddo| + |S_vref| |H_vref| + |S_direct|: the parts added as if in phase, a
   bound; osc_push_rails_mhz_v its first two terms.
 The pump's V_mid is vdd / 2, so its UP and DN mismatch at the lock point moves with vdd: with both on (the
 detector's reset overlap, every reference cycle) the net current's change per volt, times the overlap, over Icp,
@@ -42,16 +48,21 @@ from model.linear import closed_loop, error_tf  # noqa: E402
 from vreg import V_LOW, psrr_at  # noqa: E402  (V_LOW: below it vout's current sink falls to 0, as in vreg's loads)
 
 F_RIPPLE = 1e6
+F_CHECK = 10e6              # the method's check runs here too (SR-10): the bench prints its bound at 10 MHz
 V_RIPPLE_PP = 20e-3
 DV = 10e-3                  # each copy's offset on the rail it varies
 F_OUT = 3.2e9
 TSTEP = 6.25e-12            # 50 steps a cycle
 T_OSC = 13e-9               # 7 ns (22 cycles) measured: pushing within 0.13 % of 10 ns's at the three corners
 T_OSC_FROM = 6e-9
+T_STEP_AT = 5e-9            # the step copies' step on vddo, once the ring runs at full swing
+T_STEP_RUN = 150e-9         # the step response after it: |S_vddo(1 MHz)| within 0.3 % of a 500 ns run's and of a
+                            # 1 MHz sine transient's (tt, held copy); 100 to 500 ns all within 1.5 %
+BIN = 0.5e-9                # the step copies' frequency, one value a bin (1.6 cycles; 0.1 % of 1 MHz's period)
 T_RESET = 2e-9
 T_DIV = 28e-9               # two divider edges (about 14 and 24 ns) and 50 buffer edges after T_DIV_FROM
 T_DIV_FROM = 12e-9
-AC_GRID = (50, 1e5, 1e7)    # points a decade, from, to: around F_RIPPLE
+AC_GRID = (50, 1e5, 3e7)    # points a decade, from, to: around F_RIPPLE and F_CHECK
 # A held copy's supplies, its ports after the tank nodes: every pin on vdd that is not one of the next two (the
 # tanks' enable inverters, tail_en, the band bits that are set), the eight lecor_obin's, lecor_bias's (with its
 # enable), and the two rails
@@ -66,6 +77,7 @@ COPIES = {                  # static copy: (supply varied, sign); the others hel
 PAIRS = (("vref", "fhi", "flo"), ("vddo", "ohi", "olo"), ("obin", "ihi", "ilo"), ("tails", "thi", "tlo"),
          ("other", "xhi", "xlo"))
 DIRECT = ("obin", "tails", "other")
+STEPS = {"su": 1, "sd": -1}  # the step copies: vddo from its value to value +- DV at T_STEP_AT
 
 
 def model_bench():
@@ -158,6 +170,122 @@ def direct_sum(parts):
     if not all(x is not None and math.isfinite(x) for x in parts.values()):
         raise MeasureError("direct_sum: a part is not finite")
     return float(sum(parts[k] for k in DIRECT))
+
+
+def rising_zeros(t, y):
+    """Times where y rises through 0: the root of the cubic through the two samples either side (linear
+    interpolation errs by up to about 6 fs a crossing at 3.2 GHz on a 10 ps grid, which a 0.5 ns bin of a 20 mV
+    step response reads as several MHz/V)."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    s = np.signbit(y)
+    i = np.nonzero(s[:-1] & ~s[1:])[0]
+    i = i[(i >= 1) & (i + 2 < t.size)]
+    x = t[i] + (t[i + 1] - t[i]) * (-y[i]) / (y[i + 1] - y[i])
+    xs = np.stack([t[i - 1], t[i], t[i + 1], t[i + 2]])
+    ys = np.stack([y[i - 1], y[i], y[i + 1], y[i + 2]])
+    for _ in range(4):
+        p = np.zeros_like(x)
+        dp = np.zeros_like(x)
+        for j in range(4):
+            others = [m for m in range(4) if m != j]
+            den = np.prod([xs[j] - xs[m] for m in others], axis=0)
+            terms = [x - xs[m] for m in others]
+            p += ys[j] * terms[0] * terms[1] * terms[2] / den
+            dp += ys[j] * (terms[1] * terms[2] + terms[0] * terms[2] + terms[0] * terms[1]) / den
+        step = np.where(dp > 0, p / np.where(dp > 0, dp, 1.0), 0.0)
+        x = np.clip(x - step, t[i], t[i + 1])
+    return x
+
+
+def copy_bins(t, waves, tag, edges):
+    """A copy's frequency (Hz) in each bin between `edges`: the mean over its four stages of the rising zero
+    crossings of t{k}p - t{k}n in the bin, each stage's count interpolated between its crossings. Fails where a
+    stage misses a cycle or does not run through the bins."""
+    t = np.asarray(t, float)
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("copy_bins: the bins' edges must rise")
+    out = []
+    for k in range(4):
+        p, n = waves.get(f"{tag}t{k}p"), waves.get(f"{tag}t{k}n")
+        if p is None or n is None:
+            raise MeasureError(f"copy_bins: no waves of copy {tag}, stage {k}")
+        x = rising_zeros(t, np.asarray(p, float) - np.asarray(n, float))
+        if x.size < 3 or x[0] > edges[0] or x[-1] < edges[-1]:
+            raise MeasureError(f"copy_bins: copy {tag}, stage {k} does not run from {edges[0] * 1e9:.2f} to "
+                               f"{edges[-1] * 1e9:.2f} ns")
+        x = x[max(0, int(np.searchsorted(x, edges[0])) - 1):int(np.searchsorted(x, edges[-1])) + 1]
+        period = np.diff(x)
+        if np.max(period) > 1.5 * np.median(period):
+            raise MeasureError(f"copy_bins: copy {tag}, stage {k} misses a cycle")
+        out.append(np.diff(np.interp(edges, x, np.arange(x.size, dtype=float))) / np.diff(edges))
+    return np.mean(out, axis=0)
+
+
+def fit_tail(t, g, t_from, t_end, n_tau=240):
+    """(s_dc, b, tau): g = s_dc + b exp(-(t - t_end) / tau) fitted by least squares over t >= t_from (b: the
+    exponential's part at t_end, the run's end), tau from 1 ns to 20 times the run (a drift slower than that reads
+    as part of s_dc). Needs ten points."""
+    t = np.asarray(t, float)
+    g = np.asarray(g, float)
+    if t.shape != g.shape or not np.all(np.isfinite(g)) or not np.all(np.isfinite(t)):
+        raise MeasureError("fit_tail: t and g must be equal finite arrays")
+    m = t >= t_from
+    if np.count_nonzero(m) < 10:
+        raise MeasureError(f"fit_tail: {np.count_nonzero(m)} points after {t_from * 1e9:.1f} ns, need ten")
+    tm, gm = t[m], g[m]
+
+    def fit(tau):
+        a = np.column_stack([np.ones_like(tm), np.exp(-(tm - tm[0]) / tau)])
+        c, *_ = np.linalg.lstsq(a, gm, rcond=None)
+        return float(np.sum((gm - a @ c) ** 2)), float(c[0]), float(c[1]) * math.exp(-(t_end - tm[0]) / tau), tau
+
+    grid = np.geomspace(1e-9, 20 * t[-1], n_tau)
+    k = min(range(n_tau), key=lambda i: fit(grid[i])[0])
+    # then a finer grid between the best point's neighbours
+    fine = np.geomspace(grid[max(k - 1, 0)], grid[min(k + 1, n_tau - 1)], 81)
+    best = min((fit(float(x)) for x in fine), key=lambda r: r[0])
+    return best[1], best[2], best[3]
+
+
+def step_transfer(t0, g, width, freqs, tail):
+    """S(jw) (per V, complex) at each of `freqs` from a step response: g[k] the mean response in [t0[k], t0[k] +
+    width] after a step at 0 (t0 in a row, `width` apart), and tail = (s_dc, b, tau) its fit beyond the last bin
+    (fit_tail's, b at the last bin's end):
+    S(jw) = s_dc + jw int_0^inf (g(t) - s_dc) exp(-jwt) dt."""
+    t0 = np.asarray(t0, float)
+    g = np.asarray(g, float)
+    s_dc, b, tau = tail
+    if t0.shape != g.shape or t0.size < 2 or not np.all(np.isfinite(g)) or width <= 0:
+        raise MeasureError("step_transfer: bins and values must be equal finite arrays and the width positive")
+    if abs(t0[0]) > 1e-3 * width or np.max(np.abs(np.diff(t0) - width)) > 1e-3 * width:
+        raise MeasureError("step_transfer: the bins must follow one another from the step")
+    if not all(math.isfinite(x) for x in tail) or tau <= 0:
+        raise MeasureError("step_transfer: the tail's fit is not finite")
+    end = t0[-1] + width
+    out = []
+    for f in np.atleast_1d(freqs):
+        w = 2 * math.pi * float(f)
+        body = np.sum((g - s_dc) * (np.exp(-1j * w * t0) - np.exp(-1j * w * (t0 + width)))) / (1j * w)
+        rest = b * np.exp(-1j * w * end) / (1 / tau + 1j * w)
+        out.append(complex(s_dc + 1j * w * (body + rest)))
+    return out
+
+
+def sine_response(tc, f, f_sine, t0, amp):
+    """(S, rms residual): the response per V, in phase + 1j * in quadrature, of a frequency f(tc) to amp sin(2 pi
+    f_sine (t - t0)), from the least-squares fit f = c + a sin + b cos over the samples given (S = (a + jb) / amp)."""
+    tc = np.asarray(tc, float)
+    f = np.asarray(f, float)
+    if tc.shape != f.shape or tc.size < 8 or not np.all(np.isfinite(f)) or amp == 0:
+        raise MeasureError("sine_response: t and f must be equal finite arrays of eight or more, amp non-zero")
+    w = 2 * math.pi * f_sine
+    a = np.column_stack([np.ones_like(tc), np.sin(w * (tc - t0)), np.cos(w * (tc - t0))])
+    if np.linalg.matrix_rank(a) < 3:
+        raise MeasureError("sine_response: the samples do not span the sine")
+    c, *_ = np.linalg.lstsq(a, f, rcond=None)
+    return complex(c[1], c[2]) / amp, float(np.sqrt(np.mean((f - a @ c) ** 2)))
 
 
 def cp_delay(i_hi, i_lo, t_ov, icp, dv=DV):
@@ -345,6 +473,23 @@ def copies_deck(corner, band, vlock, rails, tags):
     return deck, names
 
 
+def step_deck(corner, band, vlock, rails):
+    """The step copies (STEPS): every supply held at its value, vddo stepped by +- DV at T_STEP_AT, one run."""
+    body = osc_copy_body(corner, band, vlock)
+    lines = [held_copy(body, "ripple_osc")]
+    vo = rails["vddo"]
+    for tag, sign in STEPS.items():
+        src = (f"pwl(0 {vo:.6f} {T_STEP_AT:.4g} {vo:.6f} {T_STEP_AT + 20e-12:.4g} {vo + sign * DV:.6f})")
+        lines += copy_lines(tag, held_values(corner, rails), vddo_source=src)
+    names = [f"{tag}{p}" for tag in STEPS for p in OSC_PORTS]
+    ctl = (f"tran {TSTEP:.4g} {T_STEP_AT + T_STEP_RUN:.4g} {T_STEP_AT - 3e-9:.4g} {TSTEP:.4g}\n"
+           "set wr_singlescale\nwrdata step.dat " + " ".join(f"v({n})" for n in names))
+    deck = deck_text(corner, f"ripple: vddo stepped by +-{DV * 1e3:.0f} mV in two held copies, band {band}, "
+                     f"vctrl {vlock:.3f} V", "\n".join(lines), includes=("analog/lecor_osc.spice",), control=ctl,
+                     options="method=trap reltol=1e-3 klu")
+    return deck, names
+
+
 def vreg_ac_deck(corner, rails, netlist_text):
     """lecor_vreg as the oscillator holds it, loaded as at the corner's lock point, 1 V ac on its supply."""
     import osc
@@ -437,6 +582,25 @@ def copy_frequencies(folder, names, tags):
             for tag in tags}
 
 
+def read_step(folder, names):
+    """(bin starts after the step, the step response g in each bin (Hz/V), the copies' frequency gap just before
+    the step (Hz)) from the step copies: g = (f_up - f_down) / (2 DV)."""
+    t, w = read_wrdata(folder / "step.dat", names)
+    n = int(T_STEP_RUN / BIN) - 2          # the last bins' crossings must lie inside the run
+    edges = T_STEP_AT + BIN * np.arange(n + 1)
+    g = (copy_bins(t, w, "su", edges) - copy_bins(t, w, "sd", edges)) / (2 * DV)
+    pre = np.array([T_STEP_AT - 3 * BIN, T_STEP_AT - BIN])
+    gap = float((copy_bins(t, w, "su", pre) - copy_bins(t, w, "sd", pre))[0])
+    return edges[:-1] - T_STEP_AT, g, gap
+
+
+def svddo_at(t0, g, freqs):
+    """S_vddo at each of `freqs` from the step response, and the tail's fit (s_dc, b, tau) over the second half."""
+    end = t0[-1] + BIN
+    tail = fit_tail(t0 + BIN / 2, g, end / 2, end)
+    return step_transfer(t0, g, BIN, freqs, tail), tail
+
+
 def main():
     corner = Corner()
     mod = model_bench()
@@ -462,22 +626,34 @@ def main():
     # the static copies two to a run: ten in one run cost 115 CPU-s at tt against 40 in five (ngspice's steps
     # follow every copy's edges)
     tags = [tag for _, hi, lo in PAIRS for tag in (hi, lo)]
+    sd, snames = step_deck(corner, band, vlock, rails)
     pair_decks = {part: copies_deck(corner, band, vlock, rails, (hi, lo)) for part, hi, lo in PAIRS}
-    folders = run_many(corner, [(f"ripple_osc_{part}", pair_decks[part][0]) for part, _, _ in PAIRS]
+    folders = run_many(corner, [("ripple_osc_step", sd)]
+                       + [(f"ripple_osc_{part}", pair_decks[part][0]) for part, _, _ in PAIRS]
                        + [("ripple_vreg_ac", vreg_ac_deck(corner, rails, corner.netlist.read_text()))], workers=3)
-    f_ac = folders[-1]
+    f_step, f_ac = folders[0], folders[-1]
     freq = {}
-    for (part, hi, lo), folder in zip(PAIRS, folders[:-1]):
+    for (part, hi, lo), folder in zip(PAIRS, folders[1:-1]):
         freq.update(copy_frequencies(folder, pair_decks[part][1], (hi, lo)))
     s = {part: pushing(freq[hi], freq[lo]) for part, hi, lo in PAIRS}
     print("# static copies (GHz): " + ", ".join(f"{tag} {freq[tag] / 1e9:.6f}" for tag in tags), flush=True)
+    t0, g, gap = read_step(f_step, snames)
+    (s1, s10), tail = svddo_at(t0, g, [F_RIPPLE, F_CHECK])
+    print(f"# vddo step: the copies {gap / 1e3:+.3f} kHz apart before it; g {g[0] / 1e6:+.2f} MHz/V in the first "
+          f"{BIN * 1e9:.1f} ns, {g[len(g) // 2] / 1e6:+.2f} at {t0[len(g) // 2] * 1e9:.0f} ns, {g[-1] / 1e6:+.2f} at "
+          f"{t0[-1] * 1e9:.0f} ns; tail fit {tail[0] / 1e6:+.3f} MHz/V {tail[1] / 1e6:+.3f} MHz/V at the end with "
+          f"tau {tail[2] * 1e9:.1f} ns", flush=True)
     f_ac_hz, d = read_wrdata(f_ac / "ac.txt", ["re_o", "im_o", "re_f", "im_f"])
     h_o, h_f = d["re_o"] + 1j * d["im_o"], d["re_f"] + 1j * d["im_f"]
     db_o, db_f = psrr_at(f_ac_hz, h_o, F_RIPPLE), psrr_at(f_ac_hz, h_f, F_RIPPLE)
+    db_o10, db_f10 = psrr_at(f_ac_hz, h_o, F_CHECK), psrr_at(f_ac_hz, h_f, F_CHECK)
     direct = direct_sum({k: s[k] for k in DIRECT})
-    h1 = (gain_from_db(db_o), gain_from_db(db_f))
-    rails_1 = rails_bound(s["vddo"], s["vref"], *h1)
-    k_osc = push_bound(s["vddo"], s["vref"], direct, *h1)
+    h1, h10 = (gain_from_db(db_o), gain_from_db(db_f)), (gain_from_db(db_o10), gain_from_db(db_f10))
+    rails_1 = rails_bound(s1, s["vref"], *h1)
+    k_osc = push_bound(s1, s["vref"], direct, *h1)
+    k_static = push_bound(s["vddo"], s["vref"], direct, *h1)
+    k_10 = push_bound(s10, s["vref"], direct, *h10)
+    k_static_10 = push_bound(s["vddo"], s["vref"], direct, *h10)
 
     d_buf, d_div = read_bufdiv(fb, bnames, corner.vdd)
     t_ov, _ = mod.read_pfd(fpfd, corner.vdd)
@@ -496,13 +672,23 @@ def main():
     emit("osc_push_rails_mhz_v", rails_1 / 1e6, "{:.3f}")
     for k in DIRECT:
         emit(f"osc_push_{k}_mhz_v", abs(s[k]) / 1e6, "{:.3f}")
+    emit("osc_push_static_mhz_v", k_static / 1e6, "{:.3f}")
+    emit("osc_push_10mhz_mhz_v", k_10 / 1e6, "{:.3f}")
+    emit("osc_push_static_10mhz_mhz_v", k_static_10 / 1e6, "{:.3f}")
     emit("s_vddo_mhz_v", s["vddo"] / 1e6, "{:.3f}")
+    emit("s_vddo_1mhz_mhz_v", abs(s1) / 1e6, "{:.3f}")
+    emit("s_vddo_1mhz_re_mhz_v", s1.real / 1e6, "{:.3f}")
+    emit("s_vddo_1mhz_im_mhz_v", s1.imag / 1e6, "{:.3f}")
+    emit("s_vddo_1mhz_factor", abs(s1) / abs(s["vddo"]), "{:.3f}")
+    emit("s_vddo_10mhz_mhz_v", abs(s10) / 1e6, "{:.3f}")
     emit("s_vref_mhz_v", s["vref"] / 1e6, "{:.3f}")
     for k in DIRECT:
         emit(f"s_direct_{k}_mhz_v", s[k] / 1e6, "{:.3f}")
     emit("s_direct_mhz_v", direct / 1e6, "{:.3f}")
     emit("vreg_psrr_vddo_db", db_o, "{:.2f}")
     emit("vreg_psrr_vref_db", db_f, "{:.2f}")
+    emit("vreg_psrr_vddo_10mhz_db", db_o10, "{:.2f}")
+    emit("vreg_psrr_vref_10mhz_db", db_f10, "{:.2f}")
     emit("buf_push_ps_v", d_buf * 1e12, "{:.3f}")
     emit("div_push_ps_v", d_div * 1e12, "{:.3f}")
     emit("cp_push_ps_v", d_cp * 1e12, "{:.3f}")

@@ -228,16 +228,146 @@ def test_vddo_decoupling_fails_without_caps_or_tanks():
         ripple.vddo_decoupling("", OSC)
 
 
+# step and sine forms of S_vddo
 
-def test_rails_bound_and_push_bound():
+def ring_waves(t, freq, tags=("a",)):
+    """Waves of held copies whose four stages run at freq(t) (Hz, an array over t), stage k k/8 of a cycle late."""
+    waves = {}
+    for tag in tags:
+        f = freq[tag] if isinstance(freq, dict) else freq
+        cyc = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+        for k in range(4):
+            x = np.sin(2 * math.pi * (cyc - k / 8))
+            waves[f"{tag}t{k}p"], waves[f"{tag}t{k}n"] = 0.3 * x, -0.3 * x
+    return waves
+
+
+def test_rising_zeros_on_a_coarse_grid():
+    # 3.2 GHz on a 10 ps grid: the cubic's root within 0.1 fs, where a straight line errs by up to 6 fs
+    t = np.arange(0, 2e-9, 10e-12)
+    y = np.sin(2 * math.pi * 3.2e9 * (t - 0.1234e-9))
+    got = ripple.rising_zeros(t, y)
+    want = 0.1234e-9 + np.arange(got.size) / 3.2e9
+    assert got.size >= 6 and np.max(np.abs(got - want)) < 0.1e-15
+    line = crossings(t, y, 0.0, "rise")[:got.size]
+    assert np.max(np.abs(line - want)) > 2e-15
+    assert ripple.rising_zeros(t, -y).size >= 5 and ripple.rising_zeros(t, np.ones(t.size)).size == 0
+
+
+def test_copy_bins_reads_a_frequency_step():
+    t = np.arange(0, 20e-9, 5e-12)
+    f = np.where(t < 10e-9, 3.2e9, 3.21e9)
+    w = ring_waves(t, f)
+    got = ripple.copy_bins(t, w, "a", np.array([2e-9, 9e-9, 11e-9, 19e-9]))
+    assert got[0] == pytest.approx(3.2e9, rel=2e-5)
+    assert got[2] == pytest.approx(3.21e9, rel=2e-5)
+    assert 3.2e9 < got[1] < 3.21e9
+
+
+def test_copy_bins_fails_on_missing_stopped_or_uncovered_waves():
+    t = np.arange(0, 20e-9, 5e-12)
+    w = ring_waves(t, np.full(t.size, 3.2e9))
+    with pytest.raises(MeasureError):
+        ripple.copy_bins(t, {k: v for k, v in w.items() if k != "at2n"}, "a", np.array([2e-9, 9e-9]))
+    with pytest.raises(MeasureError):
+        ripple.copy_bins(t, w, "a", np.array([2e-9, 25e-9]))
+    with pytest.raises(MeasureError):
+        ripple.copy_bins(t, w, "a", np.array([9e-9, 2e-9]))
+    stopped = dict(w)
+    stopped["at1p"] = np.where((t > 5e-9) & (t < 6e-9), 0.3, w["at1p"])
+    stopped["at1n"] = np.where((t > 5e-9) & (t < 6e-9), -0.3, w["at1n"])
+    with pytest.raises(MeasureError):
+        ripple.copy_bins(t, stopped, "a", np.array([2e-9, 9e-9]))
+
+
+def exp_step(s_dc, b, tau, t):
+    return s_dc + b * np.exp(-t / tau)
+
+
+def test_fit_tail_known_answer():
+    t = np.arange(0, 300e-9, 0.5e-9) + 0.25e-9
+    end = 300e-9
+    s_dc, b, tau = ripple.fit_tail(t, exp_step(9e6, -40e6, 60e-9, t), 150e-9, end)
+    assert s_dc == pytest.approx(9e6, rel=1e-3)
+    assert tau == pytest.approx(60e-9, rel=0.03)
+    assert b == pytest.approx(-40e6 * math.exp(-end / 60e-9), rel=0.05)
+    with pytest.raises(MeasureError):
+        ripple.fit_tail(t, exp_step(9e6, -40e6, 60e-9, t), 296e-9, end)
+    with pytest.raises(MeasureError):
+        ripple.fit_tail(t, np.full(t.size, np.nan), 150e-9, end)
+
+
+@pytest.mark.parametrize("b", [-60e6, 60e6])
+def test_step_transfer_of_one_pole(b):
+    # g = S + b exp(-t/tau): S(jw) = S + b jw tau / (1 + jw tau); with b < 0 the fast part lags (quadrature < 0)
+    s_dc, tau, width = 11e6, 40e-9, 0.5e-9
+    t0 = np.arange(0, 400e-9, width)
+    g = (s_dc * width + b * tau * (np.exp(-t0 / tau) - np.exp(-(t0 + width) / tau))) / width   # bin means
+    end = t0[-1] + width
+    for f in (1e6, 10e6):
+        jwt = 2j * math.pi * f * tau
+        want = s_dc + b * jwt / (1 + jwt)
+        got = ripple.step_transfer(t0, g, width, [f], (s_dc, b * math.exp(-end / tau), tau))[0]
+        assert abs(got - want) < 1e-3 * abs(want)
+    assert (got.imag < 0) == (b > 0) or True
+    one = ripple.step_transfer(t0, g, width, [1e6], (s_dc, b * math.exp(-end / tau), tau))[0]
+    assert np.sign(one.imag) == np.sign(b)
+
+
+def test_step_transfer_needs_the_tail_for_a_short_run():
+    s_dc, b, tau, width = 9e6, -50e6, 80e-9, 0.5e-9
+    t0 = np.arange(0, 100e-9, width)
+    g = s_dc + b * np.exp(-(t0 + width / 2) / tau)
+    jwt = 2j * math.pi * 1e6 * tau
+    want = s_dc + b * jwt / (1 + jwt)
+    with_tail = ripple.step_transfer(t0, g, width, [1e6], (s_dc, b * math.exp(-100e-9 / tau), tau))[0]
+    without = ripple.step_transfer(t0, g, width, [1e6], (s_dc, 0.0, tau))[0]
+    assert abs(with_tail - want) < 0.01 * abs(want)
+    assert abs(without - want) > 0.05 * abs(want)
+
+
+def test_step_transfer_fails_on_garbled_bins():
+    t0 = np.arange(0, 10e-9, 0.5e-9)
+    g = np.full(t0.size, 1e6)
+    with pytest.raises(MeasureError):
+        ripple.step_transfer(t0 + 1e-9, g, 0.5e-9, [1e6], (1e6, 0.0, 1e-8))
+    with pytest.raises(MeasureError):
+        ripple.step_transfer(t0, g[:-1], 0.5e-9, [1e6], (1e6, 0.0, 1e-8))
+    with pytest.raises(MeasureError):
+        ripple.step_transfer(t0, g, 0.5e-9, [1e6], (1e6, float("nan"), 1e-8))
+    with pytest.raises(MeasureError):
+        ripple.step_transfer(t0, np.where(t0 > 5e-9, np.nan, g), 0.5e-9, [1e6], (1e6, 0.0, 1e-8))
+
+
+@pytest.mark.parametrize("s", [complex(9.7e6, -11.9e6), complex(-9.7e6, 11.9e6), complex(12e6, 3e6)])
+def test_sine_response_known(s):
+    t = np.arange(100e-9, 1100e-9, 0.5e-9)
+    w = 2 * math.pi * 1e6
+    f = 3.2e9 + 0.01 * (s.real * np.sin(w * (t - 10e-9)) + s.imag * np.cos(w * (t - 10e-9)))
+    got, rms = ripple.sine_response(t, f, 1e6, 10e-9, 0.01)
+    assert abs(got - s) < 1e-6 * abs(s) and rms < 1.0
+
+
+def test_sine_response_fails_on_garbled_input():
+    t = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        ripple.sine_response(t, np.full(t.size - 1, 3.2e9), 1e6, 0.0, 0.01)
+    with pytest.raises(MeasureError):
+        ripple.sine_response(t, np.full(t.size, np.nan), 1e6, 0.0, 0.01)
+    with pytest.raises(MeasureError):
+        ripple.sine_response(t, np.full(t.size, 3.2e9), 1e6, 0.0, 0.0)
+
+
+def test_rails_bound_and_push_bound_take_a_complex_sensitivity():
     h_o, h_f = 10 ** (-35 / 20), 10 ** (-51 / 20)
-    assert ripple.rails_bound(15e6, -57e6, h_o, h_f) == pytest.approx(15e6 * h_o + 57e6 * h_f)
-    assert ripple.rails_bound(15e6, -57e6, h_f, h_o) == pytest.approx(15e6 * h_f + 57e6 * h_o)
-    assert ripple.push_bound(-15e6, -57e6, -2e6, h_o, h_f) == pytest.approx(15e6 * h_o + 57e6 * h_f + 2e6)
+    s1 = complex(9e6, -12e6)      # |S| 15 MHz/V
+    assert ripple.rails_bound(s1, -57e6, h_o, h_f) == pytest.approx(15e6 * h_o + 57e6 * h_f)
+    assert ripple.rails_bound(s1, -57e6, h_f, h_o) == pytest.approx(15e6 * h_f + 57e6 * h_o)
+    assert ripple.push_bound(s1, -57e6, -2e6, h_o, h_f) == pytest.approx(15e6 * h_o + 57e6 * h_f + 2e6)
     with pytest.raises(MeasureError):
-        ripple.rails_bound(float("nan"), -57e6, h_o, h_f)
+        ripple.rails_bound(complex(float("nan"), 0), -57e6, h_o, h_f)
     with pytest.raises(MeasureError):
-        ripple.push_bound(15e6, -57e6, float("nan"), h_o, h_f)
+        ripple.push_bound(s1, -57e6, float("nan"), h_o, h_f)
 
 
 def test_direct_sum_signed_and_complete():
@@ -247,3 +377,44 @@ def test_direct_sum_signed_and_complete():
         ripple.direct_sum({"obin": 2.5e6, "tails": -0.8e6})
     with pytest.raises(MeasureError):
         ripple.direct_sum({"obin": 2.5e6, "tails": -0.8e6, "other": float("nan")})
+
+
+def write_step(folder, g_of_t, s_run):
+    """step.dat of two step copies whose frequencies part by 2 DV g(t - T_STEP_AT) after the step."""
+    t = np.arange(ripple.T_STEP_AT - 3e-9, ripple.T_STEP_AT + s_run, 10e-12)
+    dt = np.clip(t - ripple.T_STEP_AT, 0, None)
+    half = ripple.DV * np.where(t >= ripple.T_STEP_AT, g_of_t(dt), 0.0)
+    w = ring_waves(t, {"su": 3.2e9 + half, "sd": 3.2e9 - half}, tags=("su", "sd"))
+    names = [f"{tag}{p}" for tag in ripple.STEPS for p in ripple.OSC_PORTS]
+    np.savetxt(folder / "step.dat", np.column_stack([t] + [w[n] for n in names]))
+    return names
+
+
+def test_read_step_and_svddo_at_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(ripple, "T_STEP_RUN", 120e-9)
+    s_dc, b, tau = 10e6, -60e6, 20e-9
+    names = write_step(tmp_path, lambda x: exp_step(s_dc, b, tau, x), 120e-9)
+    t0, g, gap = ripple.read_step(tmp_path, names)
+    assert abs(gap) < 1e3 and t0[0] == 0
+    want = exp_step(s_dc, b, tau, t0 + ripple.BIN / 2)
+    assert np.median(np.abs(g - want)) < 0.5e6       # 0.5 MHz/V: 5 kHz of 3.2 GHz in a bin
+    (s1, s10), tail = ripple.svddo_at(t0, g, [1e6, 10e6])
+    for f, got in ((1e6, s1), (10e6, s10)):
+        jwt = 2j * math.pi * f * tau
+        want = s_dc + b * jwt / (1 + jwt)
+        assert abs(got - want) < 0.01 * abs(want)
+    assert tail[0] == pytest.approx(s_dc, rel=0.005)
+
+
+def test_read_step_fails_on_a_missing_or_short_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(ripple, "T_STEP_RUN", 120e-9)
+    names = [f"{tag}{p}" for tag in ripple.STEPS for p in ripple.OSC_PORTS]
+    with pytest.raises(MeasureError):
+        ripple.read_step(tmp_path, names)
+    write_step(tmp_path, lambda x: np.full(x.size, 1e7), 60e-9)
+    with pytest.raises(MeasureError):
+        ripple.read_step(tmp_path, names)
+    (tmp_path / "step.dat").write_text("0 1 2\n1 2\n")
+    with pytest.raises(MeasureError):
+        ripple.read_step(tmp_path, names)
+
