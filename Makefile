@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIM     := build/signoff/lecor.sim
 comma   := ,
 
-.PHONY: all venv loop osc logic view flow test unit signoff pending results crossings layout clean
+.PHONY: all venv loop osc logic view flow test unit signoff pending results crossings ripplecheck layout clean
 
 all: test
 
@@ -83,10 +83,23 @@ test: unit
 # the crossing corners, once, outside CI
 crossings: $(PY) layout
 	@mkdir -p build; set -o pipefail; \
-	signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc -j 1 --out build/crossings \
+	signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc vreg ripple cpbias -j 1 --out build/crossings \
 	  --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot 2>&1 | tee build/crossings.log; s=$$?; \
 	echo "== rows not met at the crossings:"; grep -v "| met" build/crossings/spec/table.md | tail -n +3 || true; \
 	[ $$s -le 1 ] && ! grep -q "the command of bench .* exited" build/crossings.log
+
+# The ripple bench's method against transients, once, outside CI (SR-10): the bench at the corner, then the
+# oscillator with its regulator and bias, vctrl held at the bench's lock point, 20 mV pk-pk on vdd at 1 and 10 MHz;
+# prints the measured pushing, the bench's bound and its static form's error. Fails when a run fails (exit 1) or
+# the bound is below the measured pushing (exit 2). About 15 CPU-minutes at ss_hot.
+RIPPLECHECK_CORNER ?= ss_hot
+ripplecheck: $(PY) layout
+	@mkdir -p build; set -o pipefail; \
+	signoff sim signoff/lecor.toml ripple --corner $(RIPPLECHECK_CORNER) -j 1 --out build/ripplecheck 2>&1 \
+	  | tee build/ripplecheck.log; s=$$?; \
+	if [ $$s -gt 1 ] || grep -q "the command of bench ripple exited" build/ripplecheck.log; then \
+	  echo "RIPPLECHECK FAIL: the ripple bench did not run at $(RIPPLECHECK_CORNER)"; exit 1; fi; \
+	$(PY) benches/ripplecheck.py build/ripplecheck/spec/ripple/$(RIPPLECHECK_CORNER) 2>&1 | tee build/ripplecheck.check.log
 
 # The array's layout: build/gds/lecor_array.gds and doc/plots/layout_array.png
 layout: $(PY)

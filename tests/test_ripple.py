@@ -418,3 +418,72 @@ def test_read_step_fails_on_a_missing_or_short_file(tmp_path, monkeypatch):
     with pytest.raises(MeasureError):
         ripple.read_step(tmp_path, names)
 
+
+# the method's check (benches/ripplecheck.py)
+
+import ripplecheck  # noqa: E402
+
+FIGS = "\n".join(f"{k} = {v}" for k, v in [("lock_band", 5), ("vlock_v", 0.7145), ("osc_push_mhz_v", 2.9),
+                                            ("osc_push_10mhz_mhz_v", 4.1), ("osc_push_static_mhz_v", 2.8),
+                                            ("osc_push_static_10mhz_mhz_v", 2.9), ("s_vddo_mhz_v", 9.2),
+                                            ("s_vddo_1mhz_mhz_v", 15.4), ("s_vddo_10mhz_mhz_v", 48.4)])
+
+
+def test_read_figures_takes_the_bench_lines():
+    fig = ripplecheck.read_figures("# a comment = 3\n" + FIGS + "\nrow osc_push, missed\n")
+    assert fig["lock_band"] == 5 and fig["osc_push_10mhz_mhz_v"] == 4.1 and "a" not in fig
+
+
+@pytest.mark.parametrize("text", [FIGS.replace("vlock_v = 0.7145", ""), FIGS.replace("0.7145", "nan"),
+                                  FIGS.replace("= 2.9\n", "= two\n", 1), ""])
+def test_read_figures_fails_on_a_missing_or_garbled_figure(text):
+    with pytest.raises(MeasureError):
+        ripplecheck.read_figures(text)
+
+
+def test_header_vdd():
+    assert ripplecheck.header_vdd("* ss\n.temp 125\n.param vdd=1.71\n") == 1.71
+    with pytest.raises(SimError):
+        ripplecheck.header_vdd("* ss\n.temp 125\n")
+    with pytest.raises(SimError):
+        ripplecheck.header_vdd(".param vdd=1.71\n.param vdd=1.8\n")
+
+
+def test_check_body_moves_every_pin_on_vdd(monkeypatch):
+    monkeypatch.setattr(ripple, "osc_copy_body", lambda c, b, v: BODY)
+    text = ripplecheck.check_body(None, 5, 0.7145, 1e6)
+    lines = text.splitlines()
+    assert "vdd vdd 0 dc {vdd} sin({vdd} 0.01 1e+06 1e-08 0)" in lines
+    assert "vb1 b1 0 0" in lines and not any(l.startswith(("vb0", "ven")) for l in lines)
+    assert "Xosc vdd 0 vddo vref_f vctrl vdd b1 vdd t0p t0n lecor_osc" in lines
+    assert osc.RAILS in lines          # the regulator stays, on the moving vdd
+    monkeypatch.setattr(ripple, "osc_copy_body", lambda c, b, v: BODY.replace(osc.RAILS, ""))
+    with pytest.raises(SimError):
+        ripplecheck.check_body(None, 5, 0.7145, 1e6)
+
+
+def test_verdict_known_and_ordered():
+    ratio, err = ripplecheck.verdict(complex(1.2e6, -1.6e6), 2.5e6, 1.5e6)      # |S| 2 MHz/V
+    assert ratio == pytest.approx(0.8) and err == pytest.approx(-0.25)
+    ratio, err = ripplecheck.verdict(complex(1.2e6, -1.6e6), 1.5e6, 2.5e6)
+    assert ratio == pytest.approx(2 / 1.5) and err == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        ripplecheck.verdict(complex(1e6, 0), 0.0, 1e6)
+    with pytest.raises(MeasureError):
+        ripplecheck.verdict(complex(float("nan"), 0), 1e6, 1e6)
+
+
+def test_measured_reads_a_known_deviation(tmp_path, monkeypatch):
+    monkeypatch.setitem(ripplecheck.RUNS, 10e6, (20e-9, 2))
+    f_sine, s = 10e6, complex(-30e6, 20e6)
+    t = np.arange(ripplecheck.T_START + 18e-9, ripplecheck.t_stop(f_sine), 5e-12)
+    x = 2 * math.pi * f_sine * (t - ripplecheck.T_START)
+    f = 3.2e9 + ripplecheck.AMP * (s.real * np.sin(x) + s.imag * np.cos(x))
+    w = ring_waves(t, f, tags=("c",))
+    names = [f"c{p}" for p in ripple.OSC_PORTS]
+    np.savetxt(tmp_path / "check.dat", np.column_stack([t] + [w[n] for n in names]))
+    got, rms = ripplecheck.measured(tmp_path, names, f_sine)
+    assert abs(got - s) < 0.01 * abs(s)
+    (tmp_path / "check.dat").write_text("garbled\n")
+    with pytest.raises(MeasureError):
+        ripplecheck.measured(tmp_path, names, f_sine)
