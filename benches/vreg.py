@@ -1,7 +1,8 @@
 """Regulator bench: lecor_vreg alone at the corner, for the vddo use (no, light and full load) and its vref_f output.
 
 Loads: vout carries the four tanks' decoupling (N_TANKS kit MIM capacitors as in lecor_tank, ~1.6 pF) at every
-load and sinks a current (0, I_LIGHT or I_FULL; a current source, which the tanks' tails are); vref_f a resistor
+load and sinks a current (0, I_LIGHT or I_FULL, 17 mA: above the oscillator's largest load over corners and crossings,
+16.1 mA at ff_hot_lv; a current source, which the tanks' tails are); vref_f a resistor
 of R_REF_F (the varactor taps' ladders, about 0.1 mA) at light and full load, nothing at no load. Figures, in the
 order printed (the regulator's state first, its loop gains last, each measured on its own):
 - vout_v, vref_f_v: dc at the corner's vdd, full load; vout_noload_v, vref_f_noload_v at no load.
@@ -45,7 +46,7 @@ from lecor_sim import Corner, SimError, deck_text, emit, emit_cost, main_guard, 
 CELL = "lecor_vreg"
 OTA = "lecor_vreg_ota"
 LOOPS = (("1", "xa1"), ("2", "xa2"))    # loop, the ota instance whose output is broken: main loop, vref_f's loop
-I_FULL = 14e-3                          # vddo: the four coils' centre taps, vb and vbb, 10-14 mA
+I_FULL = 17e-3                          # vddo: the four coils' centre taps, vb and vbb, 10.6-13.1 mA at the corners, 16.1 mA at the crossing ff_hot_lv
 I_LIGHT = 0.5e-3                        # between the two: the least margin at tt lay near 0.5 mA
 LOADS = ("no", "light", "full")
 R_REF_F = 13e3                          # vref_f into the taps: four 52 k ladders in parallel, about 0.1 mA

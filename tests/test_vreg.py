@@ -341,7 +341,7 @@ def test_loads_decoupling_at_every_load():
 def test_loads_currents():
     full, light = vreg.loads("k", "full"), vreg.loads("k", "light")
     assert len(full) == 3 and len(light) == 3
-    assert "I = 0.014 *" in full[1] and "I = 0.0005 *" in light[1]
+    assert "I = 0.017 *" in full[1] and "I = 0.0005 *" in light[1]
     assert full[2] == "Rl_k f_k 0 13000" and light[2] == "Rl_k f_k 0 13000"
 
 
