@@ -570,3 +570,18 @@ falls at 130 ns); math.exp in the plant (not numpy's bit-exact SIMD routine).
 ### This round
 
 The run cache's removal, and CI's cost without it.
+
+## Supply pushing round the regulator (second attempt; figures from the ripple bench by signoff sim, 2026-12-22, schematic)
+
+| failure | cause | fix |
+|---|---|---|
+| lecor_obin pushed the tank about 2.5 MHz/V from vdd | the input pair's drains followed vdd through the load resistors, and their capacitance reached the tank through the 50 fF coupling | the pair cascoded (lvt 30/0.6, gate on the bias stack ib, vcm below it): its part 0.093 / 0.004 / 0.088 MHz/V at tt / ss_hot / ff_cold |
+| lecor_bias followed vdd 19-24 %/V | uncascoded beta multiplier and mirror | lvt cascodes gated I RP above the PMOS mains and I RN above the core's K device; four cores in parallel so it settles in 0.1-0.5 us: tails' part 0.005 / 0.055 / 0.039 MHz/V |
+| lecor_bias's ib_buf still moves 10-34 %/V hot | lecor_obin's bias node sits at 1.15-1.62 V, no room for the cascode | not fixed (signoff/pending, ib-buf-headroom) |
+| the pump's replica tails in triode cold (RV-8) | tail and diode sized for strong inversion under a vdd/2 input | tails 24/2 at 3/4 of a 32/2 diode, pairs 8/0.5: margin at least 0.107 V everywhere |
+| the static S_vddo understated vddo's pushing at 1 MHz | varactor gates and bias nodes with corners of a few to tens of MHz | S_vddo from a step on vddo in held copies, transformed at 1 MHz: 1.67-1.78 times the static value at tt, 1.2 at ss_hot; within 0.3 % of a 1 MHz sine at tt; `make ripplecheck` at ss_hot: measured 0.654 against a 1.371 MHz/V bound (static form's error +99 %) |
+| a bandgap lecor_vreg (delta-Vbe, Banba core on vdd) did not reach the rejection | the pass device's drain coupling with the loop gain left at 1 MHz, not the reference, limits it | not kept: it held vddo and vref_f within -0.9/+1.7 % but gave 31-32 dB and 43-46 dB, 43.9 deg at tt and vref_f settling 0.325-0.375 us; next: a cascoded or longer pass device, or feed-forward onto the gate |
+
+The other vdd pins (tail_en, the tanks' enable inverters, the band bits, which no copy moved before) push 0.47 / 1.75 /
+2.13 MHz/V and now hold most of osc_push (0.97 / 2.43 / 2.65 MHz/V); not yet traced to a device. The run cache is
+gone: every bench runs what it needs at its own corner.
