@@ -19,8 +19,8 @@ XM3  tn cgp ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 XM4  tp cgn ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same, other side
 
 * tails
-XM5  tail ngr vss vss sky130_fd_pr__nfet_01v8 w=176 l=0.3 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ regeneration 2.2 mA = 44 x 50 uA: cold corners are current-limited; L 0.3 for ro and flicker, Vdsat ~0.2 V hot
-XM6  ctail ngc vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ coupling, normal 0.5 mA = 20 x 25 uA
+XM5  tail ib_reg vss vss sky130_fd_pr__nfet_01v8 w=176 l=0.3 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ regeneration 2.2 mA = 44 x 50 uA: cold corners are current-limited; L 0.3 for ro and flicker, Vdsat ~0.2 V hot
+XM6  ctail ib_cpl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ coupling, normal 0.5 mA = 20 x 25 uA
 XM7  ctail ngs vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ coupling, strong +0.5 mA: keeps band 0's swing within the oxide limit (+1.0 mA: 2.05 V)
 
 * mirror diodes
@@ -29,12 +29,14 @@ XM8  ib_reg ib_reg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=
 XM9  ib_cpl ib_cpl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA in
 
 * tail switching
-XM10 ib_reg tail_en ngr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few k against the tail gates' ~0.6 pF: settles in ~2 ns
-XM11 ngr    enb     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gate at 0 when off
-XM12 ib_cpl tail_en ngc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM13 ngc    enb     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The tails' gates sit on the mirror diodes themselves, four stages on one node: a series switch gated at vdd
+* between diode and gate (an nfet, 2/0.15) carried no dc, but the tail's 2f ripple on the gate (17 mV pp through
+* Cgd) rectified in it, a ~0.1 mV offset set by its vdd-driven overdrive: 0.69 / -0.64 / 1.84 MHz/V at tt /
+* ss_hot / ff_cold. Off, the pull-downs sink the references (the diodes took them anyway) and hold the gates low.
+XM11 ib_reg enb     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks this stage's 50 uA at ~10 mV: the tail off; gate at 0 when on, so vdd does not reach it
+XM13 ib_cpl enb     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 25 uA at ~10 mV
 * strong leg, on with tail_en and cpl_strong only
-XM14 ngc    tail_en  nss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM14 ib_cpl tail_en  nss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM15 nss    cpl_strong ngs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM16 ngs    enb     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM17 ngs    csb     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
