@@ -6,14 +6,14 @@
 XIN vdd vss ip in ib cp cn lecor_obin
 
 * cml to cmos: ac coupling into self-biased inverters
-XCC1 cp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF: ~2.5x stage 1's gate, ~80 % of the CML swing passes (0.46 of 0.57 V at ss_hot)
+XCC1 cp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF: ~2.5x stage 1's gate, ~80 % of the CML swing passes (0.51 of 0.61 V at ss_hot)
 XCC2 cn an sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same, other rail
 XRF1 x1n ap vss sky130_fd_pr__res_high_po_0p35 l=50 $ ~48 k feedback holds ap at the trip point (duty 50 %); 48 k x 98 fF = 4.7 ns >> period, settles in ~20 ns
 XRF2 x1p an vss sky130_fd_pr__res_high_po_0p35 l=50 $ same, other rail
-XN1A x1n ap vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stage 1: 8 / 16, so x1n and x1p swing 0.08-1.51 V from the cascoded input stage's ~0.57 V at ss_hot (at 5 / 10: 0.12-1.43 V, and the enable latches' clocks overlapped); edge rate sets the delay spread (trip offset over slope); fan-out onto the NAND (or ck driver), a dummy and the latch clocks
-XP1A x1n ap vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ P = 2 N
-XN1B x1p an vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same, other rail
-XP1B x1p an vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same, other rail
+XN1A x1n ap vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ stage 1: 7 / 14, so x1n and x1p swing 0.09-1.48 V from the cascoded input stage's ~0.6 V at ss_hot (at 5 / 10: 0.12-1.43 V, and the enable latches' clocks overlapped: a 31 % pulse); each inverter draws ~0.3 mA at its trip point, so no wider (power); edge rate sets the delay spread (trip offset over slope); fan-out onto the NAND (or ck driver), a dummy and the latch clocks
+XP1A x1n ap vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ P = 2 N
+XN1B x1p an vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same, other rail
+XP1B x1p an vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same, other rail
 
 * ungated clock
 * ck and out hang off different rails, each with a dummy of the other's gate, so the load on ck does not
