@@ -186,6 +186,7 @@ eight phases; its supply sensitivity is in the ripple figures.
 | 20 % pulses (tt) and 9.5 % (ss_hot) when out_en toggled (outen bench) | the minimum C2MOS master closed at a mid level and its keeper did not restore it; the slave passed 0.97 V on, and the NAND's pull-down was half on | (a) stronger master and keepers: a near-metastable close; (b) three C2MOS latches: the stacked pull-ups too slow at ss_hot; (c) the second latch a pass gate: the shared en slowed to 300 ps; (d) en through two inverters: each latch still took most of its half period; (e) three pass-gate latches from unstacked inverters, en through three inverters: 47.33 % tt, 46.85 % ss_hot |
 | no operating point at ff_cold with attempt (e) | with stage 1 at its trip point every latch is half open, and strong keepers make each a bistable | minimum keepers (f): 46.88 % at ss_hot, and an operating point in an op-only copy of the ff_cold deck, though not yet in the bench's own run. The outen bench has since run at every corner (47.51 / 46.64 / 48.51 % in the whole run of be682ae); the change that mended ff_cold's operating point was not recorded |
 | enable retiming with minimum C2MOS latches took over 100 ps, 16 % runts at ss_hot | the slave's node, loaded by a 10 µm NOR PMOS, did not flip in the low half period | NAND(x1p, en_r) with an inverter, the slave driving en_r directly |
+| a 31.37 % pulse on ph1 at ss_hot when out_en toggled (outen bench, whole run of 2449c2f) | the cascoded lecor_obin's smaller, slower CML swing (0.66 V single-ended at ss_hot) left stage 1 at 5 / 10 swinging 0.12-1.43 V, so the retiming latches' pass gates, clocked by x1n and x1p, were both partly on and the third latch's node sat at 0.97 V | stage 1 at 7 / 14: 0.09-1.48 V; min_pulse 47.2 / 45.98 / 47.81 % at tt / ss_hot / ff_cold (outen by signoff sim, 2026-12-22 15:31-15:40 UTC, schematic); 8 / 16 also held (46.08 % at ss_hot) but took the loop's power to 59.98 mW at tt, 7 / 14 gives 58.93 |
 
 ### This round
 
