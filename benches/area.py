@@ -118,23 +118,27 @@ def device_area(model, params, env):
     raise AreaError(f"no area rule for {model}")
 
 
-def drawn(cells, name, env=None, stack=()):
-    """{kind: drawn um2} of a cell with everything below it; ideal elements (R, C, L, sources) count nothing."""
+def instances(cells, name, env=None):
+    """(model, its parameters as written, m evaluated, the cell's scope) for each x line of a cell."""
     if name not in cells:
         raise AreaError(f"no subckt {name}")
-    if name in stack:
-        raise AreaError(f"{name} instantiates itself")
     cell = cells[name]
     scope = {k: value(v, {}) for k, v in cell["params"].items()}
     scope.update(env or {})
-    sums = {}
     for line in cell["lines"]:
         tokens = line.split()
         if tokens[0][0].lower() != "x":
             continue
         names, params = split_params(tokens)
-        model = names[-1]
-        mult = value(params.get("m", "1"), scope)
+        yield names[-1], params, value(params.get("m", "1"), scope), scope
+
+
+def drawn(cells, name, env=None, stack=()):
+    """{kind: drawn um2} of a cell with everything below it; ideal elements (R, C, L, sources) count nothing."""
+    if name in stack:
+        raise AreaError(f"{name} instantiates itself")
+    sums = {}
+    for model, params, mult, scope in instances(cells, name, env):
         if model.startswith(KIT):
             kind, area = device_area(model, params, scope)
             sums[kind] = sums.get(kind, 0.0) + mult * area
@@ -152,23 +156,14 @@ def estimate(sums):
 def leaf_instances(cells, top, env=None):
     """[(leaf cell, its parameters)] for every leaf instance under top, going down through the levels above."""
     out = []
-    cell = cells[top]
-    scope = {k: value(v, {}) for k, v in cell["params"].items()}
-    scope.update(env or {})
-    for line in cell["lines"]:
-        tokens = line.split()
-        if tokens[0][0].lower() != "x":
-            continue
-        names, params = split_params(tokens)
-        model = names[-1]
+    for model, params, mult, scope in instances(cells, top, env):
         if model.startswith(KIT):
             continue
         given = {k: value(v, scope) for k, v in params.items() if k != "m"}
-        count = int(value(params.get("m", "1"), scope))
         if model in LEVELS_ABOVE:
-            out += leaf_instances(cells, model, given) * count
+            out += leaf_instances(cells, model, given) * int(mult)
         else:
-            out += [(model, given)] * count
+            out += [(model, given)] * int(mult)
     return out
 
 
