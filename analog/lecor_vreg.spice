@@ -4,10 +4,13 @@
 * vref_f: a native NMOS follower from vout, its gate held by a second amplifier from a filtered copy of the reference.
 * parameters (the parent's load class): mp pass fingers of 10 um, mcs output capacitor fingers of ~1.8 pF
 
-* error amplifier: five-transistor ota, out rises with inp; tail mt x 10 uA, loads ml x 4 um of length ll, inputs mi x 16 um
-.subckt lecor_vreg_ota inp inn out nb nbx vdd vss mt=2 mx=1 ml=1 ll=0.5 mi=1
-XM1 a inp t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-Vt, wide: weak inversion, gm/I high; input at 0.73 V leaves the tail 0.3 V
-XM2 out inn t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58
+* error amplifier: a five-transistor ota with its pair cascoded, out rises with inp; tail mt x 10 uA, loads ml x 4 um
+* of length ll, inputs and cascodes mi x 16 um; nc the cascodes' gate
+.subckt lecor_vreg_ota inp inn out nb nbx vdd vss nc mt=2 mx=1 ml=1 ll=0.5 mi=1
+XM1 a1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-Vt, wide: weak inversion, gm/I high; input at 0.73 V leaves the tail 0.3 V
+XM2 o1 inn t vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1C a nc a1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascodes: the pair's drains stay still while a and out follow the supply, so the pair's gds puts no supply current into the mirror or the output
+XM2C out nc o1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m={mi} mult={mi} ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l={ll} m={ml} mult={ml} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt load: a sits ~0.55 V under the supply, so the pair stays saturated
 XM4 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l={ll} m={ml} mult={ml} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the output follows the supply, as the pass gate must
 XM5 t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={mt} mult={mt} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies of the core's diode
@@ -51,7 +54,23 @@ XR2b vrb vdb vss sky130_fd_pr__res_high_po_0p35 l=10
 XM6b vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * main loop: vout = vr (1 + Rt / Rb), 1.45-1.46 V
-XA1 fb vr g1 ng vss vdd vss lecor_vreg_ota mt=8 ml=8 ll=1 $ 80 uA: gm for ~30-60 MHz of crossing at full load; 32 um / 1 um loads: at 125 C (ff) g1 sits 0.22-0.36 V under vdd at no and light load, where 4 um and 16 um loads of 0.5 um neared triode (loop gain 28 dB at dc, vout PSRR 24-28 dB at light load)
+XA1 fb vr g1 ng vss vdd vss vc lecor_vreg_ota mt=8 ml=8 ll=1 $ 80 uA: gm for ~30-60 MHz of crossing at full load; 32 um / 1 um loads: at 125 C (ff) g1 sits 0.22-0.36 V under vdd at no and light load, where 4 um and 16 um loads of 0.5 um neared triode (loop gain 28 dB at dc, vout PSRR 24-28 dB at light load)
+* cascode bias: vc = Vgs(lvt) + I Rc, 1.0-1.15 V: the pair keeps ~0.3 V, the pass gate room down to ~0.6 V
+XMC vc pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA from the core
+XMCD vc vc vcs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the cascodes' own device at a quarter of their current: vc tracks their Vgs
+XRC vcs vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ ~45 k: the pair's drains at 0.45-0.6 V, ~0.3 V over the tail
+XCvc vc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ ~0.2 pF: vc still
+* feed-forward: the pass gate must move by (1 + gds/gm) times vdd for the pass current to hold (about 1.15 at 1 MHz);
+* the amplifier's loop supplies the extra 0.15 only as far as its gain reaches, so a copy of vdd's ripple, about 3 times,
+* reaches the gate through Cff: Mf's gate is held still at 1 MHz (1 M with 4 pF to vss), its source is vdd, so its
+* drain current carries gm vdd into Rff: node ffa moves k = gm Rff times vdd; Cff (k - 1.15) gives the charge
+XMFN fd ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, a copy of the core's diode
+XMFD fd fd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode: Mf's dc current
+XRFG fd fg vss sky130_fd_pr__res_high_po_0p35 l=960 $ ~1 M
+XCFG fg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 mult=5 $ ~4 pF: fg still above ~40 kHz
+XMF ffa fg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA, weak inversion: gm/I ~ 1/(n VT)
+XRFF ffa vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ ~20 k: k = gm Rff = 2.9 at tt, ss_hot and ff_cold alike (the current is the core's, so gm Rff holds); ffa 0.2-0.3 V
+XCFF ffa g1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ ~0.4 pF: (k - 1.15) Cff ~ 0.7 pF of charge a volt, the pass gate's need (best at 13 um at tt and ss_hot, 15 um at ff_cold)
 XMP vout g1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m={mp} mult={mp} ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 mm: 14 mA at 0.25 V drop at ss_hot, still saturated
 XMoff g1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en = 0: pass gate to vdd
 XCg1 g1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ ~1.6 pF to vdd, with the pass Cgs: the dominant pole, and the gate follows vdd
@@ -65,7 +84,7 @@ XRs cs vss vss sky130_fd_pr__res_high_po_0p35 l=0.3 $ ~0.4 k
 * filtered reference loop: vref_f = vrf (1 + Rt2 / Rb2), 1.30 V
 XRf vrb vrf vss sky130_fd_pr__res_high_po_0p35 l=960 $ ~1 M
 XCf vrf vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ ~0.4 pF: the same ~400 kHz as 0.5 M / 0.8 pF, half the charge for the copy to deliver at start
-XA2 vrf ff g2 ng nbx vout vss lecor_vreg_ota mt=2 mx=32 ml=4 mi=2 $ 20 uA, on vout: its output follows vout, not vdd; ~80 uA more at start (32 fingers on XMBD's four), for g2's slew; 16 um loads: with 4 um the boosted ota stood ~28 mV off its loop's aim; 32 um inputs: ~20 mV more room for the tail at ss -40 C
+XA2 vrf ff g2 ng nbx vout vss vc lecor_vreg_ota mt=2 mx=32 ml=4 mi=2 $ 20 uA, on vout: its output follows vout, not vdd; ~80 uA more at start (32 fingers on XMBD's four), for g2's slew; 16 um loads: with 4 um the boosted ota stood ~28 mV off its loop's aim; 32 um inputs: ~20 mV more room for the tail at ss -40 C
 * start-up window: x charges from a copy of the core's current once the core runs, reset by en = 0
 XMX x pg vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~0.6 uA
 XCx x vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ ~0.16 pF with the gates: x passes ~0.6 V (boost off) ~0.17 us and ~0.85 V (bypass open) ~0.25 us after the core starts
