@@ -572,7 +572,7 @@ falls at 130 ns); math.exp in the plant (not numpy's bit-exact SIMD routine).
 
 The run cache's removal, and CI's cost without it.
 
-## Supply pushing round the regulator (second attempt; figures from the ripple bench by signoff sim, 2026-12-22, schematic)
+## Supply pushing round the regulator (figures from the ripple bench by signoff sim, 2026-12-22, schematic)
 
 | failure | cause | fix |
 |---|---|---|
@@ -582,7 +582,12 @@ The run cache's removal, and CI's cost without it.
 | the pump's replica tails in triode cold (RV-8) | tail and diode sized for strong inversion under a vdd/2 input | tails 24/2 at 3/4 of a 32/2 diode, pairs 8/0.5: margin at least 0.107 V everywhere |
 | the static S_vddo understated vddo's pushing at 1 MHz | varactor gates and bias nodes with corners of a few to tens of MHz | S_vddo from a step on vddo in held copies, transformed at 1 MHz: 1.67-1.78 times the static value at tt, 1.2 at ss_hot; within 0.3 % of a 1 MHz sine at tt; `make ripplecheck` at ss_hot: measured 0.654 against a 1.371 MHz/V bound (static form's error +99 %) |
 | a bandgap lecor_vreg (delta-Vbe, Banba core on vdd) did not reach the rejection | the pass device's drain coupling with the loop gain left at 1 MHz, not the reference, limits it | not kept: it held vddo and vref_f within -0.9/+1.7 % but gave 31-32 dB and 43-46 dB, 43.9 deg at tt and vref_f settling 0.325-0.375 us; next: a cascoded or longer pass device, or feed-forward onto the gate |
+| the oscillator's other vdd pins pushed 0.47 / 1.75 / 2.13 MHz/V | the tails' gates reached their mirror diodes through series nfets gated at vdd: the tail's ripple at twice the oscillation (17 mV pk-pk through Cgd) rectified in them with an offset set by their vdd-driven overdrive; and the band switches' gates sat at vdd, so their on-resistance (the switched capacitors' Q and effective C) followed it | the tails' gates on the mirror diodes themselves, turned off by pull-downs on the references; the band bits to the switches through two inverters on vddo: 0.004 / 0.006 / 0.005 MHz/V (ripple bench, 2026-12-22 16:58-17:05 UTC) |
+| vddo's rejection 32.5-35.3 dB at 1 MHz with the oscillator's load | the pass gate must move (1 + gds/gm), about 1.15 times vdd, to hold the pass current; the extra 0.15 is a capacitive current (about 0.6 pF a volt) that only the error amplifier's gain at 1 MHz supplied | feed-forward: a PMOS whose gate is held still at 1 MHz drives vdd's ripple, k = gm R about 2.9 times, into about 20 kOhm, and about 0.4 pF carries it onto the pass gate; k holds over corners because its current is the core's |
+| with the feed-forward alone, vddo stopped near 40 dB (scratch AC deck) | the error amplifiers' pair drains followed vdd, so the pairs' gds fed supply current through the mirror to the pass gate | both amplifiers' pairs cascoded (lvt 16/0.5, gate vc about 1.1 V from the core): vddo 48.42 / 49.91 / 46.27 dB, vref_f 67.7 / 69.13 / 62.99 dB at tt / ss_hot / ff_cold (ripple bench, 2026-12-22 16:58-17:05 UTC); osc_push 0.204 / 0.101 / 0.218 MHz/V |
+| a longer input pair to cut its gds made the rejection worse (27.5-34 dB) | its larger input capacitance put a pole at fb inside the loop's band | not kept |
+| the cascodes' cost | XA2's higher output resistance pulls g2's pole down: the least phase margin 46.8 deg (ff_cold, 125 C; 51.1 before), vref_f settling 0.319 us at ss_hot against 0.32, start-up overshoot 7.6-9.5 % at ss_hot (4.7 % before; vc starts at 0 V, so XA1 cannot pull g1 until the core runs; not probed) | open: XA2's cascode gate on vout, vc up before the main amplifier runs |
 
-The other vdd pins (tail_en, the tanks' enable inverters, the band bits, which no copy moved before) push 0.47 / 1.75 /
-2.13 MHz/V and now hold most of osc_push (0.97 / 2.43 / 2.65 MHz/V); not yet traced to a device. The run cache is
+Third attempt at osc_push (this table's last five rows): 0.204 / 0.101 / 0.218 MHz/V at tt / ss_hot / ff_cold, met; the
+second attempt read 0.971 / 2.43 / 2.649 and the first 2.80 / 0.96 / 4.54. The run cache is
 gone: every bench runs what it needs at its own corner.
