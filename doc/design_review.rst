@@ -263,21 +263,23 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - The oscillator is pushed round its regulator: osc_push 2.80 / 0.96 / 4.54 MHz/V against 0.55, most of it
        from lecor_obin's load resistors on vdd and lecor_bias's references.
      - high
-     - lecor_obin's input pair cascoded (gate on its bias stack); lecor_bias's core and outputs cascoded.
+     - lecor_obin's input pair cascoded (gate on its bias stack); lecor_bias's core and outputs cascoded; the
+       tanks' tail gates on their mirror diodes and the band switches' gates driven from vddo.
      - Project rows osc_push_obin, osc_push_tails, osc_push_other (at most 0.1 MHz/V) and osc_push (ripple bench,
        S_direct in three parts).
-     - partly met (ripple bench by signoff sim, 2026-12-22, not a whole run): lecor_obin's part 0.093 / 0.004 /
-       0.088 and the tails' 0.005 / 0.055 / 0.039 MHz/V at tt / ss_hot / ff_cold; the other vdd pins 0.47 / 1.75 /
-       2.13 and osc_push 0.97 / 2.43 / 2.65, open (signoff/pending)
+     - met at tt / ss_hot / ff_cold (ripple bench by signoff sim, 2026-12-22 16:58-17:05 UTC, schematic): lecor_obin's
+       part 0.094 / 0.005 / 0.090, the tails' 0.024 / 0.016 / 0.033, the other pins' 0.004 / 0.006 / 0.005 MHz/V,
+       osc_push 0.204 / 0.101 / 0.218; not yet run at the crossings (signoff/pending, crossings-rails-run)
    * - SR-13
      - With S_vddo taken at 1 MHz the rails give 0.41 to 0.77 MHz/V against a 0.25 share; the 28 and 46 dB rows
        came from the first plan's sensitivities.
      - medium
      - S_vddo at 1 MHz from a step on vddo in held copies (within 0.3 % of a 1 MHz sine at tt); the rejection
-       rows raised to 44 and 57 dB; a bandgap regulator tried and not yet kept.
+       rows raised to 44 and 57 dB; lecor_vreg's error amplifiers cascoded and vdd fed forward onto its pass gate.
      - Project rows osc_push_rails (at most 0.25), vreg_psrr_vddo (at least 44), vreg_psrr_vref (at least 57).
-     - open (signoff/pending): rails 0.41 / 0.62 / 0.39 MHz/V, vddo 35.3 / 32.5 / 34.8 dB, vref_f 51.5 / 49.6 /
-       50.0 dB
+     - met at tt / ss_hot / ff_cold (ripple bench, 2026-12-22 16:58-17:05 UTC, schematic): rails 0.083 / 0.074 /
+       0.090 MHz/V, vddo 48.42 / 49.91 / 46.27 dB, vref_f 67.7 / 69.13 / 62.99 dB; the crossings not yet run; the
+       reference still delta-Vgs (signoff/pending, vreg-bandgap)
    * - RV-8
      - At ss, -40 C, 1.71 V the pump's replica amplifiers' tails sit in triode (Vds 0.126 V against Vdsat 0.170 V).
      - low

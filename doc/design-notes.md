@@ -515,6 +515,8 @@ one 8-core host and 464 on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz`, so 
 | e68ac8b | 2026-12-21 | Intel Xeon @ 2.00GHz, alone | 48.1 | 297.8 | PASS, PASS | the run cache, looplin for lf_r_half, logic cases ending at their first failure, the plant's cheaper steps, a 9 ns shorter transistor run |
 | be682ae | 2026-12-22 | Intel Xeon @ 2.00GHz, shared with the crossings | 83.9 | 397.1 | array PASS, lecor OPEN | the regulator in every oscillator deck, the start-up deck at 250 ns, the ripple bench's new form, bench vreg |
 | 5da4526 | 2026-12-22 | AMD EPYC | 16.1 | 75.6 | not recorded | code written once (the start kicks, the margin check, the load constant) with the decks' text unchanged; documents |
+| 2449c2f | 2026-12-22 | not recorded (the project's CI) | 31.9 | not recorded | lecor FAIL (min_pulse at ss_hot) | the run cache removed; cascoded lecor_obin and lecor_bias |
+| f411d07 | 2026-12-22 | AMD EPYC, alone | 41.3 | 223.2 | PASS, PASS | stage 1 of lecor_obuf widened; the regulator's feed-forward; faults 941 s wall |
 
 `make loop` on a clean clone took 14.6 minutes and 23.0 CPU-minutes (e68ac8b) and 14.4 and 22.3 (787b670), both on
 the Intel host and quiet. The loop bench's transistor run takes 144 CPU-s at tt on the AMD EPYC host.
@@ -570,7 +572,7 @@ falls at 130 ns); math.exp in the plant (not numpy's bit-exact SIMD routine).
 
 ### This round
 
-The run cache's removal, and CI's cost without it.
+The run cache's removal, and CI's cost without it. The whole run of f411d07 (AMD EPYC, alone) took 223.2 CPU-minutes; by bench (sum of each run's cpu_s, minutes): loop 39.6, model 29.4, the five faults 27.5, ripple 22.4, phases 18.6, osc 18.3, startup 15.0, pfdcp 14.7, flow 8.2, div 8.0, arm 5.6, outen 4.5, looplin 3.7, vreg 2.7, cpbias 2.0, logic 0.9, view 0.5. That is about three times 5da4526's 75.6 (with the cache) on the same kind of host, and by the hosts' ratio (2 to 5) well over the 240 CPU-minutes allowed on the Intel host: CI's cost is over its budget and the cuts inside the benches (loop, model, ripple, the faults aimed at shorter benches) are not yet made.
 
 ## Supply pushing round the regulator (figures from the ripple bench by signoff sim, 2026-12-22, schematic)
 
