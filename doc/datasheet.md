@@ -327,26 +327,27 @@ and the logic.
 1.89 V (ff_cold). One regulator inside the IP (lecor_vreg, enabled with the bias in the BIAS state) makes two
 rails from vdd for the oscillator: vddo, about 1.45 V, for the coils' centre taps and the cross pairs' and bank
 switches' bias (10.6-13.1 mA), and vref_f, 1.30 V, a filtered reference for the varactors' taps (about 0.1 mA).
-Its reference is its own (a delta-Vgs cell on the rail), never a divider of vdd. The pump, the divider, the
-buffers, the sampler and the bias are on vdd. Figures of the regulator (vreg and ripple benches, whole run of be682ae,
-schematic; every corner at -40 and 125 °C for the vreg rows):
+Its reference is its own (a delta-Vgs cell on the rail), never a divider of vdd; its error amplifiers' pairs are
+cascoded and a copy of vdd's ripple is fed forward onto its pass gate, so the gate follows vdd at 1 MHz. The band
+switches' gate drivers are on vddo. The pump, the divider, the buffers, the sampler and the bias are on vdd. Figures
+of the regulator (vreg and ripple benches, whole run of f411d07, schematic; every corner at -40 and 125 °C for the
+vreg rows; the vreg bench's full load is 17 mA):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| vddo at 14 mA (V) | 1.40-1.55 | 1.451-1.460 | 1.440-1.467 | 1.461-1.483 |
-| dropout at 14 mA (V) | ≤ 0.2 | 0.059-0.073 | 0.061-0.072 | 0.059-0.078 |
-| loop phase margin, no, light and full load (°) | ≥ 45 | 52.9 | 54.4 | 51.1 |
-| vddo and vref_f within 1 % after enable (µs) | ≤ 0.32 (BIAS) | 0.236 | 0.313 | 0.181 |
-| quiescent current (µA) | ≤ 330 | 134-190 | 115-159 | 163-241 |
-| rejection of vdd at 1 MHz with the oscillator's load, vddo / vref_f (dB) | ≥ 28 / ≥ 46 | 35.2 / 51.5 | 32.5 / 49.6 | 34.8 / 49.9 |
+| vddo at full load (V) | 1.40-1.55 | 1.457-1.470 | 1.447-1.477 | 1.470-1.487 |
+| dropout at full load (V) | ≤ 0.2 | 0.061-0.066 | 0.066-0.071 | 0.056-0.062 |
+| loop phase margin, no, light and full load (°) | ≥ 45 | 49.2 | 51.0 | 46.8 |
+| vddo and vref_f within 1 % after enable (µs) | ≤ 0.32 (BIAS) | 0.240 | 0.319 | 0.184 |
+| quiescent current (µA) | ≤ 330 | 158-226 | 135-190 | 192-288 |
+| rejection of vdd at 1 MHz with the oscillator's load, vddo / vref_f (dB) | ≥ 44 / ≥ 57 | 48.4 / 67.7 | 49.9 / 69.1 | 46.3 / 63.0 |
 
-The oscillator's pushing from vdd at 1 MHz (a bound: each rail's static pushing through its rejection, plus the
-direct pushing with the rails held, added as if in phase) is 2.80 MHz/V at tt, 0.96 at ss_hot and 4.54 at
-ff_cold, against the 0.55 MHz/V of the plan: the paths around the regulator (the buffers' input stages'
-loads and the bias cell's references on vdd) carry most of it. A ripple of 20 mV peak to peak at 1 MHz gives
-20.6 ps peak to peak at tt (23.9 at ss_hot, 17.3 at ff_cold; model from the measured pushing and delays through
-the fitted loop): the divider's delay on vdd 12.3-20.5 ps of it, the buffers 1.4-2.7, the oscillator 0.7-3.4, the
-pump 0.002-0.17. The stretch row (1 ps) is missed. That is about 1 ps for each millivolt of ripple near 1 MHz,
+The oscillator's pushing from vdd at 1 MHz (a bound: vddo's pushing at 1 MHz and vref_f's through their rejection,
+plus the direct pushing with the rails held, in three parts, added as if in phase) is 0.204 MHz/V at tt, 0.101 at
+ss_hot and 0.218 at ff_cold, against 0.55 MHz/V (same run). A ripple of 20 mV peak to peak at 1 MHz gives
+19.1 ps peak to peak at tt (23.3 at ss_hot, 13.6 at ff_cold; model from the measured pushing and delays through
+the fitted loop): the divider's delay on vdd 12.1-20.8 ps of it, the buffers 1.4-2.5, the oscillator 0.07-0.15, the
+pump 0.003-0.15. The stretch row (1 ps) is missed. That is about 1 ps for each millivolt of ripple near 1 MHz,
 so vdd must still be a quiet supply of its own, decoupled on chip, and never shared with the receiver's
 switching logic. The decoupling capacitance is the chip team's choice and was not simulated with the IP.
 
@@ -362,8 +363,8 @@ ref_clk, and writes are taken from the third ref_clk edge after rst_n rises. Eve
 fields (Registers).
 
 **Outputs.** Each phase is rated for 20 fF, the receiver's sampler input with its wire. The eight phases must be
-routed with matched length and load to the samplers, because the spacing row (2.723° worst of 20 mismatch samples
-at tt in the whole run of be682ae, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°.
+routed with matched length and load to the samplers, because the spacing row (3.133° worst of 20 mismatch samples
+at tt in the whole run of f411d07, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°.
 No fixed phase relation between ph[0] and ref_clk is specified. While the outputs are disabled and the ring runs every phase is low, and an
 enable or disable never gives a pulse narrower than 40 % of a period.
 
