@@ -55,7 +55,7 @@ XM6b vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 p
 
 * main loop: vout = vr (1 + Rt / Rb), 1.45-1.46 V
 XA1 fb vr g1 ng vss vdd vss vc lecor_vreg_ota mt=8 ml=8 ll=1 $ 80 uA: gm for ~30-60 MHz of crossing at full load; 32 um / 1 um loads: at 125 C (ff) g1 sits 0.22-0.36 V under vdd at no and light load, where 4 um and 16 um loads of 0.5 um neared triode (loop gain 28 dB at dc, vout PSRR 24-28 dB at light load)
-* cascode bias: vc = Vgs(lvt) + I Rc, 1.0-1.15 V: the pair keeps ~0.3 V, the pass gate room down to ~0.6 V
+* cascode bias: vc = Vgs(lvt) + I Rc, 1.10-1.24 V at tt, ss_hot and ff_cold (op): the pair keeps ~0.3 V, the pass gate room down to ~0.6 V
 XMC vc pg vout vout sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 10 uA from the core
 XMCD vc vc vcs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the cascodes' own device at a quarter of their current: vc tracks their Vgs
 XRC vcs vss vss sky130_fd_pr__res_high_po_0p35 l=45 $ ~45 k: the pair's drains at 0.45-0.6 V, ~0.3 V over the tail
