@@ -80,10 +80,11 @@ test: unit
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; s=$$?; $(MAKE) --no-print-directory pending; exit $$s
 
-# the crossing corners, once, outside CI
+# the crossing corners, once, outside CI; CROSSING_BENCHES narrows the run to some of the benches
+CROSSING_BENCHES ?= arm startup pfdcp div osc vreg ripple cpbias outen
 crossings: $(PY) layout
 	@mkdir -p build; set -o pipefail; \
-	signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc vreg ripple cpbias -j 1 --out build/crossings \
+	signoff sim signoff/crossings/lecor-crossings.toml $(CROSSING_BENCHES) -j 1 --out build/crossings \
 	  --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot 2>&1 | tee build/crossings.log; s=$$?; \
 	echo "== rows not met at the crossings:"; grep -v "| met" build/crossings/spec/table.md | tail -n +3 || true; \
 	[ $$s -le 1 ] && ! grep -q "the command of bench .* exited" build/crossings.log
