@@ -280,6 +280,12 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - met at tt / ss_hot / ff_cold (ripple bench, 2026-12-22 16:58-17:05 UTC, schematic): rails 0.083 / 0.074 /
        0.090 MHz/V, vddo 48.42 / 49.91 / 46.27 dB, vref_f 67.7 / 69.13 / 62.99 dB; the crossings not yet run; the
        reference still delta-Vgs (signoff/pending, vreg-bandgap)
+   * - RV-4
+     - ss, 1.71 V, -40 °C: low bias current and stage 1's thresholds gave a 0 % runt.
+     - high
+     - Two self-biased stages, stage 1 smaller.
+     - min_pulse at both temperature ends; outen at crossings.
+     - met (outen, 2026-12-23)
    * - RV-8
      - At ss, -40 C, 1.71 V the pump's replica amplifiers' tails sit in triode (Vds 0.126 V against Vdsat 0.170 V).
      - low

@@ -145,7 +145,7 @@ transistors, the skewed corners at both temperature ends) are run outside CI on 
 (`make crossings`, doc/corners.md). On the cells of be682ae every range row, the spur, c2_total, startup_forward
 and the divider, sampler and armed-detector rows held at all eight. The oxide stress reads 1.960 V at fs_hot
 against 1.95 V, and the sampler's timing offset is over its planned 10 ps at ss_cold and ss_rc_low; both stand in
-signoff/pending.
+signoff/pending. On the two-stage buffers the outen bench met min_pulse at all eight (47.06 to 49.67 %).
 
 ## Commands
 

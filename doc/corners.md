@@ -24,8 +24,10 @@ crossing sits at one temperature. Its cell lists must be kept equal to those of 
 judges oxide stress at the top supply only, so the row osc_vox stands at fs_cold and fs_hot; the other crossings
 need `--at vdd=1.89` for it.
 
-    signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc -j 1 \
+    signoff sim signoff/crossings/lecor-crossings.toml arm startup pfdcp div osc vreg ripple cpbias outen -j 1 \
         --corner ss_cold,ff_hot_lv,ss_rc_low,ff_rc_high,sf_cold,sf_hot,fs_cold,fs_hot
+
+`make crossings CROSSING_BENCHES="outen"` runs some of the benches alone.
 
 One bench at a time would take about three hours of wall time on 8 cores (an estimate from its osc and pfdcp runs),
 because div and osc start two ngspice runs themselves; three benches at once (`-j 3`) ran arm, startup and div in
@@ -64,10 +66,21 @@ Two items are open and stand in signoff/pending (design notes, "Open misses"):
 - The sampler's timing offset: +17.5 ps at ss_cold and +12.5 ps at ss_rc_low against the 10 ps planned. The four
   ring modes still read right there.
 
+### The outputs' enable and disable
+
+The outen bench on the two-stage lecor_obuf, through `make crossings CROSSING_BENCHES=outen` (2026-12-23 05:17-05:37
+UTC, schematic with the drawn array's extraction; the cells of this commit's lecor_obuf and lecor_obin):
+
+| figure | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| min_pulse (%, at least 40) | 48.46 | 48.21 | 48.27 | 49.18 | 47.06 | 48.21 | 49.67 | 47.58 |
+
+No runt at any crossing. ss_cold is the sign-off corner ss_hot at its -40 °C end, where the single-stage buffer
+gave a 0 % runt.
+
 ## Not run
 
-The loop, model, phases, outen, ripple, cpbias and vreg benches were not run at any crossing, and no row ran with
-mismatch samples (the startup bench has the kit's mismatch on at its one fixed seed). The passive crossings were not
-run at 1.71 V nor at the temperature ends. The skewed corners were not run with low or high passives. The outen
-bench met 40 % at sf_cold, sf_hot, fs_cold and fs_hot (44.82 to 48.19 %) in hand runs on the cells before the
-regulator, and was not run on the regulated cells.
+The loop, model, phases, ripple, cpbias and vreg benches were not run at any crossing on the current cells, and no
+row ran with mismatch samples (the startup bench has the kit's mismatch on at its one fixed seed). The passive
+crossings were not run at 1.71 V nor at the temperature ends. The skewed corners were not run with low or high
+passives.

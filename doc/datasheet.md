@@ -116,7 +116,7 @@ addresses are ignored, addresses 0x8 to 0xF read 0, and unused bits read 0.
 |---|---|---|---|---|---|
 | 0x0 | CTRL | [0] en, [1] restart, [2] manual, [3] hold, [4] out_off, [5] cpl_ovr, [6] cpl_val | 0x01 | rw | modes, as above. A write sets every field. restart acts when written with 1 and reads 0 |
 | 0x1 | BAND | [3:0] | 0x08 | rw | manual band code |
-| 0x2 | CP | [1:0] | 0x01 | rw | pump current (00 240 µA, 01 300 µA, 10 375 µA, 11 465 µA) |
+| 0x2 | CP | [1:0] | 0x01 | rw | pump current (00 240 µA, 01 300 µA, 10 375 µA, 11 465 µA). |
 | 0x3 | STATUS | [0] lock, [1] cal_fail, [2] order_fail, [3] lor, [7:4] state | 0x00 | ro | flags and the sequencer's state code |
 | 0x4 | FOUND | [3:0] | 0x00 | ro | band at the last entry into CLOSE (the search's pick, or BAND in manual mode). It reads 0 until the loop first closes and does not follow a later BAND write until the next CLOSE |
 | 0x5 | COUNT_LO | [7:0] | 0x00 | ro | last decided window's count, bits 7 to 0 (512 at lock) |
@@ -296,19 +296,19 @@ its mirror ratio, about 8.5 mW more than the table (an estimate, not simulated).
 ## Area
 
 The capacitor array is drawn and the logic is routed. Every other figure below is an estimate, and its basis is
-given.
+given; the estimates are `benches/area.py`'s output on the netlists as they are now.
 
 | part | area (µm²) | basis |
 |---|---|---|
 | capacitor array, lecor_array | 26,830 (163.8 × 163.8 µm) | drawn (layout/array.py), the array's own sign-off run in the whole run of commit be682ae |
 | four coils | 490,000 (810,000 with spacing) | estimate. Each is a centre-tapped octagonal spiral of two turns, 10 µm wide at 2 µm spacing, on the kit's thick top metal (met5, 29 mΩ/sq), 350 µm across. The current-sheet expression for planar spirals gives 3.1 nH across the coil, the model's 2 × 1.5 nH, and the winding's 6.3 Ω gives Q ≈ 10 at 3.2 GHz. A 50 µm clearance on each side to the next coil or block gives 450 µm squares |
-| regulator, lecor_vreg | 65,300 | estimate from the netlist's drawn device sizes (rule below). Its MIM plates alone are 40,300 µm², most of it the output's 54 pF snubber capacitor (27,000 µm²) and vref_f's 20 pF (9,900 µm²) |
+| regulator, lecor_vreg | 70,000 | estimate from the netlist's drawn device sizes (rule below). Its MIM plates alone are 42,600 µm², most of it the output's 54 pF snubber capacitor (27,000 µm²) and vref_f's 20 pF (9,900 µm²) |
 | four tanks, lecor_tank | 22,900 | estimate from the netlist |
-| charge pump, lecor_cp | 41,700 | estimate from the netlist. The pump's current sources are 66 units of 30 × 2 µm and 9 × 3 µm; the replica-bias compensation adds a 4 pF MIM (1,980 µm² of plate), a 15 k resistor and eight fingers |
+| charge pump, lecor_cp | 44,500 | estimate from the netlist. The pump's current sources are 66 units of 30 × 2 µm and 9 × 3 µm; the replica-bias compensation adds a 4 pF MIM (1,980 µm² of plate), a 15 k resistor and eight fingers |
 | loop filter, lecor_lf | 14,700 | estimate from the netlist. C1 is 22 pF of MIM at the kit's 2.0 fF/µm², with C2's 0.4 pF and the 16 kΩ resistor |
-| eight output buffers, lecor_obuf | 15,300 | estimate from the netlist |
-| bias, detector, divider, seven dummy loads, sampler | 5,900 | estimate from the netlist |
-| analog part without the coils | 192,700 | the drawn array and the estimates above |
+| eight output buffers, lecor_obuf | 30,200 | estimate from the netlist |
+| bias, detector, divider, seven dummy loads, sampler | 24,200 | estimate from the netlist; the bias alone 21,100 |
+| analog part without the coils | 233,200 | the drawn array and the estimates above |
 | logic, lecor_ctrl routed | 30,340 (core 28,935) | routed on sky130hd by the logic's flow, 1,847 cells at 40 % utilisation (whole run of commit be682ae) |
 
 The estimates from the netlists take each device's drawn size from the netlist and multiply its area by a layout
@@ -316,7 +316,7 @@ factor (`benches/area.py` prints them for every leaf cell under lecor_pll). A tr
 for its diffusions, times 4 for wells, taps and routing. A MIM capacitor counts its plate times 1.3. A resistor counts its body times 3 for its heads and spacing. The same rule
 gives 6,866 µm² for the array, which was drawn at 3.9 times that because its routes are drawn at equal lengths
 around a common centre. The blocks without that constraint should come nearer the rule, but the estimates are
-uncertain by a factor of about two. The coils set the IP's size, about 1.03 mm² with their spacing, the regulator
+uncertain by a factor of about two. The coils set the IP's size, about 1.07 mm² with their spacing, the regulator
 and the logic.
 
 ![The drawn capacitor array](plots/layout_array.png)
@@ -365,8 +365,11 @@ fields (Registers).
 **Outputs.** Each phase is rated for 20 fF, the receiver's sampler input with its wire. The eight phases must be
 routed with matched length and load to the samplers, because the spacing row (3.133° worst of 20 mismatch samples
 at tt in the whole run of f411d07, against 5°) is taken at the buffers' pins. A phase's skew of 1 ps costs 1.15°.
-No fixed phase relation between ph[0] and ref_clk is specified. While the outputs are disabled and the ring runs every phase is low, and an
-enable or disable never gives a pulse narrower than 40 % of a period.
+No fixed phase relation between ph[0] and ref_clk is specified. While the outputs are disabled and the ring runs
+every phase is low. An enable or disable, at sixteen instants across the period, gave no pulse narrower than 47.66 %
+of a period at tt, ss_hot and ff_cold, each at -40 and 125 °C (outen bench by signoff sim, 2026-12-23, schematic with the
+array extracted, 20 fF on each phase), and none narrower than 47.06 % at the eight crossing corners ("Lecor at the
+crossing corners"), against the specification's 40 %.
 
 **Known limits.** The following items are open.
 
@@ -376,7 +379,7 @@ enable or disable never gives a pulse narrower than 40 % of a period.
 | oxide stress with the bias cell's spread | with the oscillator's tails fed by ideal references the largest stress is 1.890 V at ff_cold (whole run of be682ae) and 1.960 V at the crossing fs_hot (1.89 V, 125 °C; the cells of be682ae, schematic with the array extracted) against 1.95 V: the top varactor slice, whose tap is vref_f, which rises with temperature. With lecor_bias's own currents, which run 11 to 53 % above plan, hand-written decks of the oscillator's oxide bench (schematic) reach 1.92 to 2.15 V in band 0 at the window's top |
 | sampler's timing offset at two crossing corners | +17.5 ps (ss_cold) and +12.5 ps (ss_rc_low) against the 10 ps planned. The sampler still reads all four ring modes right there, and a mode's margin is 39 ps |
 | unequal clock loads | ck1..ck3 carry one sampler input more than the other clocks: lecor_pll loads them with the sampler's input and a lecor_dload, which copies a sampler input too. The spacing row includes it |
-| a stopped ring's outputs | with the tanks still (RESET, RESTART, FAIL, or the bias off) the buffers' self-biased stages sit at their trip point, so ck and ph[k] rest near mid-rail rather than low, and the IP draws about 7.3 mA at tt (operating-point runs, "Lecor design review of the plan", RV-5) |
+| a stopped ring's outputs | with the tanks still (RESET, RESTART, FAIL, or the bias off) the buffers' self-biased stages sit at their trip points, so ck and ph[k] rest near mid-rail rather than low. With the bias off the IP drew about 7.3 mA at tt with single-stage buffers (operating-point runs, "Lecor design review of the plan", RV-5); an operating-point run of one two-stage buffer with its dummy load, bias off, draws 0.96 mA at tt against 1.08 mA for the single-stage one (hand runs, schematic) |
 | cold start after a LOCKWAIT time-out | about 33.5 µs (Start-up timing), over the specification's 30 µs. It needs a first search whose band does not lock within 10 µs |
 | simulation view's timing | view/lecor_view_timing.svh comes from model bench runs on circuits before the regulator (commit bc7bcba, as its first line states): its ring starts (33 / 95 / 20 ns) are shorter than the regulated oscillator's (110 / 175 / 67 ns). The state times do not change, because the ring starts within BIAS at every corner |
 | routed logic | routed with no violation and positive slack at both corners (setup 0.030 ns, hold 0.055 ns). The flow's own LVS (`make lvs`) fails as installed and is not used, and the routed logic has no sign-off DRC or LVS of its own |

@@ -169,8 +169,9 @@ lecor_bias's independence of the supply.
 
 lecor_obin is the input stage (the bias from ib, the input MIMs of 50 fF, the gate-bias resistors, the CML pair
 with its 600 µA tail and 1.7 kΩ loads): all that a tank node sees, so the oscillator-only benches load the tanks
-with it alone. lecor_obuf adds stage 1 (self-biased), the output NAND and inverter, and the enable retimed by three
-latches on its own phase (transparent while it is low, high, low), so en_r changes only while the phase is low.
+with it alone. lecor_obuf adds two self-biased inverter stages, each ac-coupled (stage 1 at 4 / 8 drives only
+stage 2 at 5 / 10, which drives the clocks), the output NAND and inverter, and the enable retimed by three latches
+on its own phase (transparent while it is low, high, low), so en_r changes only while the phase is low.
 Delay from the tank's zero crossing to out is 97-170 ps against the 40 ps first budget: a CML stage and two or
 three CMOS stages cannot reach it in this kit (an inverter is about 25 ps at fan-out 1). The delay is common to the
 eight phases; its supply sensitivity is in the ripple figures.
@@ -190,7 +191,11 @@ eight phases; its supply sensitivity is in the ripple figures.
 
 ### This round
 
-lecor_obin's input stage (its loads' path from vdd to the tank).
+lecor_obuf's stages at ss, 1.71 V, -40 °C: the pulse width while the outputs are enabled or disabled.
+
+| failure | cause | fix |
+|---|---|---|
+| a 0 % runt (20 of them) and high times of 27 to 80 % while out_en toggled at ss_hot, -40 °C (outen by signoff sim, 2026-12-23, schematic); 22.5 % and a 68 % high time in a whole lecor_pll run at ss, 1.71 V, -40 °C | lecor_bias's ib_buf is about 30 % low there, so lecor_obin's swing was 1.11-1.59 V, and stage 1, its pfet's \|Vt\| near 1 V, drew 42 µA at its trip point (308 at tt): it swung 0.27-1.03 V, the NAND turned that into a long high time and the retiming latches, clocked by it, were never fully on or off | two stages: stage 1 at 4 / 8 drives only stage 2 at 5 / 10 through its own 98 fF and 48 kΩ self-bias, and stage 2 drives the NAND, the ck driver and the latch clocks; the single stage's dummies go. The clocks swing 0.01-1.57 / 0.02-1.49 V there (hand runs, ideal tank sines); min_pulse 47.66-49.27 % at the three corners and both temperature ends, 47.06-49.67 % at the eight crossings ("Lecor at the crossing corners", The outputs' enable and disable). Tried by hand first and not kept: a wider pfet in stage 1, an lvt pfet (8 / 0.35), a cross-coupled pair on its outputs and larger CML loads (stage 1 at most 1.16 V there); stage 2 dc-coupled (0.00-1.70 V, but the phases deck with the divider and sampler found no operating point at tt, -40 °C) |
 
 ## Divider and dummy loads (lecor_div, lecor_dload)
 
@@ -491,9 +496,13 @@ the cause was not found. A start nearer the steady state (vctrl, C1 and the dumm
 offset, the reference delayed by the first edges' offset) did not settle it either. The spur row holds by about 45
 dB (worst -84.9 dBc in the whole run of be682ae).
 
-**Buffers' share of the spacing budget.** The row is met (2.723° worst of 20 samples at tt, whole run of be682ae), but
-the buffers' delay sigma is about 0.6 ps against the 0.2 ps (1°) share: the rest is stage 1's trip-point offset
-over its input slope and the NAND and output inverter.
+**Buffers' share of the spacing budget.** The row is met, 4.743° worst of 20 samples at tt (phases by signoff sim,
+2026-12-23, schematic with the array extracted; sample 5, ph2-ph3, where ph3's buffer is 3.7 ps slower than ph2's, 2.0 of it
+in stage 1), but with less margin than the single-stage buffer's 3.133° (whole run of f411d07). The buffers' delay
+sigma is 0.79 ps against the 0.2 ps (1°) share (hand runs: 128 buffers on one ideal sine at tt with the kit's
+mismatch; 0.59 ps for the single stage at 7 / 14): the second stage adds its own delay and stage 1 at 4 / 8 matches
+worse. Stage 1 at 6 / 12 (stage 2 at 4 / 8) gave 0.70 ps but drew about 1.3 mW more at tt (eight times one buffer's current), which the power row has no room for; a longer
+stage 1 (0.2 or 0.25 µm) was no better and lost the swing at ss, -40 °C; stage 2 dc-coupled gave 1.03 ps.
 
 ## Cost of the benches and of CI
 
