@@ -68,7 +68,7 @@ Two items are open and stand in signoff/pending (design notes, "Open misses"):
 
 ### The outputs' enable and disable
 
-The outen bench on the two-stage lecor_obuf, through `make crossings CROSSING_BENCHES=outen` (2026-12-23 05:17-05:37
+The outen bench on the two-stage lecor_obuf, through `make crossings CROSSING_BENCHES=outen` (ended 2026-12-23 05:37
 UTC, schematic with the drawn array's extraction, on the cells of commit 13291be):
 
 | figure | ss_cold | ff_hot_lv | ss_rc_low | ff_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
