@@ -7,13 +7,12 @@ XIN vdd vss ip in ib cp cn lecor_obin
 
 * cml to cmos: ac coupling into self-biased inverters (stage 1), then ac coupling into a second pair of
 * self-biased inverters (stage 2)
-* Two stages, because at ss, 1.71 V, -40 C one self-biased inverter sits near its thresholds (the pfet's |Vt| near
-* 1 V) and the bias's current is ~30 % low: stage 1 alone at 7 / 14 drew 42 uA at its trip point against 308 at tt
-* and swung 0.27-1.03 V, and the retiming latches it clocked were never fully on or off. Stage 1 now drives stage 2
-* alone, so it is small (a lighter load on cp and cn), and stage 2 drives the clocks. Each stage holds its own trip
-* point through its feedback resistor, so the duty stays near 50 % at every corner and each stage rests at its trip
-* point at the operating point (with stage 2 dc-coupled, the deck with the divider and sampler found no operating
-* point at tt, -40 C).
+* Two stages, because at ss, 1.71 V, -40 C a self-biased inverter sits near its thresholds (the pfet's |Vt| near 1 V)
+* and the bias's current is ~30 % low: one stage at 7 / 14 draws 42 uA at its trip point (308 at tt) and swings only
+* 0.31-0.96 V there (hand runs), which leaves the retiming latches half open. Stage 1 drives stage 2 alone, so it is
+* small (a lighter load on cp and cn), and stage 2 drives the clocks. Each stage holds its own trip point through its
+* feedback resistor, so the duty stays near 50 % at every corner and each stage rests at its trip point at the
+* operating point (dc-coupled, stage 2's output would sit wherever the two stages' trip offset sends it).
 XCC1 cp ap sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF: ~88 % of the CML swing reaches stage 1's gate (hand runs at tt and ss, -40 C)
 XCC2 cn an sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same, other rail
 XRF1 x1n ap vss sky130_fd_pr__res_high_po_0p35 l=50 $ ~48 k feedback holds ap at the trip point (duty 50 %); 48 k x 98 fF = 4.7 ns >> period

@@ -285,7 +285,7 @@ signoff/lecor.toml``. The project rows are in that file, and the drawn array's r
      - high
      - Two self-biased stages, stage 1 smaller.
      - min_pulse at both temperature ends; outen at crossings.
-     - met (outen, 2026-12-23)
+     - met (whole run of 839b2fa)
    * - RV-8
      - At ss, -40 C, 1.71 V the pump's replica amplifiers' tails sit in triode (Vds 0.126 V against Vdsat 0.170 V).
      - low

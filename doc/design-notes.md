@@ -172,8 +172,9 @@ with its 600 µA tail and 1.7 kΩ loads): all that a tank node sees, so the osci
 with it alone. lecor_obuf adds two self-biased inverter stages, each ac-coupled (stage 1 at 4 / 8 drives only
 stage 2 at 5 / 10, which drives the clocks), the output NAND and inverter, and the enable retimed by three latches
 on its own phase (transparent while it is low, high, low), so en_r changes only while the phase is low.
-Delay from the tank's zero crossing to out is 97-170 ps against the 40 ps first budget: a CML stage and two or
-three CMOS stages cannot reach it in this kit (an inverter is about 25 ps at fan-out 1). The delay is common to the
+Delay from the tank's zero crossing to out is 167 / 211 / 257 ps at ff_cold / tt / ss_hot (ck 142 / 178 / 216 ps;
+div bench, whole run of 839b2fa) against the 40 ps first budget: a CML stage and four CMOS stages cannot reach it in
+this kit (an inverter is about 25 ps at fan-out 1). The delay is common to the
 eight phases; its supply sensitivity is in the ripple figures.
 
 | failure | cause | fix |
@@ -195,7 +196,7 @@ lecor_obuf's stages at ss, 1.71 V, -40 °C: the pulse width while the outputs ar
 
 | failure | cause | fix |
 |---|---|---|
-| a 0 % runt (20 of them) and high times of 27 to 80 % while out_en toggled at ss_hot, -40 °C (outen by signoff sim, 2026-12-23, schematic); 22.5 % and a 68 % high time in a whole lecor_pll run at ss, 1.71 V, -40 °C | lecor_bias's ib_buf is about 30 % low there, so lecor_obin's swing was 1.11-1.59 V, and stage 1, its pfet's \|Vt\| near 1 V, drew 42 µA at its trip point (308 at tt): it swung 0.27-1.03 V, the NAND turned that into a long high time and the retiming latches, clocked by it, were never fully on or off | two stages: stage 1 at 4 / 8 drives only stage 2 at 5 / 10 through its own 98 fF and 48 kΩ self-bias, and stage 2 drives the NAND, the ck driver and the latch clocks; the single stage's dummies go. The clocks swing 0.01-1.57 / 0.02-1.49 V there (hand runs, ideal tank sines); min_pulse 47.66-49.27 % at the three corners and both temperature ends, 47.06-49.67 % at the eight crossings ("Lecor at the crossing corners", The outputs' enable and disable). Tried by hand first and not kept: a wider pfet in stage 1, an lvt pfet (8 / 0.35), a cross-coupled pair on its outputs and larger CML loads (stage 1 at most 1.16 V there); stage 2 dc-coupled (0.00-1.70 V, but the phases deck with the divider and sampler found no operating point at tt, -40 °C) |
+| a 0 % runt (20 of them) and high times of 27 to 80 % while out_en toggled at ss_hot, -40 °C (outen by signoff sim, 2026-12-23, schematic) | lecor_bias's ib_buf is about 30 % low there, so lecor_obin's swing was 1.10-1.60 V, and stage 1, its pfet's \|Vt\| near 1 V, drew 42 µA at its trip point (308 at tt): it swung 0.31-0.96 V (hand runs, ideal tank sines), the NAND turned that into a long high time and the retiming latches, clocked by it, were never fully on or off | two stages: stage 1 at 4 / 8 drives only stage 2 at 5 / 10 through its own 98 fF and 48 kΩ self-bias, and stage 2 drives the NAND, the ck driver and the latch clocks; the single stage's dummies go. The clocks swing 0.01-1.57 / 0.02-1.49 V there (hand runs, ideal tank sines); min_pulse 47.66-49.27 % at the three corners and both temperature ends (whole run of 839b2fa), 47.06-49.67 % at the eight crossings ("Lecor at the crossing corners", The outputs' enable and disable). Tried by hand first and not kept: a wider pfet in stage 1, an lvt pfet (8 / 0.35), a cross-coupled pair on its outputs and larger CML loads (stage 1 at most 1.16 V there); stage 2 dc-coupled (0.00-1.70 V, but the phases deck with the divider and sampler found no operating point at tt, -40 °C) |
 
 ## Divider and dummy loads (lecor_div, lecor_dload)
 
@@ -496,8 +497,8 @@ the cause was not found. A start nearer the steady state (vctrl, C1 and the dumm
 offset, the reference delayed by the first edges' offset) did not settle it either. The spur row holds by about 45
 dB (worst -84.9 dBc in the whole run of be682ae).
 
-**Buffers' share of the spacing budget.** The row is met, 4.743° worst of 20 samples at tt (phases by signoff sim,
-2026-12-23, schematic with the array extracted; sample 5, ph2-ph3, where ph3's buffer is 3.7 ps slower than ph2's, 2.0 of it
+**Buffers' share of the spacing budget.** The row is met, 4.743° worst of 20 samples at tt (whole run of 839b2fa,
+schematic with the array extracted; sample 5, ph2-ph3, where ph3's buffer is 3.7 ps slower than ph2's, 2.0 of it
 in stage 1), but with less margin than the single-stage buffer's 3.133° (whole run of f411d07). The buffers' delay
 sigma is 0.79 ps against the 0.2 ps (1°) share (hand runs: 128 buffers on one ideal sine at tt with the kit's
 mismatch; 0.59 ps for the single stage at 7 / 14): the second stage adds its own delay and stage 1 at 4 / 8 matches
@@ -526,6 +527,7 @@ one 8-core host and 464 on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz`, so 
 | 5da4526 | 2026-12-22 | AMD EPYC | 16.1 | 75.6 | not recorded | code written once (the start kicks, the margin check, the load constant) with the decks' text unchanged; documents |
 | 2449c2f | 2026-12-22 | not recorded (the project's CI) | 31.9 | not recorded | lecor FAIL (min_pulse at ss_hot) | the run cache removed; cascoded lecor_obin and lecor_bias |
 | f411d07 | 2026-12-22 | AMD EPYC, alone | 41.3 | 223.2 | PASS, PASS | stage 1 of lecor_obuf widened; the regulator's feed-forward; faults 941 s wall |
+| 839b2fa | 2026-12-23 | AMD EPYC, alone | 48.9 | 279.9 | PASS, PASS | lecor_obuf's second stage; min_pulse at both temperature ends (outen twice the runs); faults 969 s wall |
 
 `make loop` on a clean clone took 14.6 minutes and 23.0 CPU-minutes (e68ac8b) and 14.4 and 22.3 (787b670), both on
 the Intel host and quiet. The loop bench's transistor run takes 144 CPU-s at tt on the AMD EPYC host.
@@ -581,7 +583,12 @@ falls at 130 ns); math.exp in the plant (not numpy's bit-exact SIMD routine).
 
 ### This round
 
-The run cache's removal, and CI's cost without it. The whole run of f411d07 (AMD EPYC, alone) took 223.2 CPU-minutes; by bench (sum of each run's cpu_s, minutes): loop 39.6, model 29.4, the five faults 27.5, ripple 22.4, phases 18.6, osc 18.3, startup 15.0, pfdcp 14.7, flow 8.2, div 8.0, arm 5.6, outen 4.5, looplin 3.7, vreg 2.7, cpbias 2.0, logic 0.9, view 0.5. That is about three times 5da4526's 75.6 (with the cache) on the same kind of host, and by the hosts' ratio (2 to 5) well over the 240 CPU-minutes allowed on the Intel host: CI's cost is over its budget and the cuts inside the benches (loop, model, ripple, the faults aimed at shorter benches) are not yet made.
+CI's cost with the two-stage buffer. The whole run of 839b2fa (AMD EPYC, alone) took 279.9 CPU-minutes; by bench (sum
+of each run's cpu_s, minutes): loop 51.3, model 34.5, ripple 31.6, phases 24.6, osc 23.2, startup 19.0, pfdcp 15.7,
+outen 11.9, div 8.9, flow 8.3, arm 5.8, looplin 5.0, vreg 3.8, cpbias 3.1, logic 1.4, view 0.7, and the five faults
+in 969 s of wall time. Against f411d07's run the benches whose decks hold lecor_obuf rose 11 to 41 % (outen 164 %, with
+both temperature ends), but so did those without it (pfdcp 7 %, looplin 35 %, vreg 41 %, cpbias 55 %), so not all of the
+rise comes from the decks. CI's cost stays over its budget (signoff/pending, ci-cost).
 
 ## Supply pushing round the regulator (figures from the ripple bench by signoff sim, 2026-12-22, schematic)
 
