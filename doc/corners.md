@@ -78,6 +78,11 @@ UTC, schematic with the drawn array's extraction, on the cells of commit 13291be
 No runt at any crossing. ss_cold is the sign-off corner ss_hot at its -40 °C end, where the single-stage buffer
 gave a 0 % runt.
 
+The phases bench at the sign-off corners' temperature ends, nominal models (no mismatch), on the same cells
+(`signoff sim signoff/lecor.toml phases --corner tt,ss_hot,ff_cold --at temp=-40,125 --samples 0`, 2026-12-23,
+schematic with the drawn array's extraction): worst spacing error 0.247 / 0.250° at tt, 0.456 / 0.550° at ss_hot and
+0.191 / 0.173° at ff_cold (-40 / 125 °C). The spacing row itself is judged on 20 mismatch samples at tt in CI.
+
 ## Not run
 
 The loop, model, phases, ripple, cpbias and vreg benches were not run at any crossing on the current cells, and no
