@@ -32,8 +32,7 @@ XP2B x2n bn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 p
 
 * ungated clock
 * ck and out hang off different rails of stage 2, two inverters from cp and cn, so the load on ck does not
-* reach out; stage 2 drives each rail's load without the dummies of one stage (ck driver, NAND) that a single
-* stage needed.
+* reach out.
 XN3 ck x2n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives ~15-20 fF (TSPC input, dummy load or sampler) plus wire
 XP3 ck x2n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ P = 2 N
 Cwck ck vss 3f $ wire load estimate: ck route to its divider, dummy load or sampler

@@ -502,8 +502,9 @@ schematic with the array extracted; sample 5, ph2-ph3, where ph3's buffer is 3.7
 in stage 1), but with less margin than the single-stage buffer's 3.133° (whole run of f411d07). The buffers' delay
 sigma is 0.79 ps against the 0.2 ps (1°) share (hand runs: 128 buffers on one ideal sine at tt with the kit's
 mismatch; 0.59 ps for the single stage at 7 / 14): the second stage adds its own delay and stage 1 at 4 / 8 matches
-worse. Stage 1 at 6 / 12 (stage 2 at 4 / 8) gave 0.70 ps but drew about 1.3 mW more at tt (eight times one buffer's current), which the power row has no room for; a longer
-stage 1 (0.2 or 0.25 µm) was no better and lost the swing at ss, -40 °C; stage 2 dc-coupled gave 1.03 ps.
+worse. Stage 1 at 6 / 12 (stage 2 at 4 / 8) gave 0.70 ps but drew about 1.3 mW more at tt (eight times one
+buffer's current), which the power row has no room for; a longer stage 1 (0.2 or 0.25 µm) was no better and lost
+the swing at ss, -40 °C; stage 2 dc-coupled gave 1.03 ps.
 
 ## Cost of the benches and of CI
 
