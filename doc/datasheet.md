@@ -394,7 +394,7 @@ crossing corners"), against the specification's 40 %.
 | plot | content | run, kind |
 |---|---|---|
 | plots/tuning_tt.png | every band's frequency over the control voltage at tt | oscillator bench at tt in the whole sign-off run of be682ae (drawn by benches/plot.py), schematic with the array extracted |
-| plots/lock_tt.png | control voltage and divider phase error in the settling run at tt | loop bench at tt in the whole sign-off run of be682ae (drawn by benches/plot.py), settling run, schematic with the array extracted and a fitted oscillator |
+| plots/lock_tt.png | control voltage and divider phase error in the settling run at tt | loop bench at tt by `make loop` on a fresh clone of c70f497, the cells of 839b2fa (drawn by benches/plot.py), settling run, schematic with the array extracted and a fitted oscillator |
 | plots/phase_noise_tt.png | phase noise by source at tt | model bench of the whole sign-off run of commit e54821a (before the regulator), estimate |
 | plots/startup_timing.png | states and controls from reset to lock at the three corners | simulation view (timing of commit bc7bcba), model with the RTL |
 | plots/layout_array.png | the drawn capacitor array | layout/array.py |

@@ -531,7 +531,8 @@ one 8-core host and 464 on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz`, so 
 | 839b2fa | 2026-12-23 | AMD EPYC, alone | 48.9 | 279.9 | PASS, PASS | lecor_obuf's second stage; min_pulse at both temperature ends (outen twice the runs); faults 969 s wall |
 
 `make loop` on a clean clone took 14.6 minutes and 23.0 CPU-minutes (e68ac8b) and 14.4 and 22.3 (787b670), both on
-the Intel host and quiet. The loop bench's transistor run takes 144 CPU-s at tt on the AMD EPYC host.
+the Intel host and quiet. On c70f497 it took 8.8 minutes and 13.4 CPU-minutes (user 794.1 s, system 10.0 s) on the 8-core AMD EPYC host,
+quiet, and ended with every loop row met at tt and the plot drawn. The loop bench's transistor run takes 144 CPU-s at tt on the AMD EPYC host.
 
 Bench CPU by whole run (the sum of each bench's cpu_s, minutes; Intel Xeon @ 2.00GHz):
 
