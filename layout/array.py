@@ -172,7 +172,8 @@ def res(c, cx, y0, w, l, implants=True):
     R(c, "polyres", cx - h, yb, cx + h, yt)
     if implants:
         res_implants(c, cx - h, cx + h, y0, ye)
-    nslot = max(1, round((w - 0.19) / 0.71 + 1)) if w > 1 else 1
+    nslot = max(1, int((w - 0.16 + 0.52) / 0.71 + 1e-6))  # 0.19 slots 0.52 apart, 0.08 inside the poly as the
+                                                         # kit's own heads: npc (poly + 0.095) clears them by 0.175
     slots = [cx] if nslot == 1 else [cx - (nslot - 1) * 0.355 + k * 0.71 for k in range(nslot)]
     ncol = max(1, int((w - 0.1 - 0.17) / 0.36 + 1e-6) + 1)
     cols = [cx - (ncol - 1) * 0.18 + k * 0.36 for k in range(ncol)]

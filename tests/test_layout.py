@@ -2,6 +2,7 @@ import importlib.util
 import os
 import re
 
+import gdstk
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -87,6 +88,60 @@ def test_devices_drawn_as_many_as_the_schematic(sizes, built):
     count = lambda lay: sum(1 for p in flat.polygons if (p.layer, p.datatype) == array.LAY[lay])
     assert count("capm") == sum(1 for n in sizes if n.startswith("XC")) == 40
     assert count("polyres") == sum(1 for n in sizes if n.startswith("XR")) == 40
+
+
+def poly_licon_misses(polygons, layers=array.LAY):
+    """poly contacts that overhang their poly or lack 0.1 um of npc all round (the kit's licon.15); polygons are
+    one flat cell's. The sign-off's KLayout deck checks npc's enclosure of poly contacts only inside areaid:core,
+    so this stands in for the rest. Returns [(x, y, what)] at each miss's licon centre."""
+    layer = lambda n: [p for p in polygons if (p.layer, p.datatype) == layers[n]]
+    licon, poly, npc = layer("licon"), layer("poly"), layer("npc")
+    on_poly = [p for p in licon if any(gdstk.inside(list(p.points) + [tuple(p.points.mean(0))], poly))]
+    if not on_poly:
+        raise ValueError("no poly contact to check")
+    misses = []
+    for p in on_poly:
+        x, y = (round(float(v), 3) for v in p.points.mean(0))
+        if sum(q.area() for q in gdstk.boolean(p, poly, "not")) > 1e-6:
+            misses.append((x, y, "overhangs its poly"))
+        if sum(q.area() for q in gdstk.boolean(gdstk.offset(p, 0.1, join="miter"), npc, "not")) > 1e-6:
+            misses.append((x, y, "npc under 0.1 um"))
+    return misses
+
+
+def test_poly_contacts_inside_poly_and_npc(built):
+    _, top, _ = built
+    flat = top.copy("flat")
+    flat.flatten()
+    assert poly_licon_misses(flat.polygons) == []
+
+
+def _head(slot_x, npc_margin, poly_w=0.35):
+    """one resistor head: poly, a 0.19 x 2.0 slot at slot_x, npc npc_margin beyond the poly"""
+    box = lambda lay, x0, y0, x1, y1: gdstk.rectangle((x0, y0), (x1, y1), *array.LAY[lay])
+    h = poly_w / 2
+    return [box("poly", -h, 0, h, 4.0), box("licon", slot_x - 0.095, 0.08, slot_x + 0.095, 2.08),
+            box("npc", -h - npc_margin, -npc_margin, h + npc_margin, 4.0 + npc_margin)]
+
+
+def test_poly_licon_misses_known_answers():
+    assert poly_licon_misses(_head(0.0, 0.095)) == []                 # 0.175 of npc round the slot
+    assert poly_licon_misses(_head(0.0, 0.02)) == []                  # 0.1: the rule itself
+    assert poly_licon_misses(_head(0.0, 0.015)) == [(0.0, 1.08, "npc under 0.1 um")]   # 0.095
+    assert poly_licon_misses(_head(0.0, -0.03)) == [(0.0, 1.08, "npc under 0.1 um")]   # 0.05: half the rule
+    # a slot 0.09 beyond a 2.85 um head's edge, npc 0.095 beyond the poly: 0.095 of npc on the poly's side
+    misses = poly_licon_misses(_head(1.42, 0.095, poly_w=2.85))
+    assert [m[2] for m in misses] == ["overhangs its poly", "npc under 0.1 um"]
+    assert poly_licon_misses(_head(1.42 - 0.09 - 0.08, 0.095, poly_w=2.85)) == []   # the slot 0.08 inside
+    for x in (0.03, -0.03):                                           # 0.07 on one side, either side
+        assert poly_licon_misses(_head(x, 0.02)) == [(x, 1.08, "npc under 0.1 um")]
+
+
+def test_poly_licon_misses_without_contacts_fails():
+    with pytest.raises(ValueError):
+        poly_licon_misses([])
+    with pytest.raises(ValueError):
+        poly_licon_misses(_head(0.0, 0.095)[:1] + _head(0.0, 0.095)[2:])   # poly and npc, no licon
 
 
 def test_halves_and_turns():

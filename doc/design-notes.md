@@ -50,7 +50,10 @@ square that holds the four bias inverters. Cc and Rb sit at the receiving stage,
 stage k's Cc, 214.13 µm and 8 via4 each) lie on the tank side, and every route crosses its pair once in the corner
 notch. The sign-off's DRC (the kit's KLayout deck and Magic's full rules), LVS (Netgen on Magic's extraction),
 extraction and the lead row run in signoff/array.toml; in signoff/lecor.toml the array has its layout key, so every
-bench that holds it simulates Magic's extraction (capacitance only). The array's run in the whole run of be682ae:
+bench that holds it simulates Magic's extraction (capacitance only). The sign-off's KLayout deck (sky130A_mr.drc)
+checks npc's enclosure of a poly contact only inside areaid:core and has no rule for a contact's enclosure by its
+poly, so tests/test_layout.py checks every poly contact of the drawing: inside its poly, with 0.1 µm of npc all round
+(the kit's licon.15). The array's run in the whole run of be682ae:
 DRC and LVS clean, 26,830 µm², 1,271 fF of wiring, lead 45.2 / 37.2 / 53.1° at tt / ss_hot / ff_cold.
 
 | failure | cause | fix |
@@ -64,6 +67,7 @@ DRC and LVS clean, 26,830 µm², 1,271 fF of wiring, lead 45.2 / 37.2 / 53.1° a
 | nominal tank spacing error 1.29° on the extraction (0.12° schematic; phases bench, tt, no mismatch) | the wrap link ran nested instead of crossed: tp0-tn0 5.24 fF against 6.11 | the wrap link drawn with the other links' crossing: 6.01 fF, 0.19° |
 | tn nets 3 % above tp; pair coupling 10 fF | tank port stubs crossed the incoming lanes on the n side only; the pair's wires one lane apart in the notch | ports at the band's end, no stubs; tn steps three lanes away first: 6 fF |
 | DRC: rpm.2, psdm.2, licon, mcon and via2 widths, licon.1, li.5, licon.9, psdm.1, psdm.5a, capm.2b_a, capm.11, m3.2 | one implant block per resistor; centres on half-grid points; side strips overlapping at ring corners; contacts too near diffusion ends or gates; a met3 line 0.85 µm from a MIM | one implant block a resistor column; centres and array origins on the 5 nm grid; strips stop at corners; licons 0.1 µm inside; gate pad 0.34 µm away; 2 µm margin at the section edge |
+| the kit's other KLayout deck (sky130A.lydrc, front-end rules on): licon.15 at 32 places, with licon.1, licon.2d and licon.4 at the same contacts | the coupling resistors' head slots were counted by rounding across the 2.85 µm head: five 0.19 µm slots on a 0.71 µm pitch, the outer two 0.09 µm beyond the poly, so 0.095 µm of npc on the poly's side | slots 0.08 µm inside the poly, as the kit's own heads: four, with 0.175 µm of npc; the extracted netlist is unchanged. That deck, run on the fixed array (flat and hierarchical), still marks licon.7 at every 0.19 µm resistor slot (its rule asks a tap's 0.12 µm enclosure of every contact not 0.17 µm across) and m3.3ab and m4.5ab where a wide metal shape's wide and narrow parts meet, zero apart within one shape |
 | LVS: res_generic_po, narrow taps, psdm 0.16 wide | the mirrored half's boxes (x0 > x1) shrank in the drawing functions | every drawing function sorts its coordinates |
 | one-finger switches overlapped the next row | a 5.5 or 11 µm single finger is taller than the row pitch | switches stacked up the column on their own pitch |
 | extraction made the oscillator decks 31 % slower | Magic extracts each finger as a device (64 switch devices at 3 / 3 / 5 / 5 fingers) | 1 / 1 / 3 / 3 fingers (odd counts keep the sides mirror images): +17 % |
