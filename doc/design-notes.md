@@ -533,6 +533,7 @@ one 8-core host and 464 on an 8-core `Intel(R) Xeon(R) Processor @ 2.00GHz`, so 
 | 2449c2f | 2026-12-22 | not recorded (the project's CI) | 31.9 | not recorded | lecor FAIL (min_pulse at ss_hot) | the run cache removed; cascoded lecor_obin and lecor_bias |
 | f411d07 | 2026-12-22 | AMD EPYC, alone | 41.3 | 223.2 | PASS, PASS | stage 1 of lecor_obuf widened; the regulator's feed-forward; faults 941 s wall |
 | 839b2fa | 2026-12-23 | AMD EPYC, alone | 48.9 | 279.9 | PASS, PASS | lecor_obuf's second stage; min_pulse at both temperature ends (outen twice the runs); faults 969 s wall |
+| 53e6d38 | 2026-12-24 | AMD EPYC, alone | 49.9 | 274.1 | PASS, PASS | the array's resistor heads redrawn (same extraction); faults 1043 s wall |
 
 `make loop` on a clean clone took 14.6 minutes and 23.0 CPU-minutes (e68ac8b) and 14.4 and 22.3 (787b670), both on
 the Intel host and quiet. On c70f497 it took 8.8 minutes and 13.4 CPU-minutes (user 794.1 s, system 10.0 s) on the 8-core AMD EPYC host,
