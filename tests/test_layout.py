@@ -39,6 +39,15 @@ def built():
     return array.build()
 
 
+@pytest.fixture(scope="module")
+def flat(built):
+    """the top cell flattened once for the tests that count or measure its polygons"""
+    _, top, _ = built
+    cell = top.copy("flat")
+    cell.flatten()
+    return cell
+
+
 def test_sizes_match_the_schematic(sizes):
     for k in range(4):
         for bit in range(4):
@@ -81,20 +90,17 @@ def test_routes_equal_and_wired_as_the_ring(built):
     assert "tp0 -> cgp3" not in wires
 
 
-def test_devices_drawn_as_many_as_the_schematic(sizes, built):
-    _, top, _ = built
-    flat = top.copy("flat")
-    flat.flatten()
+def test_devices_drawn_as_many_as_the_schematic(sizes, flat):
     count = lambda lay: sum(1 for p in flat.polygons if (p.layer, p.datatype) == array.LAY[lay])
     assert count("capm") == sum(1 for n in sizes if n.startswith("XC")) == 40
     assert count("polyres") == sum(1 for n in sizes if n.startswith("XR")) == 40
 
 
-def poly_licon_misses(polygons, layers=array.LAY):
+def poly_licon_misses(polygons):
     """poly contacts that overhang their poly or lack 0.1 um of npc all round (the kit's licon.15); polygons are
     one flat cell's. The sign-off's KLayout deck checks npc's enclosure of poly contacts only inside areaid:core,
     so this stands in for the rest. Returns [(x, y, what)] at each miss's licon centre."""
-    layer = lambda n: [p for p in polygons if (p.layer, p.datatype) == layers[n]]
+    layer = lambda n: [p for p in polygons if (p.layer, p.datatype) == array.LAY[n]]
     licon, poly, npc = layer("licon"), layer("poly"), layer("npc")
     on_poly = [p for p in licon if any(gdstk.inside(list(p.points) + [tuple(p.points.mean(0))], poly))]
     if not on_poly:
@@ -109,10 +115,7 @@ def poly_licon_misses(polygons, layers=array.LAY):
     return misses
 
 
-def test_poly_contacts_inside_poly_and_npc(built):
-    _, top, _ = built
-    flat = top.copy("flat")
-    flat.flatten()
+def test_poly_contacts_inside_poly_and_npc(flat):
     assert poly_licon_misses(flat.polygons) == []
 
 
